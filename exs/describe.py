@@ -1,0 +1,128 @@
+"""Cell descriptions: cells/<name>.toml read and checked before any layout is drawn.
+
+A description is a stick diagram: stacks of shared diffusion (gate nets, and the net of every
+source/drain slot in the nfet and pfet rows), then routes on li1/met1 between named points, and
+pins at hd track crossings. Slots and gates are numbered left to right across the whole cell.
+"""
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import paths
+
+POWER = {"n": "VGND", "p": "VPWR"}
+CELL_NAME = re.compile(r"^exs_hd__[a-z0-9]+_[0-9]+$")
+POINT = re.compile(r"^(?:(?P<slot>s\d+)\.(?P<row>[np])|(?P<gate>g\d+)|(?P<ref>[sgt]\d+|-?\d+(?:\.\d+)?)@(?P<y>-?\d+(?:\.\d+)?))$")
+
+
+class DescriptionError(ValueError):
+    """A cell description is malformed."""
+
+
+@dataclass
+class Stack:
+    gates: list[str]
+    n: list[str]          # slot nets, nfet row; '_x' marks an uncontacted internal node
+    p: list[str]
+    wn: float
+    wp: float
+    space: list[float]    # extra room (um) between each slot and its gate(s), beyond the rule minimum
+
+
+@dataclass
+class Route:
+    net: str
+    layer: str            # poly (gate-contact row only), li1 or met1
+    path: list[str]
+    mcon: list[str] = field(default_factory=list)
+
+
+@dataclass
+class Cell:
+    name: str
+    inputs: list[str]
+    outputs: list[str]
+    stacks: list[Stack]
+    routes: list[Route]
+    pins: dict            # pin -> [track_x index, track_y index]
+    sites: int | None = None
+
+
+def _need(d: dict, key: str, where: str):
+    if key not in d:
+        raise DescriptionError(f"{where}: missing '{key}'")
+    return d[key]
+
+
+def _stack(d: dict, where: str) -> Stack:
+    gates, n, p = (_need(d, k, where) for k in ("gates", "n", "p"))
+    if not gates or len(n) != len(gates) + 1 or len(p) != len(gates) + 1:
+        raise DescriptionError(f"{where}: needs k gates and k+1 slots in each row, got "
+                               f"{len(gates)} gates, {len(n)} n slots, {len(p)} p slots")
+    for row in (n, p):
+        if row[0].startswith("_") or row[-1].startswith("_"):
+            raise DescriptionError(f"{where}: the end slots of a stack must be contacted")
+    space = d.get("space", [0.0] * len(n))
+    if len(space) != len(n):
+        raise DescriptionError(f"{where}: 'space' needs one value per slot")
+    return Stack(gates, n, p, float(_need(d, "wn", where)), float(_need(d, "wp", where)),
+                 [float(s) for s in space])
+
+
+def _route(d: dict, where: str) -> Route:
+    layer = _need(d, "layer", where)
+    if layer not in ("poly", "li1", "met1"):
+        raise DescriptionError(f"{where}: layer must be poly, li1 or met1, not {layer!r}")
+    r = Route(_need(d, "net", where), layer, list(_need(d, "path", where)), list(d.get("mcon", [])))
+    for pt in r.path + r.mcon:
+        if not POINT.match(pt):
+            raise DescriptionError(f"{where}: bad point {pt!r} (use s3.n, s3.p, g2, s3@1.53, g2@0.51, t4@1.19, 1.2@0.85)")
+    if len(r.path) < 1:
+        raise DescriptionError(f"{where}: empty path")
+    return r
+
+
+def parse(text: str, source: str) -> Cell:
+    try:
+        d = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as e:
+        raise DescriptionError(f"{source}: not valid TOML: {e}") from None
+    name = _need(d, "name", source)
+    if not CELL_NAME.match(name):
+        raise DescriptionError(f"{source}: cell name {name!r} is not exs_hd__<function>_<drive>")
+    stacks = [_stack(s, f"{source} stack {i}") for i, s in enumerate(_need(d, "stack", source))]
+    routes = [_route(r, f"{source} route {i}") for i, r in enumerate(d.get("route", []))]
+    cell = Cell(name, list(_need(d, "inputs", source)), list(_need(d, "outputs", source)),
+                stacks, routes, dict(_need(d, "pins", source)), d.get("sites"))
+    _check_nets(cell, source)
+    return cell
+
+
+def _check_nets(cell: Cell, source: str) -> None:
+    pins = set(cell.inputs) | set(cell.outputs)
+    if set(cell.pins) != pins:
+        raise DescriptionError(f"{source}: [pins] must place exactly the inputs and outputs {sorted(pins)}")
+    nets = set()
+    for s in cell.stacks:
+        nets |= set(s.gates) | {x for x in s.n + s.p if not x.startswith("_")}
+    missing = pins - nets
+    if missing:
+        raise DescriptionError(f"{source}: pins {sorted(missing)} touch no device")
+    for r in cell.routes:
+        if r.net not in nets:
+            raise DescriptionError(f"{source}: route on net {r.net!r} that no device uses")
+
+
+def load(name: str, folder: Path = paths.CELLS) -> Cell:
+    path = folder / f"{name}.toml"
+    if not path.exists():
+        raise DescriptionError(f"no description for {name}: {path} missing")
+    cell = parse(path.read_text(), str(path))
+    if cell.name != name:
+        raise DescriptionError(f"{path}: describes {cell.name}, not {name}")
+    return cell
+
+
+def all_cells(folder: Path = paths.CELLS) -> list[str]:
+    return sorted(p.stem for p in folder.glob("exs_hd__*.toml"))

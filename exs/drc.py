@@ -1,0 +1,137 @@
+"""DRC half of the proof of a cell: Magic drc(full) and the KLayout sky130A_mr deck on lone, wrapped and arrayed cells."""
+import argparse
+import json
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import klayout.rdb as rdb
+
+from . import arrays, paths, tools
+
+MAGICRC = "libs.tech/magic/sky130A.magicrc"
+MR_DECK = "libs.tech/klayout/drc/sky130A_mr.drc"
+MR_GROUPS = ("feol=1", "beol=1", "offgrid=1")
+
+
+def _work(gds: Path, tool: str, work: Path | None) -> Path:
+    """The run dir: given, or '<gds stem>.<tool>' next to the GDS; one per run so runs can go in parallel."""
+    d = Path(work) if work else gds.parent / f"{gds.stem}.{tool}"
+    d.mkdir(parents=True, exist_ok=True)
+    return d.resolve()
+
+
+def _rule_name(why: str) -> str:
+    """'Local interconnect spacing < 0.17um (li.3)' -> 'li.3'."""
+    m = re.search(r"\(([^()]+)\)\s*$", why)
+    return m.group(1) if m else why.strip()
+
+
+def parse_magic(text: str) -> dict:
+    """DRC_TOTAL / DRC_RULE lines of drc.tcl -> dict(total=error tiles, rules={rule: boxes})."""
+    if err := re.search(r"^DRC_ERROR (.*)$", text, re.M):
+        raise tools.ToolError(f"magic: {err.group(1)}")
+    total = re.search(r"^DRC_TOTAL (\d+)$", text, re.M)
+    if not total:
+        raise tools.ToolError("magic printed no DRC_TOTAL line (tech or GDS not loaded?)")
+    rules: dict[str, int] = {}
+    for n, why in re.findall(r"^DRC_RULE (\d+) : (.*)$", text, re.M):
+        rules[_rule_name(why)] = rules.get(_rule_name(why), 0) + int(n)
+    return {"total": int(total.group(1)), "rules": rules}
+
+
+def magic_drc(gds: Path, top: str, work: Path | None = None) -> dict:
+    """Magic drc(full), euclidean, on top flattened: dict(total=error tiles, rules={rule: boxes})."""
+    gds = Path(gds).resolve()
+    arrays.require_cell(gds, top)
+    d = _work(gds, "magic", work)
+    cmd = [tools.require("magic"), "-dnull", "-noconsole", "-rcfile", str(tools.kit_file(MAGICRC)),
+           str(paths.TCL / "drc.tcl")]
+    return parse_magic(tools.run(cmd, d, "magic_drc.log", env={"GDS": str(gds), "TOP": top}))
+
+
+def count_rdb(report: Path) -> dict:
+    """Items of a KLayout report database: dict(total, rules={category: items})."""
+    if not Path(report).is_file():
+        raise tools.ToolError(f"KLayout wrote no report {report}")
+    db = rdb.ReportDatabase("")
+    db.load(str(report))
+    rules: dict[str, int] = {}
+    for item in db.each_item():
+        name = db.category_by_id(item.category_id()).name()
+        rules[name] = rules.get(name, 0) + 1
+    return {"total": sum(rules.values()), "rules": rules}
+
+
+def klayout_drc(gds: Path, top: str, work: Path | None = None) -> dict:
+    """The kit sky130A_mr deck with FEOL, BEOL and off-grid groups on: dict(total, rules={rule: items})."""
+    gds = Path(gds).resolve()
+    arrays.require_cell(gds, top)
+    d = _work(gds, "klayout", work)
+    report = d / "drc.lyrdb"            # absolute: the deck resolves a relative path against the GDS dir
+    report.unlink(missing_ok=True)
+    cmd = [tools.require("klayout"), "-b", "-r", str(tools.kit_file(MR_DECK)),
+           "-rd", f"input={gds}", "-rd", f"top_cell={top}", "-rd", f"report={report}"]
+    for g in MR_GROUPS:
+        cmd += ["-rd", g]
+    tools.run(cmd, d, "klayout_drc.log")
+    return count_rdb(report)
+
+
+def array_cells() -> list[str]:
+    """Every cell with a GDS in build/gds/."""
+    return sorted(p.stem for p in paths.build_dir("gds").glob("*.gds"))
+
+
+def check_cell(cell: str) -> dict:
+    """Wrap and array the cell, run both decks (KLayout also on the lone cell), write build/drc/<cell>/drc.json."""
+    lone = paths.gds(cell)
+    arrays.require_cell(lone, cell)
+    d = paths.build_dir("drc", cell)
+    wrapped = arrays.wrap(cell, lone, d / f"{cell}_wrap.gds")
+    arrayed = arrays.abutment_array(array_cells(), out=d / f"{arrays.ARRAY_TOP}.gds")
+    jobs = {
+        "magic/wrap": (magic_drc, wrapped, f"{cell}_wrap", d / "wrap.magic"),
+        "magic/array": (magic_drc, arrayed, arrays.ARRAY_TOP, d / "array.magic"),
+        "klayout/lone": (klayout_drc, lone, cell, d / "lone.klayout"),
+        "klayout/wrap": (klayout_drc, wrapped, f"{cell}_wrap", d / "wrap.klayout"),
+        "klayout/array": (klayout_drc, arrayed, arrays.ARRAY_TOP, d / "array.klayout"),
+    }
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        futures = {k: pool.submit(*job) for k, job in jobs.items()}
+        runs = {k: f.result() for k, f in futures.items()}
+    result = {"cell": cell, "clean": all(r["total"] == 0 for r in runs.values()), "runs": runs}
+    (d / "drc.json").write_text(json.dumps(result, indent=2, sort_keys=True) + "\n")
+    return result
+
+
+def _summary(name: str, r: dict) -> str:
+    rules = ", ".join(f"{k}×{n}" for k, n in sorted(r["rules"].items()))
+    return f"  {name:14s} {r['total']:4d}" + (f"  ({rules})" if rules else "")
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m exs.drc", description=__doc__)
+    ap.add_argument("cells", nargs="+", metavar="CELL")
+    args = ap.parse_args(argv)
+    dirty = []
+    for cell in args.cells:
+        print(f"{cell}: DRC (magic wrap/array, klayout lone/wrap/array) ...", flush=True)
+        try:
+            result = check_cell(cell)
+        except tools.ToolError as e:
+            print(f"{cell}: ERROR {e}", file=sys.stderr)
+            return 2
+        for name, r in result["runs"].items():
+            print(_summary(name, r))
+        print(f"{cell}: {'clean' if result['clean'] else 'DRC ERRORS'} -> {paths.build_dir('drc', cell) / 'drc.json'}")
+        if not result["clean"]:
+            dirty.append(cell)
+    if dirty:
+        print(f"DRC errors in: {' '.join(dirty)}", file=sys.stderr)
+    return 1 if dirty else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
