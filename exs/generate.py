@@ -18,7 +18,6 @@ class Placed:
     gate_x: list
     slot_net: list         # per slot: {'n': net, 'p': net}
     gate_net: list
-    stack_of_gate: list
     width: int
 
 
@@ -28,9 +27,9 @@ def place(cell: Cell, R: Rules) -> Placed:
     to_gate = lc // 2 + R.r("licon.11a") + L // 2          # contacted slot centre -> gate centre
     pad_pitch = max(lc + 2 * R.r("licon.8") + R.r("poly.2"), lc + 2 * R.r("li.5") + R.r("li.3"))
     end = lc // 2 + R.r("licon.5a")                           # end slot centre -> diffusion edge
-    slot_x, gate_x, slot_net, gate_net, sog = [], [], [], [], []
+    slot_x, gate_x, slot_net, gate_net = [], [], [], []
     right = -R.r("difftap.3") + R.t("diff_edge")              # so the first stack starts at diff_edge
-    for si, st in enumerate(cell.stacks):
+    for st in cell.stacks:
         x = right + R.r("difftap.3") + end
         for k, g in enumerate(st.gates):
             slot_x.append(x)
@@ -39,15 +38,11 @@ def place(cell: Cell, R: Rules) -> Placed:
             if k == 0:
                 gx = x + to_gate + R.um(st.space[0])
             else:
-                gap = 2 * to_gate if contacted else L + R.r("poly.2")
-                if gate_net[-1] != g:
-                    gap = max(gap, pad_pitch)
-                gap += R.um(st.space[k])
+                gap = max(2 * to_gate if contacted else L + R.r("poly.2"), pad_pitch) + R.um(st.space[k])
                 gx = gate_x[-1] + gap
                 slot_x[-1] = (gate_x[-1] + gx) // 2
             gate_x.append(gx)
             gate_net.append(g)
-            sog.append(si)
         x = gate_x[-1] + to_gate + R.um(st.space[-1])
         slot_x.append(x)
         slot_net.append({"n": st.n[-1], "p": st.p[-1]})
@@ -58,7 +53,7 @@ def place(cell: Cell, R: Rules) -> Placed:
         if cell.sites * site < width:
             raise describe.DescriptionError(f"{cell.name}: needs {width // site} sites, description says {cell.sites}")
         width = cell.sites * site
-    return Placed(slot_x, gate_x, slot_net, gate_net, sog, width)
+    return Placed(slot_x, gate_x, slot_net, gate_net, width)
 
 
 class Drawer:
@@ -148,15 +143,10 @@ class Drawer:
         lc, y = R.r("licon.1"), R.t("gate_contact_y")
         ex, ey = R.r("licon.8"), R.r("licon.8a")
         lx = R.r("li.5")
-        for i, g in enumerate(pl.gate_x):
+        for g in pl.gate_x:
             self.sq("licon", g, y, lc)
             self.box("poly", g - lc // 2 - ex, y - lc // 2 - ey, g + lc // 2 + ex, y + lc // 2 + ey)
             self.box("li1", g - lc // 2 - lx, y - lc // 2, g + lc // 2 + lx, y + lc // 2)
-            nxt = i + 1
-            if nxt < len(pl.gate_x) and pl.gate_net[nxt] == pl.gate_net[i] and pl.stack_of_gate[nxt] == pl.stack_of_gate[i]:
-                # same net on neighbouring gates: one merged pad
-                self.box("poly", g, y - lc // 2 - ey, pl.gate_x[nxt], y + lc // 2 + ey)
-                self.box("li1", g, y - lc // 2, pl.gate_x[nxt], y + lc // 2)
         npc = R.r("licon.15") + lc // 2
         self.box("npc", 0, y - npc, pl.width, y + npc)
 
@@ -219,9 +209,15 @@ class Drawer:
         R = self.R
         tx0, tp = R.t("track_x")
         ty0, tq = R.t("track_y")
+        lc, gy, lx = R.r("licon.1"), R.t("gate_contact_y"), R.r("li.5")
         for name, (i, j) in self.c.pins.items():
             x, y = tx0 + i * tp, ty0 + j * tq
-            self.sq("li1", x, y, R.t("pin_size"))
+            h = R.t("pin_size") // 2
+            self.sq("li1", x, y, 2 * h)
+            for g in self.pl.gate_x:
+                if abs(x - g) <= lc // 2 + lx - h and abs(y - gy) < lc:
+                    # a pin on a gate pad: the pad grows to hold the whole square, without a notch
+                    self.box("li1", g - lc // 2 - lx, min(gy - lc // 2, y - h), g + lc // 2 + lx, max(gy + lc // 2, y + h))
             template.label(self.ly, self.top, R, "li1_pin", "li1_label", name, x, y)
 
     def draw(self) -> db.Layout:

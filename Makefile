@@ -1,0 +1,52 @@
+# exor-strip: `make` sets up and builds every cell; `make test` runs everything CI runs.
+PYTHON_SYS ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+PYTEST := $(PY) -m pytest
+STAMP := $(VENV)/.installed
+CELLS := $(basename $(notdir $(wildcard cells/exs_hd__*.toml)))
+GDS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all venv cells drc lvs sim corners report check test clean
+
+all: cells
+
+venv: $(STAMP)
+$(STAMP): pyproject.toml
+	$(PYTHON_SYS) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e .
+	$(PY) -c "from exs import tools; m = tools.check_all(); print('missing:', m) if m else None; exit(1 if m else 0)"
+	touch $@
+
+# one cell per job, so `make -j` builds in parallel
+cells: $(GDS)
+build/gds/%.gds: cells/%.toml rules/sky130_hd.toml $(STAMP) $(wildcard exs/*.py)
+	$(PY) -m exs.build $*
+
+# each check alone; pytest drives them
+drc: $(STAMP)
+	$(PYTEST) -m drc tests/test_proof.py
+lvs: $(STAMP)
+	$(PYTEST) -m lvs tests/test_proof.py
+sim: $(STAMP)
+	$(PYTEST) -m sim tests/test_proof.py
+
+# ff and the other corners, outside CI
+corners: cells
+	for c in $(CELLS); do \
+	  $(PY) -c "from exs import extract, paths; extract.extract('$$c', 'rc', cdl=paths.CDL / '$$c.cdl')" && \
+	  $(PY) -m exs.sim $$c --netlist build/extract/$$c/$${c}_rc.spice --corners all || exit 1; done
+
+# reports/cells.md from the results of the checks (runs them first)
+report: $(STAMP)
+	$(PYTEST) -m "drc or lvs or sim" tests/test_proof.py
+	$(PY) -m exs.report
+
+check: $(STAMP)
+	$(PYTEST) tests
+
+test: check
+
+clean:
+	rm -rf build

@@ -1,0 +1,21 @@
+# expect: layer must be poly, li1 or met1, not 'met2'
+# stage: parse
+name = "exs_hd__inv_1"
+inputs = ["A"]
+outputs = ["Y"]
+
+[pins]
+A = [0, 3]
+Y = [1, 5]
+
+[[stack]]
+gates = ["A"]
+n = ["VGND", "Y"]
+p = ["VPWR", "Y"]
+wn = 0.65
+wp = 1.0
+
+[[route]]
+net = "Y"
+layer = "met2"
+path = ["s1.n", "s1.p"]

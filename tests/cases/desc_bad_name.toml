@@ -1,0 +1,21 @@
+# expect: cell name 'inv_1' is not exs_hd__<function>_<drive>
+# stage: parse
+name = "inv_1"
+inputs = ["A"]
+outputs = ["Y"]
+
+[pins]
+A = [0, 3]
+Y = [1, 5]
+
+[[stack]]
+gates = ["A"]
+n = ["VGND", "Y"]
+p = ["VPWR", "Y"]
+wn = 0.65
+wp = 1.0
+
+[[route]]
+net = "Y"
+layer = "li1"
+path = ["s1.n", "s1.p"]

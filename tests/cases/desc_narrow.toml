@@ -1,0 +1,21 @@
+# expect: transistor width 0.3[0-9]* below difftap.2
+# stage: generate
+name = "exs_hd__inv_1"
+inputs = ["A"]
+outputs = ["Y"]
+
+[pins]
+A = [0, 3]
+Y = [1, 5]
+
+[[stack]]
+gates = ["A"]
+n = ["VGND", "Y"]
+p = ["VPWR", "Y"]
+wn = 0.3
+wp = 1.0
+
+[[route]]
+net = "Y"
+layer = "li1"
+path = ["s1.n", "s1.p"]

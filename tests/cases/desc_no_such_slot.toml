@@ -1,0 +1,21 @@
+# expect: point 's7.n' names a slot or gate that does not exist
+# stage: generate
+name = "exs_hd__inv_1"
+inputs = ["A"]
+outputs = ["Y"]
+
+[pins]
+A = [0, 3]
+Y = [1, 5]
+
+[[stack]]
+gates = ["A"]
+n = ["VGND", "Y"]
+p = ["VPWR", "Y"]
+wn = 0.65
+wp = 1.0
+
+[[route]]
+net = "Y"
+layer = "li1"
+path = ["s7.n", "s1.p"]
