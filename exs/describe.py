@@ -64,10 +64,16 @@ def _stack(d: dict, where: str) -> Stack:
         if row[0].startswith("_") or row[-1].startswith("_"):
             raise DescriptionError(f"{where}: the end slots of a stack must be contacted")
     space = d.get("space", [0.0] * len(n))
-    if len(space) != len(n):
+    if not isinstance(space, list) or len(space) != len(n):
         raise DescriptionError(f"{where}: 'space' needs one value per slot")
-    return Stack(gates, n, p, float(_need(d, "wn", where)), float(_need(d, "wp", where)),
-                 [float(s) for s in space])
+    return Stack(gates, n, p, _number(_need(d, "wn", where), f"{where} wn"),
+                 _number(_need(d, "wp", where), f"{where} wp"), [_number(s, f"{where} space") for s in space])
+
+
+def _number(v, where: str) -> float:
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        raise DescriptionError(f"{where}: {v!r} is not a number (um)")
+    return float(v)
 
 
 def _route(d: dict, where: str) -> Route:
@@ -100,6 +106,9 @@ def parse(text: str, source: str) -> Cell:
 
 
 def _check_nets(cell: Cell, source: str) -> None:
+    for name, at in cell.pins.items():
+        if not (isinstance(at, list) and len(at) == 2 and all(isinstance(i, int) and i >= 0 for i in at)):
+            raise DescriptionError(f"{source}: pin {name} must be [track_x index, track_y index], not {at!r}")
     pins = set(cell.inputs) | set(cell.outputs)
     if set(cell.pins) != pins:
         raise DescriptionError(f"{source}: [pins] must place exactly the inputs and outputs {sorted(pins)}")

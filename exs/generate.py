@@ -213,6 +213,8 @@ class Drawer:
         for name, (i, j) in self.c.pins.items():
             x, y = tx0 + i * tp, ty0 + j * tq
             h = R.t("pin_size") // 2
+            if not (h <= x - R.t("li_edge") and x + h + R.t("li_edge") <= self.pl.width and 0 < y - h and y + h < R.t("height")):
+                raise describe.DescriptionError(f"{self.c.name}: pin {name} at track ({i}, {j}) is not inside the cell")
             self.sq("li1", x, y, 2 * h)
             for g in self.pl.gate_x:
                 if abs(x - g) <= lc // 2 + lx - h and abs(y - gy) < lc:

@@ -47,7 +47,10 @@ class Rules:
         """An area rule (um^2) in dbu^2."""
         if name not in AREA_RULES or name not in self.rules:
             raise RuleError(f"rule table has no area rule '{name}'")
-        return round(self.rules[name] / self.dbu ** 2)
+        v = self.rules[name]
+        if isinstance(v, bool) or not isinstance(v, (int, float)):
+            raise RuleError(f"[rules] '{name}': {v!r} is not a number")
+        return round(v / self.dbu ** 2)
 
     def t(self, name: str):
         """A template constant in dbu (a pair for ranges)."""
@@ -55,6 +58,8 @@ class Rules:
 
     def um(self, value: float) -> int:
         """A micron value from a cell description, in dbu, refused if off the manufacturing grid."""
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise RuleError(f"{value!r} is not a number")
         d = round(value / self.dbu)
         if abs(d * self.dbu - value) > 1e-9 or d % self.grid:
             raise RuleError(f"{value} um is off the {self.grid * self.dbu} um manufacturing grid")
@@ -64,12 +69,18 @@ class Rules:
         if name not in table:
             raise RuleError(f"rule table has no '{name}' in [{where}]")
         v = table[name]
-        return [self.um(x) for x in v] if isinstance(v, list) else self.um(v)
+        try:
+            return [self.um(x) for x in v] if isinstance(v, list) else self.um(v)
+        except RuleError as e:
+            raise RuleError(f"[{where}] '{name}': {e}") from None
 
     def layer(self, name: str) -> tuple[int, int]:
         if name not in self.layers:
             raise RuleError(f"rule table has no layer '{name}' in [layers]")
-        return tuple(self.layers[name])
+        v = self.layers[name]
+        if not (isinstance(v, list) and len(v) == 2 and all(isinstance(x, int) for x in v)):
+            raise RuleError(f"[layers] '{name}' must be [layer, datatype], not {v!r}")
+        return tuple(v)
 
 
 def load(path: Path = paths.RULES) -> Rules:
@@ -83,6 +94,8 @@ def load(path: Path = paths.RULES) -> Rules:
         if section not in data:
             raise RuleError(f"rule table {path} has no [{section}] section")
     g = data["grid"]
+    if "dbu" not in g or "manufacturing" not in g:
+        raise RuleError(f"rule table {path}: [grid] needs dbu and manufacturing")
     rules = Rules(dbu=g["dbu"], grid=round(g["manufacturing"] / g["dbu"]), rules=data["rules"],
                   template=data["template"], layers=data["layers"])
     _check(rules)

@@ -116,6 +116,11 @@ def test_off_grid_value(tmp_path, pattern, new, value):
     (_template_line("site"), "site = 0.462\n", "off the 0.005 um manufacturing grid"),
     (_rule_line("li.3"), '"li.3" = 0\n', "rule li.3 must be positive"),
     (_rule_line("m1.6"), '"m1.6" = -0.083\n', "rule m1.6 must be positive"),
+    (_template_line("gate_contact_y"), "gate_contact_y = 1.19\n", "closer than licon.9 to psdm"),
+    (_rule_line("li.3"), '"li.3" = "0.17"\n', "[rules] 'li.3': '0.17' is not a number"),
+    (_rule_line("m1.6"), '"m1.6" = "big"\n', "[rules] 'm1.6': 'big' is not a number"),
+    (_template_line("mcon"), "mcon = [67]\n", "[layers] 'mcon' must be [layer, datatype]"),
+    ("manufacturing = 0.005\n", "", "[grid] needs dbu and manufacturing"),
 ])
 def test_inconsistent_table(tmp_path, pattern, new, why):
     p = _write(tmp_path, _edit(pattern, new))

@@ -1,0 +1,22 @@
+# A width written as text.
+# expect: wn: 'big' is not a number
+# stage: parse
+name = "exs_hd__inv_1"
+inputs = ["A"]
+outputs = ["Y"]
+
+[pins]
+A = [0, 3]
+Y = [1, 5]
+
+[[stack]]
+gates = ["A"]
+n = ["VGND", "Y"]
+p = ["VPWR", "Y"]
+wn = "big"
+wp = 1.0
+
+[[route]]
+net = "Y"
+layer = "li1"
+path = ["s1.n", "s1.p"]

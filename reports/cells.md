@@ -12,6 +12,7 @@ Netlists simulated:
 | cell | netlist | made by |
 |---|---|---|
 | exs_hd__pg_1 | `build/extract/exs_hd__pg_1/exs_hd__pg_1_rc.spice` | Magic-extracted from layout, with R and C ('rc') |
+| exs_hd__pg_2 | `build/extract/exs_hd__pg_2/exs_hd__pg_2_rc.spice` | Magic-extracted from layout, with R and C ('rc') |
 | sky130_fd_sc_hd__ha_1 | `build/extract/sky130_fd_sc_hd__ha_1/sky130_fd_sc_hd__ha_1_rc.spice` | Magic-extracted from layout, with R and C ('rc') |
 
 Both sides were simulated from netlists of the same kind, so the delays compare on the same footing.
@@ -24,6 +25,7 @@ spice netlist (kit). DRC columns are error counts per run.
 | cell | width um | sites | area um² | transistors | Magic wrap | Magic array | KLayout lone | KLayout wrap | KLayout array | LVS | ports | sim corners pass |
 |---|--:|--:|--:|--:|--:|--:|--:|--:|--:|---|---|--:|
 | exs_hd__pg_1 | 6.44 | 14 | 17.5168 | 14 | 0 | 0 | 0 | 0 | 0 | pass | same names and order | 3/3 |
+| exs_hd__pg_2 | 7.82 | 17 | 21.2704 | 18 | 0 | 0 | 0 | 0 | 0 | pass | same names and order | 3/3 |
 | sky130_fd_sc_hd__ha_1 | 4.60 | 10 | 12.5120 | 14 | — | — | — | — | — | — (kit) | — | 3/3 |
 
 ## exs_hd__pg_1 vs sky130_fd_sc_hd__ha_1
@@ -51,3 +53,29 @@ Every arc, delay / transition (ps):
 | B↑ → P↑ (A=0) | 166 / 82 | 158 / 78 | 257 / 144 | 260 / 137 | 245 / 113 | 244 / 108 |
 | B↓ → P↑ (A=1) | 261 / 81 | 320 / 80 | 443 / 143 | 555 / 140 | 363 / 111 | 493 / 112 |
 | B↑ → P↓ (A=1) | 202 / 40 | 246 / 47 | 307 / 52 | 394 / 62 | 308 / 61 | 403 / 73 |
+
+## exs_hd__pg_2 vs sky130_fd_sc_hd__ha_1
+
+Worst delay per output (ps) over all arcs into it; ratio = ours / kit (below 1: ours is faster).
+
+| output | tt_027C_1v80 ours | kit | ratio | ss_n40C_1v60 ours | kit | ratio | ss_125C_1v60 ours | kit | ratio |
+|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|
+| G | 188 | 231 | 0.81 | 314 | 387 | 0.81 | 257 | 343 | 0.75 |
+| P | 294 | 328 | 0.90 | 483 | 599 | 0.81 | 415 | 523 | 0.79 |
+
+Every arc, delay / transition (ps):
+
+| arc | tt_027C_1v80 ours | kit | ss_n40C_1v60 ours | kit | ss_125C_1v60 ours | kit |
+|---|--:|--:|--:|--:|--:|--:|
+| A↓ → G↓ (B=1) | 176 / 38 | 231 / 58 | 293 / 53 | 387 / 79 | 235 / 55 | 343 / 88 |
+| A↑ → G↑ (B=1) | 168 / 58 | 180 / 88 | 253 / 94 | 294 / 150 | 251 / 84 | 279 / 121 |
+| B↓ → G↓ (A=1) | 188 / 39 | 213 / 55 | 314 / 54 | 355 / 76 | 251 / 56 | 316 / 85 |
+| B↑ → G↑ (A=1) | 169 / 58 | 180 / 87 | 257 / 94 | 289 / 150 | 257 / 84 | 273 / 121 |
+| A↓ → P↓ (B=0) | 243 / 52 | 328 / 68 | 455 / 74 | 599 / 93 | 341 / 74 | 523 / 105 |
+| A↑ → P↑ (B=0) | 151 / 54 | 171 / 79 | 230 / 91 | 274 / 139 | 229 / 78 | 264 / 110 |
+| A↓ → P↑ (B=1) | 294 / 57 | 326 / 79 | 482 / 94 | 573 / 139 | 415 / 81 | 501 / 110 |
+| A↑ → P↓ (B=1) | 235 / 34 | 247 / 47 | 362 / 47 | 400 / 62 | 355 / 51 | 409 / 73 |
+| B↓ → P↓ (A=0) | 260 / 52 | 312 / 68 | 482 / 75 | 573 / 93 | 366 / 74 | 495 / 105 |
+| B↑ → P↑ (A=0) | 163 / 56 | 158 / 78 | 243 / 94 | 260 / 137 | 247 / 81 | 244 / 108 |
+| B↓ → P↑ (A=1) | 288 / 55 | 320 / 80 | 483 / 92 | 555 / 140 | 404 / 79 | 493 / 112 |
+| B↑ → P↓ (A=1) | 237 / 34 | 246 / 47 | 367 / 47 | 394 / 62 | 361 / 51 | 403 / 73 |

@@ -1,0 +1,106 @@
+# exor-strip
+
+An add-on standard-cell library for SKY130 that drops into `sky130_fd_sc_hd` rows: the XOR-heavy
+ends of a parallel-prefix adder and, later, the prefix node itself. Every layout is generated from a
+short cell description by klayout.db Python that reads one rule table; every schematic is written
+by hand; every cell is proven clean in DRC and LVS and simulated after extraction.
+
+Cells so far:
+
+| cell | function | sites | transistors |
+|---|---|--:|--:|
+| `exs_hd__pg_1` | G = A & B, P = A ^ B | 14 | 14 |
+| `exs_hd__pg_2` | the same, twice the output drive | 17 | 18 |
+
+![exs_hd__pg_1](reports/exs_hd__pg_1.png)
+
+*exs_hd__pg_1 (rendered by `python -m exs.build` into `build/png/`): nwell (tan), diff (green),
+poly (red), li1 (violet), met1 (blue), contacts dark.*
+
+## Set-up and use
+
+Needs the machine's tools on PATH (magic, netgen, ngspice, klayout, openroad, sta, yosys, iverilog)
+and `PDK_ROOT` pointing at the folder holding `sky130A`; Python 3.11. Two commands:
+
+```sh
+make            # creates .venv, installs the pinned Python deps, rebuilds every cell (build/gds, build/png)
+make test       # everything CI runs (.ci/run calls exactly this)
+```
+
+Other targets, each a step of the proof that pytest drives: `make drc`, `make lvs`, `make sim`
+(tt 27 C, ss -40 C, ss 125 C), `make corners` (ff, sf, fs and tt at -40/125 C; outside CI),
+`make report` (runs the checks, then writes `reports/cells.md`), `make clean`.
+Build outputs go under `build/` and are never committed. A missing tool or `PDK_ROOT` stops the
+set-up with its name.
+
+CI wall time for `make test` from a fresh clone (venv creation included), on this machine:
+see the table below.
+
+| machine | wall time |
+|---|--:|
+| 8 cores | MEASURED_8 |
+| 2 cores (`taskset -c 0,1`) | MEASURED_2 |
+
+## How a cell is made
+
+- `rules/sky130_hd.toml` is the one rule table: every width, spacing, enclosure and area keyed by
+  its SKY130 rule name, the hd template constants (measured from the kit: rails, wells, implants,
+  edge distances, tracks) and the layer map. `exs/rules.py` refuses a table with a rule missing,
+  off grid or contradicting itself. No geometry number lives in the code (a test checks).
+- `cells/<cell>.toml` is a stick diagram: stacks of shared diffusion (the gate nets, and the net of
+  each source/drain slot in the nfet and pfet rows), routes on poly/li1/met1 between named points,
+  and pins on hd li1 track crossings. `exs/generate.py` places gates at the rule-minimum pitch,
+  contacts every slot, draws the routes, and `exs/template.py` adds the hd frame.
+- The hd template is matched: height 2.72, width a multiple of the 0.46 unithd site, met1 rails
+  0.48 wide on y=0 and 2.72 with li1 under them, nwell/hvtp/nsdm/psdm edges where hd has them (so
+  our cells abut hd cells in either order), areaid.standardc (81/4) exactly on the cell box, pins
+  on the pin purpose with their labels (VPWR, VGND on met1; VPB on nwell; VNB on pwell). No taps in
+  the cells: rows use the kit's `sky130_fd_sc_hd__tapvpwrvgnd_1`.
+- Pull-ups are `sky130_fd_pr__pfet_01v8_hvt`, pull-downs `sky130_fd_pr__nfet_01v8`, W >= 0.36 um.
+- `cdl/<cell>.cdl` is the hand-written schematic, `verilog/<cell>.v` the functional model.
+
+### The pg generator
+
+Topology (stated in `cdl/exs_hd__pg_1.cdl`): one shared input stage `n1 = NAND2(A, B)`; then
+`G = INV(n1)`, and `xn = OAI21(A, B, n1) = ~((A | B) & n1)`, which is XNOR, so `P = INV(xn)`.
+Both outputs are buffered by an inverter; drive 2 doubles both output inverters (two fingers).
+`reports/drive_pg.md` shows that drive 2 at twice the load gives drive 1's output transition.
+
+## The proof of a cell
+
+All driven by pytest (`tests/test_proof.py`), parametrized over every cell in `cells/`:
+
+1. The GDS is rebuilt from the description.
+2. Magic `drc(full)` (count on the flattened top after `drc catchup`): 0 with the cell between two
+   kit taps, and 0 on an abutment array of two rows, the second mirrored (FS) and sharing the VPWR
+   rail, in which every new cell abuts itself, every other new cell and kit `inv_1`/`xor2_1` on
+   both sides, with taps at the row ends (`exs/arrays.py`).
+3. The kit's KLayout deck `sky130A_mr.drc` with feol, beol and offgrid on: 0 on the lone cell, the
+   wrap and the array.
+4. Magic extraction with the CDL's port order; netgen LVS against the hand CDL: "Circuits match
+   uniquely" and no property errors and a clean json; plus the port names and order, compared
+   separately since netgen matches pins by name.
+5. ngspice on the Magic-extracted netlist with parasitic R and C, one session per corner running
+   every input vector and every single-input transition; each output level is compared with the
+   Verilog model run by iverilog on the same vectors, and must be within 10 % of VDD of its rail
+   (`exs.sim.LEVEL_TOL`). Delay per arc goes to `reports/cells.md`.
+6. Damage tests (`tests/test_damage.py`), made at test time on copies of the real cells: a li1
+   spacing cut below li.3 (caught by both decks), the only contact of a node removed (LVS), an
+   inner met1 net cut (LVS and simulation).
+
+`reports/cells.md` holds the per-cell table (area, sites, DRC counts, LVS, delay of every arc per
+corner at 100 ps slew and 5 fF) with `sky130_fd_sc_hd__ha_1`, extracted and simulated the same way,
+side by side.
+
+## Layout of the tree
+
+```
+rules/sky130_hd.toml   the rule table          cells/*.toml   cell descriptions
+exs/                   the package: rules, describe, generate, template, build, picture,
+                       arrays + drc, extract + lvs, sim, report, drive, tools, paths; tcl/ for Magic
+cdl/  verilog/         hand schematics, functional models
+reports/               measured results (regenerated by make report / python -m exs.drive pg)
+tests/                 pytest; tests/cases/ holds the inputs we wrote
+```
+
+The kit is read from `$PDK_ROOT` at run time; nothing of it is copied here.
