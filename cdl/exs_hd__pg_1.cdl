@@ -6,9 +6,9 @@
 *   P  = INV(xn)                propagate
 * 14 transistors; nfets sky130_fd_pr__nfet_01v8, pfets sky130_fd_pr__pfet_01v8_hvt, L = 0.15 um.
 .SUBCKT exs_hd__pg_1 A B VGND VNB VPB VPWR G P
-* NAND2: series pull-down, parallel pull-up
-XNA n1 A m VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XNB m B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+* NAND2: series pull-down (A at the ground end), parallel pull-up
+XNA m A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNB n1 B m VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XPA n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 XPB n1 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 * G inverter

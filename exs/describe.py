@@ -27,7 +27,7 @@ class Stack:
     p: list[str]
     wn: float
     wp: float
-    space: list[float]    # extra room (um) between each slot and its gate(s), beyond the rule minimum
+    space: list[float]    # extra room (um) on each slot's gate side (inner slots: on the left), beyond the minimum
 
 
 @dataclass
@@ -47,6 +47,7 @@ class Cell:
     routes: list[Route]
     pins: dict            # pin -> [track_x index, track_y index]
     sites: int | None = None
+    bare: list[int] = field(default_factory=list)   # gates without a contact (joined by a poly route)
 
 
 def _need(d: dict, key: str, where: str):
@@ -100,7 +101,10 @@ def parse(text: str, source: str) -> Cell:
     stacks = [_stack(s, f"{source} stack {i}") for i, s in enumerate(_need(d, "stack", source))]
     routes = [_route(r, f"{source} route {i}") for i, r in enumerate(d.get("route", []))]
     cell = Cell(name, list(_need(d, "inputs", source)), list(_need(d, "outputs", source)),
-                stacks, routes, dict(_need(d, "pins", source)), d.get("sites"))
+                stacks, routes, dict(_need(d, "pins", source)), d.get("sites"), d.get("bare", []))
+    n_gates = sum(len(s.gates) for s in stacks)
+    if not all(isinstance(g, int) and 0 <= g < n_gates for g in cell.bare):
+        raise DescriptionError(f"{source}: 'bare' lists gate indices 0..{n_gates - 1}, got {cell.bare}")
     _check_nets(cell, source)
     return cell
 

@@ -26,6 +26,7 @@ def place(cell: Cell, R: Rules) -> Placed:
     L, lc = R.t("gate_l"), R.r("licon.1")
     to_gate = lc // 2 + R.r("licon.11a") + L // 2          # contacted slot centre -> gate centre
     pad_pitch = max(lc + 2 * R.r("licon.8") + R.r("poly.2"), lc + 2 * R.r("li.5") + R.r("li.3"))
+    one_pad = lc // 2 + R.r("licon.8") + R.r("poly.2") + L // 2     # a contacted gate beside a bare one
     end = lc // 2 + R.r("licon.5a")                           # end slot centre -> diffusion edge
     slot_x, gate_x, slot_net, gate_net = [], [], [], []
     right = -R.r("difftap.3") + R.t("diff_edge")              # so the first stack starts at diff_edge
@@ -38,9 +39,11 @@ def place(cell: Cell, R: Rules) -> Placed:
             if k == 0:
                 gx = x + to_gate + R.um(st.space[0])
             else:
-                gap = max(2 * to_gate if contacted else L + R.r("poly.2"), pad_pitch) + R.um(st.space[k])
-                gx = gate_x[-1] + gap
-                slot_x[-1] = (gate_x[-1] + gx) // 2
+                pads = (len(gate_x) - 1 not in cell.bare) + (len(gate_x) not in cell.bare)
+                least = 2 * to_gate if contacted else L + R.r("poly.2")
+                least = max(least, (0, one_pad, pad_pitch)[pads])
+                gx = gate_x[-1] + least + R.um(st.space[k])
+                slot_x[-1] = gx - least // 2       # extra room goes between the slot and the gate on its left
             gate_x.append(gx)
             gate_net.append(g)
         x = gate_x[-1] + to_gate + R.um(st.space[-1])
@@ -143,7 +146,9 @@ class Drawer:
         lc, y = R.r("licon.1"), R.t("gate_contact_y")
         ex, ey = R.r("licon.8"), R.r("licon.8a")
         lx = R.r("li.5")
-        for g in pl.gate_x:
+        for i, g in enumerate(pl.gate_x):
+            if i in self.c.bare:
+                continue
             self.sq("licon", g, y, lc)
             self.box("poly", g - lc // 2 - ex, y - lc // 2 - ey, g + lc // 2 + ex, y + lc // 2 + ey)
             self.box("li1", g - lc // 2 - lx, y - lc // 2, g + lc // 2 + lx, y + lc // 2)
@@ -185,9 +190,9 @@ class Drawer:
     def routes(self):
         R = self.R
         for r in self.c.routes:
-            if r.layer == "poly":       # as tall as a gate-contact pad
+            if r.layer == "poly":       # as tall as a gate-contact pad, flush with the end gates
                 half = R.r("licon.1") // 2 + R.r("licon.8a")
-                ext = R.r("licon.1") // 2 + R.r("licon.8")
+                ext = R.t("gate_l") // 2
             elif r.layer == "li1":
                 half, ext = R.r("li.1") // 2, R.r("li.1") // 2
             else:

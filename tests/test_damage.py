@@ -186,15 +186,15 @@ def test_only_contact_removed_fails_lvs(which, real_gds, drawer, R, tmp_path):
 
 def cut_xn(drawer, cell: db.Cell, R) -> db.Box:
     """Cut the xn met1 route between the P inverter's gate contact and the OAI pull-down drain: a gap of
-    m1.2 across the vertical wire, midway between the gate mcon and the wire's lower corner."""
+    m1.2 across the vertical wire, midway between the gate mcon and the wire's corner above or below it."""
     r = route(drawer, "xn", "met1")
     g = f"g{drawer.pl.gate_net.index('xn')}"
     assert g in r.mcon
     gx, gy = drawer.point(g)
     corner = [drawer.point(p) for p in r.path if p.startswith(f"{g}@")]
-    low = min((xy for xy in corner if xy[1] < gy), key=lambda xy: gy - xy[1])
-    assert low[0] == gx
-    y = (gy + low[1]) // 2
+    bend = min((xy for xy in corner if xy[1] != gy), key=lambda xy: abs(gy - xy[1]))
+    assert bend[0] == gx
+    y = (gy + bend[1]) // 2
     gap, half = R.r("m1.2"), R.r("ct.1") // 2 + R.r("m1.5") + R.r("m1.2")
     box = db.Box(gx - half, y - gap // 2, gx + half, y + gap // 2)
     li = layer_of(cell, R, "met1")
@@ -253,7 +253,10 @@ def test_undamaged_copy_passes_simulation(cut_runs):
 def test_cut_fails_simulation(cut_runs):
     r = cut_runs["bad_sim"]
     assert not r["pass"]
-    # the cut leaves P's inverter gate pulled up only: P is wrong where A != B (P expected 1)
+    # the cut floats the P inverter's gate: P is wrong, G (which never sees xn) stays right
+    vdd, tol = r["corner"]["vdd"], r["level_tol"]
     wrong = [v for v in r["vectors"] if not v["pass"]]
-    assert wrong and all(v["expected"]["P"] == 1 for v in wrong)
-    assert all(v["pass"] for v in r["vectors"] if v["expected"]["P"] == 0)
+    assert wrong
+    for v in r["vectors"]:
+        assert abs(v["levels"]["G"] - vdd * v["expected"]["G"]) <= tol * vdd
+    assert all(abs(v["levels"]["P"] - vdd * v["expected"]["P"]) > tol * vdd for v in wrong)
