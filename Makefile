@@ -7,9 +7,9 @@ STAMP := $(VENV)/.installed
 CELLS := $(basename $(notdir $(wildcard cells/exs_hd__*.toml)))
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv cells drc lvs sim corners report check test clean
+.PHONY: all venv cells views lef blackbox kitxor drc lvs sim corners report check test clean
 
-all: cells
+all: cells views
 
 venv: $(STAMP)
 $(STAMP): pyproject.toml
@@ -23,6 +23,17 @@ $(STAMP): pyproject.toml
 cells: $(GDS)
 build/gds/%.gds: cells/%.toml rules/sky130_hd.toml $(STAMP) $(wildcard exs/*.py)
 	$(PY) -m exs.build $*
+
+# library views made from the layouts and models: lef/exs_hd.lef, verilog/exs_hd.blackbox.v
+views: lef blackbox
+	$(PY) -m exs.views
+lef: cells
+	$(PY) -m exs.lef --install
+blackbox: $(STAMP)
+	$(PY) -m exs.views blackbox --install
+# no cell of ours equals a kit cell of its width (KLayout XOR)
+kitxor: cells
+	$(PY) -m exs.kitxor
 
 # each check alone; pytest drives them
 drc: $(STAMP)

@@ -13,7 +13,11 @@ from . import paths
 
 POWER = {"n": "VGND", "p": "VPWR"}
 CELL_NAME = re.compile(r"^exs_hd__[a-z0-9]+_[0-9]+$")
-POINT = re.compile(r"^(?:(?P<slot>s\d+)\.(?P<row>[np])|(?P<gate>g\d+)|(?P<ref>[sgt]\d+|-?\d+(?:\.\d+)?)@(?P<y>-?\d+(?:\.\d+)?))$")
+NUM = r"\d+(?:\.\d+)?"
+# s3.n / s3.p (a slot's contact strap), g2 (a gate's contact), or X@Y where X is a slot, gate or track
+# with an optional offset (g3+0.42), or a number; all in um
+POINT = re.compile(rf"^(?:(?P<slot>s\d+)\.(?P<row>[np])|(?P<gate>g\d+)|"
+                   rf"(?:(?P<ref>[sgt]\d+)(?P<off>[+-]{NUM})?|(?P<x>-?{NUM}))@(?P<y>-?{NUM}))$")
 
 
 class DescriptionError(ValueError):
@@ -84,7 +88,7 @@ def _route(d: dict, where: str) -> Route:
     r = Route(_need(d, "net", where), layer, list(_need(d, "path", where)), list(d.get("mcon", [])))
     for pt in r.path + r.mcon:
         if not POINT.match(pt):
-            raise DescriptionError(f"{where}: bad point {pt!r} (use s3.n, s3.p, g2, s3@1.53, g2@0.51, t4@1.19, 1.2@0.85)")
+            raise DescriptionError(f"{where}: bad point {pt!r} (use s3.n, s3.p, g2, s3@1.53, g2-0.21@0.51, t4@1.19, 1.2@0.85)")
     if len(r.path) < 1:
         raise DescriptionError(f"{where}: empty path")
     return r

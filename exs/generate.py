@@ -169,14 +169,12 @@ class Drawer:
             if m["gate"]:
                 return pl.gate_x[int(m["gate"][1:])], R.t("gate_contact_y")
             ref, y = m["ref"], R.um(float(m["y"]))
-            if ref[0] == "s":
-                return pl.slot_x[int(ref[1:])], y
-            if ref[0] == "g":
-                return pl.gate_x[int(ref[1:])], y
-            if ref[0] == "t":
-                tx0, tp = R.t("track_x")
-                return tx0 + int(ref[1:]) * tp, y
-            return R.um(float(ref)), y
+            if ref is None:
+                return R.um(float(m["x"])), y
+            off = R.um(abs(float(m["off"]))) * (-1 if m["off"][0] == "-" else 1) if m["off"] else 0
+            i = int(ref[1:])
+            tx0, tp = R.t("track_x")
+            return {"s": lambda: pl.slot_x[i], "g": lambda: pl.gate_x[i], "t": lambda: tx0 + i * tp}[ref[0]]() + off, y
         except IndexError:
             raise describe.DescriptionError(f"{self.c.name}: point {text!r} names a slot or gate that does not exist") from None
 

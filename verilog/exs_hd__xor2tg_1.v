@@ -1,0 +1,7 @@
+// exs_hd__xor2tg_1: xor2 (transmission-gate form), drive 1 -- functional model (no power pins)
+`timescale 1ns / 1ps
+module exs_hd__xor2tg_1 (A, B, X);
+    input  A, B;
+    output X;
+    assign X = A ^ B;
+endmodule
