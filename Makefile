@@ -7,9 +7,9 @@ STAMP := $(VENV)/.installed
 CELLS := $(basename $(notdir $(wildcard cells/exs_hd__*.toml)))
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv cells views lef blackbox kitxor drc lvs sim corners report check test clean
+.PHONY: all venv cells views lef blackbox kitxor lib calibrate compare drc lvs sim corners report check test clean
 
-all: cells views
+all: cells views lib
 
 venv: $(STAMP)
 $(STAMP): pyproject.toml
@@ -35,6 +35,16 @@ blackbox: $(STAMP)
 kitxor: cells
 	$(PY) -m exs.kitxor
 
+# Liberty per CI corner from our own ngspice benches (committed in lib/; a test checks it equals a rebuild)
+lib: $(STAMP)
+	$(PY) -m exs.liberty --out lib
+# the benches on the kit's xor2_1 against its tables: reports/calibration.md
+calibrate: $(STAMP)
+	$(PY) -m exs.char.calibrate
+# our XOR family against hd xor2/xnor2 from both Liberty sets: reports/compare_xor.md
+compare: $(STAMP)
+	$(PY) -m exs.compare
+
 # each check alone; pytest drives them
 drc: $(STAMP)
 	$(PYTEST) -m drc tests/test_proof.py
@@ -48,11 +58,12 @@ corners: cells
 	for c in $(CELLS); do \
 	  $(PY) -c "from exs import extract, paths; extract.extract('$$c', 'rc', cdl=paths.CDL / '$$c.cdl')" && \
 	  $(PY) -m exs.sim $$c --netlist build/extract/$$c/$${c}_rc.spice --corners all || exit 1; done
+	$(PY) -m exs.liberty --corners extra
 
 # reports/cells.md from the results of the checks (runs them first)
 report: $(STAMP)
 	$(PYTEST) -m "drc or lvs or sim" tests/test_proof.py
-	$(PY) -m exs.report
+	$(PY) -m exs.report exs_hd__pg_1 exs_hd__pg_2
 
 check: $(STAMP)
 	$(PYTEST) tests

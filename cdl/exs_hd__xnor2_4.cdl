@@ -7,19 +7,19 @@
 * XOR core (as exs_hd__xor2_1): xc = A ^ B
 *   An = INV(A), Bn = INV(B)
 *   pull-down: xc-A-m-B-VGND  ||  xc-An-m2-Bn-VGND
-*   pull-up:   VPWR-A-j-Bn-xc ||  VPWR-B-j2-An-xc
+*   pull-up:   VPWR-(A || B)-k-(An || Bn)-xc
 XNIA An A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XPIA An A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 XNIB Bn B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XPIB Bn B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-XNA m A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XNB xc B m VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNA xc A m VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNB m B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XNAN xc An m2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XNBN m2 Bn VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XPA j A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-XPBN xc Bn j VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-XPB j2 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-XPAN xc An j2 VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XPA k A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XPB k B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XPAN xc An k VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XPBN xc Bn k VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 * output inverter, 4 fingers: Y = INV(xc)
 XNO0 Y xc VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XPO0 Y xc VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15

@@ -16,7 +16,7 @@ ARRAY_TOP = "exs_array"
 
 
 def kit_gds() -> Path:
-    return tools.kit_file(f"{tools.HD}/gds/sky130_fd_sc_hd.gds")
+    return tools.kit_file(tools.HD_GDS)
 
 
 def _read(gds: Path) -> db.Layout:

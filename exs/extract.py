@@ -83,3 +83,20 @@ def extract(cell: str, mode: str, gds: Path | None = None, cdl: Path | None = No
             raise tools.ToolError(f"{cell}: magic {mode} extraction failed: {why}, see {workdir / f'{cell}_{mode}.log'}")
         shutil.move(produced, out)
     return out
+
+
+def extract_kit(kit_cell: str, mode: str = "rc") -> Path:
+    """A sky130_fd_sc_hd cell Magic-extracted from the kit GDS, with the port order of its .subckt in the
+    kit spice netlist: build/extract/<kit_cell>/<kit_cell>_<mode>.spice, extracted once."""
+    d = paths.build_dir("extract", kit_cell)
+    out = d / f"{kit_cell}_{mode}.spice"
+    if out.is_file():
+        return out
+    block = subckt_block(tools.kit_file(tools.HD_SPICE).read_text(), kit_cell)
+    if not block:
+        raise tools.ToolError(f"no .subckt {kit_cell} in $PDK_ROOT/sky130A/{tools.HD_SPICE}")
+    with tempfile.TemporaryDirectory(dir=d) as tmp:
+        cdl = Path(tmp) / f"{kit_cell}.cdl"
+        cdl.write_text(f"* {kit_cell} ports, from $PDK_ROOT/sky130A/{tools.HD_SPICE}\n" + "\n".join(block) + "\n")
+        return extract(kit_cell, mode, gds=tools.kit_file(tools.HD_GDS), cdl=cdl, workdir=d)
+

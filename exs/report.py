@@ -12,7 +12,6 @@ import json
 import os
 import re
 import sys
-import tempfile
 from pathlib import Path
 
 import jinja2
@@ -21,8 +20,8 @@ from . import paths, rules, tools
 
 KIT_CELL = "sky130_fd_sc_hd__ha_1"
 KIT_RENAME = {"COUT": "G", "SUM": "P"}      # kit output names -> ours
-KIT_GDS = f"{tools.HD}/gds/sky130_fd_sc_hd.gds"
-KIT_SPICE = f"{tools.HD}/spice/sky130_fd_sc_hd.spice"
+KIT_GDS = tools.HD_GDS
+KIT_SPICE = tools.HD_SPICE
 DRC_RUNS = ("magic/wrap", "magic/array", "klayout/lone", "klayout/wrap", "klayout/array")
 TEMPLATE = "cells.md.j2"
 OUT = paths.REPORTS / "cells.md"
@@ -120,27 +119,16 @@ def netlist_kind(netlist: str) -> str:
 # ---------------------------------------------------------------- the kit reference (runs tools)
 
 
-def kit_netlist_dir() -> Path:
-    return paths.build_dir("extract", KIT_CELL)
-
-
 def kit_reference(corners: list[str], slew_ps: float, load_ff: float, progress=print) -> Path:
     """Extract the kit cell ('rc', from the kit GDS) and simulate it at corners unless build/ already holds
     results from that netlist at that slew and load; write build/kit/<kit>.json (size, transistors).
     Falls back to the kit spice netlist if the extraction fails; the report then says so."""
     from . import extract, sim
-    d = kit_netlist_dir()
-    netlist = d / f"{KIT_CELL}_rc.spice"
-    if not netlist.is_file():
-        try:
-            with tempfile.TemporaryDirectory(dir=d) as tmp:
-                block = extract.subckt_block(tools.kit_file(KIT_SPICE).read_text(), KIT_CELL)
-                cdl = Path(tmp) / f"{KIT_CELL}.cdl"
-                cdl.write_text(f"* {KIT_CELL} ports, from $PDK_ROOT/sky130A/{KIT_SPICE}\n" + "\n".join(block) + "\n")
-                extract.extract(KIT_CELL, "rc", gds=tools.kit_file(KIT_GDS), cdl=cdl, workdir=d)
-        except tools.ToolError as e:
-            progress(f"{KIT_CELL}: rc extraction failed, falling back to the kit spice netlist: {e}")
-            netlist = tools.kit_file(KIT_SPICE)
+    try:
+        netlist = extract.extract_kit(KIT_CELL, "rc")
+    except tools.ToolError as e:
+        progress(f"{KIT_CELL}: rc extraction failed, falling back to the kit spice netlist: {e}")
+        netlist = tools.kit_file(KIT_SPICE)
     sim_dir = paths.build_dir("sim", KIT_CELL)
     stale = []
     for c in corners:

@@ -44,7 +44,7 @@ SAMPLE_PS = 20.0
 MAX_STEP_PS = 1.0      # transient max step (<= output transition / 50)
 POWER = ("VGND", "VNB", "VPB", "VPWR")
 MODEL_LIB = "libs.tech/combined/sky130.lib.spice"
-KIT_SPICE = f"{tools.HD}/spice/sky130_fd_sc_hd.spice"
+KIT_SPICE = tools.HD_SPICE
 KIT_VERILOG = (f"{tools.HD}/verilog/primitives.v", f"{tools.HD}/verilog/sky130_fd_sc_hd.v")
 
 

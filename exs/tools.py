@@ -37,6 +37,8 @@ def kit_file(rel: str) -> Path:
 
 
 HD = "libs.ref/sky130_fd_sc_hd"
+HD_GDS = f"{HD}/gds/sky130_fd_sc_hd.gds"
+HD_SPICE = f"{HD}/spice/sky130_fd_sc_hd.spice"
 
 
 def run(cmd: list[str], cwd: Path, log: str, env: dict | None = None, timeout: int = 1800) -> str:

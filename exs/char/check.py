@@ -1,0 +1,291 @@
+"""Checks of the Liberty views: parse, pg pins, functions against the Verilog model, one arc per cell
+re-simulated between table indices against the interpolated table, and OpenSTA linking our cells
+with the kit's in a chain. Each returns a list of problems (empty: pass)."""
+import itertools
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from exs import paths, sim, tools
+from exs.char import bench, canon, cell as cellmod, corners as cornermod, delay, hdconv
+
+PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+RESIM_TOL = 0.10
+RESIM_TMAX_PS = 1.0
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def parse(path: Path):
+    """The library group (liberty-parser); raises on a syntax error."""
+    return parse_text(Path(path).read_text())
+
+
+def parse_text(text: str):
+    from liberty.parser import parse_liberty
+    return parse_liberty(text)
+
+
+def _s(x) -> str:
+    return str(x).strip('"')
+
+
+def cells(lib) -> dict:
+    return {_s(c.args[0]): c for c in lib.get_groups("cell")}
+
+
+def pg_problems(lib) -> list[str]:
+    out = []
+    for name, c in cells(lib).items():
+        got = {_s(p.args[0]): _s(p["pg_type"]) for p in c.get_groups("pg_pin")}
+        if got != PG_TYPES:
+            out.append(f"{name}: pg pins {got}, expected {PG_TYPES}")
+    return out
+
+
+def eval_function(expr: str, values: dict[str, int]) -> int:
+    """A Liberty function string evaluated at values: ! (also a trailing '), &, space or * as AND,
+    ^, | or + as OR, parentheses; precedence ! > & > ^ > |."""
+    toks = re.findall(r"[A-Za-z_]\w*|[!&|^()*+']", expr)
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else None
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return toks[pos - 1]
+
+    def primary():
+        t = take()
+        if t == "!":
+            return 1 - primary()
+        if t == "(":
+            v = orx()
+            if take() != ")":
+                raise ValueError(f"unbalanced parentheses in {expr!r}")
+        elif t in values:
+            v = values[t]
+        elif t in ("0", "1"):
+            v = int(t)
+        else:
+            raise ValueError(f"unknown name {t!r} in {expr!r}")
+        while peek() == "'":
+            take()
+            v = 1 - v
+        return v
+
+    def andx():
+        v = primary()
+        while peek() in ("&", "*") or (peek() not in (None, ")", "|", "+", "^")):
+            if peek() in ("&", "*"):
+                take()
+            v &= primary()
+        return v
+
+    def xorx():
+        v = andx()
+        while peek() == "^":
+            take()
+            v ^= andx()
+        return v
+
+    def orx():
+        v = xorx()
+        while peek() in ("|", "+"):
+            take()
+            v |= xorx()
+        return v
+
+    v = orx()
+    if pos != len(toks):
+        raise ValueError(f"trailing tokens in {expr!r}")
+    return v
+
+
+def function_problems(lib, cell_names: list[str]) -> list[str]:
+    """Every output function against the cell's Verilog model (iverilog), over every input state."""
+    out = []
+    cs = cells(lib)
+    for name in cell_names:
+        if name not in cs:
+            out.append(f"{name}: not in the Liberty")
+            continue
+        pins = sim.pins(paths.CDL / f"{name}.cdl", name)
+        states = list(itertools.product((0, 1), repeat=len(pins.inputs)))
+        work = paths.build_dir("char", name) / "check"
+        work.mkdir(parents=True, exist_ok=True)
+        levels = sim.expected(name, states, pins, None, work)
+        for p in cs[name].get_groups("pin"):
+            if _s(p["direction"]) != "output":
+                continue
+            o, f = _s(p.args[0]), _s(p["function"])
+            for st, lv in zip(states, levels):
+                if eval_function(f, dict(zip(pins.inputs, st))) != lv[o]:
+                    out.append(f"{name}: {o} = {f} gives the wrong value at {dict(zip(pins.inputs, st))}")
+                    break
+    return out
+
+
+# ---------------------------------------------------------------- tables
+
+
+def interpolate(index_1, index_2, values, x: float, y: float) -> float:
+    """Bilinear interpolation in a Liberty table (linear extrapolation outside, as STA tools do)."""
+    i1, i2, v = np.asarray(index_1, float).ravel(), np.asarray(index_2, float).ravel(), np.asarray(values, float)
+    i = int(np.clip(np.searchsorted(i1, x) - 1, 0, len(i1) - 2))
+    j = int(np.clip(np.searchsorted(i2, y) - 1, 0, len(i2) - 2))
+    a = (x - i1[i]) / (i1[i + 1] - i1[i])
+    b = (y - i2[j]) / (i2[j + 1] - i2[j])
+    return float((1 - a) * (1 - b) * v[i, j] + a * (1 - b) * v[i + 1, j] + (1 - a) * b * v[i, j + 1] + a * b * v[i + 1, j + 1])
+
+
+def timing_groups(cell_group) -> list[dict]:
+    """[{output, pin, sense, when, tables: {name: (index_1, index_2, values)}}] in Liberty order."""
+    out = []
+    for p in cell_group.get_groups("pin"):
+        for tg in p.get_groups("timing"):
+            tabs = {}
+            for t in TABLES:
+                g = tg.get_group(t)
+                tabs[t] = (g.get_array("index_1").ravel(), g.get_array("index_2").ravel(), g.get_array("values"))
+            out.append({"output": _s(p.args[0]), "pin": _s(tg["related_pin"]), "sense": _s(tg["timing_sense"]),
+                        "when": _s(tg["when"]) if tg.get("when") is not None else "", "tables": tabs})
+    return out
+
+
+def power_groups(cell_group) -> list[dict]:
+    out = []
+    for p in cell_group.get_groups("pin"):
+        for ip in p.get_groups("internal_power"):
+            tabs = {}
+            for t in ("rise_power", "fall_power"):
+                g = ip.get_group(t)
+                tabs[t] = (g.get_array("index_1").ravel(), g.get_array("index_2").ravel(), g.get_array("values"))
+            out.append({"output": _s(p.args[0]), "pin": _s(ip["related_pin"]),
+                        "when": _s(ip["when"]) if ip.get("when") is not None else "", "tables": tabs})
+    return out
+
+
+def _side_of(when: str, info, pin: str, output: str, sense: str):
+    """The side state of a timing group: from its when, or the only one that sensitises it."""
+    cands = [g for g in info.groups if g.output == output and g.pin == pin and g.sense == sense]
+    if when:
+        cands = [g for g in cands if g.when == when]
+    if len(cands) != 1:
+        raise tools.ToolError(f"{info.name}: {pin}->{output} {sense} {when!r} matches {len(cands)} side states")
+    return cands[0]
+
+
+def resimulate(name: str, netlist: Path, corner: str, lib_cell, work: Path, group_index: int = 0) -> dict:
+    """Re-simulate timing group `group_index` of lib_cell at a point between its index values 3 and 4
+    (geometric middle in both axes; every output loaded at the same place of its own axis); return
+    {table: (simulated ns, interpolated ns, relative error)}."""
+    work.mkdir(parents=True, exist_ok=True)
+    netlist = canon.canonical(netlist, work)
+    info = cellmod.load(name, netlist, None, work)
+    tgs = timing_groups(lib_cell)
+    tg = tgs[group_index]
+    g = _side_of(tg["when"], info, tg["pin"], tg["output"], tg["sense"])
+    i1, i2, _ = tg["tables"]["cell_rise"]
+    slew = math.sqrt(i1[3] * i1[4])
+    loads, worst = {}, 0.0
+    for o in info.outputs:
+        oi2 = next(t["tables"]["cell_rise"][1] for t in tgs if t["output"] == o)
+        loads[o] = round(math.sqrt(oi2[3] * oi2[4]), 7)
+        for t in tgs:
+            if t["output"] == o:
+                for name_t in TABLES:
+                    a, b, v = t["tables"][name_t]
+                    worst = max(worst, interpolate(a, b, v, slew, loads[o]))
+    # settle: three times the slowest delay or transition the Liberty gives there (a table that lies
+    # low is then caught by either the comparison or the settle check)
+    pt = bench.Point(slew, loads, RESIM_TMAX_PS, 3 * worst * 1000 + 300)
+    c = cornermod.get(corner).sim
+    s = bench.Session(name, netlist, c, info.inputs, info.outputs, info.vectors, [pt])
+    waves, _, _ = bench.run(s, work)
+    res = {}
+    for edge, kind in ((g.rise_edge, "rise"), (g.fall_edge, "fall")):
+        t0 = pt.edge_start(edge)
+        win = bench.window(waves[0], t0, t0 + pt.window_ps)
+        d, tr = delay.measure(win, t0 + bench.ramp_ps(slew) / 2, g.output, kind == "rise", c.vdd, f"{name} resim")
+        for tname, val in ((f"cell_{kind}", d / 1000), (f"{kind}_transition", tr / 1000)):
+            a, b, v = tg["tables"][tname]
+            lib_v = interpolate(a, b, v, slew, loads[g.output])
+            res[tname] = (val, lib_v, lib_v / val - 1)
+    res["_point"] = {"group": f"{tg['pin']}->{tg['output']} {tg['sense']} {tg['when']}".strip(),
+                     "slew_ns": slew, "load_pf": loads[g.output]}
+    return res
+
+
+def resim_problems(res: dict, name: str) -> list[str]:
+    return [f"{name} {res['_point']['group']} {t}: simulated {s:.4f} ns, Liberty {l:.4f} ns ({e * 100:+.1f} %)"
+            for t, (s, l, e) in res.items() if not t.startswith("_") and abs(e) > RESIM_TOL]
+
+
+# ---------------------------------------------------------------- OpenSTA
+
+
+KIT_BUF, KIT_INV = "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1"
+
+
+def chain_verilog(cell_pins: dict[str, tuple[tuple[str, ...], tuple[str, ...]]]) -> tuple[str, list[str]]:
+    """A netlist 'top' chaining every cell of ours between kit cells: the first input of each cell
+    comes through a kit buf_1 from the previous cell's first output (the first from a primary input),
+    its other inputs from primary inputs, and each output drives a kit inv_1 to a primary output.
+    Returns the Verilog and the pins (inst/pin) a path must pass through."""
+    ports, body, through = ["in0"], [], []
+    prev = "in0"
+    for k, (name, (ins, outs)) in enumerate(sorted(cell_pins.items())):
+        conns = []
+        body.append(f"  wire b{k};\n  {KIT_BUF} kb{k} (.A({prev}), .X(b{k}));")
+        for j, p in enumerate(ins):
+            if j == 0:
+                conns.append(f".{p}(b{k})")
+            else:
+                ports.append(f"i{k}_{p}")
+                conns.append(f".{p}(i{k}_{p})")
+        for o in outs:
+            body.append(f"  wire u{k}_{o};")
+            conns.append(f".{o}(u{k}_{o})")
+            ports.append(f"o{k}_{o}")
+            body.append(f"  {KIT_INV} ki{k}_{o} (.A(u{k}_{o}), .Y(o{k}_{o}));")
+            through.append(f"u{k}/{o}")
+        body.append(f"  {name} u{k} ({', '.join(conns)});")
+        prev = f"u{k}_{outs[0]}"
+    decl = [f"  input {p};" if not p.startswith("o") else f"  output {p};" for p in ports]
+    return "module top (" + ", ".join(ports) + ");\n" + "\n".join(decl) + "\n" + "\n".join(body) + "\nendmodule\n", through
+
+
+def sta(lib: Path, kit_corner: str, cell_pins: dict, work: Path) -> tuple[list[str], str]:
+    """OpenSTA reads the kit Liberty of kit_corner and ours, links the chain and reports a path through
+    every output of every cell of ours. Returns (problems, log)."""
+    work.mkdir(parents=True, exist_ok=True)
+    v, through = chain_verilog(cell_pins)
+    (work / "top.v").write_text(v)
+    kit = tools.kit_file(hdconv.KIT_LIB.format(corner=kit_corner))
+    lines = [f"read_liberty {kit}", f"read_liberty {Path(lib).resolve()}", "read_verilog top.v", "link_design top",
+             "create_clock -name vclk -period 10", "set_input_delay 0 -clock vclk [all_inputs]",
+             "set_output_delay 0 -clock vclk [all_outputs]", "set_input_transition 0.05 [all_inputs]",
+             "set_load 0.005 [all_outputs]"]
+    for p in through:
+        lines += [f'puts "EXS_THROUGH {p}"', f"report_checks -through [get_pins {p}] -fields {{input_pins}} -digits 3"]
+    (work / "sta.tcl").write_text("\n".join(lines) + "\n")
+    log = tools.run(["sta", "-no_init", "-exit", "sta.tcl"], work, "sta.log")
+    problems = []
+    for bad in ("not found", "No paths found", "black box", "Error"):
+        if bad.lower() in log.lower():
+            problems.append(f"OpenSTA says '{bad}', see {work / 'sta.log'}")
+    blocks = log.split("EXS_THROUGH ")[1:]
+    if len(blocks) != len(through):
+        problems.append(f"{len(blocks)} reports for {len(through)} pins")
+    for b in blocks:
+        pin = b.split()[0]
+        inst = pin.split("/")[0]
+        k = int(inst[1:])
+        name = sorted(cell_pins)[k]
+        if not re.search(rf"{re.escape(inst)}/\S+\s*\({re.escape(name)}\)", b):
+            problems.append(f"no path through {pin} ({name})")
+    return problems, log

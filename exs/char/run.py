@@ -1,0 +1,186 @@
+"""One cell at one Liberty corner: a sizing session (three loads, then the leakage states), then the
+grid: one session per input-transition row (7 points each, every edge of the walk in each point), all
+on the Magic-extracted R+C netlist (its canonical copy, exs.char.canon). Sessions of many (cell, corner) jobs run at once, at most
+`workers` ngspice processes over all of them (exs.char.bench.set_limit). The split into sessions is
+fixed, so results do not depend on the number of CPUs.
+Results: build/char/<cell>/<corner>.json, reused while the netlist, the benches and the settings are
+unchanged."""
+import hashlib
+import json
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+from exs import paths, sim, tools
+from exs.char import bench, canon, cell as cellmod, delay, hdconv, leakage, pincap, power, sizing
+
+N = 7
+FIRST_LOAD_PF = 0.0005       # hd's first load index
+PINCAP_ROW = 3               # pin capacitance: at index_1[3] (0.1225 ns), the smallest load
+SETTLE_TR = 4.0              # settle after the ramp: expected delay + SETTLE_TR x expected transition + margin
+SETTLE_MARGIN_PS = 100.0
+DIGITS = 7                   # load axis rounding (pF)
+RESULT_MODULES = ("bench", "canon", "cell", "corners", "delay", "hdconv", "leakage", "models", "pincap", "power",
+                  "run", "sizing")   # the code a result depends on (its cache key)
+SIZING_TRIES = 3             # sizing settle time doubles on each retry
+
+
+def workers() -> int:
+    return len(os.sched_getaffinity(0))
+
+
+def load_axis(max_cap_pf: float) -> list[float]:
+    """7 loads, geometric from hd's first index to max_capacitance (as hd's axes)."""
+    r = (max_cap_pf / FIRST_LOAD_PF) ** (1.0 / (N - 1))
+    return [round(FIRST_LOAD_PF * r ** j, DIGITS) for j in range(N - 1)] + [round(max_cap_pf, DIGITS)]
+
+
+def grid_row(info, slew_ns, index_2, fits, step_div) -> list[bench.Point]:
+    pts = []
+    for j in range(N):
+        loads = {o: index_2[o][j] for o in info.outputs}
+        tr = min(sizing.fastest_at(fits[o], loads[o]) for o in info.outputs)
+        settle = max(sizing.delay_at(fits[o], loads[o]) + SETTLE_TR * sizing.transition_at(fits[o], loads[o])
+                     for o in info.outputs) + SETTLE_MARGIN_PS
+        pts.append(bench.Point(slew_ns, loads, tr / step_div, settle))
+    return pts
+
+
+def measure_points(info, pts, waves, vdd, where) -> list[dict]:
+    """Per point: {edge index: {'energy_pj', 'cin_pf', 'out': {o: (delay_ps, tr_ps)}}}."""
+    res = []
+    for n, (pt, w) in enumerate(zip(pts, waves)):
+        per = {}
+        for e in info.edges:
+            t0 = pt.edge_start(e.index)
+            ramp = bench.ramp_ps(pt.slew_ns)
+            win = bench.window(w, t0, t0 + pt.window_ps)
+            out = {o: delay.measure(win, t0 + ramp / 2, o, rise, vdd, f"{where} slew {pt.slew_ns} point {n} edge {e.index}")
+                   for o, rise in e.outputs}
+            per[e.index] = {"energy_pj": power.energy_pj(win, vdd), "out": out,
+                            "cin_pf": pincap.capacitance_pf(win, e.pin, t0, ramp, e.rise, vdd)}
+        res.append(per)
+    return res
+
+
+def _key(cell, netlist, corner, step_div, index_2, model) -> str:
+    h = hashlib.sha256()
+    h.update(Path(netlist).read_bytes())
+    for m in RESULT_MODULES:
+        h.update((Path(__file__).parent / f"{m}.py").read_bytes())
+    for f in (model.sources if model else [paths.VERILOG / f"{cell}.v"]):
+        h.update(Path(f).read_bytes())
+    h.update(json.dumps([cell, corner, step_div, index_2]).encode())
+    return h.hexdigest()
+
+
+def _sizing(info, cell, netlist, c, slew, work, where):
+    states = info.states()
+    for attempt in range(SIZING_TRIES):
+        spts = sizing.points(info, slew, 2 ** attempt)
+        sess = bench.Session(cell, netlist, c, info.inputs, info.outputs, info.vectors, spts, states)
+        waves, log, secs = bench.run(sess, work / "sizing")
+        try:
+            fits = sizing.measure(info, spts, waves, c.vdd, where)
+        except tools.ToolError as e:
+            if "not settled" in str(e) and attempt + 1 < SIZING_TRIES:
+                continue
+            raise
+        return fits, leakage.parse(log, len(states), info.inputs, c.vdd, states), secs
+    raise AssertionError("unreachable")
+
+
+def characterize(cell: str, netlist: Path, corner: str, step_div: float = bench.STEP_DIV,
+                 index_2: dict | None = None, model: sim.Model | None = None, out: Path | None = None,
+                 progress=print) -> dict:
+    """Characterise cell at corner; index_2 (output -> 7 loads, pF) overrides the max_capacitance axis.
+    Writes and returns the result (out, default build/char/<cell>/<corner>.json)."""
+    from exs.char import corners
+    lc = corners.get(corner)
+    c = lc.sim
+    out = Path(out) if out else paths.build_dir("char", cell) / f"{corner}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    netlist = canon.canonical(netlist, out.parent)
+    key = _key(cell, netlist, corner, step_div, index_2, model)
+    if out.is_file():
+        old = json.loads(out.read_text())
+        if old.get("key") == key:
+            return old
+    t_start = time.monotonic()
+    work = out.parent / out.stem
+    conv = hdconv.conventions(lc.kit)
+    info = cellmod.load(cell, netlist, model, work)
+    where = f"{cell} {corner}"
+    states = info.states()
+    # 1. sizing + leakage
+    fits, leak, ng_seconds = _sizing(info, cell, netlist, c, conv["index_1"][0], work, where)
+    if index_2 is None:
+        maxcap = {o: sizing.max_capacitance(fits[o], conv["max_transition"], f"{where} {o}") for o in info.outputs}
+        index_2 = {o: load_axis(maxcap[o]) for o in info.outputs}
+    else:
+        maxcap = {o: index_2[o][-1] for o in info.outputs}
+    # 2. the grid, one session per input-transition row
+    rows = [grid_row(info, s, index_2, fits, step_div) for s in conv["index_1"]]
+
+    def one_row(i):
+        sess = bench.Session(cell, netlist, c, info.inputs, info.outputs, info.vectors, rows[i])
+        waves, _, secs = bench.run(sess, work / f"row{i}")
+        return measure_points(info, rows[i], waves, c.vdd, where), secs
+
+    with ThreadPoolExecutor(N) as pool:
+        done = list(pool.map(one_row, range(N)))
+    meas = [p for m, _ in done for p in m]
+    gpts = [p for r in rows for p in r]
+    ng_seconds += sum(s for _, s in done)
+    tables = {}
+    for e in info.edges:
+        for o, rise in e.outputs:
+            d = [[meas[i * N + j][e.index]["out"][o][0] / 1000 for j in range(N)] for i in range(N)]
+            t = [[meas[i * N + j][e.index]["out"][o][1] / 1000 for j in range(N)] for i in range(N)]
+            en = [[power.internal_pj(meas[i * N + j][e.index]["energy_pj"], gpts[i * N + j].loads_pf,
+                                     [x for x, _ in e.outputs], c.vdd) for j in range(N)] for i in range(N)]
+            tables[f"{e.index}:{o}"] = {"delay": d, "transition": t, "energy": en}
+    pin = {}
+    for e in info.edges:
+        cin = meas[PINCAP_ROW * N][e.index]["cin_pf"]
+        d = pin.setdefault(e.pin, {"rise": 0.0, "fall": 0.0})
+        k = "rise" if e.rise else "fall"
+        d[k] = max(d[k], cin)
+    result = {
+        "key": key, "cell": cell, "corner": corner, "sim_corner": {"section": c.section, "temp": c.temp, "vdd": c.vdd},
+        "kit_corner": lc.kit, "netlist": str(netlist), "step_div": step_div,
+        "inputs": list(info.inputs), "outputs": list(info.outputs),
+        "functions": {o: info.function(o) for o in info.outputs},
+        "index_1": conv["index_1"], "index_2": index_2, "max_capacitance": maxcap, "sizing": fits,
+        "edges": [{"index": e.index, "pin": e.pin, "rise": e.rise, "side": dict(e.side),
+                   "outputs": dict(e.outputs)} for e in info.edges],
+        "groups": [{"output": g.output, "pin": g.pin, "sense": g.sense, "side": dict(g.side),
+                    "conditional": g.conditional, "when": g.when, "sdf_cond": g.sdf_cond,
+                    "rise_edge": g.rise_edge, "fall_edge": g.fall_edge} for g in info.groups],
+        "tables": tables, "pin_capacitance": pin,
+        "leakage": [{"state": list(s), "when": info.when(s), "nw": p} for s, p in zip(states, leak)],
+        "ngspice_seconds": round(ng_seconds, 1), "wall_seconds": round(time.monotonic() - t_start, 1),
+    }
+    out.write_text(json.dumps(result, indent=1))
+    return result
+
+
+def characterize_all(jobs: list[tuple], n_workers: int | None = None, progress=print, **kw) -> dict:
+    """jobs: (cell, netlist, corner); returns {(cell, corner): result}. At most n_workers ngspice
+    processes at once (default: the CPUs this process may use); progress printed."""
+    n_workers = n_workers or workers()
+    bench.set_limit(n_workers)
+    t0, done, results = time.monotonic(), 0, {}
+    progress(f"characterising {len(jobs)} cell-corners, at most {n_workers} ngspice at once")
+    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), 2 * n_workers))) as pool:
+        futs = {pool.submit(characterize, cell, netlist, corner, progress=progress, **kw): (cell, corner)
+                for cell, netlist, corner in jobs}
+        for f in as_completed(futs):
+            cell, corner = futs[f]
+            r = results[cell, corner] = f.result()
+            done += 1
+            progress(f"  [{done}/{len(jobs)}] {cell} {corner}: ngspice {r['ngspice_seconds']} s "
+                     f"(max_capacitance {', '.join(f'{o} {v:g} pF' for o, v in r['max_capacitance'].items())}) "
+                     f"at {time.monotonic() - t0:.0f} s")
+    return results

@@ -1,0 +1,140 @@
+"""Liberty views of the cells, one file per corner: lib/exs_hd__<corner>.lib.
+
+python -m exs.liberty [--corners ci|extra|all|LIST] [--out DIR] [--jobs N] [CELL ...]
+
+Every cell in cells/ (or the cells named) is rebuilt, Magic-extracted with R and C, characterised by
+exs.char at each corner (a bounded pool of ngspice sessions, progress printed) and rendered with
+jinja2 into DIR (default build/lib/). The output is deterministic: fixed number formatting, no dates,
+so a test can compare build/lib/ with the committed lib/. `--corners ci` gives the three CI corners
+(tt_025C_1v80, ss_n40C_1v60, ss_125C_1v60); `--corners extra` the others (make corners).
+"""
+import argparse
+import sys
+import time
+from pathlib import Path
+
+import jinja2
+
+from exs import build, describe, extract, paths, report, rules, tools
+from exs.char import corners as cornermod, hdconv, run
+
+TEMPLATE = "liberty.lib.j2"
+COMMITTED = paths.ROOT / "lib"
+DEFAULT_OUT = paths.BUILD / "lib"
+
+
+def lib_name(corner: str) -> str:
+    return f"exs_hd__{corner}"
+
+
+def lib_path(corner: str, folder: Path = COMMITTED) -> Path:
+    return Path(folder) / f"{lib_name(corner)}.lib"
+
+
+def footprint(cell: str) -> str:
+    """Our own footprint (exs_hd__<function>), so no tool swaps our cells for kit cells."""
+    return cell.rsplit("_", 1)[0]
+
+
+def num(x: float) -> str:
+    s = f"{x:.7f}"
+    return "0.0000000" if s == "-0.0000000" else s
+
+
+def _table(values, index_1, index_2) -> str:
+    ind = " " * 20
+    rows = [", ".join(num(v) for v in row) for row in values]
+    body = (", \\\n" + ind + "    ").join(f'"{r}"' for r in rows)
+    return (f'{ind}index_1("{", ".join(num(x) for x in index_1)}");\n'
+            f'{ind}index_2("{", ".join(num(x) for x in index_2)}");\n'
+            f'{ind}values({body});')
+
+
+def cell_data(r: dict, area_um2: float) -> dict:
+    """What the template shows of one characterised cell (a run.characterize result)."""
+    leak = [{"when": lk["when"], "value": num(lk["nw"])} for lk in r["leakage"]]
+    inputs = []
+    for p in r["inputs"]:
+        c = r["pin_capacitance"][p]
+        inputs.append({"name": p, "rise": num(c["rise"]), "fall": num(c["fall"]),
+                       "cap": num((c["rise"] + c["fall"]) / 2)})
+    outputs = []
+    for o in r["outputs"]:
+        groups, tmax = [], 0.0
+        for g in r["groups"]:
+            if g["output"] != o:
+                continue
+            rt, ft = r["tables"][f"{g['rise_edge']}:{o}"], r["tables"][f"{g['fall_edge']}:{o}"]
+            tmax = max(tmax, max(map(max, rt["transition"])), max(map(max, ft["transition"])))
+            groups.append({"pin": g["pin"], "sense": g["sense"],
+                           "when": g["when"] if g["conditional"] else "", "sdf_cond": g["sdf_cond"],
+                           "cell_rise": rt["delay"], "rise_transition": rt["transition"], "rise_power": rt["energy"],
+                           "cell_fall": ft["delay"], "fall_transition": ft["transition"], "fall_power": ft["energy"]})
+        outputs.append({"name": o, "function": r["functions"][o], "index_2": r["index_2"][o],
+                        "max_cap": num(r["max_capacitance"][o]), "max_transition": num(tmax), "groups": groups})
+    return {"name": r["cell"], "area": num(area_um2), "footprint": footprint(r["cell"]),
+            "cell_leakage": num(sum(lk["nw"] for lk in r["leakage"]) / len(r["leakage"])),
+            "leakage": leak, "inputs": inputs, "outputs": outputs}
+
+
+def render(corner: str, cells: list[dict]) -> str:
+    lc = cornermod.get(corner)
+    conv = hdconv.conventions(lc.kit)
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+                             undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True,
+                             keep_trailing_newline=True, autoescape=False)
+    return env.get_template(TEMPLATE).render(
+        name=lib_name(corner), corner=corner, conv=conv, vdd=f"{lc.sim.vdd:.10f}", temp=f"{lc.sim.temp:.10f}",
+        cells=sorted(cells, key=lambda c: c["name"]),
+        table=lambda values, index_2: _table(values, conv["index_1"], index_2))
+
+
+def netlist(cell: str, R=None) -> Path:
+    """Rebuild the GDS from its description and extract it with R and C (CDL port order)."""
+    build.build(cell, R or rules.load())
+    return extract.extract(cell, "rc", cdl=paths.CDL / f"{cell}.cdl")
+
+
+def area(cell: str) -> float:
+    return report.geometry(paths.gds(cell), cell)["area_um2"]
+
+
+def generate(cells: list[str], corner_names: list[str], out: Path = DEFAULT_OUT, n_workers: int | None = None,
+             progress=print) -> list[Path]:
+    t0 = time.monotonic()
+    R = rules.load()
+    nets = {}
+    for c in cells:
+        nets[c] = netlist(c, R)
+        progress(f"liberty: {c} extracted ({time.monotonic() - t0:.0f} s)")
+    results = run.characterize_all([(c, nets[c], k) for k in corner_names for c in cells], n_workers, progress)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for k in corner_names:
+        text = render(k, [cell_data(results[c, k], area(c)) for c in cells])
+        p = lib_path(k, out)
+        p.write_text(text)
+        written.append(p)
+        progress(f"liberty: {report._show(p)}")
+    progress(f"liberty: {len(cells)} cells x {len(corner_names)} corners in {time.monotonic() - t0:.0f} s")
+    return written
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m exs.liberty", description=__doc__.split("\n\n")[0])
+    ap.add_argument("cells", nargs="*", metavar="CELL")
+    ap.add_argument("--corners", default="ci", help="ci, extra, all, or a comma list")
+    ap.add_argument("--out", type=Path, default=DEFAULT_OUT)
+    ap.add_argument("--jobs", type=int, default=None, help="ngspice sessions at once (default: CPUs available)")
+    a = ap.parse_args(argv)
+    try:
+        generate(a.cells or describe.all_cells(), cornermod.names(a.corners), a.out, a.jobs)
+    except (tools.ToolError, ValueError) as e:
+        print(f"liberty: ERROR {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

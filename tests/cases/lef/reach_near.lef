@@ -1,0 +1,44 @@
+# Written for tests/test_lef.py: one input pin on li1 covering the hd crossing (0.69, 1.19); the met1
+# OBS comes 0.095 or 0.125 (< m1.2) to the via's met1 pad in either orientation: unreachable.
+VERSION 5.7 ;
+  DIVIDERCHAR "/" ;
+  BUSBITCHARS "[]" ;
+MACRO exs_hd__case_1
+  CLASS CORE ;
+  FOREIGN exs_hd__case_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.380 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.520 1.020 0.860 1.360 ;
+    END
+  END A
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 1.380 2.960 ;
+    END
+  END VPWR
+  OBS
+      LAYER met1 ;
+        RECT 0.930 0.400 1.200 2.000 ;
+  END
+END exs_hd__case_1
+END LIBRARY

@@ -1,0 +1,167 @@
+"""Checks of the committed Liberty views lib/exs_hd__<corner>.lib (CI corners): they parse, carry the
+right pg pins and functions, one arc per cell re-simulated between table indices matches the
+interpolated table within 10 %, and OpenSTA links every cell of ours in a chain with kit cells and
+reports a path through each. Every check also gets a damaged input it must catch."""
+import math
+import re
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from exs import liberty, paths, sim
+from exs.char import bench, check, corners, models
+from conftest import CELLS
+
+LIBS = {c: liberty.lib_path(c) for c in corners.CI}
+CASES = Path(__file__).parent / "cases" / "liberty"
+
+
+def _lib(corner):
+    p = LIBS[corner]
+    assert p.is_file(), f"{p} missing: run `python -m exs.liberty` and commit lib/"
+    return p
+
+
+@pytest.fixture(scope="module")
+def netlists(built):
+    return {c: liberty.netlist(c) for c in CELLS}
+
+
+# ---------------------------------------------------------------- parse, pg pins, functions, cells
+
+
+@pytest.mark.parametrize("corner", corners.CI)
+def test_parses_with_every_cell(corner):
+    lib = check.parse(_lib(corner))
+    assert str(lib.args[0]).strip('"') == liberty.lib_name(corner)
+    assert sorted(check.cells(lib)) == sorted(CELLS)
+
+
+def test_parse_catches_a_syntax_error(tmp_path):
+    with pytest.raises(Exception):
+        check.parse(CASES / "broken.lib")
+    bad = tmp_path / "dropped_brace.lib"
+    text = _lib("tt_025C_1v80").read_text()
+    bad.write_text(text[:text.rindex("}")])
+    with pytest.raises(Exception):
+        check.parse(bad)
+
+
+@pytest.mark.parametrize("corner", corners.CI)
+def test_pg_pins(corner):
+    assert check.pg_problems(check.parse(_lib(corner))) == []
+
+
+def test_pg_pins_catch_swapped_wells(tmp_path):
+    text = _lib("tt_025C_1v80").read_text()
+    swapped = re.sub(r'(pg_pin \("VPB"\) \{\s*pg_type : )"nwell"', r'\1"pwell"', text, count=1)
+    assert swapped != text
+    (tmp_path / "x.lib").write_text(swapped)
+    assert check.pg_problems(check.parse(tmp_path / "x.lib"))
+
+
+@pytest.mark.parametrize("corner", corners.CI)
+def test_functions_match_verilog(corner):
+    assert check.function_problems(check.parse(_lib(corner)), CELLS) == []
+
+
+def test_functions_catch_a_wrong_function(tmp_path):
+    text = _lib("tt_025C_1v80").read_text()
+    m = re.search(r'function : "([^"]+)";', text)
+    bad = text[:m.start(1)] + "!(" + m.group(1) + ")" + text[m.end(1):]
+    (tmp_path / "x.lib").write_text(bad)
+    assert check.function_problems(check.parse(tmp_path / "x.lib"), CELLS)
+
+
+@pytest.mark.parametrize("corner", corners.CI)
+def test_hd_conventions(corner):
+    """Units and thresholds as hd; areas from the 81/4 box; our own footprints; load axes end at
+    max_capacitance; conditional arcs carry when and sdf_cond."""
+    text = _lib(corner).read_text()
+    for attr in ('time_unit : "1ns"', 'leakage_power_unit : "1nW"', 'capacitive_load_unit(1.0000000000, "pf")',
+                 "slew_lower_threshold_pct_rise : 20", "slew_upper_threshold_pct_fall : 80",
+                 "input_threshold_pct_rise : 50", "slew_derate_from_library : 1.0"):
+        assert re.search(re.escape(attr).replace(r"\ :\ ", r"\s*:\s*"), text), attr
+    lib = check.parse(_lib(corner))
+    for name, c in check.cells(lib).items():
+        assert abs(float(c["area"]) - liberty.area(name)) < 1e-6
+        assert str(c["cell_footprint"]).strip('"') == liberty.footprint(name)
+        assert not str(c["cell_footprint"]).strip('"').startswith("sky130")
+        for p in c.get_groups("pin"):
+            if str(p["direction"]).strip('"') != "output":
+                continue
+            for tg in p.get_groups("timing"):
+                i2 = tg.get_group("cell_rise").get_array("index_2").ravel()
+                assert math.isclose(i2[-1], float(p["max_capacitance"]), rel_tol=1e-6)
+                if tg.get("when") is not None:
+                    assert tg.get("sdf_cond") is not None
+
+
+# ---------------------------------------------------------------- re-simulation between indices
+
+
+def _resim(cell, netlist, corner, lib_path, work):
+    lib = check.parse(lib_path)
+    return check.resimulate(cell, netlist, corner, check.cells(lib)[cell], work)
+
+
+@pytest.mark.parametrize("corner", corners.CI)
+def test_resimulated_arc_matches_table(netlists, corner, tmp_path):
+    with ThreadPoolExecutor(len(CELLS)) as pool:
+        res = dict(zip(CELLS, pool.map(lambda c: _resim(c, netlists[c], corner, _lib(corner), tmp_path / c), CELLS)))
+    problems = [p for c, r in res.items() for p in check.resim_problems(r, c)]
+    assert not problems, problems
+
+
+def test_resimulation_catches_a_halved_delay_table(netlists, tmp_path):
+    corner, cell = "tt_025C_1v80", CELLS[0]
+    text = _lib(corner).read_text()
+    start = text.index(f'cell ("{cell}")')
+    m = re.compile(r'(cell_rise \("del_1_7_7"\) \{.*?values\()(.*?)(\);)', re.S).search(text, start)
+    halved = re.sub(r"-?\d+\.\d+", lambda x: f"{float(x.group()) / 2:.7f}", m.group(2))
+    bad = tmp_path / "halved.lib"
+    bad.write_text(text[:m.start(2)] + halved + text[m.end(2):])
+    problems = check.resim_problems(_resim(cell, netlists[cell], corner, bad, tmp_path / "w"), cell)
+    assert any("cell_rise" in p for p in problems), problems
+
+
+def test_reduced_models_give_identical_waveforms(netlists, tmp_path):
+    """exs.char.models (MOSFET models only) against the kit's full combined library: same waveform."""
+    cell = CELLS[0]
+    pins = sim.pins(netlists[cell], cell)
+    c = corners.get("tt_025C_1v80").sim
+    pt = bench.Point(0.1, {o: 0.005 for o in pins.outputs}, 2.0, 1000.0)
+    vecs = sim.vectors(len(pins.inputs))
+    out = []
+    for reduced in (True, False):
+        s = bench.Session(cell, netlists[cell], c, pins.inputs, pins.outputs, vecs, [pt], reduced_models=reduced)
+        w, _, _ = bench.run(s, tmp_path / str(reduced))
+        out.append(w[0])
+    assert np.array_equal(out[0].t, out[1].t)
+    for p in pins.inputs + pins.outputs:
+        assert np.array_equal(out[0].v[p], out[1].v[p])
+
+
+# ---------------------------------------------------------------- OpenSTA
+
+
+def _cell_pins():
+    return {c: (sim.pins(paths.CDL / f"{c}.cdl", c).inputs, sim.pins(paths.CDL / f"{c}.cdl", c).outputs) for c in CELLS}
+
+
+@pytest.mark.parametrize("corner", corners.CI)
+def test_opensta_paths_through_every_cell(corner, tmp_path):
+    problems, log = check.sta(_lib(corner), corners.get(corner).kit, _cell_pins(), tmp_path)
+    assert not problems, problems + [log[-3000:]]
+
+
+def test_opensta_catches_an_unknown_cell(tmp_path):
+    """A Liberty lacking one of our cells (renamed) leaves a black box: caught."""
+    text = _lib("tt_025C_1v80").read_text().replace(f'cell ("{CELLS[0]}")', f'cell ("{CELLS[0]}_gone")')
+    bad = tmp_path / "renamed.lib"
+    bad.write_text(text)
+    problems, _ = check.sta(bad, "tt_025C_1v80", _cell_pins(), tmp_path / "w")
+    assert problems

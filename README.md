@@ -5,12 +5,22 @@ ends of a parallel-prefix adder and, later, the prefix node itself. Every layout
 short cell description by klayout.db Python that reads one rule table; every schematic is written
 by hand; every cell is proven clean in DRC and LVS and simulated after extraction.
 
-Cells so far:
+Cells so far (sites of 0.46 um; hd's nearest cell in brackets):
 
 | cell | function | sites | transistors |
 |---|---|--:|--:|
-| `exs_hd__pg_1` | G = A & B, P = A ^ B | 14 | 14 |
-| `exs_hd__pg_2` | the same, twice the output drive | 17 | 18 |
+| `exs_hd__pg_1` | G = A & B, P = A ^ B | 13 (ha_1: 10) | 14 |
+| `exs_hd__pg_2` | the same, twice the output drive | 15 | 18 |
+| `exs_hd__xor2_1` | X = A ^ B, 12T complementary | 10 (7) | 12 |
+| `exs_hd__xor2_2`, `_4` | XNOR core + 2/4-finger output inverter | 13, 15 (13, 22) | 16, 20 |
+| `exs_hd__xnor2_1` | Y = !(A ^ B), 12T complementary | 10 (7) | 12 |
+| `exs_hd__xnor2_2`, `_4` | XOR core + 2/4-finger output inverter | 13, 15 (13, 22) | 16, 20 |
+| `exs_hd__xor2tg_1` | X = A ^ B, transmission gates, not buffered | 8 (7) | 8 |
+
+The topology of each cell is stated in its CDL header. `exs_hd__xor2tg_1` passes B (or its complement)
+through a transmission gate, so its output is not restored: in simulation it swings rail to rail at every
+corner from ideal sources; its drive is that of B's driver plus the gate's resistance, and A and B are
+not interchangeable.
 
 ![exs_hd__pg_1](reports/exs_hd__pg_1.png)
 
@@ -24,22 +34,61 @@ and `PDK_ROOT` pointing at the folder holding `sky130A`; Python 3.11. Two comman
 
 ```sh
 make            # creates .venv, installs the pinned Python deps, rebuilds every cell (build/gds, build/png)
+                # and its views (lef/, verilog/exs_hd.blackbox.v, lib/)
 make test       # everything CI runs (.ci/run calls exactly this)
 ```
 
 Other targets, each a step of the proof that pytest drives: `make drc`, `make lvs`, `make sim`
-(tt 27 C, ss -40 C, ss 125 C), `make corners` (ff, sf, fs and tt at -40/125 C; outside CI),
-`make report` (runs the checks, then writes `reports/cells.md`), `make clean`.
+(tt 27 C, ss -40 C, ss 125 C), `make corners` (ff, sf, fs and tt at -40/125 C, and Liberty at the
+extra corners; outside CI), `make lef`, `make blackbox`, `make views` (cross-view pin check), `make lib`,
+`make calibrate`, `make compare`, `make kitxor`, `make report` (runs the checks, then writes
+`reports/cells.md`), `make clean`.
 Build outputs go under `build/` and are never committed. A missing tool or `PDK_ROOT` stops the
 set-up with its name.
 
-CI wall time for `make test` from a fresh clone (venv creation included), on this machine:
-see the table below.
+CI wall time for `make test` from a fresh clone (venv creation included), measured on this machine:
 
 | machine | wall time |
 |---|--:|
 | 8 cores | MEASURED_8 |
 | 2 cores (`taskset -c 0,1`) | MEASURED_2 |
+
+The Liberty rebuild (every cell at three corners, compared byte for byte with `lib/`) is most of it.
+
+## Using the library in OpenROAD-flow-scripts next to hd
+
+```make
+# config.mk of a sky130hd design
+export ADDITIONAL_LEFS = $(EXS)/lef/exs_hd.lef
+export ADDITIONAL_LIBS = $(EXS)/lib/exs_hd__tt_025C_1v80.lib
+export ADDITIONAL_GDS  = $(EXS)/build/gds/exs_hd__pg_1.gds $(EXS)/build/gds/exs_hd__xor2_1.gds ...
+```
+
+`$(EXS)` is this checkout after `make`. The GDS files are rebuilt by `make`, never committed. Our
+cells carry footprints of their own (`exs_hd__pg`, `exs_hd__xor2`, ...), so the resizer never swaps
+them for kit cells; put them in `DONT_USE_CELLS` if synthesis must not pick them. For multi-corner
+timing give `lib/exs_hd__ss_n40C_1v60.lib` / `lib/exs_hd__ss_125C_1v60.lib` beside the kit's
+`ss_n40C_1v60` / `ss_100C_1v60` (the kit has no ss 125 C Liberty). The synthesis blackbox is
+`verilog/exs_hd.blackbox.v`; functional models are `verilog/<cell>.v`.
+
+## The views
+
+- `lef/exs_hd.lef` (`exs/lef.py`): read off the layout. SIZE from the 81/4 box, CLASS CORE, SITE
+  unithd, SYMMETRY X Y; each signal pin is its whole li1 polygon plus the met1 of its own net; VPWR/VGND
+  on met1 with SHAPE ABUTMENT, VPB on nwell, VNB on pwell; all other li1 and met1 in OBS;
+  ANTENNAGATEAREA/ANTENNADIFFAREA from the layout's connectivity. A test checks that every signal pin
+  takes a router via (mcon + met1 pad clear of foreign met1 by m1.2) on an hd track crossing.
+- `lib/exs_hd__<corner>.lib` (`exs/liberty.py`, benches in `exs/char/`): hd's units, thresholds and
+  index values (read from the kit's Liberty of the matching corner at run time), 7x7 tables up to each
+  output's max_capacitance (the load where the slowest edge at the smallest input transition reaches
+  hd's max_transition), internal power (energy from VPWR less 1/2 C V^2 of the load), pin and per-state
+  leakage, pg_pins with VPB nwell and VNB pwell. Characterised on the Magic-extracted R+C netlists.
+  `reports/calibration.md` runs the same benches on the kit's own xor2_1 against its tables.
+- `verilog/exs_hd.blackbox.v` (`exs/views.py`) and the hand-written models `verilog/<cell>.v`.
+- `exs/views.py` checks that the description, model, blackbox, CDL, LEF and Liberty list the same pins.
+
+`reports/compare_xor.md` sets the XOR family beside hd xor2/xnor2 from both Liberty sets, and beside
+the kit cells re-characterised with our benches.
 
 ## How a cell is made
 
@@ -88,7 +137,7 @@ All driven by pytest (`tests/test_proof.py`), parametrized over every cell in `c
    spacing cut below li.3 (caught by both decks), the only contact of a node removed (LVS), an
    inner met1 net cut (LVS and simulation).
 
-`reports/cells.md` holds the per-cell table (area, sites, DRC counts, LVS, delay of every arc per
+`reports/cells.md` holds the pg per-cell table (area, sites, DRC counts, LVS, delay of every arc per
 corner at 100 ps slew and 5 fF) with `sky130_fd_sc_hd__ha_1`, extracted and simulated the same way,
 side by side.
 
@@ -97,8 +146,10 @@ side by side.
 ```
 rules/sky130_hd.toml   the rule table          cells/*.toml   cell descriptions
 exs/                   the package: rules, describe, generate, template, build, picture,
-                       arrays + drc, extract + lvs, sim, report, drive, tools, paths; tcl/ for Magic
-cdl/  verilog/         hand schematics, functional models
+                       arrays + drc, extract + lvs, sim, lef, views, liberty + char/, kitxor,
+                       report, compare, drive, tools, paths; tcl/ for Magic, templates/ for jinja2
+cdl/  verilog/         hand schematics, functional models (+ generated blackbox)
+lef/  lib/             generated views, committed (tests check they equal a rebuild)
 reports/               measured results (regenerated by make report / python -m exs.drive pg)
 tests/                 pytest; tests/cases/ holds the inputs we wrote
 ```

@@ -5,10 +5,10 @@ into each output, tt_027C_1v80, slew 100 ps, Magic-extracted R+C netlists, load 
 
 | cell | output | 5 fF | 10 fF | 20 fF |
 |---|---|--:|--:|--:|
-| exs_hd__pg_1 | G | 181 / 84 | 218 / 139 | 298 / 249 |
-| exs_hd__pg_1 | P | 266 / 82 | 306 / 137 | 386 / 249 |
-| exs_hd__pg_2 | G | 188 / 58 | 203 / 86 | 237 / 141 |
-| exs_hd__pg_2 | P | 294 / 57 | 316 / 84 | 356 / 140 |
+| exs_hd__pg_1 | G | 179 / 87 | 217 / 141 | 298 / 253 |
+| exs_hd__pg_1 | P | 281 / 83 | 321 / 137 | 400 / 249 |
+| exs_hd__pg_2 | G | 183 / 56 | 198 / 84 | 232 / 140 |
+| exs_hd__pg_2 | P | 305 / 55 | 326 / 82 | 366 / 137 |
 
 A drive-k cell carries k times the load when its output transition at k x the load matches
 drive 1's at 1 x (the output stage is the same per finger; delay also carries the shared input stage).
