@@ -27,6 +27,9 @@ def draw_gds(path: Path, cell: str, sites: int) -> None:
 def build(tmp_path):
     b = tmp_path / "build"
     shutil.copytree(CASES / "results", b)
+    # the kit cell's results are kept under a neutral name in the repo and take its name here
+    (b / "kit" / "KITCELL.json").rename(b / "kit" / f"{report.KIT_CELL}.json")
+    (b / "sim" / "KITCELL").rename(b / "sim" / report.KIT_CELL)
     draw_gds(b / "gds" / f"{CELL}.gds", CELL, 6)
     return b
 
