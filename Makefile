@@ -64,6 +64,7 @@ corners: cells
 report: $(STAMP)
 	$(PYTEST) -m "drc or lvs or sim" tests/test_proof.py
 	$(PY) -m exs.report exs_hd__pg_1 exs_hd__pg_2
+	$(PY) -m exs.drive pg xor2 xnor2
 
 check: $(STAMP)
 	$(PYTEST) tests

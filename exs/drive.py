@@ -1,7 +1,7 @@
 """Does drive 2 carry twice the load? reports/drive.md: each family's drives simulated at tt on
 their extracted R+C netlists, at a base load and at twice and four times it.
 
-python -m exs.drive FAMILY [FAMILY ...]   e.g. pg  (cells exs_hd__pg_1, exs_hd__pg_2, ...)
+python -m exs.drive FAMILY [FAMILY ...]   e.g. pg xor2 xnor2 (cells exs_hd__pg_1, exs_hd__pg_2, ...)
 """
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -42,8 +42,8 @@ def render(family: str, cells: list[str], res: dict) -> str:
     for cell in cells:
         for o in sorted(res[cell, MULTIPLES[0]]):
             lines.append(f"| {cell} | {o} | " + " | ".join("%.0f / %.0f" % res[cell, m][o] for m in MULTIPLES) + " |")
-    lines += ["", "A drive-k cell carries k times the load when its output transition at k x the load matches",
-              "drive 1's at 1 x (the output stage is the same per finger; delay also carries the shared input stage)."]
+    lines += ["", "A drive-k cell carries k times the load when its output transition at k x the base load is",
+              "no worse than drive 1's at 1 x; delay also carries the stages before the output."]
     return "\n".join(lines) + "\n"
 
 
@@ -60,4 +60,4 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:] or ["pg"]))
+    sys.exit(main(sys.argv[1:] or ["pg", "xor2", "xnor2"]))

@@ -113,7 +113,8 @@ the kit cells re-characterised with our benches.
 Topology (stated in `cdl/exs_hd__pg_1.cdl`): one shared input stage `n1 = NAND2(A, B)`; then
 `G = INV(n1)`, and `xn = OAI21(A, B, n1) = ~((A | B) & n1)`, which is XNOR, so `P = INV(xn)`.
 Both outputs are buffered by an inverter; drive 2 doubles both output inverters (two fingers).
-`reports/drive_pg.md` shows that drive 2 at twice the load gives drive 1's output transition.
+`reports/drive_pg.md` shows that drive 2 at twice the load gives drive 1's output transition;
+`reports/drive_xor2.md` and `reports/drive_xnor2.md` do the same for the XOR family (`make report`).
 
 ## The proof of a cell
 

@@ -10,5 +10,5 @@ into each output, tt_027C_1v80, slew 100 ps, Magic-extracted R+C netlists, load 
 | exs_hd__pg_2 | G | 183 / 56 | 198 / 84 | 232 / 140 |
 | exs_hd__pg_2 | P | 305 / 55 | 326 / 82 | 366 / 137 |
 
-A drive-k cell carries k times the load when its output transition at k x the load matches
-drive 1's at 1 x (the output stage is the same per finger; delay also carries the shared input stage).
+A drive-k cell carries k times the load when its output transition at k x the base load is
+no worse than drive 1's at 1 x; delay also carries the stages before the output.
