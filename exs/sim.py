@@ -3,7 +3,6 @@ netlist in one ngspice transient per corner, judged against the cell's Verilog m
 import argparse
 import json
 import re
-import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -225,6 +224,12 @@ def arcs(w: dict, vecs, expect, pins_: Pins, vdd: float) -> list[dict]:
 # ---------------------------------------------------------------- one corner, many corners
 
 
+def write_spiceinit(work: Path) -> None:
+    """The kit's spinit (read in place) and one thread per ngspice: with more ngspice processes than
+    cores, ngspice's second thread made each run 10-40x slower (measured with taskset on 2 cores)."""
+    (work / ".spiceinit").write_text("set num_threads=1\n" + tools.kit_file("libs.tech/combined/spinit").read_text())
+
+
 def simulate(cell: str, netlist: Path, corner: str, load_ff: float = LOAD_FF, slew_ps: float = SLEW_PS,
              model: Model | None = None, rename: dict[str, str] | None = None,
              out_dir: Path | None = None) -> dict:
@@ -237,7 +242,7 @@ def simulate(cell: str, netlist: Path, corner: str, load_ff: float = LOAD_FF, sl
     p = pins(netlist, cell)
     vecs = vectors(len(p.inputs))
     expect = expected(cell, vecs, p, model, work)
-    shutil.copyfile(tools.kit_file("libs.tech/combined/spinit"), work / ".spiceinit")
+    write_spiceinit(work)
     (work / "deck.spice").write_text(_deck(cell, netlist, c, p, vecs, load_ff, slew_ps))
     (work / "wave.txt").unlink(missing_ok=True)
     tools.run(["ngspice", "-b", "deck.spice"], work, "ngspice.log")

@@ -135,9 +135,7 @@ def run(s: Session, work: Path) -> tuple[list[Waves], str, float]:
     work.mkdir(parents=True, exist_ok=True)
     for f in work.glob("p*.txt"):
         f.unlink()
-    # the kit's spinit (read in place), and one thread per ngspice: the pool runs many at once, and a
-    # result must not depend on thread scheduling
-    (work / ".spiceinit").write_text("set num_threads=1\n" + tools.kit_file("libs.tech/combined/spinit").read_text())
+    sim.write_spiceinit(work)    # one thread per ngspice: the pool runs many at once
     (work / "deck.spice").write_text(deck(s))
     with _LIMIT:
         t0 = time.monotonic()
