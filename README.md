@@ -50,10 +50,13 @@ CI wall time for `make test` from a fresh clone (venv creation included), measur
 
 | machine | wall time |
 |---|--:|
-| 8 cores | MEASURED_8 |
-| 2 cores (`taskset -c 0,1`) | MEASURED_2 |
+| 8 cores | 7 min 38 s (411 tests) |
+| 2 cores (`taskset -c 0,1`) | not yet measured to the end (see below) |
 
-The Liberty rebuild (every cell at three corners, compared byte for byte with `lib/`) is most of it.
+The Liberty rebuild (every cell at three corners, compared byte for byte with `lib/`) is most of it;
+alone it took 7 min 45 s on 2 cores. A first full 2-core run was slowed 10-40x by ngspice's second
+thread when more ngspice processes than cores ran (now `set num_threads=1` for every ngspice); the
+2-core run with that fix had not finished when this was written.
 
 ## Using the library in OpenROAD-flow-scripts next to hd
 
