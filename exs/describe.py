@@ -9,10 +9,10 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import paths
+from . import dynamic, paths
 
 POWER = {"n": "VGND", "p": "VPWR"}
-CELL_NAME = re.compile(r"^exs_hd__[a-z0-9]+_[0-9]+$")
+CELL_NAME = re.compile(r"^exs_hd__[a-z][a-z0-9]*(?:_[a-z][a-z0-9]*)*_[0-9]+$")   # function words, then the drive
 NUM = r"\d+(?:\.\d+)?"
 # s3.n / s3.p (a slot's contact strap), g2 (a gate's contact), or X@Y where X is a slot, gate or track
 # with an optional offset (g3+0.42), or a number; all in um
@@ -27,10 +27,10 @@ class DescriptionError(ValueError):
 @dataclass
 class Stack:
     gates: list[str]
-    n: list[str]          # slot nets, nfet row; '_x' marks an uncontacted internal node
-    p: list[str]
-    wn: float
-    wp: float
+    n: list[str]          # slot nets, nfet row; '_x' marks an uncontacted internal node; [] = no nfets
+    p: list[str]          # the same for the pfet row ([] = no pfets: a one-row stack)
+    wn: float | None
+    wp: float | None
     space: list[float]    # extra room (um) on each slot's gate side (inner slots: on the left), beyond the minimum
 
 
@@ -52,6 +52,7 @@ class Cell:
     pins: dict            # pin -> [track_x index, track_y index]
     sites: int | None = None
     bare: list[int] = field(default_factory=list)   # gates without a contact (joined by a poly route)
+    form: str = "static"  # static, or the dynamic form whose input discipline the cell needs (exs.dynamic)
 
 
 def _need(d: dict, key: str, where: str):
@@ -62,17 +63,18 @@ def _need(d: dict, key: str, where: str):
 
 def _stack(d: dict, where: str) -> Stack:
     gates, n, p = (_need(d, k, where) for k in ("gates", "n", "p"))
-    if not gates or len(n) != len(gates) + 1 or len(p) != len(gates) + 1:
-        raise DescriptionError(f"{where}: needs k gates and k+1 slots in each row, got "
-                               f"{len(gates)} gates, {len(n)} n slots, {len(p)} p slots")
+    if not gates or not (n or p) or any(row and len(row) != len(gates) + 1 for row in (n, p)):
+        raise DescriptionError(f"{where}: needs k gates and k+1 slots in each row (or [] for a row without "
+                               f"devices), got {len(gates)} gates, {len(n)} n slots, {len(p)} p slots")
     for row in (n, p):
-        if row[0].startswith("_") or row[-1].startswith("_"):
+        if row and (row[0].startswith("_") or row[-1].startswith("_")):
             raise DescriptionError(f"{where}: the end slots of a stack must be contacted")
-    space = d.get("space", [0.0] * len(n))
-    if not isinstance(space, list) or len(space) != len(n):
+    space = d.get("space", [0.0] * (len(gates) + 1))
+    if not isinstance(space, list) or len(space) != len(gates) + 1:
         raise DescriptionError(f"{where}: 'space' needs one value per slot")
-    return Stack(gates, n, p, _number(_need(d, "wn", where), f"{where} wn"),
-                 _number(_need(d, "wp", where), f"{where} wp"), [_number(s, f"{where} space") for s in space])
+    wn = _number(_need(d, "wn", where), f"{where} wn") if n else None
+    wp = _number(_need(d, "wp", where), f"{where} wp") if p else None
+    return Stack(gates, n, p, wn, wp, [_number(s, f"{where} space") for s in space])
 
 
 def _number(v, where: str) -> float:
@@ -105,7 +107,12 @@ def parse(text: str, source: str) -> Cell:
     stacks = [_stack(s, f"{source} stack {i}") for i, s in enumerate(_need(d, "stack", source))]
     routes = [_route(r, f"{source} route {i}") for i, r in enumerate(d.get("route", []))]
     cell = Cell(name, list(_need(d, "inputs", source)), list(_need(d, "outputs", source)),
-                stacks, routes, dict(_need(d, "pins", source)), d.get("sites"), d.get("bare", []))
+                stacks, routes, dict(_need(d, "pins", source)), d.get("sites"), d.get("bare", []),
+                d.get("form", "static"))
+    try:
+        dynamic.check_pins(cell.form, tuple(cell.inputs))
+    except dynamic.FormError as e:
+        raise DescriptionError(f"{source}: {e}") from None
     n_gates = sum(len(s.gates) for s in stacks)
     if not all(isinstance(g, int) and 0 <= g < n_gates for g in cell.bare):
         raise DescriptionError(f"{source}: 'bare' lists gate indices 0..{n_gates - 1}, got {cell.bare}")

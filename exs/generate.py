@@ -22,36 +22,46 @@ class Placed:
 
 
 def place(cell: Cell, R: Rules) -> Placed:
-    """Walk the stacks left to right at the rule-minimum pitch (plus each slot's stated extra room)."""
+    """Walk the stacks left to right at the rule-minimum pitch (plus each slot's stated extra room).
+    Gates stay in x order; diffusion keeps difftap.3 only from diffusion of its own row, so a one-row
+    stack may start over the other row's last stack."""
     L, lc = R.t("gate_l"), R.r("licon.1")
     to_gate = lc // 2 + R.r("licon.11a") + L // 2          # contacted slot centre -> gate centre
     pad_pitch = max(lc + 2 * R.r("licon.8") + R.r("poly.2"), lc + 2 * R.r("li.5") + R.r("li.3"))
     one_pad = lc // 2 + R.r("licon.8") + R.r("poly.2") + L // 2     # a contacted gate beside a bare one
     end = lc // 2 + R.r("licon.5a")                           # end slot centre -> diffusion edge
     slot_x, gate_x, slot_net, gate_net = [], [], [], []
-    right = -R.r("difftap.3") + R.t("diff_edge")              # so the first stack starts at diff_edge
+    right = {"n": R.t("diff_edge") - R.r("difftap.3"), "p": R.t("diff_edge") - R.r("difftap.3")}
+
+    def gate_gap(k_new: int) -> int:
+        """Least centre distance from the last placed gate to gate number k_new (pads, poly)."""
+        pads = (k_new - 1 not in cell.bare) + (k_new not in cell.bare)
+        return max(L + R.r("poly.2"), (0, one_pad, pad_pitch)[pads])
+
     for st in cell.stacks:
-        x = right + R.r("difftap.3") + end
+        rows = [r for r in ("n", "p") if getattr(st, r)]
+        x = max(right[r] for r in rows) + R.r("difftap.3") + end
+        if gate_x:
+            x = max(x, gate_x[-1] + gate_gap(len(gate_x)) - to_gate)
         for k, g in enumerate(st.gates):
             slot_x.append(x)
-            slot_net.append({"n": st.n[k], "p": st.p[k]})
-            contacted = not (st.n[k].startswith("_") and st.p[k].startswith("_"))
+            slot_net.append({r: getattr(st, r)[k] if getattr(st, r) else None for r in ("n", "p")})
+            contacted = any(not getattr(st, r)[k].startswith("_") for r in rows)
             if k == 0:
                 gx = x + to_gate + R.um(st.space[0])
             else:
-                pads = (len(gate_x) - 1 not in cell.bare) + (len(gate_x) not in cell.bare)
-                least = 2 * to_gate if contacted else L + R.r("poly.2")
-                least = max(least, (0, one_pad, pad_pitch)[pads])
+                least = max(2 * to_gate if contacted else L + R.r("poly.2"), gate_gap(len(gate_x)))
                 gx = gate_x[-1] + least + R.um(st.space[k])
                 slot_x[-1] = gx - least // 2       # extra room goes between the slot and the gate on its left
             gate_x.append(gx)
             gate_net.append(g)
         x = gate_x[-1] + to_gate + R.um(st.space[-1])
         slot_x.append(x)
-        slot_net.append({"n": st.n[-1], "p": st.p[-1]})
-        right = x + end
+        slot_net.append({r: getattr(st, r)[-1] if getattr(st, r) else None for r in ("n", "p")})
+        for r in rows:
+            right[r] = x + end
     site = R.t("site")
-    width = -(-(right + R.t("diff_edge")) // site) * site
+    width = -(-(max(right.values()) + R.t("diff_edge")) // site) * site
     if cell.sites is not None:
         if cell.sites * site < width:
             raise describe.DescriptionError(f"{cell.name}: needs {width // site} sites, description says {cell.sites}")
@@ -116,7 +126,8 @@ class Drawer:
             k = len(st.gates)
             xs = pl.slot_x[si:si + k + 1]
             gs = pl.gate_x[gi:gi + k]
-            for row, w in (("n", R.um(st.wn)), ("p", R.um(st.wp))):
+            for row in (r for r in ("n", "p") if getattr(st, r)):
+                w = R.um(st.wn if row == "n" else st.wp)
                 if w < R.r("difftap.2"):
                     raise describe.DescriptionError(f"{self.c.name}: transistor width {w * R.dbu} below difftap.2")
                 y0, y1 = self.diff_y(row, w)
@@ -135,8 +146,12 @@ class Drawer:
                     elif net in POWER.values():
                         raise describe.DescriptionError(f"{self.c.name}: {net} in the {row} row")
                     self.box("li1", xs[j] - lc // 2, ly0, xs[j] + lc // 2, ly1)
+            # a one-row stack's poly runs from its endcap to the far edge of the gate-contact pad
+            pad = lc // 2 + R.r("licon.8a")
+            y0 = R.t("ndiff_y0") - R.r("poly.8") if st.n else R.t("gate_contact_y") - pad
+            y1 = R.t("pdiff_y1") + R.r("poly.8") if st.p else R.t("gate_contact_y") + pad
             for g in gs:
-                self.box("poly", g - L // 2, R.t("ndiff_y0") - R.r("poly.8"), g + L // 2, R.t("pdiff_y1") + R.r("poly.8"))
+                self.box("poly", g - L // 2, y0, g + L // 2, y1)
             gi += k
             si += k + 1
 
@@ -163,6 +178,8 @@ class Drawer:
             if m["slot"]:
                 i = int(m["slot"][1:])
                 st = self._stack_of_slot(i)
+                if not getattr(st, m["row"]):
+                    raise describe.DescriptionError(f"{self.c.name}: point {text!r}: slot s{i} has no {m['row']} row")
                 w = R.um(st.wn if m["row"] == "n" else st.wp)
                 ys, _, _ = self.strap_y(m["row"], w, False)
                 return pl.slot_x[i], ys[0] if m["row"] == "n" else ys[-1]

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from exs import paths, tools
+from exs import describe, dynamic, paths, tools
 
 
 @dataclass(frozen=True)
@@ -85,6 +85,13 @@ def vectors(n_inputs: int) -> list[tuple[int, ...]]:
         else:
             walk.append(stack.pop())
     return [tuple((v >> (n_inputs - 1 - i)) & 1 for i in range(n_inputs)) for v in reversed(walk)]
+
+
+def walk(cell: str, inputs: tuple[str, ...]) -> list[tuple[int, ...]]:
+    """The input steps of a cell: its dynamic form's tree discipline (exs.dynamic) if cells/ describes it
+    as dynamic, else every transition under every side state (kit cells included)."""
+    form = describe.load(cell).form if cell in describe.all_cells() else "static"
+    return vectors(len(inputs)) if form == "static" else dynamic.sequence(form, inputs)
 
 
 def pins(netlist: Path, cell: str) -> Pins:
@@ -240,7 +247,7 @@ def simulate(cell: str, netlist: Path, corner: str, load_ff: float = LOAD_FF, sl
     work = out_dir / corner
     work.mkdir(parents=True, exist_ok=True)
     p = pins(netlist, cell)
-    vecs = vectors(len(p.inputs))
+    vecs = walk(cell, p.inputs)
     expect = expected(cell, vecs, p, model, work)
     write_spiceinit(work)
     (work / "deck.spice").write_text(_deck(cell, netlist, c, p, vecs, load_ff, slew_ps))

@@ -33,7 +33,10 @@ def test_every_description_parses_and_generates(name, R):
     assert pl.width > 0 and pl.width % R.t("site") == 0
     assert len(pl.gate_x) == sum(len(s.gates) for s in cell.stacks)
     assert len(pl.slot_x) == sum(len(s.gates) + 1 for s in cell.stacks)
-    assert pl.slot_x == sorted(pl.slot_x) and pl.gate_x == sorted(pl.gate_x)
+    assert pl.gate_x == sorted(pl.gate_x)
+    for row in "np":
+        xs = [x for x, net in zip(pl.slot_x, pl.slot_net) if net[row] is not None]
+        assert xs == sorted(xs)
     assert generate.generate(cell, R).top_cell().name == name
 
 
@@ -57,6 +60,26 @@ def test_valid_base_case_generates(R):
     cell = describe.parse(path.read_text(), str(path))
     assert generate.place(cell, R).width == 3 * R.t("site")
     generate.generate(cell, R)
+
+
+def test_one_row_stacks(R):
+    """An nfet-only and a pfet-only stack: no diffusion in the missing row, poly only up to the gate-contact
+    pad, and a pfet-only stack starts over the nfet-only stack before it (difftap.3 holds per row only)."""
+    path = CASES / "ok_onerow.toml"
+    cell = describe.parse(path.read_text(), str(path))
+    pl = generate.place(cell, R)
+    pdn_right, keeper_left = pl.slot_x[5], pl.slot_x[6]       # the pull-down's last slot, the keeper's first
+    end = R.r("licon.1") // 2 + R.r("licon.5a")
+    assert keeper_left < pdn_right + 2 * end + R.r("difftap.3")   # closer than one row's diffusions may be
+    ly = generate.generate(cell, R)
+    top = ly.top_cell()
+    diff = db.Region(top.begin_shapes_rec(ly.layer(*R.layer("diff"))))
+    poly = db.Region(top.begin_shapes_rec(ly.layer(*R.layer("poly"))))
+    pad_top = R.t("gate_contact_y") + R.r("licon.1") // 2 + R.r("licon.8a")
+    pdn = db.Box(pl.gate_x[1] - 1, 0, pl.gate_x[3] + 1, R.t("height"))
+    assert (poly & db.Region(pdn)).bbox().top == pad_top
+    assert (diff & db.Region(pdn)).bbox().top <= R.t("ndiff_y1_max")
+    assert len(pl.gate_x) == 6 and pl.width == 10 * R.t("site")
 
 
 def test_cases_exist():

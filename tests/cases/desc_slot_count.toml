@@ -1,4 +1,4 @@
-# expect: needs k gates and k\+1 slots in each row, got 1 gates, 3 n slots, 2 p slots
+# expect: needs k gates and k\+1 slots in each row \(or \[\] for a row without devices\), got 1 gates, 3 n slots, 2 p slots
 # stage: parse
 name = "exs_hd__inv_1"
 inputs = ["A"]

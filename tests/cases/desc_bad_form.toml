@@ -1,0 +1,22 @@
+# expect: form 'latch' is not one of
+# stage: parse
+name = "exs_hd__inv_1"
+inputs = ["A"]
+outputs = ["Y"]
+form = "latch"
+
+[pins]
+A = [0, 3]
+Y = [1, 5]
+
+[[stack]]
+gates = ["A"]
+n = ["VGND", "Y"]
+p = ["VPWR", "Y"]
+wn = 0.65
+wp = 1.0
+
+[[route]]
+net = "Y"
+layer = "li1"
+path = ["s1.n", "s1.p"]

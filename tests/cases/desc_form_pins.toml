@@ -1,0 +1,22 @@
+# expect: domino cell inputs \['A'\]: not allowed \['A'\], missing \['CLK', 'GI'\]
+# stage: parse
+name = "exs_hd__inv_1"
+inputs = ["A"]
+outputs = ["Y"]
+form = "domino"
+
+[pins]
+A = [0, 3]
+Y = [1, 5]
+
+[[stack]]
+gates = ["A"]
+n = ["VGND", "Y"]
+p = ["VPWR", "Y"]
+wn = 0.65
+wp = 1.0
+
+[[route]]
+net = "Y"
+layer = "li1"
+path = ["s1.n", "s1.p"]
