@@ -1,0 +1,94 @@
+"""The tree input discipline of the dynamic forms (exs.dynamic): single-input steps from all-low and back,
+only vectors a Kogge-Stone tree can give, in the orders the forms need."""
+import pytest
+
+from exs import dynamic
+
+PINS = {
+    "domino": ("CLK", "GI", "PI", "GJ", "PJ"),
+    "d3l": ("GI", "PI", "GJ", "PJ"),
+    "oeo": ("GPRE", "PPRE", "GI", "PI", "GJ", "PJ"),
+    "oee": ("GPRE", "PPRE", "GI", "PI", "GJ", "PJ"),
+}
+
+
+def _cycles(steps):
+    """Split a sequence into evaluate/precharge cycles between all-low states."""
+    out, cur = [], []
+    for s in steps[1:]:
+        cur.append(s)
+        if not any(s):
+            out.append(cur)
+            cur = []
+    assert not cur, "the sequence does not end all-low"
+    return out
+
+
+@pytest.mark.parametrize("form", PINS)
+def test_single_steps_from_and_back_to_low(form):
+    steps = dynamic.sequence(form, PINS[form])
+    assert not any(steps[0]) and not any(steps[-1])
+    assert all(sum(a != b for a, b in zip(x, y)) == 1 for x, y in zip(steps, steps[1:]))
+
+
+@pytest.mark.parametrize("form", PINS)
+def test_only_tree_vectors(form):
+    pins = PINS[form]
+    for s in dynamic.sequence(form, pins):
+        v = dict(zip(pins, s))
+        assert not (v["GI"] and v["PI"]) and not (v["GJ"] and v["PJ"])      # G and P of a span exclude
+        if form in ("oeo", "oee"):
+            assert not (v["GPRE"] and v["PPRE"])
+
+
+@pytest.mark.parametrize("form", ["oeo", "oee"])
+def test_odd_even_evaluation_inputs_follow_from_the_precharge_span(form):
+    """GI = GPRE | PPRE & GM and PI = PPRE & PM for some middle span (GM, PM)."""
+    for v in dynamic.evaluations(form, PINS[form]):
+        assert v["PI"] <= v["PPRE"] and v["GI"] <= v["GPRE"] | v["PPRE"] and v["GI"] >= v["GPRE"]
+
+
+@pytest.mark.parametrize("form", PINS)
+def test_every_evaluation_vector_is_reached(form):
+    pins = PINS[form]
+    peaks = {max(c, key=sum) for c in _cycles(dynamic.sequence(form, pins))}
+    want = {tuple(v.get(p, 1 if p == "CLK" else 0) for p in pins) for v in dynamic.evaluations(form, pins)}
+    want.discard((0,) * len(pins))       # all-low is no step for the data-driven forms
+    assert peaks == want
+
+
+def test_domino_data_change_only_as_the_discipline_allows():
+    pins = PINS["domino"]
+    steps = dynamic.sequence("domino", pins)
+    for a, b in zip(steps, steps[1:]):
+        i = next(k for k in range(len(pins)) if a[k] != b[k])
+        if pins[i] != "CLK" and a[0]:
+            assert b[i] == 1, "data fell while CLK was high"
+    # both orders occur: data before CLK rises, and data rising while CLK is high
+    rises = [pins[next(k for k in range(len(pins)) if a[k] != b[k])] for a, b in zip(steps, steps[1:])
+             if sum(b) > sum(a)]
+    assert "CLK" in rises and any(r != "CLK" for r in rises)
+    assert any(a[0] and sum(b) > sum(a) for a, b in zip(steps, steps[1:]))
+
+
+@pytest.mark.parametrize("form, first", [("oee", True), ("oeo", False)])
+def test_odd_even_fall_order(form, first):
+    """Even: the precharge inputs fall before the evaluation inputs; odd: after them."""
+    pins = PINS[form]
+    pre = [pins.index("GPRE"), pins.index("PPRE")]
+    for c in _cycles(dynamic.sequence(form, pins)):
+        peak = c.index(max(c, key=sum))
+        falls = [next(k for k in range(len(pins)) if a[k] != b[k]) for a, b in zip(c[peak:], c[peak + 1:])]
+        kinds = [k in pre for k in falls]
+        assert kinds == sorted(kinds, reverse=first)
+
+
+@pytest.mark.parametrize("form, pins, msg", [
+    ("latch", ("GI",), "is not one of"),
+    ("domino", ("GI", "PI"), r"missing \['CLK'\]"),
+    ("d3l", ("CLK", "GI"), r"not allowed \['CLK'\]"),
+    ("oeo", ("GI", "PI", "GJ"), r"missing \['GPRE', 'PPRE'\]"),
+])
+def test_pins_that_do_not_fit_the_form_are_refused(form, pins, msg):
+    with pytest.raises(dynamic.FormError, match=msg):
+        dynamic.sequence(form, pins)
