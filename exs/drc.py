@@ -1,8 +1,11 @@
 """DRC half of the proof of a cell: Magic drc(full) and the KLayout sky130A_mr deck on lone, wrapped and arrayed cells."""
 import argparse
+import hashlib
 import json
+import os
 import re
 import sys
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -84,23 +87,50 @@ def array_cells() -> list[str]:
     return sorted(p.stem for p in paths.build_dir("gds").glob("*.gds"))
 
 
+def _array_runs(pool: ThreadPoolExecutor) -> dict:
+    """Both decks on the abutment array of every built cell. The array is the same for every cell of a
+    session, so its result is kept in build/drc/array/<sha256 of the array GDS and the decks>.json and
+    each distinct array is checked once (it grows with the square of the number of cells)."""
+    d = paths.build_dir("drc", "array")
+    fd, tmp = tempfile.mkstemp(suffix=".gds", dir=d)
+    os.close(fd)
+    try:
+        arrays.abutment_array(array_cells(), out=Path(tmp))
+        h = hashlib.sha256(Path(tmp).read_bytes())
+        for f in (paths.TCL / "drc.tcl", tools.kit_file(MR_DECK)):
+            h.update(Path(f).read_bytes())
+        h.update(" ".join(MR_GROUPS).encode())
+        key = h.hexdigest()[:16]
+        cached = d / f"{key}.json"
+        if cached.is_file():
+            return json.loads(cached.read_text())
+        gds = d / f"{key}.gds"
+        os.replace(tmp, gds)
+    finally:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
+    futures = {"magic/array": pool.submit(magic_drc, gds, arrays.ARRAY_TOP, d / f"{key}.magic"),
+               "klayout/array": pool.submit(klayout_drc, gds, arrays.ARRAY_TOP, d / f"{key}.klayout")}
+    runs = {k: f.result() for k, f in futures.items()}
+    cached.write_text(json.dumps(runs, indent=2, sort_keys=True) + "\n")
+    return runs
+
+
 def check_cell(cell: str) -> dict:
-    """Wrap and array the cell, run both decks (KLayout also on the lone cell), write build/drc/<cell>/drc.json."""
+    """Wrap the cell and array every built cell, run both decks (KLayout also on the lone cell), write
+    build/drc/<cell>/drc.json."""
     lone = paths.gds(cell)
     arrays.require_cell(lone, cell)
     d = paths.build_dir("drc", cell)
     wrapped = arrays.wrap(cell, lone, d / f"{cell}_wrap.gds")
-    arrayed = arrays.abutment_array(array_cells(), out=d / f"{arrays.ARRAY_TOP}.gds")
     jobs = {
         "magic/wrap": (magic_drc, wrapped, f"{cell}_wrap", d / "wrap.magic"),
-        "magic/array": (magic_drc, arrayed, arrays.ARRAY_TOP, d / "array.magic"),
         "klayout/lone": (klayout_drc, lone, cell, d / "lone.klayout"),
         "klayout/wrap": (klayout_drc, wrapped, f"{cell}_wrap", d / "wrap.klayout"),
-        "klayout/array": (klayout_drc, arrayed, arrays.ARRAY_TOP, d / "array.klayout"),
     }
-    with ThreadPoolExecutor(len(jobs)) as pool:
+    with ThreadPoolExecutor(len(jobs) + 2) as pool:
         futures = {k: pool.submit(*job) for k, job in jobs.items()}
-        runs = {k: f.result() for k, f in futures.items()}
+        runs = _array_runs(pool) | {k: f.result() for k, f in futures.items()}
     result = {"cell": cell, "clean": all(r["total"] == 0 for r in runs.values()), "runs": runs}
     (d / "drc.json").write_text(json.dumps(result, indent=2, sort_keys=True) + "\n")
     return result
