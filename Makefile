@@ -7,7 +7,7 @@ STAMP := $(VENV)/.installed
 CELLS := $(basename $(notdir $(wildcard cells/exs_hd__*.toml)))
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv cells views lef blackbox kitxor lib calibrate compare drc lvs sim corners report check test clean
+.PHONY: all venv cells views lef blackbox kitxor lib calibrate compare compare-dot margins drc lvs sim corners report check test clean
 
 all: cells views lib
 
@@ -45,6 +45,13 @@ calibrate: $(STAMP)
 compare: $(STAMP)
 	$(PY) -m exs.compare
 
+# the dynamic dot cells beside hd a21o/and2: reports/compare_dot.md
+compare-dot: $(STAMP)
+	$(PY) -m exs.compare_dot
+# keeper, glitch, overlap and charge-sharing margin tests of the dynamic cells (reports/margins.md: make corners)
+margins: $(STAMP)
+	$(PYTEST) tests/test_margins.py
+
 # each check alone; pytest drives them
 drc: $(STAMP)
 	$(PYTEST) -m drc tests/test_proof.py
@@ -59,12 +66,13 @@ corners: cells
 	  $(PY) -c "from exs import extract, paths; extract.extract('$$c', 'rc', cdl=paths.CDL / '$$c.cdl')" && \
 	  $(PY) -m exs.sim $$c --netlist build/extract/$$c/$${c}_rc.spice --corners all || exit 1; done
 	$(PY) -m exs.liberty --corners extra
+	$(PY) -m exs.margin --corners all
 
 # reports/cells.md from the results of the checks (runs them first)
 report: $(STAMP)
 	$(PYTEST) -m "drc or lvs or sim" tests/test_proof.py
 	$(PY) -m exs.report exs_hd__pg_1 exs_hd__pg_2
-	$(PY) -m exs.drive pg xor2 xnor2
+	$(PY) -m exs.drive pg xor2 xnor2 sum
 
 check: $(STAMP)
 	$(PYTEST) tests

@@ -150,3 +150,8 @@ def load(name: str, folder: Path = paths.CELLS) -> Cell:
 
 def all_cells(folder: Path = paths.CELLS) -> list[str]:
     return sorted(p.stem for p in folder.glob("exs_hd__*.toml"))
+
+
+def form_of(cell: str) -> str:
+    """The dynamic form of a cell described in cells/ (exs.dynamic); static for any other (kit cells)."""
+    return load(cell).form if cell in all_cells() else "static"

@@ -57,34 +57,70 @@ def evaluations(form: str, inputs: tuple[str, ...]) -> list[dict[str, int]]:
     return out
 
 
-def _rot(names: list[str], r: int) -> list[str]:
-    return names[r % len(names):] + names[:r % len(names)] if names else []
+def in_order(form: str, names: list[str], rising: bool) -> bool:
+    """The order rules above for one cycle's rises or falls: precharge inputs rise first (oeo, oee) and
+    fall first (oee) or last (oeo); the domino CLK falls first; all else in any order."""
+    pre = [n in PRECHARGE for n in names]
+    if form == "domino" and not rising:
+        return CLOCK not in names or names[0] == CLOCK
+    if form == "oee" or (form == "oeo" and rising):
+        return pre == sorted(pre, reverse=True)
+    if form == "oeo":
+        return pre == sorted(pre)
+    return True
+
+
+def _steps(inputs: tuple[str, ...], up: list[str], down: list[str]) -> list[tuple[int, ...]]:
+    state, out = dict.fromkeys(inputs, 0), []
+    for p, b in [(p, 1) for p in up] + [(p, 0) for p in down]:
+        state[p] = b
+        out.append(tuple(state[q] for q in inputs))
+    return out
+
+
+def _orders(form: str, ones: list[str], rising: bool) -> list[list[str]]:
+    return [list(o) for o in itertools.permutations(ones) if in_order(form, list(o), rising)]
+
+
+def cycles(form: str, inputs: tuple[str, ...]) -> list[list[tuple[int, ...]]]:
+    """Every cycle the tree can give: from all-low, the ones of an evaluation vector (with CLK for
+    domino) rise one at a time, then fall one at a time, in every order the form allows."""
+    out = []
+    for v in evaluations(form, inputs):
+        ones = [p for p in inputs if v.get(p, p == CLOCK)]
+        out += [_steps(inputs, up, down) for up in _orders(form, ones, True) for down in _orders(form, ones, False)]
+    return [c for c in out if c]
+
+
+def split(steps: list[tuple[int, ...]]) -> list[list[tuple[int, ...]]]:
+    """A sequence after its first (all-low) step, split after each return to all-low."""
+    out, cur = [], []
+    for s in steps[1:]:
+        cur.append(s)
+        if not any(s):
+            out.append(cur)
+            cur = []
+    if cur:
+        raise FormError(f"a dynamic sequence does not end all-low: {cur[-1]}")
+    return out
 
 
 def sequence(form: str, inputs: tuple[str, ...]) -> list[tuple[int, ...]]:
-    """Single-input steps from all-low through every evaluation vector and back (see the module doc)."""
-    steps = [dict.fromkeys(inputs, 0)]
-
-    def flip(names, bit):
-        for n in names:
-            steps.append(steps[-1] | {n: bit})
-
-    for r, v in enumerate(evaluations(form, inputs)):
-        ones = [p for p in inputs if v.get(p)]
-        pre = [p for p in ones if p in PRECHARGE]
-        ev = [p for p in ones if p not in PRECHARGE]
-        if form == "domino":
-            if r % 2:
-                flip([CLOCK], 1); flip(_rot(ev, r), 1)
-            else:
-                flip(_rot(ev, r), 1); flip([CLOCK], 1)
-            flip([CLOCK], 0); flip(_rot(ev, r + 1), 0)
-        elif form == "d3l":
-            flip(_rot(ev, r), 1); flip(_rot(ev, r + 1), 0)
-        else:
-            flip(_rot(pre, r), 1); flip(_rot(ev, r), 1)
-            if form == "oee":
-                flip(_rot(pre, r + 1), 0); flip(_rot(ev, r + 1), 0)
-            else:
-                flip(_rot(ev, r + 1), 0); flip(_rot(pre, r + 1), 0)
-    return [tuple(s[p] for p in inputs) for s in steps]
+    """The proof's walk: from all-low, per evaluation vector one cycle for each of its inputs rising last
+    (the one that switches the output), and for domino also CLK rising last; falls in a rotating
+    allowed order. A subset of cycles(), short enough for every corner of the proof."""
+    steps = [tuple(0 for _ in inputs)]
+    r = 0
+    for v in evaluations(form, inputs):
+        ones = [p for p in inputs if v.get(p, p == CLOCK)]
+        if not ones:
+            continue
+        ups = _orders(form, ones, True)
+        downs = _orders(form, ones, False)
+        last = {}
+        for up in ups:
+            last.setdefault(up[-1], up)
+        for up in last.values():
+            steps += _steps(inputs, up, downs[r % len(downs)])
+            r += 1
+    return steps

@@ -7,6 +7,11 @@ exs.char at each corner (a bounded pool of ngspice sessions, progress printed) a
 jinja2 into DIR (default build/lib/). The output is deterministic: fixed number formatting, no dates,
 so a test can compare build/lib/ with the committed lib/. `--corners ci` gives the three CI corners
 (tt_025C_1v80, ss_n40C_1v60, ss_125C_1v60); `--corners extra` the others (make corners).
+
+A dynamic cell (a form in its description) gets one-way arcs: combinational_rise from the inputs that
+evaluate its node (its output rises), combinational_fall from those that precharge it; dont_use; no
+function (its output holds: it is no Boolean function of the inputs); CLK as a clock pin
+(README: Liberty and Verilog for dynamic cells).
 """
 import argparse
 import sys
@@ -16,6 +21,7 @@ from pathlib import Path
 import jinja2
 
 from exs import build, describe, extract, paths, report, rules, tools
+from exs.dynamic import CLOCK
 from exs.char import corners as cornermod, hdconv, run
 
 TEMPLATE = "liberty.lib.j2"
@@ -51,28 +57,35 @@ def _table(values, index_1, index_2) -> str:
 
 
 def cell_data(r: dict, area_um2: float) -> dict:
-    """What the template shows of one characterised cell (a run.characterize result)."""
+    """What the template shows of one characterised cell (a run.characterize result). A dynamic cell
+    (one-way groups, exs.char.cell) has dont_use, no output function, CLK as a clock pin, and per group
+    only the tables of its output edge."""
+    dynamic = r.get("form", "static") != "static"
     leak = [{"when": lk["when"], "value": num(lk["nw"])} for lk in r["leakage"]]
     inputs = []
     for p in r["inputs"]:
         c = r["pin_capacitance"][p]
         inputs.append({"name": p, "rise": num(c["rise"]), "fall": num(c["fall"]),
-                       "cap": num((c["rise"] + c["fall"]) / 2)})
+                       "cap": num((c["rise"] + c["fall"]) / 2), "clock": str(dynamic and p == CLOCK).lower()})
     outputs = []
     for o in r["outputs"]:
         groups, tmax = [], 0.0
         for g in r["groups"]:
             if g["output"] != o:
                 continue
-            rt, ft = r["tables"][f"{g['rise_edge']}:{o}"], r["tables"][f"{g['fall_edge']}:{o}"]
-            tmax = max(tmax, max(map(max, rt["transition"])), max(map(max, ft["transition"])))
-            groups.append({"pin": g["pin"], "sense": g["sense"],
-                           "when": g["when"] if g["conditional"] else "", "sdf_cond": g["sdf_cond"],
-                           "cell_rise": rt["delay"], "rise_transition": rt["transition"], "rise_power": rt["energy"],
-                           "cell_fall": ft["delay"], "fall_transition": ft["transition"], "fall_power": ft["energy"]})
+            d = {"pin": g["pin"], "sense": g["sense"], "type": g.get("timing_type", "combinational"),
+                 "when": g["when"] if g["conditional"] else "", "sdf_cond": g["sdf_cond"]}
+            for kind in ("rise", "fall"):
+                t = r["tables"][f"{g[kind + '_edge']}:{o}"] if g[kind + "_edge"] is not None else None
+                if t:
+                    tmax = max(tmax, max(map(max, t["transition"])))
+                d |= {f"cell_{kind}": t and t["delay"], f"{kind}_transition": t and t["transition"],
+                      f"{kind}_power": t and t["energy"]}
+            groups.append(d)
         outputs.append({"name": o, "function": r["functions"][o], "index_2": r["index_2"][o],
                         "max_cap": num(r["max_capacitance"][o]), "max_transition": num(tmax), "groups": groups})
     return {"name": r["cell"], "area": num(area_um2), "footprint": footprint(r["cell"]),
+            "dont_use": str(dynamic).lower(),
             "cell_leakage": num(sum(lk["nw"] for lk in r["leakage"]) / len(r["leakage"])),
             "leakage": leak, "inputs": inputs, "outputs": outputs}
 

@@ -90,7 +90,7 @@ def vectors(n_inputs: int) -> list[tuple[int, ...]]:
 def walk(cell: str, inputs: tuple[str, ...]) -> list[tuple[int, ...]]:
     """The input steps of a cell: its dynamic form's tree discipline (exs.dynamic) if cells/ describes it
     as dynamic, else every transition under every side state (kit cells included)."""
-    form = describe.load(cell).form if cell in describe.all_cells() else "static"
+    form = describe.form_of(cell)
     return vectors(len(inputs)) if form == "static" else dynamic.sequence(form, inputs)
 
 

@@ -55,7 +55,7 @@ def _yosys_ports(path: Path, defines: tuple[str, ...] = (), lib: bool = False) -
     with tempfile.TemporaryDirectory(prefix="exs_views_") as tmp:
         out = Path(tmp) / "ports.json"
         flags = " ".join([f"-D{d}" for d in defines] + (["-lib"] if lib else []))
-        script = f"read_verilog {flags} {Path(path).resolve()}; write_json {out}"
+        script = f"read_verilog {flags} {Path(path).resolve()}; proc; write_json {out}"
         tools.run(["yosys", "-q", "-p", script], Path(tmp), "yosys.log")
         data = json.loads(out.read_text())
     mods = {}

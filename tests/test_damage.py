@@ -250,13 +250,18 @@ def test_undamaged_copy_passes_simulation(cut_runs):
     assert r["pass"] and all(v["pass"] for v in r["vectors"])
 
 
-def test_cut_fails_simulation(cut_runs):
-    r = cut_runs["bad_sim"]
+def assert_only_output_wrong(r: dict, wrong_out: str, right_out: str) -> None:
+    """A failed simulation in which every failing vector has wrong_out off its rail and right_out is
+    right in every vector."""
     assert not r["pass"]
-    # the cut floats the P inverter's gate: P is wrong, G (which never sees xn) stays right
     vdd, tol = r["corner"]["vdd"], r["level_tol"]
     wrong = [v for v in r["vectors"] if not v["pass"]]
     assert wrong
     for v in r["vectors"]:
-        assert abs(v["levels"]["G"] - vdd * v["expected"]["G"]) <= tol * vdd
-    assert all(abs(v["levels"]["P"] - vdd * v["expected"]["P"]) > tol * vdd for v in wrong)
+        assert abs(v["levels"][right_out] - vdd * v["expected"][right_out]) <= tol * vdd
+    assert all(abs(v["levels"][wrong_out] - vdd * v["expected"][wrong_out]) > tol * vdd for v in wrong)
+
+
+def test_cut_fails_simulation(cut_runs):
+    # the cut floats the P inverter's gate: P is wrong, G (which never sees xn) stays right
+    assert_only_output_wrong(cut_runs["bad_sim"], "P", "G")

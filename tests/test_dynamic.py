@@ -12,18 +12,6 @@ PINS = {
 }
 
 
-def _cycles(steps):
-    """Split a sequence into evaluate/precharge cycles between all-low states."""
-    out, cur = [], []
-    for s in steps[1:]:
-        cur.append(s)
-        if not any(s):
-            out.append(cur)
-            cur = []
-    assert not cur, "the sequence does not end all-low"
-    return out
-
-
 @pytest.mark.parametrize("form", PINS)
 def test_single_steps_from_and_back_to_low(form):
     steps = dynamic.sequence(form, PINS[form])
@@ -51,7 +39,7 @@ def test_odd_even_evaluation_inputs_follow_from_the_precharge_span(form):
 @pytest.mark.parametrize("form", PINS)
 def test_every_evaluation_vector_is_reached(form):
     pins = PINS[form]
-    peaks = {max(c, key=sum) for c in _cycles(dynamic.sequence(form, pins))}
+    peaks = {max(c, key=sum) for c in dynamic.split(dynamic.sequence(form, pins))}
     want = {tuple(v.get(p, 1 if p == "CLK" else 0) for p in pins) for v in dynamic.evaluations(form, pins)}
     want.discard((0,) * len(pins))       # all-low is no step for the data-driven forms
     assert peaks == want
@@ -76,7 +64,7 @@ def test_odd_even_fall_order(form, first):
     """Even: the precharge inputs fall before the evaluation inputs; odd: after them."""
     pins = PINS[form]
     pre = [pins.index("GPRE"), pins.index("PPRE")]
-    for c in _cycles(dynamic.sequence(form, pins)):
+    for c in dynamic.split(dynamic.sequence(form, pins)):
         peak = c.index(max(c, key=sum))
         falls = [next(k for k in range(len(pins)) if a[k] != b[k]) for a, b in zip(c[peak:], c[peak + 1:])]
         kinds = [k in pre for k in falls]
@@ -92,3 +80,44 @@ def test_odd_even_fall_order(form, first):
 def test_pins_that_do_not_fit_the_form_are_refused(form, pins, msg):
     with pytest.raises(dynamic.FormError, match=msg):
         dynamic.sequence(form, pins)
+
+
+@pytest.mark.parametrize("form", PINS)
+def test_candidate_cycles_hold_the_tree_sequence(form):
+    """Every cycle of exs.dynamic.sequence is one of the form's cycles (exs.dynamic.cycles), and every
+    candidate is single steps from all-low through one evaluation vector and back, each vector a tree's."""
+    cands = dynamic.cycles(form, PINS[form])
+    for c in dynamic.split(dynamic.sequence(form, PINS[form])):
+        assert c in cands
+    evals = [tuple(v.get(p, 1) for p in PINS[form]) for v in dynamic.evaluations(form, PINS[form])]
+    for c in cands:
+        steps = [(0,) * len(PINS[form])] + c
+        assert all(sum(a != b for a, b in zip(x, y)) == 1 for x, y in zip(steps, steps[1:]))
+        assert not any(steps[-1]) and max(steps, key=sum) in evals
+
+
+@pytest.mark.parametrize("form, names, rising", [
+    ("domino", ["GI", "CLK"], False),        # data fall before CLK: the node would not precharge
+    ("oee", ["GI", "GPRE"], True),           # an evaluation input before the precharge inputs
+    ("oee", ["GI", "GPRE"], False),          # even: precharge inputs fall first
+    ("oeo", ["GPRE", "GI"], False)])         # odd: precharge inputs fall last
+def test_order_rules_refuse_what_the_tree_cannot_give(form, names, rising):
+    assert not dynamic.in_order(form, names, rising)
+    assert dynamic.in_order(form, names[::-1], rising)
+
+
+@pytest.mark.parametrize("form", PINS)
+def test_every_input_of_a_vector_rises_last_once(form):
+    """The proof's walk switches the output from each input that can switch it: per evaluation vector,
+    each of its inputs is the last to rise in one cycle."""
+    pins = PINS[form]
+    lasts = {}
+    for c in dynamic.split(dynamic.sequence(form, pins)):
+        peak = c.index(max(c, key=sum))
+        prev = c[peak - 1] if peak else (0,) * len(pins)
+        lasts.setdefault(c[peak], set()).add(pins[next(k for k in range(len(pins)) if prev[k] != c[peak][k])])
+    for v in dynamic.evaluations(form, pins):
+        peak = tuple(v.get(p, 1) for p in pins)
+        ones = {p for p in pins if peak[pins.index(p)] and p not in dynamic.PRECHARGE}
+        if ones:
+            assert lasts[peak] == ones

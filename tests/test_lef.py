@@ -7,7 +7,7 @@ import re
 import klayout.db as db
 import pytest
 
-from exs import arrays, lef, paths, rules, tools
+from exs import arrays, describe, lef, paths, rules, tools
 from conftest import CELLS
 
 CASES = paths.ROOT / "tests" / "cases" / "lef"
@@ -215,10 +215,11 @@ def _shift_first_rect(text: str, cell: str, pin: str, dx: float) -> str:
 @pytest.mark.parametrize("cell", CELLS)
 def test_damage_pin_moved_off_its_shape(generated, layout_macros, unit, tmp_path, cell):
     text = generated.read_text()
+    pin = describe.load(cell).inputs[0]
     bad = tmp_path / "moved.lef"
-    bad.write_text(_shift_first_rect(text, cell, "A", 0.46))
+    bad.write_text(_shift_first_rect(text, cell, pin, 0.46))
     problems = lef.check_against_layout(lef.parse(bad.read_text(), unit)[cell], layout_macros[cell], unit)
-    assert any(f"{cell}.A: li1 port differs" in p for p in problems), problems
+    assert any(f"{cell}.{pin}: li1 port differs" in p for p in problems), problems
     # the undamaged copy passes
     assert lef.check_against_layout(lef.parse(text, unit)[cell], layout_macros[cell], unit) == []
 
@@ -226,7 +227,7 @@ def test_damage_pin_moved_off_its_shape(generated, layout_macros, unit, tmp_path
 @pytest.mark.parametrize("cell", CELLS)
 def test_damage_antenna_direction_obs(generated, layout_macros, unit, cell):
     text = generated.read_text()
-    a, b = _pin_block(text, cell, "A")
+    a, b = _pin_block(text, cell, describe.load(cell).inputs[0])
     cases = {
         "gate_area": text[:a] + re.sub(r"ANTENNAGATEAREA \S+", "ANTENNAGATEAREA 0.100000", text[a:b]) + text[b:],
         "direction": text[:a] + text[a:b].replace("DIRECTION INPUT", "DIRECTION OUTPUT") + text[b:],

@@ -70,7 +70,7 @@ def test_functions_match_verilog(corner):
 
 def test_functions_catch_a_wrong_function(tmp_path):
     text = _lib("tt_025C_1v80").read_text()
-    m = re.search(r'function : "([^"]+)";', text)
+    m = re.search(r'\n\s+function : "([^"]+)";', text)
     bad = text[:m.start(1)] + "!(" + m.group(1) + ")" + text[m.end(1):]
     (tmp_path / "x.lib").write_text(bad)
     assert check.function_problems(check.parse(tmp_path / "x.lib"), CELLS)
@@ -94,7 +94,8 @@ def test_hd_conventions(corner):
             if str(p["direction"]).strip('"') != "output":
                 continue
             for tg in p.get_groups("timing"):
-                i2 = tg.get_group("cell_rise").get_array("index_2").ravel()
+                delay = next(g.group_name for g in tg.groups if g.group_name.startswith("cell_"))
+                i2 = tg.get_group(delay).get_array("index_2").ravel()
                 assert math.isclose(i2[-1], float(p["max_capacitance"]), rel_tol=1e-6)
                 if tg.get("when") is not None:
                     assert tg.get("sdf_cond") is not None

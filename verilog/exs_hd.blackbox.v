@@ -7,6 +7,282 @@
 `default_nettype none
 
 (* blackbox *)
+module exs_hd__dot_d3l_1 (
+    G,
+    P,
+    GI,
+    PI,
+    GJ,
+    PJ
+`ifdef USE_POWER_PINS
+    , VPWR
+    , VGND
+    , VPB
+    , VNB
+`endif
+);
+    output G;
+    output P;
+    input  GI;
+    input  PI;
+    input  GJ;
+    input  PJ;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+
+(* blackbox *)
+module exs_hd__dot_dom_1 (
+    G,
+    P,
+    CLK,
+    GI,
+    PI,
+    GJ,
+    PJ
+`ifdef USE_POWER_PINS
+    , VPWR
+    , VGND
+    , VPB
+    , VNB
+`endif
+);
+    output G;
+    output P;
+    input  CLK;
+    input  GI;
+    input  PI;
+    input  GJ;
+    input  PJ;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+
+(* blackbox *)
+module exs_hd__dot_oee_1 (
+    G,
+    P,
+    GPRE,
+    PPRE,
+    GI,
+    PI,
+    GJ,
+    PJ
+`ifdef USE_POWER_PINS
+    , VPWR
+    , VGND
+    , VPB
+    , VNB
+`endif
+);
+    output G;
+    output P;
+    input  GPRE;
+    input  PPRE;
+    input  GI;
+    input  PI;
+    input  GJ;
+    input  PJ;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+
+(* blackbox *)
+module exs_hd__dot_oeo_1 (
+    G,
+    P,
+    GPRE,
+    PPRE,
+    GI,
+    PI,
+    GJ,
+    PJ
+`ifdef USE_POWER_PINS
+    , VPWR
+    , VGND
+    , VPB
+    , VNB
+`endif
+);
+    output G;
+    output P;
+    input  GPRE;
+    input  PPRE;
+    input  GI;
+    input  PI;
+    input  GJ;
+    input  PJ;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+
+(* blackbox *)
+module exs_hd__dotg_d3l_1 (
+    G,
+    GI,
+    PI,
+    GJ
+`ifdef USE_POWER_PINS
+    , VPWR
+    , VGND
+    , VPB
+    , VNB
+`endif
+);
+    output G;
+    input  GI;
+    input  PI;
+    input  GJ;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+
+(* blackbox *)
+module exs_hd__dotg_dom_1 (
+    G,
+    CLK,
+    GI,
+    PI,
+    GJ
+`ifdef USE_POWER_PINS
+    , VPWR
+    , VGND
+    , VPB
+    , VNB
+`endif
+);
+    output G;
+    input  CLK;
+    input  GI;
+    input  PI;
+    input  GJ;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+
+(* blackbox *)
+module exs_hd__dotg_oee_1 (
+    G,
+    GPRE,
+    PPRE,
+    GI,
+    PI,
+    GJ
+`ifdef USE_POWER_PINS
+    , VPWR
+    , VGND
+    , VPB
+    , VNB
+`endif
+);
+    output G;
+    input  GPRE;
+    input  PPRE;
+    input  GI;
+    input  PI;
+    input  GJ;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+
+(* blackbox *)
+module exs_hd__dotg_oeo_1 (
+    G,
+    GPRE,
+    PPRE,
+    GI,
+    PI,
+    GJ
+`ifdef USE_POWER_PINS
+    , VPWR
+    , VGND
+    , VPB
+    , VNB
+`endif
+);
+    output G;
+    input  GPRE;
+    input  PPRE;
+    input  GI;
+    input  PI;
+    input  GJ;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+
+(* blackbox *)
 module exs_hd__pg_1 (
     G,
     P,
@@ -53,6 +329,62 @@ module exs_hd__pg_2 (
     output P;
     input  A;
     input  B;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+
+(* blackbox *)
+module exs_hd__sum_1 (
+    S,
+    P,
+    C
+`ifdef USE_POWER_PINS
+    , VPWR
+    , VGND
+    , VPB
+    , VNB
+`endif
+);
+    output S;
+    input  P;
+    input  C;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+
+(* blackbox *)
+module exs_hd__sum_2 (
+    S,
+    P,
+    C
+`ifdef USE_POWER_PINS
+    , VPWR
+    , VGND
+    , VPB
+    , VNB
+`endif
+);
+    output S;
+    input  P;
+    input  C;
 `ifdef USE_POWER_PINS
     input  VPWR;
     input  VGND;

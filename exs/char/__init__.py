@@ -2,7 +2,8 @@
 
 One module per procedure (like CharLib):
   corners   Liberty corners (ours, and which kit Liberty matches each)
-  cell      pins (CDL header), function (Verilog model via iverilog), edges and timing groups
+  cell      pins (CDL header), function (Verilog model via iverilog), edges and timing groups;
+            a dynamic cell's from the tree's input cycles and its stateful model (one-way arcs)
   hdconv    hd's conventions read from the kit Liberty at run time (units, thresholds, indices)
   bench     the ngspice session: one deck, many grid points via `alter`, waveforms back
   delay     50 % delay and 20-80 % transition of an output edge

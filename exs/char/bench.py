@@ -25,6 +25,7 @@ T0_PS = 200.0            # first edge starts here (after the operating point)
 TRAN_OPTIONS = "trtol=1 reltol=1e-4"
 LEAKAGE_OPTIONS = "abstol=1e-16 gmin=1e-15"   # see exs.char.leakage
 STEP_DIV = 8            # max step = expected output transition / STEP_DIV
+QUIET_PS = 100.0        # settle after the ramp of a quiet edge (one that switches no output)
 
 
 def ramp_ps(slew_ns: float) -> float:
@@ -37,14 +38,21 @@ class Point:
     loads_pf: dict[str, float]     # output -> load
     tmax_ps: float                 # transient max step
     settle_ps: float               # time after the ramp before the next edge
+    quiet: frozenset = frozenset()  # walk edges (1-based) that switch no output: QUIET_PS after the ramp
 
     @property
     def window_ps(self) -> float:
         return ramp_ps(self.slew_ns) + self.settle_ps
 
+    def window(self, k: int) -> float:
+        """The window of walk edge k: its ramp and settle time."""
+        return ramp_ps(self.slew_ns) + QUIET_PS if k in self.quiet else self.window_ps
+
     def edge_start(self, k: int) -> float:
         """Start (ps) of the ramp of walk edge k (1-based)."""
-        return T0_PS + (k - 1) * self.window_ps
+        if not self.quiet:
+            return T0_PS + (k - 1) * self.window_ps
+        return T0_PS + sum(self.window(j) for j in range(1, k))
 
     def stop_ps(self, n_edges: int) -> float:
         return self.edge_start(n_edges + 1)
@@ -61,6 +69,7 @@ class Session:
     points: list[Point]
     leakage_states: list[tuple[int, ...]] = field(default_factory=list)
     reduced_models: bool = True    # exs.char.models (False: the kit's full combined library)
+    nodeset: dict = field(default_factory=dict)   # output -> volts, the operating points' first guess
 
 
 def _src(p: str) -> str:
@@ -89,6 +98,8 @@ def deck(s: Session) -> str:
     lines += [f"{_src(p)} {p} 0 PWL(0 0 1 0)" for p in s.inputs]
     lines += [f"CL_{o} {o} 0 1f" for o in s.outputs]
     lines.append(f"XDUT {' '.join(s.inputs + sim.POWER + s.outputs)} {s.cell}")
+    if s.nodeset:
+        lines.append(".nodeset " + " ".join(f"v({o})={v:g}" for o, v in s.nodeset.items()))
     lines += [".control", "set wr_singlescale", "option numdgt=12"] + ([f"option {TRAN_OPTIONS}"] if TRAN_OPTIONS else [])
     n_edges = len(s.vectors) - 1
     cols = " ".join([f"v({p})" for p in s.inputs + s.outputs] + ["i(VPWR)"] + [f"i({_src(p)})" for p in s.inputs])
@@ -106,7 +117,8 @@ def deck(s: Session) -> str:
             for p, b in zip(s.inputs, st):
                 lines.append(f"alter @{_src(p)}[pwl] = [ 0 {b * c.vdd:g} 1 {b * c.vdd:g} ]")
             lines += ["op", f"echo LEAK {k}",
-                      "print " + " ".join(["i(VPWR)", "i(VPB)"] + [f"i({_src(p)})" for p in s.inputs]),
+                      "print " + " ".join(["i(VPWR)", "i(VPB)"] + [f"i({_src(p)})" for p in s.inputs]
+                                          + [f"v({o})" for o in s.outputs]),
                       "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

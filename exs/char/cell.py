@@ -1,11 +1,19 @@
 """What a cell is, for Liberty: pins in CDL header order, each output's function from the cell's
 Verilog model (run by iverilog over every input combination), the input edges that switch each
-output, and how those edges group into Liberty timing arcs."""
+output, and how those edges group into Liberty timing arcs.
+
+A dynamic cell (a `form` in its description, exs.dynamic) has no truth table: its model is stateful
+and only the tree's input sequences are legal. Its walk is a cover of the tree's cycles (from all-low
+through one evaluation vector and back, in every order the form allows; exs.dynamic.sequence's cycles
+are among them), its output levels the model's along that walk. Each (output, input, output edge,
+side state) is a one-way group: combinational_rise (evaluate) or combinational_fall (precharge), as
+the model switches it; narrow() keeps one side state per arc for the grid. It has no function, and
+leakage only in the input states whose output levels never depend on the history."""
 import itertools
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from exs import paths, sim, tools
+from exs import describe, dynamic, paths, sim, tools
 
 
 @dataclass(frozen=True)
@@ -27,9 +35,10 @@ class Group:
     pin: str
     sense: str                        # positive_unate | negative_unate
     side: tuple[tuple[str, int], ...]
-    conditional: bool                 # more than one side state sensitises pin -> output
-    rise_edge: int
-    fall_edge: int
+    conditional: bool                 # more than one side state sensitises pin -> output (this way)
+    rise_edge: int | None             # None in a combinational_fall group
+    fall_edge: int | None             # None in a combinational_rise group
+    timing_type: str = "combinational"
 
     @property
     def when(self) -> str:
@@ -45,33 +54,56 @@ class CellInfo:
     name: str
     inputs: tuple[str, ...]
     outputs: tuple[str, ...]
-    truth: dict[tuple[int, ...], dict[str, int]]     # input vector -> output levels
-    vectors: list[tuple[int, ...]]                   # the walk (exs.sim.vectors)
+    truth: dict[tuple[int, ...], dict[str, int]]     # input vector -> output levels (static cells only)
+    vectors: list[tuple[int, ...]]                   # the walk (exs.sim.vectors or the dynamic cycles)
+    levels: list[dict[str, int]]                     # output levels along the walk
+    form: str = "static"
+    steady: dict = field(default_factory=dict)      # dynamic: state -> output levels, where history-free
+    cycles: list = field(default_factory=list)      # dynamic: every legal cycle (candidates) ...
+    cycle_arcs: list = field(default_factory=list)  # ... and the arcs each gives
     edges: list[Edge] = field(default_factory=list)
     groups: list[Group] = field(default_factory=list)
 
-    def function(self, output: str) -> str:
-        return sop(self.inputs, {v: o[output] for v, o in self.truth.items()})
+    @property
+    def dynamic(self) -> bool:
+        return self.form != "static"
+
+    def function(self, output: str) -> str | None:
+        """The output's function; None for a dynamic output (it holds: no Boolean function of the inputs)."""
+        return None if self.dynamic else sop(self.inputs, {v: o[output] for v, o in self.truth.items()})
+
+    def quiet(self) -> frozenset:
+        """A dynamic cell's walk edges that switch no output (they get a short window, exs.char.bench)."""
+        return frozenset(e.index for e in self.edges if not e.outputs) if self.dynamic else frozenset()
 
     def states(self) -> list[tuple[int, ...]]:
-        return list(itertools.product((0, 1), repeat=len(self.inputs)))
+        """The leakage states."""
+        return list(self.steady) if self.dynamic else list(itertools.product((0, 1), repeat=len(self.inputs)))
+
+    def state_levels(self, state: tuple[int, ...]) -> dict[str, int]:
+        return self.steady[state] if self.dynamic else self.truth[state]
 
     def when(self, vec: tuple[int, ...]) -> str:
         return "&".join(p if b else f"!{p}" for p, b in zip(self.inputs, vec))
 
 
-def load(cell: str, netlist: Path, model: sim.Model | None = None, work: Path | None = None) -> CellInfo:
-    """Pins from the .subckt header of netlist (inputs, VGND VNB VPB VPWR, outputs); truth table from
-    the Verilog model (default verilog/<cell>.v)."""
+def load(cell: str, netlist: Path, model: sim.Model | None = None, work: Path | None = None,
+         form: str | None = None) -> CellInfo:
+    """Pins from the .subckt header of netlist (inputs, VGND VNB VPB VPWR, outputs); output levels from
+    the Verilog model (default verilog/<cell>.v); form (default: the description's) picks the walk."""
     pins = sim.pins(netlist, cell)
     work = work or paths.build_dir("char", cell)
     work.mkdir(parents=True, exist_ok=True)
-    states = list(itertools.product((0, 1), repeat=len(pins.inputs)))
-    levels = sim.expected(cell, states, pins, model, work)
-    truth = {s: lv for s, lv in zip(states, levels)}
-    info = CellInfo(cell, pins.inputs, pins.outputs, truth, sim.vectors(len(pins.inputs)))
-    info.edges = _edges(info)
-    info.groups = _groups(info)
+    form = form or describe.form_of(cell)
+    if form == "static":
+        states = list(itertools.product((0, 1), repeat=len(pins.inputs)))
+        truth = dict(zip(states, sim.expected(cell, states, pins, model, work)))
+        vecs = sim.vectors(len(pins.inputs))
+        info = CellInfo(cell, pins.inputs, pins.outputs, truth, vecs, [truth[v] for v in vecs])
+        info.edges = _edges(info)
+        info.groups = _groups(info)
+    else:
+        info = _dynamic(cell, pins, model, work, form)
     for o in info.outputs:
         if not any(g.output == o for g in info.groups):
             raise tools.ToolError(f"{cell}: output {o} never switches with an input (constant?)")
@@ -83,7 +115,7 @@ def _edges(info: CellInfo) -> list[Edge]:
     v = info.vectors
     for k in range(1, len(v)):
         i = next(j for j in range(len(info.inputs)) if v[k][j] != v[k - 1][j])
-        before, after = info.truth[v[k - 1]], info.truth[v[k]]
+        before, after = info.levels[k - 1], info.levels[k]
         sw = tuple((o, bool(after[o])) for o in info.outputs if after[o] != before[o])
         side = tuple((p, v[k][j]) for j, p in enumerate(info.inputs) if j != i)
         out.append(Edge(k, info.inputs[i], bool(v[k][i]), side, sw))
@@ -105,6 +137,104 @@ def _groups(info: CellInfo) -> list[Group]:
                 sense = "positive_unate" if es["rise"].rise else "negative_unate"
                 groups.append(Group(o, pin, sense, side, len(by_side) > 1, es["rise"].index, es["fall"].index))
     return groups
+
+
+def _arcs(info: CellInfo) -> set:
+    """(output, pin, pin rises, output rises, side) of every edge that switches an output."""
+    return {(o, e.pin, e.rise, up, e.side) for e in info.edges for o, up in e.outputs}
+
+
+def _cover(cycles: list, arcs: list[set], want: set, low: tuple) -> list[tuple[int, ...]]:
+    """A walk from all-low through cycles that together give every arc in want: greedily the cycle
+    bringing the most arcs still missing per step (the first of equals)."""
+    walk, seen = [low], set()
+    while want - seen:
+        i = max(range(len(cycles)), key=lambda j: (len(arcs[j] & want - seen) / len(cycles[j]), -j))
+        walk += cycles[i]
+        seen |= arcs[i]
+    return walk
+
+
+def _walked(info: CellInfo, walk, model, work: Path) -> CellInfo:
+    """info with a new walk: the model's levels along it and its edges."""
+    pins = sim.Pins(info.inputs, info.outputs)
+    new = CellInfo(info.name, info.inputs, info.outputs, {}, walk, sim.expected(info.name, walk, pins, model, work),
+                   info.form, info.steady, cycles=info.cycles, cycle_arcs=info.cycle_arcs)
+    new.edges = _edges(new)
+    return new
+
+
+def _dynamic(cell: str, pins: sim.Pins, model, work: Path, form: str) -> CellInfo:
+    low = tuple(0 for _ in pins.inputs)
+    cands = dynamic.cycles(form, pins.inputs)
+    odd = [c for c in dynamic.split(dynamic.sequence(form, pins.inputs)) if c not in cands]
+    if odd:
+        raise tools.ToolError(f"{cell}: exs.dynamic gives cycles outside the {form} order rules: {odd[0]}")
+    walk = [low] + [s for c in cands for s in c]
+    every = CellInfo(cell, pins.inputs, pins.outputs, {}, walk, sim.expected(cell, walk, pins, model, work), form)
+    arcs, k = [], 1
+    for c in cands:      # each cycle alone, from the all-low state
+        part = CellInfo(cell, pins.inputs, pins.outputs, {}, [low] + c, [every.levels[0]] + every.levels[k:k + len(c)])
+        part.edges = _edges(part)
+        arcs.append(_arcs(part))
+        k += len(c)
+    every.cycles, every.cycle_arcs = cands, arcs
+    # leakage: the states whose output levels are the same at every visit
+    seen: dict = {}
+    for v, lv in zip(walk, every.levels):
+        seen.setdefault(v, set()).add(tuple(sorted(lv.items())))
+    every.steady = {v: dict(next(iter(lvs))) for v, lvs in sorted(seen.items()) if len(lvs) == 1}
+    want = set().union(*arcs)
+    info = _walked(every, _cover(cands, arcs, want, low), model, work)
+    if _arcs(info) != want:
+        raise tools.ToolError(f"{cell}: the model's arcs depend on more than the current cycle")
+    info.groups = _one_way_groups(info, {})
+    return info
+
+
+def _key(e: Edge, o: str) -> tuple:
+    return (o, e.pin, e.rise, dict(e.outputs)[o], e.side)
+
+
+def _one_way_groups(info: CellInfo, only: dict) -> list[Group]:
+    """One group per (output, input, output edge, side state); with `only` ((output, pin, up) -> arc
+    key), one unconditional group per (output, input, output edge): the edge of that arc."""
+    groups = []
+    for o in info.outputs:
+        for pin in info.inputs:
+            for up, kind in ((True, "combinational_rise"), (False, "combinational_fall")):
+                by_side: dict = {}
+                for e in info.edges:
+                    if e.pin == pin and dict(e.outputs).get(o) is up:
+                        first = by_side.setdefault(e.side, e)
+                        if first.rise != e.rise:
+                            raise tools.ToolError(f"{info.name}: {pin}->{o} with {e.side} is not unate")
+                if only:
+                    by_side = {s: e for s, e in by_side.items() if _key(e, o) == only.get((o, pin, up))}
+                for side, e in sorted(by_side.items()):
+                    sense = "positive_unate" if e.rise == up else "negative_unate"
+                    groups.append(Group(o, pin, sense, side, len(by_side) > 1, e.index if up else None,
+                                        None if up else e.index, kind))
+    return groups
+
+
+def narrow(info: CellInfo, cost, model: sim.Model | None = None, work: Path | None = None) -> CellInfo:
+    """A dynamic cell's grid walk: per (output, input, output edge) only the side state whose group
+    costs most (cost(group), e.g. its delay at the sizing points), each as one unconditional group."""
+    best: dict = {}
+    for g in info.groups:
+        k = (g.output, g.pin, g.rise_edge is not None)
+        if k not in best or cost(g) > cost(best[k]):
+            best[k] = g
+    by_index = {e.index: e for e in info.edges}
+    only = {k: _key(by_index[g.rise_edge or g.fall_edge], g.output) for k, g in best.items()}
+    low = info.vectors[0]
+    new = _walked(info, _cover(info.cycles, info.cycle_arcs, set(only.values()), low), model,
+                  work or paths.build_dir("char", info.name))
+    new.groups = _one_way_groups(new, only)
+    if len(new.groups) != len(only):
+        raise tools.ToolError(f"{info.name}: the narrowed walk lost arcs")
+    return new
 
 
 # ---------------------------------------------------------------- function strings

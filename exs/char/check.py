@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from exs import paths, sim, tools
+from exs import describe, dynamic, paths, sim, tools
 from exs.char import bench, canon, cell as cellmod, corners as cornermod, delay, hdconv
 
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
@@ -117,6 +117,10 @@ def function_problems(lib, cell_names: list[str]) -> list[str]:
         states = list(itertools.product((0, 1), repeat=len(pins.inputs)))
         work = paths.build_dir("char", name) / "check"
         work.mkdir(parents=True, exist_ok=True)
+        if describe.form_of(name) != "static":    # no function: see dynamic_problems
+            out += [f"{name}: dynamic output {_s(p.args[0])} has a function" for p in cs[name].get_groups("pin")
+                    if p.get("function") is not None]
+            continue
         levels = sim.expected(name, states, pins, None, work)
         for p in cs[name].get_groups("pin"):
             if _s(p["direction"]) != "output":
@@ -127,6 +131,56 @@ def function_problems(lib, cell_names: list[str]) -> list[str]:
                     out.append(f"{name}: {o} = {f} gives the wrong value at {dict(zip(pins.inputs, st))}")
                     break
     return out
+
+
+ONE_WAY = {"combinational_rise": {"cell_rise", "rise_transition"}, "combinational_fall": {"cell_fall", "fall_transition"}}
+POWER_OF = {"combinational_rise": "rise_power", "combinational_fall": "fall_power"}
+
+
+def _flag(group, attr: str) -> str:
+    return _s(group[attr]).lower() if group.get(attr) is not None else ""
+
+
+def dynamic_problems(lib, infos: dict) -> list[str]:
+    """infos: cell -> exs.char.cell.CellInfo. dont_use true on exactly the dynamic cells; clock true on
+    exactly a domino cell's CLK; a dynamic output has no function, and its timing groups are exactly
+    the model's one-way arcs (input, output, combinational_rise|fall, sense), each once, with only its
+    edge's delay and transition tables, and one internal_power per arc with only that edge's power."""
+    out = []
+    cs = cells(lib)
+    for name, info in infos.items():
+        if name not in cs:
+            out.append(f"{name}: not in the Liberty")
+            continue
+        c = cs[name]
+        if _flag(c, "dont_use") != str(info.dynamic).lower():
+            out.append(f"{name}: dont_use is {_flag(c, 'dont_use') or 'missing'}, expected {str(info.dynamic).lower()}")
+        for p in c.get_groups("pin"):
+            want = str(info.dynamic and _s(p.args[0]) == dynamic.CLOCK).lower()
+            if _s(p["direction"]) == "input" and _flag(p, "clock") != want:
+                out.append(f"{name}: pin {_s(p.args[0])} clock is {_flag(p, 'clock') or 'missing'}, expected {want}")
+            if info.dynamic and _s(p["direction"]) == "output" and p.get("function") is not None:
+                out.append(f"{name}: dynamic output {_s(p.args[0])} has a function")
+        if not info.dynamic:
+            continue
+        model = {(g.pin, g.output, g.timing_type, g.sense) for g in info.groups}
+        arcs = [(t["pin"], t["output"], t["type"], t["sense"]) for t in timing_groups(c)]
+        if sorted(arcs) != sorted(model):
+            out.append(f"{name}: timing arcs {sorted(set(arcs) - model)} not in the model, "
+                       f"{sorted(model - set(arcs))} missing" + (" (some twice)" if len(arcs) != len(set(arcs)) else ""))
+        for t in timing_groups(c):
+            if set(t["tables"]) != ONE_WAY.get(t["type"]):
+                out.append(f"{name}: {t['pin']}->{t['output']} {t['type']} has tables {sorted(t['tables'])}")
+        powers = sorted((pg["pin"], pg["output"], k) for pg in power_groups(c) for k in pg["tables"])
+        want_p = sorted((p, o, POWER_OF.get(k, k)) for p, o, k, _ in arcs)
+        if powers != want_p:
+            out.append(f"{name}: internal_power {powers} != one per timing arc {want_p}")
+    return out
+
+
+def infos(cell_names: list[str]) -> dict:
+    """The CellInfo of each cell, from its CDL and Verilog model."""
+    return {n: cellmod.load(n, paths.CDL / f"{n}.cdl", work=paths.build_dir("char", n) / "check") for n in cell_names}
 
 
 # ---------------------------------------------------------------- tables
@@ -143,15 +197,18 @@ def interpolate(index_1, index_2, values, x: float, y: float) -> float:
 
 
 def timing_groups(cell_group) -> list[dict]:
-    """[{output, pin, sense, when, tables: {name: (index_1, index_2, values)}}] in Liberty order."""
+    """[{output, pin, sense, type, when, tables: {name: (index_1, index_2, values)}}] in Liberty order;
+    tables holds the ones the group has (a one-way group has one delay and one transition table)."""
     out = []
     for p in cell_group.get_groups("pin"):
         for tg in p.get_groups("timing"):
             tabs = {}
             for t in TABLES:
-                g = tg.get_group(t)
-                tabs[t] = (g.get_array("index_1").ravel(), g.get_array("index_2").ravel(), g.get_array("values"))
+                g = tg.get_group(t) if any(x.group_name == t for x in tg.groups) else None
+                if g is not None:
+                    tabs[t] = (g.get_array("index_1").ravel(), g.get_array("index_2").ravel(), g.get_array("values"))
             out.append({"output": _s(p.args[0]), "pin": _s(tg["related_pin"]), "sense": _s(tg["timing_sense"]),
+                        "type": _s(tg["timing_type"]) if tg.get("timing_type") is not None else "combinational",
                         "when": _s(tg["when"]) if tg.get("when") is not None else "", "tables": tabs})
     return out
 
@@ -162,8 +219,9 @@ def power_groups(cell_group) -> list[dict]:
         for ip in p.get_groups("internal_power"):
             tabs = {}
             for t in ("rise_power", "fall_power"):
-                g = ip.get_group(t)
-                tabs[t] = (g.get_array("index_1").ravel(), g.get_array("index_2").ravel(), g.get_array("values"))
+                if any(x.group_name == t for x in ip.groups):
+                    g = ip.get_group(t)
+                    tabs[t] = (g.get_array("index_1").ravel(), g.get_array("index_2").ravel(), g.get_array("values"))
             out.append({"output": _s(p.args[0]), "pin": _s(ip["related_pin"]),
                         "when": _s(ip["when"]) if ip.get("when") is not None else "", "tables": tabs})
     return out
@@ -179,44 +237,66 @@ def _side_of(when: str, info, pin: str, output: str, sense: str):
     return cands[0]
 
 
-def resimulate(name: str, netlist: Path, corner: str, lib_cell, work: Path, group_index: int = 0) -> dict:
+def _model_groups(info, tg) -> list:
+    """The model's groups behind a Liberty timing group: a static cell's one side state; for a dynamic
+    cell's one-way group every side state of that arc (the Liberty holds the slowest)."""
+    if not info.dynamic:
+        return [_side_of(tg["when"], info, tg["pin"], tg["output"], tg["sense"])]
+    gs = [g for g in info.groups if (g.output, g.pin, g.sense, g.timing_type) ==
+          (tg["output"], tg["pin"], tg["sense"], tg["type"])]
+    if not gs:
+        raise tools.ToolError(f"{info.name}: the model has no {tg['type']} {tg['sense']} arc {tg['pin']}->{tg['output']}")
+    return gs
+
+
+def resimulate(name: str, netlist: Path, corner: str, lib_cell, work: Path, group_index: int = 0,
+               model: sim.Model | None = None, form: str | None = None) -> dict:
     """Re-simulate timing group `group_index` of lib_cell at a point between its index values 3 and 4
     (geometric middle in both axes; every output loaded at the same place of its own axis); return
-    {table: (simulated ns, interpolated ns, relative error)}."""
+    {table: (simulated ns, interpolated ns, relative error)}. A dynamic cell's group is simulated
+    under every side state of its arc, and the slowest delay and transition are compared."""
     work.mkdir(parents=True, exist_ok=True)
     netlist = canon.canonical(netlist, work)
-    info = cellmod.load(name, netlist, None, work)
+    info = cellmod.load(name, netlist, model, work, form)
     tgs = timing_groups(lib_cell)
     tg = tgs[group_index]
-    g = _side_of(tg["when"], info, tg["pin"], tg["output"], tg["sense"])
-    i1, i2, _ = tg["tables"]["cell_rise"]
+    gs = _model_groups(info, tg)
+    i1, _, _ = next(iter(tg["tables"].values()))
     slew = math.sqrt(i1[3] * i1[4])
     loads, worst = {}, 0.0
     for o in info.outputs:
-        oi2 = next(t["tables"]["cell_rise"][1] for t in tgs if t["output"] == o)
+        oi2 = next(next(iter(t["tables"].values()))[1] for t in tgs if t["output"] == o)
         loads[o] = round(math.sqrt(oi2[3] * oi2[4]), 7)
         for t in tgs:
             if t["output"] == o:
-                for name_t in TABLES:
-                    a, b, v = t["tables"][name_t]
+                for a, b, v in t["tables"].values():
                     worst = max(worst, interpolate(a, b, v, slew, loads[o]))
     # settle: three times the slowest delay or transition the Liberty gives there (a table that lies
     # low is then caught by either the comparison or the settle check)
-    pt = bench.Point(slew, loads, RESIM_TMAX_PS, 3 * worst * 1000 + 300)
+    pt = bench.Point(slew, loads, RESIM_TMAX_PS, 3 * worst * 1000 + 300, info.quiet())
     c = cornermod.get(corner).sim
     s = bench.Session(name, netlist, c, info.inputs, info.outputs, info.vectors, [pt])
     waves, _, _ = bench.run(s, work)
     res = {}
-    for edge, kind in ((g.rise_edge, "rise"), (g.fall_edge, "fall")):
-        t0 = pt.edge_start(edge)
-        win = bench.window(waves[0], t0, t0 + pt.window_ps)
-        d, tr = delay.measure(win, t0 + bench.ramp_ps(slew) / 2, g.output, kind == "rise", c.vdd, f"{name} resim")
-        for tname, val in ((f"cell_{kind}", d / 1000), (f"{kind}_transition", tr / 1000)):
+    out = gs[0].output
+    for kind in ("rise", "fall"):
+        edges = [getattr(g, f"{kind}_edge") for g in gs if getattr(g, f"{kind}_edge") is not None]
+        if not edges:
+            continue
+        got = []
+        for edge in edges:
+            t0 = pt.edge_start(edge)
+            win = bench.window(waves[0], t0, t0 + pt.window(edge))
+            got.append(delay.measure(win, t0 + bench.ramp_ps(slew) / 2, out, kind == "rise", c.vdd, f"{name} resim"))
+        for tname, val in ((f"cell_{kind}", max(d for d, _ in got) / 1000),
+                           (f"{kind}_transition", max(t for _, t in got) / 1000)):
+            if tname not in tg["tables"]:
+                raise tools.ToolError(f"{name}: {tg['pin']}->{out} {tg['type']} lacks {tname}")
             a, b, v = tg["tables"][tname]
-            lib_v = interpolate(a, b, v, slew, loads[g.output])
+            lib_v = interpolate(a, b, v, slew, loads[out])
             res[tname] = (val, lib_v, lib_v / val - 1)
     res["_point"] = {"group": f"{tg['pin']}->{tg['output']} {tg['sense']} {tg['when']}".strip(),
-                     "slew_ns": slew, "load_pf": loads[g.output]}
+                     "slew_ns": slew, "load_pf": loads[out]}
     return res
 
 
@@ -288,4 +368,51 @@ def sta(lib: Path, kit_corner: str, cell_pins: dict, work: Path) -> tuple[list[s
         name = sorted(cell_pins)[k]
         if not re.search(rf"{re.escape(inst)}/\S+\s*\({re.escape(name)}\)", b):
             problems.append(f"no path through {pin} ({name})")
+    return problems, log
+
+
+def sta_arcs(lib: Path, kit_corner: str, info, work: Path, clock: bool = False) -> tuple[list[str], str]:
+    """OpenSTA on one cell alone (ports in, ports out) beside the kit Liberty: for every input, output
+    and output edge, a path must exist exactly where the model has an arc (info: exs.char.cell.CellInfo),
+    so a one-way arc is timed in its own direction and not against it. clock: a domino CLK is also a
+    real clock; the output must then be timed from it as a clock source. Returns (problems, log)."""
+    work.mkdir(parents=True, exist_ok=True)
+    ports = [f"i_{p}" for p in info.inputs] + [f"o_{o}" for o in info.outputs]
+    conns = ", ".join([f".{p}(i_{p})" for p in info.inputs] + [f".{o}(o_{o})" for o in info.outputs])
+    (work / "top.v").write_text(f"module top ({', '.join(ports)});\n" + "".join(f"  input i_{p};\n" for p in info.inputs)
+                                + "".join(f"  output o_{o};\n" for o in info.outputs)
+                                + f"  {info.name} u0 ({conns});\nendmodule\n")
+    kit = tools.kit_file(hdconv.KIT_LIB.format(corner=kit_corner))
+    lines = [f"read_liberty {kit}", f"read_liberty {Path(lib).resolve()}", "read_verilog top.v", "link_design top",
+             "set_input_transition 0.05 [all_inputs]", "set_load 0.005 [all_outputs]"]
+    arcs = {(g.pin, g.output, g.timing_type.split("_")[-1]) for g in info.groups}
+    if clock:
+        lines += [f"create_clock -name clk -period 10 [get_ports i_{dynamic.CLOCK}]",
+                  "set_output_delay 0 -clock clk [all_outputs]"]
+        for o in info.outputs:
+            lines += [f'puts "EXS_ARC {dynamic.CLOCK} {o} clock"', f"report_checks -to [get_ports o_{o}] -digits 3"]
+    else:
+        lines += ["create_clock -name vclk -period 10", "set_input_delay 0 -clock vclk [all_inputs]",
+                  "set_output_delay 0 -clock vclk [all_outputs]"]
+        for p in info.inputs:
+            for o in info.outputs:
+                for edge in ("rise", "fall"):
+                    lines += [f'puts "EXS_ARC {p} {o} {edge}"',
+                              f"report_checks -from [get_ports i_{p}] -{edge}_to [get_ports o_{o}] -digits 3"]
+    (work / "sta.tcl").write_text("\n".join(lines) + "\n")
+    log = tools.run(["sta", "-no_init", "-exit", "sta.tcl"], work, "sta.log")
+    problems = [f"OpenSTA says '{bad}', see {work / 'sta.log'}" for bad in ("not found", "black box", "Error")
+                if bad.lower() in log.lower().replace("no paths found", "")]
+    for b in log.split("EXS_ARC ")[1:]:
+        p, o, edge = b.split()[:3]
+        found = "No paths found" not in b and f"Endpoint: o_{o}" in b
+        if edge == "clock":
+            if not (found and f"Startpoint: i_{p} (clock source" in b):
+                problems.append(f"{info.name}: {o} is not timed from the clock on {p}")
+        elif found != ((p, o, edge) in arcs):
+            problems.append(f"{info.name}: OpenSTA {'finds' if found else 'lacks'} a path {p} -> {o} {edge}, "
+                            f"the model {'has' if (p, o, edge) in arcs else 'has no'} such arc")
+    n = len(info.outputs) * (1 if clock else 2 * len(info.inputs))
+    if log.count("EXS_ARC") != n:
+        problems.append(f"{log.count('EXS_ARC')} reports for {n} questions")
     return problems, log

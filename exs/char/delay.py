@@ -52,3 +52,10 @@ def measure(w, t_in50: float, out: str, rise: bool, vdd: float, where: str) -> t
     if not len(before) or not len(after):
         raise tools.ToolError(f"{where}: {out} lacks a 20/80 % crossing")
     return float(t50 - t_in50), float(after[0] - before[-1])
+
+
+def held(w, levels: dict[str, int], vdd: float, where: str) -> None:
+    """Outputs that must not switch (a quiet edge) are at their rails at the end of window w."""
+    for o, b in levels.items():
+        if abs(w.v[o][-1] - b * vdd) > SETTLED * vdd:
+            raise tools.ToolError(f"{where}: {o} at {w.v[o][-1]:.3f} V, expected {b * vdd} V after a quiet edge")

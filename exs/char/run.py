@@ -12,7 +12,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from exs import paths, sim, tools
+from exs import describe, paths, sim, tools
 from exs.char import bench, canon, cell as cellmod, delay, hdconv, leakage, pincap, power, sizing
 
 N = 7
@@ -43,7 +43,7 @@ def grid_row(info, slew_ns, index_2, fits, step_div) -> list[bench.Point]:
         tr = min(sizing.fastest_at(fits[o], loads[o]) for o in info.outputs)
         settle = max(sizing.delay_at(fits[o], loads[o]) + SETTLE_TR * sizing.transition_at(fits[o], loads[o])
                      for o in info.outputs) + SETTLE_MARGIN_PS
-        pts.append(bench.Point(slew_ns, loads, tr / step_div, settle))
+        pts.append(bench.Point(slew_ns, loads, tr / step_div, settle, info.quiet()))
     return pts
 
 
@@ -55,7 +55,9 @@ def measure_points(info, pts, waves, vdd, where) -> list[dict]:
         for e in info.edges:
             t0 = pt.edge_start(e.index)
             ramp = bench.ramp_ps(pt.slew_ns)
-            win = bench.window(w, t0, t0 + pt.window_ps)
+            win = bench.window(w, t0, t0 + pt.window(e.index))
+            if e.index in pt.quiet:
+                delay.held(win, info.levels[e.index], vdd, f"{where} slew {pt.slew_ns} point {n} edge {e.index}")
             out = {o: delay.measure(win, t0 + ramp / 2, o, rise, vdd, f"{where} slew {pt.slew_ns} point {n} edge {e.index}")
                    for o, rise in e.outputs}
             per[e.index] = {"energy_pj": power.energy_pj(win, vdd), "out": out,
@@ -64,45 +66,72 @@ def measure_points(info, pts, waves, vdd, where) -> list[dict]:
     return res
 
 
-def _key(cell, netlist, corner, step_div, index_2, model) -> str:
+def _key(cell, netlist, corner, step_div, index_2, model, form) -> str:
     h = hashlib.sha256()
     h.update(Path(netlist).read_bytes())
     for m in RESULT_MODULES:
         h.update((Path(__file__).parent / f"{m}.py").read_bytes())
     for f in (model.sources if model else [paths.VERILOG / f"{cell}.v"]):
         h.update(Path(f).read_bytes())
-    h.update(json.dumps([cell, corner, step_div, index_2]).encode())
+    h.update(json.dumps([cell, corner, step_div, index_2] + ([form] if form != "static" else [])).encode())
     return h.hexdigest()
 
 
 def _sizing(info, cell, netlist, c, slew, work, where):
-    states = info.states()
+    """The sizing session (and a static cell's leakage states after it): fits, per-edge delays, leakage
+    nW per state, ngspice seconds."""
+    states = [] if info.dynamic else info.states()
     for attempt in range(SIZING_TRIES):
         spts = sizing.points(info, slew, 2 ** attempt)
         sess = bench.Session(cell, netlist, c, info.inputs, info.outputs, info.vectors, spts, states)
         waves, log, secs = bench.run(sess, work / "sizing")
         try:
-            fits = sizing.measure(info, spts, waves, c.vdd, where)
+            edges = sizing.edge_delays(info, spts, waves, c.vdd, where)
         except tools.ToolError as e:
             if "not settled" in str(e) and attempt + 1 < SIZING_TRIES:
                 continue
             raise
-        return fits, leakage.parse(log, len(states), info.inputs, c.vdd, states), secs
+        if info.dynamic:
+            leak, more = _held_leakage(info, cell, netlist, c, work, where)
+            return sizing.measure(info, edges), edges, leak, secs + more
+        leakage.check_levels(log, [info.state_levels(s) for s in states], c.vdd, where)
+        return sizing.measure(info, edges), edges, leakage.parse(log, len(states), info.inputs, c.vdd, states), secs
     raise AssertionError("unreachable")
+
+
+def _held_leakage(info, cell, netlist, c, work, where) -> tuple[list[float], float]:
+    """A dynamic cell's leakage states, one operating-point session per output pattern with the outputs'
+    nodeset at that pattern: a node its keeper holds has a second operating point (measured: at ss -40 C
+    the one nearer the first guess is found), so every state's outputs are checked against the model."""
+    states, nw, secs = info.states(), {}, 0.0
+    patterns = sorted({tuple(sorted(info.state_levels(s).items())) for s in states})
+    for k, pat in enumerate(patterns):
+        group = [s for s in states if tuple(sorted(info.state_levels(s).items())) == pat]
+        sess = bench.Session(cell, netlist, c, info.inputs, info.outputs, info.vectors, [], group,
+                             nodeset={o: b * c.vdd for o, b in pat})
+        _, log, t = bench.run(sess, work / f"leakage{k}")
+        leakage.check_levels(log, [info.state_levels(s) for s in group], c.vdd, where)
+        nw |= dict(zip(group, leakage.parse(log, len(group), info.inputs, c.vdd, group)))
+        secs += t
+    return [nw[s] for s in states], secs
 
 
 def characterize(cell: str, netlist: Path, corner: str, step_div: float = bench.STEP_DIV,
                  index_2: dict | None = None, model: sim.Model | None = None, out: Path | None = None,
-                 progress=print) -> dict:
-    """Characterise cell at corner; index_2 (output -> 7 loads, pF) overrides the max_capacitance axis.
-    Writes and returns the result (out, default build/char/<cell>/<corner>.json)."""
+                 progress=print, form: str | None = None) -> dict:
+    """Characterise cell at corner; index_2 (output -> 7 loads, pF) overrides the max_capacitance axis;
+    form overrides the description's (exs.char.cell.load).
+    Writes and returns the result (out, default build/char/<cell>/<corner>.json).
+    A dynamic cell's sizing session runs every arc under every side state; the grid then runs, per
+    (output, input, output edge), the side state slowest there (largest delay summed over the sizing loads)."""
     from exs.char import corners
     lc = corners.get(corner)
     c = lc.sim
     out = Path(out) if out else paths.build_dir("char", cell) / f"{corner}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     netlist = canon.canonical(netlist, out.parent)
-    key = _key(cell, netlist, corner, step_div, index_2, model)
+    form = form or describe.form_of(cell)
+    key = _key(cell, netlist, corner, step_div, index_2, model, form)
     if out.is_file():
         old = json.loads(out.read_text())
         if old.get("key") == key:
@@ -110,11 +139,18 @@ def characterize(cell: str, netlist: Path, corner: str, step_div: float = bench.
     t_start = time.monotonic()
     work = out.parent / out.stem
     conv = hdconv.conventions(lc.kit)
-    info = cellmod.load(cell, netlist, model, work)
+    info = cellmod.load(cell, netlist, model, work, form)
     where = f"{cell} {corner}"
     states = info.states()
     # 1. sizing + leakage
-    fits, leak, ng_seconds = _sizing(info, cell, netlist, c, conv["index_1"][0], work, where)
+    fits, sized, leak, ng_seconds = _sizing(info, cell, netlist, c, conv["index_1"][0], work, where)
+    sides = [{"output": g.output, "pin": g.pin, "timing_type": g.timing_type, "when": g.when,
+              "delay_ps": [d for d, _ in sized[g.rise_edge or g.fall_edge, g.output]]}
+             for g in info.groups] if info.dynamic else []
+    if info.dynamic:
+        info = cellmod.narrow(info, lambda g: sum(d for d, _ in sized[g.rise_edge or g.fall_edge, g.output]),
+                              model, work)
+        progress(f"  {where}: {len(info.groups)} one-way arcs, grid walk of {len(info.vectors) - 1} edges")
     if index_2 is None:
         maxcap = {o: sizing.max_capacitance(fits[o], conv["max_transition"], f"{where} {o}") for o in info.outputs}
         index_2 = {o: load_axis(maxcap[o]) for o in info.outputs}
@@ -149,7 +185,7 @@ def characterize(cell: str, netlist: Path, corner: str, step_div: float = bench.
         d[k] = max(d[k], cin)
     result = {
         "key": key, "cell": cell, "corner": corner, "sim_corner": {"section": c.section, "temp": c.temp, "vdd": c.vdd},
-        "kit_corner": lc.kit, "netlist": str(netlist), "step_div": step_div,
+        "kit_corner": lc.kit, "netlist": str(netlist), "step_div": step_div, "form": form,
         "inputs": list(info.inputs), "outputs": list(info.outputs),
         "functions": {o: info.function(o) for o in info.outputs},
         "index_1": conv["index_1"], "index_2": index_2, "max_capacitance": maxcap, "sizing": fits,
@@ -157,9 +193,11 @@ def characterize(cell: str, netlist: Path, corner: str, step_div: float = bench.
                    "outputs": dict(e.outputs)} for e in info.edges],
         "groups": [{"output": g.output, "pin": g.pin, "sense": g.sense, "side": dict(g.side),
                     "conditional": g.conditional, "when": g.when, "sdf_cond": g.sdf_cond,
-                    "rise_edge": g.rise_edge, "fall_edge": g.fall_edge} for g in info.groups],
+                    "rise_edge": g.rise_edge, "fall_edge": g.fall_edge, "timing_type": g.timing_type}
+                   for g in info.groups],
         "tables": tables, "pin_capacitance": pin,
         "leakage": [{"state": list(s), "when": info.when(s), "nw": p} for s, p in zip(states, leak)],
+        "sides": sides,    # a dynamic cell's every side state at the sizing points (the grid ran the slowest)
         "ngspice_seconds": round(ng_seconds, 1), "wall_seconds": round(time.monotonic() - t_start, 1),
     }
     out.write_text(json.dumps(result, indent=1))

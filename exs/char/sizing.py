@@ -22,30 +22,36 @@ ROUND_PF = 1e-4
 def points(info, slew_ns: float, settle_factor: float = 1.0) -> list[bench.Point]:
     """The three sizing points; a retry after an output failed to settle doubles settle_factor."""
     return [bench.Point(slew_ns, {o: c for o in info.outputs}, tm,
-                        settle_factor * (SETTLE_PS_BASE + SETTLE_PS_PER_PF * c))
+                        settle_factor * (SETTLE_PS_BASE + SETTLE_PS_PER_PF * c), info.quiet())
             for c, tm in zip(LOADS_PF, TMAX_PS)]
 
 
-def measure(info, pts, waves, vdd: float, where: str) -> dict:
-    """output -> {'load_pf': [...], 'transition_ps': [...], 'delay_ps': [...], 'fastest_ps': [...]}:
-    worst (largest) transition and delay over its edges, and the smallest transition."""
-    out = {o: {"load_pf": list(LOADS_PF), "transition_ps": [], "delay_ps": [], "fastest_ps": []}
-           for o in info.outputs}
+def edge_delays(info, pts, waves, vdd: float, where: str) -> dict:
+    """(edge index, output) -> [(delay ps, transition ps) at each sizing point] for every switching edge."""
+    out: dict = {}
     for pt, w in zip(pts, waves):
-        worst = {o: (0.0, 0.0) for o in info.outputs}
-        fastest = {o: math.inf for o in info.outputs}
         for e in info.edges:
             t0 = pt.edge_start(e.index)
-            win = bench.window(w, t0, t0 + pt.window_ps)
+            win = bench.window(w, t0, t0 + pt.window(e.index))
+            if e.index in pt.quiet:
+                delay.held(win, info.levels[e.index], vdd, f"{where} sizing edge {e.index}")
             for o, rise in e.outputs:
-                d, tr = delay.measure(win, t0 + bench.ramp_ps(pt.slew_ns) / 2, o, rise, vdd,
-                                      f"{where} sizing {pt.loads_pf[o]} pF edge {e.index}")
-                worst[o] = (max(worst[o][0], d), max(worst[o][1], tr))
-                fastest[o] = min(fastest[o], tr)
-        for o in info.outputs:
-            out[o]["fastest_ps"].append(fastest[o])
-            out[o]["delay_ps"].append(worst[o][0])
-            out[o]["transition_ps"].append(worst[o][1])
+                out.setdefault((e.index, o), []).append(
+                    delay.measure(win, t0 + bench.ramp_ps(pt.slew_ns) / 2, o, rise, vdd,
+                                  f"{where} sizing {pt.loads_pf[o]} pF edge {e.index}"))
+    return out
+
+
+def measure(info, edges: dict) -> dict:
+    """output -> {'load_pf': [...], 'transition_ps': [...], 'delay_ps': [...], 'fastest_ps': [...]}:
+    worst (largest) transition and delay over its edges (edge_delays), and the smallest transition."""
+    out = {}
+    for o in info.outputs:
+        per = [m for (_, oo), m in edges.items() if oo == o]
+        out[o] = {"load_pf": list(LOADS_PF),
+                  "transition_ps": [max([0.0] + [m[k][1] for m in per]) for k in range(len(LOADS_PF))],
+                  "delay_ps": [max([0.0] + [m[k][0] for m in per]) for k in range(len(LOADS_PF))],
+                  "fastest_ps": [min(m[k][1] for m in per) for k in range(len(LOADS_PF))]}
     return out
 
 

@@ -1,0 +1,24 @@
+* exs_hd__dotg_oee_1 -- even data-precharged grey dot operator (G only), drive 1. Hand-written schematic,
+* NOT derived from the layout. The G half of exs_hd__dot_oee_1 (see its header and
+* /work/shared/seeds/000_4074d6591f30b051.txt section IV, Fig. 7), for the tree's last levels where
+* only G is used: G = GI | PI & GJ, precharged by GPRE, PPRE = (G, P) of level m-2.
+*   xg: pull-up   VPWR-GPRE-ug-PPRE-xg
+*       pull-down xg-GI-fg || xg-PI-mg-GJ-fg, then fg-(GPRE || PPRE)-VGND   (extra: XNFG, XNFP)
+*       keeper    VPWR-(gate G)-xg;  G = INV(xg)
+* The extra nfets: at an even level GPRE, PPRE fall while the evaluation inputs are still high; the
+* foot (GPRE || PPRE) opens the pull-down in the same edge that turns the pull-up on.
+* 10 transistors. Sizes as exs_hd__dot_oee_1 (reports/sizing_oe.md): pull-down and foot nfets 0.65,
+* pull-up pfets 0.84, keeper 0.42, inverter 0.42 / 1.0; nfets sky130_fd_pr__nfet_01v8,
+* pfets sky130_fd_pr__pfet_01v8_hvt, L = 0.15 um.
+.SUBCKT exs_hd__dotg_oee_1 GPRE PPRE GI PI GJ VGND VNB VPB VPWR G
+XPG1 ug GPRE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XPG2 xg PPRE ug VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XNGI xg GI fg VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNPI xg PI mg VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNGJ mg GJ fg VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNFG fg GPRE VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNFP fg PPRE VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XKG xg G VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XIGN G xg VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XIGP G xg VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+.ENDS

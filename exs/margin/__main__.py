@@ -1,0 +1,5 @@
+import sys
+
+from exs.margin.report import main
+
+sys.exit(main())

@@ -1,0 +1,189 @@
+"""Every check of every dynamic cell at every corner, and reports/margins.md."""
+import argparse
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from exs import describe, extract, paths, sim
+from exs.margin.bench import up
+from exs.margin.checks import Cell, glitch, keeper, overlap, sharing, threshold
+from exs.margin.limits import (DROOP, EVEN_LEAD_PS, GLITCH_BAD, GLITCH_OK, GLITCH_PS, GLITCH_SCAN, HOLD_CORNER,
+                               HOLD_US, OVERLAP_FC, WRONG_LEAD_PS)
+
+OUT = paths.REPORTS / "margins.md"
+
+
+def dynamic_cells() -> list[Cell]:
+    """Every described cell with a dynamic form, on its Magic-extracted R+C netlist."""
+    out = []
+    for name in describe.all_cells():
+        form = describe.load(name).form
+        if form != "static":
+            out.append(Cell(name, form, extract.extract(name, "rc", cdl=paths.CDL / f"{name}.cdl")))
+    return out
+
+
+def plan(cell: Cell) -> dict:
+    """The measurements of one cell at one corner: check name -> function(work) -> rows."""
+    n = cell.load()
+    p = {"keeper": lambda w, c: keeper(cell, c, w),
+         "glitch": lambda w, c: glitch(cell, c, w),
+         "sharing": lambda w, c: sharing(cell, c, w)}
+    if any(st.keeper for st in n.stages()):
+        p["keeperless"] = lambda w, c: keeper(cell, c, w, with_keeper=False)
+    if cell.form != "domino":
+        p["overlap"] = lambda w, c: overlap(cell, c, w)
+    if cell.form == "oeo":
+        p["wrong_order"] = lambda w, c: overlap(cell, c, w, wrong=True)
+    return p
+
+
+def measure(cells: list[Cell], corners: list[str], progress=print, workers: int | None = None) -> dict:
+    """{cell: {corner: {check: rows}}}, every (cell, corner, check) an ngspice run in a bounded pool."""
+    t0, results, jobs = time.monotonic(), {}, []
+    for cell in cells:
+        for corner in corners:
+            for check, fn in plan(cell).items():
+                jobs.append((cell.name, corner, check, fn, paths.build_dir("margin", cell.name) / corner / check))
+    with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
+        futs = {pool.submit(fn, work, corner): (name, corner, check) for name, corner, check, fn, work in jobs}
+        for f, (name, corner, check) in futs.items():
+            results.setdefault(name, {}).setdefault(corner, {})[check] = f.result()
+            progress(f"{name} {corner} {check}: {time.monotonic() - t0:.0f} s")
+    return results
+
+
+def summary(check: str, rows: list[dict], vdd: float) -> dict:
+    """The headline of one check: measured worst value, pass, and the case it came from."""
+    if check in ("keeper", "keeperless"):
+        w = min(rows, key=lambda r: r["node_min"])
+        droops = [r["droop_us"] for r in rows if r["droop_us"] is not None]
+        return {"pass": all(r["pass"] for r in rows), "node_min": w["node_min"] / vdd,
+                "out_max": max(r["out_max"] for r in rows) / vdd, "droop_us": min(droops) if droops else None,
+                "case": (w["output"], w["vector"])}
+    if check == "glitch":
+        thr = threshold(rows)
+        known = {k: t for k, t in thr.items() if t is not None}
+        worst = min(known, key=known.get) if known else None
+        ok = [r for r in rows if r["peak"] == GLITCH_OK]
+        bad = [r for r in rows if r["peak"] == GLITCH_BAD]
+        return {"pass": bool(ok) and not any(r["disturbed"] for r in ok), "threshold": known.get(worst),
+                "bad_flips": any(r["flipped"] for r in bad), "case": worst}
+    if check in ("overlap", "wrong_order"):
+        w = max(rows, key=lambda r: r["charge_fc"])
+        return {"pass": all(r["pass"] for r in rows), "charge_fc": w["charge_fc"],
+                "peak_ua": max(r["peak_ua"] for r in rows), "case": (w["output"], w["vector"])}
+    if check == "sharing":
+        w = min(rows, key=lambda r: r["node_min"])
+        per = {o: min((r for r in rows if r["output"] == o), key=lambda r: r["node_min"])
+               for o in sorted({r["output"] for r in rows})}
+        return {"pass": all(r["pass"] for r in rows), "node_min": w["node_min"] / vdd,
+                "out_max": max(r["out_max"] for r in rows) / vdd, "cases": len(rows),
+                "worst": {o: (r["before"], r["vector"], r["order"], r["clock_last"], r["node_min"] / vdd)
+                          for o, r in per.items()}}
+    raise ValueError(check)
+
+
+def _vec(v: dict) -> str:
+    return "".join(f"{p}={b} " for p, b in v.items()).strip()
+
+
+def _f(x, fmt="{:.2f}") -> str:
+    return "-" if x is None else fmt.format(x)
+
+
+def render(results: dict, forms: dict[str, str]) -> str:
+    lines = ["# Margins of the dynamic dot cells", "",
+             "Written by `python -m exs.margin` (exs/margin/) from ngspice runs on the Magic-extracted R+C "
+             "netlists; every number below is measured. Loads "
+             f"{sim.LOAD_FF:g} fF on each output, input ramps {sim.SLEW_PS:g} ps (20-80 %). Stated limits:", "",
+             f"- **keeper**: every tree vector that leaves an output at 0 is held for {HOLD_US:g} us of evaluate "
+             f"(domino: CLK high, i.e. a clock of {1e3 / (2 * HOLD_US):g} kHz with half its period in evaluate); the "
+             f"dynamic node stays above {1 - DROOP:.2f} VDD and the output below {sim.LEVEL_TOL:.2f} VDD. "
+             "*keeperless* is the same run with the keeper deleted from the netlist (it must fail at "
+             f"{HOLD_CORNER} for the domino cell): its lowest node level, and after how long the node first fell "
+             f"below {1 - DROOP:.2f} VDD.",
+             f"- **glitch**: a triangle of base {GLITCH_PS:g} ps on one evaluation input, from every tree vector that "
+             f"leaves the output at 0 and whose output that input alone would raise; a peak of {GLITCH_OK:g} VDD "
+             f"must keep the output below {sim.LEVEL_TOL:.2f} VDD; a peak of {GLITCH_BAD:g} VDD must flip it in at least one case "
+             f"(the check can fail). *threshold*: the lowest peak of the scan {GLITCH_SCAN[0]:g}..{GLITCH_SCAN[-1]:g} "
+             "VDD (steps of 0.05) that disturbed the output, over all cases.",
+             f"- **overlap** (not domino): the charge through the pull-down's ground (0 V sources in series with "
+             "each pull-down device ending on VGND; positive current only) while the inputs return to zero in tree "
+             f"order (odd: all together; even: precharge inputs {EVEN_LEAD_PS:g} ps first; D3L: together) must "
+             f"stay below {OVERLAP_FC:g} fC. *wrong order* (odd only): its precharge inputs fall {WRONG_LEAD_PS:g} "
+             "ps before the evaluation inputs, which must exceed the limit.",
+             "- **sharing**: every tree vector, back to zero, then every vector that leaves an output at 0 with "
+             "its evaluation inputs arriving in every order (domino: before and after CLK rises); the output "
+             f"stays below {sim.LEVEL_TOL:.2f} VDD. The worst sequence found is listed per corner.", ""]
+    for cell in sorted(results):
+        lines += [f"## {cell} ({forms[cell]})", "",
+                  "| corner | keeper node min / VDD | keeperless node min / VDD (after us) | glitch threshold / VDD "
+                  "| glitch at limit | BAD flips | overlap (fC) / peak (uA) | wrong order (fC) | sharing node min / VDD "
+                  "| sharing out max / VDD |", "|---|--:|--:|--:|---|---|--:|--:|--:|--:|"]
+        worst = []
+        for corner in (c for c in sim.CORNERS if c in results[cell]):
+            vdd = sim.CORNERS[corner].vdd
+            s = {k: summary(k, rows, vdd) for k, rows in results[cell][corner].items()}
+            get = lambda k, f: s[k][f] if k in s else None
+            mark = lambda k: "" if k not in s else (" PASS" if s[k]["pass"] else " **FAIL**")
+            ov = s.get("overlap")
+            lines.append(
+                f"| {corner} | {_f(get('keeper', 'node_min'), '{:.3f}')}{mark('keeper')} "
+                f"| {_f(get('keeperless', 'node_min'), '{:.3f}')} ({_f(get('keeperless', 'droop_us'), '{:.1f}')}) "
+                f"| {_f(get('glitch', 'threshold'))} | {'PASS' if s['glitch']['pass'] else '**FAIL**'} "
+                f"| {'yes' if s['glitch']['bad_flips'] else '**no**'} "
+                f"| {_f(ov and ov['charge_fc'], '{:.2f}')} / {_f(ov and ov['peak_ua'], '{:.1f}')}{mark('overlap')} "
+                f"| {_f(get('wrong_order', 'charge_fc'), '{:.1f}')} "
+                f"| {_f(get('sharing', 'node_min'), '{:.3f}')} | {_f(get('sharing', 'out_max'), '{:.4f}')}{mark('sharing')} |")
+            g = s["glitch"]["case"]
+            worst.append(f"- {corner}: lowest glitch threshold: "
+                         + (f"{g[1]} into {g[0]} from {_vec(dict(g[2]))}" if g else "none in the scan")
+                         + f"; charge sharing, worst per output of {s['sharing']['cases']} (sequence, output) pairs:")
+            for o, (u, v, order, last, node) in s["sharing"]["worst"].items():
+                steps = ", ".join(next(iter(st)) for st in up(forms[cell], v, tuple(order), last))
+                worst.append(f"  - {o} (node down to {node:.3f} VDD): {_vec(u)}, back to zero, then {steps} "
+                             f"rising in this order, to {_vec(v)}")
+        lines += [""] + worst + [""]
+    return "\n".join(lines)
+
+
+def write(results: dict, forms: dict[str, str], out: Path = OUT) -> Path:
+    out.write_text(render(results, forms))
+    return out
+
+
+def verdicts(results: dict, forms: dict[str, str]) -> list[str]:
+    """What failed: a check above its limit, a glitch of GLITCH_BAD that flipped nothing, a domino cell
+    whose keeperless hold survived at HOLD_CORNER."""
+    bad = []
+    for cell, r in results.items():
+        for corner, checks in r.items():
+            s = {k: summary(k, rows, sim.CORNERS[corner].vdd) for k, rows in checks.items()}
+            bad += [f"{cell} {corner} {k}" for k, x in s.items() if k not in ("keeperless", "wrong_order") and not x["pass"]]
+            if not s["glitch"]["bad_flips"]:
+                bad.append(f"{cell} {corner} glitch: {GLITCH_BAD} VDD flips nothing")
+            if forms[cell] == "domino" and corner == HOLD_CORNER and s["keeperless"]["pass"]:
+                bad.append(f"{cell} {corner}: the hold passes without the keeper")
+    return bad
+
+
+def main(argv=None) -> int:
+    import exs.margin
+    ap = argparse.ArgumentParser(prog="python -m exs.margin", description=exs.margin.__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("cells", nargs="*", help="dynamic cells (default: every cell in cells/ with a form)")
+    ap.add_argument("--corners", default="all", help="ci, all, or a comma list of corner names")
+    ap.add_argument("--out", type=Path, default=OUT)
+    a = ap.parse_args(argv)
+    cells = [c for c in dynamic_cells() if not a.cells or c.name in a.cells]
+    if not cells:
+        ap.error("no dynamic cell to measure")
+    forms = {c.name: c.form for c in cells}
+    results = measure(cells, sim.corner_names(a.corners))
+    print(write(results, forms, a.out))
+    bad = verdicts(results, forms)
+    for b in bad:
+        print("FAIL", b)
+    return 1 if bad else 0

@@ -1,0 +1,234 @@
+"""The Liberty of the dynamic cells (exs.char.cell: one-way arcs from the stateful model along the tree's
+input cycles): dont_use on exactly the dynamic cells, CLK a clock pin, no output function, exactly the
+model's arcs (combinational_rise = evaluate, combinational_fall = precharge) with only their own tables,
+an arc of each kind re-simulated against its table, and OpenSTA timing every arc in its own direction and
+none against it, also with the domino CLK as a real clock. Each check catches damaged copies of the
+committed lib/ and the hand-written case tests/cases/liberty/dyn_d3l_swapped.lib."""
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from exs import describe, lef, liberty, paths, sim, tools
+from exs.char import cell as cellmod, check, corners, hdconv
+from conftest import CELLS
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+CASE_CELL = "exs_hd__case_d3l_1"
+DYNAMIC = [c for c in CELLS if describe.form_of(c) != "static"]
+FORMS = ("domino", "d3l", "oeo", "oee")
+
+
+def _lib(corner):
+    p = liberty.lib_path(corner)
+    assert p.is_file(), f"{p} missing: run `python -m exs.liberty --out lib` and commit lib/"
+    return p
+
+
+@pytest.fixture(scope="module")
+def infos():
+    return check.infos(CELLS)
+
+
+@pytest.fixture(scope="module")
+def case_info(tmp_path_factory):
+    return cellmod.load(CASE_CELL, CASES / "dyn_d3l.cdl", sim.Model((CASES / "dyn_d3l.v",)),
+                        tmp_path_factory.mktemp("case"), "d3l")
+
+
+def _first(form):
+    cells = [c for c in DYNAMIC if describe.form_of(c) == form]
+    if not cells:
+        pytest.fail(f"no {form} cell in cells/: the library is to hold one")
+    return cells[0]
+
+
+# ---------------------------------------------------------------- the walk (no simulation)
+
+
+def test_case_model_arcs(case_info):
+    """The hand-written D3L case: every arc under every side state, then one side per arc."""
+    arcs = {(g.pin, g.output, g.timing_type) for g in case_info.groups}
+    assert arcs == {("GI", "G", "combinational_rise"), ("GI", "G", "combinational_fall"),
+                    ("PI", "G", "combinational_rise"), ("PI", "G", "combinational_fall"),
+                    ("GJ", "G", "combinational_rise"), ("PI", "P", "combinational_rise"),
+                    ("PI", "P", "combinational_fall"), ("PJ", "P", "combinational_rise")}
+    slow = max((g for g in case_info.groups if g.pin == "GI" and g.rise_edge), key=lambda g: g.when)
+    narrow = cellmod.narrow(case_info, lambda g: g is slow, sim.Model((CASES / "dyn_d3l.v",)))
+    assert {(g.pin, g.output, g.timing_type) for g in narrow.groups} == arcs and len(narrow.groups) == len(arcs)
+    kept = next(g for g in narrow.groups if g.pin == "GI" and g.rise_edge)
+    assert dict(kept.side) == dict(slow.side) and not kept.conditional
+    assert len(narrow.vectors) < len(case_info.vectors)
+
+
+# ---------------------------------------------------------------- flags and arcs of the committed libs
+
+
+def test_library_has_dynamic_cells():
+    assert DYNAMIC, "no dynamic cell (form in cells/*.toml) yet"
+
+
+@pytest.mark.parametrize("corner", corners.CI)
+def test_flags_and_arcs(infos, corner):
+    lib = check.parse(_lib(corner))
+    assert check.dynamic_problems(lib, infos) == []
+    flags = {n: str(c["dont_use"]).strip('"') for n, c in check.cells(lib).items()}
+    assert all(flags[c] == "true" for c in DYNAMIC) and all(flags[c] == "false" for c in CELLS if c not in DYNAMIC)
+
+
+def _damage(kind: str, text: str, cell: str) -> str:
+    start = text.index(f'cell ("{cell}")')
+    end = text.find("\n    cell (", start + 1)
+    end = len(text) if end < 0 else end
+    body = text[start:end]
+    if kind == "dont_use missing":
+        new = body.replace("        dont_use : true;\n", "")
+    elif kind == "dont_use false":
+        new = body.replace("dont_use : true;", "dont_use : false;")
+    elif kind == "function added":
+        new = re.sub(r'(direction : "output";\n)', r'\1            function : "GI";\n', body, count=1)
+    elif kind == "clock dropped":
+        new = body.replace('clock : "true";', 'clock : "false";')
+    else:   # the first precharge arc turned round: type and tables
+        m = re.search(r"timing \(\) \{.*?timing_type : \"combinational_fall\";", body, re.S)
+        new = body[:m.start()] + m.group().replace("cell_fall", "cell_rise").replace("fall_transition", "rise_transition") \
+            .replace("combinational_fall", "combinational_rise") + body[m.end():]
+    assert new != body, kind
+    return text[:start] + new + text[end:]
+
+
+@pytest.mark.parametrize("kind", ["dont_use missing", "dont_use false", "function added", "clock dropped", "arc swapped"])
+def test_flags_and_arcs_catch_damage(infos, kind, tmp_path):
+    cell = _first("domino")
+    bad = tmp_path / "bad.lib"
+    bad.write_text(_damage(kind, _lib("tt_025C_1v80").read_text(), cell))
+    problems = check.dynamic_problems(check.parse(bad), infos)
+    assert problems and all(p.startswith(cell) for p in problems), problems
+
+
+def test_function_check_refuses_a_dynamic_function(tmp_path):
+    bad = tmp_path / "bad.lib"
+    bad.write_text(_damage("function added", _lib("tt_025C_1v80").read_text(), _first("domino")))
+    assert check.function_problems(check.parse(bad), [_first("domino")])
+
+
+def test_hand_written_case(case_info):
+    ok = check.dynamic_problems(check.parse(CASES / "dyn_d3l_ok.lib"), {CASE_CELL: case_info})
+    bad = check.dynamic_problems(check.parse(CASES / "dyn_d3l_swapped.lib"), {CASE_CELL: case_info})
+    assert ok == [] and any("GJ" in p for p in bad), (ok, bad)
+
+
+# ---------------------------------------------------------------- OpenSTA
+
+
+@pytest.mark.parametrize("corner", corners.CI)
+def test_opensta_times_every_arc_one_way(infos, corner, tmp_path):
+    problems = []
+    for c in DYNAMIC:
+        problems += check.sta_arcs(_lib(corner), corners.get(corner).kit, infos[c], tmp_path / c)[0]
+    assert DYNAMIC and not problems, problems
+
+
+def test_opensta_domino_clock(infos, tmp_path):
+    """With CLK a real clock, OpenSTA times the domino outputs from it (precharge and evaluate arcs)."""
+    cell = _first("domino")
+    problems, log = check.sta_arcs(_lib("tt_025C_1v80"), "tt_025C_1v80", infos[cell], tmp_path, clock=True)
+    assert not problems, problems + [log[-2000:]]
+
+
+def test_opensta_catches_a_swapped_arc(infos, case_info, tmp_path):
+    cell = _first("domino")
+    bad = tmp_path / "bad.lib"
+    bad.write_text(_damage("arc swapped", _lib("tt_025C_1v80").read_text(), cell))
+    assert check.sta_arcs(bad, "tt_025C_1v80", infos[cell], tmp_path / "lib")[0]
+    assert check.sta_arcs(CASES / "dyn_d3l_ok.lib", "tt_025C_1v80", case_info, tmp_path / "ok")[0] == []
+    assert check.sta_arcs(CASES / "dyn_d3l_swapped.lib", "tt_025C_1v80", case_info, tmp_path / "case")[0]
+
+
+def _place_script(cells: list[str], lib: Path) -> tuple[str, str]:
+    """A chain of every given cell (first output into the next cell's first input, other inputs from
+    ports) and an OpenROAD script reading hd's tech LEF, our LEF, the kit and our Liberty, then
+    floorplanning, placing and legalising it."""
+    ports, body, prev = ["i0"], [], "i0"
+    for k, c in enumerate(cells):
+        info = sim.pins(paths.CDL / f"{c}.cdl", c)
+        conns = [f".{info.inputs[0]}({prev})"] + [f".{p}(i{k}_{p})" for p in info.inputs[1:]]
+        ports += [f"i{k}_{p}" for p in info.inputs[1:]]
+        conns += [f".{o}(n{k}_{o})" for o in info.outputs]
+        body += [f"  wire n{k}_{o};" for o in info.outputs] + [f"  {c} u{k} ({', '.join(conns)});"]
+        prev = f"n{k}_{info.outputs[0]}"
+    verilog = (f"module top ({', '.join(ports + ['out'])});\n" + "".join(f"  input {p};\n" for p in ports)
+               + "  output out;\n" + "\n".join(body) + f"\n  assign out = {prev};\nendmodule\n")
+    tlef = tools.kit_file(f"{tools.HD}/techlef/sky130_fd_sc_hd__nom.tlef")
+    kit = tools.kit_file(hdconv.KIT_LIB.format(corner="tt_025C_1v80"))
+    script = (f"read_lef {tlef}\nread_lef {lef.REPO_LEF}\nread_liberty {kit}\nread_liberty {lib}\n"
+              "read_verilog top.v\nlink_design top\n"
+              'initialize_floorplan -die_area "0 0 40 40" -core_area "5 5 35 35" -site unithd\n'
+              "make_tracks\nplace_pins -hor_layers met3 -ver_layers met2\n"
+              "global_placement -skip_io -density 0.5\ndetailed_placement\ncheck_placement -verbose\n"
+              "foreach i [[ord::get_db_block] getInsts] "
+              "{ puts \"EXS_INST [$i getName] [[$i getMaster] getName] [$i getPlacementStatus]\" }\n")
+    return verilog, script
+
+
+def test_openroad_places_the_dynamic_cells(tmp_path):
+    """OpenROAD reads our LEF and Liberty (dont_use cells included), places and legalises a chain of
+    every dynamic cell; every instance ends PLACED and check_placement passes."""
+    verilog, script = _place_script(DYNAMIC, liberty.lib_path("tt_025C_1v80"))
+    (tmp_path / "top.v").write_text(verilog)
+    (tmp_path / "place.tcl").write_text(script)
+    out = tools.run(["openroad", "-no_init", "-exit", "place.tcl"], tmp_path, "openroad.log", timeout=300)
+    placed = {l.split()[2]: l.split()[3] for l in out.splitlines() if l.startswith("EXS_INST ")}
+    assert DYNAMIC and sorted(placed) == sorted(DYNAMIC) and set(placed.values()) == {"PLACED"}, out[-3000:]
+    assert "ERROR" not in out, out[-3000:]
+
+
+def test_openroad_place_catches_a_missing_macro(tmp_path):
+    """The same flow with a LEF lacking one dynamic cell's macro (renamed) must fail."""
+    bad = tmp_path / "bad.lef"
+    bad.write_text(lef.REPO_LEF.read_text().replace(f"MACRO {DYNAMIC[0]}\n", f"MACRO {DYNAMIC[0]}_gone\n"))
+    verilog, script = _place_script(DYNAMIC, liberty.lib_path("tt_025C_1v80"))
+    (tmp_path / "top.v").write_text(verilog)
+    (tmp_path / "place.tcl").write_text(script.replace(str(lef.REPO_LEF), str(bad)))
+    with pytest.raises(tools.ToolError):
+        tools.run(["openroad", "-no_init", "-exit", "place.tcl"], tmp_path, "openroad.log", timeout=300)
+
+
+# ---------------------------------------------------------------- re-simulation
+
+
+@pytest.fixture(scope="module")
+def netlists(built):
+    return {c: liberty.netlist(c) for c in {_first(f) for f in FORMS if any(describe.form_of(d) == f for d in DYNAMIC)}}
+
+
+def test_resimulated_arcs_match_tables(netlists, tmp_path):
+    """Per form, its first cell at tt: the first group of the other edge kind than group 0 (which
+    tests/test_liberty.py re-simulates for every cell and corner), its slowest side state re-simulated
+    between the table indices, within check.RESIM_TOL of the interpolated table."""
+    lib = check.parse(_lib("tt_025C_1v80"))
+    jobs = []
+    for form in sorted({describe.form_of(c) for c in DYNAMIC}):
+        c = _first(form)
+        tgs = check.timing_groups(check.cells(lib)[c])
+        jobs.append((c, next(i for i, t in enumerate(tgs) if t["type"] != tgs[0]["type"])))
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        res = list(pool.map(lambda j: check.resimulate(j[0], netlists[j[0]], "tt_025C_1v80", check.cells(lib)[j[0]],
+                                                       tmp_path / f"{j[0]}_{j[1]}", j[1]), jobs))
+    problems = [p for (c, _), r in zip(jobs, res) for p in check.resim_problems(r, c)]
+    assert jobs and not problems, problems
+
+
+def test_resimulation_catches_a_halved_precharge_table(netlists, tmp_path):
+    cell = _first("domino")
+    text = _lib("tt_025C_1v80").read_text()
+    start = text.index(f'cell ("{cell}")')
+    m = re.compile(r'(cell_fall \("del_1_7_7"\) \{.*?values\()(.*?)(\);)', re.S).search(text, start)
+    halved = re.sub(r"-?\d+\.\d+", lambda x: f"{float(x.group()) / 2:.7f}", m.group(2))
+    bad = tmp_path / "halved.lib"
+    bad.write_text(text[:m.start(2)] + halved + text[m.end(2):])
+    c = check.cells(check.parse(bad))[cell]
+    idx = next(i for i, t in enumerate(check.timing_groups(c)) if t["type"] == "combinational_fall")
+    problems = check.resim_problems(check.resimulate(cell, netlists[cell], "tt_025C_1v80", c, tmp_path / "w", idx), cell)
+    assert any("cell_fall" in p for p in problems), problems

@@ -1,7 +1,8 @@
 # exor-strip
 
 An add-on standard-cell library for SKY130 that drops into `sky130_fd_sc_hd` rows: the XOR-heavy
-ends of a parallel-prefix adder and, later, the prefix node itself. Every layout is generated from a
+ends of a parallel-prefix adder and the prefix node itself, as clocked domino, data-driven dynamic
+(D3L) and the odd/even data-precharged form of `../shared/seeds/000_4074d6591f30b051.txt`. Every layout is generated from a
 short cell description by klayout.db Python that reads one rule table; every schematic is written
 by hand; every cell is proven clean in DRC and LVS and simulated after extraction.
 
@@ -16,6 +17,13 @@ Cells so far (sites of 0.46 um; hd's nearest cell in brackets):
 | `exs_hd__xnor2_1` | Y = !(A ^ B), 12T complementary | 10 (7) | 12 |
 | `exs_hd__xnor2_2`, `_4` | XOR core + 2/4-finger output inverter | 13, 15 (13, 22) | 16, 20 |
 | `exs_hd__xor2tg_1` | X = A ^ B, transmission gates, not buffered | 8 (7) | 8 |
+| `exs_hd__sum_1` | S = P ^ C, C (late, monotonic) next to S | 10 (xor2_1: 7) | 12 |
+| `exs_hd__sum_2` | the same as XNOR core + output inverter | 13 | 14 |
+| `exs_hd__dot_dom_1` | G = GI + PI GJ, P = PI PJ, clocked domino (CLK) | 17 (a21o_1 + and2_1: 11) | 14 |
+| `exs_hd__dot_d3l_1` | the same, D3L (pull-ups driven by GI, PI) | 19 | 16 |
+| `exs_hd__dot_oeo_1` | the same, odd node (pull-ups driven by GPRE, PPRE) | 20 | 14 |
+| `exs_hd__dot_oee_1` | the same, even node (+ nmos on GPRE, PPRE in the pull-downs) | 21 | 17 |
+| `exs_hd__dotg_{dom,d3l,oeo,oee}_1` | grey forms: G only | 11, 11, 11, 12 (a21o_1: 6) | 10, 10, 8, 10 |
 
 The topology of each cell is stated in its CDL header. `exs_hd__xor2tg_1` passes B (or its complement)
 through a transmission gate, so its output is not restored: in simulation it swings rail to rail at every
@@ -26,6 +34,78 @@ not interchangeable.
 
 *exs_hd__pg_1 (rendered by `python -m exs.build` into `build/png/`): nwell (tan), diff (green),
 poly (red), li1 (violet), met1 (blue), contacts dark.*
+
+## The dynamic cells
+
+The dot operator `(G, P) = (GI + PI GJ, PI PJ)` of a Kogge-Stone tree in the three forms of the paper's
+sections II-IV, each with a keeper on every dynamic node and a skewed static output inverter, so G and P
+are low while precharged and rise at most once per evaluation. Pins: `CLK` (domino), `GPRE`, `PPRE` (the
+odd/even precharge inputs, the group of tree level m-2), `GI`, `PI`, `GJ`, `PJ` (level m-1). The topology
+of each is in its CDL header; the sizes and the alternatives measured in `reports/sizing_dom.md`,
+`reports/sizing_d3l.md`, `reports/sizing_oe.md` (the paper's 90 nm sizes were a start: the kit's models
+have no bin below W = 0.42 um, one finger in an hd row is at most 0.65 um n / 1.0 um p).
+
+- **Domino**: precharge pmos on CLK, one foot shared by the G and P pull-downs (sound because a tree never
+  raises G and P of one span together) with two 0.65 um CLK footers, keepers 0.42, inverters 0.42 / 1.0:
+  skew 2.4, not the paper's 4, which needs a second pfet finger for +19 ps of evaluate and -26 ps of
+  precharge (measured in `reports/sizing_dom.md`).
+- **D3L**: no clock; the G node's pull-up is GI and PI in series (two fingers of 1.0 + 1.0), the P node's
+  PI, sized so that each input's precharge arc is no slower than its evaluate arc at 100 ps / 5 fF at the
+  three CI corners (tightest: GI at ss -40 C, 273 against 290 ps).
+- **Odd / even**: pull-ups driven by GPRE, PPRE from level m-2, which halves a column's precharge path, so
+  each cell needs precharge <= 2x evaluate (pull-ups 0.7 um odd, 0.84 um even). The even form has
+  `(GPRE || PPRE)` in series with the G pull-down and `PPRE` with the P pull-down: its precharge inputs
+  fall before its evaluation inputs, and the same edge that opens its pull-up cuts its pull-down.
+- **The sum cell** `S = P ^ C` takes C from a dot operator's output inverter. During precharge C = 0, so
+  **S = P**: a sum bit whose carry evaluates high toggles twice per cycle (energy in
+  `reports/sizing_sum.md`), and S is valid only at the end of evaluate. C drives the devices next to S.
+
+**Input discipline.** `form` in a description names the form; `exs/dynamic.py` states the sequences a tree
+can give (G and P of one span never both 1; domino data settle while CLK is low or rise while it is high,
+CLK falls before data fall; odd/even precharge inputs rise first and fall first (even) or last (odd)).
+The proof simulates every dynamic cell along those sequences (every input of every tree vector once the
+last to rise), against a stateful Verilog model (a node holds when neither network conducts; the odd model
+gives X on a pull-up/pull-down overlap, so a wrong order cannot pass).
+
+**Margins** (`exs/margin/`, `tests/test_margins.py`, `reports/margins.md` at all nine corners, -40/27/125 C
+at tt, ss, ff; CI runs the CI corners and ff 125 C for the keeper):
+- keeper: every tree vector that leaves an output low holds 100 us of evaluate (a 5 kHz clock's half
+  period) at ff 125 C, node >= 0.9 VDD and output <= 0.1 VDD; with the keeper deleted from the domino
+  netlist the node crosses 0.9 VDD after about 5 us, and the test fails (shown by a test);
+- glitch: a 600 ps triangle of 0.6 VDD on an evaluation input flips no output; a full-VDD one flips one;
+- overlap: charge through the pull-down's ground while the inputs return to zero in tree order <= 2 fC
+  (the odd cell with its precharge inputs falling first must exceed it);
+- charge sharing: the worst order found (a pull-down internal node discharged in the previous cycle, then
+  the device above it opened onto the floating node, e.g. PI rising with GJ low) keeps the output <= 0.1 VDD.
+
+**Against hd** (`reports/compare_dot.md`, same bench on Magic-extracted netlists, 100 ps / 5 fF): at this
+cell level the dynamic forms are larger and, except for the odd node against a21o's fall, slower than
+a21o_1 (+ and2_1), and spend more energy per cycle; the paper's gains are whole-tree claims (clock
+distribution, precharge path) that a cell table does not test. Faults that must fail: GI and GJ swapped in
+the layout labels or the schematic (LVS, and simulation: `tests/test_damage_dot.py`); the keeper deleted
+(the 125 C hold test).
+
+## Liberty and Verilog for dynamic cells
+
+A dynamic output holds its value, so it is no Boolean function of the inputs: the Liberty is built from the
+stateful model along the form's tree cycles (`exs.dynamic.cycles`, `exs/char/cell.py`):
+- every arc is one way and `positive_unate`: `combinational_rise` (evaluate: CLK, GI, PI, GJ -> G and
+  CLK, PI, PJ -> P for domino; GI, PI, GJ -> G and PI, PJ -> P otherwise) with rise tables only, and
+  `combinational_fall` (precharge: CLK -> G, P for domino; GI, PI -> G and PI -> P for D3L, whose node
+  precharges when GI and PI are both low; GPRE, PPRE -> G and PPRE -> P for odd/even) with fall tables
+  only. OpenSTA then finds a path for every arc and none against one, which a `combinational` arc would
+  invent. Each table is the slowest side state of its arc (no `when`), so timing is conservative;
+- the domino `CLK` is `clock : true`: with an SDC clock on it OpenSTA times G from the clock source. No
+  setup/hold arcs: data may rise before or after CLK, and data falling while CLK is high is outside the
+  discipline, which no timing window would repair;
+- every dynamic cell is `dont_use : true` and its outputs carry no `function`, so synthesis never maps
+  logic onto them; the sum cells are static and keep both;
+- leakage only for the input states whose outputs do not depend on history (each output pattern its own
+  operating point with a `.nodeset`, checked against the model).
+`tests/test_liberty_dynamic.py` checks flags and arcs against damaged copies, runs OpenSTA through every
+arc and from a real clock on CLK, re-simulates one evaluate and one precharge group per form between the
+table indices, and has OpenROAD place a chain of every dynamic cell. The blackbox carries the pins; the
+models `verilog/<cell>.v` are the simulation view.
 
 ## Set-up and use
 
@@ -39,9 +119,10 @@ make test       # everything CI runs (.ci/run calls exactly this)
 ```
 
 Other targets, each a step of the proof that pytest drives: `make drc`, `make lvs`, `make sim`
-(tt 27 C, ss -40 C, ss 125 C), `make corners` (ff, sf, fs and tt at -40/125 C, and Liberty at the
-extra corners; outside CI), `make lef`, `make blackbox`, `make views` (cross-view pin check), `make lib`,
-`make calibrate`, `make compare`, `make kitxor`, `make report` (runs the checks, then writes
+(tt 27 C, ss -40 C, ss 125 C), `make corners` (ff, sf, fs and tt at -40/125 C, Liberty at the
+extra corners and `reports/margins.md` at all nine corners; outside CI), `make lef`, `make blackbox`, `make views` (cross-view pin check), `make lib`,
+`make calibrate`, `make compare`, `make compare-dot` (`reports/compare_dot.md`), `make margins` (the margin
+tests), `make kitxor`, `make report` (runs the checks, then writes
 `reports/cells.md`), `make clean`.
 Build outputs go under `build/` and are never committed. A missing tool or `PDK_ROOT` stops the
 set-up with its name.
@@ -101,8 +182,11 @@ the kit cells re-characterised with our benches.
   off grid or contradicting itself. No geometry number lives in the code (a test checks).
 - `cells/<cell>.toml` is a stick diagram: stacks of shared diffusion (the gate nets, and the net of
   each source/drain slot in the nfet and pfet rows), routes on poly/li1/met1 between named points,
-  and pins on hd li1 track crossings. `exs/generate.py` places gates at the rule-minimum pitch,
-  contacts every slot, draws the routes, and `exs/template.py` adds the hd frame.
+  and pins on hd li1 track crossings. A stack may leave one row empty (an nfet-only pull-down, a
+  pfet-only keeper): its poly then stops at the gate-contact pad, and it may start over the other
+  row's previous stack, since diffusion keeps its spacing only within a row. `exs/generate.py` places
+  gates at the rule-minimum pitch, contacts every slot, draws the routes, and `exs/template.py` adds
+  the hd frame. `form` names a dynamic cell's input discipline (`exs/dynamic.py`).
 - The hd template is matched: height 2.72, width a multiple of the 0.46 unithd site, met1 rails
   0.48 wide on y=0 and 2.72 with li1 under them, nwell/hvtp/nsdm/psdm edges where hd has them (so
   our cells abut hd cells in either order), areaid.standardc (81/4) exactly on the cell box, pins
@@ -150,8 +234,9 @@ side by side.
 ```
 rules/sky130_hd.toml   the rule table          cells/*.toml   cell descriptions
 exs/                   the package: rules, describe, generate, template, build, picture,
-                       arrays + drc, extract + lvs, sim, lef, views, liberty + char/, kitxor,
-                       report, compare, drive, tools, paths; tcl/ for Magic, templates/ for jinja2
+                       arrays + drc, extract + lvs, dynamic (tree input discipline), sim, lef, views,
+                       liberty + char/, margin/ (dynamic margins), compare_dot, kitxor, report,
+                       compare, drive, tools, paths; tcl/ for Magic, templates/ for jinja2
 cdl/  verilog/         hand schematics, functional models (+ generated blackbox)
 lef/  lib/             generated views, committed (tests check they equal a rebuild)
 reports/               measured results (regenerated by make report / python -m exs.drive pg)

@@ -1,0 +1,308 @@
+# Margins of the dynamic dot cells
+
+Written by `python -m exs.margin` (exs/margin/) from ngspice runs on the Magic-extracted R+C netlists; every number below is measured. Loads 5 fF on each output, input ramps 100 ps (20-80 %). Stated limits:
+
+- **keeper**: every tree vector that leaves an output at 0 is held for 100 us of evaluate (domino: CLK high, i.e. a clock of 5 kHz with half its period in evaluate); the dynamic node stays above 0.90 VDD and the output below 0.10 VDD. *keeperless* is the same run with the keeper deleted from the netlist (it must fail at ff_125C_1v95 for the domino cell): its lowest node level, and after how long the node first fell below 0.90 VDD.
+- **glitch**: a triangle of base 600 ps on one evaluation input, from every tree vector that leaves the output at 0 and whose output that input alone would raise; a peak of 0.6 VDD must keep the output below 0.10 VDD; a peak of 1 VDD must flip it in at least one case (the check can fail). *threshold*: the lowest peak of the scan 0.4..1 VDD (steps of 0.05) that disturbed the output, over all cases.
+- **overlap** (not domino): the charge through the pull-down's ground (0 V sources in series with each pull-down device ending on VGND; positive current only) while the inputs return to zero in tree order (odd: all together; even: precharge inputs 200 ps first; D3L: together) must stay below 2 fC. *wrong order* (odd only): its precharge inputs fall 500 ps before the evaluation inputs, which must exceed the limit.
+- **sharing**: every tree vector, back to zero, then every vector that leaves an output at 0 with its evaluation inputs arriving in every order (domino: before and after CLK rises); the output stays below 0.10 VDD. The worst sequence found is listed per corner.
+
+## exs_hd__dot_d3l_1 (d3l)
+
+| corner | keeper node min / VDD | keeperless node min / VDD (after us) | glitch threshold / VDD | glitch at limit | BAD flips | overlap (fC) / peak (uA) | wrong order (fC) | sharing node min / VDD | sharing out max / VDD |
+|---|--:|--:|--:|---|---|--:|--:|--:|--:|
+| tt_027C_1v80 | 0.971 PASS | 0.788 (0.0) | 0.75 | PASS | yes | 0.08 / 2.1 PASS | - | 0.968 | 0.0015 PASS |
+| ss_n40C_1v60 | 0.967 PASS | 0.817 (0.0) | 0.90 | PASS | yes | 0.11 / 2.3 PASS | - | 0.957 | 0.0017 PASS |
+| ss_125C_1v60 | 0.964 PASS | 0.555 (0.0) | 0.85 | PASS | yes | 0.09 / 2.3 PASS | - | 0.957 | 0.0022 PASS |
+| ff_n40C_1v95 | 0.977 PASS | 0.812 (0.0) | 0.70 | PASS | yes | 0.08 / 1.7 PASS | - | 0.976 | 0.0012 PASS |
+| ff_125C_1v95 | 0.981 PASS | 0.775 (0.0) | 0.70 | PASS | yes | 0.07 / 1.5 PASS | - | 0.980 | 0.0014 PASS |
+| tt_n40C_1v80 | 0.972 PASS | 0.804 (0.0) | 0.75 | PASS | yes | 0.09 / 2.2 PASS | - | 0.967 | 0.0014 PASS |
+| tt_125C_1v80 | 0.973 PASS | 0.588 (0.0) | 0.75 | PASS | yes | 0.08 / 1.8 PASS | - | 0.970 | 0.0016 PASS |
+| sf_027C_1v80 | 0.973 PASS | 0.804 (0.0) | 0.70 | PASS | yes | 0.09 / 1.7 PASS | - | 0.971 | 0.0015 PASS |
+| fs_027C_1v80 | 0.972 PASS | 0.779 (0.0) | 0.80 | PASS | yes | 0.09 / 2.2 PASS | - | 0.965 | 0.0015 PASS |
+
+- tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1 PJ=0; charge sharing, worst per output of 48 (sequence, output) pairs:
+  - G (node down to 0.974 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.968 VDD): GI=0 PI=1 GJ=0 PJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+- ss_n40C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 48 (sequence, output) pairs:
+  - G (node down to 0.966 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.957 VDD): GI=0 PI=1 GJ=0 PJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+- ss_125C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1 PJ=0; charge sharing, worst per output of 48 (sequence, output) pairs:
+  - G (node down to 0.971 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.957 VDD): GI=0 PI=1 GJ=0 PJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+- ff_n40C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 48 (sequence, output) pairs:
+  - G (node down to 0.980 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.976 VDD): GI=0 PI=1 GJ=0 PJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+- ff_125C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1 PJ=0; charge sharing, worst per output of 48 (sequence, output) pairs:
+  - G (node down to 0.988 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.980 VDD): GI=0 PI=1 GJ=0 PJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+- tt_n40C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1 PJ=0; charge sharing, worst per output of 48 (sequence, output) pairs:
+  - G (node down to 0.972 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.967 VDD): GI=0 PI=1 GJ=0 PJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+- tt_125C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1 PJ=0; charge sharing, worst per output of 48 (sequence, output) pairs:
+  - G (node down to 0.980 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.970 VDD): GI=0 PI=1 GJ=0 PJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+- sf_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1 PJ=0; charge sharing, worst per output of 48 (sequence, output) pairs:
+  - G (node down to 0.979 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.971 VDD): GI=0 PI=1 GJ=0 PJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+- fs_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1 PJ=0; charge sharing, worst per output of 48 (sequence, output) pairs:
+  - G (node down to 0.971 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.965 VDD): GI=0 PI=1 GJ=0 PJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+
+## exs_hd__dot_dom_1 (domino)
+
+| corner | keeper node min / VDD | keeperless node min / VDD (after us) | glitch threshold / VDD | glitch at limit | BAD flips | overlap (fC) / peak (uA) | wrong order (fC) | sharing node min / VDD | sharing out max / VDD |
+|---|--:|--:|--:|---|---|--:|--:|--:|--:|
+| tt_027C_1v80 | 1.000 PASS | 0.913 (-) | 0.80 | PASS | yes | - / - | - | 0.972 | 0.0014 PASS |
+| ss_n40C_1v60 | 1.000 PASS | 0.920 (-) | 0.90 | PASS | yes | - / - | - | 0.962 | 0.0016 PASS |
+| ss_125C_1v60 | 0.999 PASS | 0.529 (14.8) | 0.90 | PASS | yes | - / - | - | 0.959 | 0.0022 PASS |
+| ff_n40C_1v95 | 1.000 PASS | 0.923 (-) | 0.70 | PASS | yes | - / - | - | 0.981 | 0.0012 PASS |
+| ff_125C_1v95 | 1.000 PASS | 0.481 (5.1) | 0.70 | PASS | yes | - / - | - | 0.981 | 0.0014 PASS |
+| tt_n40C_1v80 | 1.000 PASS | 0.922 (-) | 0.80 | PASS | yes | - / - | - | 0.973 | 0.0013 PASS |
+| tt_125C_1v80 | 1.000 PASS | 0.459 (11.0) | 0.80 | PASS | yes | - / - | - | 0.972 | 0.0017 PASS |
+| sf_027C_1v80 | 1.000 PASS | 0.889 (89.7) | 0.70 | PASS | yes | - / - | - | 0.976 | 0.0013 PASS |
+| fs_027C_1v80 | 1.000 PASS | 0.920 (-) | 0.85 | PASS | yes | - / - | - | 0.969 | 0.0016 PASS |
+
+- tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
+  - G (node down to 0.973 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.972 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+- ss_n40C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
+  - G (node down to 0.963 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.962 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+- ss_125C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
+  - G (node down to 0.961 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.959 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+- ff_n40C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
+  - G (node down to 0.981 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.981 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+- ff_125C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
+  - G (node down to 0.981 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.981 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+- tt_n40C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
+  - G (node down to 0.974 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.973 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+- tt_125C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
+  - G (node down to 0.973 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.972 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+- sf_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
+  - G (node down to 0.977 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.976 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+- fs_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
+  - G (node down to 0.970 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.969 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+
+## exs_hd__dot_oee_1 (oee)
+
+| corner | keeper node min / VDD | keeperless node min / VDD (after us) | glitch threshold / VDD | glitch at limit | BAD flips | overlap (fC) / peak (uA) | wrong order (fC) | sharing node min / VDD | sharing out max / VDD |
+|---|--:|--:|--:|---|---|--:|--:|--:|--:|
+| tt_027C_1v80 | 0.972 PASS | 0.812 (0.1) | 0.80 | PASS | yes | 0.10 / 2.3 PASS | - | 0.973 | 0.0013 PASS |
+| ss_n40C_1v60 | 0.959 PASS | 0.804 (0.0) | 0.95 | PASS | yes | 0.12 / 2.0 PASS | - | 0.960 | 0.0015 PASS |
+| ss_125C_1v60 | 0.958 PASS | 0.547 (0.0) | 0.95 | PASS | yes | 0.10 / 2.2 PASS | - | 0.959 | 0.0020 PASS |
+| ff_n40C_1v95 | 0.982 PASS | 0.840 (16.8) | 0.75 | PASS | yes | 0.10 / 2.3 PASS | - | 0.981 | 0.0010 PASS |
+| ff_125C_1v95 | 0.980 PASS | 0.664 (3.8) | 0.75 | PASS | yes | 0.11 / 2.4 PASS | - | 0.981 | 0.0012 PASS |
+| tt_n40C_1v80 | 0.973 PASS | 0.818 (0.0) | 0.80 | PASS | yes | 0.10 / 2.3 PASS | - | 0.973 | 0.0012 PASS |
+| tt_125C_1v80 | 0.971 PASS | 0.514 (0.2) | 0.85 | PASS | yes | 0.10 / 2.4 PASS | - | 0.973 | 0.0015 PASS |
+| sf_027C_1v80 | 0.977 PASS | 0.831 (20.4) | 0.75 | PASS | yes | 0.07 / 1.7 PASS | - | 0.977 | 0.0012 PASS |
+| fs_027C_1v80 | 0.968 PASS | 0.790 (0.0) | 0.90 | PASS | yes | 0.12 / 3.0 PASS | - | 0.969 | 0.0014 PASS |
+
+- tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
+  - G (node down to 0.974 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+- ss_n40C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
+  - G (node down to 0.967 VDD): GPRE=0 PPRE=0 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.960 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+- ss_125C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
+  - G (node down to 0.964 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.959 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+- ff_n40C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
+  - G (node down to 0.982 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.981 VDD): GPRE=0 PPRE=0 GI=0 PI=0 GJ=0 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+- ff_125C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
+  - G (node down to 0.982 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.981 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+- tt_n40C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
+  - G (node down to 0.975 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+- tt_125C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
+  - G (node down to 0.974 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+- sf_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
+  - G (node down to 0.978 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.977 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+- fs_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
+  - G (node down to 0.972 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.969 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+
+## exs_hd__dot_oeo_1 (oeo)
+
+| corner | keeper node min / VDD | keeperless node min / VDD (after us) | glitch threshold / VDD | glitch at limit | BAD flips | overlap (fC) / peak (uA) | wrong order (fC) | sharing node min / VDD | sharing out max / VDD |
+|---|--:|--:|--:|---|---|--:|--:|--:|--:|
+| tt_027C_1v80 | 0.972 PASS | 0.798 (0.1) | 0.75 | PASS | yes | 0.11 / 2.5 PASS | 19.5 | 0.971 | 0.0013 PASS |
+| ss_n40C_1v60 | 0.971 PASS | 0.819 (1.7) | 0.85 | PASS | yes | 0.13 / 2.3 PASS | 8.3 | 0.960 | 0.0015 PASS |
+| ss_125C_1v60 | 0.963 PASS | 0.532 (0.0) | 0.80 | PASS | yes | 0.12 / 2.5 PASS | 10.6 | 0.956 | 0.0019 PASS |
+| ff_n40C_1v95 | 0.979 PASS | 0.828 (16.4) | 0.65 | PASS | yes | 0.10 / 2.2 PASS | 29.9 | 0.980 | 0.0010 PASS |
+| ff_125C_1v95 | 0.979 PASS | 0.664 (0.6) | 0.65 | PASS | yes | 0.09 / 2.1 PASS | 32.3 | 0.980 | 0.0013 PASS |
+| tt_n40C_1v80 | 0.973 PASS | 0.817 (2.0) | 0.75 | PASS | yes | 0.12 / 2.5 PASS | 18.4 | 0.972 | 0.0012 PASS |
+| tt_125C_1v80 | 0.971 PASS | 0.513 (0.0) | 0.70 | PASS | yes | 0.10 / 2.5 PASS | 21.3 | 0.971 | 0.0015 PASS |
+| sf_027C_1v80 | 0.976 PASS | 0.807 (9.2) | 0.65 | PASS | yes | 0.09 / 1.9 PASS | 14.6 | 0.975 | 0.0013 PASS |
+| fs_027C_1v80 | 0.971 PASS | 0.794 (0.0) | 0.80 | PASS | yes | 0.13 / 3.1 PASS | 25.0 | 0.968 | 0.0013 PASS |
+
+- tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
+  - G (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.971 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+- ss_n40C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
+  - G (node down to 0.965 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.960 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+- ss_125C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
+  - G (node down to 0.962 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.956 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+- ff_n40C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
+  - G (node down to 0.981 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.980 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+- ff_125C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
+  - G (node down to 0.981 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.980 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+- tt_n40C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
+  - G (node down to 0.974 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.972 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+- tt_125C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
+  - G (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.971 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+- sf_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
+  - G (node down to 0.976 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.975 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+- fs_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
+  - G (node down to 0.971 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.968 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+
+## exs_hd__dotg_d3l_1 (d3l)
+
+| corner | keeper node min / VDD | keeperless node min / VDD (after us) | glitch threshold / VDD | glitch at limit | BAD flips | overlap (fC) / peak (uA) | wrong order (fC) | sharing node min / VDD | sharing out max / VDD |
+|---|--:|--:|--:|---|---|--:|--:|--:|--:|
+| tt_027C_1v80 | 0.977 PASS | 0.865 (46.4) | 0.75 | PASS | yes | 0.07 / 2.3 PASS | - | 0.975 | 0.0012 PASS |
+| ss_n40C_1v60 | 0.974 PASS | 0.876 (58.6) | 0.90 | PASS | yes | 0.11 / 2.8 PASS | - | 0.966 | 0.0013 PASS |
+| ss_125C_1v60 | 0.979 PASS | 0.744 (11.4) | 0.85 | PASS | yes | 0.09 / 2.7 PASS | - | 0.971 | 0.0017 PASS |
+| ff_n40C_1v95 | 0.981 PASS | 0.882 (72.5) | 0.70 | PASS | yes | 0.08 / 1.8 PASS | - | 0.980 | 0.0010 PASS |
+| ff_125C_1v95 | 0.988 PASS | 0.809 (6.1) | 0.70 | PASS | yes | 0.07 / 1.5 PASS | - | 0.988 | 0.0012 PASS |
+| tt_n40C_1v80 | 0.975 PASS | 0.872 (54.4) | 0.75 | PASS | yes | 0.10 / 2.6 PASS | - | 0.972 | 0.0011 PASS |
+| tt_125C_1v80 | 0.981 PASS | 0.699 (9.3) | 0.75 | PASS | yes | 0.07 / 1.9 PASS | - | 0.980 | 0.0013 PASS |
+| sf_027C_1v80 | 0.981 PASS | 0.867 (59.1) | 0.70 | PASS | yes | 0.10 / 1.9 PASS | - | 0.980 | 0.0011 PASS |
+| fs_027C_1v80 | 0.975 PASS | 0.859 (33.0) | 0.80 | PASS | yes | 0.07 / 2.3 PASS | - | 0.971 | 0.0012 PASS |
+
+- tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1; charge sharing, worst per output of 12 (sequence, output) pairs:
+  - G (node down to 0.975 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
+- ss_n40C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0; charge sharing, worst per output of 12 (sequence, output) pairs:
+  - G (node down to 0.966 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
+- ss_125C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1; charge sharing, worst per output of 12 (sequence, output) pairs:
+  - G (node down to 0.971 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
+- ff_n40C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0; charge sharing, worst per output of 12 (sequence, output) pairs:
+  - G (node down to 0.980 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
+- ff_125C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1; charge sharing, worst per output of 12 (sequence, output) pairs:
+  - G (node down to 0.988 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
+- tt_n40C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1; charge sharing, worst per output of 12 (sequence, output) pairs:
+  - G (node down to 0.972 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
+- tt_125C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1; charge sharing, worst per output of 12 (sequence, output) pairs:
+  - G (node down to 0.980 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
+- sf_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1; charge sharing, worst per output of 12 (sequence, output) pairs:
+  - G (node down to 0.980 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
+- fs_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1; charge sharing, worst per output of 12 (sequence, output) pairs:
+  - G (node down to 0.971 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
+
+## exs_hd__dotg_dom_1 (domino)
+
+| corner | keeper node min / VDD | keeperless node min / VDD (after us) | glitch threshold / VDD | glitch at limit | BAD flips | overlap (fC) / peak (uA) | wrong order (fC) | sharing node min / VDD | sharing out max / VDD |
+|---|--:|--:|--:|---|---|--:|--:|--:|--:|
+| tt_027C_1v80 | 1.000 PASS | 0.938 (-) | 0.80 | PASS | yes | - / - | - | 0.973 | 0.0009 PASS |
+| ss_n40C_1v60 | 1.000 PASS | 0.944 (-) | 0.90 | PASS | yes | - / - | - | 0.963 | 0.0010 PASS |
+| ss_125C_1v60 | 1.000 PASS | 0.631 (22.3) | 0.90 | PASS | yes | - / - | - | 0.962 | 0.0015 PASS |
+| ff_n40C_1v95 | 1.000 PASS | 0.947 (-) | 0.70 | PASS | yes | - / - | - | 0.982 | 0.0007 PASS |
+| ff_125C_1v95 | 1.000 PASS | 0.691 (7.8) | 0.70 | PASS | yes | - / - | - | 0.982 | 0.0009 PASS |
+| tt_n40C_1v80 | 1.000 PASS | 0.944 (-) | 0.80 | PASS | yes | - / - | - | 0.974 | 0.0008 PASS |
+| tt_125C_1v80 | 1.000 PASS | 0.542 (15.3) | 0.80 | PASS | yes | - / - | - | 0.973 | 0.0011 PASS |
+| sf_027C_1v80 | 1.000 PASS | 0.916 (-) | 0.70 | PASS | yes | - / - | - | 0.978 | 0.0009 PASS |
+| fs_027C_1v80 | 1.000 PASS | 0.945 (-) | 0.85 | PASS | yes | - / - | - | 0.970 | 0.0010 PASS |
+
+- tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0; charge sharing, worst per output of 36 (sequence, output) pairs:
+  - G (node down to 0.973 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
+- ss_n40C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0; charge sharing, worst per output of 36 (sequence, output) pairs:
+  - G (node down to 0.963 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
+- ss_125C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0; charge sharing, worst per output of 36 (sequence, output) pairs:
+  - G (node down to 0.962 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
+- ff_n40C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0; charge sharing, worst per output of 36 (sequence, output) pairs:
+  - G (node down to 0.982 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
+- ff_125C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0; charge sharing, worst per output of 36 (sequence, output) pairs:
+  - G (node down to 0.982 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
+- tt_n40C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0; charge sharing, worst per output of 36 (sequence, output) pairs:
+  - G (node down to 0.974 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
+- tt_125C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0; charge sharing, worst per output of 36 (sequence, output) pairs:
+  - G (node down to 0.973 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
+- sf_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0; charge sharing, worst per output of 36 (sequence, output) pairs:
+  - G (node down to 0.978 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
+- fs_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0; charge sharing, worst per output of 36 (sequence, output) pairs:
+  - G (node down to 0.970 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
+
+## exs_hd__dotg_oee_1 (oee)
+
+| corner | keeper node min / VDD | keeperless node min / VDD (after us) | glitch threshold / VDD | glitch at limit | BAD flips | overlap (fC) / peak (uA) | wrong order (fC) | sharing node min / VDD | sharing out max / VDD |
+|---|--:|--:|--:|---|---|--:|--:|--:|--:|
+| tt_027C_1v80 | 0.971 PASS | 0.826 (18.8) | 0.80 | PASS | yes | 0.03 / 0.6 PASS | - | 0.972 | 0.0009 PASS |
+| ss_n40C_1v60 | 0.964 PASS | 0.837 (21.9) | 0.95 | PASS | yes | 0.03 / 0.6 PASS | - | 0.963 | 0.0010 PASS |
+| ss_125C_1v60 | 0.960 PASS | 0.524 (1.1) | 0.95 | PASS | yes | 0.03 / 0.6 PASS | - | 0.959 | 0.0013 PASS |
+| ff_n40C_1v95 | 0.981 PASS | 0.849 (45.0) | 0.70 | PASS | yes | 0.03 / 0.5 PASS | - | 0.981 | 0.0007 PASS |
+| ff_125C_1v95 | 0.980 PASS | 0.664 (2.5) | 0.75 | PASS | yes | 0.03 / 0.5 PASS | - | 0.981 | 0.0009 PASS |
+| tt_n40C_1v80 | 0.972 PASS | 0.835 (24.0) | 0.80 | PASS | yes | 0.03 / 0.6 PASS | - | 0.973 | 0.0008 PASS |
+| tt_125C_1v80 | 0.971 PASS | 0.498 (2.8) | 0.85 | PASS | yes | 0.03 / 0.6 PASS | - | 0.972 | 0.0010 PASS |
+| sf_027C_1v80 | 0.977 PASS | 0.825 (36.5) | 0.75 | PASS | yes | 0.02 / 0.5 PASS | - | 0.976 | 0.0009 PASS |
+| fs_027C_1v80 | 0.967 PASS | 0.822 (8.2) | 0.90 | PASS | yes | 0.03 / 0.8 PASS | - | 0.969 | 0.0010 PASS |
+
+- tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.972 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+- ss_n40C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.963 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+- ss_125C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.959 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+- ff_n40C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.981 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+- ff_125C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.981 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+- tt_n40C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+- tt_125C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.972 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+- sf_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.976 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+- fs_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.969 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+
+## exs_hd__dotg_oeo_1 (oeo)
+
+| corner | keeper node min / VDD | keeperless node min / VDD (after us) | glitch threshold / VDD | glitch at limit | BAD flips | overlap (fC) / peak (uA) | wrong order (fC) | sharing node min / VDD | sharing out max / VDD |
+|---|--:|--:|--:|---|---|--:|--:|--:|--:|
+| tt_027C_1v80 | 0.974 PASS | 0.855 (51.7) | 0.70 | PASS | yes | 0.09 / 1.9 PASS | 17.6 | 0.973 | 0.0008 PASS |
+| ss_n40C_1v60 | 0.973 PASS | 0.867 (59.8) | 0.85 | PASS | yes | 0.11 / 2.0 PASS | 6.5 | 0.963 | 0.0009 PASS |
+| ss_125C_1v60 | 0.967 PASS | 0.538 (5.8) | 0.80 | PASS | yes | 0.09 / 2.0 PASS | 10.6 | 0.960 | 0.0011 PASS |
+| ff_n40C_1v95 | 0.980 PASS | 0.876 (74.3) | 0.65 | PASS | yes | 0.09 / 1.7 PASS | 26.3 | 0.981 | 0.0006 PASS |
+| ff_125C_1v95 | 0.980 PASS | 0.664 (3.2) | 0.65 | PASS | yes | 0.10 / 1.5 PASS | 30.1 | 0.981 | 0.0007 PASS |
+| tt_n40C_1v80 | 0.975 PASS | 0.868 (63.1) | 0.75 | PASS | yes | 0.10 / 2.0 PASS | 15.6 | 0.973 | 0.0007 PASS |
+| tt_125C_1v80 | 0.973 PASS | 0.502 (5.5) | 0.70 | PASS | yes | 0.09 / 1.8 PASS | 20.2 | 0.972 | 0.0009 PASS |
+| sf_027C_1v80 | 0.978 PASS | 0.845 (54.1) | 0.65 | PASS | yes | 0.08 / 1.5 PASS | 14.1 | 0.977 | 0.0007 PASS |
+| fs_027C_1v80 | 0.972 PASS | 0.854 (45.9) | 0.80 | PASS | yes | 0.10 / 2.4 PASS | 21.6 | 0.970 | 0.0008 PASS |
+
+- tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+- ss_n40C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.963 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+- ss_125C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.960 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+- ff_n40C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.981 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+- ff_125C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.981 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+- tt_n40C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+- tt_125C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.972 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+- sf_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.977 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+- fs_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.970 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0

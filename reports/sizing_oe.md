@@ -1,0 +1,198 @@
+# Sizing of the odd/even data-precharged dot operators
+
+Cells: `exs_hd__dot_oeo_1` (odd), `exs_hd__dot_oee_1` (even), and their G-only ("grey") forms
+`exs_hd__dotg_oeo_1`, `exs_hd__dotg_oee_1`. Topology: the CDL headers (`cdl/<cell>.cdl`), after
+/work/shared/seeds/000_4074d6591f30b051.txt section IV and Fig. 7. The paper's sizes (Wn = 0.3 um for the
+pull-down path, W''p = 0.5 um for the pull-up, 90 nm) were the starting point only.
+
+## Bench
+
+- ngspice, `sky130.lib.spice` tt (27 C, 1.8 V), ss 125 C 1.6 V and ss -40 C 1.6 V, `num_threads=1`.
+- 5 fF on each output, 100 ps (20-80 %) input ramps, one input at a time in tree order (as
+  `exs.dynamic`): odd: precharge inputs rise first and fall last; even: they rise first and fall first.
+- Three cycles from all-low and back: Gs (PPRE, PI, GJ up; G through the PI-GJ stack), Gd (GPRE, GI up;
+  G through GI) and Ps (PPRE, PI, PJ up; P). "eval" = the slowest of GJ↑→G↑, GI↑→G↑, PJ↑→P↑;
+  "pre" = the slowest of PPRE↓→G↓, GPRE↓→G↓, PPRE↓→P↓ (50 %-50 %). E = energy per cycle from VPWR and
+  from the input sources (so input pin charge counts), Gs cycle at tt unless stated.
+- Schematic runs use the hand netlist without source/drain areas (ad = as = 0: no junction
+  capacitance); the post-layout runs use the Magic R+C extraction, which has them (see "After layout").
+- The kit's ngspice bins start at W = 0.42 um for both `nfet_01v8` and `pfet_01v8_hvt` at L = 0.15:
+  W = 0.36-0.41 stops ngspice with "could not find a valid modelname". Every device here is >= 0.42.
+
+## Criterion
+
+In the odd/even tree the precharge of a node at level m is started by the outputs of level m-2
+(section IV), so a column's precharge wave crosses half as many cells as its evaluation wave. The tree
+precharge is no slower than the tree evaluation when, per cell, **pre <= 2 x eval** at every corner.
+A D3L node, whose precharge inputs come from level m-1, needs pre <= eval. The pull-up W is the
+smallest that meets the criterion with margin after layout; the other devices are sized for the
+evaluation delay.
+
+## Schematic study
+
+Base: pull-down 0.65, foot 0.65 (even), pull-ups 0.5 (both nodes), keepers 0.42, inverters 0.42/1.0;
+one parameter changed per row. Delays in ps.
+
+Pull-up W (the G node's series pair and the P node's single pfet together):
+
+| form | Wp | tt eval | tt pre | ss125 eval | ss125 pre | ss-40 eval | ss-40 pre | pre/eval worst | E tt (fJ) |
+|---|---|--:|--:|--:|--:|--:|--:|--:|--:|
+| oeo | 0.42 | 128 | 260 | 182 | 418 | 195 | 471 | 2.42 | 39.4 |
+| oeo | 0.5 | 128 | 234 | 183 | 351 | 195 | 429 | 2.20 | 39.6 |
+| oeo | 0.6 | 128 | 211 | 184 | 307 | 196 | 396 | 2.03 | 39.9 |
+| oeo | 0.7 | 128 | 194 | 184 | 279 | 196 | 348 | 1.78 | 40.1 |
+| oeo | 0.84 | 129 | 178 | 185 | 253 | 197 | 307 | 1.56 | 40.4 |
+| oeo | 1.0 | 129 | 166 | 186 | 235 | 197 | 278 | 1.41 | 40.7 |
+| oee | 0.42 | 158 | 342 | 239 | 552 | 233 | 626 | 2.68 | 43.6 |
+| oee | 0.5 | 158 | 302 | 240 | 452 | 234 | 562 | 2.40 | 43.8 |
+| oee | 0.6 | 159 | 266 | 241 | 386 | 235 | 512 | 2.18 | 43.9 |
+| oee | 0.7 | 159 | 240 | 242 | 344 | 235 | 441 | 1.88 | 44.1 |
+| oee | 0.84 | 160 | 216 | 243 | 305 | 236 | 380 | 1.61 | 44.4 |
+| oee | 1.0 | 161 | 197 | 244 | 277 | 237 | 338 | 1.42 | 44.6 |
+
+- The paper's 0.5 misses the criterion at ss -40 C (2.20 odd, 2.40 even); 0.6 misses it too. 0.7 meets
+  it (1.78 / 1.88), for +0.5 fJ per cycle over 0.5 and no measurable cost in eval.
+- The D3L criterion (pre <= eval) is not met even at 1.0 um, the widest single finger in an hd row
+  (1.22-1.42): the same node under D3L discipline would need two-finger pull-ups (> 1 um); the
+  odd/even form meets its criterion at 0.7-0.84. This is the "smaller pull-up" of section IV, measured
+  per cell on our bench; the tree-level gains of the paper are not measured here.
+- The pull-up is the slow one on the G node only: the P node's single pfet at 0.42 precharges in
+  166 ps tt / 261 ps ss -40 C against its 124 / 190 ps eval (P pull-up 0.5: 154 / 244 ps, +0.2 fJ).
+- Order of the G pull-up pair: GPRE at the rail and PPRE at the node (chosen) against the swap, at
+  Wp 0.7 tt: worst eval 128 / 136 ps, worst pre 194 / 205 ps, E 40.1 / 42.5 fJ. The swap is faster on
+  the GI path (eval 108 against 113 ps, GPRE↓ pre 175 against 185 ps) and slower on the worst one.
+
+Pull-down W (Wn of the evaluation nfets, and of the even foot with them):
+
+| form | Wn | tt eval | tt pre | ss125 eval | ss125 pre | ss-40 eval | ss-40 pre | pre/eval worst | E tt (fJ) |
+|---|---|--:|--:|--:|--:|--:|--:|--:|--:|
+| oeo | 0.42 | 160 | 218 | 258 | 324 | 247 | 388 | 1.57 | 39.4 |
+| oeo | 0.52 | 144 | 226 | 211 | 338 | 215 | 408 | 1.89 | 39.4 |
+| oeo | 0.65 | 128 | 234 | 183 | 351 | 195 | 429 | 2.20 | 39.6 |
+| oee | 0.42 | 225 | 256 | 442 | 380 | 342 | 462 | 1.35 | 44.4 |
+| oee | 0.52 | 188 | 276 | 299 | 412 | 272 | 507 | 1.86 | 43.6 |
+| oee | 0.65 | 158 | 302 | 240 | 452 | 234 | 562 | 2.40 | 43.8 |
+
+0.65 (the widest nfet in the hd row) is the fastest at no energy cost; the wider pull-down raises
+pre/eval, which the pull-up then pays for. The even form's three-high stack (PI-GJ-foot) gains most.
+Foot alone (pull-down 0.65, even): 0.42 / 0.52 / 0.65 give 182 / 170 / 158 ps tt eval; 0.65 chosen.
+
+Output inverter (skewed; Wn/Wp):
+
+| form | Wn/Wp | tt eval | tt pre | ss125 eval | ss125 pre | ss-40 eval | ss-40 pre | pre/eval worst | E tt (fJ) |
+|---|---|--:|--:|--:|--:|--:|--:|--:|--:|
+| oeo | 0.42/0.84 | 135 | 223 | 193 | 335 | 212 | 408 | 1.92 | 39.2 |
+| oeo | 0.42/1.0 | 128 | 234 | 183 | 351 | 195 | 429 | 2.20 | 39.6 |
+| oeo | 0.52/1.0 | 130 | 232 | 187 | 340 | 199 | 423 | 2.13 | 40.5 |
+| oeo | 0.65/1.0 | 133 | 230 | 192 | 335 | 203 | 422 | 2.08 | 41.5 |
+| oeo | 2x 0.42/0.84 | 122 | 270 | 180 | 403 | 181 | 513 | 2.83 | 45.5 |
+| oee | 0.42/0.84 | 166 | 293 | 250 | 439 | 251 | 545 | 2.18 | 43.4 |
+| oee | 0.42/1.0 | 158 | 302 | 240 | 452 | 234 | 562 | 2.40 | 43.8 |
+| oee | 0.52/1.0 | 162 | 298 | 245 | 440 | 239 | 554 | 2.32 | 44.6 |
+| oee | 0.65/1.0 | 166 | 294 | 252 | 431 | 245 | 552 | 2.25 | 45.6 |
+| oee | 2x 0.42/0.84 | 156 | 330 | 243 | 496 | 228 | 638 | 2.80 | 49.6 |
+
+0.42/1.0 (skew 2.4, one finger): the two-finger inverter buys 3-14 ps of eval for +6 fJ per cycle, one
+more column, and a slower precharge; a wider nfet only slows the eval.
+
+Keeper (0.42/0.15, the least the models allow; the node must hold through a long evaluate phase,
+see /work/shared/notes/dynamic.md): without it, at Wp 0.7 tt, eval is 104 ps instead of 128 ps and
+E 32.1 fJ instead of 40.1 fJ. Kept at the minimum.
+
+## Choice
+
+| device | odd (`oeo`) | even (`oee`) | why |
+|---|--:|--:|---|
+| pull-down nfets (GI, PI, GJ, PJ) | 0.65 | 0.65 | fastest eval, no energy cost; widest in the row |
+| foot nfets (GPRE, PPRE on xg; PPRE on xp) | - | 0.65 | three-high stack; 0.42 costs 24 ps |
+| xg pull-up pair (GPRE, PPRE) | 0.7 | 0.84 | least W with pre/eval < 2 after layout (below) |
+| xp pull-up (PPRE) | 0.42 | 0.84 | odd: precharge already 1.4x eval at 0.42; even: shares its diffusion with the xg pair |
+| keepers | 0.42 | 0.42 | minimum model width |
+| inverters n/p | 0.42 / 1.0 | 0.42 / 1.0 | one finger, skew 2.4 |
+
+Grey forms: the same sizes as their full forms (they are the G half).
+
+Layout decided two of these. In the odd cells the xg node crosses over the GI and GPRE pin pads on li1
+at y = 1.53 under the pull-up's straps; with 0.84 pull-ups the straps come down to that lane, so the
+odd pull-up stays at 0.7. In the even cells the pull-up pfets sit over the foot nfets in one stack, the
+xp pull-up included (one W per stack), and no lane passes under them; after layout 0.7 left the even
+cell at pre/eval 1.94 (below), so it went to 0.84.
+
+## Layout
+
+| cell | sites | width (um) | area (um2) | transistors |
+|---|--:|--:|--:|--:|
+| `exs_hd__dot_oeo_1` | 20 | 9.20 | 25.0 | 14 |
+| `exs_hd__dot_oee_1` | 21 | 9.66 | 26.3 | 17 |
+| `exs_hd__dotg_oeo_1` | 11 | 5.06 | 13.8 | 8 |
+| `exs_hd__dotg_oee_1` | 12 | 5.52 | 15.0 | 10 |
+
+The odd cells' pull-downs are nfet-only stacks and their pull-ups pfet-only stacks, so each needs its
+own column of the row (a column holds one gate net); the empty half-row above a pull-down (below a
+pull-up) carries the node across on li1. The even cells put the pull-up pfets over their foot nfets
+(both are gated by GPRE/PPRE), so the three extra nfets take no column of their own; the even cell is
+one site wider because its nfet row breaks on both sides of that stack. Each inverter's output strap sits between its gate and the keeper gate; the node
+reaches the inverter gate on met1 over that strap. The keeper is a stack of its own (0.42 beside 0.7
+or 0.84 pull-ups), one diffusion break (+0.44 um) that a shared stack would have saved.
+
+## After layout
+
+Magic R+C extraction, the same bench (E in fJ per cycle at tt):
+
+| cell | netlist | tt eval | tt pre | ss125 eval | ss125 pre | ss-40 eval | ss-40 pre | pre/eval worst | E Gs | E Ps |
+|---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|
+| dot_oeo_1 | schematic | 128 | 194 | 184 | 279 | 196 | 348 | 1.78 | 40.1 | 38.7 |
+| dot_oeo_1 | extracted | 180 | 273 | 265 | 405 | 279 | 524 | 1.88 | 54.7 | 50.8 |
+| dot_oee_1 (0.7) | extracted | 236 | 349 | 367 | 519 | 358 | 694 | 1.94 | 63.6 | 57.9 |
+| dot_oee_1 | schematic | 160 | 216 | 243 | 305 | 236 | 380 | 1.61 | 44.4 | 41.9 |
+| dot_oee_1 | extracted | 237 | 309 | 370 | 454 | 360 | 591 | 1.64 | 64.0 | 58.3 |
+| dotg_oeo_1 | extracted | 180 | 278 | 265 | 411 | 278 | 531 | 1.91 | 53.8 | 1.6 |
+| dotg_oee_1 | extracted | 238 | 324 | 369 | 475 | 359 | 612 | 1.70 | 63.3 | 0.7 |
+
+The last column for the grey cells is the Ps cycle, where a full cell's P node switches and the grey
+cell has none.
+
+- Extraction adds 40-55 % to the delays and 35-45 % to the energy. Split for `dot_oeo_1` tt, GJ↑→G↑:
+  schematic 128 ps; extracted with the parasitic C removed and the junction areas set to 0: 139 ps
+  (wire R, 20 % of the difference); junction areas back: 157 ps (35 %); parasitic C back: 180 ps
+  (45 %). The schematic tables rank the choices; they do not give absolute delays.
+- All four cells meet pre < 2 x eval after layout at all three corners; the tightest is the odd cell
+  at ss -40 C (1.88, 1.91 grey).
+- The proof's own runs (`tests/test_proof.py`, extracted, every tree-order step, 5 fF, 100 ps), range
+  over all arcs:
+
+| cell | corner | eval (ps) | precharge (ps) |
+|---|---|--:|--:|
+| dot_oeo_1 | tt 27 C | 147-180 | 226-267 |
+| dot_oeo_1 | ss -40 C | 228-273 | 372-509 |
+| dot_oeo_1 | ss 125 C | 198-259 | 344-401 |
+| dot_oee_1 | tt 27 C | 189-238 | 196-327 |
+| dot_oee_1 | ss -40 C | 287-361 | 320-621 |
+| dot_oee_1 | ss 125 C | 268-371 | 275-483 |
+| dotg_oeo_1 | tt 27 C | 147-181 | 256-270 |
+| dotg_oeo_1 | ss -40 C | 228-274 | 488-513 |
+| dotg_oeo_1 | ss 125 C | 198-261 | 382-405 |
+| dotg_oee_1 | tt 27 C | 188-238 | 301-343 |
+| dotg_oee_1 | ss -40 C | 286-360 | 564-643 |
+| dotg_oee_1 | ss 125 C | 268-370 | 443-504 |
+
+  In the same runs no output that the model holds moves more than 0.4 % of VDD (charge sharing into
+  the pull-down's middle node included).
+
+## Grey forms
+
+Against the full forms: 9 fewer sites (odd and even), 6 / 7 fewer transistors, no PJ pin, and on a
+cycle where a full cell's P node would switch the grey cell spends 1.6 / 0.7 fJ instead of
+50.8 / 58.3 fJ (tt, extracted). Their G paths match the full cells' within 1 ps (eval) and 1-5 % (pre).
+They are worth having wherever a tree's last levels need G only.
+
+## Weak spots
+
+- The odd cells' margin is the thinnest: pre/eval 1.88 (1.91 grey) at ss -40 C. The pull-up cannot
+  widen past 0.7 without moving the xg lane (see Choice).
+- The even cells' xp pull-up is 0.84 because it shares the stack: P precharges faster than it needs
+  to and PPRE carries ~0.4 um more pfet gate than the circuit asks for.
+- Keeper hold and noise margins were not re-derived after extraction here (dynamic.md: a keeper-less
+  node flips after 18-50 us at ff 125 C); the keeper is the minimum device.
+- The bench drives every input from an ideal source with 100 ps ramps; in a tree the precharge inputs
+  come from a cell two levels down whose own output slope sets the pull-up's turn-on.
