@@ -184,14 +184,17 @@ def test_reach_check_on_kit_cells(kit_lef, R):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_reach_damage_met1_over_access_points(layout_macros, R, cell):
-    """A met1 blockage over every access point of one output pin: the check must fail for that pin."""
+    """Foreign met1 around every access point of one output pin (outside the pin's own met1, which is no
+    obstacle), within m1.2 of each via pad: the check must fail for that pin."""
     real = layout_macros[cell]
     m = lef.Macro(real.name, real.width, real.height, real.pins, {k: r.dup() for k, r in real.obs.items()})
     out = next(n for n, p in sorted(m.pins.items()) if p.direction == "OUTPUT" and lef.access_points(m, R)[n][0])
     before = [p for p in lef.check_reachable(m, R) if f"{cell}.{out}:" in p]
     assert before == []
+    own = m.pins[out].ports.get("met1", db.Region())
     for pt in lef.access_points(m, R)[out][0]:
-        m.obs["met1"] += db.Region(db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))
+        for pad in lef.via_pads(pt, R)[1]:
+            m.obs["met1"] += db.Region(pad.enlarged(R.r("m1.2"), R.r("m1.2"))) - own
     assert any(f"{cell}.{out}:" in p for p in lef.check_reachable(m, R))
 
 
@@ -243,6 +246,7 @@ def test_damage_antenna_direction_obs(generated, layout_macros, unit, cell):
 def test_damage_label_moved_in_layout(built, R, unit, tmp_path, committed):
     """A layout whose pin label moved to another li1 shape no longer matches the committed LEF."""
     cell = CELLS[0]
+    pin = describe.load(cell).inputs[0]
     ly, c = arrays.load_cell(paths.gds(cell), cell)
     li = ly.layer(*R.layer("li1_label"))
     obs = committed[cell].obs["li1"]
@@ -250,12 +254,12 @@ def test_damage_label_moved_in_layout(built, R, unit, tmp_path, committed):
     # another gate pad (a box on the gate-contact row), so the moved label still sits on a net with gates
     target = next(p for p in obs.each() if p.is_box() and p.bbox().bottom < gy < p.bbox().top)
     for s in c.shapes(li).each():
-        if s.is_text() and s.text.string == "A":
-            s.text = db.Text("A", db.Trans(target.bbox().center()))
+        if s.is_text() and s.text.string == pin:
+            s.text = db.Text(pin, db.Trans(target.bbox().center()))
     out = tmp_path / f"{cell}.gds"
     ly.write(str(out))
     m = lef.extract(out, cell, R)
-    assert any(f"{cell}.A: li1 port differs" in p for p in lef.check_against_layout(committed[cell], m, unit))
+    assert any(f"{cell}.{pin}: li1 port differs" in p for p in lef.check_against_layout(committed[cell], m, unit))
 
 
 def test_parse_refuses_off_grid_and_short(unit):
