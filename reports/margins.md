@@ -95,28 +95,28 @@ Written by `python -m exs.margin` (exs/margin/) from ngspice runs on the Magic-e
 
 | corner | keeper node min / VDD | keeperless node min / VDD (after us) | glitch threshold / VDD | glitch at limit | BAD flips | overlap (fC) / peak (uA) | wrong order (fC) | sharing node min / VDD | sharing out max / VDD |
 |---|--:|--:|--:|---|---|--:|--:|--:|--:|
-| tt_027C_1v80 | 0.972 PASS | 0.812 (0.1) | 0.80 | PASS | yes | 0.10 / 2.3 PASS | - | 0.973 | 0.0013 PASS |
-| ss_n40C_1v60 | 0.959 PASS | 0.804 (0.0) | 0.95 | PASS | yes | 0.12 / 2.0 PASS | - | 0.960 | 0.0015 PASS |
-| ss_125C_1v60 | 0.958 PASS | 0.547 (0.0) | 0.95 | PASS | yes | 0.10 / 2.2 PASS | - | 0.959 | 0.0020 PASS |
-| ff_n40C_1v95 | 0.982 PASS | 0.840 (16.8) | 0.75 | PASS | yes | 0.10 / 2.3 PASS | - | 0.981 | 0.0010 PASS |
-| ff_125C_1v95 | 0.980 PASS | 0.664 (3.8) | 0.75 | PASS | yes | 0.11 / 2.4 PASS | - | 0.981 | 0.0012 PASS |
-| tt_n40C_1v80 | 0.973 PASS | 0.818 (0.0) | 0.80 | PASS | yes | 0.10 / 2.3 PASS | - | 0.973 | 0.0012 PASS |
-| tt_125C_1v80 | 0.971 PASS | 0.514 (0.2) | 0.85 | PASS | yes | 0.10 / 2.4 PASS | - | 0.973 | 0.0015 PASS |
-| sf_027C_1v80 | 0.977 PASS | 0.831 (20.4) | 0.75 | PASS | yes | 0.07 / 1.7 PASS | - | 0.977 | 0.0012 PASS |
-| fs_027C_1v80 | 0.968 PASS | 0.790 (0.0) | 0.90 | PASS | yes | 0.12 / 3.0 PASS | - | 0.969 | 0.0014 PASS |
+| tt_027C_1v80 | 0.972 PASS | 0.826 (1.0) | 0.80 | PASS | yes | 0.10 / 2.5 PASS | - | 0.973 | 0.0014 PASS |
+| ss_n40C_1v60 | 0.960 PASS | 0.818 (0.0) | 0.95 | PASS | yes | 0.11 / 2.2 PASS | - | 0.960 | 0.0016 PASS |
+| ss_125C_1v60 | 0.959 PASS | 0.576 (0.0) | 0.95 | PASS | yes | 0.10 / 2.4 PASS | - | 0.959 | 0.0021 PASS |
+| ff_n40C_1v95 | 0.982 PASS | 0.853 (31.1) | 0.75 | PASS | yes | 0.11 / 2.4 PASS | - | 0.982 | 0.0011 PASS |
+| ff_125C_1v95 | 0.981 PASS | 0.673 (4.9) | 0.75 | PASS | yes | 0.12 / 2.5 PASS | - | 0.981 | 0.0013 PASS |
+| tt_n40C_1v80 | 0.973 PASS | 0.831 (0.8) | 0.80 | PASS | yes | 0.10 / 2.4 PASS | - | 0.973 | 0.0012 PASS |
+| tt_125C_1v80 | 0.972 PASS | 0.531 (1.3) | 0.85 | PASS | yes | 0.11 / 2.7 PASS | - | 0.973 | 0.0016 PASS |
+| sf_027C_1v80 | 0.977 PASS | 0.845 (33.5) | 0.75 | PASS | yes | 0.07 / 1.8 PASS | - | 0.977 | 0.0013 PASS |
+| fs_027C_1v80 | 0.968 PASS | 0.804 (0.0) | 0.90 | PASS | yes | 0.13 / 3.3 PASS | - | 0.969 | 0.0014 PASS |
 
-- tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
-  - G (node down to 0.974 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+- tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=1 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
+  - G (node down to 0.975 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 - ss_n40C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
   - G (node down to 0.967 VDD): GPRE=0 PPRE=0 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.960 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 - ss_125C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
-  - G (node down to 0.964 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.965 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.959 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 - ff_n40C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
   - G (node down to 0.982 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
-  - P (node down to 0.981 VDD): GPRE=0 PPRE=0 GI=0 PI=0 GJ=0 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.982 VDD): GPRE=0 PPRE=0 GI=0 PI=0 GJ=0 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 - ff_125C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
   - G (node down to 0.982 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.981 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
@@ -124,28 +124,28 @@ Written by `python -m exs.margin` (exs/margin/) from ngspice runs on the Magic-e
   - G (node down to 0.975 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 - tt_125C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
-  - G (node down to 0.974 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.975 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 - sf_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
   - G (node down to 0.978 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.977 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 - fs_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
-  - G (node down to 0.972 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.969 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 
 ## exs_hd__dot_oeo_1 (oeo)
 
 | corner | keeper node min / VDD | keeperless node min / VDD (after us) | glitch threshold / VDD | glitch at limit | BAD flips | overlap (fC) / peak (uA) | wrong order (fC) | sharing node min / VDD | sharing out max / VDD |
 |---|--:|--:|--:|---|---|--:|--:|--:|--:|
-| tt_027C_1v80 | 0.972 PASS | 0.798 (0.1) | 0.75 | PASS | yes | 0.11 / 2.5 PASS | 19.5 | 0.971 | 0.0013 PASS |
-| ss_n40C_1v60 | 0.971 PASS | 0.819 (1.7) | 0.85 | PASS | yes | 0.13 / 2.3 PASS | 8.3 | 0.960 | 0.0015 PASS |
-| ss_125C_1v60 | 0.963 PASS | 0.532 (0.0) | 0.80 | PASS | yes | 0.12 / 2.5 PASS | 10.6 | 0.956 | 0.0019 PASS |
-| ff_n40C_1v95 | 0.979 PASS | 0.828 (16.4) | 0.65 | PASS | yes | 0.10 / 2.2 PASS | 29.9 | 0.980 | 0.0010 PASS |
-| ff_125C_1v95 | 0.979 PASS | 0.664 (0.6) | 0.65 | PASS | yes | 0.09 / 2.1 PASS | 32.3 | 0.980 | 0.0013 PASS |
-| tt_n40C_1v80 | 0.973 PASS | 0.817 (2.0) | 0.75 | PASS | yes | 0.12 / 2.5 PASS | 18.4 | 0.972 | 0.0012 PASS |
-| tt_125C_1v80 | 0.971 PASS | 0.513 (0.0) | 0.70 | PASS | yes | 0.10 / 2.5 PASS | 21.3 | 0.971 | 0.0015 PASS |
-| sf_027C_1v80 | 0.976 PASS | 0.807 (9.2) | 0.65 | PASS | yes | 0.09 / 1.9 PASS | 14.6 | 0.975 | 0.0013 PASS |
-| fs_027C_1v80 | 0.971 PASS | 0.794 (0.0) | 0.80 | PASS | yes | 0.13 / 3.1 PASS | 25.0 | 0.968 | 0.0013 PASS |
+| tt_027C_1v80 | 0.972 PASS | 0.804 (0.3) | 0.75 | PASS | yes | 0.11 / 2.5 PASS | 19.5 | 0.971 | 0.0012 PASS |
+| ss_n40C_1v60 | 0.971 PASS | 0.824 (2.9) | 0.85 | PASS | yes | 0.13 / 2.3 PASS | 8.3 | 0.960 | 0.0014 PASS |
+| ss_125C_1v60 | 0.964 PASS | 0.538 (0.0) | 0.80 | PASS | yes | 0.12 / 2.5 PASS | 10.6 | 0.956 | 0.0017 PASS |
+| ff_n40C_1v95 | 0.979 PASS | 0.834 (20.2) | 0.65 | PASS | yes | 0.10 / 2.2 PASS | 29.8 | 0.980 | 0.0009 PASS |
+| ff_125C_1v95 | 0.979 PASS | 0.664 (1.0) | 0.65 | PASS | yes | 0.09 / 2.1 PASS | 32.2 | 0.980 | 0.0012 PASS |
+| tt_n40C_1v80 | 0.973 PASS | 0.822 (3.8) | 0.75 | PASS | yes | 0.12 / 2.5 PASS | 18.4 | 0.972 | 0.0011 PASS |
+| tt_125C_1v80 | 0.971 PASS | 0.516 (0.0) | 0.70 | PASS | yes | 0.10 / 2.5 PASS | 21.2 | 0.971 | 0.0014 PASS |
+| sf_027C_1v80 | 0.976 PASS | 0.812 (12.1) | 0.65 | PASS | yes | 0.09 / 1.9 PASS | 14.6 | 0.975 | 0.0012 PASS |
+| fs_027C_1v80 | 0.971 PASS | 0.800 (0.0) | 0.80 | PASS | yes | 0.13 / 3.1 PASS | 25.0 | 0.968 | 0.0012 PASS |
 
 - tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
   - G (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
@@ -169,7 +169,7 @@ Written by `python -m exs.margin` (exs/margin/) from ngspice runs on the Magic-e
   - G (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.971 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 - sf_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
-  - G (node down to 0.976 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.977 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.975 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 - fs_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
   - G (node down to 0.971 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
@@ -245,22 +245,22 @@ Written by `python -m exs.margin` (exs/margin/) from ngspice runs on the Magic-e
 
 | corner | keeper node min / VDD | keeperless node min / VDD (after us) | glitch threshold / VDD | glitch at limit | BAD flips | overlap (fC) / peak (uA) | wrong order (fC) | sharing node min / VDD | sharing out max / VDD |
 |---|--:|--:|--:|---|---|--:|--:|--:|--:|
-| tt_027C_1v80 | 0.971 PASS | 0.826 (18.8) | 0.80 | PASS | yes | 0.03 / 0.6 PASS | - | 0.972 | 0.0009 PASS |
-| ss_n40C_1v60 | 0.964 PASS | 0.837 (21.9) | 0.95 | PASS | yes | 0.03 / 0.6 PASS | - | 0.963 | 0.0010 PASS |
-| ss_125C_1v60 | 0.960 PASS | 0.524 (1.1) | 0.95 | PASS | yes | 0.03 / 0.6 PASS | - | 0.959 | 0.0013 PASS |
-| ff_n40C_1v95 | 0.981 PASS | 0.849 (45.0) | 0.70 | PASS | yes | 0.03 / 0.5 PASS | - | 0.981 | 0.0007 PASS |
-| ff_125C_1v95 | 0.980 PASS | 0.664 (2.5) | 0.75 | PASS | yes | 0.03 / 0.5 PASS | - | 0.981 | 0.0009 PASS |
-| tt_n40C_1v80 | 0.972 PASS | 0.835 (24.0) | 0.80 | PASS | yes | 0.03 / 0.6 PASS | - | 0.973 | 0.0008 PASS |
-| tt_125C_1v80 | 0.971 PASS | 0.498 (2.8) | 0.85 | PASS | yes | 0.03 / 0.6 PASS | - | 0.972 | 0.0010 PASS |
-| sf_027C_1v80 | 0.977 PASS | 0.825 (36.5) | 0.75 | PASS | yes | 0.02 / 0.5 PASS | - | 0.976 | 0.0009 PASS |
-| fs_027C_1v80 | 0.967 PASS | 0.822 (8.2) | 0.90 | PASS | yes | 0.03 / 0.8 PASS | - | 0.969 | 0.0010 PASS |
+| tt_027C_1v80 | 0.972 PASS | 0.846 (37.0) | 0.80 | PASS | yes | 0.03 / 0.6 PASS | - | 0.973 | 0.0010 PASS |
+| ss_n40C_1v60 | 0.965 PASS | 0.855 (41.0) | 0.95 | PASS | yes | 0.03 / 0.6 PASS | - | 0.964 | 0.0011 PASS |
+| ss_125C_1v60 | 0.961 PASS | 0.560 (4.2) | 0.95 | PASS | yes | 0.03 / 0.6 PASS | - | 0.961 | 0.0014 PASS |
+| ff_n40C_1v95 | 0.982 PASS | 0.868 (62.8) | 0.75 | PASS | yes | 0.03 / 0.6 PASS | - | 0.981 | 0.0007 PASS |
+| ff_125C_1v95 | 0.980 PASS | 0.673 (3.2) | 0.75 | PASS | yes | 0.03 / 0.6 PASS | - | 0.981 | 0.0009 PASS |
+| tt_n40C_1v80 | 0.973 PASS | 0.853 (42.1) | 0.80 | PASS | yes | 0.03 / 0.6 PASS | - | 0.973 | 0.0009 PASS |
+| tt_125C_1v80 | 0.972 PASS | 0.518 (5.0) | 0.85 | PASS | yes | 0.03 / 0.7 PASS | - | 0.973 | 0.0011 PASS |
+| sf_027C_1v80 | 0.977 PASS | 0.845 (50.8) | 0.75 | PASS | yes | 0.02 / 0.5 PASS | - | 0.977 | 0.0010 PASS |
+| fs_027C_1v80 | 0.968 PASS | 0.842 (26.5) | 0.90 | PASS | yes | 0.03 / 0.8 PASS | - | 0.970 | 0.0010 PASS |
 
-- tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.972 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+- tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=1 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - ss_n40C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.963 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+  - G (node down to 0.964 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - ss_125C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.959 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+  - G (node down to 0.961 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - ff_n40C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
   - G (node down to 0.981 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - ff_125C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
@@ -268,30 +268,30 @@ Written by `python -m exs.margin` (exs/margin/) from ngspice runs on the Magic-e
 - tt_n40C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
   - G (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - tt_125C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.972 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+  - G (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - sf_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.976 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+  - G (node down to 0.977 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - fs_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.969 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+  - G (node down to 0.970 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 
 ## exs_hd__dotg_oeo_1 (oeo)
 
 | corner | keeper node min / VDD | keeperless node min / VDD (after us) | glitch threshold / VDD | glitch at limit | BAD flips | overlap (fC) / peak (uA) | wrong order (fC) | sharing node min / VDD | sharing out max / VDD |
 |---|--:|--:|--:|---|---|--:|--:|--:|--:|
-| tt_027C_1v80 | 0.974 PASS | 0.855 (51.7) | 0.70 | PASS | yes | 0.09 / 1.9 PASS | 17.6 | 0.973 | 0.0008 PASS |
-| ss_n40C_1v60 | 0.973 PASS | 0.867 (59.8) | 0.85 | PASS | yes | 0.11 / 2.0 PASS | 6.5 | 0.963 | 0.0009 PASS |
-| ss_125C_1v60 | 0.967 PASS | 0.538 (5.8) | 0.80 | PASS | yes | 0.09 / 2.0 PASS | 10.6 | 0.960 | 0.0011 PASS |
-| ff_n40C_1v95 | 0.980 PASS | 0.876 (74.3) | 0.65 | PASS | yes | 0.09 / 1.7 PASS | 26.3 | 0.981 | 0.0006 PASS |
-| ff_125C_1v95 | 0.980 PASS | 0.664 (3.2) | 0.65 | PASS | yes | 0.10 / 1.5 PASS | 30.1 | 0.981 | 0.0007 PASS |
-| tt_n40C_1v80 | 0.975 PASS | 0.868 (63.1) | 0.75 | PASS | yes | 0.10 / 2.0 PASS | 15.6 | 0.973 | 0.0007 PASS |
-| tt_125C_1v80 | 0.973 PASS | 0.502 (5.5) | 0.70 | PASS | yes | 0.09 / 1.8 PASS | 20.2 | 0.972 | 0.0009 PASS |
-| sf_027C_1v80 | 0.978 PASS | 0.845 (54.1) | 0.65 | PASS | yes | 0.08 / 1.5 PASS | 14.1 | 0.977 | 0.0007 PASS |
-| fs_027C_1v80 | 0.972 PASS | 0.854 (45.9) | 0.80 | PASS | yes | 0.10 / 2.4 PASS | 21.6 | 0.970 | 0.0008 PASS |
+| tt_027C_1v80 | 0.974 PASS | 0.861 (56.2) | 0.75 | PASS | yes | 0.09 / 1.9 PASS | 17.5 | 0.973 | 0.0007 PASS |
+| ss_n40C_1v60 | 0.974 PASS | 0.872 (64.5) | 0.85 | PASS | yes | 0.11 / 2.0 PASS | 6.5 | 0.964 | 0.0009 PASS |
+| ss_125C_1v60 | 0.967 PASS | 0.547 (6.5) | 0.80 | PASS | yes | 0.09 / 2.0 PASS | 10.6 | 0.960 | 0.0010 PASS |
+| ff_n40C_1v95 | 0.981 PASS | 0.881 (79.1) | 0.65 | PASS | yes | 0.09 / 1.7 PASS | 26.2 | 0.981 | 0.0006 PASS |
+| ff_125C_1v95 | 0.981 PASS | 0.664 (3.5) | 0.65 | PASS | yes | 0.09 / 1.5 PASS | 30.1 | 0.981 | 0.0007 PASS |
+| tt_n40C_1v80 | 0.975 PASS | 0.873 (67.9) | 0.75 | PASS | yes | 0.10 / 2.0 PASS | 15.6 | 0.974 | 0.0007 PASS |
+| tt_125C_1v80 | 0.974 PASS | 0.508 (6.1) | 0.70 | PASS | yes | 0.09 / 1.8 PASS | 20.2 | 0.973 | 0.0008 PASS |
+| sf_027C_1v80 | 0.978 PASS | 0.851 (57.7) | 0.65 | PASS | yes | 0.09 / 1.5 PASS | 14.0 | 0.977 | 0.0007 PASS |
+| fs_027C_1v80 | 0.973 PASS | 0.860 (51.0) | 0.80 | PASS | yes | 0.10 / 2.3 PASS | 21.6 | 0.970 | 0.0008 PASS |
 
 - tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
   - G (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - ss_n40C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.963 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+  - G (node down to 0.964 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - ss_125C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
   - G (node down to 0.960 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - ff_n40C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
@@ -299,9 +299,9 @@ Written by `python -m exs.margin` (exs/margin/) from ngspice runs on the Magic-e
 - ff_125C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
   - G (node down to 0.981 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - tt_n40C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+  - G (node down to 0.974 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - tt_125C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.972 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+  - G (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - sf_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
   - G (node down to 0.977 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - fs_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
