@@ -111,6 +111,12 @@ def pair_chunks(cells: list[str], kit_cells: tuple[str, ...]) -> list[list[str]]
     return chunks
 
 
+def split_chunks(chunks: list[list[str]], parts: int) -> list[list[list[str]]]:
+    """The chunks dealt into at most `parts` arrays of about equal length (each its own DRC run: Magic's
+    flat DRC time grows faster than the array's area)."""
+    return [p for p in (chunks[i::parts] for i in range(parts)) if p]
+
+
 def row_names(chunks: list[list[str]], widths: dict[str, float]) -> list[str]:
     """Chunks in a row with taps at both ends and between chunks, at most TAP_SPAN of cells between two taps."""
     names, span = [TAP], 0.0
@@ -125,10 +131,11 @@ def row_names(chunks: list[list[str]], widths: dict[str, float]) -> list[str]:
 
 
 def abutment_array(cells: list[str], kit_cells: tuple[str, ...] = KIT_CELLS,
-                   sources: dict[str, Path] | None = None, out: Path | None = None) -> Path:
-    """Two rows (the second mirrored, sharing VPWR) of abutment chunks; row 2 runs in reverse order so that
-    cells meet other cells across the shared rail. sources: cell -> GDS (default build/gds/<cell>.gds).
-    Written to out (default build/drc/exs_array.gds), top 'exs_array'."""
+                   sources: dict[str, Path] | None = None, out: Path | None = None,
+                   chunks: list[list[str]] | None = None) -> Path:
+    """Two rows (the second mirrored, sharing VPWR) of abutment chunks (default: pair_chunks of cells); row 2
+    runs in reverse order so that cells meet other cells across the shared rail. sources: cell -> GDS
+    (default build/gds/<cell>.gds). Written to out (default build/drc/exs_array.gds), top 'exs_array'."""
     if not cells:
         raise tools.ToolError("abutment_array needs at least one cell")
     sources = sources or {}
@@ -136,7 +143,7 @@ def abutment_array(cells: list[str], kit_cells: tuple[str, ...] = KIT_CELLS,
     ly.dbu = 0.001
     lib = {n: _import(ly, sources.get(n) or paths.gds(n), n) for n in cells}
     lib |= {n: _import(ly, kit_gds(), n) for n in (*kit_cells, TAP)}
-    names = row_names(pair_chunks(list(cells), kit_cells), {n: width(c) for n, c in lib.items()})
+    names = row_names(chunks or pair_chunks(list(cells), kit_cells), {n: width(c) for n, c in lib.items()})
     top = ly.create_cell(ARRAY_TOP)
     _fill_row(top, 0, names, lib)
     _fill_row(top, 1, names[::-1], lib)

@@ -16,6 +16,7 @@ from . import arrays, paths, tools
 MAGICRC = "libs.tech/magic/sky130A.magicrc"
 MR_DECK = "libs.tech/klayout/drc/sky130A_mr.drc"
 MR_GROUPS = ("feol=1", "beol=1", "offgrid=1")
+ARRAY_PARTS = 6      # abutment arrays per DRC run: 19 cells as one array took Magic 6.6 min on 2 cores, as six 1.2 min
 
 
 def _work(gds: Path, tool: str, work: Path | None) -> Path:
@@ -87,16 +88,30 @@ def array_cells() -> list[str]:
     return sorted(p.stem for p in paths.build_dir("gds").glob("*.gds"))
 
 
+def _merge(results: list[dict]) -> dict:
+    rules: dict[str, int] = {}
+    for r in results:
+        for k, n in r["rules"].items():
+            rules[k] = rules.get(k, 0) + n
+    return {"total": sum(r["total"] for r in results), "rules": rules}
+
+
 def _array_runs(pool: ThreadPoolExecutor) -> dict:
-    """Both decks on the abutment array of every built cell. The array is the same for every cell of a
-    session, so its result is kept in build/drc/array/<sha256 of the array GDS and the decks>.json and
-    each distinct array is checked once (it grows with the square of the number of cells)."""
+    """Both decks on the abutment arrays of every built cell (the pair chunks dealt into ARRAY_PARTS arrays,
+    counts summed). The arrays are the same for every cell of a session, so their result is kept in
+    build/drc/array/<sha256 of the array GDS files and the decks>.json and each set is checked once."""
     d = paths.build_dir("drc", "array")
-    fd, tmp = tempfile.mkstemp(suffix=".gds", dir=d)
-    os.close(fd)
+    cells = array_cells()
+    parts = arrays.split_chunks(arrays.pair_chunks(cells, arrays.KIT_CELLS), ARRAY_PARTS)
+    tmps = []
     try:
-        arrays.abutment_array(array_cells(), out=Path(tmp))
-        h = hashlib.sha256(Path(tmp).read_bytes())
+        h = hashlib.sha256()
+        for chunks in parts:
+            fd, tmp = tempfile.mkstemp(suffix=".gds", dir=d)
+            os.close(fd)
+            tmps.append(tmp)
+            arrays.abutment_array(cells, out=Path(tmp), chunks=chunks)
+            h.update(Path(tmp).read_bytes())
         for f in (paths.TCL / "drc.tcl", tools.kit_file(MR_DECK)):
             h.update(Path(f).read_bytes())
         h.update(" ".join(MR_GROUPS).encode())
@@ -104,14 +119,16 @@ def _array_runs(pool: ThreadPoolExecutor) -> dict:
         cached = d / f"{key}.json"
         if cached.is_file():
             return json.loads(cached.read_text())
-        gds = d / f"{key}.gds"
-        os.replace(tmp, gds)
+        gds = [d / f"{key}_{i}.gds" for i in range(len(parts))]
+        for tmp, g in zip(tmps, gds):
+            os.replace(tmp, g)
     finally:
-        if os.path.exists(tmp):
-            os.unlink(tmp)
-    futures = {"magic/array": pool.submit(magic_drc, gds, arrays.ARRAY_TOP, d / f"{key}.magic"),
-               "klayout/array": pool.submit(klayout_drc, gds, arrays.ARRAY_TOP, d / f"{key}.klayout")}
-    runs = {k: f.result() for k, f in futures.items()}
+        for tmp in tmps:
+            if os.path.exists(tmp):
+                os.unlink(tmp)
+    futures = {tool: [pool.submit(run, g, arrays.ARRAY_TOP, d / f"{g.stem}.{tool}") for g in gds]
+               for tool, run in (("magic", magic_drc), ("klayout", klayout_drc))}
+    runs = {f"{tool}/array": _merge([f.result() for f in fs]) for tool, fs in futures.items()}
     cached.write_text(json.dumps(runs, indent=2, sort_keys=True) + "\n")
     return runs
 
@@ -128,7 +145,7 @@ def check_cell(cell: str) -> dict:
         "klayout/lone": (klayout_drc, lone, cell, d / "lone.klayout"),
         "klayout/wrap": (klayout_drc, wrapped, f"{cell}_wrap", d / "wrap.klayout"),
     }
-    with ThreadPoolExecutor(len(jobs) + 2) as pool:
+    with ThreadPoolExecutor(len(jobs) + 2 * ARRAY_PARTS) as pool:
         futures = {k: pool.submit(*job) for k, job in jobs.items()}
         runs = _array_runs(pool) | {k: f.result() for k, f in futures.items()}
     result = {"cell": cell, "clean": all(r["total"] == 0 for r in runs.values()), "runs": runs}

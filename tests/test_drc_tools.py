@@ -130,3 +130,11 @@ def test_errors_are_clear(kitdir, tmp_path):
         drc.parse_magic("DRC_ERROR top cell x not in y.gds\nDRC_TOTAL 0\n")
     assert drc.parse_magic("DRC_TOTAL 3\nDRC_RULE 2 : a (li.3)\nDRC_RULE 1 : b (li.3)\n") == \
         {"total": 3, "rules": {"li.3": 3}}
+
+
+def test_split_chunks_keeps_every_chunk_once():
+    chunks = arrays.pair_chunks([f"c{i}" for i in range(7)], arrays.KIT_CELLS)
+    parts = arrays.split_chunks(chunks, 6)
+    assert len(parts) == 6 and sorted(map(tuple, sum(parts, []))) == sorted(map(tuple, chunks))
+    assert max(map(len, parts)) - min(map(len, parts)) <= 1
+    assert arrays.split_chunks(chunks[:2], 6) == [[chunks[0]], [chunks[1]]]
