@@ -148,5 +148,7 @@ def abutment_array(cells: list[str], kit_cells: tuple[str, ...] = KIT_CELLS,
     _fill_row(top, 0, names, lib)
     _fill_row(top, 1, names[::-1], lib)
     path = _out(out, paths.build_dir("drc") / f"{ARRAY_TOP}.gds")
-    ly.write(str(path))
+    opts = db.SaveLayoutOptions()
+    opts.gds2_write_timestamps = False      # the same array gives the same bytes (exs.drc caches by them)
+    ly.write(str(path), opts)
     return path

@@ -1,4 +1,6 @@
 """The DRC machinery on kit cells copied into tmp_path (nothing is written into the repo)."""
+import time
+
 import klayout.db as db
 import pytest
 
@@ -138,3 +140,11 @@ def test_split_chunks_keeps_every_chunk_once():
     assert len(parts) == 6 and sorted(map(tuple, sum(parts, []))) == sorted(map(tuple, chunks))
     assert max(map(len, parts)) - min(map(len, parts)) <= 1
     assert arrays.split_chunks(chunks[:2], 6) == [[chunks[0]], [chunks[1]]]
+
+
+def test_array_bytes_do_not_depend_on_time(kitdir, tmp_path):
+    """exs.drc checks each distinct array once, keyed by its bytes: no GDS timestamps in them."""
+    src = {"kitcopy_xor2": kitdir / "kitcopy_xor2.gds"}
+    a = arrays.abutment_array(["kitcopy_xor2"], sources=src, out=tmp_path / "a.gds").read_bytes()
+    time.sleep(1.1)
+    assert arrays.abutment_array(["kitcopy_xor2"], sources=src, out=tmp_path / "b.gds").read_bytes() == a
