@@ -75,7 +75,7 @@ report: $(STAMP)
 	$(PY) -m exs.drive pg xor2 xnor2 sum
 
 check: $(STAMP)
-	$(PYTEST) tests
+	$(PYTEST) --durations=25 tests
 
 test: check
 
