@@ -59,7 +59,7 @@ class CellInfo:
     levels: list[dict[str, int]]                     # output levels along the walk
     form: str = "static"
     steady: dict = field(default_factory=dict)      # dynamic: state -> output levels, where history-free
-    cycles: list = field(default_factory=list)      # dynamic: every legal cycle (candidates) ...
+    cycles: list = field(default_factory=list)      # dynamic: every legal cycle (exs.dynamic.cycles) ...
     cycle_arcs: list = field(default_factory=list)  # ... and the arcs each gives
     edges: list[Edge] = field(default_factory=list)
     groups: list[Group] = field(default_factory=list)
