@@ -116,7 +116,7 @@ def test_require_liberty_reports_an_empty_folder(tmp_path):
 
 # ------------------------------------------------------------------ damage on copies of the other views
 
-CELL = CELLS[0]
+CELL = "exs_hd__pg_1"      # the damage edits below name its pins (A B ... G P)
 
 
 def _with(tmp_path, folder, name, edit):
@@ -148,25 +148,33 @@ def test_damage_model_direction(tmp_path):
     assert any("directions differ" in p for p in problems)
 
 
+def _in_module(*edits):
+    """The blackbox file with each (old, new) made once inside CELL's own module (and its attribute)."""
+    text = (paths.VERILOG / views.BLACKBOX).read_text()
+    at = text.index(f"(* blackbox *)\nmodule {CELL} (")
+    head, own = text[:at], text[at:]
+    for old, new in edits:
+        assert old in own
+        own = own.replace(old, new, 1)
+    return head + own
+
+
 def test_damage_blackbox_not_marked(tmp_path):
     bb = tmp_path / views.BLACKBOX
-    bb.write_text((paths.VERILOG / views.BLACKBOX).read_text().replace("(* blackbox *)\n", "", 1))
+    bb.write_text(_in_module(("(* blackbox *)\n", "")))
     with pytest.raises(views.ViewError, match="blackbox"):
         views.blackbox_pins(CELL, bb)
 
 
 def test_damage_blackbox_port_order(tmp_path):
     bb = tmp_path / views.BLACKBOX
-    text = (paths.VERILOG / views.BLACKBOX).read_text()
-    assert "    G,\n    P,\n" in text
-    bb.write_text(text.replace("    G,\n    P,\n", "    P,\n    G,\n", 1))
+    bb.write_text(_in_module(("    G,\n    P,\n", "    P,\n    G,\n")))
     assert any("blackbox port order" in p for p in views.check_cell(CELL, blackbox=bb))
 
 
 def test_damage_blackbox_supply_dropped(tmp_path):
     bb = tmp_path / views.BLACKBOX
-    text = (paths.VERILOG / views.BLACKBOX).read_text()
-    bb.write_text(text.replace("    , VNB\n", "\n", 1).replace("    input  VNB;\n", "", 1))
+    bb.write_text(_in_module(("    , VNB\n", "\n"), ("    input  VNB;\n", "")))
     assert any("power pins" in p for p in views.check_cell(CELL, blackbox=bb))
 
 
