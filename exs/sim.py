@@ -232,9 +232,11 @@ def arcs(w: dict, vecs, expect, pins_: Pins, vdd: float) -> list[dict]:
 
 
 def write_spiceinit(work: Path) -> None:
-    """The kit's spinit (read in place) and one thread per ngspice: with more ngspice processes than
-    cores, ngspice's second thread made each run 10-40x slower (measured with taskset on 2 cores)."""
-    (work / ".spiceinit").write_text("set num_threads=1\n" + tools.kit_file("libs.tech/combined/spinit").read_text())
+    """The kit's spinit (read in place), one thread per ngspice (with more ngspice processes than
+    cores, ngspice's second thread made each run 10-40x slower, measured with taskset on 2 cores) and
+    the KLU solver (a D3L grid row: 8.3 s -> 7.0 s, waveforms equal to 6e-14 V on the same time points)."""
+    (work / ".spiceinit").write_text("set num_threads=1\noption klu\n"
+                                     + tools.kit_file("libs.tech/combined/spinit").read_text())
 
 
 def simulate(cell: str, netlist: Path, corner: str, load_ff: float = LOAD_FF, slew_ps: float = SLEW_PS,
