@@ -131,13 +131,15 @@ CI wall time for `make test` from a fresh clone (venv creation included), measur
 
 | machine | wall time |
 |---|--:|
-| 8 cores | 7 min 38 s (411 tests) |
-| 2 cores (`taskset -c 0,1`) | not yet measured to the end (see below) |
+| 8 cores | 30 min 43 s (666 tests) |
+| 2 cores (`taskset -c 0,1`) | 47 min 21 s (666 tests) |
 
-The Liberty rebuild (every cell at three corners, compared byte for byte with `lib/`) is most of it;
-alone it took 7 min 45 s on 2 cores. A first full 2-core run was slowed 10-40x by ngspice's second
-thread when more ngspice processes than cores ran (now `set num_threads=1` for every ngspice); the
-2-core run with that fix had not finished when this was written.
+pytest runs the tests one after another; the parallel parts are the Liberty rebuild (every cell at
+three corners, compared byte for byte with `lib/`: 22.6 min of the 2-core run, 7.9 min on 8 cores),
+the per-corner re-simulations and the abutment-array DRC. Every ngspice runs with one thread
+(`set num_threads=1`: with more ngspice processes than cores its second thread made each run 10-40x
+slower) and the KLU solver (11-30 % less ngspice time than the default solver, one cell, one core).
+`make check` prints the 25 slowest tests.
 
 ## Using the library in OpenROAD-flow-scripts next to hd
 
