@@ -88,7 +88,8 @@ def array_cells() -> list[str]:
     return sorted(p.stem for p in paths.build_dir("gds").glob("*.gds"))
 
 
-def _merge(results: list[dict]) -> dict:
+def merge_counts(results: list[dict]) -> dict:
+    """The DRC counts of several runs (the parts of the abutment array) as one: totals and rules summed."""
     rules: dict[str, int] = {}
     for r in results:
         for k, n in r["rules"].items():
@@ -128,7 +129,7 @@ def _array_runs(pool: ThreadPoolExecutor) -> dict:
                 os.unlink(tmp)
     futures = {tool: [pool.submit(run, g, arrays.ARRAY_TOP, d / f"{g.stem}.{tool}") for g in gds]
                for tool, run in (("magic", magic_drc), ("klayout", klayout_drc))}
-    runs = {f"{tool}/array": _merge([f.result() for f in fs]) for tool, fs in futures.items()}
+    runs = {f"{tool}/array": merge_counts([f.result() for f in fs]) for tool, fs in futures.items()}
     cached.write_text(json.dumps(runs, indent=2, sort_keys=True) + "\n")
     return runs
 

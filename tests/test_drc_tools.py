@@ -148,3 +148,11 @@ def test_array_bytes_do_not_depend_on_time(kitdir, tmp_path):
     a = arrays.abutment_array(["kitcopy_xor2"], sources=src, out=tmp_path / "a.gds").read_bytes()
     time.sleep(1.1)
     assert arrays.abutment_array(["kitcopy_xor2"], sources=src, out=tmp_path / "b.gds").read_bytes() == a
+
+
+def test_array_parts_counts_are_summed():
+    """An error in any one part of the split abutment array reaches the merged result."""
+    clean, bad = {"total": 0, "rules": {}}, {"total": 3, "rules": {"li.3": 2, "poly.2": 1}}
+    assert drc.merge_counts([clean, bad, clean]) == bad
+    assert drc.merge_counts([bad, bad])["rules"] == {"li.3": 4, "poly.2": 2}
+    assert drc.merge_counts([clean, clean]) == clean
