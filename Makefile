@@ -7,7 +7,7 @@ STAMP := $(VENV)/.installed
 CELLS := $(basename $(notdir $(wildcard cells/exs_hd__*.toml)))
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv cells views lef blackbox kitxor lib calibrate compare compare-dot margins drc lvs sim corners report check test clean
+.PHONY: all venv cells views lef blackbox kitxor lib calibrate compare compare-dot margins drc lvs sim corners report figures check test clean
 
 all: cells views lib
 
@@ -54,11 +54,11 @@ margins: $(STAMP)
 
 # each check alone; pytest drives them
 drc: $(STAMP)
-	$(PYTEST) -m drc tests/test_proof.py
+	$(PYTEST) tests/test_proof.py::test_drc_clean
 lvs: $(STAMP)
-	$(PYTEST) -m lvs tests/test_proof.py
+	$(PYTEST) tests/test_proof.py::test_lvs_match
 sim: $(STAMP)
-	$(PYTEST) -m sim tests/test_proof.py
+	$(PYTEST) tests/test_proof.py::test_sim_extracted
 
 # ff and the other corners, outside CI
 corners: cells
@@ -70,9 +70,14 @@ corners: cells
 
 # reports/cells.md from the results of the checks (runs them first)
 report: $(STAMP)
-	$(PYTEST) -m "drc or lvs or sim" tests/test_proof.py
+	$(PYTEST) tests/test_proof.py
 	$(PY) -m exs.report exs_hd__pg_1 exs_hd__pg_2
 	$(PY) -m exs.drive pg xor2 xnor2 sum
+	$(PY) -m exs.figures
+
+# reports/open_figures.md from the measured reports (CI prints it at the end of every run)
+figures: $(STAMP)
+	$(PY) -m exs.figures
 
 check: $(STAMP)
 	$(PYTEST) --durations=25 tests

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 import klayout.db as db
 import pytest
 
-from exs import arrays, build, describe, drc, generate, paths, rules, sim, tools
+from exs import arrays, build, describe, drc, generate, paths, rules, sim
 from exs.extract import extract
 from exs.lvs import lvs
 
@@ -13,7 +13,6 @@ PG = "exs_hd__pg_1"
 TT = "tt_027C_1v80"
 CUT = 60  # dbu a minimum gap shrinks by
 
-pytestmark = pytest.mark.skipif(bool(tools.check_all()), reason="toolchain or PDK missing")
 
 
 @pytest.fixture(scope="session")

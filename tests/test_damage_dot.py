@@ -12,7 +12,6 @@ from test_damage import TT, assert_only_output_wrong, layer_of, parallel, write
 DOT = "exs_hd__dot_dom_1"
 SWAP = ("GI", "GJ")
 
-pytestmark = pytest.mark.skipif(bool(tools.check_all()), reason="toolchain or PDK missing")
 
 
 def swap_gi_gj(line: str) -> str:

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from exs import describe, generate, paths, rules, tools
+from exs import describe, generate, paths, rules
 from exs.extract import extract, subckt_block
 
 CASES = Path(__file__).parent / "cases"
@@ -14,7 +14,6 @@ NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
 PINS = {"A", "B", "G", "P", "VPWR", "VGND", "VPB", "VNB"}
 LABEL_TO_PIN = {"li1_label": "li1_pin", "met1_label": "met1_pin", "nwell_label": "nwell_pin",
                 "pwell_label": "pwell_pin"}
-tools_missing = pytest.mark.skipif(bool(tools.check_all()), reason="toolchain or PDK missing")
 
 
 @pytest.fixture(scope="module")
@@ -275,7 +274,6 @@ def test_device_check_sees_a_bad_device(R):
         _check_devices(_devices(narrow, PG), R)
 
 
-@tools_missing
 def test_extracted_devices(pg, R, tmp_path):
     """The layout freshly generated from the description, extracted by Magic: same devices as the CDL."""
     _, ly, _, _ = pg

@@ -4,10 +4,9 @@ copy of it in a GDS of ours) and to tell a one-shape change apart."""
 import klayout.db as db
 import pytest
 
-from exs import arrays, kitxor, paths, rules, tools
+from exs import arrays, kitxor, paths, rules
 from conftest import CELLS
 
-pytestmark = pytest.mark.skipif(bool(tools.check_all()), reason="toolchain or PDK missing")
 KIT = "sky130_fd_sc_hd__xor2_1"
 
 

@@ -11,7 +11,6 @@ from exs import arrays, describe, lef, paths, rules, tools
 from conftest import CELLS
 
 CASES = paths.ROOT / "tests" / "cases" / "lef"
-pytestmark = pytest.mark.skipif(bool(tools.check_all()), reason="toolchain or PDK missing")
 
 # kit cells whose signal pins are all on li1: the extraction must give their LEF pins and antenna areas
 KIT_SAMPLE = ("inv_1", "inv_2", "nand2_1", "nor2_1", "xor2_1", "xnor2_1", "a21o_1", "ha_1", "maj3_1",

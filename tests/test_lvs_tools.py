@@ -11,7 +11,6 @@ from exs.lvs import lvs
 CELL = "sky130_fd_sc_hd__xor2_1"
 PORTS = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"]
 
-pytestmark = pytest.mark.skipif(bool(tools.check_all()), reason="toolchain or PDK missing")
 
 
 def _micron(m: re.Match) -> str:

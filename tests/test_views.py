@@ -7,13 +7,12 @@ import subprocess
 
 import pytest
 
-from exs import describe, paths, tools, views
+from exs import describe, paths, views
 from conftest import CELLS
 
 CASES = paths.ROOT / "tests" / "cases" / "lef"
 CASE_LIB = CASES / "pins_pg.lib"
 CASE_CELLS = ["exs_hd__pg_1", "exs_hd__pg_2"]      # the cells the case Liberty holds
-pytestmark = pytest.mark.skipif(bool(tools.check_all()), reason="toolchain or PDK missing")
 
 
 @pytest.mark.parametrize("cell", CELLS)
