@@ -6,11 +6,14 @@ import os
 import sys
 import tempfile
 
-from . import describe, generate, paths, picture, rules
+from . import cli, describe, generate, paths, picture, rules, views
 
 
 def build(name: str, R: rules.Rules) -> None:
     cell = describe.load(name)
+    problems = views.cdl_against_description(name)
+    if problems:
+        raise views.ViewError(problems[0])
     ly = generate.generate(cell, R)
     out = paths.gds(name)
     # write beside the target and rename, so a failed run never leaves a half-written GDS
@@ -27,16 +30,11 @@ def build(name: str, R: rules.Rules) -> None:
 
 def main(argv: list[str]) -> int:
     R = rules.load()
-    names = argv or describe.all_cells()
-    for name in names:
-        try:
-            build(name, R)
-        except (describe.DescriptionError, rules.RuleError) as e:
-            print(f"build {name}: FAILED: {e}", file=sys.stderr)
-            return 2
+    for name in argv or describe.all_cells():
+        build(name, R)
         print(f"build {name}: {paths.gds(name).relative_to(paths.ROOT)}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(cli.run("build", main, sys.argv[1:]))

@@ -26,7 +26,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from exs import paths, report, tools
+from exs import cli, paths, report, tools
 from exs.char import check, corners as cornermod, hdconv
 
 SLEW_NS = 0.1            # the stated point: input transition (ns) ...
@@ -431,4 +431,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("compare", main))

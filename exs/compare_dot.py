@@ -31,7 +31,7 @@ from pathlib import Path
 
 import numpy as np
 
-from exs import dynamic, extract, margin, paths, report, sim, tools
+from exs import cli, dynamic, extract, margin, paths, report, sim, tools
 from exs.char import leakage as leakmod, models
 from exs.char.bench import LEAKAGE_OPTIONS as leakage_options
 from exs.char.delay import crossings
@@ -297,4 +297,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("compare-dot", main))

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.rdb as rdb
 
-from . import arrays, paths, tools
+from . import arrays, cli, paths, tools
 
 MAGICRC = "libs.tech/magic/sky130A.magicrc"
 MR_DECK = "libs.tech/klayout/drc/sky130A_mr.drc"
@@ -182,4 +182,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("drc", main))

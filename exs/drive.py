@@ -6,7 +6,7 @@ python -m exs.drive FAMILY [FAMILY ...]   e.g. pg xor2 xnor2 (cells exs_hd__pg_1
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import describe, extract, paths, sim
+from . import cli, describe, extract, paths, sim
 
 CORNER = "tt_027C_1v80"
 BASE_FF = 5.0
@@ -60,4 +60,4 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:] or ["pg", "xor2", "xnor2"]))
+    sys.exit(cli.run("drive", main, sys.argv[1:] or ["pg", "xor2", "xnor2"]))

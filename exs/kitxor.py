@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import arrays, describe, paths, rules, tools
+from . import arrays, cli, describe, paths, rules, tools
 from .rules import Rules
 
 LAYERS = ("diff", "poly", "li1", "met1")
@@ -110,4 +110,4 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(cli.run("kitxor", main, sys.argv[1:]))

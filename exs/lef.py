@@ -26,7 +26,7 @@ from pathlib import Path
 import jinja2
 import klayout.db as db
 
-from . import describe, paths, rules, views
+from . import cli, describe, paths, rules, views
 from .rules import Rules
 
 LIBRARY = "exs_hd.lef"
@@ -470,11 +470,7 @@ def write(install: bool = False) -> Path:
 
 
 def main(argv: list[str]) -> int:
-    try:
-        out = write(install="--install" in argv)
-    except (LefError, views.ViewError) as e:
-        print(f"lef: FAILED: {e}", file=sys.stderr)
-        return 2
+    out = write(install="--install" in argv)
     problems = check_file(out)
     print(f"lef: {out.relative_to(paths.ROOT)}" + (f" and lef/{LIBRARY}" if "--install" in argv else "")
           + ("" if not problems else f": {len(problems)} problems"), flush=True)
@@ -484,4 +480,4 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(cli.run("lef", main, sys.argv[1:]))

@@ -20,7 +20,7 @@ from pathlib import Path
 
 import jinja2
 
-from exs import build, describe, extract, paths, report, rules, tools
+from exs import build, cli, describe, extract, paths, report, rules, tools
 from exs.dynamic import CLOCK
 from exs.char import corners as cornermod, hdconv, run
 
@@ -150,4 +150,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("liberty", main))

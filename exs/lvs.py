@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from exs import paths, tools
+from exs import cli, paths, tools
 from exs.extract import extract, subckt_ports
 
 SETUP = "libs.tech/netgen/sky130A_setup.tcl"
@@ -101,4 +101,4 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(cli.run("lvs", main, sys.argv[1:]))

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import paths, rules, tools
+from . import cli, paths, rules, tools
 
 KIT_CELL = "sky130_fd_sc_hd__ha_1"
 KIT_RENAME = {"COUT": "G", "SUM": "P"}      # kit output names -> ours
@@ -316,4 +316,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("report", main))

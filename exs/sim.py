@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from exs import describe, dynamic, paths, tools
+from exs import cli, describe, dynamic, paths, tools
 
 
 @dataclass(frozen=True)
@@ -331,4 +331,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("sim", main))

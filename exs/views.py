@@ -21,7 +21,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import describe, paths, tools
+from . import cli, describe, paths, tools
 
 POWER_PINS = ("VGND", "VNB", "VPB", "VPWR")      # the CDL order (alphabetical, as netgen/Magic write it)
 BLACKBOX_POWER = ("VPWR", "VGND", "VPB", "VNB")   # the hd blackbox/_pp order
@@ -253,6 +253,12 @@ def cdl_order(cell: str, ref: Pins, cdl: Pins) -> list[str]:
     return [] if cdl.order == want else [f"{cell}: CDL port order {cdl.order}, expected {want}"]
 
 
+def cdl_against_description(cell: str) -> list[str]:
+    """The hand CDL's ports against the description: the same signals, in the library's port order."""
+    ref, cdl = description_pins(cell), cdl_pins(cell)
+    return compare(cell, ref, [cdl], {"cdl"}) + cdl_order(cell, ref, cdl)
+
+
 def check_cell(cell: str, lef_path: Path = LEF, blackbox: Path | None = None,
                liberty: dict[str, Pins] | None = None) -> list[str]:
     """Every view of cell against its description. liberty: this cell's Pins from each Liberty file
@@ -322,4 +328,4 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(cli.run("views", main, sys.argv[1:]))

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from exs import paths, report, sim, tools
+from exs import cli, paths, report, sim, tools
 from exs.char import bench, check, hdconv, kit, run
 
 KIT_CELL = "sky130_fd_sc_hd__xor2_1"
@@ -190,4 +190,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("calibrate", main))

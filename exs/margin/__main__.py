@@ -1,5 +1,6 @@
 import sys
 
+from exs import cli
 from exs.margin.report import main
 
-sys.exit(main())
+sys.exit(cli.run("margin", main))
