@@ -81,3 +81,8 @@ test: check
 
 clean:
 	rm -rf build
+
+# ORFS sky130hd synthesis of exs/synth/arith.v with our libraries as the README's snippet adds them: reports/synth.md
+.PHONY: synth
+synth: $(STAMP)
+	$(PY) -m exs.synth

@@ -9,8 +9,11 @@ so a test can compare build/lib/ with the committed lib/. `--corners ci` gives t
 (tt_025C_1v80, ss_n40C_1v60, ss_125C_1v60); `--corners extra` the others (make corners).
 
 A dynamic cell (a form in its description) gets one-way arcs: combinational_rise from the inputs that
-evaluate its node (its output rises), combinational_fall from those that precharge it; dont_use; no
-function (its output holds: it is no Boolean function of the inputs); CLK as a clock pin
+evaluate its node (its output rises), combinational_fall from those that precharge it, and from the
+domino CLK (a clock pin) the clock-edge arcs rising_edge (evaluate) and falling_edge (precharge), so the
+clock ends at CLK; `dont_use : true`; no function (its output holds: it is no Boolean function of the
+inputs) but a statetable of its state (exs.char.cell.statetable), so synthesis reads it as a
+sequential cell, not a combinational box. A static cell carries no dont_use or dont_touch line, as hd
 (README: Liberty and Verilog for dynamic cells).
 """
 import argparse
@@ -22,7 +25,7 @@ import jinja2
 
 from exs import build, describe, extract, paths, report, rules, tools
 from exs.dynamic import CLOCK
-from exs.char import corners as cornermod, hdconv, run
+from exs.char import cell as cellmod, corners as cornermod, hdconv, run
 
 TEMPLATE = "liberty.lib.j2"
 COMMITTED = paths.ROOT / "lib"
@@ -56,11 +59,14 @@ def _table(values, index_1, index_2) -> str:
             f'{ind}values({body});')
 
 
-def cell_data(r: dict, area_um2: float) -> dict:
+def cell_data(r: dict, area_um2: float, table: dict | None = None) -> dict:
     """What the template shows of one characterised cell (a run.characterize result). A dynamic cell
-    (one-way groups, exs.char.cell) has dont_use, no output function, CLK as a clock pin, and per group
-    only the tables of its output edge."""
+    (one-way groups, exs.char.cell) has dont_use, no output function but a state_function of its
+    statetable's node (table: exs.char.cell.statetable), CLK as a clock pin, and per group only the
+    tables of its output edge."""
     dynamic = r.get("form", "static") != "static"
+    if dynamic != (table is not None):
+        raise ValueError(f"{r['cell']}: a statetable is for a dynamic cell, and a dynamic cell needs one")
     leak = [{"when": lk["when"], "value": num(lk["nw"])} for lk in r["leakage"]]
     inputs = []
     for p in r["inputs"]:
@@ -83,9 +89,11 @@ def cell_data(r: dict, area_um2: float) -> dict:
                       f"{kind}_power": t and t["energy"]}
             groups.append(d)
         outputs.append({"name": o, "function": r["functions"][o], "index_2": r["index_2"][o],
+                        "state_function": table and table["nodes"][r["outputs"].index(o)],
                         "max_cap": num(r["max_capacitance"][o]), "max_transition": num(tmax), "groups": groups})
     return {"name": r["cell"], "area": num(area_um2), "footprint": footprint(r["cell"]),
-            "dont_use": str(dynamic).lower(),
+            "dont_use": dynamic, "statetable": table and {"inputs": " ".join(table["inputs"]),
+                                                         "nodes": " ".join(table["nodes"]), "table": ",".join(table["rows"])},
             "cell_leakage": num(sum(lk["nw"] for lk in r["leakage"]) / len(r["leakage"])),
             "leakage": leak, "inputs": inputs, "outputs": outputs}
 
@@ -112,20 +120,28 @@ def area(cell: str) -> float:
     return report.geometry(paths.gds(cell), cell)["area_um2"]
 
 
+def statetable(cell: str, net: Path) -> dict | None:
+    """A dynamic cell's statetable from its model along the tree cycles; None for a static cell."""
+    if describe.form_of(cell) == "static":
+        return None
+    return cellmod.statetable(cellmod.load(cell, net, work=paths.build_dir("char", cell) / "statetable"))
+
+
 def generate(cells: list[str], corner_names: list[str], out: Path = DEFAULT_OUT, n_workers: int | None = None,
              progress=print) -> list[Path]:
     t0 = time.monotonic()
     R = rules.load()
-    nets = {}
+    nets, tables = {}, {}
     for c in cells:
         nets[c] = netlist(c, R)
+        tables[c] = statetable(c, nets[c])
         progress(f"liberty: {c} extracted ({time.monotonic() - t0:.0f} s)")
     results = run.characterize_all([(c, nets[c], k) for k in corner_names for c in cells], n_workers, progress)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     written = []
     for k in corner_names:
-        text = render(k, [cell_data(results[c, k], area(c)) for c in cells])
+        text = render(k, [cell_data(results[c, k], area(c), tables[c]) for c in cells])
         p = lib_path(k, out)
         p.write_text(text)
         written.append(p)

@@ -199,6 +199,8 @@ def liberty_cells(path: Path) -> dict[str, Pins]:
         for p in c.get_groups("pin"):
             pname = _unquote(p.args[0])
             d = _unquote(p["direction"]) if p["direction"] is not None else None
+            if d == "internal":     # a statetable's node (a dynamic cell's, as hd's dlclkp M0): no port
+                continue
             if d not in ("input", "output"):
                 raise ViewError(f"{path}: {name} pin {pname} has direction {d}")
             sig[pname] = d

@@ -1,8 +1,10 @@
 """The Liberty of the dynamic cells (exs.char.cell: one-way arcs from the stateful model along the tree's
-input cycles): dont_use on exactly the dynamic cells, CLK a clock pin, no output function, exactly the
-model's arcs (combinational_rise = evaluate, combinational_fall = precharge) with only their own tables,
-an arc of each kind re-simulated against its table, and OpenSTA timing every arc in its own direction and
-none against it, also with the domino CLK as a real clock. Each check catches damaged copies of the
+input cycles): dont_use on exactly the dynamic cells (no dont_use or dont_touch line on the others), CLK a
+clock pin, no output function but the model's statetable, exactly the model's arcs (combinational_rise =
+evaluate, combinational_fall = precharge; from the domino CLK rising_edge / falling_edge) with only their
+own tables, an arc of each kind re-simulated against its table, OpenSTA timing every arc in its own
+direction and none against it, the domino outputs launched by the CLK edges of a real clock, and the
+clock network ending at the domino CLK pins (OpenROAD). Each check catches damaged copies of the
 committed lib/ and the hand-written case tests/cases/liberty/dyn_d3l_swapped.lib."""
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -73,8 +75,17 @@ def test_library_has_dynamic_cells():
 def test_flags_and_arcs(infos, corner):
     lib = check.parse(_lib(corner))
     assert check.dynamic_problems(lib, infos) == []
-    flags = {n: str(c["dont_use"]).strip('"') for n, c in check.cells(lib).items()}
-    assert all(flags[c] == "true" for c in DYNAMIC) and all(flags[c] == "false" for c in CELLS if c not in DYNAMIC)
+    flags = {n: c.get("dont_use") for n, c in check.cells(lib).items()}
+    assert all(str(flags[c]) == "true" for c in DYNAMIC) and all(flags[c] is None for c in CELLS if c not in DYNAMIC)
+    assert all(c.get("dont_touch") is None for c in check.cells(lib).values())
+
+
+def _turn(body: str, kind: str, to: str, edges: tuple[str, str]) -> str:
+    """body with its first timing group of type kind made type `to`, its tables of the other edge."""
+    m = re.search(rf'timing \(\) \{{(?:(?!timing \(\)).)*?timing_type : "{kind}";', body, re.S)
+    a, b = edges
+    group = m.group().replace(f"cell_{a}", f"cell_{b}").replace(f"{a}_transition", f"{b}_transition").replace(kind, to)
+    return body[:m.start()] + group + body[m.end():]
 
 
 def _damage(kind: str, text: str, cell: str) -> str:
@@ -90,17 +101,37 @@ def _damage(kind: str, text: str, cell: str) -> str:
         new = re.sub(r'(direction : "output";\n)', r'\1            function : "GI";\n', body, count=1)
     elif kind == "clock dropped":
         new = body.replace('clock : "true";', 'clock : "false";')
-    else:   # the first precharge arc turned round: type and tables
-        m = re.search(r"timing \(\) \{.*?timing_type : \"combinational_fall\";", body, re.S)
-        new = body[:m.start()] + m.group().replace("cell_fall", "cell_rise").replace("fall_transition", "rise_transition") \
-            .replace("combinational_fall", "combinational_rise") + body[m.end():]
+    elif kind == "clock arcs combinational":     # CLK -> G, P modelled as combinational again
+        new = body
+        for edge, kind_ in (("rising", "rise"), ("falling", "fall")):
+            new = new.replace(f'timing_sense : "non_unate";\n                timing_type : "{edge}_edge";',
+                              f'timing_sense : "positive_unate";\n                timing_type : "combinational_{kind_}";')
+    elif kind == "statetable dropped":
+        new = re.sub(r"\n        statetable \([^)]*\) \{\n[^}]*\}", "", body)
+    elif kind == "statetable row changed":     # the first row's next state turned round
+        new = re.sub(r'(table : "[^,]*: )L', r"\1H", body, count=1)
+    elif kind == "state_function dropped":
+        new = body.replace('            state_function : "IG";\n', "", 1)
+    elif kind == "dont_touch added":
+        new = body.replace("        dont_use : true;\n", "        dont_touch : false;\n        dont_use : true;\n")
+    elif kind == "static dont_use false":   # cell: a static one
+        new = body.replace("        cell_leakage_power", "        dont_use : false;\n        cell_leakage_power", 1)
+    elif kind == "data arc swapped":   # the first evaluate arc from a data input turned round
+        new = _turn(body, "combinational_rise", "combinational_fall", ("rise", "fall"))
+    else:   # the first precharge arc (falling_edge from CLK) turned round: type and tables
+        new = _turn(body, "falling_edge", "rising_edge", ("fall", "rise"))
     assert new != body, kind
     return text[:start] + new + text[end:]
 
 
-@pytest.mark.parametrize("kind", ["dont_use missing", "dont_use false", "function added", "clock dropped", "arc swapped"])
+DAMAGE = ["dont_use missing", "dont_use false", "function added", "clock dropped", "arc swapped", "data arc swapped",
+          "clock arcs combinational", "statetable dropped", "statetable row changed", "state_function dropped",
+          "dont_touch added", "static dont_use false"]
+
+
+@pytest.mark.parametrize("kind", DAMAGE)
 def test_flags_and_arcs_catch_damage(infos, kind, tmp_path):
-    cell = _first("domino")
+    cell = next(c for c in CELLS if c not in DYNAMIC) if kind.startswith("static") else _first("domino")
     bad = tmp_path / "bad.lib"
     bad.write_text(_damage(kind, _lib("tt_025C_1v80").read_text(), cell))
     problems = check.dynamic_problems(check.parse(bad), infos)
@@ -137,11 +168,42 @@ def test_opensta_domino_clock(infos, tmp_path):
     assert not problems, problems + [log[-2000:]]
 
 
+@pytest.mark.parametrize("kind", ["arc swapped", "clock arcs combinational"])
+def test_opensta_domino_clock_catches_damage(infos, kind, tmp_path):
+    """A precharge arc turned into an evaluate one, or CLK -> G, P combinational again: the clock edges
+    no longer launch the outputs as the model says."""
+    cell = _first("domino")
+    bad = tmp_path / "bad.lib"
+    bad.write_text(_damage(kind, _lib("tt_025C_1v80").read_text(), cell))
+    assert check.sta_arcs(bad, "tt_025C_1v80", infos[cell], tmp_path / "w", clock=True)[0]
+
+
+def test_clock_network_ends_at_clk(infos, tmp_path):
+    """OpenROAD: a kit buffer drives every domino CLK, each cell's G feeds the next dynamic cell: only the
+    two clock nets are in the clock network, and every domino CLK is a register clock pin."""
+    problems, log = check.clock_network(_lib("tt_025C_1v80"), lef.REPO_LEF, {c: infos[c] for c in DYNAMIC}, tmp_path)
+    assert not problems, problems + [log[-2000:]]
+
+
+def test_clock_network_catches_combinational_clock_arcs(infos, tmp_path):
+    """CLK -> G, P combinational again (the issue's model): the clock runs into the G and P nets."""
+    text = _lib("tt_025C_1v80").read_text()
+    for c in DYNAMIC:
+        if describe.form_of(c) == "domino":
+            text = _damage("clock arcs combinational", text, c)
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text)
+    problems, _ = check.clock_network(bad, lef.REPO_LEF, {c: infos[c] for c in DYNAMIC}, tmp_path / "w")
+    assert any("data nets" in p for p in problems), problems
+
+
 def test_opensta_catches_a_swapped_arc(infos, case_info, tmp_path):
     cell = _first("domino")
     bad = tmp_path / "bad.lib"
-    bad.write_text(_damage("arc swapped", _lib("tt_025C_1v80").read_text(), cell))
+    bad.write_text(_damage("data arc swapped", _lib("tt_025C_1v80").read_text(), cell))
     assert check.sta_arcs(bad, "tt_025C_1v80", infos[cell], tmp_path / "lib")[0]
+    bad.write_text(_damage("clock arcs combinational", _lib("tt_025C_1v80").read_text(), cell))
+    assert check.sta_arcs(bad, "tt_025C_1v80", infos[cell], tmp_path / "comb")[0]
     assert check.sta_arcs(CASES / "dyn_d3l_ok.lib", "tt_025C_1v80", case_info, tmp_path / "ok")[0] == []
     assert check.sta_arcs(CASES / "dyn_d3l_swapped.lib", "tt_025C_1v80", case_info, tmp_path / "case")[0]
 
@@ -229,6 +291,6 @@ def test_resimulation_catches_a_halved_precharge_table(netlists, tmp_path):
     bad = tmp_path / "halved.lib"
     bad.write_text(text[:m.start(2)] + halved + text[m.end(2):])
     c = check.cells(check.parse(bad))[cell]
-    idx = next(i for i, t in enumerate(check.timing_groups(c)) if t["type"] == "combinational_fall")
+    idx = next(i for i, t in enumerate(check.timing_groups(c)) if t["type"] == "falling_edge")
     problems = check.resim_problems(check.resimulate(cell, netlists[cell], "tt_025C_1v80", c, tmp_path / "w", idx), cell)
     assert any("cell_fall" in p for p in problems), problems

@@ -7,8 +7,10 @@ and only the tree's input sequences are legal. Its walk is a cover of the tree's
 through one evaluation vector and back, in every order the form allows; exs.dynamic.sequence's cycles
 are among them), its output levels the model's along that walk. Each (output, input, output edge,
 side state) is a one-way group: combinational_rise (evaluate) or combinational_fall (precharge), as
-the model switches it; narrow() keeps one side state per arc for the grid. It has no function, and
-leakage only in the input states whose output levels never depend on the history."""
+the model switches it, except from the domino CLK: rising_edge (evaluate) and falling_edge (precharge),
+clock-to-output arcs as a flop's CK->Q, so the clock ends at CLK and G, P are data it launches.
+narrow() keeps one side state per arc for the grid. It has no function but a statetable (statetable()),
+and leakage only in the input states whose output levels never depend on the history."""
 import itertools
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -33,11 +35,11 @@ class Group:
     rise_edge / fall_edge: the edges whose output rises / falls."""
     output: str
     pin: str
-    sense: str                        # positive_unate | negative_unate
+    sense: str                        # positive_unate | negative_unate (non_unate: an edge arc, as hd's CK->Q)
     side: tuple[tuple[str, int], ...]
     conditional: bool                 # more than one side state sensitises pin -> output (this way)
-    rise_edge: int | None             # None in a combinational_fall group
-    fall_edge: int | None             # None in a combinational_rise group
+    rise_edge: int | None             # None in a combinational_fall / falling_edge group
+    fall_edge: int | None             # None in a combinational_rise / rising_edge group
     timing_type: str = "combinational"
 
     @property
@@ -196,13 +198,22 @@ def _key(e: Edge, o: str) -> tuple:
     return (o, e.pin, e.rise, dict(e.outputs)[o], e.side)
 
 
+def one_way_type(pin: str, up: bool) -> str:
+    """A dynamic arc's timing_type: from the domino CLK a clock edge (rising_edge evaluates, falling_edge
+    precharges), from data inputs combinational_rise (evaluate) or combinational_fall (precharge)."""
+    if pin == dynamic.CLOCK:
+        return "rising_edge" if up else "falling_edge"
+    return "combinational_rise" if up else "combinational_fall"
+
+
 def _one_way_groups(info: CellInfo, only: dict) -> list[Group]:
     """One group per (output, input, output edge, side state); with `only` ((output, pin, up) -> arc
     key), one unconditional group per (output, input, output edge): the edge of that arc."""
     groups = []
     for o in info.outputs:
         for pin in info.inputs:
-            for up, kind in ((True, "combinational_rise"), (False, "combinational_fall")):
+            for up in (True, False):
+                kind = one_way_type(pin, up)
                 by_side: dict = {}
                 for e in info.edges:
                     if e.pin == pin and dict(e.outputs).get(o) is up:
@@ -212,7 +223,9 @@ def _one_way_groups(info: CellInfo, only: dict) -> list[Group]:
                 if only:
                     by_side = {s: e for s, e in by_side.items() if _key(e, o) == only.get((o, pin, up))}
                 for side, e in sorted(by_side.items()):
-                    sense = "positive_unate" if e.rise == up else "negative_unate"
+                    sense = "non_unate" if kind.endswith("_edge") else "positive_unate" if e.rise == up else "negative_unate"
+                    if kind.endswith("_edge") and e.rise != up:
+                        raise tools.ToolError(f"{info.name}: {o} {'rises' if up else 'falls'} on the other {pin} edge")
                     groups.append(Group(o, pin, sense, side, len(by_side) > 1, e.index if up else None,
                                         None if up else e.index, kind))
     return groups
@@ -235,6 +248,20 @@ def narrow(info: CellInfo, cost, model: sim.Model | None = None, work: Path | No
     if len(new.groups) != len(only):
         raise tools.ToolError(f"{info.name}: the narrowed walk lost arcs")
     return new
+
+
+def statetable(info: CellInfo) -> dict:
+    """A dynamic cell's state for Liberty (as hd's dlclkp): an internal node I<output> per output and one
+    row per input vector the tree gives (exs.dynamic.cycles): the node's next state L or H where the model's
+    level there never depends on the history, else N (it holds). Vectors the discipline excludes get no
+    row. {"inputs": (...), "nodes": (...), "rows": ["L H ... : - - : L N", ...]}"""
+    if not info.dynamic:
+        raise ValueError(f"{info.name} is static: its outputs have functions, no statetable")
+    rows = []
+    for v in sorted({info.vectors[0]}.union(*info.cycles)):
+        nxt = ["LH"[info.steady[v][o]] if v in info.steady else "N" for o in info.outputs]
+        rows.append(" ".join("LH"[b] for b in v) + " : " + " ".join("-" for _ in info.outputs) + " : " + " ".join(nxt))
+    return {"inputs": info.inputs, "nodes": tuple(f"I{o}" for o in info.outputs), "rows": rows}
 
 
 # ---------------------------------------------------------------- function strings

@@ -133,8 +133,10 @@ def function_problems(lib, cell_names: list[str]) -> list[str]:
     return out
 
 
-ONE_WAY = {"combinational_rise": {"cell_rise", "rise_transition"}, "combinational_fall": {"cell_fall", "fall_transition"}}
-POWER_OF = {"combinational_rise": "rise_power", "combinational_fall": "fall_power"}
+ONE_WAY = {"combinational_rise": {"cell_rise", "rise_transition"}, "combinational_fall": {"cell_fall", "fall_transition"},
+           "rising_edge": {"cell_rise", "rise_transition"}, "falling_edge": {"cell_fall", "fall_transition"}}
+POWER_OF = {"combinational_rise": "rise_power", "combinational_fall": "fall_power",
+            "rising_edge": "rise_power", "falling_edge": "fall_power"}
 
 
 def _flag(group, attr: str) -> str:
@@ -142,10 +144,13 @@ def _flag(group, attr: str) -> str:
 
 
 def dynamic_problems(lib, infos: dict) -> list[str]:
-    """infos: cell -> exs.char.cell.CellInfo. dont_use true on exactly the dynamic cells; clock true on
-    exactly a domino cell's CLK; a dynamic output has no function, and its timing groups are exactly
-    the model's one-way arcs (input, output, combinational_rise|fall, sense), each once, with only its
-    edge's delay and transition tables, and one internal_power per arc with only that edge's power."""
+    """infos: cell -> exs.char.cell.CellInfo. `dont_use : true` on exactly the dynamic cells and no
+    dont_use or dont_touch line on any other (hd writes none; ABC skips a cell whose dont_use is there at
+    all); clock true on exactly a domino cell's CLK; a dynamic output has no function but the
+    state_function of its node in the cell's statetable, which equals the model's
+    (exs.char.cell.statetable); its timing groups are exactly the model's one-way arcs (input, output,
+    combinational_rise|fall or rising|falling_edge, sense), each once, with only its edge's delay and
+    transition tables, and one internal_power per arc with only that edge's power."""
     out = []
     cs = cells(lib)
     for name, info in infos.items():
@@ -153,8 +158,12 @@ def dynamic_problems(lib, infos: dict) -> list[str]:
             out.append(f"{name}: not in the Liberty")
             continue
         c = cs[name]
-        if _flag(c, "dont_use") != str(info.dynamic).lower():
-            out.append(f"{name}: dont_use is {_flag(c, 'dont_use') or 'missing'}, expected {str(info.dynamic).lower()}")
+        want_use = "true" if info.dynamic else ""
+        if _flag(c, "dont_use") != want_use:
+            out.append(f"{name}: dont_use is {_flag(c, 'dont_use') or 'missing'}, expected {want_use or 'no dont_use line'}")
+        if c.get("dont_touch") is not None:
+            out.append(f"{name}: has a dont_touch line ({_flag(c, 'dont_touch')}); hd writes none")
+        out += _statetable_problems(name, c, info)
         for p in c.get_groups("pin"):
             want = str(info.dynamic and _s(p.args[0]) == dynamic.CLOCK).lower()
             if _s(p["direction"]) == "input" and _flag(p, "clock") != want:
@@ -175,6 +184,33 @@ def dynamic_problems(lib, infos: dict) -> list[str]:
         want_p = sorted((p, o, POWER_OF.get(k, k)) for p, o, k, _ in arcs)
         if powers != want_p:
             out.append(f"{name}: internal_power {powers} != one per timing arc {want_p}")
+    return out
+
+
+def _statetable_problems(name: str, c, info) -> list[str]:
+    """A dynamic cell's statetable, internal node pins and output state_functions against the model's."""
+    groups = c.get_groups("statetable")
+    if not info.dynamic:
+        return [f"{name}: a static cell with a statetable"] if groups else []
+    want = cellmod.statetable(info)
+    if len(groups) != 1:
+        return [f"{name}: {len(groups)} statetable groups, expected 1"]
+    g, out = groups[0], []
+    args = tuple(tuple(_s(a).split()) for a in g.args)
+    if args != (tuple(want["inputs"]), want["nodes"]):
+        out.append(f"{name}: statetable {args}, expected ({want['inputs']}, {want['nodes']})")
+    rows = [" ".join(r.split()) for r in _s(g["table"]).split(",")]
+    if rows != want["rows"]:
+        bad = sorted(set(rows) ^ set(want["rows"]))
+        out.append(f"{name}: statetable rows differ from the model's: {bad[:4]}")
+    pins = {_s(p.args[0]): p for p in c.get_groups("pin")}
+    for node in want["nodes"]:
+        if node not in pins or _s(pins[node]["direction"]) != "internal":
+            out.append(f"{name}: no internal pin {node}")
+    for o, node in zip(info.outputs, want["nodes"]):
+        sf = pins[o].get("state_function") if o in pins else None
+        if sf is None or _s(sf) != node:
+            out.append(f"{name}: output {o} state_function is {_s(sf) if sf is not None else 'missing'}, expected {node}")
     return out
 
 
@@ -373,9 +409,12 @@ def sta(lib: Path, kit_corner: str, cell_pins: dict, work: Path) -> tuple[list[s
 
 def sta_arcs(lib: Path, kit_corner: str, info, work: Path, clock: bool = False) -> tuple[list[str], str]:
     """OpenSTA on one cell alone (ports in, ports out) beside the kit Liberty: for every input, output
-    and output edge, a path must exist exactly where the model has an arc (info: exs.char.cell.CellInfo),
-    so a one-way arc is timed in its own direction and not against it. clock: a domino CLK is also a
-    real clock; the output must then be timed from it as a clock source. Returns (problems, log)."""
+    and output edge, a path must exist exactly where the model has a combinational arc (info:
+    exs.char.cell.CellInfo), so a one-way arc is timed in its own direction and not against it; a clock
+    edge arc (the domino CLK) launches no path from a data input. clock: a domino CLK is a real clock;
+    from the cell's CLK pin each output edge must then be launched exactly where the model has an edge
+    arc, by that clock edge as from a flop (rising_edge: the output rises, falling_edge: it falls).
+    Returns (problems, log)."""
     work.mkdir(parents=True, exist_ok=True)
     ports = [f"i_{p}" for p in info.inputs] + [f"o_{o}" for o in info.outputs]
     conns = ", ".join([f".{p}(i_{p})" for p in info.inputs] + [f".{o}(o_{o})" for o in info.outputs])
@@ -385,12 +424,16 @@ def sta_arcs(lib: Path, kit_corner: str, info, work: Path, clock: bool = False) 
     kit = tools.kit_file(hdconv.KIT_LIB.format(corner=kit_corner))
     lines = [f"read_liberty {kit}", f"read_liberty {Path(lib).resolve()}", "read_verilog top.v", "link_design top",
              "set_input_transition 0.05 [all_inputs]", "set_load 0.005 [all_outputs]"]
-    arcs = {(g.pin, g.output, g.timing_type.split("_")[-1]) for g in info.groups}
+    arcs = {(g.pin, g.output, g.timing_type.split("_")[-1]) for g in info.groups if not g.timing_type.endswith("_edge")}
+    edges = {(g.output, "rise" if g.timing_type == "rising_edge" else "fall") for g in info.groups
+             if g.timing_type.endswith("_edge")}
     if clock:
         lines += [f"create_clock -name clk -period 10 [get_ports i_{dynamic.CLOCK}]",
                   "set_output_delay 0 -clock clk [all_outputs]"]
         for o in info.outputs:
-            lines += [f'puts "EXS_ARC {dynamic.CLOCK} {o} clock"', f"report_checks -to [get_ports o_{o}] -digits 3"]
+            for edge in ("rise", "fall"):
+                lines += [f'puts "EXS_ARC {dynamic.CLOCK} {o} {edge} clock"',
+                          f"report_checks -from [get_pins u0/{dynamic.CLOCK}] -{edge}_to [get_ports o_{o}] -digits 3"]
     else:
         lines += ["create_clock -name vclk -period 10", "set_input_delay 0 -clock vclk [all_inputs]",
                   "set_output_delay 0 -clock vclk [all_outputs]"]
@@ -404,15 +447,81 @@ def sta_arcs(lib: Path, kit_corner: str, info, work: Path, clock: bool = False) 
     problems = [f"OpenSTA says '{bad}', see {work / 'sta.log'}" for bad in ("not found", "black box", "Error")
                 if bad.lower() in log.lower().replace("no paths found", "")]
     for b in log.split("EXS_ARC ")[1:]:
-        p, o, edge = b.split()[:3]
+        p, o, edge, kind = (b.split()[:4] + [""])[:4]
         found = "No paths found" not in b and f"Endpoint: o_{o}" in b
-        if edge == "clock":
-            if not (found and f"Startpoint: i_{p} (clock source" in b):
-                problems.append(f"{info.name}: {o} is not timed from the clock on {p}")
+        if kind == "clock":
+            launched = found and f"Startpoint: u0 ({'rising' if edge == 'rise' else 'falling'} edge-triggered" in b
+            if launched != ((o, edge) in edges):
+                problems.append(f"{info.name}: {o} {edge} is {'' if launched else 'not '}launched by the "
+                                f"{'rising' if edge == 'rise' else 'falling'} {p} edge, the model "
+                                f"{'has' if (o, edge) in edges else 'has no'} such edge arc")
         elif found != ((p, o, edge) in arcs):
             problems.append(f"{info.name}: OpenSTA {'finds' if found else 'lacks'} a path {p} -> {o} {edge}, "
                             f"the model {'has' if (p, o, edge) in arcs else 'has no'} such arc")
-    n = len(info.outputs) * (1 if clock else 2 * len(info.inputs))
+    n = len(info.outputs) * 2 * (1 if clock else len(info.inputs))
     if log.count("EXS_ARC") != n:
         problems.append(f"{log.count('EXS_ARC')} reports for {n} questions")
+    return problems, log
+
+
+KIT_CLKBUF, KIT_FLOP = "sky130_fd_sc_hd__clkbuf_1", "sky130_fd_sc_hd__dfxtp_1"
+
+
+def clock_tree_verilog(infos: dict) -> tuple[str, list[str]]:
+    """A netlist 'top' of every given dynamic cell in a chain (domino cells first): a kit clkbuf_1 drives
+    net ck to every domino CLK, each cell's first output feeds the next cell's first data input, every other output and
+    the last cell's first output go to kit flops clocked by port clk. Returns the Verilog and the
+    domino CLK pins (inst/pin)."""
+    ports, body, clk_pins = ["clk"], [f"  {KIT_CLKBUF} cb (.A(clk), .X(ck));"], []
+    prev, loose = None, []
+    for k, (name, info) in enumerate(sorted(infos.items(), key=lambda kv: (dynamic.CLOCK not in kv[1].inputs, kv[0]))):
+        conns = []
+        for p in info.inputs:
+            if p == dynamic.CLOCK:
+                conns.append(f".{p}(ck)")
+                clk_pins.append(f"u{k}/{p}")
+            elif prev and not any(c.endswith(f"({prev})") for c in conns):
+                conns.append(f".{p}({prev})")
+            else:
+                ports.append(f"i{k}_{p}")
+                conns.append(f".{p}(i{k}_{p})")
+        outs = [f"n{k}_{o}" for o in info.outputs]
+        conns += [f".{o}({n})" for o, n in zip(info.outputs, outs)]
+        body.append(f"  {name} u{k} ({', '.join(conns)});")
+        prev, loose = outs[0], loose + outs[1:]
+    for j, n in enumerate(loose + [prev]):
+        ports.append(f"q{j}")
+        body.append(f"  {KIT_FLOP} f{j} (.CLK(clk), .D({n}), .Q(q{j}));")
+    wires = sorted({w for line in body for w in re.findall(r"\((n\d+_\w+|ck)\)", line)})
+    decl = [f"  {'output' if p.startswith('q') else 'input'} {p};" for p in ports] + [f"  wire {w};" for w in wires]
+    return "module top (" + ", ".join(ports) + ");\n" + "\n".join(decl + body) + "\nendmodule\n", clk_pins
+
+
+def clock_network(lib: Path, lef: Path, infos: dict, work: Path) -> tuple[list[str], str]:
+    """OpenROAD (its OpenSTA) reads hd's tech LEF and LEF, our LEF, the kit's tt Liberty and lib, links
+    clock_tree_verilog(infos) and puts a clock on port clk. The clock network (the nets clock-tree
+    synthesis buffers and routes as clock, sta::find_all_clk_nets) must be exactly clk and ck: the
+    clock ends at the domino CLK pins, which are register clock pins (all_registers -clock_pins), and
+    no G, P net carries it. Returns (problems, log)."""
+    work.mkdir(parents=True, exist_ok=True)
+    v, clk_pins = clock_tree_verilog(infos)
+    (work / "top.v").write_text(v)
+    kit = tools.kit_file(hdconv.KIT_LIB.format(corner="tt_025C_1v80"))
+    lines = [f"read_lef {tools.kit_file(f'{tools.HD}/techlef/sky130_fd_sc_hd__nom.tlef')}",
+             f"read_lef {tools.kit_file(f'{tools.HD}/lef/sky130_fd_sc_hd.lef')}", f"read_lef {Path(lef).resolve()}",
+             f"read_liberty {kit}", f"read_liberty {Path(lib).resolve()}", "read_verilog top.v", "link_design top",
+             "create_clock -name clk -period 10 [get_ports clk]",
+             'foreach n [sta::find_all_clk_nets] { puts "EXS_CLOCK_NET [$n getName]" }',
+             'foreach p [all_registers -clock_pins] { puts "EXS_REG_CLOCK [get_full_name $p]" }']
+    (work / "clock.tcl").write_text("\n".join(lines) + "\n")
+    log = tools.run(["openroad", "-no_init", "-exit", "clock.tcl"], work, "openroad.log", timeout=300)
+    nets = sorted(l.split()[1] for l in log.splitlines() if l.startswith("EXS_CLOCK_NET "))
+    regs = {l.split()[1] for l in log.splitlines() if l.startswith("EXS_REG_CLOCK ")}
+    problems = [f"OpenROAD says '{bad}', see {work / 'openroad.log'}" for bad in ("[ERROR", "Error:") if bad in log]
+    if not clk_pins:
+        problems.append("no domino cell (CLK pin) among the cells given")
+    if nets != ["ck", "clk"]:
+        problems.append(f"clock network {nets}, expected ['ck', 'clk']: data nets {sorted(set(nets) - {'ck', 'clk'})}")
+    if missing := sorted(set(clk_pins) - regs):
+        problems.append(f"domino CLK pins that are no register clock pin: {missing}")
     return problems, log

@@ -1,4 +1,4 @@
-/* A D3L-form dot cell with the one-way arcs its model (dyn_d3l.v) has.
+/* A D3L-form dot cell with the one-way arcs and the statetable its model (dyn_d3l.v) has.
    Hand-written for tests/test_liberty_dynamic.py; 2x2 tables, values made up (only the structure is checked). */
 library ("dyn_case") {
     delay_model : "table_lookup";
@@ -59,6 +59,7 @@ library ("dyn_case") {
         }
         pin ("G") {
             direction : "output";
+            state_function : "IG";
             max_capacitance : 0.0500000;
             internal_power () {
                 related_pin : "GI";
@@ -193,6 +194,7 @@ library ("dyn_case") {
         }
         pin ("P") {
             direction : "output";
+            state_function : "IP";
             max_capacitance : 0.0500000;
             internal_power () {
                 related_pin : "PI";
@@ -272,6 +274,17 @@ library ("dyn_case") {
                            "0.0600000, 0.4200000");
                 }
             }
+        }
+        pin ("IG") {
+            direction : "internal";
+            internal_node : "IG";
+        }
+        pin ("IP") {
+            direction : "internal";
+            internal_node : "IP";
+        }
+        statetable ("GI PI GJ PJ", "IG IP") {
+            table : "L L L L : - - : L L,L L L H : - - : L L,L L H L : - - : L L,L H L L : - - : N N,L H L H : - - : L H,L H H L : - - : H L,H L L L : - - : H L,H L L H : - - : H L,H L H L : - - : H L";
         }
     }
 }

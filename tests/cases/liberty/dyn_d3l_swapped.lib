@@ -60,6 +60,7 @@ library ("dyn_case") {
         }
         pin ("G") {
             direction : "output";
+            state_function : "IG";
             max_capacitance : 0.0500000;
             internal_power () {
                 related_pin : "GI";
@@ -194,6 +195,7 @@ library ("dyn_case") {
         }
         pin ("P") {
             direction : "output";
+            state_function : "IP";
             max_capacitance : 0.0500000;
             internal_power () {
                 related_pin : "PI";
@@ -273,6 +275,17 @@ library ("dyn_case") {
                            "0.0600000, 0.4200000");
                 }
             }
+        }
+        pin ("IG") {
+            direction : "internal";
+            internal_node : "IG";
+        }
+        pin ("IP") {
+            direction : "internal";
+            internal_node : "IP";
+        }
+        statetable ("GI PI GJ PJ", "IG IP") {
+            table : "L L L L : - - : L L,L L L H : - - : L L,L L H L : - - : L L,L H L L : - - : N N,L H L H : - - : L H,L H H L : - - : H L,H L L L : - - : H L,H L L H : - - : H L,H L H L : - - : H L";
         }
     }
 }

@@ -1,0 +1,5 @@
+import sys
+
+from exs.synth.report import main
+
+sys.exit(main())

@@ -89,23 +89,36 @@ the layout labels or the schematic (LVS, and simulation: `tests/test_damage_dot.
 
 A dynamic output holds its value, so it is no Boolean function of the inputs: the Liberty is built from the
 stateful model along the form's tree cycles (`exs.dynamic.cycles`, `exs/char/cell.py`):
-- every arc is one way and `positive_unate`: `combinational_rise` (evaluate: CLK, GI, PI, GJ -> G and
-  CLK, PI, PJ -> P for domino; GI, PI, GJ -> G and PI, PJ -> P otherwise) with rise tables only, and
-  `combinational_fall` (precharge: CLK -> G, P for domino; GI, PI -> G and PI -> P for D3L, whose node
-  precharges when GI and PI are both low; GPRE, PPRE -> G and PPRE -> P for odd/even) with fall tables
-  only. OpenSTA then finds a path for every arc and none against one, which a `combinational` arc would
-  invent. Each table is the slowest side state of its arc (no `when`), so timing is conservative;
-- the domino `CLK` is `clock : true`: with an SDC clock on it OpenSTA times G from the clock source. No
-  setup/hold arcs: data may rise before or after CLK, and data falling while CLK is high is outside the
-  discipline, which no timing window would repair;
-- every dynamic cell is `dont_use : true` and its outputs carry no `function`, so synthesis never maps
-  logic onto them; the sum cells are static and keep both;
+- every arc from a data input is one way and `positive_unate`: `combinational_rise` (evaluate: GI, PI,
+  GJ -> G and PI, PJ -> P) with rise tables only, and `combinational_fall` (precharge: GI, PI -> G and
+  PI -> P for D3L, whose node precharges when GI and PI are both low; GPRE, PPRE -> G and PPRE -> P for
+  odd/even) with fall tables only. OpenSTA then finds a path for every arc and none against one, which a
+  `combinational` arc would invent. Each table is the slowest side state of its arc (no `when`), so
+  timing is conservative;
+- the domino `CLK` is `clock : true` and its arcs are clock edges, as a flop's CK->Q: `rising_edge`
+  (evaluate: CLK -> G, P rise) with rise tables and `falling_edge` (precharge: CLK -> G, P fall) with
+  fall tables, `timing_sense : non_unate` as hd writes it. The clock ends at CLK: OpenSTA's clock network
+  (what clock-tree synthesis buffers and the router treats as clock) holds only the nets to CLK pins,
+  the domino CLK pins are register clock pins (`all_registers -clock_pins`), and G, P are data launched by
+  the clock edge (a path starts at the cell, "rising/falling edge-triggered"). With `combinational_rise`/
+  `_fall` from CLK the clock ran through every G and P of the tree (measured on a chain of our dynamic
+  cells: 9 data nets in the clock network). No setup/hold arcs: data may rise before or after CLK, and
+  data falling while CLK is high is outside the discipline, which no timing window would repair;
+- every dynamic cell is `dont_use : true`, its outputs carry no `function` but a `state_function` of an
+  internal node, and a `statetable` gives that node's next state per input vector the tree gives (L or H
+  where the model's output never depends on history, N where it holds; `exs.char.cell.statetable`), as
+  hd does for its function-less dlclkp. Yosys then reads them as state-holding cells (not as
+  `abc9_box` modules without timing, which stopped ORFS's abc9 path), and ABC skips them for
+  `dont_use`. The static cells carry no `dont_use` or `dont_touch` line, as hd: ABC skips a cell whose
+  `dont_use` is present at all, even `false`;
 - leakage only for the input states whose outputs do not depend on history (each output pattern its own
   operating point with a `.nodeset`, checked against the model).
-`tests/test_liberty_dynamic.py` checks flags and arcs against damaged copies, runs OpenSTA through every
-arc and from a real clock on CLK, re-simulates one evaluate and one precharge group per form between the
-table indices, and has OpenROAD place a chain of every dynamic cell. The blackbox carries the pins; the
-models `verilog/<cell>.v` are the simulation view.
+`tests/test_liberty_dynamic.py` checks flags, statetables and arcs against damaged copies, runs OpenSTA
+through every arc and from a real clock on CLK, checks the clock network in OpenROAD (a kit buffer driving
+every domino CLK, G feeding the next dot cell; it fails on CLK -> G modelled as combinational again),
+re-simulates one evaluate and one precharge group per form between the table indices, and has OpenROAD
+place a chain of every dynamic cell. The blackbox carries the pins; the models `verilog/<cell>.v` are
+the simulation view.
 
 ## Set-up and use
 
@@ -121,7 +134,7 @@ make test       # everything CI runs (.ci/run calls exactly this)
 Other targets, each a step of the proof that pytest drives: `make drc`, `make lvs`, `make sim`
 (tt 27 C, ss -40 C, ss 125 C), `make corners` (ff, sf, fs and tt at -40/125 C, Liberty at the
 extra corners and `reports/margins.md` at all nine corners; outside CI), `make lef`, `make blackbox`, `make views` (cross-view pin check), `make lib`,
-`make calibrate`, `make compare`, `make compare-dot` (`reports/compare_dot.md`), `make margins` (the margin
+`make calibrate`, `make compare`, `make compare-dot` (`reports/compare_dot.md`), `make synth` (`reports/synth.md`), `make margins` (the margin
 tests), `make kitxor`, `make report` (runs the checks, then writes
 `reports/cells.md`), `make clean`.
 Build outputs go under `build/` and are never committed. A missing tool or `PDK_ROOT` stops the
@@ -147,13 +160,18 @@ slower) and the KLU solver (11-30 % less ngspice time than the default solver, o
 # config.mk of a sky130hd design
 export ADDITIONAL_LEFS = $(EXS)/lef/exs_hd.lef
 export ADDITIONAL_LIBS = $(EXS)/lib/exs_hd__tt_025C_1v80.lib
-export ADDITIONAL_GDS  = $(EXS)/build/gds/exs_hd__pg_1.gds $(EXS)/build/gds/exs_hd__xor2_1.gds ...
+export ADDITIONAL_GDS  = $(wildcard $(EXS)/build/gds/exs_hd__*.gds)
 ```
 
-`$(EXS)` is this checkout after `make`. The GDS files are rebuilt by `make`, never committed. Our
-cells carry footprints of their own (`exs_hd__pg`, `exs_hd__xor2`, ...), so the resizer never swaps
-them for kit cells; put them in `DONT_USE_CELLS` if synthesis must not pick them. For multi-corner
-timing give `lib/exs_hd__ss_n40C_1v60.lib` / `lib/exs_hd__ss_125C_1v60.lib` beside the kit's
+`$(EXS)` is this checkout after `make`. The GDS files are rebuilt by `make`, never committed. Nothing
+else is needed: `make synth` (in CI, `tests/test_synth.py`) runs ORFS's sky130hd `make synth` of a small
+arithmetic design (`exs/synth/arith.v`) with exactly these lines, in the flow's default (abc) and abc9
+(`SWAP_ARITH_OPERATORS=1`) paths, and writes `reports/synth.md`: which of our static cells ABC picked
+and, for the others, the hd cell of the same function that won and by what (area, delay). The dynamic
+cells are `dont_use` in their Liberty, so synthesis never maps logic onto them; instantiate them by hand.
+Our cells carry footprints of their own (`exs_hd__pg`, `exs_hd__xor2`, ...), so the resizer never swaps
+them for kit cells; put the static ones in `DONT_USE_CELLS` if synthesis must not pick them. For
+multi-corner timing give `lib/exs_hd__ss_n40C_1v60.lib` / `lib/exs_hd__ss_125C_1v60.lib` beside the kit's
 `ss_n40C_1v60` / `ss_100C_1v60` (the kit has no ss 125 C Liberty). The synthesis blackbox is
 `verilog/exs_hd.blackbox.v`; functional models are `verilog/<cell>.v`.
 
