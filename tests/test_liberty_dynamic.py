@@ -179,14 +179,16 @@ def test_opensta_domino_clock_catches_damage(infos, kind, tmp_path):
 
 
 def test_clock_network_ends_at_clk(infos, tmp_path):
-    """OpenROAD: a kit buffer drives every domino CLK, each cell's G feeds the next dynamic cell: only the
-    two clock nets are in the clock network, and every domino CLK is a register clock pin."""
+    """OpenROAD: a kit buffer drives every domino CLK, each cell's G feeds the next dynamic cell and a
+    flop: only the two clock nets are in OpenSTA's clock network, every domino CLK is a register clock
+    pin, and TritonCTS on the placed chain builds no clock tree on a data net."""
     problems, log = check.clock_network(_lib("tt_025C_1v80"), lef.REPO_LEF, {c: infos[c] for c in DYNAMIC}, tmp_path)
     assert not problems, problems + [log[-2000:]]
 
 
 def test_clock_network_catches_combinational_clock_arcs(infos, tmp_path):
-    """CLK -> G, P combinational again (the issue's model): the clock runs into the G and P nets."""
+    """CLK -> G, P combinational again (the issue's model): the clock runs into the G and P nets, in
+    OpenSTA's clock network and in TritonCTS's clock trees."""
     text = _lib("tt_025C_1v80").read_text()
     for c in DYNAMIC:
         if describe.form_of(c) == "domino":
@@ -194,7 +196,7 @@ def test_clock_network_catches_combinational_clock_arcs(infos, tmp_path):
     bad = tmp_path / "bad.lib"
     bad.write_text(text)
     problems, _ = check.clock_network(bad, lef.REPO_LEF, {c: infos[c] for c in DYNAMIC}, tmp_path / "w")
-    assert any("data nets" in p for p in problems), problems
+    assert any(p.startswith("clock network") for p in problems) and any(p.startswith("TritonCTS") for p in problems), problems
 
 
 def test_opensta_catches_a_swapped_arc(infos, case_info, tmp_path):

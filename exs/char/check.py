@@ -464,16 +464,17 @@ def sta_arcs(lib: Path, kit_corner: str, info, work: Path, clock: bool = False) 
     return problems, log
 
 
-KIT_CLKBUF, KIT_FLOP = "sky130_fd_sc_hd__clkbuf_1", "sky130_fd_sc_hd__dfxtp_1"
+KIT_CLKBUF, KIT_FLOP, KIT_CTS_BUF = "sky130_fd_sc_hd__clkbuf_1", "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__clkbuf_4"
 
 
-def clock_tree_verilog(infos: dict) -> tuple[str, list[str]]:
+def clock_tree_verilog(infos: dict) -> tuple[str, list[str], list[str]]:
     """A netlist 'top' of every given dynamic cell in a chain (domino cells first): a kit clkbuf_1 drives
-    net ck to every domino CLK, each cell's first output feeds the next cell's first data input, every other output and
-    the last cell's first output go to kit flops clocked by port clk. Returns the Verilog and the
-    domino CLK pins (inst/pin)."""
+    net ck to every domino CLK, each cell's first output feeds the next cell's first data input and a
+    kit flop (fanout 2, as in a tree), every other output and the last cell's first output feed kit
+    flops; the flops are clocked by port clk. Returns the Verilog, the domino CLK pins (inst/pin) and
+    the data nets the cells drive."""
     ports, body, clk_pins = ["clk"], [f"  {KIT_CLKBUF} cb (.A(clk), .X(ck));"], []
-    prev, loose = None, []
+    prev, data = None, []
     for k, (name, info) in enumerate(sorted(infos.items(), key=lambda kv: (dynamic.CLOCK not in kv[1].inputs, kv[0]))):
         conns = []
         for p in info.inputs:
@@ -488,35 +489,42 @@ def clock_tree_verilog(infos: dict) -> tuple[str, list[str]]:
         outs = [f"n{k}_{o}" for o in info.outputs]
         conns += [f".{o}({n})" for o, n in zip(info.outputs, outs)]
         body.append(f"  {name} u{k} ({', '.join(conns)});")
-        prev, loose = outs[0], loose + outs[1:]
-    for j, n in enumerate(loose + [prev]):
+        prev = outs[0]
+        data += outs
+    for j, n in enumerate(data):
         ports.append(f"q{j}")
         body.append(f"  {KIT_FLOP} f{j} (.CLK(clk), .D({n}), .Q(q{j}));")
-    wires = sorted({w for line in body for w in re.findall(r"\((n\d+_\w+|ck)\)", line)})
-    decl = [f"  {'output' if p.startswith('q') else 'input'} {p};" for p in ports] + [f"  wire {w};" for w in wires]
-    return "module top (" + ", ".join(ports) + ");\n" + "\n".join(decl + body) + "\nendmodule\n", clk_pins
+    decl = [f"  {'output' if p.startswith('q') else 'input'} {p};" for p in ports] + [f"  wire {w};" for w in ["ck"] + data]
+    return "module top (" + ", ".join(ports) + ");\n" + "\n".join(decl + body) + "\nendmodule\n", clk_pins, data
 
 
 def clock_network(lib: Path, lef: Path, infos: dict, work: Path) -> tuple[list[str], str]:
-    """OpenROAD (its OpenSTA) reads hd's tech LEF and LEF, our LEF, the kit's tt Liberty and lib, links
-    clock_tree_verilog(infos) and puts a clock on port clk. The clock network (the nets clock-tree
-    synthesis buffers and routes as clock, sta::find_all_clk_nets) must be exactly clk and ck: the
-    clock ends at the domino CLK pins, which are register clock pins (all_registers -clock_pins), and
-    no G, P net carries it. Returns (problems, log)."""
+    """OpenROAD reads hd's tech LEF and LEF, our LEF, the kit's tt Liberty and lib, links
+    clock_tree_verilog(infos) and puts a clock on port clk. Its OpenSTA clock network
+    (sta::find_all_clk_nets) must be exactly clk and ck, and every domino CLK a register clock pin
+    (all_registers -clock_pins): the clock ends at CLK and G, P are data. Then the design is placed and
+    TritonCTS run: it must name no data net as a clock net (the issue's tree got clock buffers on every
+    G net). Returns (problems, log)."""
     work.mkdir(parents=True, exist_ok=True)
-    v, clk_pins = clock_tree_verilog(infos)
+    v, clk_pins, data = clock_tree_verilog(infos)
     (work / "top.v").write_text(v)
     kit = tools.kit_file(hdconv.KIT_LIB.format(corner="tt_025C_1v80"))
+    side = 20 + 6 * len(data)    # um: room for every cell and flop at low density
     lines = [f"read_lef {tools.kit_file(f'{tools.HD}/techlef/sky130_fd_sc_hd__nom.tlef')}",
              f"read_lef {tools.kit_file(f'{tools.HD}/lef/sky130_fd_sc_hd.lef')}", f"read_lef {Path(lef).resolve()}",
              f"read_liberty {kit}", f"read_liberty {Path(lib).resolve()}", "read_verilog top.v", "link_design top",
              "create_clock -name clk -period 10 [get_ports clk]",
              'foreach n [sta::find_all_clk_nets] { puts "EXS_CLOCK_NET [$n getName]" }',
-             'foreach p [all_registers -clock_pins] { puts "EXS_REG_CLOCK [get_full_name $p]" }']
+             'foreach p [all_registers -clock_pins] { puts "EXS_REG_CLOCK [get_full_name $p]" }',
+             f'initialize_floorplan -die_area "0 0 {side} {side}" -core_area "5 5 {side - 5} {side - 5}" -site unithd',
+             "make_tracks", "place_pins -hor_layers met3 -ver_layers met2",
+             "global_placement -skip_io -density 0.3", "detailed_placement",
+             f"clock_tree_synthesis -buf_list {KIT_CTS_BUF} -root_buf {KIT_CTS_BUF}"]
     (work / "clock.tcl").write_text("\n".join(lines) + "\n")
     log = tools.run(["openroad", "-no_init", "-exit", "clock.tcl"], work, "openroad.log", timeout=300)
     nets = sorted(l.split()[1] for l in log.splitlines() if l.startswith("EXS_CLOCK_NET "))
     regs = {l.split()[1] for l in log.splitlines() if l.startswith("EXS_REG_CLOCK ")}
+    cts = set(re.findall(r'CTS-00(?:10|11|41)\]\s+(?:Clock net|Net) "([^"]+)"', log))
     problems = [f"OpenROAD says '{bad}', see {work / 'openroad.log'}" for bad in ("[ERROR", "Error:") if bad in log]
     if not clk_pins:
         problems.append("no domino cell (CLK pin) among the cells given")
@@ -524,4 +532,7 @@ def clock_network(lib: Path, lef: Path, infos: dict, work: Path) -> tuple[list[s
         problems.append(f"clock network {nets}, expected ['ck', 'clk']: data nets {sorted(set(nets) - {'ck', 'clk'})}")
     if missing := sorted(set(clk_pins) - regs):
         problems.append(f"domino CLK pins that are no register clock pin: {missing}")
+    if "ck" not in cts or cts & set(data):
+        problems.append(f"TritonCTS clock nets {sorted(cts)}: data nets {sorted(cts & set(data))}"
+                        + ("" if "ck" in cts else ", and not ck"))
     return problems, log

@@ -98,11 +98,11 @@ stateful model along the form's tree cycles (`exs.dynamic.cycles`, `exs/char/cel
 - the domino `CLK` is `clock : true` and its arcs are clock edges, as a flop's CK->Q: `rising_edge`
   (evaluate: CLK -> G, P rise) with rise tables and `falling_edge` (precharge: CLK -> G, P fall) with
   fall tables, `timing_sense : non_unate` as hd writes it. The clock ends at CLK: OpenSTA's clock network
-  (what clock-tree synthesis buffers and the router treats as clock) holds only the nets to CLK pins,
-  the domino CLK pins are register clock pins (`all_registers -clock_pins`), and G, P are data launched by
-  the clock edge (a path starts at the cell, "rising/falling edge-triggered"). With `combinational_rise`/
-  `_fall` from CLK the clock ran through every G and P of the tree (measured on a chain of our dynamic
-  cells: 9 data nets in the clock network). No setup/hold arcs: data may rise before or after CLK, and
+  holds only the nets to CLK pins, TritonCTS builds trees on those alone, the domino CLK pins are
+  register clock pins (`all_registers -clock_pins`), and G, P are data launched by the clock edge (a path starts at the cell, "rising/falling edge-triggered"). With `combinational_rise`/
+  `_fall` from CLK the clock ran through G and P: on the test's placed chain of every dynamic cell (G
+  feeding the next cell and a flop) 9 data nets were in OpenSTA's clock network and TritonCTS found 10
+  clock nets instead of 3, building clock trees on 7 G nets (29 clock buffers instead of 8). No setup/hold arcs: data may rise before or after CLK, and
   data falling while CLK is high is outside the discipline, which no timing window would repair;
 - every dynamic cell is `dont_use : true`, its outputs carry no `function` but a `state_function` of an
   internal node, and a `statetable` gives that node's next state per input vector the tree gives (L or H
@@ -114,9 +114,9 @@ stateful model along the form's tree cycles (`exs.dynamic.cycles`, `exs/char/cel
 - leakage only for the input states whose outputs do not depend on history (each output pattern its own
   operating point with a `.nodeset`, checked against the model).
 `tests/test_liberty_dynamic.py` checks flags, statetables and arcs against damaged copies, runs OpenSTA
-through every arc and from a real clock on CLK, checks the clock network in OpenROAD (a kit buffer driving
-every domino CLK, G feeding the next dot cell; it fails on CLK -> G modelled as combinational again),
-re-simulates one evaluate and one precharge group per form between the table indices, and has OpenROAD
+through every arc and from a real clock on CLK, checks the clock network in OpenROAD and TritonCTS (a kit
+buffer driving every domino CLK, G feeding the next dot cell; it fails on CLK -> G modelled as
+combinational again), re-simulates one evaluate and one precharge group per form between the table indices, and has OpenROAD
 place a chain of every dynamic cell. The blackbox carries the pins; the models `verilog/<cell>.v` are
 the simulation view.
 
