@@ -74,6 +74,11 @@ report: $(STAMP)
 	$(PY) -m exs.report exs_hd__pg_1 exs_hd__pg_2
 	$(PY) -m exs.drive pg xor2 xnor2 sum
 
+# OpenROAD's pin access on every cell, N and FS, every track phase (exs/block/pinaccess.py)
+.PHONY: pinaccess block
+pinaccess: lef
+	$(PY) -m exs.block.pinaccess
+
 check: $(STAMP)
 	$(PYTEST) --durations=25 tests
 
