@@ -86,3 +86,7 @@ test: check
 
 clean:
 	rm -rf build
+
+# the every-cell block through OpenROAD-flow-scripts and sign-off (exs/block/): reports/block.md
+block: cells lef
+	$(PY) -m exs.block

@@ -14,14 +14,14 @@ ALPHA = 0.45
 SCALE = 200  # pixels per um
 
 
-def render(gds: Path, top: str, out: Path) -> Path:
+def render(gds: Path, top: str, out: Path, scale: float = SCALE, style: list = STYLE) -> Path:
     ly = db.Layout()
     ly.read(str(gds))
     cell = ly.cell(top)
     bb = cell.dbbox()
-    w, h = int(bb.width() * SCALE) + 1, int(bb.height() * SCALE) + 1
+    w, h = int(bb.width() * scale) + 1, int(bb.height() * scale) + 1
     img = np.full((h, w, 3), 255.0)
-    for (l, d), rgb in STYLE:
+    for (l, d), rgb in style:
         li = ly.find_layer(l, d)
         if li is None:
             continue
@@ -29,8 +29,8 @@ def render(gds: Path, top: str, out: Path) -> Path:
         for poly in db.Region(cell.begin_shapes_rec(li)).merged().each():
             for b in poly.decompose_trapezoids():
                 r = b.bbox().to_dtype(ly.dbu)
-                x0, x1 = int((r.left - bb.left) * SCALE), int((r.right - bb.left) * SCALE)
-                y0, y1 = int((bb.top - r.top) * SCALE), int((bb.top - r.bottom) * SCALE)
+                x0, x1 = int((r.left - bb.left) * scale), int((r.right - bb.left) * scale)
+                y0, y1 = int((bb.top - r.top) * scale), int((bb.top - r.bottom) * scale)
                 mask[y0:y1, x0:x1] = True
         img[mask] = img[mask] * (1 - ALPHA) + np.array(rgb) * ALPHA
     _write_png(out, img.astype(np.uint8))

@@ -1,0 +1,88 @@
+"""The every-cell block (issue 8): the generated netlist places every cell at least twice; through the flow
+(make block: OpenROAD-flow-scripts sky130hd, >= 50 % utilisation, default iteration limit, post-route
+antenna repair on) it routes with 0 DRT violations, CTS sees only the real clock, and the merged GDS is
+clean in Magic and the KLayout deck and matches the routed netlist in netgen. Damage: a cell dropped
+from the netlist, a flow default overridden, a short drawn on the routed block (LVS must fail)."""
+import re
+
+import klayout.db as db
+import pytest
+
+from exs import paths, tools
+from exs.block import flow, netlist, signoff
+
+pytestmark = pytest.mark.skipif(bool(tools.check_all()), reason="toolchain or PDK missing")
+
+
+@pytest.fixture(scope="module")
+def routed(built, tmp_path_factory):
+    """One flow run and its sign-off, shared by the tests of this module."""
+    work = tmp_path_factory.mktemp("block")
+    m = flow.run(work)
+    s = signoff.check(flow.results(work) / "6_final.gds", flow.results(work) / "6_final.odb", flow.TOP, work / "signoff")
+    return work, m, s
+
+
+def test_netlist_places_every_cell_twice():
+    v = netlist.generate()
+    assert netlist.missing(v) == []
+    counts = netlist.counts(v)
+    assert counts[netlist.FLOP] >= 2 * netlist.BITS
+    cell = "exs_hd__dotg_oee_1"
+    damaged = "\n".join(l for l in v.splitlines() if not l.startswith(f"  {cell} "))
+    assert netlist.missing(damaged) == [cell]
+
+
+def test_flow_keeps_its_defaults(tmp_path):
+    text = flow.CONFIG.read_text()
+    assert not [v for v in flow.DEFAULTS_KEPT if v in text]
+    with pytest.raises(tools.ToolError, match="DETAILED_ROUTE_END_ITERATION"):
+        flow.run(tmp_path, extra={"DETAILED_ROUTE_END_ITERATION": "5"})
+
+
+def test_problems_catch_each_shortfall():
+    good = {"drt_final": 0, "drc_report_items": 0, "utilization_pct": 55, "cts_clock_nets": ["clk"], "antenna_checks": [0, 0],
+            "final_missing": []}
+    assert flow.problems(good) == []
+    for key, bad in (("drt_final", 3), ("utilization_pct", 40), ("cts_clock_nets", ["clk", "g1_2"]),
+                     ("antenna_checks", []), ("antenna_checks", [2]),
+                     ("final_missing", ["exs_hd__pg_2"])):
+        assert flow.problems(good | {key: bad}), key
+
+
+def test_block_routes_clean(routed):
+    _, m, _ = routed
+    assert flow.problems(m) == [], m
+
+
+def test_block_signs_off(routed):
+    _, _, s = routed
+    assert s["magic"]["total"] == 0, s["magic"]
+    assert s["klayout"]["total"] == 0, s["klayout"]
+    assert s["lvs"]["pass"], s["lvs"]["reasons"]
+    assert s["lvs"]["nets"][0] == s["lvs"]["nets"][1] > 4 * netlist.BITS
+    assert s["lvs"]["instances"][0] == s["lvs"]["instances"][1] >= sum(netlist.counts(netlist.generate()).values())
+
+
+def test_a_short_on_the_routed_block_fails_lvs(routed, tmp_path):
+    """A met1 bar across the middle of the core, over three row heights: it joins a VGND and a VPWR rail."""
+    work, _, s = routed
+    gds = flow.results(work) / "6_final.gds"
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(flow.TOP)
+    bb = top.bbox()
+    x, y = bb.center().x, bb.center().y
+    top.shapes(ly.layer(68, 20)).insert(db.Box(x, y - 4080, x + 140, y + 4080))
+    bad = tmp_path / "short.gds"
+    ly.write(str(bad))
+    r = signoff.lvs_check(bad, work / "signoff" / "routed_pwr.v", flow.TOP, tmp_path / "lvs")
+    assert not r["pass"] and r["reasons"], r
+
+
+def test_readme_snippet_is_the_config():
+    """The README's flow snippet is exs/block/config.mk, the file CI runs."""
+    readme = (paths.ROOT / "README.md").read_text()
+    block = re.search(r"```make\n# exs/block/config.mk\n(.*?)```", readme, re.S)
+    assert block, "README has no exs/block/config.mk snippet"
+    assert block.group(1) == flow.CONFIG.read_text()

@@ -143,14 +143,35 @@ slower) and the KLU solver (11-30 % less ngspice time than the default solver, o
 
 ## Using the library in OpenROAD-flow-scripts next to hd
 
+This is the configuration CI runs (`make block`, `tests/test_block.py` checks that this snippet equals
+the file); a design of your own keeps the `ADDITIONAL_*` lines with `EXS_ROOT` set to this checkout:
+
 ```make
-# config.mk of a sky130hd design
-export ADDITIONAL_LEFS = $(EXS)/lef/exs_hd.lef
-export ADDITIONAL_LIBS = $(EXS)/lib/exs_hd__tt_025C_1v80.lib
-export ADDITIONAL_GDS  = $(EXS)/build/gds/exs_hd__pg_1.gds $(EXS)/build/gds/exs_hd__xor2_1.gds ...
+# exs/block/config.mk
+# OpenROAD-flow-scripts config of the every-cell block (issue 8); run by python -m exs.block.flow, which sets
+# EXS_ROOT (the repo) and EXS_BLOCK_V (the generated netlist).  Never put comments on variable lines.
+export PLATFORM = sky130hd
+export DESIGN_NAME = exs_block
+export DESIGN_NICKNAME = exs_block
+export SYNTH_NETLIST_FILES = $(EXS_BLOCK_V)
+export VERILOG_FILES = $(EXS_BLOCK_V)
+export SDC_FILE = $(EXS_ROOT)/exs/block/constraint.sdc
+export ADDITIONAL_LEFS = $(EXS_ROOT)/lef/exs_hd.lef
+export ADDITIONAL_LIBS = $(EXS_ROOT)/lib/exs_hd__tt_025C_1v80.lib
+export ADDITIONAL_GDS = $(sort $(wildcard $(EXS_ROOT)/build/gds/exs_hd__*.gds))
+export CORE_UTILIZATION = 55
+export PLACE_DENSITY = 0.70
+export DONT_BUFFER_PORTS = 1
+export PRE_FLOORPLAN_TCL = $(EXS_ROOT)/exs/block/keep.tcl
+export POST_PDN_TCL = $(EXS_ROOT)/exs/block/connect.tcl
+export PRE_CTS_TCL = $(EXS_ROOT)/exs/block/release.tcl
+export POST_CTS_TCL = $(EXS_ROOT)/exs/block/keep.tcl
 ```
 
-`$(EXS)` is this checkout after `make`. The GDS files are rebuilt by `make`, never committed. Our
+`keep.tcl` keeps every instance of ours as generated (the resizer may neither remove nor resize it),
+`connect.tcl` connects the supplies of kept cells after the power grid (global_connect skips them),
+`release.tcl` frees them for clock-tree synthesis, which reconnects the domino CLK pins.
+`$(EXS_ROOT)` is this checkout after `make`. The GDS files are rebuilt by `make`, never committed. Our
 cells carry footprints of their own (`exs_hd__pg`, `exs_hd__xor2`, ...), so the resizer never swaps
 them for kit cells; put them in `DONT_USE_CELLS` if synthesis must not pick them. For multi-corner
 timing give `lib/exs_hd__ss_n40C_1v60.lib` / `lib/exs_hd__ss_125C_1v60.lib` beside the kit's
