@@ -90,3 +90,8 @@ clean:
 # the every-cell block through OpenROAD-flow-scripts and sign-off (exs/block/): reports/block.md
 block: cells lef
 	$(PY) -m exs.block
+
+# ORFS sky130hd synthesis of exs/synth/arith.v with our libraries as the README's snippet adds them: reports/synth.md
+.PHONY: synth
+synth: $(STAMP)
+	$(PY) -m exs.synth
