@@ -9,12 +9,13 @@ import time
 from .. import paths, picture, tools
 from . import flow, netlist, signoff
 
-# the routed block's picture: wells, li1 and metals 1-4, at 8 px/um
+# the routed block's picture: nwell, li1 and metals 1-4, at 12 px/um
 STYLE = [((64, 20), (225, 225, 190)), ((67, 20), (170, 150, 235)), ((68, 20), (60, 130, 220)),
          ((69, 20), (230, 120, 40)), ((70, 20), (60, 180, 90)), ((71, 20), (200, 60, 160))]
 
 
-def report(m: dict, s: dict, counts: dict) -> str:
+def report(m: dict, s: dict) -> str:
+    counts = m["final_cells"]
     ours = {c: n for c, n in sorted(counts.items()) if c.startswith("exs_hd__")}
     kit = {c: n for c, n in sorted(counts.items()) if not c.startswith("exs_hd__")}
     rows = "\n".join(f"| `{c}` | {n} |" for c, n in ours.items())
@@ -28,9 +29,9 @@ limit and post-route antenna repair), then Magic, KLayout and netgen on the merg
 
 | figure | value |
 |---|---|
-| our instances (every cell at least twice) | {sum(ours.values())} of {len(ours)} cells |
-| kit instances in the netlist | {', '.join(f'{c.split("__")[1]} x{n}' for c, n in kit.items())} |
-| core utilisation after the flow | {m['utilization_pct']} % ({m['design_area_um2']} um2 of {m['core_area_um2']} um2) |
+| our instances in the routed netlist (every cell at least twice) | {sum(ours.values())} of {len(ours)} cells |
+| kit instances in the routed netlist (flops at the ports, CTS's clock tree) | {', '.join(f'{c.split("__")[1]} x{n}' for c, n in kit.items())} |
+| core utilisation after the flow | {m['utilization_pct']} % ({m['design_area_um2']} um2 of {m['core_area_um2']:.0f} um2 core) |
 | detailed-routing violations by iteration | {', '.join(map(str, m['drt_iterations']))} |
 | post-route antenna checks (net violations) | {', '.join(map(str, m['antenna_checks']))} |
 | nets CTS treated as clocks | {', '.join(m['cts_clock_nets'])} |
@@ -64,8 +65,8 @@ def main(argv: list[str]) -> int:
     bad = flow.problems(m) + ([] if s["clean"] else [f"sign-off: Magic {s['magic']['total']}, KLayout "
                                                        f"{s['klayout']['total']}, LVS {s['lvs']['reasons']}"])
     if "--no-report" not in argv:
-        (paths.REPORTS / "block.md").write_text(report(m, s, netlist.counts(verilog)))
-        picture.render(flow.results(work) / "6_final.gds", flow.TOP, paths.REPORTS / "exs_block.png", 8, STYLE)
+        (paths.REPORTS / "block.md").write_text(report(m, s))
+        picture.render(flow.results(work) / "6_final.gds", flow.TOP, paths.REPORTS / "exs_block.png", 12, STYLE)
     print(f"block: {'clean' if not bad else 'FAILED'} ({time.monotonic() - t0:.0f} s)")
     for b in bad:
         print(f"  {b}", file=sys.stderr)

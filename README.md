@@ -207,6 +207,24 @@ export POST_CTS_TCL = $(EXS_ROOT)/exs/block/keep.tcl
 `connect.tcl` connects the supplies of kept cells after the power grid (global_connect skips them),
 `release.tcl` frees them for clock-tree synthesis, which reconnects the domino CLK pins.
 
+`make block` (`python -m exs.block`, in CI through `tests/test_block.py`) generates the netlist (a 9-bit
+Kogge-Stone adder: kit flops at the ports, pg cells, a tree of every dot form, sum cells, two parity
+trees of every XOR/XNOR; every cell at least twice, the domino CLK pins on the clock `clk`, buffered by
+CTS), runs the flow and signs the merged GDS off: Magic drc(full) and the kit KLayout deck (feol, beol,
+offgrid; the flow's IO pin shapes copied to drawing first), Magic extraction and netgen LVS against the
+routed netlist (kit spice for hd cells, `cdl/` for ours). It fails on any DRT violation at the flow's
+default iteration limit, utilisation < 50 %, a CTS clock net other than `clk`, a post-route antenna
+violation, a cell of ours with fewer than two instances after the flow, or any sign-off error. Measured
+in `reports/block.md` (63 % utilisation, 0 DRT violations after 4 iterations, 0 / 0 / match, about 2 min on
+2 cores). `make pinaccess` (`tests/test_pin_access.py`) places every cell in N and FS rows at all 170 x
+offsets against the flow's track patterns and fails on any pin to which OpenROAD's `pin_access` finds no
+access point.
+
+![the routed every-cell block](reports/exs_block.png)
+
+*The routed block (`reports/exs_block.png`, rendered by `make block`): nwell (tan), li1 (violet), met1
+(blue), met2 (orange), met3 (green), met4 (magenta).*
+
 ## The views
 
 - `lef/exs_hd.lef` (`exs/lef.py`): read off the layout. SIZE from the 81/4 box, CLASS CORE, SITE
