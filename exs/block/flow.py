@@ -51,7 +51,9 @@ def run(work: Path | None = None, verilog: str | None = None, extra: dict | None
     args = [f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={(work / 'flow').resolve()}", f"EXS_ROOT={paths.ROOT}",
             f"EXS_BLOCK_V={v.resolve()}", f"NUM_CORES={cores()}"] + [f"{k}={val}" for k, val in (extra or {}).items()]
     t0 = time.monotonic()
-    tools.run(["make", "-C", str(flow_home()), *args], work, "flow.log", timeout=3600)
+    # the flow's make must run serially (ORFS fails under -j): no jobserver flags from a calling make
+    tools.run(["make", "-C", str(flow_home()), *args], work, "flow.log", timeout=3600,
+              env={"MAKEFLAGS": "", "MFLAGS": "", "MAKELEVEL": ""})
     m = measure(work)
     m["seconds"] = round(time.monotonic() - t0)
     m["cores"] = cores()

@@ -1,6 +1,6 @@
 # The every-cell block (`make block`, issue 8)
 
-Measured by `python -m exs.block` (2 cores, 117 s for the flow): the generated
+Measured by `python -m exs.block` (2 cores, 95 s for the flow): the generated
 9-bit Kogge-Stone netlist (`exs/block/netlist.py`) through OpenROAD-flow-scripts sky130hd with
 `exs/block/config.mk` (hd rows, kit taps and power grid, the flow's default detailed-routing iteration
 limit and post-route antenna repair), then Magic, KLayout and netgen on the merged GDS.
