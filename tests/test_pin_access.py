@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from exs import lef, tools
+from exs import lef, rules, tools
 from exs.block import pinaccess
 from conftest import CELLS
 
@@ -57,3 +57,21 @@ def test_a_boxed_in_pin_fails(tmp_path):
     bad.write_text(_box_in(lef.REPO_LEF.read_text(), cell, pin))
     r = pinaccess.run([cell], bad, tmp_path / "run")
     assert any(p.startswith(f"DRT-0073 {cell}.{pin} ") for p in r.problems), r.problems
+
+
+def test_the_reported_gpre_u_fails(tmp_path):
+    """Issue 8's case: exs_hd__dot_oee_1's GPRE as it was, li1 only inside the PPRE met1 U and the fg bar
+    (its met1 pad taken out of the LEF), must give DRT-0073 on GPRE; the library's own model passes it."""
+    cell, text = "exs_hd__dot_oee_1", lef.REPO_LEF.read_text()
+    i, j = text.index(f"MACRO {cell}\n"), text.index(f"END {cell}\n")
+    m = text[i:j]
+    pin = m[m.index("  PIN GPRE\n"):m.index("  END GPRE\n")]
+    assert "LAYER met1" in pin, "GPRE has no met1 pad: the fix of issue 8 is gone"
+    old = re.sub(r"      LAYER met1 ;\n(        RECT [^\n]*\n)+", "", pin)
+    bad = tmp_path / "gpre_u.lef"
+    bad.write_text(text[:i] + m.replace(pin, old) + text[j:])
+    macro = lef.parse(bad.read_text(), lef.db_unit())[cell]
+    assert "met1" not in macro.pins["GPRE"].ports
+    assert lef.check_reachable(macro, rules.load()) == []
+    r = pinaccess.run([cell], bad, tmp_path / "run")
+    assert r.problems and all(p.startswith(f"DRT-0073 {cell}.GPRE ") for p in r.problems), r.problems
