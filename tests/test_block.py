@@ -44,8 +44,9 @@ def test_problems_catch_each_shortfall():
     good = {"drt_final": 0, "drc_report_items": 0, "utilization_pct": 55, "cts_clock_nets": ["clk"], "antenna_checks": [0, 0],
             "final_missing": []}
     assert flow.problems(good) == []
+    assert flow.problems(good | {"antenna_checks": [3, 0]}) == []       # found, then repaired
     for key, bad in (("drt_final", 3), ("utilization_pct", 40), ("cts_clock_nets", ["clk", "g1_2"]),
-                     ("antenna_checks", []), ("antenna_checks", [2]),
+                     ("antenna_checks", []), ("antenna_checks", [2]), ("antenna_checks", [0, 2]),
                      ("final_missing", ["exs_hd__pg_2"])):
         assert flow.problems(good | {key: bad}), key
 

@@ -93,6 +93,6 @@ def problems(m: dict, min_util: int = 50) -> list[str]:
         out.append(f"CTS treats {sorted(set(m['cts_clock_nets']) - CLOCKS) or 'no net'} as clock nets (only {sorted(CLOCKS)})")
     if m["final_missing"]:
         out.append(f"the routed netlist holds fewer than two of {m['final_missing']}")
-    if not m["antenna_checks"] or any(m["antenna_checks"]):
+    if not m["antenna_checks"] or m["antenna_checks"][-1]:       # the repair may fix what the first check finds
         out.append(f"post-route antenna check: {m['antenna_checks'] or 'did not run'}")
     return out
