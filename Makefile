@@ -79,6 +79,11 @@ report: $(STAMP)
 figures: $(STAMP)
 	$(PY) -m exs.figures
 
+# OpenROAD's pin access on every cell, N and FS, every track phase (exs/block/pinaccess.py)
+.PHONY: pinaccess block
+pinaccess: lef
+	$(PY) -m exs.block.pinaccess
+
 check: $(STAMP)
 	$(PYTEST) --durations=25 tests
 
@@ -86,6 +91,10 @@ test: check
 
 clean:
 	rm -rf build
+
+# the every-cell block through OpenROAD-flow-scripts and sign-off (exs/block/): reports/block.md
+block: cells lef
+	$(PY) -m exs.block
 
 # ORFS sky130hd synthesis of exs/synth/arith.v with our libraries as the README's snippet adds them: reports/synth.md
 .PHONY: synth

@@ -190,6 +190,56 @@ multi-corner timing give `lib/exs_hd__ss_n40C_1v60.lib` / `lib/exs_hd__ss_125C_1
 `ss_n40C_1v60` / `ss_100C_1v60` (the kit has no ss 125 C Liberty). The synthesis blackbox is
 `verilog/exs_hd.blackbox.v`; functional models are `verilog/<cell>.v`.
 
+### The every-cell block (`make block`)
+
+CI takes a generated block of every cell through the flow with this configuration (`tests/test_block.py`
+checks that this snippet equals `exs/block/config.mk`; `EXS_ROOT` is this checkout, `EXS_BLOCK_V` the
+netlist `python -m exs.block.netlist` writes):
+
+```make
+# exs/block/config.mk
+# OpenROAD-flow-scripts config of the every-cell block (issue 8); run by python -m exs.block.flow, which sets
+# EXS_ROOT (the repo) and EXS_BLOCK_V (the generated netlist).  Never put comments on variable lines.
+export PLATFORM = sky130hd
+export DESIGN_NAME = exs_block
+export DESIGN_NICKNAME = exs_block
+export SYNTH_NETLIST_FILES = $(EXS_BLOCK_V)
+export VERILOG_FILES = $(EXS_BLOCK_V)
+export SDC_FILE = $(EXS_ROOT)/exs/block/constraint.sdc
+export ADDITIONAL_LEFS = $(EXS_ROOT)/lef/exs_hd.lef
+export ADDITIONAL_LIBS = $(EXS_ROOT)/lib/exs_hd__tt_025C_1v80.lib
+export ADDITIONAL_GDS = $(sort $(wildcard $(EXS_ROOT)/build/gds/exs_hd__*.gds))
+export CORE_UTILIZATION = 55
+export PLACE_DENSITY = 0.70
+export DONT_BUFFER_PORTS = 1
+export PRE_FLOORPLAN_TCL = $(EXS_ROOT)/exs/block/keep.tcl
+export POST_PDN_TCL = $(EXS_ROOT)/exs/block/connect.tcl
+export PRE_CTS_TCL = $(EXS_ROOT)/exs/block/release.tcl
+export POST_CTS_TCL = $(EXS_ROOT)/exs/block/keep.tcl
+```
+
+`keep.tcl` keeps every instance of ours as generated (the resizer may neither remove nor resize it),
+`connect.tcl` connects the supplies of kept cells after the power grid (global_connect skips them),
+`release.tcl` frees them for clock-tree synthesis, which reconnects the domino CLK pins.
+
+`make block` (`python -m exs.block`, in CI through `tests/test_block.py`) generates the netlist (a 9-bit
+Kogge-Stone adder: kit flops at the ports, pg cells, a tree of every dot form, sum cells, two parity
+trees of every XOR/XNOR; every cell at least twice, the domino CLK pins on the clock `clk`, buffered by
+CTS), runs the flow and signs the merged GDS off: Magic drc(full) and the kit KLayout deck (feol, beol,
+offgrid; the flow's IO pin shapes copied to drawing first), Magic extraction and netgen LVS against the
+routed netlist (kit spice for hd cells, `cdl/` for ours). It fails on any DRT violation at the flow's
+default iteration limit, utilisation < 50 %, a CTS clock net other than `clk`, a post-route antenna
+violation, a cell of ours with fewer than two instances after the flow, or any sign-off error. Measured
+in `reports/block.md` (63 % utilisation, 0 DRT violations after 4 iterations, 0 / 0 / match, about 2 min on
+2 cores). `make pinaccess` (`tests/test_pin_access.py`) places every cell in N and FS rows at all 170 x
+offsets against the flow's track patterns and fails on any pin to which OpenROAD's `pin_access` finds no
+access point.
+
+![the routed every-cell block](reports/exs_block.png)
+
+*The routed block (`reports/exs_block.png`, rendered by `make block`): nwell (tan), li1 (violet), met1
+(blue), met2 (orange), met3 (green), met4 (magenta).*
+
 ## The views
 
 - `lef/exs_hd.lef` (`exs/lef.py`): read off the layout. SIZE from the 81/4 box, CLASS CORE, SITE
