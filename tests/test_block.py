@@ -11,8 +11,6 @@ import pytest
 from exs import paths, tools
 from exs.block import flow, netlist, signoff
 
-pytestmark = pytest.mark.skipif(bool(tools.check_all()), reason="toolchain or PDK missing")
-
 
 @pytest.fixture(scope="module")
 def routed(built, tmp_path_factory):

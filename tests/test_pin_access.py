@@ -5,11 +5,9 @@ import re
 
 import pytest
 
-from exs import lef, rules, tools
+from exs import lef, rules
 from exs.block import pinaccess
 from conftest import CELLS
-
-pytestmark = pytest.mark.skipif(bool(tools.check_all()), reason="toolchain or PDK missing")
 
 
 def test_every_pin_has_access_points(tmp_path):
