@@ -7,7 +7,7 @@ STAMP := $(VENV)/.installed
 CELLS := $(basename $(notdir $(wildcard cells/exs_hd__*.toml)))
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv cells views lef blackbox kitxor lib calibrate compare compare-dot margins drc lvs sim corners report check test clean
+.PHONY: all venv cells views lef blackbox kitxor lib calibrate compare compare-dot margins drc lvs sim corners order report check test clean
 
 all: cells views lib
 
@@ -68,11 +68,16 @@ corners: cells
 	$(PY) -m exs.liberty --corners extra
 	$(PY) -m exs.margin --corners all
 
+# the order search on every cell's hand CDL: reports/density.md (sites drawn, search bounds, hd's)
+order: $(STAMP)
+	$(PY) -m exs.order --report
+
 # reports/cells.md from the results of the checks (runs them first)
 report: $(STAMP)
 	$(PYTEST) -m "drc or lvs or sim" tests/test_proof.py
 	$(PY) -m exs.report exs_hd__pg_1 exs_hd__pg_2
 	$(PY) -m exs.drive pg xor2 xnor2 sum
+	$(PY) -m exs.order --report
 
 check: $(STAMP)
 	$(PYTEST) --durations=25 tests

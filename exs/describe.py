@@ -3,6 +3,11 @@
 A description is a stick diagram: stacks of shared diffusion (gate nets, and the net of every
 source/drain slot in the nfet and pfet rows), then routes on li1/met1 between named points, and
 pins at hd track crossings. Slots and gates are numbered left to right across the whole cell.
+
+Dense forms: wn/wp may give one width per gate (a notched strip); a slot written net<k or net>k keeps
+only its k lowest or highest licons so li1 can run over the rest of the transistor; with li5 = "auto"
+gate contacts may be offset from their gates ('pad', a poly jog along the contact row), their li1 takes
+li.5 on whichever pair of sides is narrower, and gates are placed by their contacts' real extents.
 """
 import re
 import tomllib
@@ -14,6 +19,7 @@ from . import dynamic, paths
 POWER = {"n": "VGND", "p": "VPWR"}
 CELL_NAME = re.compile(r"^exs_hd__[a-z][a-z0-9]*(?:_[a-z][a-z0-9]*)*_[0-9]+$")   # function words, then the drive
 NUM = r"\d+(?:\.\d+)?"
+SLOT = re.compile(r"^(?P<net>[A-Za-z_][A-Za-z0-9_]*)(?:(?P<keep>[<>])(?P<k>\d+))?$")
 # s3.n / s3.p (a slot's contact strap), g2 (a gate's contact), or X@Y where X is a slot, gate or track
 # with an optional offset (g3+0.42), or a number; all in um
 POINT = re.compile(rf"^(?:(?P<slot>s\d+)\.(?P<row>[np])|(?P<gate>g\d+)|"
@@ -29,9 +35,11 @@ class Stack:
     gates: list[str]
     n: list[str]          # slot nets, nfet row; '_x' marks an uncontacted internal node; [] = no nfets
     p: list[str]          # the same for the pfet row ([] = no pfets: a one-row stack)
-    wn: float | None
-    wp: float | None
+    wn: list[float] | None   # per gate; a stack of mixed widths has a notched diffusion strip
+    wp: list[float] | None
     space: list[float]    # extra room (um) on each slot's gate side (inner slots: on the left), beyond the minimum
+    pad: list[float] = field(default_factory=list)   # per gate: its contact's x offset from the gate (poly jog)
+    keep: dict = field(default_factory=dict)   # (row, slot) -> ('<' or '>', k): only the k lowest/highest licons
 
 
 @dataclass
@@ -53,6 +61,9 @@ class Cell:
     sites: int | None = None
     bare: list[int] = field(default_factory=list)   # gates without a contact (joined by a poly route)
     form: str = "static"  # static, or the dynamic form whose input discipline the cell needs (exs.dynamic)
+    li5: str = "sides"    # li1 over gate contacts: li.5 on the left/right sides, or "auto": on whichever
+                          # pair of sides is narrower, with gates placed by their contacts' real extents
+    tall: list[int] = field(default_factory=list)   # gates whose contact li1 takes li.5 top and bottom anyway
 
 
 def _need(d: dict, key: str, where: str):
@@ -62,19 +73,43 @@ def _need(d: dict, key: str, where: str):
 
 
 def _stack(d: dict, where: str) -> Stack:
-    gates, n, p = (_need(d, k, where) for k in ("gates", "n", "p"))
+    gates, n, p = (list(_need(d, k, where)) for k in ("gates", "n", "p"))
     if not gates or not (n or p) or any(row and len(row) != len(gates) + 1 for row in (n, p)):
         raise DescriptionError(f"{where}: needs k gates and k+1 slots in each row (or [] for a row without "
                                f"devices), got {len(gates)} gates, {len(n)} n slots, {len(p)} p slots")
-    for row in (n, p):
+    keep = {}
+    for name, row in (("n", n), ("p", p)):
+        for j, net in enumerate(row):
+            m = SLOT.match(net) if isinstance(net, str) else None
+            if not m:
+                raise DescriptionError(f"{where}: bad slot {net!r} (a net, '_x' uncontacted, or net<k / net>k: "
+                                       f"only the k lowest / highest licons, so li1 can pass over the rest)")
+            if m["keep"]:
+                if net.startswith("_") or int(m["k"]) < 1:
+                    raise DescriptionError(f"{where}: {net!r}: keep at least one licon of a contacted slot")
+                keep[(name, j)] = (m["keep"], int(m["k"]))
+            row[j] = m["net"]
         if row and (row[0].startswith("_") or row[-1].startswith("_")):
             raise DescriptionError(f"{where}: the end slots of a stack must be contacted")
     space = d.get("space", [0.0] * (len(gates) + 1))
     if not isinstance(space, list) or len(space) != len(gates) + 1:
         raise DescriptionError(f"{where}: 'space' needs one value per slot")
-    wn = _number(_need(d, "wn", where), f"{where} wn") if n else None
-    wp = _number(_need(d, "wp", where), f"{where} wp") if p else None
-    return Stack(gates, n, p, wn, wp, [_number(s, f"{where} space") for s in space])
+    wn = _widths(_need(d, "wn", where), len(gates), f"{where} wn") if n else None
+    wp = _widths(_need(d, "wp", where), len(gates), f"{where} wp") if p else None
+    pad = d.get("pad", [0.0] * len(gates))
+    if not isinstance(pad, list) or len(pad) != len(gates):
+        raise DescriptionError(f"{where}: 'pad' needs one offset per gate")
+    return Stack(gates, n, p, wn, wp, [_number(s, f"{where} space") for s in space],
+                 [_number(x, f"{where} pad") for x in pad], keep)
+
+
+def _widths(v, k: int, where: str) -> list[float]:
+    """One width for the whole row, or one per gate."""
+    if isinstance(v, list):
+        if len(v) != k:
+            raise DescriptionError(f"{where}: one width per gate ({k}), got {len(v)}")
+        return [_number(x, where) for x in v]
+    return [_number(v, where)] * k
 
 
 def _number(v, where: str) -> float:
@@ -108,14 +143,19 @@ def parse(text: str, source: str) -> Cell:
     routes = [_route(r, f"{source} route {i}") for i, r in enumerate(d.get("route", []))]
     cell = Cell(name, list(_need(d, "inputs", source)), list(_need(d, "outputs", source)),
                 stacks, routes, dict(_need(d, "pins", source)), d.get("sites"), d.get("bare", []),
-                d.get("form", "static"))
+                d.get("form", "static"), d.get("li5", "sides"), d.get("tall", []))
+    if cell.li5 not in ("sides", "auto"):
+        raise DescriptionError(f"{source}: li5 must be 'sides' or 'auto', not {cell.li5!r}")
+    if cell.li5 == "sides" and any(x for s in stacks for x in s.pad):
+        raise DescriptionError(f"{source}: contact offsets ('pad') need li5 = \"auto\"")
     try:
         dynamic.check_pins(cell.form, tuple(cell.inputs))
     except dynamic.FormError as e:
         raise DescriptionError(f"{source}: {e}") from None
     n_gates = sum(len(s.gates) for s in stacks)
-    if not all(isinstance(g, int) and 0 <= g < n_gates for g in cell.bare):
-        raise DescriptionError(f"{source}: 'bare' lists gate indices 0..{n_gates - 1}, got {cell.bare}")
+    for key in ("bare", "tall"):
+        if not all(isinstance(g, int) and 0 <= g < n_gates for g in getattr(cell, key)):
+            raise DescriptionError(f"{source}: '{key}' lists gate indices 0..{n_gates - 1}, got {getattr(cell, key)}")
     _check_nets(cell, source)
     return cell
 

@@ -19,18 +19,30 @@ class Placed:
     slot_net: list         # per slot: {'n': net, 'p': net}
     gate_net: list
     width: int
+    pad_x: list            # per gate: x of its contact (gate x + the description's offset)
+
+
+def gate_widths(st) -> dict:
+    """Per row that has devices: the width (um) of each gate's device."""
+    return {r: (st.wn if r == "n" else st.wp) for r in ("n", "p") if getattr(st, r)}
 
 
 def place(cell: Cell, R: Rules) -> Placed:
     """Walk the stacks left to right at the rule-minimum pitch (plus each slot's stated extra room).
     Gates stay in x order; diffusion keeps difftap.3 only from diffusion of its own row, so a one-row
-    stack may start over the other row's last stack."""
+    stack may start over the other row's last stack. Two neighbouring gates of different widths in a
+    row (a notched strip) stand poly.4 + poly.7 apart: the wider device's diffusion reaches poly.7 past
+    its gate and stops poly.4 short of the narrower gate. With li5 = "auto" each gate also keeps poly.2
+    between its poly in the contact row (line, contact pad and jog to an offset contact) and every
+    earlier gate's of another net; otherwise contacted gates keep the fixed pad pitch."""
     L, lc = R.t("gate_l"), R.r("licon.1")
     to_gate = lc // 2 + R.r("licon.11a") + L // 2          # contacted slot centre -> gate centre
     pad_pitch = max(lc + 2 * R.r("licon.8") + R.r("poly.2"), lc + 2 * R.r("li.5") + R.r("li.3"))
     one_pad = lc // 2 + R.r("licon.8") + R.r("poly.2") + L // 2     # a contacted gate beside a bare one
+    notch = L + R.r("poly.4") + R.r("poly.7")                 # gate to gate across a width step
     end = lc // 2 + R.r("licon.5a")                           # end slot centre -> diffusion edge
-    slot_x, gate_x, slot_net, gate_net = [], [], [], []
+    slot_x, gate_x, slot_net, gate_net, pad_x = [], [], [], [], []
+    spans = []                                                # per gate: poly x extent in the contact row
     right = {"n": R.t("diff_edge") - R.r("difftap.3"), "p": R.t("diff_edge") - R.r("difftap.3")}
 
     def gate_gap(k_new: int) -> int:
@@ -38,35 +50,77 @@ def place(cell: Cell, R: Rules) -> Placed:
         pads = (k_new - 1 not in cell.bare) + (k_new not in cell.bare)
         return max(L + R.r("poly.2"), (0, one_pad, pad_pitch)[pads])
 
+    def span(k: int, dx: int) -> tuple[int, int]:
+        """Poly extent in the contact row of gate k relative to its x: the line, and the pad if contacted."""
+        if k in cell.bare:
+            return -L // 2, L // 2
+        h = lc // 2 + R.r("licon.8")
+        return min(-L // 2, dx - h), max(L // 2, dx + h)
+
+    def clear_of_earlier(gx: int, k: int, net: str, dx: int) -> int:
+        """The least x >= gx at which gate k's contact-row poly keeps poly.2 from every earlier gate's
+        (of the same net it may instead touch them)."""
+        lo = span(k, dx)[0]
+        for _ in range(len(spans) + 1):
+            moved = False
+            for (a, b), other in zip(spans, gate_net):
+                gap = gx + lo - b
+                if 0 < gap < R.r("poly.2") or (gap <= 0 and other != net and gx + span(k, dx)[1] > a):
+                    gx, moved = b + R.r("poly.2") - lo, True
+            if not moved:
+                return gx
+        return gx
+
     for st in cell.stacks:
         rows = [r for r in ("n", "p") if getattr(st, r)]
+        ws = gate_widths(st)
         x = max(right[r] for r in rows) + R.r("difftap.3") + end
         if gate_x:
-            x = max(x, gate_x[-1] + gate_gap(len(gate_x)) - to_gate)
+            x = max(x, gate_x[-1] + (gate_gap(len(gate_x)) if cell.li5 == "sides" else L + R.r("poly.2")) - to_gate)
         for k, g in enumerate(st.gates):
             slot_x.append(x)
             slot_net.append({r: getattr(st, r)[k] if getattr(st, r) else None for r in ("n", "p")})
             contacted = any(not getattr(st, r)[k].startswith("_") for r in rows)
+            dx = R.um(st.pad[k])
             if k == 0:
                 gx = x + to_gate + R.um(st.space[0])
             else:
-                least = max(2 * to_gate if contacted else L + R.r("poly.2"), gate_gap(len(gate_x)))
+                least = 2 * to_gate if contacted else L + R.r("poly.2")
+                if any(w[k] != w[k - 1] for w in ws.values()):
+                    least = max(least, notch)
+                if cell.li5 == "sides":
+                    least = max(least, gate_gap(len(gate_x)))
                 gx = gate_x[-1] + least + R.um(st.space[k])
-                slot_x[-1] = gx - least // 2       # extra room goes between the slot and the gate on its left
+                slot_x[-1] = (gx - least // 2) // R.grid * R.grid   # extra room: between the slot and its left gate
+            if cell.li5 == "auto":
+                moved = clear_of_earlier(gx, len(gate_x), g, dx)
+                if k == 0:
+                    slot_x[-1] += moved - gx
+                else:
+                    slot_x[-1] = (gate_x[-1] + moved) // 2 // R.grid * R.grid
+                gx = moved
             gate_x.append(gx)
             gate_net.append(g)
+            pad_x.append(gx + dx)
+            lo, hi = span(len(gate_x) - 1, dx)
+            spans.append((gx + lo, gx + hi))
         x = gate_x[-1] + to_gate + R.um(st.space[-1])
         slot_x.append(x)
         slot_net.append({r: getattr(st, r)[-1] if getattr(st, r) else None for r in ("n", "p")})
         for r in rows:
             right[r] = x + end
     site = R.t("site")
-    width = -(-(max(right.values()) + R.t("diff_edge")) // site) * site
+    edge = max(right.values()) + R.t("diff_edge")
+    if cell.li5 == "auto":
+        if spans[0][0] < R.t("poly_edge"):
+            raise describe.DescriptionError(f"{cell.name}: the first gate's contact reaches past the left cell edge")
+        edge = max(edge, *(b + R.t("poly_edge") for _, b in spans))
+    width = -(-edge // site) * site
     if cell.sites is not None:
         if cell.sites * site < width:
             raise describe.DescriptionError(f"{cell.name}: needs {width // site} sites, description says {cell.sites}")
         width = cell.sites * site
-    return Placed(slot_x, gate_x, slot_net, gate_net, width)
+    return Placed(slot_x, gate_x, slot_net, gate_net, width, pad_x)
 
 
 class Drawer:
@@ -76,6 +130,33 @@ class Drawer:
         self.ly.dbu = R.dbu
         self.top = self.ly.create_cell(cell.name)
         self.pl = place(cell, R)
+        self.pad_li = self._pad_li()
+
+    def _pad_li(self) -> list:
+        """Per gate: the li1 box over its contact (x0, y0, x1, y1), or None for a bare gate. li.5's
+        enclosure goes on the left and right, or with li5 = "auto" on top and bottom where another
+        contact is too near in x for the wide form."""
+        R, pl = self.R, self.pl
+        lc, lx, y = R.r("licon.1"), R.r("li.5"), R.t("gate_contact_y")
+        xs = [x for i, x in enumerate(pl.pad_x) if i not in self.c.bare]
+        wide_pitch = lc + 2 * lx + R.r("li.3")
+        out = []
+        for i, x in enumerate(pl.pad_x):
+            if i in self.c.bare:
+                out.append(None)
+                continue
+            tall = i in self.c.tall or (self.c.li5 == "auto" and any(0 < abs(o - x) < wide_pitch for o in xs))
+            hx, hy = (lc // 2, lc // 2 + lx) if tall else (lc // 2 + lx, lc // 2)
+            out.append((x - hx, y - hy, x + hx, y + hy))
+        return out
+
+    def pad_clear(self, x: int) -> int:
+        """Half height of the tallest contact li1 within li.3 (in x) of a strap at slot x."""
+        R = self.R
+        lc = R.r("licon.1")
+        near = [y1 - R.t("gate_contact_y") for x0, _, x1, y1 in filter(None, self.pad_li)
+                if x0 - R.r("li.3") < x + lc // 2 and x - lc // 2 < x1 + R.r("li.3")]
+        return max(near, default=lc // 2)
 
     def box(self, layer, x0, y0, x1, y1):
         template.box(self.ly, self.top, self.R, layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
@@ -92,14 +173,15 @@ class Drawer:
         y1 = self.R.t("pdiff_y1")
         return y1 - w, y1
 
-    def strap_y(self, row, w, power):
+    def strap_y(self, row, w, power, x=None, keep=None):
         """Licon centres in a contacted slot, and the li1 strap over them: inside the diffusion by
-        licon.5c, and li.3 clear of the gate-contact row and (unless it is the power net) the rail."""
+        licon.5c, and li.3 clear of the gate contacts' li1 near slot x and (unless it is the power net) the rail."""
         R = self.R
         lc, sp, enc, lx = R.r("licon.1"), R.r("licon.2"), R.r("licon.5c"), R.r("li.5")
         y0, y1 = self.diff_y(row, w)
         lo, hi = y0 + enc, y1 - enc
-        pad = R.t("gate_contact_y") + (1 if row == "p" else -1) * (lc // 2 + R.r("li.3"))
+        half = lc // 2 if x is None else self.pad_clear(x)
+        pad = R.t("gate_contact_y") + (1 if row == "p" else -1) * (half + R.r("li.3"))
         rail = R.t("rail_li_half") + R.r("li.3")
         if row == "n":
             hi = min(hi, pad - lx)
@@ -108,17 +190,35 @@ class Drawer:
             lo = max(lo, pad + lx)
             hi = hi if power else min(hi, R.t("height") - rail - lx)
         n = (hi - lo + sp) // (lc + sp)
-        if n < 1:
+        if n < 1 or (keep and n < keep[1]):
             raise describe.DescriptionError(f"{self.c.name}: no room for a licon in the {row} row at W={w * R.dbu}")
-        span = n * lc + (n - 1) * sp
-        first = (lo + hi - span) // 2 + lc // 2
-        first -= first % R.grid
+        if keep:                       # only the k lowest or highest, packed there: li1 may run over the rest
+            n = keep[1]
+            span = n * lc + (n - 1) * sp
+            first = lo + lc // 2 if keep[0] == "<" else hi - span + lc // 2
+        else:
+            span = n * lc + (n - 1) * sp
+            first = (lo + hi - span) // 2 + lc // 2
+            first -= first % R.grid
         ys = [first + i * (lc + sp) for i in range(n)]
         return ys, ys[0] - lc // 2 - lx, ys[-1] + lc // 2 + lx
 
+    def notched(self, xs, gs, ws):
+        """x extent of each gate's diffusion in a strip: equal neighbours meet at their slot; at a width
+        step the wider reaches to poly.4 short of the narrower gate, the narrower to the wider gate."""
+        R = self.R
+        end, L = R.r("licon.1") // 2 + R.r("licon.5a"), R.t("gate_l")
+        out = []
+        for j in range(len(gs)):
+            x0 = xs[0] - end if j == 0 else (xs[j] if ws[j] == ws[j - 1] else
+                                            gs[j - 1] + L // 2 + (R.r("poly.4") if ws[j] > ws[j - 1] else 0))
+            x1 = xs[-1] + end if j == len(gs) - 1 else (xs[j + 1] if ws[j] == ws[j + 1] else
+                                                        gs[j + 1] - L // 2 - (R.r("poly.4") if ws[j] > ws[j + 1] else 0))
+            out.append((x0, x1))
+        return out
+
     def rows(self):
         R, pl = self.R, self.pl
-        end = R.r("licon.1") // 2 + R.r("licon.5a")
         L, lc = R.t("gate_l"), R.r("licon.1")
         gi = 0
         si = 0
@@ -126,19 +226,23 @@ class Drawer:
             k = len(st.gates)
             xs = pl.slot_x[si:si + k + 1]
             gs = pl.gate_x[gi:gi + k]
-            for row in (r for r in ("n", "p") if getattr(st, r)):
-                w = R.um(st.wn if row == "n" else st.wp)
-                if w < R.r("difftap.2"):
-                    raise describe.DescriptionError(f"{self.c.name}: transistor width {w * R.dbu} below difftap.2")
-                y0, y1 = self.diff_y(row, w)
-                if (row == "n" and y1 > R.t("ndiff_y1_max")) or (row == "p" and y0 < R.t("pdiff_y0_min")):
-                    raise describe.DescriptionError(f"{self.c.name}: {row} width {w * R.dbu} does not fit the row")
-                self.box("diff", xs[0] - end, y0, xs[-1] + end, y1)
+            for row, widths in gate_widths(st).items():
+                ws = [R.um(w) for w in widths]
+                for w in ws:
+                    if w < R.r("difftap.2"):
+                        raise describe.DescriptionError(f"{self.c.name}: transistor width {w * R.dbu} below difftap.2")
+                    y0, y1 = self.diff_y(row, w)
+                    if (row == "n" and y1 > R.t("ndiff_y1_max")) or (row == "p" and y0 < R.t("pdiff_y0_min")):
+                        raise describe.DescriptionError(f"{self.c.name}: {row} width {w * R.dbu} does not fit the row")
+                for j, (x0, x1) in enumerate(self.notched(xs, gs, ws)):
+                    y0, y1 = self.diff_y(row, ws[j])
+                    self.box("diff", x0, y0, x1, y1)
                 nets = st.n if row == "n" else st.p
                 for j, net in enumerate(nets):
                     if net.startswith("_"):
                         continue
-                    ys, ly0, ly1 = self.strap_y(row, w, net == POWER[row])
+                    w = min(ws[max(j - 1, 0)], ws[min(j, k - 1)])       # a slot at a width step: the narrower
+                    ys, ly0, ly1 = self.strap_y(row, w, net == POWER[row], xs[j], st.keep.get((row, j)))
                     for y in ys:
                         self.sq("licon", xs[j], y, lc)
                     if net == POWER[row]:
@@ -157,16 +261,19 @@ class Drawer:
 
     # --- gate contacts in the middle row ------------------------------------------------------
     def gate_contacts(self):
+        """A licon on each contacted gate's poly pad, at the gate or offset along the contact row (the pad
+        then jogs out from the gate line), under its li1 box (see _pad_li); npc over the whole row."""
         R, pl = self.R, self.pl
         lc, y = R.r("licon.1"), R.t("gate_contact_y")
         ex, ey = R.r("licon.8"), R.r("licon.8a")
-        lx = R.r("li.5")
-        for i, g in enumerate(pl.gate_x):
+        for i, (g, x) in enumerate(zip(pl.gate_x, pl.pad_x)):
             if i in self.c.bare:
                 continue
-            self.sq("licon", g, y, lc)
-            self.box("poly", g - lc // 2 - ex, y - lc // 2 - ey, g + lc // 2 + ex, y + lc // 2 + ey)
-            self.box("li1", g - lc // 2 - lx, y - lc // 2, g + lc // 2 + lx, y + lc // 2)
+            self.sq("licon", x, y, lc)
+            self.box("poly", x - lc // 2 - ex, y - lc // 2 - ey, x + lc // 2 + ex, y + lc // 2 + ey)
+            if x != g:
+                self.box("poly", g, y - lc // 2 - ey, x, y + lc // 2 + ey)
+            self.box("li1", *self.pad_li[i])
         npc = R.r("licon.15") + lc // 2
         self.box("npc", 0, y - npc, pl.width, y + npc)
 
@@ -177,28 +284,29 @@ class Drawer:
         try:
             if m["slot"]:
                 i = int(m["slot"][1:])
-                st = self._stack_of_slot(i)
+                st, j = self._stack_of_slot(i)
                 if not getattr(st, m["row"]):
                     raise describe.DescriptionError(f"{self.c.name}: point {text!r}: slot s{i} has no {m['row']} row")
-                w = R.um(st.wn if m["row"] == "n" else st.wp)
-                ys, _, _ = self.strap_y(m["row"], w, False)
+                ws = gate_widths(st)[m["row"]]
+                w = R.um(min(ws[max(j - 1, 0)], ws[min(j, len(ws) - 1)]))
+                ys, _, _ = self.strap_y(m["row"], w, False, pl.slot_x[i], st.keep.get((m["row"], j)))
                 return pl.slot_x[i], ys[0] if m["row"] == "n" else ys[-1]
             if m["gate"]:
-                return pl.gate_x[int(m["gate"][1:])], R.t("gate_contact_y")
+                return pl.pad_x[int(m["gate"][1:])], R.t("gate_contact_y")
             ref, y = m["ref"], R.um(float(m["y"]))
             if ref is None:
                 return R.um(float(m["x"])), y
             off = R.um(abs(float(m["off"]))) * (-1 if m["off"][0] == "-" else 1) if m["off"] else 0
             i = int(ref[1:])
             tx0, tp = R.t("track_x")
-            return {"s": lambda: pl.slot_x[i], "g": lambda: pl.gate_x[i], "t": lambda: tx0 + i * tp}[ref[0]]() + off, y
+            return {"s": lambda: pl.slot_x[i], "g": lambda: pl.pad_x[i], "t": lambda: tx0 + i * tp}[ref[0]]() + off, y
         except IndexError:
             raise describe.DescriptionError(f"{self.c.name}: point {text!r} names a slot or gate that does not exist") from None
 
     def _stack_of_slot(self, i):
         for st in self.c.stacks:
             if i <= len(st.gates):
-                return st
+                return st, i
             i -= len(st.gates) + 1
         raise IndexError(i)
 
@@ -236,10 +344,10 @@ class Drawer:
             if not (h <= x - R.t("li_edge") and x + h + R.t("li_edge") <= self.pl.width and 0 < y - h and y + h < R.t("height")):
                 raise describe.DescriptionError(f"{self.c.name}: pin {name} at track ({i}, {j}) is not inside the cell")
             self.sq("li1", x, y, 2 * h)
-            for g in self.pl.gate_x:
-                if abs(x - g) <= lc // 2 + lx - h and abs(y - gy) < lc:
+            for x0, y0, x1, y1 in filter(None, self.pad_li):
+                if x0 <= x - h and x + h <= x1 and abs(y - gy) < lc:
                     # a pin on a gate pad: the pad grows to hold the whole square, without a notch
-                    self.box("li1", g - lc // 2 - lx, min(gy - lc // 2, y - h), g + lc // 2 + lx, max(gy + lc // 2, y + h))
+                    self.box("li1", x0, min(y0, y - h), x1, max(y1, y + h))
             template.label(self.ly, self.top, R, "li1_pin", "li1_label", name, x, y)
 
     def draw(self) -> db.Layout:

@@ -176,7 +176,7 @@ def test_literal_finder_finds_geometry():
     assert [v for _, v in numeric_literals(src)] == [0.17, 170, 1e-3]
 
 
-@pytest.mark.parametrize("module", ["generate.py", "template.py"])
+@pytest.mark.parametrize("module", ["generate.py", "template.py", "order/__init__.py"])
 def test_no_geometry_number_in_code(module):
     src = (paths.ROOT / "exs" / module).read_text()
     assert numeric_literals(src) == []
