@@ -16,6 +16,10 @@ COUNTERPART = {
     "dotg_oee": ["a21o"],
 }
 
+# issue 9's width goals (sites) for the static cells; a goal not met is listed with its measured width
+GOAL = {"exs_hd__xor2_1": 8, "exs_hd__xnor2_1": 8, "exs_hd__sum_1": 8, "exs_hd__pg_1": 10,
+        "exs_hd__pg_2": 12, "exs_hd__sum_2": 10, "exs_hd__xor2tg_1": 7}
+
 
 def hd_sites(site_um: float) -> dict[str, int]:
     """Sites of every hd macro, from the kit LEF's SIZE lines."""
@@ -64,7 +68,13 @@ def write(R: Rules, out: Path = OUT) -> Path:
         "| cell | T | drawn | aligned | rows alone | hd | hd sites | drawn - hd |",
         "|---|--:|--:|--:|--:|---|--:|--:|",
     ]
-    for cell, t, drawn, aligned, alone, name, sites in rows(R):
+    table = rows(R)
+    for cell, t, drawn, aligned, alone, name, sites in table:
         lines.append(f"| {cell} | {t} | {drawn} | {aligned} | {alone} | {name} | {sites} | {drawn - sites:+d} |")
+    lines += ["", "## Width goals (issue 9)", "",
+              "| cell | goal (sites) | drawn | met |", "|---|--:|--:|---|"]
+    drawn = {r[0]: r[2] for r in table}
+    for cell, goal in GOAL.items():
+        lines.append(f"| {cell} | <= {goal} | {drawn[cell]} | {'yes' if drawn[cell] <= goal else 'no'} |")
     out.write_text("\n".join(lines) + "\n")
     return out

@@ -122,8 +122,8 @@ Other targets, each a step of the proof that pytest drives: `make drc`, `make lv
 (tt 27 C, ss -40 C, ss 125 C), `make corners` (ff, sf, fs and tt at -40/125 C, Liberty at the
 extra corners and `reports/margins.md` at all nine corners; outside CI), `make lef`, `make blackbox`, `make views` (cross-view pin check), `make lib`,
 `make calibrate`, `make compare`, `make compare-dot` (`reports/compare_dot.md`), `make margins` (the margin
-tests), `make kitxor`, `make report` (runs the checks, then writes
-`reports/cells.md`), `make clean`.
+tests), `make kitxor`, `make order` (`reports/density.md`), `make report` (runs the checks, then writes
+`reports/cells.md`, the drive reports and `reports/density.md`), `make clean`.
 Build outputs go under `build/` and are never committed. A missing tool or `PDK_ROOT` stops the
 set-up with its name.
 
@@ -189,6 +189,15 @@ the kit cells re-characterised with our benches.
   row's previous stack, since diffusion keeps its spacing only within a row. `exs/generate.py` places
   gates at the rule-minimum pitch, contacts every slot, draws the routes, and `exs/template.py` adds
   the hd frame. `form` names a dynamic cell's input discipline (`exs/dynamic.py`).
+- Dense forms (issue 9, `tests/test_density.py` damages each): `wn`/`wp` may give one width per gate,
+  and the strip is notched (gates of different W stand poly.4 + poly.7 apart); a slot `net<k` / `net>k`
+  keeps only its k lowest / highest licons, so li1 runs over the rest of the transistor; with
+  `li5 = "auto"` a gate's contact may be offset from it (`pad`, a poly jog along the contact row),
+  its li1 takes li.5 on whichever pair of sides is narrower (`tall` forces top and bottom), and gates
+  are placed by their contacts' real poly extents instead of a fixed contact pitch.
+- `python -m exs.order CELL` (`make order`) searches the hand CDL's column orders, n/p pairings and
+  source/drain flips for the narrowest placement under the generator's pitches (routing not drawn);
+  `reports/density.md` lists per cell the sites drawn, that bound and hd's sites.
 - The hd template is matched: height 2.72, width a multiple of the 0.46 unithd site, met1 rails
   0.48 wide on y=0 and 2.72 with li1 under them, nwell/hvtp/nsdm/psdm edges where hd has them (so
   our cells abut hd cells in either order), areaid.standardc (81/4) exactly on the cell box, pins

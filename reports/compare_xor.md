@@ -46,11 +46,11 @@ kit, at the stated point. Delay at point / over table / transition: median over 
 
 | ours | kit | area | pin cap | worst delay | delay at point | delay over table | transition at point | cell_leakage_power | mean state leakage | bench worst delay | bench delay at point | bench leakage |
 |---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| exs_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 | 1.43 | 1.07 | 1.20 | 1.17 | 1.18 | 1.35 | 1.07 | 1.07 | 1.03 | 1.01 | 1.88 |
-| exs_hd__xor2_2 | sky130_fd_sc_hd__xor2_2 | 1.00 | 0.55 | 1.47 | 1.47 | 1.36 | 0.76 | 1.34 | 1.34 | 1.41 | 1.38 | 1.54 |
-| exs_hd__xor2_4 | sky130_fd_sc_hd__xor2_4 | 0.68 | 0.29 | 1.80 | 1.74 | 1.53 | 0.91 | 1.41 | 1.41 | 1.81 | 1.74 | 1.07 |
-| exs_hd__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 1.43 | 1.04 | 1.14 | 1.14 | 1.11 | 1.43 | 2.21 | 2.21 | 1.09 | 1.07 | 1.25 |
-| exs_hd__xnor2_2 | sky130_fd_sc_hd__xnor2_2 | 1.00 | 0.55 | 1.63 | 1.57 | 1.41 | 1.13 | 0.97 | 0.97 | 1.50 | 1.45 | 1.02 |
+| exs_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 | 1.29 | 1.08 | 1.20 | 1.14 | 1.14 | 1.33 | 1.06 | 1.06 | 1.03 | 0.98 | 1.87 |
+| exs_hd__xor2_2 | sky130_fd_sc_hd__xor2_2 | 1.00 | 0.55 | 1.47 | 1.47 | 1.36 | 0.76 | 1.33 | 1.33 | 1.41 | 1.38 | 1.54 |
+| exs_hd__xor2_4 | sky130_fd_sc_hd__xor2_4 | 0.68 | 0.29 | 1.80 | 1.74 | 1.53 | 0.91 | 1.40 | 1.40 | 1.81 | 1.74 | 1.07 |
+| exs_hd__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 1.43 | 1.04 | 1.14 | 1.14 | 1.11 | 1.43 | 2.19 | 2.19 | 1.09 | 1.07 | 1.24 |
+| exs_hd__xnor2_2 | sky130_fd_sc_hd__xnor2_2 | 1.00 | 0.55 | 1.63 | 1.57 | 1.41 | 1.13 | 0.96 | 0.96 | 1.50 | 1.45 | 1.02 |
 | exs_hd__xnor2_4 | sky130_fd_sc_hd__xnor2_4 | 0.68 | 0.28 | 2.09 | 1.90 | 1.66 | 1.33 | 1.14 | 1.14 | 2.16 | 1.91 | 0.71 |
 | exs_hd__xor2tg_1 | sky130_fd_sc_hd__xor2_1 | 1.14 | 1.52 | 0.93 | 0.70 | 0.73 | 1.20 | 1.37 | 1.37 | 0.79 | 0.61 | 2.41 |
 
@@ -58,13 +58,13 @@ Area (µm²) and leakage (pW), ours / kit:
 
 | ours | area | cell_leakage_power | mean state leakage |
 |---|--:|--:|--:|
-| exs_hd__xor2_1 | 12.5120 / 8.7584 | 4.56 / 4.28 | 4.56 / 4.28 |
-| exs_hd__xor2_2 | 16.2656 / 16.2656 | 7.48 / 5.59 | 7.48 / 5.59 |
-| exs_hd__xor2_4 | 18.7680 / 27.5264 | 10.40 / 7.38 | 10.40 / 7.38 |
-| exs_hd__xnor2_1 | 12.5120 / 8.7584 | 4.56 / 2.07 | 4.56 / 2.07 |
-| exs_hd__xnor2_2 | 16.2656 / 16.2656 | 7.48 / 7.71 | 7.48 / 7.71 |
-| exs_hd__xnor2_4 | 18.7680 / 27.5264 | 10.43 / 9.12 | 10.43 / 9.12 |
-| exs_hd__xor2tg_1 | 10.0096 / 8.7584 | 5.84 / 4.28 | 5.84 / 4.28 |
+| exs_hd__xor2_1 | 11.2608 / 8.7584 | 4.52 / 4.28 | 4.52 / 4.28 |
+| exs_hd__xor2_2 | 16.2656 / 16.2656 | 7.45 / 5.59 | 7.45 / 5.59 |
+| exs_hd__xor2_4 | 18.7680 / 27.5264 | 10.36 / 7.38 | 10.36 / 7.38 |
+| exs_hd__xnor2_1 | 12.5120 / 8.7584 | 4.53 / 2.07 | 4.53 / 2.07 |
+| exs_hd__xnor2_2 | 16.2656 / 16.2656 | 7.44 / 7.71 | 7.44 / 7.71 |
+| exs_hd__xnor2_4 | 18.7680 / 27.5264 | 10.36 / 9.12 | 10.36 / 9.12 |
+| exs_hd__xor2tg_1 | 10.0096 / 8.7584 | 5.85 / 4.28 | 5.85 / 4.28 |
 
 ### Our benches on the kit cells vs the kit Liberty
 
@@ -74,9 +74,9 @@ calibration on xor2_1); leakage: cell_leakage_power.
 
 | kit cell | delay rise | delay fall | transition rise | transition fall | leakage |
 |---|--:|--:|--:|--:|--:|
-| sky130_fd_sc_hd__xnor2_1 | 1.08 | 1.07 | 1.18 | 1.17 | 1.77 |
+| sky130_fd_sc_hd__xnor2_1 | 1.08 | 1.07 | 1.18 | 1.17 | 1.76 |
 | sky130_fd_sc_hd__xnor2_2 | 1.12 | 1.06 | 1.27 | 1.15 | 0.95 |
-| sky130_fd_sc_hd__xnor2_4 | 1.02 | 1.01 | 1.14 | 1.08 | 1.61 |
+| sky130_fd_sc_hd__xnor2_4 | 1.02 | 1.01 | 1.14 | 1.08 | 1.60 |
 | sky130_fd_sc_hd__xor2_1 | 1.20 | 1.10 | 1.33 | 1.18 | 0.57 |
 | sky130_fd_sc_hd__xor2_2 | 1.09 | 1.05 | 1.21 | 1.14 | 0.87 |
 | sky130_fd_sc_hd__xor2_4 | 1.02 | 1.02 | 1.13 | 1.13 | 1.31 |
@@ -85,8 +85,8 @@ calibration on xor2_1); leakage: cell_leakage_power.
 
 | ours | pin | ours | kit | ratio |
 |---|---|--:|--:|--:|
-| exs_hd__xor2_1 | A | 4.689 | 4.377 | 1.07 |
-| exs_hd__xor2_1 | B | 4.679 | 4.339 | 1.08 |
+| exs_hd__xor2_1 | A | 4.737 | 4.377 | 1.08 |
+| exs_hd__xor2_1 | B | 4.705 | 4.339 | 1.08 |
 | exs_hd__xor2_2 | A | 4.654 | 8.980 | 0.52 |
 | exs_hd__xor2_2 | B | 4.704 | 8.165 | 0.58 |
 | exs_hd__xor2_4 | A | 4.646 | 17.359 | 0.27 |
@@ -107,14 +107,14 @@ Last two columns: ratio against the kit cell on our benches, at the stated point
 
 | ours | arc | edge | delay | kit | ratio | table median | table worst | transition | kit | ratio | table median | table worst | n | bench delay | bench transition |
 |---|---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| exs_hd__xor2_1 | A→X (B=0) | rise | 212.8 | 172.0 | 1.24 | 1.22 | 1.40 | 208.0 | 140.4 | 1.48 | 1.42 | 1.84 | 42 | 1.01 | 1.09 |
-| exs_hd__xor2_1 | A→X (B=0) | fall | 147.3 | 186.1 | 0.79 | 0.86 | 1.08 | 62.9 | 46.5 | 1.35 | 1.24 | 1.82 | 42 | 0.75 | 1.19 |
-| exs_hd__xor2_1 | A→X (B=1) | rise | 206.9 | 194.2 | 1.07 | 1.04 | 1.20 | 200.0 | 154.6 | 1.29 | 1.27 | 1.31 | 42 | 0.91 | 1.00 |
-| exs_hd__xor2_1 | A→X (B=1) | fall | 96.5 | 85.9 | 1.12 | 1.17 | 1.26 | 83.8 | 59.0 | 1.42 | 1.39 | 1.51 | 42 | 1.00 | 1.14 |
-| exs_hd__xor2_1 | B→X (A=0) | rise | 214.1 | 177.3 | 1.21 | 1.19 | 1.24 | 201.8 | 154.4 | 1.31 | 1.33 | 1.56 | 42 | 1.02 | 1.01 |
-| exs_hd__xor2_1 | B→X (A=0) | fall | 153.9 | 167.5 | 0.92 | 0.94 | 1.19 | 62.7 | 46.6 | 1.34 | 1.22 | 1.81 | 42 | 0.85 | 1.18 |
-| exs_hd__xor2_1 | B→X (A=1) | rise | 232.9 | 174.2 | 1.34 | 1.32 | 1.52 | 208.3 | 140.5 | 1.48 | 1.35 | 1.84 | 42 | 1.10 | 1.09 |
-| exs_hd__xor2_1 | B→X (A=1) | fall | 101.5 | 83.9 | 1.21 | 1.28 | 1.68 | 83.3 | 61.4 | 1.35 | 1.32 | 1.61 | 42 | 1.06 | 1.12 |
+| exs_hd__xor2_1 | A→X (B=0) | rise | 214.3 | 172.0 | 1.25 | 1.23 | 1.42 | 207.4 | 140.4 | 1.48 | 1.37 | 1.82 | 42 | 1.02 | 1.09 |
+| exs_hd__xor2_1 | A→X (B=0) | fall | 145.9 | 186.1 | 0.78 | 0.85 | 1.08 | 61.6 | 46.5 | 1.32 | 1.20 | 1.82 | 42 | 0.74 | 1.16 |
+| exs_hd__xor2_1 | A→X (B=1) | rise | 198.4 | 194.2 | 1.02 | 0.99 | 1.19 | 191.2 | 154.6 | 1.24 | 1.21 | 1.25 | 42 | 0.88 | 0.95 |
+| exs_hd__xor2_1 | A→X (B=1) | fall | 95.2 | 85.9 | 1.11 | 1.14 | 1.25 | 83.1 | 59.0 | 1.41 | 1.39 | 1.44 | 42 | 0.99 | 1.13 |
+| exs_hd__xor2_1 | B→X (A=0) | rise | 206.4 | 177.3 | 1.16 | 1.14 | 1.23 | 193.7 | 154.4 | 1.25 | 1.26 | 1.42 | 42 | 0.98 | 0.97 |
+| exs_hd__xor2_1 | B→X (A=0) | fall | 151.3 | 167.5 | 0.90 | 0.93 | 1.18 | 61.2 | 46.6 | 1.31 | 1.18 | 1.82 | 42 | 0.84 | 1.15 |
+| exs_hd__xor2_1 | B→X (A=1) | rise | 233.9 | 174.2 | 1.34 | 1.32 | 1.54 | 207.7 | 140.5 | 1.48 | 1.35 | 1.82 | 42 | 1.10 | 1.09 |
+| exs_hd__xor2_1 | B→X (A=1) | fall | 102.1 | 83.9 | 1.22 | 1.28 | 1.63 | 82.7 | 61.4 | 1.35 | 1.33 | 1.55 | 42 | 1.06 | 1.11 |
 | exs_hd__xor2_2 | A→X (B=0) | rise | 162.4 | 137.6 | 1.18 | 1.13 | 1.63 | 55.6 | 94.1 | 0.59 | 0.58 | 0.95 | 49 | 1.08 | 0.50 |
 | exs_hd__xor2_2 | A→X (B=0) | fall | 253.5 | 190.0 | 1.33 | 1.34 | 1.41 | 55.1 | 36.5 | 1.51 | 1.42 | 1.76 | 49 | 1.28 | 1.32 |
 | exs_hd__xor2_2 | A→X (B=1) | rise | 229.6 | 173.7 | 1.32 | 1.18 | 1.62 | 56.1 | 116.1 | 0.48 | 0.48 | 0.52 | 49 | 1.23 | 0.39 |
@@ -171,14 +171,14 @@ Last two columns: the kit cell on our benches, and ours − that.
 
 | ours | arc | edge | ours | kit | kit group | ours − kit | table median | kit on our benches | ours − that |
 |---|---|---|--:|--:|---|--:|--:|--:|--:|
-| exs_hd__xor2_1 | A→X (B=0) | rise | 17.24 | 26.40 | per pin | -9.16 | -8.91 | 14.46 | +2.78 |
-| exs_hd__xor2_1 | A→X (B=0) | fall | 9.15 | -9.77 | per pin | +18.92 | +18.94 | 13.33 | -4.18 |
-| exs_hd__xor2_1 | A→X (B=1) | rise | 36.89 | 26.40 | per pin | +10.49 | +10.99 | 31.36 | +5.53 |
-| exs_hd__xor2_1 | A→X (B=1) | fall | -12.15 | -9.77 | per pin | -2.38 | -2.20 | -12.04 | -0.11 |
-| exs_hd__xor2_1 | B→X (A=0) | rise | 15.32 | 22.78 | per pin | -7.47 | -7.32 | 16.42 | -1.10 |
-| exs_hd__xor2_1 | B→X (A=0) | fall | 10.55 | -8.11 | per pin | +18.66 | +18.65 | 10.01 | +0.54 |
-| exs_hd__xor2_1 | B→X (A=1) | rise | 41.86 | 22.78 | per pin | +19.07 | +19.33 | 24.85 | +17.01 |
-| exs_hd__xor2_1 | B→X (A=1) | fall | -12.07 | -8.11 | per pin | -3.96 | -3.93 | -9.97 | -2.10 |
+| exs_hd__xor2_1 | A→X (B=0) | rise | 17.11 | 26.40 | per pin | -9.29 | -9.03 | 14.46 | +2.65 |
+| exs_hd__xor2_1 | A→X (B=0) | fall | 8.91 | -9.77 | per pin | +18.68 | +18.70 | 13.33 | -4.42 |
+| exs_hd__xor2_1 | A→X (B=1) | rise | 35.18 | 26.40 | per pin | +8.78 | +9.27 | 31.36 | +3.82 |
+| exs_hd__xor2_1 | A→X (B=1) | fall | -12.27 | -9.77 | per pin | -2.50 | -2.31 | -12.04 | -0.23 |
+| exs_hd__xor2_1 | B→X (A=0) | rise | 13.94 | 22.78 | per pin | -8.84 | -8.72 | 16.42 | -2.47 |
+| exs_hd__xor2_1 | B→X (A=0) | fall | 10.28 | -8.11 | per pin | +18.40 | +18.38 | 10.01 | +0.28 |
+| exs_hd__xor2_1 | B→X (A=1) | rise | 41.36 | 22.78 | per pin | +18.57 | +18.81 | 24.85 | +16.51 |
+| exs_hd__xor2_1 | B→X (A=1) | fall | -12.18 | -8.11 | per pin | -4.07 | -4.04 | -9.97 | -2.21 |
 | exs_hd__xor2_2 | A→X (B=0) | rise | 19.45 | 43.33 | per pin | -23.88 | -23.43 | 14.98 | +4.48 |
 | exs_hd__xor2_2 | A→X (B=0) | fall | 27.70 | -12.96 | per pin | +40.65 | +41.02 | 34.90 | -7.20 |
 | exs_hd__xor2_2 | A→X (B=1) | rise | 36.19 | 43.33 | per pin | -7.15 | -6.68 | 52.45 | -16.26 |
@@ -234,13 +234,13 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
 
 - Area:
   - smaller: exs_hd__xor2_4 (0.68), exs_hd__xnor2_4 (0.68)
-  - larger: exs_hd__xor2_1 (1.43), exs_hd__xnor2_1 (1.43), exs_hd__xor2tg_1 (1.14)
+  - larger: exs_hd__xor2_1 (1.29), exs_hd__xnor2_1 (1.43), exs_hd__xor2tg_1 (1.14)
   - within 0.5 %: exs_hd__xor2_2, exs_hd__xnor2_2
 - Input pin capacitance:
   - lower: exs_hd__xor2_2 A (0.52), exs_hd__xor2_2 B (0.58), exs_hd__xor2_4 A (0.27), exs_hd__xor2_4 B (0.31), exs_hd__xnor2_2 A (0.53), exs_hd__xnor2_2 B (0.57), exs_hd__xnor2_4 A (0.27), exs_hd__xnor2_4 B (0.30)
-  - higher: exs_hd__xor2_1 A (1.07), exs_hd__xor2_1 B (1.08), exs_hd__xnor2_1 A (1.04), exs_hd__xnor2_1 B (1.03), exs_hd__xor2tg_1 A (1.10), exs_hd__xor2tg_1 B (1.94)
+  - higher: exs_hd__xor2_1 A (1.08), exs_hd__xor2_1 B (1.08), exs_hd__xnor2_1 A (1.04), exs_hd__xnor2_1 B (1.03), exs_hd__xor2tg_1 A (1.10), exs_hd__xor2tg_1 B (1.94)
 - Delay at the stated point, against the kit Liberty:
-  - exs_hd__xor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.24), A→X (B=1) rise (1.07), A→X (B=1) fall (1.12), B→X (A=0) rise (1.21), B→X (A=1) rise (1.34), B→X (A=1) fall (1.21)
+  - exs_hd__xor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.25), A→X (B=1) rise (1.02), A→X (B=1) fall (1.11), B→X (A=0) rise (1.16), B→X (A=1) rise (1.34), B→X (A=1) fall (1.22)
   - exs_hd__xor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_1: 0 lower, 7 higher, 1 tied, of 8 edges; higher: A→Y (B=0) fall (1.03), A→Y (B=1) rise (1.34), A→Y (B=1) fall (1.02), B→Y (A=0) rise (1.26), B→Y (A=0) fall (1.24), B→Y (A=1) rise (1.49), B→Y (A=1) fall (1.05)
@@ -248,7 +248,7 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xnor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2tg_1: 6 lower, 2 higher, 0 tied, of 8 edges; higher: B→X (A=1) rise (1.03), B→X (A=1) fall (1.23)
 - Delay at the stated point, against the kit cell on our benches:
-  - exs_hd__xor2_1: 3 lower, 4 higher, 1 tied, of 8 edges; higher: A→X (B=0) rise (1.01), B→X (A=0) rise (1.02), B→X (A=1) rise (1.10), B→X (A=1) fall (1.06)
+  - exs_hd__xor2_1: 5 lower, 3 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.02), B→X (A=1) rise (1.10), B→X (A=1) fall (1.06)
   - exs_hd__xor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.22), B→Y (A=0) rise (1.17), B→Y (A=0) fall (1.17), B→Y (A=1) rise (1.37)
@@ -264,7 +264,7 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.35), A→Y (B=1) rise (1.33), A→Y (B=1) fall (1.79), B→Y (A=0) fall (1.85), B→Y (A=1) rise (1.32), B→Y (A=1) fall (1.33)
   - exs_hd__xor2tg_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.26), A→X (B=0) fall (1.14), A→X (B=1) fall (1.23), B→X (A=0) fall (1.92), B→X (A=1) rise (1.39), B→X (A=1) fall (1.18)
 - Output transition at the stated point, against the kit cell on our benches:
-  - exs_hd__xor2_1: 0 lower, 7 higher, 1 tied, of 8 edges; higher: A→X (B=0) rise (1.09), A→X (B=0) fall (1.19), A→X (B=1) fall (1.14), B→X (A=0) rise (1.01), B→X (A=0) fall (1.18), B→X (A=1) rise (1.09), B→X (A=1) fall (1.12)
+  - exs_hd__xor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.09), A→X (B=0) fall (1.16), A→X (B=1) fall (1.13), B→X (A=0) fall (1.15), B→X (A=1) rise (1.09), B→X (A=1) fall (1.11)
   - exs_hd__xor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.32), B→X (A=0) fall (1.33)
   - exs_hd__xor2_4: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.78), A→X (B=1) fall (1.15), B→X (A=0) fall (1.78), B→X (A=1) fall (1.10)
   - exs_hd__xnor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
@@ -272,7 +272,7 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.24), A→Y (B=1) rise (1.14), A→Y (B=1) fall (1.67), B→Y (A=0) fall (1.59), B→Y (A=1) rise (1.14), B→Y (A=1) fall (1.29)
   - exs_hd__xor2tg_1: 5 lower, 2 higher, 1 tied, of 8 edges; higher: B→X (A=0) fall (1.68), B→X (A=1) rise (1.02)
 - Delay over the table (median ratio per edge), against the kit Liberty:
-  - exs_hd__xor2_1: 2 lower, 6 higher, 0 tied, of 8 edges
+  - exs_hd__xor2_1: 3 lower, 5 higher, 0 tied, of 8 edges
   - exs_hd__xor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
@@ -288,14 +288,14 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xnor2_4: 4 lower, 4 higher, of 8 (arc, edge) entries
   - exs_hd__xor2tg_1: 5 lower, 3 higher, of 8 (arc, edge) entries
 - Leakage (cell_leakage_power):
-  - lower: exs_hd__xnor2_2 (0.97)
-  - higher: exs_hd__xor2_1 (1.07), exs_hd__xor2_2 (1.34), exs_hd__xor2_4 (1.41), exs_hd__xnor2_1 (2.21), exs_hd__xnor2_4 (1.14), exs_hd__xor2tg_1 (1.37)
+  - lower: exs_hd__xnor2_2 (0.96)
+  - higher: exs_hd__xor2_1 (1.06), exs_hd__xor2_2 (1.33), exs_hd__xor2_4 (1.40), exs_hd__xnor2_1 (2.19), exs_hd__xnor2_4 (1.14), exs_hd__xor2tg_1 (1.37)
 - Leakage (mean of the per-state values):
-  - lower: exs_hd__xnor2_2 (0.97)
-  - higher: exs_hd__xor2_1 (1.07), exs_hd__xor2_2 (1.34), exs_hd__xor2_4 (1.41), exs_hd__xnor2_1 (2.21), exs_hd__xnor2_4 (1.14), exs_hd__xor2tg_1 (1.37)
+  - lower: exs_hd__xnor2_2 (0.96)
+  - higher: exs_hd__xor2_1 (1.06), exs_hd__xor2_2 (1.33), exs_hd__xor2_4 (1.40), exs_hd__xnor2_1 (2.19), exs_hd__xnor2_4 (1.14), exs_hd__xor2tg_1 (1.37)
 - Leakage (cell_leakage_power), against the kit cell on our benches:
   - lower: exs_hd__xnor2_4 (0.71)
-  - higher: exs_hd__xor2_1 (1.88), exs_hd__xor2_2 (1.54), exs_hd__xor2_4 (1.07), exs_hd__xnor2_1 (1.25), exs_hd__xnor2_2 (1.02), exs_hd__xor2tg_1 (2.41)
+  - higher: exs_hd__xor2_1 (1.87), exs_hd__xor2_2 (1.54), exs_hd__xor2_4 (1.07), exs_hd__xnor2_1 (1.24), exs_hd__xnor2_2 (1.02), exs_hd__xor2tg_1 (2.41)
 
 ## ss_n40C_1v60 (kit ss_n40C_1v60)
 
@@ -307,25 +307,25 @@ kit, at the stated point. Delay at point / over table / transition: median over 
 
 | ours | kit | area | pin cap | worst delay | delay at point | delay over table | transition at point | cell_leakage_power | mean state leakage | bench worst delay | bench delay at point | bench leakage |
 |---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| exs_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 | 1.43 | 1.05 | 1.09 | 1.01 | 0.96 | 1.13 | 1.43 | 1.43 | 1.02 | 0.99 | 2.04 |
+| exs_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 | 1.29 | 1.06 | 1.10 | 0.98 | 0.95 | 1.09 | 1.41 | 1.41 | 1.03 | 0.97 | 2.01 |
 | exs_hd__xor2_2 | sky130_fd_sc_hd__xor2_2 | 1.00 | 0.53 | 1.34 | 1.28 | 1.14 | 0.82 | 1.14 | 1.14 | 1.52 | 1.37 | 1.66 |
-| exs_hd__xor2_4 | sky130_fd_sc_hd__xor2_4 | 0.68 | 0.28 | 1.64 | 1.52 | 1.31 | 1.11 | 0.11 | 0.11 | 1.99 | 1.75 | 1.16 |
-| exs_hd__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 1.43 | 1.05 | 0.99 | 0.99 | 0.97 | 1.12 | 0.95 | 0.95 | 1.08 | 1.05 | 1.30 |
-| exs_hd__xnor2_2 | sky130_fd_sc_hd__xnor2_2 | 1.00 | 0.54 | 1.52 | 1.44 | 1.21 | 1.05 | 0.14 | 0.14 | 1.53 | 1.53 | 1.03 |
-| exs_hd__xnor2_4 | sky130_fd_sc_hd__xnor2_4 | 0.68 | 0.28 | 2.03 | 1.78 | 1.37 | 1.31 | 0.10 | 0.10 | 2.31 | 2.05 | 0.70 |
-| exs_hd__xor2tg_1 | sky130_fd_sc_hd__xor2_1 | 1.14 | 1.51 | 0.86 | 0.59 | 0.64 | 1.00 | 1.83 | 1.83 | 0.81 | 0.59 | 2.62 |
+| exs_hd__xor2_4 | sky130_fd_sc_hd__xor2_4 | 0.68 | 0.28 | 1.64 | 1.52 | 1.31 | 1.11 | 0.11 | 0.11 | 1.99 | 1.75 | 1.15 |
+| exs_hd__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 1.43 | 1.05 | 0.99 | 0.99 | 0.97 | 1.12 | 0.93 | 0.93 | 1.08 | 1.05 | 1.21 |
+| exs_hd__xnor2_2 | sky130_fd_sc_hd__xnor2_2 | 1.00 | 0.54 | 1.52 | 1.44 | 1.21 | 1.05 | 0.14 | 0.14 | 1.53 | 1.53 | 0.99 |
+| exs_hd__xnor2_4 | sky130_fd_sc_hd__xnor2_4 | 0.68 | 0.28 | 2.03 | 1.78 | 1.37 | 1.31 | 0.10 | 0.10 | 2.31 | 2.05 | 0.69 |
+| exs_hd__xor2tg_1 | sky130_fd_sc_hd__xor2_1 | 1.14 | 1.51 | 0.86 | 0.59 | 0.64 | 1.00 | 1.85 | 1.85 | 0.81 | 0.59 | 2.64 |
 
 Area (µm²) and leakage (pW), ours / kit:
 
 | ours | area | cell_leakage_power | mean state leakage |
 |---|--:|--:|--:|
-| exs_hd__xor2_1 | 12.5120 / 8.7584 | 0.63 / 0.44 | 0.63 / 0.44 |
+| exs_hd__xor2_1 | 11.2608 / 8.7584 | 0.62 / 0.44 | 0.62 / 0.44 |
 | exs_hd__xor2_2 | 16.2656 / 16.2656 | 1.03 / 0.90 | 1.03 / 0.90 |
-| exs_hd__xor2_4 | 18.7680 / 27.5264 | 1.44 / 12.97 | 1.44 / 12.97 |
-| exs_hd__xnor2_1 | 12.5120 / 8.7584 | 0.63 / 0.66 | 0.63 / 0.66 |
-| exs_hd__xnor2_2 | 16.2656 / 16.2656 | 1.04 / 7.45 | 1.04 / 7.45 |
-| exs_hd__xnor2_4 | 18.7680 / 27.5264 | 1.44 / 14.37 | 1.44 / 14.37 |
-| exs_hd__xor2tg_1 | 10.0096 / 8.7584 | 0.80 / 0.44 | 0.80 / 0.44 |
+| exs_hd__xor2_4 | 18.7680 / 27.5264 | 1.43 / 12.97 | 1.43 / 12.97 |
+| exs_hd__xnor2_1 | 12.5120 / 8.7584 | 0.62 / 0.66 | 0.62 / 0.66 |
+| exs_hd__xnor2_2 | 16.2656 / 16.2656 | 1.01 / 7.45 | 1.01 / 7.45 |
+| exs_hd__xnor2_4 | 18.7680 / 27.5264 | 1.41 / 14.37 | 1.41 / 14.37 |
+| exs_hd__xor2tg_1 | 10.0096 / 8.7584 | 0.81 / 0.44 | 0.81 / 0.44 |
 
 ### Our benches on the kit cells vs the kit Liberty
 
@@ -335,19 +335,19 @@ calibration on xor2_1); leakage: cell_leakage_power.
 
 | kit cell | delay rise | delay fall | transition rise | transition fall | leakage |
 |---|--:|--:|--:|--:|--:|
-| sky130_fd_sc_hd__xnor2_1 | 0.97 | 0.92 | 1.04 | 0.97 | 0.73 |
+| sky130_fd_sc_hd__xnor2_1 | 0.97 | 0.92 | 1.04 | 0.97 | 0.77 |
 | sky130_fd_sc_hd__xnor2_2 | 0.98 | 0.90 | 1.12 | 0.94 | 0.14 |
 | sky130_fd_sc_hd__xnor2_4 | 0.90 | 0.86 | 1.02 | 0.93 | 0.14 |
 | sky130_fd_sc_hd__xor2_1 | 1.09 | 0.92 | 1.18 | 0.98 | 0.70 |
-| sky130_fd_sc_hd__xor2_2 | 0.99 | 0.88 | 1.10 | 0.97 | 0.68 |
+| sky130_fd_sc_hd__xor2_2 | 0.99 | 0.88 | 1.10 | 0.97 | 0.69 |
 | sky130_fd_sc_hd__xor2_4 | 0.91 | 0.86 | 1.03 | 0.96 | 0.10 |
 
 ### Input pin capacitance (fF)
 
 | ours | pin | ours | kit | ratio |
 |---|---|--:|--:|--:|
-| exs_hd__xor2_1 | A | 4.339 | 4.088 | 1.06 |
-| exs_hd__xor2_1 | B | 4.333 | 4.153 | 1.04 |
+| exs_hd__xor2_1 | A | 4.379 | 4.088 | 1.07 |
+| exs_hd__xor2_1 | B | 4.359 | 4.153 | 1.05 |
 | exs_hd__xor2_2 | A | 4.313 | 8.411 | 0.51 |
 | exs_hd__xor2_2 | B | 4.342 | 7.810 | 0.56 |
 | exs_hd__xor2_4 | A | 4.299 | 16.334 | 0.26 |
@@ -368,14 +368,14 @@ Last two columns: ratio against the kit cell on our benches, at the stated point
 
 | ours | arc | edge | delay | kit | ratio | table median | table worst | transition | kit | ratio | table median | table worst | n | bench delay | bench transition |
 |---|---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| exs_hd__xor2_1 | A→X (B=0) | rise | 399.3 | 343.0 | 1.16 | 1.11 | 1.32 | 376.8 | 290.4 | 1.30 | 1.25 | 1.60 | 35 | 1.05 | 1.07 |
-| exs_hd__xor2_1 | A→X (B=0) | fall | 219.1 | 382.8 | 0.57 | 0.67 | 0.89 | 80.2 | 76.3 | 1.05 | 1.08 | 1.40 | 35 | 0.65 | 1.11 |
-| exs_hd__xor2_1 | A→X (B=1) | rise | 384.0 | 392.5 | 0.98 | 0.96 | 1.05 | 366.3 | 321.0 | 1.14 | 1.15 | 1.25 | 35 | 0.92 | 1.00 |
-| exs_hd__xor2_1 | A→X (B=1) | fall | 116.9 | 128.4 | 0.91 | 0.86 | 0.97 | 91.1 | 82.8 | 1.10 | 1.17 | 1.34 | 35 | 0.97 | 1.08 |
-| exs_hd__xor2_1 | B→X (A=0) | rise | 401.4 | 376.0 | 1.07 | 1.04 | 1.10 | 368.3 | 320.7 | 1.15 | 1.17 | 1.39 | 35 | 1.02 | 1.00 |
-| exs_hd__xor2_1 | B→X (A=0) | fall | 228.1 | 352.0 | 0.65 | 0.75 | 0.98 | 79.5 | 76.0 | 1.05 | 0.95 | 1.39 | 35 | 0.73 | 1.10 |
-| exs_hd__xor2_1 | B→X (A=1) | rise | 429.5 | 344.8 | 1.25 | 1.18 | 1.38 | 377.0 | 289.8 | 1.30 | 1.25 | 1.59 | 35 | 1.10 | 1.07 |
-| exs_hd__xor2_1 | B→X (A=1) | fall | 127.0 | 122.8 | 1.03 | 0.96 | 1.09 | 93.0 | 83.4 | 1.12 | 1.04 | 1.19 | 35 | 1.08 | 1.10 |
+| exs_hd__xor2_1 | A→X (B=0) | rise | 400.6 | 343.0 | 1.17 | 1.11 | 1.32 | 372.2 | 290.4 | 1.28 | 1.24 | 1.55 | 35 | 1.06 | 1.06 |
+| exs_hd__xor2_1 | A→X (B=0) | fall | 216.8 | 382.8 | 0.57 | 0.66 | 0.89 | 78.3 | 76.3 | 1.03 | 1.06 | 1.39 | 35 | 0.64 | 1.09 |
+| exs_hd__xor2_1 | A→X (B=1) | rise | 365.9 | 392.5 | 0.93 | 0.94 | 1.03 | 348.8 | 321.0 | 1.09 | 1.09 | 1.14 | 35 | 0.87 | 0.95 |
+| exs_hd__xor2_1 | A→X (B=1) | fall | 115.4 | 128.4 | 0.90 | 0.83 | 0.97 | 89.9 | 82.8 | 1.09 | 1.18 | 1.33 | 35 | 0.95 | 1.07 |
+| exs_hd__xor2_1 | B→X (A=0) | rise | 384.5 | 376.0 | 1.02 | 0.97 | 1.08 | 351.7 | 320.7 | 1.10 | 1.11 | 1.25 | 35 | 0.98 | 0.96 |
+| exs_hd__xor2_1 | B→X (A=0) | fall | 224.0 | 352.0 | 0.64 | 0.74 | 0.98 | 77.6 | 76.0 | 1.02 | 0.92 | 1.39 | 35 | 0.72 | 1.07 |
+| exs_hd__xor2_1 | B→X (A=1) | rise | 430.1 | 344.8 | 1.25 | 1.19 | 1.38 | 372.4 | 289.8 | 1.29 | 1.24 | 1.55 | 35 | 1.10 | 1.06 |
+| exs_hd__xor2_1 | B→X (A=1) | fall | 127.5 | 122.8 | 1.04 | 0.96 | 1.09 | 91.8 | 83.4 | 1.10 | 1.02 | 1.13 | 35 | 1.09 | 1.08 |
 | exs_hd__xor2_2 | A→X (B=0) | rise | 245.9 | 265.0 | 0.93 | 0.91 | 1.22 | 90.0 | 186.6 | 0.48 | 0.49 | 0.86 | 42 | 0.96 | 0.45 |
 | exs_hd__xor2_2 | A→X (B=0) | fall | 478.3 | 387.5 | 1.23 | 1.17 | 1.26 | 76.7 | 58.8 | 1.30 | 1.27 | 1.52 | 42 | 1.40 | 1.34 |
 | exs_hd__xor2_2 | A→X (B=1) | rise | 358.3 | 331.3 | 1.08 | 0.99 | 1.30 | 90.4 | 218.4 | 0.41 | 0.41 | 0.44 | 42 | 1.08 | 0.37 |
@@ -432,14 +432,14 @@ Last two columns: the kit cell on our benches, and ours − that.
 
 | ours | arc | edge | ours | kit | kit group | ours − kit | table median | kit on our benches | ours − that |
 |---|---|---|--:|--:|---|--:|--:|--:|--:|
-| exs_hd__xor2_1 | A→X (B=0) | rise | 14.23 | 20.07 | per pin | -5.84 | -6.01 | 12.31 | +1.92 |
-| exs_hd__xor2_1 | A→X (B=0) | fall | 6.35 | -7.91 | per pin | +14.26 | +14.16 | 8.88 | -2.52 |
-| exs_hd__xor2_1 | A→X (B=1) | rise | 27.54 | 20.07 | per pin | +7.46 | +7.50 | 22.45 | +5.08 |
-| exs_hd__xor2_1 | A→X (B=1) | fall | -8.59 | -7.91 | per pin | -0.68 | -0.81 | -8.53 | -0.06 |
-| exs_hd__xor2_1 | B→X (A=0) | rise | 12.88 | 17.73 | per pin | -4.85 | -4.84 | 13.78 | -0.90 |
-| exs_hd__xor2_1 | B→X (A=0) | fall | 7.23 | -6.93 | per pin | +14.16 | +14.13 | 7.09 | +0.14 |
-| exs_hd__xor2_1 | B→X (A=1) | rise | 30.91 | 17.73 | per pin | +13.18 | +13.30 | 18.33 | +12.59 |
-| exs_hd__xor2_1 | B→X (A=1) | fall | -8.56 | -6.93 | per pin | -1.63 | -1.74 | -7.43 | -1.13 |
+| exs_hd__xor2_1 | A→X (B=0) | rise | 14.03 | 20.07 | per pin | -6.05 | -6.20 | 12.31 | +1.72 |
+| exs_hd__xor2_1 | A→X (B=0) | fall | 6.16 | -7.91 | per pin | +14.07 | +13.97 | 8.88 | -2.72 |
+| exs_hd__xor2_1 | A→X (B=1) | rise | 26.20 | 20.07 | per pin | +6.13 | +6.15 | 22.45 | +3.75 |
+| exs_hd__xor2_1 | A→X (B=1) | fall | -8.67 | -7.91 | per pin | -0.76 | -0.90 | -8.53 | -0.15 |
+| exs_hd__xor2_1 | B→X (A=0) | rise | 11.79 | 17.73 | per pin | -5.94 | -5.94 | 13.78 | -1.99 |
+| exs_hd__xor2_1 | B→X (A=0) | fall | 7.02 | -6.93 | per pin | +13.95 | +13.91 | 7.09 | -0.08 |
+| exs_hd__xor2_1 | B→X (A=1) | rise | 30.47 | 17.73 | per pin | +12.74 | +12.84 | 18.33 | +12.14 |
+| exs_hd__xor2_1 | B→X (A=1) | fall | -8.64 | -6.93 | per pin | -1.71 | -1.83 | -7.43 | -1.21 |
 | exs_hd__xor2_2 | A→X (B=0) | rise | 15.49 | 32.45 | per pin | -16.96 | -17.00 | 13.35 | +2.14 |
 | exs_hd__xor2_2 | A→X (B=0) | fall | 21.22 | -10.80 | per pin | +32.03 | +31.95 | 23.84 | -2.62 |
 | exs_hd__xor2_2 | A→X (B=1) | rise | 27.48 | 32.45 | per pin | -4.96 | -4.83 | 35.80 | -8.32 |
@@ -459,7 +459,7 @@ Last two columns: the kit cell on our benches, and ours − that.
 | exs_hd__xnor2_1 | A→Y (B=0) | rise | 24.69 | 9.40 | per pin | +15.30 | +15.33 | 18.74 | +5.95 |
 | exs_hd__xnor2_1 | A→Y (B=0) | fall | -6.87 | 10.43 | per pin | -17.30 | -17.24 | -7.31 | +0.44 |
 | exs_hd__xnor2_1 | A→Y (B=1) | rise | 13.50 | 9.40 | per pin | +4.11 | +3.97 | 10.96 | +2.54 |
-| exs_hd__xnor2_1 | A→Y (B=1) | fall | 4.95 | 10.43 | per pin | -5.47 | -5.18 | 9.81 | -4.86 |
+| exs_hd__xnor2_1 | A→Y (B=1) | fall | 4.95 | 10.43 | per pin | -5.47 | -5.19 | 9.81 | -4.86 |
 | exs_hd__xnor2_1 | B→Y (A=0) | rise | 27.77 | 10.39 | per pin | +17.39 | +17.47 | 17.10 | +10.67 |
 | exs_hd__xnor2_1 | B→Y (A=0) | fall | -4.44 | 8.78 | per pin | -13.22 | -13.09 | -6.62 | +2.18 |
 | exs_hd__xnor2_1 | B→Y (A=1) | rise | 14.92 | 10.39 | per pin | +4.53 | +4.40 | 12.03 | +2.88 |
@@ -495,13 +495,13 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
 
 - Area:
   - smaller: exs_hd__xor2_4 (0.68), exs_hd__xnor2_4 (0.68)
-  - larger: exs_hd__xor2_1 (1.43), exs_hd__xnor2_1 (1.43), exs_hd__xor2tg_1 (1.14)
+  - larger: exs_hd__xor2_1 (1.29), exs_hd__xnor2_1 (1.43), exs_hd__xor2tg_1 (1.14)
   - within 0.5 %: exs_hd__xor2_2, exs_hd__xnor2_2
 - Input pin capacitance:
   - lower: exs_hd__xor2_2 A (0.51), exs_hd__xor2_2 B (0.56), exs_hd__xor2_4 A (0.26), exs_hd__xor2_4 B (0.30), exs_hd__xnor2_2 A (0.53), exs_hd__xnor2_2 B (0.55), exs_hd__xnor2_4 A (0.27), exs_hd__xnor2_4 B (0.28)
-  - higher: exs_hd__xor2_1 A (1.06), exs_hd__xor2_1 B (1.04), exs_hd__xnor2_1 A (1.06), exs_hd__xnor2_1 B (1.03), exs_hd__xor2tg_1 A (1.08), exs_hd__xor2tg_1 B (1.94)
+  - higher: exs_hd__xor2_1 A (1.07), exs_hd__xor2_1 B (1.05), exs_hd__xnor2_1 A (1.06), exs_hd__xnor2_1 B (1.03), exs_hd__xor2tg_1 A (1.08), exs_hd__xor2tg_1 B (1.94)
 - Delay at the stated point, against the kit Liberty:
-  - exs_hd__xor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.16), B→X (A=0) rise (1.07), B→X (A=1) rise (1.25), B→X (A=1) fall (1.03)
+  - exs_hd__xor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.17), B→X (A=0) rise (1.02), B→X (A=1) rise (1.25), B→X (A=1) fall (1.04)
   - exs_hd__xor2_2: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.23), A→X (B=1) rise (1.08), A→X (B=1) fall (3.76), B→X (A=0) fall (1.54), B→X (A=1) rise (1.32), B→X (A=1) fall (4.41)
   - exs_hd__xor2_4: 1 lower, 7 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.08), A→X (B=0) fall (1.54), A→X (B=1) rise (1.20), A→X (B=1) fall (5.21), B→X (A=0) fall (1.90), B→X (A=1) rise (1.50), B→X (A=1) fall (6.14)
   - exs_hd__xnor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.43), B→Y (A=0) rise (1.08), B→Y (A=0) fall (1.04), B→Y (A=1) rise (1.58)
@@ -509,7 +509,7 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xnor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2tg_1: 7 lower, 1 higher, 0 tied, of 8 edges; higher: B→X (A=1) fall (1.11)
 - Delay at the stated point, against the kit cell on our benches:
-  - exs_hd__xor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.05), B→X (A=0) rise (1.02), B→X (A=1) rise (1.10), B→X (A=1) fall (1.08)
+  - exs_hd__xor2_1: 5 lower, 3 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.06), B→X (A=1) rise (1.10), B→X (A=1) fall (1.09)
   - exs_hd__xor2_2: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.40), A→X (B=1) rise (1.08), A→X (B=1) fall (4.33), B→X (A=0) fall (1.71), B→X (A=1) rise (1.34), B→X (A=1) fall (5.01)
   - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.42), B→Y (A=0) rise (1.15), B→Y (A=0) fall (1.13), B→Y (A=1) rise (1.58)
@@ -525,7 +525,7 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.71), A→Y (B=1) rise (1.07), A→Y (B=1) fall (1.81), B→Y (A=0) fall (2.11), B→Y (A=1) rise (1.07), B→Y (A=1) fall (1.54)
   - exs_hd__xor2tg_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.17), A→X (B=1) fall (1.01), B→X (A=1) rise (1.29), B→X (A=1) fall (1.03)
 - Output transition at the stated point, against the kit cell on our benches:
-  - exs_hd__xor2_1: 0 lower, 6 higher, 2 tied, of 8 edges; higher: A→X (B=0) rise (1.07), A→X (B=0) fall (1.11), A→X (B=1) fall (1.08), B→X (A=0) fall (1.10), B→X (A=1) rise (1.07), B→X (A=1) fall (1.10)
+  - exs_hd__xor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.06), A→X (B=0) fall (1.09), A→X (B=1) fall (1.07), B→X (A=0) fall (1.07), B→X (A=1) rise (1.06), B→X (A=1) fall (1.08)
   - exs_hd__xor2_2: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.34), A→X (B=1) fall (1.20), B→X (A=0) fall (1.34), B→X (A=1) fall (1.22)
   - exs_hd__xor2_4: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.87), A→X (B=1) fall (1.81), B→X (A=0) fall (1.87), B→X (A=1) fall (1.85)
   - exs_hd__xnor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
@@ -533,7 +533,7 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.79), A→Y (B=1) rise (1.04), A→Y (B=1) fall (2.00), B→Y (A=0) fall (2.07), B→Y (A=1) rise (1.04), B→Y (A=1) fall (1.77)
   - exs_hd__xor2tg_1: 5 lower, 3 higher, 0 tied, of 8 edges; higher: B→X (A=0) fall (1.04), B→X (A=1) rise (1.06), B→X (A=1) fall (1.01)
 - Delay over the table (median ratio per edge), against the kit Liberty:
-  - exs_hd__xor2_1: 5 lower, 3 higher, 0 tied, of 8 edges
+  - exs_hd__xor2_1: 6 lower, 2 higher, 0 tied, of 8 edges
   - exs_hd__xor2_2: 3 lower, 5 higher, 0 tied, of 8 edges
   - exs_hd__xor2_4: 1 lower, 7 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_1: 5 lower, 3 higher, 0 tied, of 8 edges
@@ -549,14 +549,14 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xnor2_4: 4 lower, 4 higher, of 8 (arc, edge) entries
   - exs_hd__xor2tg_1: 4 lower, 4 higher, of 8 (arc, edge) entries
 - Leakage (cell_leakage_power):
-  - lower: exs_hd__xor2_4 (0.11), exs_hd__xnor2_1 (0.95), exs_hd__xnor2_2 (0.14), exs_hd__xnor2_4 (0.10)
-  - higher: exs_hd__xor2_1 (1.43), exs_hd__xor2_2 (1.14), exs_hd__xor2tg_1 (1.83)
+  - lower: exs_hd__xor2_4 (0.11), exs_hd__xnor2_1 (0.93), exs_hd__xnor2_2 (0.14), exs_hd__xnor2_4 (0.10)
+  - higher: exs_hd__xor2_1 (1.41), exs_hd__xor2_2 (1.14), exs_hd__xor2tg_1 (1.85)
 - Leakage (mean of the per-state values):
-  - lower: exs_hd__xor2_4 (0.11), exs_hd__xnor2_1 (0.95), exs_hd__xnor2_2 (0.14), exs_hd__xnor2_4 (0.10)
-  - higher: exs_hd__xor2_1 (1.43), exs_hd__xor2_2 (1.14), exs_hd__xor2tg_1 (1.83)
+  - lower: exs_hd__xor2_4 (0.11), exs_hd__xnor2_1 (0.93), exs_hd__xnor2_2 (0.14), exs_hd__xnor2_4 (0.10)
+  - higher: exs_hd__xor2_1 (1.41), exs_hd__xor2_2 (1.14), exs_hd__xor2tg_1 (1.85)
 - Leakage (cell_leakage_power), against the kit cell on our benches:
-  - lower: exs_hd__xnor2_4 (0.70)
-  - higher: exs_hd__xor2_1 (2.04), exs_hd__xor2_2 (1.66), exs_hd__xor2_4 (1.16), exs_hd__xnor2_1 (1.30), exs_hd__xnor2_2 (1.03), exs_hd__xor2tg_1 (2.62)
+  - lower: exs_hd__xnor2_2 (0.99), exs_hd__xnor2_4 (0.69)
+  - higher: exs_hd__xor2_1 (2.01), exs_hd__xor2_2 (1.66), exs_hd__xor2_4 (1.15), exs_hd__xnor2_1 (1.21), exs_hd__xor2tg_1 (2.64)
 
 ## ss_125C_1v60 (kit ss_100C_1v60)
 
@@ -568,7 +568,7 @@ kit, at the stated point. Delay at point / over table / transition: median over 
 
 | ours | kit | area | pin cap | worst delay | delay at point | delay over table | transition at point | cell_leakage_power | mean state leakage | bench worst delay | bench delay at point | bench leakage |
 |---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| exs_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 | 1.43 | 1.07 | 0.96 | 0.95 | 0.91 | 1.15 | 0.02 | 0.02 | 1.03 | 0.99 | 1.30 |
+| exs_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 | 1.29 | 1.08 | 0.96 | 0.91 | 0.86 | 1.13 | 0.02 | 0.02 | 1.03 | 0.96 | 1.17 |
 | exs_hd__xor2_2 | sky130_fd_sc_hd__xor2_2 | 1.00 | 0.54 | 1.22 | 1.35 | 1.17 | 0.64 | 0.02 | 0.02 | 1.46 | 1.50 | 1.24 |
 | exs_hd__xor2_4 | sky130_fd_sc_hd__xor2_4 | 0.68 | 0.28 | 1.50 | 1.60 | 1.35 | 0.81 | 0.02 | 0.02 | 1.88 | 1.89 | 0.81 |
 | exs_hd__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 1.43 | 1.05 | 0.98 | 0.98 | 0.92 | 1.16 | 0.03 | 0.03 | 1.09 | 1.09 | 1.88 |
@@ -580,12 +580,12 @@ Area (µm²) and leakage (pW), ours / kit:
 
 | ours | area | cell_leakage_power | mean state leakage |
 |---|--:|--:|--:|
-| exs_hd__xor2_1 | 12.5120 / 8.7584 | 102.47 / 4694.78 | 102.47 / 4694.78 |
-| exs_hd__xor2_2 | 16.2656 / 16.2656 | 149.04 / 7317.22 | 149.04 / 7317.22 |
-| exs_hd__xor2_4 | 18.7680 / 27.5264 | 176.38 / 11478.02 | 176.39 / 11478.02 |
-| exs_hd__xnor2_1 | 12.5120 / 8.7584 | 107.07 / 3128.32 | 107.07 / 3128.31 |
-| exs_hd__xnor2_2 | 16.2656 / 16.2656 | 144.46 / 9459.11 | 144.46 / 9459.11 |
-| exs_hd__xnor2_4 | 18.7680 / 27.5264 | 171.81 / 13564.53 | 171.81 / 13564.53 |
+| exs_hd__xor2_1 | 11.2608 / 8.7584 | 92.06 / 4694.78 | 92.06 / 4694.78 |
+| exs_hd__xor2_2 | 16.2656 / 16.2656 | 149.03 / 7317.22 | 149.03 / 7317.22 |
+| exs_hd__xor2_4 | 18.7680 / 27.5264 | 176.36 / 11478.02 | 176.36 / 11478.02 |
+| exs_hd__xnor2_1 | 12.5120 / 8.7584 | 107.05 / 3128.32 | 107.05 / 3128.31 |
+| exs_hd__xnor2_2 | 16.2656 / 16.2656 | 144.44 / 9459.11 | 144.44 / 9459.11 |
+| exs_hd__xnor2_4 | 18.7680 / 27.5264 | 171.77 / 13564.53 | 171.77 / 13564.53 |
 | exs_hd__xor2tg_1 | 10.0096 / 8.7584 | 123.23 / 4694.78 | 123.23 / 4694.78 |
 
 ### Our benches on the kit cells vs the kit Liberty
@@ -609,8 +609,8 @@ difference, not the benches alone.
 
 | ours | pin | ours | kit | ratio |
 |---|---|--:|--:|--:|
-| exs_hd__xor2_1 | A | 4.699 | 4.411 | 1.07 |
-| exs_hd__xor2_1 | B | 4.671 | 4.382 | 1.07 |
+| exs_hd__xor2_1 | A | 4.749 | 4.411 | 1.08 |
+| exs_hd__xor2_1 | B | 4.705 | 4.382 | 1.07 |
 | exs_hd__xor2_2 | A | 4.630 | 9.056 | 0.51 |
 | exs_hd__xor2_2 | B | 4.695 | 8.282 | 0.57 |
 | exs_hd__xor2_4 | A | 4.630 | 17.560 | 0.26 |
@@ -631,14 +631,14 @@ Last two columns: ratio against the kit cell on our benches, at the stated point
 
 | ours | arc | edge | delay | kit | ratio | table median | table worst | transition | kit | ratio | table median | table worst | n | bench delay | bench transition |
 |---|---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| exs_hd__xor2_1 | A→X (B=0) | rise | 295.0 | 288.4 | 1.02 | 0.97 | 1.10 | 283.2 | 229.3 | 1.24 | 1.17 | 1.51 | 35 | 1.02 | 1.09 |
-| exs_hd__xor2_1 | A→X (B=0) | fall | 202.8 | 322.9 | 0.63 | 0.72 | 0.87 | 105.2 | 86.6 | 1.21 | 1.14 | 1.56 | 35 | 0.74 | 1.31 |
-| exs_hd__xor2_1 | A→X (B=1) | rise | 277.1 | 301.5 | 0.92 | 0.88 | 0.99 | 274.4 | 253.0 | 1.08 | 1.09 | 1.23 | 35 | 0.92 | 1.00 |
-| exs_hd__xor2_1 | A→X (B=1) | fall | 141.2 | 162.9 | 0.87 | 0.83 | 0.95 | 133.8 | 124.5 | 1.07 | 1.12 | 1.33 | 35 | 0.96 | 1.09 |
-| exs_hd__xor2_1 | B→X (A=0) | rise | 298.3 | 304.1 | 0.98 | 0.95 | 1.02 | 275.9 | 253.1 | 1.09 | 1.10 | 1.26 | 35 | 1.02 | 1.01 |
-| exs_hd__xor2_1 | B→X (A=0) | fall | 214.7 | 292.6 | 0.73 | 0.80 | 0.97 | 105.3 | 87.0 | 1.21 | 1.09 | 1.56 | 35 | 0.86 | 1.30 |
-| exs_hd__xor2_1 | B→X (A=1) | rise | 308.7 | 269.9 | 1.14 | 1.13 | 1.28 | 283.3 | 229.3 | 1.24 | 1.17 | 1.51 | 35 | 1.10 | 1.09 |
-| exs_hd__xor2_1 | B→X (A=1) | fall | 155.3 | 155.0 | 1.00 | 0.94 | 1.05 | 137.1 | 125.0 | 1.10 | 1.01 | 1.21 | 35 | 1.09 | 1.12 |
+| exs_hd__xor2_1 | A→X (B=0) | rise | 295.7 | 288.4 | 1.03 | 0.97 | 1.10 | 280.4 | 229.3 | 1.22 | 1.16 | 1.47 | 35 | 1.02 | 1.08 |
+| exs_hd__xor2_1 | A→X (B=0) | fall | 200.0 | 322.9 | 0.62 | 0.71 | 0.87 | 102.1 | 86.6 | 1.18 | 1.10 | 1.55 | 35 | 0.73 | 1.27 |
+| exs_hd__xor2_1 | A→X (B=1) | rise | 263.8 | 301.5 | 0.88 | 0.84 | 0.97 | 260.5 | 253.0 | 1.03 | 1.03 | 1.14 | 35 | 0.88 | 0.95 |
+| exs_hd__xor2_1 | A→X (B=1) | fall | 138.2 | 162.9 | 0.85 | 0.81 | 0.95 | 131.1 | 124.5 | 1.05 | 1.07 | 1.31 | 35 | 0.94 | 1.07 |
+| exs_hd__xor2_1 | B→X (A=0) | rise | 286.0 | 304.1 | 0.94 | 0.88 | 1.00 | 262.8 | 253.1 | 1.04 | 1.04 | 1.13 | 35 | 0.97 | 0.96 |
+| exs_hd__xor2_1 | B→X (A=0) | fall | 209.3 | 292.6 | 0.72 | 0.78 | 0.96 | 102.0 | 87.0 | 1.17 | 1.05 | 1.55 | 35 | 0.84 | 1.26 |
+| exs_hd__xor2_1 | B→X (A=1) | rise | 308.5 | 269.9 | 1.14 | 1.12 | 1.27 | 280.7 | 229.3 | 1.22 | 1.16 | 1.47 | 35 | 1.10 | 1.08 |
+| exs_hd__xor2_1 | B→X (A=1) | fall | 154.8 | 155.0 | 1.00 | 0.93 | 1.03 | 134.7 | 125.0 | 1.08 | 1.02 | 1.15 | 35 | 1.08 | 1.10 |
 | exs_hd__xor2_2 | A→X (B=0) | rise | 246.4 | 228.7 | 1.08 | 0.90 | 1.39 | 79.4 | 149.7 | 0.53 | 0.54 | 0.94 | 42 | 1.19 | 0.53 |
 | exs_hd__xor2_2 | A→X (B=0) | fall | 355.4 | 321.7 | 1.10 | 1.11 | 1.24 | 76.9 | 65.5 | 1.17 | 1.11 | 1.35 | 42 | 1.32 | 1.26 |
 | exs_hd__xor2_2 | A→X (B=1) | rise | 327.4 | 259.7 | 1.26 | 1.06 | 1.54 | 80.1 | 178.9 | 0.45 | 0.43 | 0.46 | 42 | 1.36 | 0.42 |
@@ -695,14 +695,14 @@ Last two columns: the kit cell on our benches, and ours − that.
 
 | ours | arc | edge | ours | kit | kit group | ours − kit | table median | kit on our benches | ours − that |
 |---|---|---|--:|--:|---|--:|--:|--:|--:|
-| exs_hd__xor2_1 | A→X (B=0) | rise | 14.21 | 21.55 | per pin | -7.34 | -7.11 | 12.02 | +2.19 |
-| exs_hd__xor2_1 | A→X (B=0) | fall | 7.57 | -7.60 | per pin | +15.18 | +15.33 | 11.07 | -3.49 |
-| exs_hd__xor2_1 | A→X (B=1) | rise | 30.71 | 21.55 | per pin | +9.16 | +9.52 | 25.87 | +4.84 |
-| exs_hd__xor2_1 | A→X (B=1) | fall | -9.54 | -7.60 | per pin | -1.94 | -1.80 | -9.48 | -0.07 |
-| exs_hd__xor2_1 | B→X (A=0) | rise | 12.84 | 18.87 | per pin | -6.04 | -5.87 | 13.74 | -0.90 |
-| exs_hd__xor2_1 | B→X (A=0) | fall | 8.61 | -6.30 | per pin | +14.91 | +15.01 | 8.28 | +0.33 |
-| exs_hd__xor2_1 | B→X (A=1) | rise | 34.33 | 18.87 | per pin | +15.45 | +15.85 | 20.55 | +13.77 |
-| exs_hd__xor2_1 | B→X (A=1) | fall | -9.49 | -6.30 | per pin | -3.19 | -2.96 | -7.86 | -1.63 |
+| exs_hd__xor2_1 | A→X (B=0) | rise | 13.99 | 21.55 | per pin | -7.56 | -7.32 | 12.02 | +1.97 |
+| exs_hd__xor2_1 | A→X (B=0) | fall | 7.37 | -7.60 | per pin | +14.97 | +15.11 | 11.07 | -3.70 |
+| exs_hd__xor2_1 | A→X (B=1) | rise | 29.15 | 21.55 | per pin | +7.61 | +7.94 | 25.87 | +3.29 |
+| exs_hd__xor2_1 | A→X (B=1) | fall | -9.64 | -7.60 | per pin | -2.04 | -1.89 | -9.48 | -0.16 |
+| exs_hd__xor2_1 | B→X (A=0) | rise | 11.59 | 18.87 | per pin | -7.28 | -7.12 | 13.74 | -2.14 |
+| exs_hd__xor2_1 | B→X (A=0) | fall | 8.37 | -6.30 | per pin | +14.67 | +14.77 | 8.28 | +0.10 |
+| exs_hd__xor2_1 | B→X (A=1) | rise | 33.79 | 18.87 | per pin | +14.92 | +15.32 | 20.55 | +13.24 |
+| exs_hd__xor2_1 | B→X (A=1) | fall | -9.57 | -6.30 | per pin | -3.27 | -3.06 | -7.86 | -1.71 |
 | exs_hd__xor2_2 | A→X (B=0) | rise | 15.96 | 35.03 | per pin | -19.07 | -18.42 | 12.54 | +3.43 |
 | exs_hd__xor2_2 | A→X (B=0) | fall | 22.81 | -10.13 | per pin | +32.94 | +33.44 | 28.59 | -5.79 |
 | exs_hd__xor2_2 | A→X (B=1) | rise | 29.54 | 35.03 | per pin | -5.50 | -4.86 | 43.25 | -13.71 |
@@ -758,13 +758,13 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
 
 - Area:
   - smaller: exs_hd__xor2_4 (0.68), exs_hd__xnor2_4 (0.68)
-  - larger: exs_hd__xor2_1 (1.43), exs_hd__xnor2_1 (1.43), exs_hd__xor2tg_1 (1.14)
+  - larger: exs_hd__xor2_1 (1.29), exs_hd__xnor2_1 (1.43), exs_hd__xor2tg_1 (1.14)
   - within 0.5 %: exs_hd__xor2_2, exs_hd__xnor2_2
 - Input pin capacitance:
   - lower: exs_hd__xor2_2 A (0.51), exs_hd__xor2_2 B (0.57), exs_hd__xor2_4 A (0.26), exs_hd__xor2_4 B (0.31), exs_hd__xnor2_2 A (0.53), exs_hd__xnor2_2 B (0.56), exs_hd__xnor2_4 A (0.27), exs_hd__xnor2_4 B (0.29)
-  - higher: exs_hd__xor2_1 A (1.07), exs_hd__xor2_1 B (1.07), exs_hd__xnor2_1 A (1.05), exs_hd__xnor2_1 B (1.06), exs_hd__xor2tg_1 A (1.10), exs_hd__xor2tg_1 B (2.01)
+  - higher: exs_hd__xor2_1 A (1.08), exs_hd__xor2_1 B (1.07), exs_hd__xnor2_1 A (1.05), exs_hd__xnor2_1 B (1.06), exs_hd__xor2tg_1 A (1.10), exs_hd__xor2tg_1 B (2.01)
 - Delay at the stated point, against the kit Liberty:
-  - exs_hd__xor2_1: 5 lower, 2 higher, 1 tied, of 8 edges; higher: A→X (B=0) rise (1.02), B→X (A=1) rise (1.14)
+  - exs_hd__xor2_1: 5 lower, 2 higher, 1 tied, of 8 edges; higher: A→X (B=0) rise (1.03), B→X (A=1) rise (1.14)
   - exs_hd__xor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.10), B→Y (A=0) rise (1.09), B→Y (A=0) fall (1.03), B→Y (A=1) rise (1.27)
@@ -772,7 +772,7 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xnor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2tg_1: 8 lower, 0 higher, 0 tied, of 8 edges
 - Delay at the stated point, against the kit cell on our benches:
-  - exs_hd__xor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.02), B→X (A=0) rise (1.02), B→X (A=1) rise (1.10), B→X (A=1) fall (1.09)
+  - exs_hd__xor2_1: 5 lower, 3 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.02), B→X (A=1) rise (1.10), B→X (A=1) fall (1.08)
   - exs_hd__xor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.19), B→Y (A=0) rise (1.18), B→Y (A=0) fall (1.20), B→Y (A=1) rise (1.36)
@@ -788,7 +788,7 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.08), A→Y (B=1) rise (1.20), A→Y (B=1) fall (1.34), B→Y (A=0) fall (1.47), B→Y (A=1) rise (1.21), B→Y (A=1) fall (1.03)
   - exs_hd__xor2tg_1: 5 lower, 3 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.09), B→X (A=0) fall (1.15), B→X (A=1) rise (1.19)
 - Output transition at the stated point, against the kit cell on our benches:
-  - exs_hd__xor2_1: 0 lower, 7 higher, 1 tied, of 8 edges; higher: A→X (B=0) rise (1.09), A→X (B=0) fall (1.31), A→X (B=1) fall (1.09), B→X (A=0) rise (1.01), B→X (A=0) fall (1.30), B→X (A=1) rise (1.09), B→X (A=1) fall (1.12)
+  - exs_hd__xor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.08), A→X (B=0) fall (1.27), A→X (B=1) fall (1.07), B→X (A=0) fall (1.26), B→X (A=1) rise (1.08), B→X (A=1) fall (1.10)
   - exs_hd__xor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.26), B→X (A=0) fall (1.27)
   - exs_hd__xor2_4: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.65), A→X (B=1) fall (1.09), B→X (A=0) fall (1.66), B→X (A=1) fall (1.12)
   - exs_hd__xnor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
@@ -817,4 +817,4 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - lower: exs_hd__xor2_1 (0.02), exs_hd__xor2_2 (0.02), exs_hd__xor2_4 (0.02), exs_hd__xnor2_1 (0.03), exs_hd__xnor2_2 (0.02), exs_hd__xnor2_4 (0.01), exs_hd__xor2tg_1 (0.03)
 - Leakage (cell_leakage_power), against the kit cell on our benches:
   - lower: exs_hd__xor2_4 (0.81), exs_hd__xnor2_4 (0.80)
-  - higher: exs_hd__xor2_1 (1.30), exs_hd__xor2_2 (1.24), exs_hd__xnor2_1 (1.88), exs_hd__xnor2_2 (1.23), exs_hd__xor2tg_1 (1.57)
+  - higher: exs_hd__xor2_1 (1.17), exs_hd__xor2_2 (1.24), exs_hd__xnor2_1 (1.88), exs_hd__xnor2_2 (1.23), exs_hd__xor2tg_1 (1.57)

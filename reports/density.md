@@ -32,3 +32,15 @@ is a bound, not a layout. **Rows alone**: the same with the n and p rows ordered
 | exs_hd__xor2_2 | 16 | 13 | 10 | 9 | xor2_2 | 13 | +0 |
 | exs_hd__xor2_4 | 20 | 15 | 12 | 11 | xor2_4 | 22 | -7 |
 | exs_hd__xor2tg_1 | 8 | 8 | 6 | 5 | xor2_1 | 7 | +1 |
+
+## Width goals (issue 9)
+
+| cell | goal (sites) | drawn | met |
+|---|--:|--:|---|
+| exs_hd__xor2_1 | <= 8 | 9 | no |
+| exs_hd__xnor2_1 | <= 8 | 10 | no |
+| exs_hd__sum_1 | <= 8 | 10 | no |
+| exs_hd__pg_1 | <= 10 | 11 | no |
+| exs_hd__pg_2 | <= 12 | 13 | no |
+| exs_hd__sum_2 | <= 10 | 13 | no |
+| exs_hd__xor2tg_1 | <= 7 | 8 | no |

@@ -5,10 +5,10 @@ into each output, tt_027C_1v80, slew 100 ps, Magic-extracted R+C netlists, load 
 
 | cell | output | 5 fF | 10 fF | 20 fF |
 |---|---|--:|--:|--:|
-| exs_hd__pg_1 | G | 179 / 87 | 217 / 141 | 298 / 253 |
-| exs_hd__pg_1 | P | 281 / 83 | 321 / 137 | 400 / 249 |
-| exs_hd__pg_2 | G | 183 / 56 | 198 / 84 | 232 / 140 |
-| exs_hd__pg_2 | P | 305 / 55 | 326 / 82 | 366 / 137 |
+| exs_hd__pg_1 | G | 173 / 83 | 212 / 138 | 292 / 249 |
+| exs_hd__pg_1 | P | 272 / 79 | 312 / 134 | 391 / 245 |
+| exs_hd__pg_2 | G | 178 / 54 | 193 / 82 | 228 / 138 |
+| exs_hd__pg_2 | P | 295 / 53 | 316 / 80 | 356 / 135 |
 
 A drive-k cell carries k times the load when its output transition at k x the base load is
 no worse than drive 1's at 1 x; delay also carries the stages before the output.

@@ -5,7 +5,7 @@ into each output, tt_027C_1v80, slew 100 ps, Magic-extracted R+C netlists, load 
 
 | cell | output | 5 fF | 10 fF | 20 fF |
 |---|---|--:|--:|--:|
-| exs_hd__xor2_1 | X | 233 / 208 | 317 / 323 | 484 / 552 |
+| exs_hd__xor2_1 | X | 234 / 207 | 319 / 323 | 486 / 554 |
 | exs_hd__xor2_2 | X | 282 / 56 | 302 / 84 | 333 / 139 |
 | exs_hd__xor2_4 | X | 349 / 67 | 365 / 76 | 390 / 94 |
 
