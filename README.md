@@ -17,8 +17,8 @@ Cells so far (sites of 0.46 um; hd's nearest cell in brackets):
 | `exs_hd__xnor2_1` | Y = !(A ^ B), 12T complementary | 10 (7) | 12 |
 | `exs_hd__xnor2_2`, `_4` | XOR core + 2/4-finger output inverter | 13, 15 (13, 22) | 16, 20 |
 | `exs_hd__xor2tg_1` | X = A ^ B, transmission gates, not buffered | 8 (7) | 8 |
-| `exs_hd__sum_1` | S = P ^ C, C (late, monotonic) next to S | 10 (xor2_1: 7) | 12 |
-| `exs_hd__sum_2` | the same as XNOR core + output inverter | 13 | 14 |
+| `exs_hd__sum_1` | S = P ^ C, C (late, monotonic) next to S | 9 (xor2_1: 7) | 12 |
+| `exs_hd__sum_2` | the same as XNOR core + output inverter | 11 | 14 |
 | `exs_hd__dot_dom_1` | G = GI + PI GJ, P = PI PJ, clocked domino (CLK) | 17 (a21o_1 + and2_1: 11) | 14 |
 | `exs_hd__dot_d3l_1` | the same, D3L (pull-ups driven by GI, PI) | 19 | 16 |
 | `exs_hd__dot_oeo_1` | the same, odd node (pull-ups driven by GPRE, PPRE) | 20 | 14 |

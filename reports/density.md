@@ -23,8 +23,8 @@ is a bound, not a layout. **Rows alone**: the same with the n and p rows ordered
 | exs_hd__dotg_oeo_1 | 8 | 11 | 8 | 5 | a21o_1 | 6 | +5 |
 | exs_hd__pg_1 | 14 | 11 | 10 | 10 | ha_1 | 10 | +1 |
 | exs_hd__pg_2 | 18 | 13 | 11 | 11 | ha_2 | 12 | +1 |
-| exs_hd__sum_1 | 12 | 10 | 8 | 7 | xor2_1 | 7 | +3 |
-| exs_hd__sum_2 | 14 | 13 | 9 | 9 | xor2_2 | 13 | +0 |
+| exs_hd__sum_1 | 12 | 9 | 8 | 7 | xor2_1 | 7 | +2 |
+| exs_hd__sum_2 | 14 | 11 | 9 | 9 | xor2_2 | 13 | -2 |
 | exs_hd__xnor2_1 | 12 | 10 | 8 | 7 | xnor2_1 | 7 | +3 |
 | exs_hd__xnor2_2 | 16 | 13 | 10 | 9 | xnor2_2 | 13 | +0 |
 | exs_hd__xnor2_4 | 20 | 15 | 12 | 11 | xnor2_4 | 22 | -7 |
@@ -39,8 +39,8 @@ is a bound, not a layout. **Rows alone**: the same with the n and p rows ordered
 |---|--:|--:|---|
 | exs_hd__xor2_1 | <= 8 | 9 | no |
 | exs_hd__xnor2_1 | <= 8 | 10 | no |
-| exs_hd__sum_1 | <= 8 | 10 | no |
+| exs_hd__sum_1 | <= 8 | 9 | no |
 | exs_hd__pg_1 | <= 10 | 11 | no |
 | exs_hd__pg_2 | <= 12 | 13 | no |
-| exs_hd__sum_2 | <= 10 | 13 | no |
+| exs_hd__sum_2 | <= 10 | 11 | no |
 | exs_hd__xor2tg_1 | <= 7 | 8 | no |
