@@ -7,7 +7,8 @@ pins at hd track crossings. Slots and gates are numbered left to right across th
 Dense forms: wn/wp may give one width per gate (a notched strip); a slot written net<k or net>k keeps
 only its k lowest or highest licons so li1 can run over the rest of the transistor; with li5 = "auto"
 gate contacts may be offset from their gates ('pad', a poly jog along the contact row), their li1 takes
-li.5 on whichever pair of sides is narrower, and gates are placed by their contacts' real extents.
+li.5 on whichever pair of sides is narrower, and gates are placed by their contacts' real extents;
+join = "n" or "p" runs that row's strip on from the previous stack (only the other row breaks).
 """
 import re
 import tomllib
@@ -40,6 +41,7 @@ class Stack:
     space: list[float]    # extra room (um) on each slot's gate side (inner slots: on the left), beyond the minimum
     pad: list[float] = field(default_factory=list)   # per gate: its contact's x offset from the gate (poly jog)
     keep: dict = field(default_factory=dict)   # (row, slot) -> ('<' or '>', k): only the k lowest/highest licons
+    join: str | None = None   # 'n' or 'p': that row's diffusion runs on from the previous stack (one-row break)
 
 
 @dataclass
@@ -99,8 +101,30 @@ def _stack(d: dict, where: str) -> Stack:
     pad = d.get("pad", [0.0] * len(gates))
     if not isinstance(pad, list) or len(pad) != len(gates):
         raise DescriptionError(f"{where}: 'pad' needs one offset per gate")
+    join = d.get("join")
+    if join not in (None, "n", "p"):
+        raise DescriptionError(f"{where}: join must be 'n' or 'p' (the row whose diffusion runs on), not {join!r}")
     return Stack(gates, n, p, wn, wp, [_number(s, f"{where} space") for s in space],
-                 [_number(x, f"{where} pad") for x in pad], keep)
+                 [_number(x, f"{where} pad") for x in pad], keep, join)
+
+
+def _check_join(prev: Stack | None, st: Stack, where: str) -> None:
+    """A joined row continues the previous stack's strip: same net and width where they meet, and the
+    other row breaks (else the two are one stack)."""
+    r = st.join
+    if r is None:
+        return
+    other = "p" if r == "n" else "n"
+    if prev is None or not getattr(prev, r) or not getattr(st, r):
+        raise DescriptionError(f"{where}: join = '{r}' needs {r} devices in this stack and the one before")
+    if getattr(prev, r)[-1] != getattr(st, r)[0]:
+        raise DescriptionError(f"{where}: join = '{r}' needs the same net where the strips meet, "
+                               f"not {getattr(prev, r)[-1]!r} and {getattr(st, r)[0]!r}")
+    wa, wb = (prev.wn, st.wn) if r == "n" else (prev.wp, st.wp)
+    if wa[-1] != wb[0]:
+        raise DescriptionError(f"{where}: join = '{r}' needs one width where the strips meet")
+    if getattr(prev, other) and getattr(st, other) and getattr(prev, other)[-1] == getattr(st, other)[0]:
+        raise DescriptionError(f"{where}: both rows would run on: write the two as one stack")
 
 
 def _widths(v, k: int, where: str) -> list[float]:
@@ -140,6 +164,8 @@ def parse(text: str, source: str) -> Cell:
     if not CELL_NAME.match(name):
         raise DescriptionError(f"{source}: cell name {name!r} is not exs_hd__<function>_<drive>")
     stacks = [_stack(s, f"{source} stack {i}") for i, s in enumerate(_need(d, "stack", source))]
+    for i, st in enumerate(stacks):
+        _check_join(stacks[i - 1] if i else None, st, f"{source} stack {i}")
     routes = [_route(r, f"{source} route {i}") for i, r in enumerate(d.get("route", []))]
     cell = Cell(name, list(_need(d, "inputs", source)), list(_need(d, "outputs", source)),
                 stacks, routes, dict(_need(d, "pins", source)), d.get("sites"), d.get("bare", []),

@@ -250,6 +250,10 @@ class Drawer:
                     elif net in POWER.values():
                         raise describe.DescriptionError(f"{self.c.name}: {net} in the {row} row")
                     self.box("li1", xs[j] - lc // 2, ly0, xs[j] + lc // 2, ly1)
+            if st.join:                # one-row break: this row's strip runs on from the previous stack's
+                w = R.um(gate_widths(st)[st.join][0])
+                y0, y1 = self.diff_y(st.join, w)
+                self.box("diff", pl.slot_x[si - 1], y0, xs[0], y1)
             # a one-row stack's poly runs from its endcap to the far edge of the gate-contact pad
             pad = lc // 2 + R.r("licon.8a")
             y0 = R.t("ndiff_y0") - R.r("poly.8") if st.n else R.t("gate_contact_y") - pad

@@ -1,6 +1,7 @@
 """The dense constructs of the generator (notched strips, jogged gate contacts with li.5 on the narrower
-sides, straps kept to a few licons so li1 runs over transistors) on tests/cases/ok_density.toml: the case
-is DRC-clean in both decks and matches its hand CDL; each construct damaged must be caught."""
+sides, straps kept to a few licons so li1 runs over transistors) on tests/cases/ok_density.toml, and the
+one-row break on tests/cases/ok_join.toml: each case is DRC-clean in both decks and matches its hand CDL;
+each construct damaged must be caught."""
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,6 +12,7 @@ from exs import arrays, describe, drc, extract, generate, lvs, rules, tools
 
 CASES = Path(__file__).parent / "cases"
 CASE = CASES / "ok_density.toml"
+JOIN = CASES / "ok_join.toml"
 CUT = 60  # dbu a gap shrinks by
 
 tools_missing = pytest.mark.skipif(bool(tools.check_all()), reason="toolchain or PDK missing")
@@ -29,10 +31,26 @@ def drawer(R):
 
 
 @pytest.fixture(scope="module")
-def case_gds(drawer, tmp_path_factory):
+def join_drawer(R):
+    d = generate.Drawer(describe.parse(JOIN.read_text(), str(JOIN)), R)
+    d.draw()
+    return d
+
+
+def _write(drawer, tmp_path_factory):
     path = tmp_path_factory.mktemp("density") / f"{drawer.c.name}.gds"
     drawer.ly.write(str(path))
     return path
+
+
+@pytest.fixture(scope="module")
+def case_gds(drawer, tmp_path_factory):
+    return _write(drawer, tmp_path_factory)
+
+
+@pytest.fixture(scope="module")
+def join_gds(join_drawer, tmp_path_factory):
+    return _write(join_drawer, tmp_path_factory)
 
 
 # ------------------------------------------------------------------ placement
@@ -91,7 +109,33 @@ def test_descriptions_without_the_new_keys_place_as_before(R):
     assert auto.gate_x[1] - auto.gate_x[0] == R.r("licon.1") + 2 * R.r("licon.8") + R.r("poly.2")
 
 
-# ------------------------------------------------------------------ the case in the decks and in LVS
+def test_one_row_break_runs_the_other_row_on(join_drawer, R):
+    """join = 'p': one pfet strip under both gates, two nfet strips difftap.3 apart."""
+    ly = join_drawer.ly
+    diff = db.Region(join_drawer.top.shapes(ly.layer(*R.layer("diff")))).merged()
+    mid = R.t("gate_contact_y")
+    n = [p for p in diff.each() if p.bbox().top < mid]
+    p = [q for q in diff.each() if q.bbox().bottom > mid]
+    assert len(p) == 1 and len(n) == 2
+    gs = join_drawer.pl.gate_x
+    assert p[0].bbox().left < gs[0] and gs[1] < p[0].bbox().right
+    a, b = sorted((q.bbox() for q in n), key=lambda bx: bx.left)
+    assert b.left - a.right == R.r("difftap.3")
+
+
+def test_join_needs_one_net_where_the_strips_meet():
+    text = JOIN.read_text().replace('p = ["VPWR", "Y"]', 'p = ["Y", "VPWR"]')
+    with pytest.raises(describe.DescriptionError, match="same net where the strips meet"):
+        describe.parse(text, "join")
+
+
+def test_join_of_both_rows_is_one_stack():
+    text = JOIN.read_text().replace('n = ["Y", "VGND<1"]', 'n = ["VGND", "Y"]')
+    with pytest.raises(describe.DescriptionError, match="write the two as one stack"):
+        describe.parse(text, "join")
+
+
+# ------------------------------------------------------------------ the cases in the decks and in LVS
 
 
 def _decks(gds: Path, top: str, work: Path) -> dict:
@@ -103,11 +147,14 @@ def _decks(gds: Path, top: str, work: Path) -> dict:
 
 
 @tools_missing
-def test_case_is_clean_and_matches_its_schematic(drawer, case_gds, tmp_path):
-    runs = _decks(case_gds, drawer.c.name, tmp_path)
+@pytest.mark.parametrize("which", ["density", "join"])
+def test_case_is_clean_and_matches_its_schematic(which, request, tmp_path):
+    drawer = request.getfixturevalue("drawer" if which == "density" else "join_drawer")
+    gds = request.getfixturevalue("case_gds" if which == "density" else "join_gds")
+    runs = _decks(gds, drawer.c.name, tmp_path)
     assert runs == {"magic": {"total": 0, "rules": {}}, "klayout": {"total": 0, "rules": {}}}
-    cdl = CASES / "ok_density.cdl"
-    v = lvs.lvs(drawer.c.name, extract.extract(drawer.c.name, "lvs", gds=case_gds, cdl=cdl,
+    cdl = CASES / f"ok_{which}.cdl"
+    v = lvs.lvs(drawer.c.name, extract.extract(drawer.c.name, "lvs", gds=gds, cdl=cdl,
                                                workdir=tmp_path / "ext"), cdl, workdir=tmp_path / "lvs")
     assert v["pass"], v["reasons"]
 
@@ -139,28 +186,40 @@ def notch_sliver(drawer, R):
         {"magic": "diff/tap.1", "klayout": "difftap.1"}
 
 
+def break_too_narrow(drawer, R):
+    """The broken row of a one-row break: the left nfet strip grown CUT into the break, below difftap.3."""
+    x = drawer.pl.slot_x[1] + R.r("licon.1") // 2 + R.r("licon.5a")
+    y0 = R.t("ndiff_y0")
+    return "diff+", [db.Box(x, y0, x + CUT, y0 + R.um(0.65))], {"magic": "diff/tap.3", "klayout": "difftap.3"}
+
+
 DAMAGES = {"jog_toward_contact": jog_toward_contact, "jog_toward_diffusion": jog_toward_diffusion,
-           "notch_sliver": notch_sliver}
+           "notch_sliver": notch_sliver, "break_too_narrow": break_too_narrow}
 
 
 @tools_missing
 @pytest.mark.parametrize("which", sorted(DAMAGES))
-def test_damaged_construct_is_caught(which, drawer, case_gds, R, tmp_path):
+def test_damaged_construct_is_caught(which, request, R, tmp_path):
+    join = which == "break_too_narrow"
+    drawer = request.getfixturevalue("join_drawer" if join else "drawer")
+    gds = request.getfixturevalue("join_gds" if join else "case_gds")
     layer, boxes, decks = DAMAGES[which](drawer, R)
+    grow = layer.endswith("+")
+    layer = layer.rstrip("+")
     name = drawer.c.name
-    ly, cell = arrays.load_cell(case_gds, name)
+    ly, cell = arrays.load_cell(gds, name)
     li = ly.layer(*R.layer(layer))
     before = db.Region(cell.shapes(li)).merged()
     region = before.dup()
     for b in boxes:
-        region = region - db.Region(b) if layer == "diff" else region + db.Region(b)
+        region = region - db.Region(b) if layer == "diff" and not grow else region + db.Region(b)
     region.merge()
     assert not (region ^ before).is_empty()
     cell.shapes(li).clear()
     cell.shapes(li).insert(region)
-    gds = tmp_path / f"{name}.gds"
-    ly.write(str(gds))
-    runs = _decks(gds, name, tmp_path)
+    bad = tmp_path / f"{name}.gds"
+    ly.write(str(bad))
+    runs = _decks(bad, name, tmp_path)
     for deck, rule in decks.items():
         r = runs[deck]
         assert r["total"] > 0 and any(k.startswith(rule) for k in r["rules"]), (which, deck, r)

@@ -194,7 +194,8 @@ the kit cells re-characterised with our benches.
   keeps only its k lowest / highest licons, so li1 runs over the rest of the transistor; with
   `li5 = "auto"` a gate's contact may be offset from it (`pad`, a poly jog along the contact row),
   its li1 takes li.5 on whichever pair of sides is narrower (`tall` forces top and bottom), and gates
-  are placed by their contacts' real poly extents instead of a fixed contact pitch.
+  are placed by their contacts' real poly extents instead of a fixed contact pitch; `join = "n"` or
+  `"p"` runs that row's strip on from the previous stack (one-row break: only the other row breaks).
 - `python -m exs.order CELL` (`make order`) searches the hand CDL's column orders, n/p pairings and
   source/drain flips for the narrowest placement under the generator's pitches (routing not drawn);
   `reports/density.md` lists per cell the sites drawn, that bound and hd's sites.
