@@ -5,7 +5,8 @@ source/drain slot in the nfet and pfet rows), then routes on li1/met1 between na
 pins at hd track crossings. Slots and gates are numbered left to right across the whole cell.
 
 Dense forms: wn/wp may give one width per gate (a notched strip); a slot written net<k or net>k keeps
-only its k lowest or highest licons so li1 can run over the rest of the transistor; with li5 = "auto"
+only its k lowest or highest licons so li1 can run over the rest (net<1s / net>1s: its one licon's li1
+takes li.5 on the left and right, so the strap ends flush with the licon) of the transistor; with li5 = "auto"
 gate contacts may be offset from their gates ('pad', a poly jog along the contact row), their li1 takes
 li.5 on whichever pair of sides is narrower, and gates are placed by their contacts' real extents;
 join = "n" or "p" runs that row's strip on from the previous stack (only the other row breaks).
@@ -20,7 +21,7 @@ from . import dynamic, paths
 POWER = {"n": "VGND", "p": "VPWR"}
 CELL_NAME = re.compile(r"^exs_hd__[a-z][a-z0-9]*(?:_[a-z][a-z0-9]*)*_[0-9]+$")   # function words, then the drive
 NUM = r"\d+(?:\.\d+)?"
-SLOT = re.compile(r"^(?P<net>[A-Za-z_][A-Za-z0-9_]*)(?:(?P<keep>[<>])(?P<k>\d+))?$")
+SLOT = re.compile(r"^(?P<net>[A-Za-z_][A-Za-z0-9_]*)(?:(?P<keep>[<>])(?P<k>\d+)(?P<sides>s)?)?$")
 # s3.n / s3.p (a slot's contact strap), g2 (a gate's contact), or X@Y where X is a slot, gate or track
 # with an optional offset (g3+0.42), or a number; all in um
 POINT = re.compile(rf"^(?:(?P<slot>s\d+)\.(?P<row>[np])|(?P<gate>g\d+)|"
@@ -40,7 +41,7 @@ class Stack:
     wp: list[float] | None
     space: list[float]    # extra room (um) on each slot's gate side (inner slots: on the left), beyond the minimum
     pad: list[float] = field(default_factory=list)   # per gate: its contact's x offset from the gate (poly jog)
-    keep: dict = field(default_factory=dict)   # (row, slot) -> ('<' or '>', k): only the k lowest/highest licons
+    keep: dict = field(default_factory=dict)   # (row, slot) -> ('<' or '>', k, sides): the k lowest/highest licons
     join: str | None = None   # 'n' or 'p': that row's diffusion runs on from the previous stack (one-row break)
 
 
@@ -66,6 +67,7 @@ class Cell:
     li5: str = "sides"    # li1 over gate contacts: li.5 on the left/right sides, or "auto": on whichever
                           # pair of sides is narrower, with gates placed by their contacts' real extents
     tall: list[int] = field(default_factory=list)   # gates whose contact li1 takes li.5 top and bottom anyway
+    wide: list[int] = field(default_factory=list)   # gates whose contact li1 keeps li.5 left and right anyway
 
 
 def _need(d: dict, key: str, where: str):
@@ -89,7 +91,9 @@ def _stack(d: dict, where: str) -> Stack:
             if m["keep"]:
                 if net.startswith("_") or int(m["k"]) < 1:
                     raise DescriptionError(f"{where}: {net!r}: keep at least one licon of a contacted slot")
-                keep[(name, j)] = (m["keep"], int(m["k"]))
+                if m["sides"] and int(m["k"]) != 1:
+                    raise DescriptionError(f"{where}: {net!r}: li.5 on the sides ('s') holds one licon only")
+                keep[(name, j)] = (m["keep"], int(m["k"]), bool(m["sides"]))
             row[j] = m["net"]
         if row and (row[0].startswith("_") or row[-1].startswith("_")):
             raise DescriptionError(f"{where}: the end slots of a stack must be contacted")
@@ -169,7 +173,7 @@ def parse(text: str, source: str) -> Cell:
     routes = [_route(r, f"{source} route {i}") for i, r in enumerate(d.get("route", []))]
     cell = Cell(name, list(_need(d, "inputs", source)), list(_need(d, "outputs", source)),
                 stacks, routes, dict(_need(d, "pins", source)), d.get("sites"), d.get("bare", []),
-                d.get("form", "static"), d.get("li5", "sides"), d.get("tall", []))
+                d.get("form", "static"), d.get("li5", "sides"), d.get("tall", []), d.get("wide", []))
     if cell.li5 not in ("sides", "auto"):
         raise DescriptionError(f"{source}: li5 must be 'sides' or 'auto', not {cell.li5!r}")
     if cell.li5 == "sides" and any(x for s in stacks for x in s.pad):
@@ -179,7 +183,9 @@ def parse(text: str, source: str) -> Cell:
     except dynamic.FormError as e:
         raise DescriptionError(f"{source}: {e}") from None
     n_gates = sum(len(s.gates) for s in stacks)
-    for key in ("bare", "tall"):
+    if set(cell.tall) & set(cell.wide):
+        raise DescriptionError(f"{source}: gates {sorted(set(cell.tall) & set(cell.wide))} both 'tall' and 'wide'")
+    for key in ("bare", "tall", "wide"):
         if not all(isinstance(g, int) and 0 <= g < n_gates for g in getattr(cell, key)):
             raise DescriptionError(f"{source}: '{key}' lists gate indices 0..{n_gates - 1}, got {getattr(cell, key)}")
     _check_nets(cell, source)

@@ -145,7 +145,8 @@ class Drawer:
             if i in self.c.bare:
                 out.append(None)
                 continue
-            tall = i in self.c.tall or (self.c.li5 == "auto" and any(0 < abs(o - x) < wide_pitch for o in xs))
+            tall = i in self.c.tall or (self.c.li5 == "auto" and i not in self.c.wide
+                                        and any(0 < abs(o - x) < wide_pitch for o in xs))
             hx, hy = (lc // 2, lc // 2 + lx) if tall else (lc // 2 + lx, lc // 2)
             out.append((x - hx, y - hy, x + hx, y + hy))
         return out
@@ -183,12 +184,13 @@ class Drawer:
         half = lc // 2 if x is None else self.pad_clear(x)
         pad = R.t("gate_contact_y") + (1 if row == "p" else -1) * (half + R.r("li.3"))
         rail = R.t("rail_li_half") + R.r("li.3")
+        ey = 0 if keep and keep[2] else lx        # li.5 on the sides: the strap ends flush with its licon
         if row == "n":
-            hi = min(hi, pad - lx)
-            lo = lo if power else max(lo, rail + lx)
+            hi = min(hi, pad - ey)
+            lo = lo if power else max(lo, rail + ey)
         else:
-            lo = max(lo, pad + lx)
-            hi = hi if power else min(hi, R.t("height") - rail - lx)
+            lo = max(lo, pad + ey)
+            hi = hi if power else min(hi, R.t("height") - rail - ey)
         n = (hi - lo + sp) // (lc + sp)
         if n < 1 or (keep and n < keep[1]):
             raise describe.DescriptionError(f"{self.c.name}: no room for a licon in the {row} row at W={w * R.dbu}")
@@ -201,7 +203,7 @@ class Drawer:
             first = (lo + hi - span) // 2 + lc // 2
             first -= first % R.grid
         ys = [first + i * (lc + sp) for i in range(n)]
-        return ys, ys[0] - lc // 2 - lx, ys[-1] + lc // 2 + lx
+        return ys, ys[0] - lc // 2 - ey, ys[-1] + lc // 2 + ey
 
     def notched(self, xs, gs, ws):
         """x extent of each gate's diffusion in a strip: equal neighbours meet at their slot; at a width
@@ -242,9 +244,13 @@ class Drawer:
                     if net.startswith("_"):
                         continue
                     w = min(ws[max(j - 1, 0)], ws[min(j, k - 1)])       # a slot at a width step: the narrower
-                    ys, ly0, ly1 = self.strap_y(row, w, net == POWER[row], xs[j], st.keep.get((row, j)))
+                    keep = st.keep.get((row, j))
+                    ys, ly0, ly1 = self.strap_y(row, w, net == POWER[row], xs[j], keep)
                     for y in ys:
                         self.sq("licon", xs[j], y, lc)
+                        if keep and keep[2]:
+                            lx = R.r("li.5")
+                            self.box("li1", xs[j] - lc // 2 - lx, y - lc // 2, xs[j] + lc // 2 + lx, y + lc // 2)
                     if net == POWER[row]:
                         ly0, ly1 = (0, ly1) if row == "n" else (ly0, R.t("height"))
                     elif net in POWER.values():

@@ -1,6 +1,6 @@
 """The dense constructs of the generator (notched strips, jogged gate contacts with li.5 on the narrower
 sides, straps kept to a few licons so li1 runs over transistors) on tests/cases/ok_density.toml, and the
-one-row break on tests/cases/ok_join.toml: each case is DRC-clean in both decks and matches its hand CDL;
+one-row break and a one-licon strap with li.5 on its sides on tests/cases/ok_join.toml: each case is DRC-clean in both decks and matches its hand CDL;
 each construct damaged must be caught."""
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -123,6 +123,20 @@ def test_one_row_break_runs_the_other_row_on(join_drawer, R):
     assert b.left - a.right == R.r("difftap.3")
 
 
+def test_one_licon_strap_with_li5_on_its_sides(join_drawer, R):
+    """VGND<1s: one licon at the rail side, its li1 flush with it top and bottom, li.5 left and right."""
+    lc, lx = R.r("licon.1"), R.r("li.5")
+    x = join_drawer.pl.slot_x[3]
+    li = db.Region(join_drawer.top.shapes(join_drawer.ly.layer(*R.layer("li1")))).merged()
+    lic = [b for b in (p.bbox() for p in db.Region(join_drawer.top.shapes(
+        join_drawer.ly.layer(*R.layer("licon")))).each()) if b.center().x == x and b.top < R.t("gate_contact_y")]
+    assert len(lic) == 1 and lic[0].bottom == R.t("ndiff_y0") + R.r("licon.5c")
+    reach = lc // 2 + lx + R.r("li.3") - 1        # short of the neighbouring strap, li.3 away
+    band = (li & db.Region(db.Box(x - reach, lic[0].bottom, x + reach, lic[0].top))).bbox()
+    assert (band.left, band.right) == (x - lc // 2 - lx, x + lc // 2 + lx)
+    assert (li & db.Region(db.Box(x - lc // 2, lic[0].top, x + lc // 2, lic[0].top + lx))).is_empty()
+
+
 def test_join_needs_one_net_where_the_strips_meet():
     text = JOIN.read_text().replace('p = ["VPWR", "Y"]', 'p = ["Y", "VPWR"]')
     with pytest.raises(describe.DescriptionError, match="same net where the strips meet"):
@@ -130,7 +144,7 @@ def test_join_needs_one_net_where_the_strips_meet():
 
 
 def test_join_of_both_rows_is_one_stack():
-    text = JOIN.read_text().replace('n = ["Y", "VGND<1"]', 'n = ["VGND", "Y"]')
+    text = JOIN.read_text().replace('n = ["Y", "VGND<1s"]', 'n = ["VGND", "Y"]')
     with pytest.raises(describe.DescriptionError, match="write the two as one stack"):
         describe.parse(text, "join")
 
@@ -193,14 +207,24 @@ def break_too_narrow(drawer, R):
     return "diff+", [db.Box(x, y0, x + CUT, y0 + R.um(0.65))], {"magic": "diff/tap.3", "klayout": "difftap.3"}
 
 
+def side_strap_too_wide(drawer, R):
+    """The one-licon VGND strap with li.5 on its sides (VGND<1s) grown CUT toward the Y strap: below li.3."""
+    lc, lx = R.r("licon.1"), R.r("li.5")
+    x = drawer.pl.slot_x[3] - lc // 2 - lx
+    y0 = R.t("ndiff_y0") + R.r("licon.5c")
+    return "li1", [db.Box(x - CUT, y0, x, y0 + lc)], {"magic": "li.3", "klayout": "li.3"}
+
+
 DAMAGES = {"jog_toward_contact": jog_toward_contact, "jog_toward_diffusion": jog_toward_diffusion,
-           "notch_sliver": notch_sliver, "break_too_narrow": break_too_narrow}
+           "notch_sliver": notch_sliver, "break_too_narrow": break_too_narrow,
+           "side_strap_too_wide": side_strap_too_wide}
+JOIN_DAMAGES = {"break_too_narrow", "side_strap_too_wide"}
 
 
 @tools_missing
 @pytest.mark.parametrize("which", sorted(DAMAGES))
 def test_damaged_construct_is_caught(which, request, R, tmp_path):
-    join = which == "break_too_narrow"
+    join = which in JOIN_DAMAGES
     drawer = request.getfixturevalue("join_drawer" if join else "drawer")
     gds = request.getfixturevalue("join_gds" if join else "case_gds")
     layer, boxes, decks = DAMAGES[which](drawer, R)

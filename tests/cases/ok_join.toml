@@ -1,6 +1,7 @@
 # A valid pair of inverters drawn with a one-row break (tests/test_density.py damages it): the nfet
 # strips break (X and Y differ), the pfet strip runs on through the shared VPWR. B's inverter has its
-# drains on opposite sides; Y climbs from its nfet drain over the nfet (VGND kept low) to its pfet drain.
+# drains on opposite sides; Y climbs from its nfet drain over the nfet to its pfet drain, above the VGND
+# strap kept to one low licon with li.5 on its sides (VGND<1s).
 name = "exs_hd__inv2_1"
 inputs = ["A", "B"]
 outputs = ["X", "Y"]
@@ -22,7 +23,7 @@ pad = [0.21]
 
 [[stack]]
 gates = ["B"]
-n = ["Y", "VGND<1"]
+n = ["Y", "VGND<1s"]
 p = ["VPWR", "Y"]
 wn = 0.65
 wp = 1.0

@@ -14,7 +14,7 @@ Cells so far (sites of 0.46 um; hd's nearest cell in brackets):
 | `exs_hd__pg_2` | the same, twice the output drive | 13 (ha_2: 12) | 18 |
 | `exs_hd__xor2_1` | X = A ^ B, 12T complementary | 9 (7) | 12 |
 | `exs_hd__xor2_2`, `_4` | XNOR core + 2/4-finger output inverter | 13, 15 (13, 22) | 16, 20 |
-| `exs_hd__xnor2_1` | Y = !(A ^ B), 12T complementary | 10 (7) | 12 |
+| `exs_hd__xnor2_1` | Y = !(A ^ B), 12T complementary | 9 (7) | 12 |
 | `exs_hd__xnor2_2`, `_4` | XOR core + 2/4-finger output inverter | 13, 15 (13, 22) | 16, 20 |
 | `exs_hd__xor2tg_1` | X = A ^ B, transmission gates, not buffered | 8 (7) | 8 |
 | `exs_hd__sum_1` | S = P ^ C, C (late, monotonic) next to S | 9 (xor2_1: 7) | 12 |
@@ -191,9 +191,10 @@ the kit cells re-characterised with our benches.
   the hd frame. `form` names a dynamic cell's input discipline (`exs/dynamic.py`).
 - Dense forms (issue 9, `tests/test_density.py` damages each): `wn`/`wp` may give one width per gate,
   and the strip is notched (gates of different W stand poly.4 + poly.7 apart); a slot `net<k` / `net>k`
-  keeps only its k lowest / highest licons, so li1 runs over the rest of the transistor; with
+  keeps only its k lowest / highest licons, so li1 runs over the rest of the transistor (`net<1s` /
+  `net>1s`: the one licon's li1 takes li.5 on its sides, flush top and bottom); with
   `li5 = "auto"` a gate's contact may be offset from it (`pad`, a poly jog along the contact row),
-  its li1 takes li.5 on whichever pair of sides is narrower (`tall` forces top and bottom), and gates
+  its li1 takes li.5 on whichever pair of sides is narrower (`tall` / `wide` force one form), and gates
   are placed by their contacts' real poly extents instead of a fixed contact pitch; `join = "n"` or
   `"p"` runs that row's strip on from the previous stack (one-row break: only the other row breaks).
 - `python -m exs.order CELL` (`make order`) searches the hand CDL's column orders, n/p pairings and

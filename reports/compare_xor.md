@@ -49,7 +49,7 @@ kit, at the stated point. Delay at point / over table / transition: median over 
 | exs_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 | 1.29 | 1.08 | 1.20 | 1.14 | 1.14 | 1.33 | 1.06 | 1.06 | 1.03 | 0.98 | 1.87 |
 | exs_hd__xor2_2 | sky130_fd_sc_hd__xor2_2 | 1.00 | 0.55 | 1.47 | 1.47 | 1.36 | 0.76 | 1.33 | 1.33 | 1.41 | 1.38 | 1.54 |
 | exs_hd__xor2_4 | sky130_fd_sc_hd__xor2_4 | 0.68 | 0.29 | 1.80 | 1.74 | 1.53 | 0.91 | 1.40 | 1.40 | 1.81 | 1.74 | 1.07 |
-| exs_hd__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 1.43 | 1.04 | 1.14 | 1.14 | 1.11 | 1.43 | 2.19 | 2.19 | 1.09 | 1.07 | 1.24 |
+| exs_hd__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 1.29 | 1.04 | 1.10 | 1.12 | 1.10 | 1.38 | 2.19 | 2.19 | 1.05 | 1.04 | 1.24 |
 | exs_hd__xnor2_2 | sky130_fd_sc_hd__xnor2_2 | 1.00 | 0.55 | 1.63 | 1.57 | 1.41 | 1.13 | 0.96 | 0.96 | 1.50 | 1.45 | 1.02 |
 | exs_hd__xnor2_4 | sky130_fd_sc_hd__xnor2_4 | 0.68 | 0.28 | 2.09 | 1.90 | 1.66 | 1.33 | 1.14 | 1.14 | 2.16 | 1.91 | 0.71 |
 | exs_hd__xor2tg_1 | sky130_fd_sc_hd__xor2_1 | 1.14 | 1.52 | 0.93 | 0.70 | 0.73 | 1.20 | 1.37 | 1.37 | 0.79 | 0.61 | 2.41 |
@@ -61,7 +61,7 @@ Area (µm²) and leakage (pW), ours / kit:
 | exs_hd__xor2_1 | 11.2608 / 8.7584 | 4.52 / 4.28 | 4.52 / 4.28 |
 | exs_hd__xor2_2 | 16.2656 / 16.2656 | 7.45 / 5.59 | 7.45 / 5.59 |
 | exs_hd__xor2_4 | 18.7680 / 27.5264 | 10.36 / 7.38 | 10.36 / 7.38 |
-| exs_hd__xnor2_1 | 12.5120 / 8.7584 | 4.53 / 2.07 | 4.53 / 2.07 |
+| exs_hd__xnor2_1 | 11.2608 / 8.7584 | 4.52 / 2.07 | 4.52 / 2.07 |
 | exs_hd__xnor2_2 | 16.2656 / 16.2656 | 7.44 / 7.71 | 7.44 / 7.71 |
 | exs_hd__xnor2_4 | 18.7680 / 27.5264 | 10.36 / 9.12 | 10.36 / 9.12 |
 | exs_hd__xor2tg_1 | 10.0096 / 8.7584 | 5.85 / 4.28 | 5.85 / 4.28 |
@@ -91,8 +91,8 @@ calibration on xor2_1); leakage: cell_leakage_power.
 | exs_hd__xor2_2 | B | 4.704 | 8.165 | 0.58 |
 | exs_hd__xor2_4 | A | 4.646 | 17.359 | 0.27 |
 | exs_hd__xor2_4 | B | 4.698 | 15.083 | 0.31 |
-| exs_hd__xnor2_1 | A | 4.693 | 4.508 | 1.04 |
-| exs_hd__xnor2_1 | B | 4.703 | 4.562 | 1.03 |
+| exs_hd__xnor2_1 | A | 4.723 | 4.508 | 1.05 |
+| exs_hd__xnor2_1 | B | 4.730 | 4.562 | 1.04 |
 | exs_hd__xnor2_2 | A | 4.589 | 8.679 | 0.53 |
 | exs_hd__xnor2_2 | B | 4.702 | 8.259 | 0.57 |
 | exs_hd__xnor2_4 | A | 4.568 | 16.766 | 0.27 |
@@ -131,14 +131,14 @@ Last two columns: ratio against the kit cell on our benches, at the stated point
 | exs_hd__xor2_4 | B→X (A=0) | fall | 347.6 | 164.6 | 2.11 | 1.75 | 2.36 | 67.2 | 33.3 | 2.02 | 1.54 | 2.22 | 49 | 2.04 | 1.78 |
 | exs_hd__xor2_4 | B→X (A=1) | rise | 257.5 | 141.2 | 1.82 | 1.48 | 2.33 | 50.0 | 85.7 | 0.58 | 0.48 | 0.64 | 49 | 1.81 | 0.51 |
 | exs_hd__xor2_4 | B→X (A=1) | fall | 322.7 | 69.6 | 4.64 | 3.57 | 8.23 | 58.1 | 47.6 | 1.22 | 0.73 | 1.61 | 49 | 4.49 | 1.10 |
-| exs_hd__xnor2_1 | A→Y (B=0) | rise | 200.5 | 199.9 | 1.00 | 1.03 | 1.09 | 217.0 | 163.1 | 1.33 | 1.34 | 1.51 | 42 | 0.95 | 1.17 |
-| exs_hd__xnor2_1 | A→Y (B=0) | fall | 94.6 | 91.8 | 1.03 | 1.01 | 1.12 | 75.6 | 61.3 | 1.23 | 1.21 | 1.28 | 42 | 0.96 | 1.07 |
-| exs_hd__xnor2_1 | A→Y (B=1) | rise | 184.4 | 137.8 | 1.34 | 1.25 | 1.85 | 169.0 | 73.7 | 2.29 | 2.17 | 2.58 | 42 | 1.22 | 1.88 |
-| exs_hd__xnor2_1 | A→Y (B=1) | fall | 160.0 | 157.1 | 1.02 | 1.02 | 1.12 | 78.9 | 52.8 | 1.50 | 1.37 | 1.83 | 42 | 0.97 | 1.28 |
-| exs_hd__xnor2_1 | B→Y (A=0) | rise | 228.1 | 181.4 | 1.26 | 1.17 | 1.42 | 221.6 | 163.0 | 1.36 | 1.25 | 1.61 | 42 | 1.17 | 1.19 |
-| exs_hd__xnor2_1 | B→Y (A=0) | fall | 103.2 | 83.4 | 1.24 | 1.30 | 2.52 | 81.0 | 52.9 | 1.53 | 1.38 | 2.49 | 42 | 1.17 | 1.29 |
-| exs_hd__xnor2_1 | B→Y (A=1) | rise | 205.5 | 137.8 | 1.49 | 1.44 | 1.93 | 168.9 | 73.9 | 2.29 | 2.16 | 2.59 | 42 | 1.37 | 1.88 |
-| exs_hd__xnor2_1 | B→Y (A=1) | fall | 161.0 | 153.8 | 1.05 | 1.05 | 1.10 | 75.9 | 61.9 | 1.23 | 1.23 | 1.33 | 42 | 0.97 | 1.05 |
+| exs_hd__xnor2_1 | A→Y (B=0) | rise | 194.7 | 199.9 | 0.97 | 1.00 | 1.08 | 208.7 | 163.1 | 1.28 | 1.30 | 1.40 | 42 | 0.93 | 1.12 |
+| exs_hd__xnor2_1 | A→Y (B=0) | fall | 91.6 | 91.8 | 1.00 | 0.97 | 1.11 | 72.7 | 61.3 | 1.19 | 1.16 | 1.20 | 42 | 0.93 | 1.03 |
+| exs_hd__xnor2_1 | A→Y (B=1) | rise | 180.1 | 137.8 | 1.31 | 1.23 | 1.82 | 162.6 | 73.7 | 2.21 | 2.12 | 2.37 | 42 | 1.19 | 1.81 |
+| exs_hd__xnor2_1 | A→Y (B=1) | fall | 157.8 | 157.1 | 1.00 | 1.00 | 1.11 | 76.8 | 52.8 | 1.45 | 1.35 | 1.74 | 42 | 0.96 | 1.24 |
+| exs_hd__xnor2_1 | B→Y (A=0) | rise | 220.6 | 181.4 | 1.22 | 1.16 | 1.34 | 212.9 | 163.0 | 1.31 | 1.22 | 1.48 | 42 | 1.13 | 1.15 |
+| exs_hd__xnor2_1 | B→Y (A=0) | fall | 101.1 | 83.4 | 1.21 | 1.27 | 2.32 | 78.5 | 52.9 | 1.48 | 1.35 | 2.34 | 42 | 1.15 | 1.25 |
+| exs_hd__xnor2_1 | B→Y (A=1) | rise | 198.0 | 137.8 | 1.44 | 1.36 | 1.90 | 162.6 | 73.9 | 2.20 | 2.12 | 2.38 | 42 | 1.32 | 1.81 |
+| exs_hd__xnor2_1 | B→Y (A=1) | fall | 158.2 | 153.8 | 1.03 | 1.03 | 1.09 | 73.5 | 61.9 | 1.19 | 1.19 | 1.25 | 42 | 0.96 | 1.02 |
 | exs_hd__xnor2_2 | A→Y (B=0) | rise | 210.7 | 173.7 | 1.21 | 1.11 | 1.45 | 53.0 | 125.8 | 0.42 | 0.41 | 0.49 | 49 | 1.12 | 0.34 |
 | exs_hd__xnor2_2 | A→Y (B=0) | fall | 263.5 | 79.6 | 3.31 | 2.51 | 5.49 | 52.4 | 50.9 | 1.03 | 0.71 | 1.30 | 49 | 3.08 | 0.89 |
 | exs_hd__xnor2_2 | A→Y (B=1) | rise | 164.4 | 121.6 | 1.35 | 1.35 | 1.80 | 55.6 | 44.9 | 1.24 | 1.20 | 1.27 | 49 | 1.21 | 0.94 |
@@ -195,14 +195,14 @@ Last two columns: the kit cell on our benches, and ours − that.
 | exs_hd__xor2_4 | B→X (A=0) | fall | 44.27 | -11.01 | per pin | +55.29 | +55.41 | 61.62 | -17.35 |
 | exs_hd__xor2_4 | B→X (A=1) | rise | 54.33 | 57.49 | per pin | -3.17 | -2.36 | 65.99 | -11.67 |
 | exs_hd__xor2_4 | B→X (A=1) | fall | 25.03 | -11.01 | per pin | +36.04 | +36.08 | -16.00 | +41.03 |
-| exs_hd__xnor2_1 | A→Y (B=0) | rise | 31.83 | 11.49 | per pin | +20.34 | +20.67 | 25.94 | +5.89 |
-| exs_hd__xnor2_1 | A→Y (B=0) | fall | -9.59 | 14.06 | per pin | -23.66 | -23.55 | -10.24 | +0.65 |
-| exs_hd__xnor2_1 | A→Y (B=1) | rise | 16.60 | 11.49 | per pin | +5.11 | +5.17 | 12.89 | +3.72 |
-| exs_hd__xnor2_1 | A→Y (B=1) | fall | 6.91 | 14.06 | per pin | -7.15 | -6.88 | 14.06 | -7.15 |
-| exs_hd__xnor2_1 | B→Y (A=0) | rise | 37.19 | 12.79 | per pin | +24.40 | +24.45 | 22.86 | +14.33 |
-| exs_hd__xnor2_1 | B→Y (A=0) | fall | -5.52 | 12.40 | per pin | -17.92 | -17.79 | -9.30 | +3.78 |
-| exs_hd__xnor2_1 | B→Y (A=1) | rise | 18.92 | 12.79 | per pin | +6.12 | +6.12 | 14.88 | +4.04 |
-| exs_hd__xnor2_1 | B→Y (A=1) | fall | 11.49 | 12.40 | per pin | -0.91 | -0.73 | 8.63 | +2.87 |
+| exs_hd__xnor2_1 | A→Y (B=0) | rise | 30.54 | 11.49 | per pin | +19.05 | +19.38 | 25.94 | +4.60 |
+| exs_hd__xnor2_1 | A→Y (B=0) | fall | -9.64 | 14.06 | per pin | -23.71 | -23.60 | -10.24 | +0.60 |
+| exs_hd__xnor2_1 | A→Y (B=1) | rise | 15.91 | 11.49 | per pin | +4.42 | +4.47 | 12.89 | +3.02 |
+| exs_hd__xnor2_1 | A→Y (B=1) | fall | 6.65 | 14.06 | per pin | -7.42 | -7.14 | 14.06 | -7.41 |
+| exs_hd__xnor2_1 | B→Y (A=0) | rise | 35.52 | 12.79 | per pin | +22.72 | +22.77 | 22.86 | +12.66 |
+| exs_hd__xnor2_1 | B→Y (A=0) | fall | -6.11 | 12.40 | per pin | -18.51 | -18.39 | -9.30 | +3.19 |
+| exs_hd__xnor2_1 | B→Y (A=1) | rise | 17.67 | 12.79 | per pin | +4.87 | +4.86 | 14.88 | +2.79 |
+| exs_hd__xnor2_1 | B→Y (A=1) | fall | 10.88 | 12.40 | per pin | -1.52 | -1.35 | 8.63 | +2.25 |
 | exs_hd__xnor2_2 | A→Y (B=0) | rise | 38.69 | 15.39 | per pin | +23.30 | +23.50 | 44.40 | -5.71 |
 | exs_hd__xnor2_2 | A→Y (B=0) | fall | 12.64 | 34.02 | per pin | -21.38 | -21.69 | -12.56 | +25.19 |
 | exs_hd__xnor2_2 | A→Y (B=1) | rise | 17.14 | 15.39 | per pin | +1.75 | +2.17 | 17.62 | -0.48 |
@@ -234,16 +234,16 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
 
 - Area:
   - smaller: exs_hd__xor2_4 (0.68), exs_hd__xnor2_4 (0.68)
-  - larger: exs_hd__xor2_1 (1.29), exs_hd__xnor2_1 (1.43), exs_hd__xor2tg_1 (1.14)
+  - larger: exs_hd__xor2_1 (1.29), exs_hd__xnor2_1 (1.29), exs_hd__xor2tg_1 (1.14)
   - within 0.5 %: exs_hd__xor2_2, exs_hd__xnor2_2
 - Input pin capacitance:
   - lower: exs_hd__xor2_2 A (0.52), exs_hd__xor2_2 B (0.58), exs_hd__xor2_4 A (0.27), exs_hd__xor2_4 B (0.31), exs_hd__xnor2_2 A (0.53), exs_hd__xnor2_2 B (0.57), exs_hd__xnor2_4 A (0.27), exs_hd__xnor2_4 B (0.30)
-  - higher: exs_hd__xor2_1 A (1.08), exs_hd__xor2_1 B (1.08), exs_hd__xnor2_1 A (1.04), exs_hd__xnor2_1 B (1.03), exs_hd__xor2tg_1 A (1.10), exs_hd__xor2tg_1 B (1.94)
+  - higher: exs_hd__xor2_1 A (1.08), exs_hd__xor2_1 B (1.08), exs_hd__xnor2_1 A (1.05), exs_hd__xnor2_1 B (1.04), exs_hd__xor2tg_1 A (1.10), exs_hd__xor2tg_1 B (1.94)
 - Delay at the stated point, against the kit Liberty:
   - exs_hd__xor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.25), A→X (B=1) rise (1.02), A→X (B=1) fall (1.11), B→X (A=0) rise (1.16), B→X (A=1) rise (1.34), B→X (A=1) fall (1.22)
   - exs_hd__xor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
-  - exs_hd__xnor2_1: 0 lower, 7 higher, 1 tied, of 8 edges; higher: A→Y (B=0) fall (1.03), A→Y (B=1) rise (1.34), A→Y (B=1) fall (1.02), B→Y (A=0) rise (1.26), B→Y (A=0) fall (1.24), B→Y (A=1) rise (1.49), B→Y (A=1) fall (1.05)
+  - exs_hd__xnor2_1: 1 lower, 5 higher, 2 tied, of 8 edges; higher: A→Y (B=1) rise (1.31), B→Y (A=0) rise (1.22), B→Y (A=0) fall (1.21), B→Y (A=1) rise (1.44), B→Y (A=1) fall (1.03)
   - exs_hd__xnor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2tg_1: 6 lower, 2 higher, 0 tied, of 8 edges; higher: B→X (A=1) rise (1.03), B→X (A=1) fall (1.23)
@@ -251,7 +251,7 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xor2_1: 5 lower, 3 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.02), B→X (A=1) rise (1.10), B→X (A=1) fall (1.06)
   - exs_hd__xor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
-  - exs_hd__xnor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.22), B→Y (A=0) rise (1.17), B→Y (A=0) fall (1.17), B→Y (A=1) rise (1.37)
+  - exs_hd__xnor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.19), B→Y (A=0) rise (1.13), B→Y (A=0) fall (1.15), B→Y (A=1) rise (1.32)
   - exs_hd__xnor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2tg_1: 7 lower, 1 higher, 0 tied, of 8 edges; higher: B→X (A=1) fall (1.08)
@@ -275,7 +275,7 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xor2_1: 3 lower, 5 higher, 0 tied, of 8 edges
   - exs_hd__xor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
-  - exs_hd__xnor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xnor2_1: 1 lower, 5 higher, 2 tied, of 8 edges
   - exs_hd__xnor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2tg_1: 6 lower, 2 higher, 0 tied, of 8 edges
@@ -310,7 +310,7 @@ kit, at the stated point. Delay at point / over table / transition: median over 
 | exs_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 | 1.29 | 1.06 | 1.10 | 0.98 | 0.95 | 1.09 | 1.41 | 1.41 | 1.03 | 0.97 | 2.01 |
 | exs_hd__xor2_2 | sky130_fd_sc_hd__xor2_2 | 1.00 | 0.53 | 1.34 | 1.28 | 1.14 | 0.82 | 1.14 | 1.14 | 1.52 | 1.37 | 1.66 |
 | exs_hd__xor2_4 | sky130_fd_sc_hd__xor2_4 | 0.68 | 0.28 | 1.64 | 1.52 | 1.31 | 1.11 | 0.11 | 0.11 | 1.99 | 1.75 | 1.15 |
-| exs_hd__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 1.43 | 1.05 | 0.99 | 0.99 | 0.97 | 1.12 | 0.93 | 0.93 | 1.08 | 1.05 | 1.21 |
+| exs_hd__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 1.29 | 1.05 | 0.96 | 0.97 | 0.95 | 1.08 | 0.92 | 0.92 | 1.04 | 1.03 | 1.20 |
 | exs_hd__xnor2_2 | sky130_fd_sc_hd__xnor2_2 | 1.00 | 0.54 | 1.52 | 1.44 | 1.21 | 1.05 | 0.14 | 0.14 | 1.53 | 1.53 | 0.99 |
 | exs_hd__xnor2_4 | sky130_fd_sc_hd__xnor2_4 | 0.68 | 0.28 | 2.03 | 1.78 | 1.37 | 1.31 | 0.10 | 0.10 | 2.31 | 2.05 | 0.69 |
 | exs_hd__xor2tg_1 | sky130_fd_sc_hd__xor2_1 | 1.14 | 1.51 | 0.86 | 0.59 | 0.64 | 1.00 | 1.85 | 1.85 | 0.81 | 0.59 | 2.64 |
@@ -322,7 +322,7 @@ Area (µm²) and leakage (pW), ours / kit:
 | exs_hd__xor2_1 | 11.2608 / 8.7584 | 0.62 / 0.44 | 0.62 / 0.44 |
 | exs_hd__xor2_2 | 16.2656 / 16.2656 | 1.03 / 0.90 | 1.03 / 0.90 |
 | exs_hd__xor2_4 | 18.7680 / 27.5264 | 1.43 / 12.97 | 1.43 / 12.97 |
-| exs_hd__xnor2_1 | 12.5120 / 8.7584 | 0.62 / 0.66 | 0.62 / 0.66 |
+| exs_hd__xnor2_1 | 11.2608 / 8.7584 | 0.61 / 0.66 | 0.61 / 0.66 |
 | exs_hd__xnor2_2 | 16.2656 / 16.2656 | 1.01 / 7.45 | 1.01 / 7.45 |
 | exs_hd__xnor2_4 | 18.7680 / 27.5264 | 1.41 / 14.37 | 1.41 / 14.37 |
 | exs_hd__xor2tg_1 | 10.0096 / 8.7584 | 0.81 / 0.44 | 0.81 / 0.44 |
@@ -352,8 +352,8 @@ calibration on xor2_1); leakage: cell_leakage_power.
 | exs_hd__xor2_2 | B | 4.342 | 7.810 | 0.56 |
 | exs_hd__xor2_4 | A | 4.299 | 16.334 | 0.26 |
 | exs_hd__xor2_4 | B | 4.336 | 14.531 | 0.30 |
-| exs_hd__xnor2_1 | A | 4.353 | 4.097 | 1.06 |
-| exs_hd__xnor2_1 | B | 4.334 | 4.205 | 1.03 |
+| exs_hd__xnor2_1 | A | 4.385 | 4.097 | 1.07 |
+| exs_hd__xnor2_1 | B | 4.360 | 4.205 | 1.04 |
 | exs_hd__xnor2_2 | A | 4.259 | 8.109 | 0.53 |
 | exs_hd__xnor2_2 | B | 4.347 | 7.897 | 0.55 |
 | exs_hd__xnor2_4 | A | 4.228 | 15.704 | 0.27 |
@@ -392,14 +392,14 @@ Last two columns: ratio against the kit cell on our benches, at the stated point
 | exs_hd__xor2_4 | B→X (A=0) | fall | 665.6 | 350.6 | 1.90 | 1.68 | 1.98 | 99.5 | 55.1 | 1.81 | 1.42 | 1.99 | 42 | 2.23 | 1.87 |
 | exs_hd__xor2_4 | B→X (A=1) | rise | 399.2 | 266.1 | 1.50 | 1.18 | 1.84 | 76.1 | 164.6 | 0.46 | 0.39 | 0.51 | 42 | 1.62 | 0.45 |
 | exs_hd__xor2_4 | B→X (A=1) | fall | 605.9 | 98.7 | 6.14 | 2.87 | 11.89 | 92.6 | 52.5 | 1.76 | 0.89 | 2.29 | 42 | 6.98 | 1.85 |
-| exs_hd__xnor2_1 | A→Y (B=0) | rise | 382.3 | 428.1 | 0.89 | 0.91 | 0.98 | 395.8 | 362.8 | 1.09 | 1.16 | 1.51 | 35 | 0.97 | 1.16 |
-| exs_hd__xnor2_1 | A→Y (B=0) | fall | 122.8 | 136.2 | 0.90 | 0.87 | 0.93 | 88.3 | 85.3 | 1.04 | 1.11 | 1.42 | 35 | 0.98 | 1.08 |
-| exs_hd__xnor2_1 | A→Y (B=1) | rise | 344.3 | 241.5 | 1.43 | 1.19 | 1.84 | 319.6 | 137.4 | 2.33 | 2.27 | 2.71 | 35 | 1.42 | 2.05 |
-| exs_hd__xnor2_1 | A→Y (B=1) | fall | 232.9 | 273.5 | 0.85 | 0.89 | 0.93 | 92.6 | 80.9 | 1.14 | 1.16 | 1.33 | 35 | 0.93 | 1.18 |
-| exs_hd__xnor2_1 | B→Y (A=0) | rise | 425.8 | 394.5 | 1.08 | 1.07 | 1.19 | 400.3 | 362.7 | 1.10 | 1.06 | 1.34 | 35 | 1.15 | 1.17 |
-| exs_hd__xnor2_1 | B→Y (A=0) | fall | 130.5 | 125.7 | 1.04 | 0.98 | 1.27 | 93.5 | 76.0 | 1.23 | 1.17 | 1.81 | 35 | 1.13 | 1.23 |
-| exs_hd__xnor2_1 | B→Y (A=1) | rise | 374.7 | 236.9 | 1.58 | 1.37 | 1.95 | 319.6 | 137.0 | 2.33 | 2.28 | 2.71 | 35 | 1.58 | 2.05 |
-| exs_hd__xnor2_1 | B→Y (A=1) | fall | 233.5 | 247.8 | 0.94 | 0.96 | 1.03 | 90.3 | 89.2 | 1.01 | 1.03 | 1.10 | 35 | 0.94 | 1.05 |
+| exs_hd__xnor2_1 | A→Y (B=0) | rise | 369.1 | 428.1 | 0.86 | 0.89 | 0.98 | 380.0 | 362.8 | 1.05 | 1.11 | 1.46 | 35 | 0.94 | 1.12 |
+| exs_hd__xnor2_1 | A→Y (B=0) | fall | 119.4 | 136.2 | 0.88 | 0.84 | 0.92 | 84.6 | 85.3 | 0.99 | 1.03 | 1.35 | 35 | 0.95 | 1.03 |
+| exs_hd__xnor2_1 | A→Y (B=1) | rise | 334.6 | 241.5 | 1.39 | 1.14 | 1.80 | 307.0 | 137.4 | 2.24 | 2.20 | 2.46 | 35 | 1.38 | 1.97 |
+| exs_hd__xnor2_1 | A→Y (B=1) | fall | 229.3 | 273.5 | 0.84 | 0.87 | 0.92 | 89.8 | 80.9 | 1.11 | 1.12 | 1.25 | 35 | 0.91 | 1.14 |
+| exs_hd__xnor2_1 | B→Y (A=0) | rise | 410.2 | 394.5 | 1.04 | 1.04 | 1.12 | 384.3 | 362.7 | 1.06 | 1.03 | 1.22 | 35 | 1.11 | 1.13 |
+| exs_hd__xnor2_1 | B→Y (A=0) | fall | 127.8 | 125.7 | 1.02 | 0.96 | 1.22 | 90.2 | 76.0 | 1.19 | 1.14 | 1.69 | 35 | 1.11 | 1.19 |
+| exs_hd__xnor2_1 | B→Y (A=1) | rise | 360.3 | 236.9 | 1.52 | 1.28 | 1.91 | 307.0 | 137.0 | 2.24 | 2.20 | 2.46 | 35 | 1.52 | 1.97 |
+| exs_hd__xnor2_1 | B→Y (A=1) | fall | 229.0 | 247.8 | 0.92 | 0.95 | 1.02 | 87.3 | 89.2 | 0.98 | 0.99 | 1.03 | 35 | 0.93 | 1.02 |
 | exs_hd__xnor2_2 | A→Y (B=0) | rise | 335.0 | 341.7 | 0.98 | 0.96 | 1.17 | 86.8 | 243.5 | 0.36 | 0.35 | 0.41 | 42 | 0.99 | 0.33 |
 | exs_hd__xnor2_2 | A→Y (B=0) | fall | 491.0 | 122.8 | 4.00 | 2.15 | 7.66 | 74.9 | 68.4 | 1.10 | 0.68 | 1.52 | 42 | 4.48 | 1.15 |
 | exs_hd__xnor2_2 | A→Y (B=1) | rise | 237.6 | 215.8 | 1.10 | 1.08 | 1.13 | 89.5 | 85.7 | 1.04 | 1.04 | 1.05 | 42 | 1.13 | 0.90 |
@@ -456,14 +456,14 @@ Last two columns: the kit cell on our benches, and ours − that.
 | exs_hd__xor2_4 | B→X (A=0) | fall | 32.21 | -10.66 | per pin | +42.87 | +43.85 | 45.33 | -13.12 |
 | exs_hd__xor2_4 | B→X (A=1) | rise | 40.18 | 44.12 | per pin | -3.94 | -3.48 | 46.57 | -6.38 |
 | exs_hd__xor2_4 | B→X (A=1) | fall | 19.07 | -10.66 | per pin | +29.73 | +30.10 | -10.57 | +29.65 |
-| exs_hd__xnor2_1 | A→Y (B=0) | rise | 24.69 | 9.40 | per pin | +15.30 | +15.33 | 18.74 | +5.95 |
-| exs_hd__xnor2_1 | A→Y (B=0) | fall | -6.87 | 10.43 | per pin | -17.30 | -17.24 | -7.31 | +0.44 |
-| exs_hd__xnor2_1 | A→Y (B=1) | rise | 13.50 | 9.40 | per pin | +4.11 | +3.97 | 10.96 | +2.54 |
-| exs_hd__xnor2_1 | A→Y (B=1) | fall | 4.95 | 10.43 | per pin | -5.47 | -5.19 | 9.81 | -4.86 |
-| exs_hd__xnor2_1 | B→Y (A=0) | rise | 27.77 | 10.39 | per pin | +17.39 | +17.47 | 17.10 | +10.67 |
-| exs_hd__xnor2_1 | B→Y (A=0) | fall | -4.44 | 8.78 | per pin | -13.22 | -13.09 | -6.62 | +2.18 |
-| exs_hd__xnor2_1 | B→Y (A=1) | rise | 14.92 | 10.39 | per pin | +4.53 | +4.40 | 12.03 | +2.88 |
-| exs_hd__xnor2_1 | B→Y (A=1) | fall | 7.57 | 8.78 | per pin | -1.21 | -0.98 | 6.33 | +1.24 |
+| exs_hd__xnor2_1 | A→Y (B=0) | rise | 23.61 | 9.40 | per pin | +14.22 | +14.26 | 18.74 | +4.87 |
+| exs_hd__xnor2_1 | A→Y (B=0) | fall | -6.90 | 10.43 | per pin | -17.33 | -17.29 | -7.31 | +0.41 |
+| exs_hd__xnor2_1 | A→Y (B=1) | rise | 12.87 | 9.40 | per pin | +3.47 | +3.33 | 10.96 | +1.91 |
+| exs_hd__xnor2_1 | A→Y (B=1) | fall | 4.73 | 10.43 | per pin | -5.69 | -5.40 | 9.81 | -5.08 |
+| exs_hd__xnor2_1 | B→Y (A=0) | rise | 26.46 | 10.39 | per pin | +16.08 | +16.16 | 17.10 | +9.36 |
+| exs_hd__xnor2_1 | B→Y (A=0) | fall | -4.79 | 8.78 | per pin | -13.57 | -13.44 | -6.62 | +1.83 |
+| exs_hd__xnor2_1 | B→Y (A=1) | rise | 13.96 | 10.39 | per pin | +3.57 | +3.45 | 12.03 | +1.92 |
+| exs_hd__xnor2_1 | B→Y (A=1) | fall | 7.13 | 8.78 | per pin | -1.65 | -1.43 | 6.33 | +0.80 |
 | exs_hd__xnor2_2 | A→Y (B=0) | rise | 29.08 | 13.43 | per pin | +15.65 | +16.14 | 31.17 | -2.08 |
 | exs_hd__xnor2_2 | A→Y (B=0) | fall | 10.44 | 26.28 | per pin | -15.84 | -15.81 | -8.33 | +18.77 |
 | exs_hd__xnor2_2 | A→Y (B=1) | rise | 13.95 | 13.43 | per pin | +0.52 | +0.63 | 15.50 | -1.55 |
@@ -495,16 +495,16 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
 
 - Area:
   - smaller: exs_hd__xor2_4 (0.68), exs_hd__xnor2_4 (0.68)
-  - larger: exs_hd__xor2_1 (1.29), exs_hd__xnor2_1 (1.43), exs_hd__xor2tg_1 (1.14)
+  - larger: exs_hd__xor2_1 (1.29), exs_hd__xnor2_1 (1.29), exs_hd__xor2tg_1 (1.14)
   - within 0.5 %: exs_hd__xor2_2, exs_hd__xnor2_2
 - Input pin capacitance:
   - lower: exs_hd__xor2_2 A (0.51), exs_hd__xor2_2 B (0.56), exs_hd__xor2_4 A (0.26), exs_hd__xor2_4 B (0.30), exs_hd__xnor2_2 A (0.53), exs_hd__xnor2_2 B (0.55), exs_hd__xnor2_4 A (0.27), exs_hd__xnor2_4 B (0.28)
-  - higher: exs_hd__xor2_1 A (1.07), exs_hd__xor2_1 B (1.05), exs_hd__xnor2_1 A (1.06), exs_hd__xnor2_1 B (1.03), exs_hd__xor2tg_1 A (1.08), exs_hd__xor2tg_1 B (1.94)
+  - higher: exs_hd__xor2_1 A (1.07), exs_hd__xor2_1 B (1.05), exs_hd__xnor2_1 A (1.07), exs_hd__xnor2_1 B (1.04), exs_hd__xor2tg_1 A (1.08), exs_hd__xor2tg_1 B (1.94)
 - Delay at the stated point, against the kit Liberty:
   - exs_hd__xor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.17), B→X (A=0) rise (1.02), B→X (A=1) rise (1.25), B→X (A=1) fall (1.04)
   - exs_hd__xor2_2: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.23), A→X (B=1) rise (1.08), A→X (B=1) fall (3.76), B→X (A=0) fall (1.54), B→X (A=1) rise (1.32), B→X (A=1) fall (4.41)
   - exs_hd__xor2_4: 1 lower, 7 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.08), A→X (B=0) fall (1.54), A→X (B=1) rise (1.20), A→X (B=1) fall (5.21), B→X (A=0) fall (1.90), B→X (A=1) rise (1.50), B→X (A=1) fall (6.14)
-  - exs_hd__xnor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.43), B→Y (A=0) rise (1.08), B→Y (A=0) fall (1.04), B→Y (A=1) rise (1.58)
+  - exs_hd__xnor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.39), B→Y (A=0) rise (1.04), B→Y (A=0) fall (1.02), B→Y (A=1) rise (1.52)
   - exs_hd__xnor2_2: 1 lower, 7 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (4.00), A→Y (B=1) rise (1.10), A→Y (B=1) fall (1.69), B→Y (A=0) rise (1.19), B→Y (A=0) fall (4.39), B→Y (A=1) rise (1.18), B→Y (A=1) fall (2.01)
   - exs_hd__xnor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2tg_1: 7 lower, 1 higher, 0 tied, of 8 edges; higher: B→X (A=1) fall (1.11)
@@ -512,7 +512,7 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xor2_1: 5 lower, 3 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.06), B→X (A=1) rise (1.10), B→X (A=1) fall (1.09)
   - exs_hd__xor2_2: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.40), A→X (B=1) rise (1.08), A→X (B=1) fall (4.33), B→X (A=0) fall (1.71), B→X (A=1) rise (1.34), B→X (A=1) fall (5.01)
   - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
-  - exs_hd__xnor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.42), B→Y (A=0) rise (1.15), B→Y (A=0) fall (1.13), B→Y (A=1) rise (1.58)
+  - exs_hd__xnor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.38), B→Y (A=0) rise (1.11), B→Y (A=0) fall (1.11), B→Y (A=1) rise (1.52)
   - exs_hd__xnor2_2: 1 lower, 7 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (4.48), A→Y (B=1) rise (1.13), A→Y (B=1) fall (1.85), B→Y (A=0) rise (1.17), B→Y (A=0) fall (4.92), B→Y (A=1) rise (1.21), B→Y (A=1) fall (2.20)
   - exs_hd__xnor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2tg_1: 7 lower, 1 higher, 0 tied, of 8 edges; higher: B→X (A=1) fall (1.17)
@@ -520,7 +520,7 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2_2: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.30), A→X (B=1) fall (1.16), B→X (A=0) fall (1.31), B→X (A=1) fall (1.15)
   - exs_hd__xor2_4: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.80), A→X (B=1) fall (1.78), B→X (A=0) fall (1.81), B→X (A=1) fall (1.76)
-  - exs_hd__xnor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xnor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) rise (1.05), A→Y (B=1) rise (2.24), A→Y (B=1) fall (1.11), B→Y (A=0) rise (1.06), B→Y (A=0) fall (1.19), B→Y (A=1) rise (2.24)
   - exs_hd__xnor2_2: 2 lower, 5 higher, 1 tied, of 8 edges; higher: A→Y (B=0) fall (1.10), A→Y (B=1) rise (1.04), A→Y (B=1) fall (1.13), B→Y (A=0) fall (1.24), B→Y (A=1) rise (1.05)
   - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.71), A→Y (B=1) rise (1.07), A→Y (B=1) fall (1.81), B→Y (A=0) fall (2.11), B→Y (A=1) rise (1.07), B→Y (A=1) fall (1.54)
   - exs_hd__xor2tg_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.17), A→X (B=1) fall (1.01), B→X (A=1) rise (1.29), B→X (A=1) fall (1.03)
@@ -549,14 +549,14 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xnor2_4: 4 lower, 4 higher, of 8 (arc, edge) entries
   - exs_hd__xor2tg_1: 4 lower, 4 higher, of 8 (arc, edge) entries
 - Leakage (cell_leakage_power):
-  - lower: exs_hd__xor2_4 (0.11), exs_hd__xnor2_1 (0.93), exs_hd__xnor2_2 (0.14), exs_hd__xnor2_4 (0.10)
+  - lower: exs_hd__xor2_4 (0.11), exs_hd__xnor2_1 (0.92), exs_hd__xnor2_2 (0.14), exs_hd__xnor2_4 (0.10)
   - higher: exs_hd__xor2_1 (1.41), exs_hd__xor2_2 (1.14), exs_hd__xor2tg_1 (1.85)
 - Leakage (mean of the per-state values):
-  - lower: exs_hd__xor2_4 (0.11), exs_hd__xnor2_1 (0.93), exs_hd__xnor2_2 (0.14), exs_hd__xnor2_4 (0.10)
+  - lower: exs_hd__xor2_4 (0.11), exs_hd__xnor2_1 (0.92), exs_hd__xnor2_2 (0.14), exs_hd__xnor2_4 (0.10)
   - higher: exs_hd__xor2_1 (1.41), exs_hd__xor2_2 (1.14), exs_hd__xor2tg_1 (1.85)
 - Leakage (cell_leakage_power), against the kit cell on our benches:
   - lower: exs_hd__xnor2_2 (0.99), exs_hd__xnor2_4 (0.69)
-  - higher: exs_hd__xor2_1 (2.01), exs_hd__xor2_2 (1.66), exs_hd__xor2_4 (1.15), exs_hd__xnor2_1 (1.21), exs_hd__xor2tg_1 (2.64)
+  - higher: exs_hd__xor2_1 (2.01), exs_hd__xor2_2 (1.66), exs_hd__xor2_4 (1.15), exs_hd__xnor2_1 (1.20), exs_hd__xor2tg_1 (2.64)
 
 ## ss_125C_1v60 (kit ss_100C_1v60)
 
@@ -571,7 +571,7 @@ kit, at the stated point. Delay at point / over table / transition: median over 
 | exs_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 | 1.29 | 1.08 | 0.96 | 0.91 | 0.86 | 1.13 | 0.02 | 0.02 | 1.03 | 0.96 | 1.17 |
 | exs_hd__xor2_2 | sky130_fd_sc_hd__xor2_2 | 1.00 | 0.54 | 1.22 | 1.35 | 1.17 | 0.64 | 0.02 | 0.02 | 1.46 | 1.50 | 1.24 |
 | exs_hd__xor2_4 | sky130_fd_sc_hd__xor2_4 | 0.68 | 0.28 | 1.50 | 1.60 | 1.35 | 0.81 | 0.02 | 0.02 | 1.88 | 1.89 | 0.81 |
-| exs_hd__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 1.43 | 1.05 | 0.98 | 0.98 | 0.92 | 1.16 | 0.03 | 0.03 | 1.09 | 1.09 | 1.88 |
+| exs_hd__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 1.29 | 1.06 | 0.95 | 0.95 | 0.89 | 1.12 | 0.03 | 0.03 | 1.05 | 1.06 | 1.68 |
 | exs_hd__xnor2_2 | sky130_fd_sc_hd__xnor2_2 | 1.00 | 0.54 | 1.51 | 1.44 | 1.14 | 0.82 | 0.02 | 0.02 | 1.63 | 1.59 | 1.23 |
 | exs_hd__xnor2_4 | sky130_fd_sc_hd__xnor2_4 | 0.68 | 0.28 | 1.97 | 1.79 | 1.32 | 1.14 | 0.01 | 0.01 | 2.38 | 2.16 | 0.80 |
 | exs_hd__xor2tg_1 | sky130_fd_sc_hd__xor2_1 | 1.14 | 1.56 | 0.75 | 0.56 | 0.60 | 0.93 | 0.03 | 0.03 | 0.80 | 0.60 | 1.57 |
@@ -583,7 +583,7 @@ Area (µm²) and leakage (pW), ours / kit:
 | exs_hd__xor2_1 | 11.2608 / 8.7584 | 92.06 / 4694.78 | 92.06 / 4694.78 |
 | exs_hd__xor2_2 | 16.2656 / 16.2656 | 149.03 / 7317.22 | 149.03 / 7317.22 |
 | exs_hd__xor2_4 | 18.7680 / 27.5264 | 176.36 / 11478.02 | 176.36 / 11478.02 |
-| exs_hd__xnor2_1 | 12.5120 / 8.7584 | 107.05 / 3128.32 | 107.05 / 3128.31 |
+| exs_hd__xnor2_1 | 11.2608 / 8.7584 | 95.73 / 3128.32 | 95.73 / 3128.31 |
 | exs_hd__xnor2_2 | 16.2656 / 16.2656 | 144.44 / 9459.11 | 144.44 / 9459.11 |
 | exs_hd__xnor2_4 | 18.7680 / 27.5264 | 171.77 / 13564.53 | 171.77 / 13564.53 |
 | exs_hd__xor2tg_1 | 10.0096 / 8.7584 | 123.23 / 4694.78 | 123.23 / 4694.78 |
@@ -615,8 +615,8 @@ difference, not the benches alone.
 | exs_hd__xor2_2 | B | 4.695 | 8.282 | 0.57 |
 | exs_hd__xor2_4 | A | 4.630 | 17.560 | 0.26 |
 | exs_hd__xor2_4 | B | 4.690 | 15.356 | 0.31 |
-| exs_hd__xnor2_1 | A | 4.654 | 4.435 | 1.05 |
-| exs_hd__xnor2_1 | B | 4.698 | 4.449 | 1.06 |
+| exs_hd__xnor2_1 | A | 4.694 | 4.435 | 1.06 |
+| exs_hd__xnor2_1 | B | 4.728 | 4.449 | 1.06 |
 | exs_hd__xnor2_2 | A | 4.599 | 8.746 | 0.53 |
 | exs_hd__xnor2_2 | B | 4.678 | 8.356 | 0.56 |
 | exs_hd__xnor2_4 | A | 4.573 | 16.947 | 0.27 |
@@ -655,14 +655,14 @@ Last two columns: ratio against the kit cell on our benches, at the stated point
 | exs_hd__xor2_4 | B→X (A=0) | fall | 490.3 | 277.8 | 1.77 | 1.45 | 1.85 | 90.5 | 58.1 | 1.56 | 1.21 | 1.69 | 42 | 2.14 | 1.66 |
 | exs_hd__xor2_4 | B→X (A=1) | rise | 372.9 | 210.3 | 1.77 | 1.36 | 2.18 | 74.1 | 133.1 | 0.56 | 0.41 | 0.63 | 42 | 2.04 | 0.56 |
 | exs_hd__xor2_4 | B→X (A=1) | fall | 469.7 | 118.4 | 3.97 | 2.12 | 6.04 | 81.9 | 78.2 | 1.05 | 0.55 | 1.21 | 42 | 4.73 | 1.12 |
-| exs_hd__xnor2_1 | A→Y (B=0) | rise | 264.0 | 308.6 | 0.86 | 0.89 | 0.96 | 296.8 | 266.0 | 1.12 | 1.18 | 1.41 | 35 | 0.95 | 1.16 |
-| exs_hd__xnor2_1 | A→Y (B=0) | fall | 144.9 | 172.6 | 0.84 | 0.81 | 0.86 | 123.8 | 124.9 | 0.99 | 1.05 | 1.26 | 35 | 0.96 | 1.08 |
-| exs_hd__xnor2_1 | A→Y (B=1) | rise | 258.3 | 235.0 | 1.10 | 0.92 | 1.56 | 234.7 | 107.5 | 2.18 | 2.07 | 2.27 | 35 | 1.19 | 1.97 |
-| exs_hd__xnor2_1 | A→Y (B=1) | fall | 223.5 | 252.6 | 0.88 | 0.88 | 0.90 | 130.1 | 109.6 | 1.19 | 1.11 | 1.54 | 35 | 0.99 | 1.28 |
-| exs_hd__xnor2_1 | B→Y (A=0) | rise | 303.8 | 279.1 | 1.09 | 1.00 | 1.22 | 301.8 | 266.1 | 1.13 | 1.07 | 1.38 | 35 | 1.18 | 1.18 |
-| exs_hd__xnor2_1 | B→Y (A=0) | fall | 158.1 | 154.1 | 1.03 | 0.97 | 1.26 | 131.8 | 107.7 | 1.22 | 1.15 | 1.84 | 35 | 1.20 | 1.31 |
-| exs_hd__xnor2_1 | B→Y (A=1) | rise | 288.6 | 227.4 | 1.27 | 1.11 | 1.68 | 234.7 | 107.7 | 2.18 | 2.07 | 2.29 | 35 | 1.36 | 1.97 |
-| exs_hd__xnor2_1 | B→Y (A=1) | fall | 225.0 | 241.8 | 0.93 | 0.92 | 0.98 | 125.6 | 126.6 | 0.99 | 1.02 | 1.20 | 35 | 0.99 | 1.08 |
+| exs_hd__xnor2_1 | A→Y (B=0) | rise | 254.8 | 308.6 | 0.83 | 0.86 | 0.95 | 284.2 | 266.0 | 1.07 | 1.13 | 1.34 | 35 | 0.92 | 1.11 |
+| exs_hd__xnor2_1 | A→Y (B=0) | fall | 139.2 | 172.6 | 0.81 | 0.77 | 0.85 | 117.6 | 124.9 | 0.94 | 0.96 | 1.17 | 35 | 0.92 | 1.03 |
+| exs_hd__xnor2_1 | A→Y (B=1) | rise | 251.4 | 235.0 | 1.07 | 0.88 | 1.53 | 224.7 | 107.5 | 2.09 | 2.04 | 2.10 | 35 | 1.16 | 1.88 |
+| exs_hd__xnor2_1 | A→Y (B=1) | fall | 219.4 | 252.6 | 0.87 | 0.86 | 0.88 | 125.6 | 109.6 | 1.15 | 1.08 | 1.45 | 35 | 0.98 | 1.24 |
+| exs_hd__xnor2_1 | B→Y (A=0) | rise | 292.4 | 279.1 | 1.05 | 0.97 | 1.14 | 288.7 | 266.1 | 1.09 | 1.03 | 1.26 | 35 | 1.14 | 1.13 |
+| exs_hd__xnor2_1 | B→Y (A=0) | fall | 154.1 | 154.1 | 1.00 | 0.95 | 1.20 | 126.7 | 107.7 | 1.18 | 1.12 | 1.70 | 35 | 1.17 | 1.26 |
+| exs_hd__xnor2_1 | B→Y (A=1) | rise | 276.8 | 227.4 | 1.22 | 1.04 | 1.64 | 224.7 | 107.7 | 2.09 | 2.03 | 2.10 | 35 | 1.31 | 1.88 |
+| exs_hd__xnor2_1 | B→Y (A=1) | fall | 219.5 | 241.8 | 0.91 | 0.90 | 0.96 | 120.3 | 126.6 | 0.95 | 0.97 | 1.11 | 35 | 0.96 | 1.03 |
 | exs_hd__xnor2_2 | A→Y (B=0) | rise | 297.2 | 261.3 | 1.14 | 0.97 | 1.36 | 75.4 | 195.2 | 0.39 | 0.38 | 0.41 | 42 | 1.23 | 0.37 |
 | exs_hd__xnor2_2 | A→Y (B=0) | fall | 383.3 | 152.3 | 2.52 | 1.52 | 3.86 | 74.6 | 98.5 | 0.76 | 0.53 | 0.90 | 42 | 2.95 | 0.82 |
 | exs_hd__xnor2_2 | A→Y (B=1) | rise | 241.8 | 218.4 | 1.11 | 1.08 | 1.14 | 79.3 | 74.2 | 1.07 | 1.04 | 1.10 | 42 | 1.24 | 0.99 |
@@ -719,14 +719,14 @@ Last two columns: the kit cell on our benches, and ours − that.
 | exs_hd__xor2_4 | B→X (A=0) | fall | 35.87 | -8.54 | per pin | +44.41 | +45.34 | 49.94 | -14.07 |
 | exs_hd__xor2_4 | B→X (A=1) | rise | 44.77 | 49.16 | per pin | -4.39 | -3.25 | 54.72 | -9.95 |
 | exs_hd__xor2_4 | B→X (A=1) | fall | 20.01 | -8.54 | per pin | +28.55 | +29.26 | -12.54 | +32.55 |
-| exs_hd__xnor2_1 | A→Y (B=0) | rise | 26.38 | 9.26 | per pin | +17.12 | +17.41 | 21.28 | +5.10 |
-| exs_hd__xnor2_1 | A→Y (B=0) | fall | -7.57 | 11.57 | per pin | -19.14 | -18.89 | -8.18 | +0.61 |
-| exs_hd__xnor2_1 | A→Y (B=1) | rise | 13.72 | 9.26 | per pin | +4.46 | +4.53 | 10.62 | +3.10 |
-| exs_hd__xnor2_1 | A→Y (B=1) | fall | 5.79 | 11.57 | per pin | -5.77 | -5.28 | 11.64 | -5.85 |
-| exs_hd__xnor2_1 | B→Y (A=0) | rise | 30.88 | 10.55 | per pin | +20.33 | +20.63 | 18.71 | +12.17 |
-| exs_hd__xnor2_1 | B→Y (A=0) | fall | -4.13 | 9.86 | per pin | -13.99 | -13.53 | -7.30 | +3.17 |
-| exs_hd__xnor2_1 | B→Y (A=1) | rise | 15.82 | 10.55 | per pin | +5.27 | +5.43 | 12.21 | +3.61 |
-| exs_hd__xnor2_1 | B→Y (A=1) | fall | 9.70 | 9.86 | per pin | -0.16 | +0.36 | 7.23 | +2.48 |
+| exs_hd__xnor2_1 | A→Y (B=0) | rise | 25.20 | 9.26 | per pin | +15.94 | +16.23 | 21.28 | +3.92 |
+| exs_hd__xnor2_1 | A→Y (B=0) | fall | -7.61 | 11.57 | per pin | -19.18 | -18.92 | -8.18 | +0.57 |
+| exs_hd__xnor2_1 | A→Y (B=1) | rise | 13.03 | 9.26 | per pin | +3.77 | +3.85 | 10.62 | +2.40 |
+| exs_hd__xnor2_1 | A→Y (B=1) | fall | 5.56 | 11.57 | per pin | -6.00 | -5.51 | 11.64 | -6.08 |
+| exs_hd__xnor2_1 | B→Y (A=0) | rise | 29.37 | 10.55 | per pin | +18.82 | +19.14 | 18.71 | +10.66 |
+| exs_hd__xnor2_1 | B→Y (A=0) | fall | -4.67 | 9.86 | per pin | -14.53 | -14.07 | -7.30 | +2.63 |
+| exs_hd__xnor2_1 | B→Y (A=1) | rise | 14.62 | 10.55 | per pin | +4.06 | +4.25 | 12.21 | +2.41 |
+| exs_hd__xnor2_1 | B→Y (A=1) | fall | 9.18 | 9.86 | per pin | -0.68 | -0.18 | 7.23 | +1.96 |
 | exs_hd__xnor2_2 | A→Y (B=0) | rise | 31.55 | 13.12 | per pin | +18.43 | +19.29 | 36.64 | -5.09 |
 | exs_hd__xnor2_2 | A→Y (B=0) | fall | 10.27 | 28.21 | per pin | -17.94 | -17.67 | -10.09 | +20.35 |
 | exs_hd__xnor2_2 | A→Y (B=1) | rise | 14.21 | 13.12 | per pin | +1.09 | +1.88 | 14.78 | -0.57 |
@@ -758,16 +758,16 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
 
 - Area:
   - smaller: exs_hd__xor2_4 (0.68), exs_hd__xnor2_4 (0.68)
-  - larger: exs_hd__xor2_1 (1.29), exs_hd__xnor2_1 (1.43), exs_hd__xor2tg_1 (1.14)
+  - larger: exs_hd__xor2_1 (1.29), exs_hd__xnor2_1 (1.29), exs_hd__xor2tg_1 (1.14)
   - within 0.5 %: exs_hd__xor2_2, exs_hd__xnor2_2
 - Input pin capacitance:
   - lower: exs_hd__xor2_2 A (0.51), exs_hd__xor2_2 B (0.57), exs_hd__xor2_4 A (0.26), exs_hd__xor2_4 B (0.31), exs_hd__xnor2_2 A (0.53), exs_hd__xnor2_2 B (0.56), exs_hd__xnor2_4 A (0.27), exs_hd__xnor2_4 B (0.29)
-  - higher: exs_hd__xor2_1 A (1.08), exs_hd__xor2_1 B (1.07), exs_hd__xnor2_1 A (1.05), exs_hd__xnor2_1 B (1.06), exs_hd__xor2tg_1 A (1.10), exs_hd__xor2tg_1 B (2.01)
+  - higher: exs_hd__xor2_1 A (1.08), exs_hd__xor2_1 B (1.07), exs_hd__xnor2_1 A (1.06), exs_hd__xnor2_1 B (1.06), exs_hd__xor2tg_1 A (1.10), exs_hd__xor2tg_1 B (2.01)
 - Delay at the stated point, against the kit Liberty:
   - exs_hd__xor2_1: 5 lower, 2 higher, 1 tied, of 8 edges; higher: A→X (B=0) rise (1.03), B→X (A=1) rise (1.14)
   - exs_hd__xor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
-  - exs_hd__xnor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.10), B→Y (A=0) rise (1.09), B→Y (A=0) fall (1.03), B→Y (A=1) rise (1.27)
+  - exs_hd__xnor2_1: 4 lower, 3 higher, 1 tied, of 8 edges; higher: A→Y (B=1) rise (1.07), B→Y (A=0) rise (1.05), B→Y (A=1) rise (1.22)
   - exs_hd__xnor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2tg_1: 8 lower, 0 higher, 0 tied, of 8 edges
@@ -775,7 +775,7 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xor2_1: 5 lower, 3 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.02), B→X (A=1) rise (1.10), B→X (A=1) fall (1.08)
   - exs_hd__xor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
-  - exs_hd__xnor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.19), B→Y (A=0) rise (1.18), B→Y (A=0) fall (1.20), B→Y (A=1) rise (1.36)
+  - exs_hd__xnor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.16), B→Y (A=0) rise (1.14), B→Y (A=0) fall (1.17), B→Y (A=1) rise (1.31)
   - exs_hd__xnor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2tg_1: 7 lower, 1 higher, 0 tied, of 8 edges; higher: B→X (A=1) fall (1.06)
@@ -783,7 +783,7 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.17), B→X (A=0) fall (1.18)
   - exs_hd__xor2_4: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.55), A→X (B=1) fall (1.06), B→X (A=0) fall (1.56), B→X (A=1) fall (1.05)
-  - exs_hd__xnor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) rise (1.12), A→Y (B=1) rise (2.18), A→Y (B=1) fall (1.19), B→Y (A=0) rise (1.13), B→Y (A=0) fall (1.22), B→Y (A=1) rise (2.18)
+  - exs_hd__xnor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) rise (1.07), A→Y (B=1) rise (2.09), A→Y (B=1) fall (1.15), B→Y (A=0) rise (1.09), B→Y (A=0) fall (1.18), B→Y (A=1) rise (2.09)
   - exs_hd__xnor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.07), B→Y (A=1) rise (1.08)
   - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.08), A→Y (B=1) rise (1.20), A→Y (B=1) fall (1.34), B→Y (A=0) fall (1.47), B→Y (A=1) rise (1.21), B→Y (A=1) fall (1.03)
   - exs_hd__xor2tg_1: 5 lower, 3 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.09), B→X (A=0) fall (1.15), B→X (A=1) rise (1.19)
@@ -799,7 +799,7 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xor2_1: 7 lower, 1 higher, 0 tied, of 8 edges
   - exs_hd__xor2_2: 1 lower, 7 higher, 0 tied, of 8 edges
   - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
-  - exs_hd__xnor2_1: 6 lower, 1 higher, 1 tied, of 8 edges
+  - exs_hd__xnor2_1: 7 lower, 1 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_2: 1 lower, 7 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2tg_1: 8 lower, 0 higher, 0 tied, of 8 edges
@@ -817,4 +817,4 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - lower: exs_hd__xor2_1 (0.02), exs_hd__xor2_2 (0.02), exs_hd__xor2_4 (0.02), exs_hd__xnor2_1 (0.03), exs_hd__xnor2_2 (0.02), exs_hd__xnor2_4 (0.01), exs_hd__xor2tg_1 (0.03)
 - Leakage (cell_leakage_power), against the kit cell on our benches:
   - lower: exs_hd__xor2_4 (0.81), exs_hd__xnor2_4 (0.80)
-  - higher: exs_hd__xor2_1 (1.17), exs_hd__xor2_2 (1.24), exs_hd__xnor2_1 (1.88), exs_hd__xnor2_2 (1.23), exs_hd__xor2tg_1 (1.57)
+  - higher: exs_hd__xor2_1 (1.17), exs_hd__xor2_2 (1.24), exs_hd__xnor2_1 (1.68), exs_hd__xnor2_2 (1.23), exs_hd__xor2tg_1 (1.57)

@@ -25,7 +25,7 @@ is a bound, not a layout. **Rows alone**: the same with the n and p rows ordered
 | exs_hd__pg_2 | 18 | 13 | 11 | 11 | ha_2 | 12 | +1 |
 | exs_hd__sum_1 | 12 | 9 | 8 | 7 | xor2_1 | 7 | +2 |
 | exs_hd__sum_2 | 14 | 11 | 9 | 9 | xor2_2 | 13 | -2 |
-| exs_hd__xnor2_1 | 12 | 10 | 8 | 7 | xnor2_1 | 7 | +3 |
+| exs_hd__xnor2_1 | 12 | 9 | 8 | 7 | xnor2_1 | 7 | +2 |
 | exs_hd__xnor2_2 | 16 | 13 | 10 | 9 | xnor2_2 | 13 | +0 |
 | exs_hd__xnor2_4 | 20 | 15 | 12 | 11 | xnor2_4 | 22 | -7 |
 | exs_hd__xor2_1 | 12 | 9 | 8 | 7 | xor2_1 | 7 | +2 |
@@ -38,7 +38,7 @@ is a bound, not a layout. **Rows alone**: the same with the n and p rows ordered
 | cell | goal (sites) | drawn | met |
 |---|--:|--:|---|
 | exs_hd__xor2_1 | <= 8 | 9 | no |
-| exs_hd__xnor2_1 | <= 8 | 10 | no |
+| exs_hd__xnor2_1 | <= 8 | 9 | no |
 | exs_hd__sum_1 | <= 8 | 9 | no |
 | exs_hd__pg_1 | <= 10 | 11 | no |
 | exs_hd__pg_2 | <= 12 | 13 | no |

@@ -5,7 +5,7 @@ into each output, tt_027C_1v80, slew 100 ps, Magic-extracted R+C netlists, load 
 
 | cell | output | 5 fF | 10 fF | 20 fF |
 |---|---|--:|--:|--:|
-| exs_hd__xnor2_1 | Y | 229 / 221 | 313 / 337 | 480 / 566 |
+| exs_hd__xnor2_1 | Y | 221 / 213 | 305 / 329 | 472 / 558 |
 | exs_hd__xnor2_2 | Y | 285 / 56 | 304 / 83 | 335 / 138 |
 | exs_hd__xnor2_4 | Y | 352 / 64 | 367 / 72 | 391 / 93 |
 
