@@ -13,7 +13,7 @@ Cells so far (sites of 0.46 um; hd's nearest cell in brackets):
 | `exs_hd__pg_1` | G = A & B, P = A ^ B | 11 (ha_1: 10) | 14 |
 | `exs_hd__pg_2` | the same, twice the output drive | 13 (ha_2: 12) | 18 |
 | `exs_hd__xor2_1` | X = A ^ B, 12T complementary | 9 (7) | 12 |
-| `exs_hd__xor2_2`, `_4` | XNOR core + 2/4-finger output inverter | 13, 15 (13, 22) | 16, 20 |
+| `exs_hd__xor2_2`, `_4` | XNOR core + 2/4-finger output inverter | 12, 14 (13, 22) | 16, 20 |
 | `exs_hd__xnor2_1` | Y = !(A ^ B), 12T complementary | 9 (7) | 12 |
 | `exs_hd__xnor2_2`, `_4` | XOR core + 2/4-finger output inverter | 13, 15 (13, 22) | 16, 20 |
 | `exs_hd__xor2tg_1` | X = A ^ B, transmission gates, not buffered | 8 (7) | 8 |

@@ -47,8 +47,8 @@ kit, at the stated point. Delay at point / over table / transition: median over 
 | ours | kit | area | pin cap | worst delay | delay at point | delay over table | transition at point | cell_leakage_power | mean state leakage | bench worst delay | bench delay at point | bench leakage |
 |---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
 | exs_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 | 1.29 | 1.08 | 1.20 | 1.14 | 1.14 | 1.33 | 1.06 | 1.06 | 1.03 | 0.98 | 1.87 |
-| exs_hd__xor2_2 | sky130_fd_sc_hd__xor2_2 | 1.00 | 0.55 | 1.47 | 1.47 | 1.36 | 0.76 | 1.33 | 1.33 | 1.41 | 1.38 | 1.54 |
-| exs_hd__xor2_4 | sky130_fd_sc_hd__xor2_4 | 0.68 | 0.29 | 1.80 | 1.74 | 1.53 | 0.91 | 1.40 | 1.40 | 1.81 | 1.74 | 1.07 |
+| exs_hd__xor2_2 | sky130_fd_sc_hd__xor2_2 | 0.92 | 0.55 | 1.39 | 1.39 | 1.29 | 0.71 | 1.33 | 1.33 | 1.33 | 1.30 | 1.54 |
+| exs_hd__xor2_4 | sky130_fd_sc_hd__xor2_4 | 0.64 | 0.29 | 1.72 | 1.66 | 1.48 | 0.86 | 1.40 | 1.40 | 1.73 | 1.66 | 1.07 |
 | exs_hd__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 1.29 | 1.04 | 1.10 | 1.12 | 1.10 | 1.38 | 2.19 | 2.19 | 1.05 | 1.04 | 1.24 |
 | exs_hd__xnor2_2 | sky130_fd_sc_hd__xnor2_2 | 1.00 | 0.55 | 1.63 | 1.57 | 1.41 | 1.13 | 0.96 | 0.96 | 1.50 | 1.45 | 1.02 |
 | exs_hd__xnor2_4 | sky130_fd_sc_hd__xnor2_4 | 0.68 | 0.28 | 2.09 | 1.90 | 1.66 | 1.33 | 1.14 | 1.14 | 2.16 | 1.91 | 0.71 |
@@ -59,8 +59,8 @@ Area (µm²) and leakage (pW), ours / kit:
 | ours | area | cell_leakage_power | mean state leakage |
 |---|--:|--:|--:|
 | exs_hd__xor2_1 | 11.2608 / 8.7584 | 4.52 / 4.28 | 4.52 / 4.28 |
-| exs_hd__xor2_2 | 16.2656 / 16.2656 | 7.45 / 5.59 | 7.45 / 5.59 |
-| exs_hd__xor2_4 | 18.7680 / 27.5264 | 10.36 / 7.38 | 10.36 / 7.38 |
+| exs_hd__xor2_2 | 15.0144 / 16.2656 | 7.45 / 5.59 | 7.45 / 5.59 |
+| exs_hd__xor2_4 | 17.5168 / 27.5264 | 10.36 / 7.38 | 10.36 / 7.38 |
 | exs_hd__xnor2_1 | 11.2608 / 8.7584 | 4.52 / 2.07 | 4.52 / 2.07 |
 | exs_hd__xnor2_2 | 16.2656 / 16.2656 | 7.44 / 7.71 | 7.44 / 7.71 |
 | exs_hd__xnor2_4 | 18.7680 / 27.5264 | 10.36 / 9.12 | 10.36 / 9.12 |
@@ -87,10 +87,10 @@ calibration on xor2_1); leakage: cell_leakage_power.
 |---|---|--:|--:|--:|
 | exs_hd__xor2_1 | A | 4.737 | 4.377 | 1.08 |
 | exs_hd__xor2_1 | B | 4.705 | 4.339 | 1.08 |
-| exs_hd__xor2_2 | A | 4.654 | 8.980 | 0.52 |
-| exs_hd__xor2_2 | B | 4.704 | 8.165 | 0.58 |
-| exs_hd__xor2_4 | A | 4.646 | 17.359 | 0.27 |
-| exs_hd__xor2_4 | B | 4.698 | 15.083 | 0.31 |
+| exs_hd__xor2_2 | A | 4.674 | 8.980 | 0.52 |
+| exs_hd__xor2_2 | B | 4.677 | 8.165 | 0.57 |
+| exs_hd__xor2_4 | A | 4.665 | 17.359 | 0.27 |
+| exs_hd__xor2_4 | B | 4.672 | 15.083 | 0.31 |
 | exs_hd__xnor2_1 | A | 4.723 | 4.508 | 1.05 |
 | exs_hd__xnor2_1 | B | 4.730 | 4.562 | 1.04 |
 | exs_hd__xnor2_2 | A | 4.589 | 8.679 | 0.53 |
@@ -115,22 +115,22 @@ Last two columns: ratio against the kit cell on our benches, at the stated point
 | exs_hd__xor2_1 | B→X (A=0) | fall | 151.3 | 167.5 | 0.90 | 0.93 | 1.18 | 61.2 | 46.6 | 1.31 | 1.18 | 1.82 | 42 | 0.84 | 1.15 |
 | exs_hd__xor2_1 | B→X (A=1) | rise | 233.9 | 174.2 | 1.34 | 1.32 | 1.54 | 207.7 | 140.5 | 1.48 | 1.35 | 1.82 | 42 | 1.10 | 1.09 |
 | exs_hd__xor2_1 | B→X (A=1) | fall | 102.1 | 83.9 | 1.22 | 1.28 | 1.63 | 82.7 | 61.4 | 1.35 | 1.33 | 1.55 | 42 | 1.06 | 1.11 |
-| exs_hd__xor2_2 | A→X (B=0) | rise | 162.4 | 137.6 | 1.18 | 1.13 | 1.63 | 55.6 | 94.1 | 0.59 | 0.58 | 0.95 | 49 | 1.08 | 0.50 |
-| exs_hd__xor2_2 | A→X (B=0) | fall | 253.5 | 190.0 | 1.33 | 1.34 | 1.41 | 55.1 | 36.5 | 1.51 | 1.42 | 1.76 | 49 | 1.28 | 1.32 |
-| exs_hd__xor2_2 | A→X (B=1) | rise | 229.6 | 173.7 | 1.32 | 1.18 | 1.62 | 56.1 | 116.1 | 0.48 | 0.48 | 0.52 | 49 | 1.23 | 0.39 |
-| exs_hd__xor2_2 | A→X (B=1) | fall | 234.2 | 78.6 | 2.98 | 2.19 | 5.03 | 47.9 | 48.9 | 0.98 | 0.69 | 1.21 | 49 | 2.90 | 0.84 |
-| exs_hd__xor2_2 | B→X (A=0) | rise | 171.4 | 146.7 | 1.17 | 1.20 | 2.33 | 56.4 | 114.8 | 0.49 | 0.51 | 0.83 | 49 | 1.05 | 0.40 |
-| exs_hd__xor2_2 | B→X (A=0) | fall | 279.9 | 162.2 | 1.73 | 1.50 | 1.92 | 55.7 | 36.6 | 1.52 | 1.26 | 1.78 | 49 | 1.61 | 1.33 |
-| exs_hd__xor2_2 | B→X (A=1) | rise | 234.8 | 147.0 | 1.60 | 1.39 | 2.25 | 55.3 | 95.4 | 0.58 | 0.53 | 0.66 | 49 | 1.49 | 0.48 |
-| exs_hd__xor2_2 | B→X (A=1) | fall | 257.6 | 73.1 | 3.53 | 2.78 | 7.00 | 47.8 | 51.9 | 0.92 | 0.66 | 1.23 | 49 | 3.32 | 0.82 |
-| exs_hd__xor2_4 | A→X (B=0) | rise | 186.0 | 134.1 | 1.39 | 1.31 | 2.13 | 50.2 | 84.7 | 0.59 | 0.55 | 0.90 | 49 | 1.32 | 0.55 |
-| exs_hd__xor2_4 | A→X (B=0) | fall | 321.1 | 193.3 | 1.66 | 1.57 | 1.78 | 66.8 | 33.1 | 2.02 | 1.75 | 2.22 | 49 | 1.67 | 1.78 |
-| exs_hd__xor2_4 | A→X (B=1) | rise | 252.1 | 170.5 | 1.48 | 1.20 | 1.68 | 50.7 | 104.7 | 0.48 | 0.46 | 0.48 | 49 | 1.47 | 0.41 |
-| exs_hd__xor2_4 | A→X (B=1) | fall | 299.1 | 76.3 | 3.92 | 2.97 | 5.82 | 58.3 | 44.6 | 1.31 | 0.80 | 1.60 | 49 | 3.93 | 1.15 |
-| exs_hd__xor2_4 | B→X (A=0) | rise | 193.2 | 145.1 | 1.33 | 1.33 | 2.79 | 51.0 | 103.4 | 0.49 | 0.49 | 0.84 | 49 | 1.29 | 0.44 |
-| exs_hd__xor2_4 | B→X (A=0) | fall | 347.6 | 164.6 | 2.11 | 1.75 | 2.36 | 67.2 | 33.3 | 2.02 | 1.54 | 2.22 | 49 | 2.04 | 1.78 |
-| exs_hd__xor2_4 | B→X (A=1) | rise | 257.5 | 141.2 | 1.82 | 1.48 | 2.33 | 50.0 | 85.7 | 0.58 | 0.48 | 0.64 | 49 | 1.81 | 0.51 |
-| exs_hd__xor2_4 | B→X (A=1) | fall | 322.7 | 69.6 | 4.64 | 3.57 | 8.23 | 58.1 | 47.6 | 1.22 | 0.73 | 1.61 | 49 | 4.49 | 1.10 |
+| exs_hd__xor2_2 | A→X (B=0) | rise | 153.0 | 137.6 | 1.11 | 1.07 | 1.48 | 52.8 | 94.1 | 0.56 | 0.56 | 0.90 | 49 | 1.01 | 0.47 |
+| exs_hd__xor2_2 | A→X (B=0) | fall | 238.7 | 190.0 | 1.26 | 1.27 | 1.36 | 51.1 | 36.5 | 1.40 | 1.33 | 1.59 | 49 | 1.20 | 1.23 |
+| exs_hd__xor2_2 | A→X (B=1) | rise | 221.3 | 173.7 | 1.27 | 1.14 | 1.54 | 53.3 | 116.1 | 0.46 | 0.45 | 0.52 | 49 | 1.18 | 0.37 |
+| exs_hd__xor2_2 | A→X (B=1) | fall | 221.8 | 78.6 | 2.82 | 2.07 | 4.70 | 44.4 | 48.9 | 0.91 | 0.66 | 1.09 | 49 | 2.75 | 0.78 |
+| exs_hd__xor2_2 | B→X (A=0) | rise | 163.0 | 146.7 | 1.11 | 1.14 | 2.16 | 53.5 | 114.8 | 0.47 | 0.51 | 0.78 | 49 | 1.00 | 0.38 |
+| exs_hd__xor2_2 | B→X (A=0) | fall | 264.0 | 162.2 | 1.63 | 1.43 | 1.78 | 51.3 | 36.6 | 1.40 | 1.19 | 1.59 | 49 | 1.52 | 1.23 |
+| exs_hd__xor2_2 | B→X (A=1) | rise | 221.5 | 147.0 | 1.51 | 1.32 | 2.08 | 52.6 | 95.4 | 0.55 | 0.53 | 0.59 | 49 | 1.41 | 0.45 |
+| exs_hd__xor2_2 | B→X (A=1) | fall | 239.9 | 73.1 | 3.28 | 2.60 | 6.45 | 44.4 | 51.9 | 0.85 | 0.64 | 1.10 | 49 | 3.09 | 0.76 |
+| exs_hd__xor2_4 | A→X (B=0) | rise | 177.8 | 134.1 | 1.33 | 1.25 | 2.01 | 48.1 | 84.7 | 0.57 | 0.54 | 0.87 | 49 | 1.26 | 0.53 |
+| exs_hd__xor2_4 | A→X (B=0) | fall | 307.3 | 193.3 | 1.59 | 1.53 | 1.69 | 63.3 | 33.1 | 1.91 | 1.68 | 2.08 | 49 | 1.60 | 1.68 |
+| exs_hd__xor2_4 | A→X (B=1) | rise | 245.0 | 170.5 | 1.44 | 1.18 | 1.62 | 48.5 | 104.7 | 0.46 | 0.46 | 0.47 | 49 | 1.43 | 0.40 |
+| exs_hd__xor2_4 | A→X (B=1) | fall | 287.4 | 76.3 | 3.77 | 2.85 | 5.56 | 55.2 | 44.6 | 1.24 | 0.78 | 1.49 | 49 | 3.78 | 1.09 |
+| exs_hd__xor2_4 | B→X (A=0) | rise | 186.1 | 145.1 | 1.28 | 1.28 | 2.66 | 48.7 | 103.4 | 0.47 | 0.47 | 0.80 | 49 | 1.24 | 0.42 |
+| exs_hd__xor2_4 | B→X (A=0) | fall | 332.6 | 164.6 | 2.02 | 1.68 | 2.24 | 63.4 | 33.3 | 1.90 | 1.46 | 2.07 | 49 | 1.95 | 1.68 |
+| exs_hd__xor2_4 | B→X (A=1) | rise | 245.4 | 141.2 | 1.74 | 1.42 | 2.19 | 47.9 | 85.7 | 0.56 | 0.46 | 0.60 | 49 | 1.72 | 0.49 |
+| exs_hd__xor2_4 | B→X (A=1) | fall | 305.6 | 69.6 | 4.39 | 3.36 | 7.75 | 55.1 | 47.6 | 1.16 | 0.72 | 1.51 | 49 | 4.25 | 1.04 |
 | exs_hd__xnor2_1 | A→Y (B=0) | rise | 194.7 | 199.9 | 0.97 | 1.00 | 1.08 | 208.7 | 163.1 | 1.28 | 1.30 | 1.40 | 42 | 0.93 | 1.12 |
 | exs_hd__xnor2_1 | A→Y (B=0) | fall | 91.6 | 91.8 | 1.00 | 0.97 | 1.11 | 72.7 | 61.3 | 1.19 | 1.16 | 1.20 | 42 | 0.93 | 1.03 |
 | exs_hd__xnor2_1 | A→Y (B=1) | rise | 180.1 | 137.8 | 1.31 | 1.23 | 1.82 | 162.6 | 73.7 | 2.21 | 2.12 | 2.37 | 42 | 1.19 | 1.81 |
@@ -179,22 +179,22 @@ Last two columns: the kit cell on our benches, and ours − that.
 | exs_hd__xor2_1 | B→X (A=0) | fall | 10.28 | -8.11 | per pin | +18.40 | +18.38 | 10.01 | +0.28 |
 | exs_hd__xor2_1 | B→X (A=1) | rise | 41.36 | 22.78 | per pin | +18.57 | +18.81 | 24.85 | +16.51 |
 | exs_hd__xor2_1 | B→X (A=1) | fall | -12.18 | -8.11 | per pin | -4.07 | -4.04 | -9.97 | -2.21 |
-| exs_hd__xor2_2 | A→X (B=0) | rise | 19.45 | 43.33 | per pin | -23.88 | -23.43 | 14.98 | +4.48 |
-| exs_hd__xor2_2 | A→X (B=0) | fall | 27.70 | -12.96 | per pin | +40.65 | +41.02 | 34.90 | -7.20 |
-| exs_hd__xor2_2 | A→X (B=1) | rise | 36.19 | 43.33 | per pin | -7.15 | -6.68 | 52.45 | -16.26 |
-| exs_hd__xor2_2 | A→X (B=1) | fall | 12.70 | -12.96 | per pin | +25.65 | +25.66 | -16.07 | +28.76 |
-| exs_hd__xor2_2 | B→X (A=0) | rise | 23.51 | 34.06 | per pin | -10.55 | -10.19 | 20.57 | +2.94 |
-| exs_hd__xor2_2 | B→X (A=0) | fall | 34.04 | -9.27 | per pin | +43.31 | +43.42 | 27.02 | +7.03 |
-| exs_hd__xor2_2 | B→X (A=1) | rise | 41.93 | 34.06 | per pin | +7.87 | +8.23 | 36.36 | +5.57 |
-| exs_hd__xor2_2 | B→X (A=1) | fall | 14.95 | -9.27 | per pin | +24.22 | +24.20 | -12.22 | +27.17 |
-| exs_hd__xor2_4 | A→X (B=0) | rise | 31.63 | 79.36 | per pin | -47.73 | -46.70 | 25.95 | +5.68 |
-| exs_hd__xor2_4 | A→X (B=0) | fall | 37.95 | -18.93 | per pin | +56.88 | +57.30 | 76.72 | -38.77 |
-| exs_hd__xor2_4 | A→X (B=1) | rise | 48.50 | 79.36 | per pin | -30.86 | -29.96 | 96.91 | -48.40 |
-| exs_hd__xor2_4 | A→X (B=1) | fall | 22.83 | -18.93 | per pin | +41.77 | +41.91 | -24.35 | +47.18 |
-| exs_hd__xor2_4 | B→X (A=0) | rise | 35.83 | 57.49 | per pin | -21.67 | -21.09 | 37.54 | -1.71 |
-| exs_hd__xor2_4 | B→X (A=0) | fall | 44.27 | -11.01 | per pin | +55.29 | +55.41 | 61.62 | -17.35 |
-| exs_hd__xor2_4 | B→X (A=1) | rise | 54.33 | 57.49 | per pin | -3.17 | -2.36 | 65.99 | -11.67 |
-| exs_hd__xor2_4 | B→X (A=1) | fall | 25.03 | -11.01 | per pin | +36.04 | +36.08 | -16.00 | +41.03 |
+| exs_hd__xor2_2 | A→X (B=0) | rise | 18.39 | 43.33 | per pin | -24.94 | -24.47 | 14.98 | +3.42 |
+| exs_hd__xor2_2 | A→X (B=0) | fall | 25.28 | -12.96 | per pin | +38.23 | +38.60 | 34.90 | -9.62 |
+| exs_hd__xor2_2 | A→X (B=1) | rise | 34.83 | 43.33 | per pin | -8.50 | -8.02 | 52.45 | -17.62 |
+| exs_hd__xor2_2 | A→X (B=1) | fall | 10.91 | -12.96 | per pin | +23.87 | +23.87 | -16.07 | +26.98 |
+| exs_hd__xor2_2 | B→X (A=0) | rise | 21.95 | 34.06 | per pin | -12.11 | -11.79 | 20.57 | +1.38 |
+| exs_hd__xor2_2 | B→X (A=0) | fall | 30.16 | -9.27 | per pin | +39.43 | +39.53 | 27.02 | +3.14 |
+| exs_hd__xor2_2 | B→X (A=1) | rise | 39.08 | 34.06 | per pin | +5.02 | +5.40 | 36.36 | +2.72 |
+| exs_hd__xor2_2 | B→X (A=1) | fall | 12.64 | -9.27 | per pin | +21.91 | +21.89 | -12.22 | +24.86 |
+| exs_hd__xor2_4 | A→X (B=0) | rise | 30.55 | 79.36 | per pin | -48.81 | -47.77 | 25.95 | +4.61 |
+| exs_hd__xor2_4 | A→X (B=0) | fall | 35.47 | -18.93 | per pin | +54.41 | +54.87 | 76.72 | -41.25 |
+| exs_hd__xor2_4 | A→X (B=1) | rise | 47.11 | 79.36 | per pin | -32.25 | -31.33 | 96.91 | -49.80 |
+| exs_hd__xor2_4 | A→X (B=1) | fall | 21.03 | -18.93 | per pin | +39.96 | +40.05 | -24.35 | +45.37 |
+| exs_hd__xor2_4 | B→X (A=0) | rise | 34.24 | 57.49 | per pin | -23.25 | -22.66 | 37.54 | -3.30 |
+| exs_hd__xor2_4 | B→X (A=0) | fall | 40.30 | -11.01 | per pin | +51.32 | +51.51 | 61.62 | -21.32 |
+| exs_hd__xor2_4 | B→X (A=1) | rise | 51.43 | 57.49 | per pin | -6.06 | -5.24 | 65.99 | -14.56 |
+| exs_hd__xor2_4 | B→X (A=1) | fall | 22.71 | -11.01 | per pin | +33.73 | +33.75 | -16.00 | +38.71 |
 | exs_hd__xnor2_1 | A→Y (B=0) | rise | 30.54 | 11.49 | per pin | +19.05 | +19.38 | 25.94 | +4.60 |
 | exs_hd__xnor2_1 | A→Y (B=0) | fall | -9.64 | 14.06 | per pin | -23.71 | -23.60 | -10.24 | +0.60 |
 | exs_hd__xnor2_1 | A→Y (B=1) | rise | 15.91 | 11.49 | per pin | +4.42 | +4.47 | 12.89 | +3.02 |
@@ -233,11 +233,11 @@ Last two columns: the kit cell on our benches, and ours − that.
 Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: higher).
 
 - Area:
-  - smaller: exs_hd__xor2_4 (0.68), exs_hd__xnor2_4 (0.68)
+  - smaller: exs_hd__xor2_2 (0.92), exs_hd__xor2_4 (0.64), exs_hd__xnor2_4 (0.68)
   - larger: exs_hd__xor2_1 (1.29), exs_hd__xnor2_1 (1.29), exs_hd__xor2tg_1 (1.14)
-  - within 0.5 %: exs_hd__xor2_2, exs_hd__xnor2_2
+  - within 0.5 %: exs_hd__xnor2_2
 - Input pin capacitance:
-  - lower: exs_hd__xor2_2 A (0.52), exs_hd__xor2_2 B (0.58), exs_hd__xor2_4 A (0.27), exs_hd__xor2_4 B (0.31), exs_hd__xnor2_2 A (0.53), exs_hd__xnor2_2 B (0.57), exs_hd__xnor2_4 A (0.27), exs_hd__xnor2_4 B (0.30)
+  - lower: exs_hd__xor2_2 A (0.52), exs_hd__xor2_2 B (0.57), exs_hd__xor2_4 A (0.27), exs_hd__xor2_4 B (0.31), exs_hd__xnor2_2 A (0.53), exs_hd__xnor2_2 B (0.57), exs_hd__xnor2_4 A (0.27), exs_hd__xnor2_4 B (0.30)
   - higher: exs_hd__xor2_1 A (1.08), exs_hd__xor2_1 B (1.08), exs_hd__xnor2_1 A (1.05), exs_hd__xnor2_1 B (1.04), exs_hd__xor2tg_1 A (1.10), exs_hd__xor2tg_1 B (1.94)
 - Delay at the stated point, against the kit Liberty:
   - exs_hd__xor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.25), A→X (B=1) rise (1.02), A→X (B=1) fall (1.11), B→X (A=0) rise (1.16), B→X (A=1) rise (1.34), B→X (A=1) fall (1.22)
@@ -249,7 +249,7 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xor2tg_1: 6 lower, 2 higher, 0 tied, of 8 edges; higher: B→X (A=1) rise (1.03), B→X (A=1) fall (1.23)
 - Delay at the stated point, against the kit cell on our benches:
   - exs_hd__xor2_1: 5 lower, 3 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.02), B→X (A=1) rise (1.10), B→X (A=1) fall (1.06)
-  - exs_hd__xor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xor2_2: 0 lower, 7 higher, 1 tied, of 8 edges; higher: A→X (B=0) rise (1.01), A→X (B=0) fall (1.20), A→X (B=1) rise (1.18), A→X (B=1) fall (2.75), B→X (A=0) fall (1.52), B→X (A=1) rise (1.41), B→X (A=1) fall (3.09)
   - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.19), B→Y (A=0) rise (1.13), B→Y (A=0) fall (1.15), B→Y (A=1) rise (1.32)
   - exs_hd__xnor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
@@ -257,16 +257,16 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xor2tg_1: 7 lower, 1 higher, 0 tied, of 8 edges; higher: B→X (A=1) fall (1.08)
 - Output transition at the stated point, against the kit Liberty:
   - exs_hd__xor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
-  - exs_hd__xor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.51), B→X (A=0) fall (1.52)
-  - exs_hd__xor2_4: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (2.02), A→X (B=1) fall (1.31), B→X (A=0) fall (2.02), B→X (A=1) fall (1.22)
+  - exs_hd__xor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.40), B→X (A=0) fall (1.40)
+  - exs_hd__xor2_4: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.91), A→X (B=1) fall (1.24), B→X (A=0) fall (1.90), B→X (A=1) fall (1.16)
   - exs_hd__xnor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_2: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.03), A→Y (B=1) rise (1.24), A→Y (B=1) fall (1.23), B→Y (A=0) fall (1.25), B→Y (A=1) rise (1.23), B→Y (A=1) fall (1.01)
   - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.35), A→Y (B=1) rise (1.33), A→Y (B=1) fall (1.79), B→Y (A=0) fall (1.85), B→Y (A=1) rise (1.32), B→Y (A=1) fall (1.33)
   - exs_hd__xor2tg_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.26), A→X (B=0) fall (1.14), A→X (B=1) fall (1.23), B→X (A=0) fall (1.92), B→X (A=1) rise (1.39), B→X (A=1) fall (1.18)
 - Output transition at the stated point, against the kit cell on our benches:
   - exs_hd__xor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.09), A→X (B=0) fall (1.16), A→X (B=1) fall (1.13), B→X (A=0) fall (1.15), B→X (A=1) rise (1.09), B→X (A=1) fall (1.11)
-  - exs_hd__xor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.32), B→X (A=0) fall (1.33)
-  - exs_hd__xor2_4: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.78), A→X (B=1) fall (1.15), B→X (A=0) fall (1.78), B→X (A=1) fall (1.10)
+  - exs_hd__xor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.23), B→X (A=0) fall (1.23)
+  - exs_hd__xor2_4: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.68), A→X (B=1) fall (1.09), B→X (A=0) fall (1.68), B→X (A=1) fall (1.04)
   - exs_hd__xnor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→Y (B=1) fall (1.07), B→Y (A=0) fall (1.05)
   - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.24), A→Y (B=1) rise (1.14), A→Y (B=1) fall (1.67), B→Y (A=0) fall (1.59), B→Y (A=1) rise (1.14), B→Y (A=1) fall (1.29)
@@ -308,8 +308,8 @@ kit, at the stated point. Delay at point / over table / transition: median over 
 | ours | kit | area | pin cap | worst delay | delay at point | delay over table | transition at point | cell_leakage_power | mean state leakage | bench worst delay | bench delay at point | bench leakage |
 |---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
 | exs_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 | 1.29 | 1.06 | 1.10 | 0.98 | 0.95 | 1.09 | 1.41 | 1.41 | 1.03 | 0.97 | 2.01 |
-| exs_hd__xor2_2 | sky130_fd_sc_hd__xor2_2 | 1.00 | 0.53 | 1.34 | 1.28 | 1.14 | 0.82 | 1.14 | 1.14 | 1.52 | 1.37 | 1.66 |
-| exs_hd__xor2_4 | sky130_fd_sc_hd__xor2_4 | 0.68 | 0.28 | 1.64 | 1.52 | 1.31 | 1.11 | 0.11 | 0.11 | 1.99 | 1.75 | 1.15 |
+| exs_hd__xor2_2 | sky130_fd_sc_hd__xor2_2 | 0.92 | 0.53 | 1.25 | 1.19 | 1.08 | 0.76 | 1.14 | 1.14 | 1.42 | 1.28 | 1.66 |
+| exs_hd__xor2_4 | sky130_fd_sc_hd__xor2_4 | 0.64 | 0.28 | 1.56 | 1.44 | 1.26 | 1.05 | 0.11 | 0.11 | 1.89 | 1.65 | 1.15 |
 | exs_hd__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 1.29 | 1.05 | 0.96 | 0.97 | 0.95 | 1.08 | 0.92 | 0.92 | 1.04 | 1.03 | 1.20 |
 | exs_hd__xnor2_2 | sky130_fd_sc_hd__xnor2_2 | 1.00 | 0.54 | 1.52 | 1.44 | 1.21 | 1.05 | 0.14 | 0.14 | 1.53 | 1.53 | 0.99 |
 | exs_hd__xnor2_4 | sky130_fd_sc_hd__xnor2_4 | 0.68 | 0.28 | 2.03 | 1.78 | 1.37 | 1.31 | 0.10 | 0.10 | 2.31 | 2.05 | 0.69 |
@@ -320,8 +320,8 @@ Area (µm²) and leakage (pW), ours / kit:
 | ours | area | cell_leakage_power | mean state leakage |
 |---|--:|--:|--:|
 | exs_hd__xor2_1 | 11.2608 / 8.7584 | 0.62 / 0.44 | 0.62 / 0.44 |
-| exs_hd__xor2_2 | 16.2656 / 16.2656 | 1.03 / 0.90 | 1.03 / 0.90 |
-| exs_hd__xor2_4 | 18.7680 / 27.5264 | 1.43 / 12.97 | 1.43 / 12.97 |
+| exs_hd__xor2_2 | 15.0144 / 16.2656 | 1.03 / 0.90 | 1.03 / 0.90 |
+| exs_hd__xor2_4 | 17.5168 / 27.5264 | 1.43 / 12.97 | 1.43 / 12.97 |
 | exs_hd__xnor2_1 | 11.2608 / 8.7584 | 0.61 / 0.66 | 0.61 / 0.66 |
 | exs_hd__xnor2_2 | 16.2656 / 16.2656 | 1.01 / 7.45 | 1.01 / 7.45 |
 | exs_hd__xnor2_4 | 18.7680 / 27.5264 | 1.41 / 14.37 | 1.41 / 14.37 |
@@ -348,10 +348,10 @@ calibration on xor2_1); leakage: cell_leakage_power.
 |---|---|--:|--:|--:|
 | exs_hd__xor2_1 | A | 4.379 | 4.088 | 1.07 |
 | exs_hd__xor2_1 | B | 4.359 | 4.153 | 1.05 |
-| exs_hd__xor2_2 | A | 4.313 | 8.411 | 0.51 |
-| exs_hd__xor2_2 | B | 4.342 | 7.810 | 0.56 |
-| exs_hd__xor2_4 | A | 4.299 | 16.334 | 0.26 |
-| exs_hd__xor2_4 | B | 4.336 | 14.531 | 0.30 |
+| exs_hd__xor2_2 | A | 4.336 | 8.411 | 0.52 |
+| exs_hd__xor2_2 | B | 4.313 | 7.810 | 0.55 |
+| exs_hd__xor2_4 | A | 4.319 | 16.334 | 0.26 |
+| exs_hd__xor2_4 | B | 4.308 | 14.531 | 0.30 |
 | exs_hd__xnor2_1 | A | 4.385 | 4.097 | 1.07 |
 | exs_hd__xnor2_1 | B | 4.360 | 4.205 | 1.04 |
 | exs_hd__xnor2_2 | A | 4.259 | 8.109 | 0.53 |
@@ -376,22 +376,22 @@ Last two columns: ratio against the kit cell on our benches, at the stated point
 | exs_hd__xor2_1 | B→X (A=0) | fall | 224.0 | 352.0 | 0.64 | 0.74 | 0.98 | 77.6 | 76.0 | 1.02 | 0.92 | 1.39 | 35 | 0.72 | 1.07 |
 | exs_hd__xor2_1 | B→X (A=1) | rise | 430.1 | 344.8 | 1.25 | 1.19 | 1.38 | 372.4 | 289.8 | 1.29 | 1.24 | 1.55 | 35 | 1.10 | 1.06 |
 | exs_hd__xor2_1 | B→X (A=1) | fall | 127.5 | 122.8 | 1.04 | 0.96 | 1.09 | 91.8 | 83.4 | 1.10 | 1.02 | 1.13 | 35 | 1.09 | 1.08 |
-| exs_hd__xor2_2 | A→X (B=0) | rise | 245.9 | 265.0 | 0.93 | 0.91 | 1.22 | 90.0 | 186.6 | 0.48 | 0.49 | 0.86 | 42 | 0.96 | 0.45 |
-| exs_hd__xor2_2 | A→X (B=0) | fall | 478.3 | 387.5 | 1.23 | 1.17 | 1.26 | 76.7 | 58.8 | 1.30 | 1.27 | 1.52 | 42 | 1.40 | 1.34 |
-| exs_hd__xor2_2 | A→X (B=1) | rise | 358.3 | 331.3 | 1.08 | 0.99 | 1.30 | 90.4 | 218.4 | 0.41 | 0.41 | 0.44 | 42 | 1.08 | 0.37 |
-| exs_hd__xor2_2 | A→X (B=1) | fall | 434.8 | 115.6 | 3.76 | 1.96 | 7.22 | 71.3 | 61.6 | 1.16 | 0.70 | 1.60 | 42 | 4.33 | 1.20 |
-| exs_hd__xor2_2 | B→X (A=0) | rise | 253.4 | 297.6 | 0.85 | 0.88 | 1.08 | 91.1 | 218.3 | 0.42 | 0.43 | 0.76 | 42 | 0.85 | 0.37 |
-| exs_hd__xor2_2 | B→X (A=0) | fall | 520.5 | 337.9 | 1.54 | 1.35 | 1.60 | 77.1 | 58.6 | 1.31 | 1.06 | 1.49 | 42 | 1.71 | 1.34 |
-| exs_hd__xor2_2 | B→X (A=1) | rise | 368.3 | 278.1 | 1.32 | 1.10 | 1.82 | 89.7 | 186.6 | 0.48 | 0.45 | 0.54 | 42 | 1.34 | 0.44 |
-| exs_hd__xor2_2 | B→X (A=1) | fall | 467.0 | 105.9 | 4.41 | 2.23 | 9.60 | 71.3 | 62.0 | 1.15 | 0.60 | 1.60 | 42 | 5.01 | 1.22 |
-| exs_hd__xor2_4 | A→X (B=0) | rise | 277.7 | 258.1 | 1.08 | 1.05 | 1.31 | 76.5 | 165.3 | 0.46 | 0.47 | 0.82 | 42 | 1.20 | 0.47 |
-| exs_hd__xor2_4 | A→X (B=0) | fall | 623.2 | 404.9 | 1.54 | 1.45 | 1.59 | 99.4 | 55.1 | 1.80 | 1.62 | 1.98 | 42 | 1.87 | 1.87 |
-| exs_hd__xor2_4 | A→X (B=1) | rise | 388.5 | 324.6 | 1.20 | 1.03 | 1.34 | 76.9 | 195.7 | 0.39 | 0.38 | 0.40 | 42 | 1.30 | 0.37 |
-| exs_hd__xor2_4 | A→X (B=1) | fall | 572.9 | 109.9 | 5.21 | 2.53 | 8.79 | 92.6 | 52.1 | 1.78 | 0.91 | 2.27 | 42 | 6.04 | 1.81 |
-| exs_hd__xor2_4 | B→X (A=0) | rise | 282.7 | 294.8 | 0.96 | 0.97 | 1.21 | 77.5 | 195.3 | 0.40 | 0.40 | 0.76 | 42 | 1.06 | 0.39 |
-| exs_hd__xor2_4 | B→X (A=0) | fall | 665.6 | 350.6 | 1.90 | 1.68 | 1.98 | 99.5 | 55.1 | 1.81 | 1.42 | 1.99 | 42 | 2.23 | 1.87 |
-| exs_hd__xor2_4 | B→X (A=1) | rise | 399.2 | 266.1 | 1.50 | 1.18 | 1.84 | 76.1 | 164.6 | 0.46 | 0.39 | 0.51 | 42 | 1.62 | 0.45 |
-| exs_hd__xor2_4 | B→X (A=1) | fall | 605.9 | 98.7 | 6.14 | 2.87 | 11.89 | 92.6 | 52.5 | 1.76 | 0.89 | 2.29 | 42 | 6.98 | 1.85 |
+| exs_hd__xor2_2 | A→X (B=0) | rise | 231.4 | 265.0 | 0.87 | 0.87 | 1.12 | 85.1 | 186.6 | 0.46 | 0.46 | 0.82 | 42 | 0.90 | 0.42 |
+| exs_hd__xor2_2 | A→X (B=0) | fall | 444.6 | 387.5 | 1.15 | 1.11 | 1.16 | 70.6 | 58.8 | 1.20 | 1.20 | 1.45 | 42 | 1.30 | 1.23 |
+| exs_hd__xor2_2 | A→X (B=1) | rise | 343.7 | 331.3 | 1.04 | 0.97 | 1.23 | 85.6 | 218.4 | 0.39 | 0.39 | 0.44 | 42 | 1.04 | 0.35 |
+| exs_hd__xor2_2 | A→X (B=1) | fall | 406.3 | 115.6 | 3.51 | 1.85 | 6.67 | 65.5 | 61.6 | 1.06 | 0.67 | 1.43 | 42 | 4.04 | 1.10 |
+| exs_hd__xor2_2 | B→X (A=0) | rise | 240.0 | 297.6 | 0.81 | 0.84 | 1.03 | 85.9 | 218.3 | 0.39 | 0.43 | 0.72 | 42 | 0.81 | 0.35 |
+| exs_hd__xor2_2 | B→X (A=0) | fall | 484.7 | 337.9 | 1.43 | 1.28 | 1.47 | 70.7 | 58.6 | 1.21 | 1.02 | 1.33 | 42 | 1.59 | 1.23 |
+| exs_hd__xor2_2 | B→X (A=1) | rise | 343.8 | 278.1 | 1.24 | 1.05 | 1.66 | 84.9 | 186.6 | 0.45 | 0.44 | 0.48 | 42 | 1.25 | 0.42 |
+| exs_hd__xor2_2 | B→X (A=1) | fall | 431.4 | 105.9 | 4.07 | 2.07 | 8.76 | 65.5 | 62.0 | 1.06 | 0.55 | 1.42 | 42 | 4.63 | 1.12 |
+| exs_hd__xor2_4 | A→X (B=0) | rise | 265.0 | 258.1 | 1.03 | 1.02 | 1.24 | 73.0 | 165.3 | 0.44 | 0.44 | 0.80 | 42 | 1.14 | 0.45 |
+| exs_hd__xor2_4 | A→X (B=0) | fall | 591.1 | 404.9 | 1.46 | 1.38 | 1.50 | 93.6 | 55.1 | 1.70 | 1.54 | 1.85 | 42 | 1.77 | 1.76 |
+| exs_hd__xor2_4 | A→X (B=1) | rise | 375.8 | 324.6 | 1.16 | 1.01 | 1.28 | 73.2 | 195.7 | 0.37 | 0.37 | 0.38 | 42 | 1.26 | 0.35 |
+| exs_hd__xor2_4 | A→X (B=1) | fall | 545.6 | 109.9 | 4.96 | 2.42 | 8.32 | 87.0 | 52.1 | 1.67 | 0.87 | 2.12 | 42 | 5.75 | 1.70 |
+| exs_hd__xor2_4 | B→X (A=0) | rise | 270.9 | 294.8 | 0.92 | 0.94 | 1.17 | 73.6 | 195.3 | 0.38 | 0.38 | 0.73 | 42 | 1.02 | 0.37 |
+| exs_hd__xor2_4 | B→X (A=0) | fall | 631.2 | 350.6 | 1.80 | 1.60 | 1.87 | 93.6 | 55.1 | 1.70 | 1.34 | 1.86 | 42 | 2.11 | 1.76 |
+| exs_hd__xor2_4 | B→X (A=1) | rise | 376.4 | 266.1 | 1.41 | 1.14 | 1.71 | 72.7 | 164.6 | 0.44 | 0.39 | 0.47 | 42 | 1.53 | 0.43 |
+| exs_hd__xor2_4 | B→X (A=1) | fall | 571.3 | 98.7 | 5.79 | 2.70 | 11.14 | 87.0 | 52.5 | 1.66 | 0.83 | 2.13 | 42 | 6.58 | 1.74 |
 | exs_hd__xnor2_1 | A→Y (B=0) | rise | 369.1 | 428.1 | 0.86 | 0.89 | 0.98 | 380.0 | 362.8 | 1.05 | 1.11 | 1.46 | 35 | 0.94 | 1.12 |
 | exs_hd__xnor2_1 | A→Y (B=0) | fall | 119.4 | 136.2 | 0.88 | 0.84 | 0.92 | 84.6 | 85.3 | 0.99 | 1.03 | 1.35 | 35 | 0.95 | 1.03 |
 | exs_hd__xnor2_1 | A→Y (B=1) | rise | 334.6 | 241.5 | 1.39 | 1.14 | 1.80 | 307.0 | 137.4 | 2.24 | 2.20 | 2.46 | 35 | 1.38 | 1.97 |
@@ -440,22 +440,22 @@ Last two columns: the kit cell on our benches, and ours − that.
 | exs_hd__xor2_1 | B→X (A=0) | fall | 7.02 | -6.93 | per pin | +13.95 | +13.91 | 7.09 | -0.08 |
 | exs_hd__xor2_1 | B→X (A=1) | rise | 30.47 | 17.73 | per pin | +12.74 | +12.84 | 18.33 | +12.14 |
 | exs_hd__xor2_1 | B→X (A=1) | fall | -8.64 | -6.93 | per pin | -1.71 | -1.83 | -7.43 | -1.21 |
-| exs_hd__xor2_2 | A→X (B=0) | rise | 15.49 | 32.45 | per pin | -16.96 | -17.00 | 13.35 | +2.14 |
-| exs_hd__xor2_2 | A→X (B=0) | fall | 21.22 | -10.80 | per pin | +32.03 | +31.95 | 23.84 | -2.62 |
-| exs_hd__xor2_2 | A→X (B=1) | rise | 27.48 | 32.45 | per pin | -4.96 | -4.83 | 35.80 | -8.32 |
-| exs_hd__xor2_2 | A→X (B=1) | fall | 10.34 | -10.80 | per pin | +21.15 | +20.92 | -10.70 | +21.04 |
-| exs_hd__xor2_2 | B→X (A=0) | rise | 17.82 | 25.25 | per pin | -7.43 | -7.25 | 17.47 | +0.35 |
-| exs_hd__xor2_2 | B→X (A=0) | fall | 25.12 | -8.58 | per pin | +33.70 | +33.78 | 19.69 | +5.43 |
-| exs_hd__xor2_2 | B→X (A=1) | rise | 31.10 | 25.25 | per pin | +5.86 | +6.10 | 25.65 | +5.46 |
-| exs_hd__xor2_2 | B→X (A=1) | fall | 11.69 | -8.58 | per pin | +20.28 | +20.09 | -8.69 | +20.39 |
-| exs_hd__xor2_4 | A→X (B=0) | rise | 24.33 | 58.83 | per pin | -34.50 | -34.29 | 23.74 | +0.60 |
-| exs_hd__xor2_4 | A→X (B=0) | fall | 28.39 | -15.49 | per pin | +43.88 | +44.30 | 53.34 | -24.96 |
-| exs_hd__xor2_4 | A→X (B=1) | rise | 36.49 | 58.83 | per pin | -22.34 | -22.02 | 66.16 | -29.67 |
-| exs_hd__xor2_4 | A→X (B=1) | fall | 17.75 | -15.49 | per pin | +33.24 | +33.45 | -15.13 | +32.88 |
-| exs_hd__xor2_4 | B→X (A=0) | rise | 26.78 | 44.12 | per pin | -17.34 | -16.87 | 32.32 | -5.54 |
-| exs_hd__xor2_4 | B→X (A=0) | fall | 32.21 | -10.66 | per pin | +42.87 | +43.85 | 45.33 | -13.12 |
-| exs_hd__xor2_4 | B→X (A=1) | rise | 40.18 | 44.12 | per pin | -3.94 | -3.48 | 46.57 | -6.38 |
-| exs_hd__xor2_4 | B→X (A=1) | fall | 19.07 | -10.66 | per pin | +29.73 | +30.10 | -10.57 | +29.65 |
+| exs_hd__xor2_2 | A→X (B=0) | rise | 14.61 | 32.45 | per pin | -17.84 | -17.90 | 13.35 | +1.26 |
+| exs_hd__xor2_2 | A→X (B=0) | fall | 19.28 | -10.80 | per pin | +30.08 | +29.99 | 23.84 | -4.56 |
+| exs_hd__xor2_2 | A→X (B=1) | rise | 26.34 | 32.45 | per pin | -6.11 | -5.98 | 35.80 | -9.46 |
+| exs_hd__xor2_2 | A→X (B=1) | fall | 8.86 | -10.80 | per pin | +19.66 | +19.43 | -10.70 | +19.56 |
+| exs_hd__xor2_2 | B→X (A=0) | rise | 16.68 | 25.25 | per pin | -8.57 | -8.44 | 17.47 | -0.79 |
+| exs_hd__xor2_2 | B→X (A=0) | fall | 22.00 | -8.58 | per pin | +30.59 | +30.61 | 19.69 | +2.32 |
+| exs_hd__xor2_2 | B→X (A=1) | rise | 28.74 | 25.25 | per pin | +3.50 | +3.76 | 25.65 | +3.10 |
+| exs_hd__xor2_2 | B→X (A=1) | fall | 9.91 | -8.58 | per pin | +18.50 | +18.31 | -8.69 | +18.61 |
+| exs_hd__xor2_4 | A→X (B=0) | rise | 23.44 | 58.83 | per pin | -35.39 | -35.20 | 23.74 | -0.30 |
+| exs_hd__xor2_4 | A→X (B=0) | fall | 26.45 | -15.49 | per pin | +41.94 | +42.34 | 53.34 | -26.89 |
+| exs_hd__xor2_4 | A→X (B=1) | rise | 35.32 | 58.83 | per pin | -23.51 | -23.20 | 66.16 | -30.84 |
+| exs_hd__xor2_4 | A→X (B=1) | fall | 16.29 | -15.49 | per pin | +31.78 | +31.98 | -15.13 | +31.42 |
+| exs_hd__xor2_4 | B→X (A=0) | rise | 25.61 | 44.12 | per pin | -18.51 | -18.06 | 32.32 | -6.70 |
+| exs_hd__xor2_4 | B→X (A=0) | fall | 29.10 | -10.66 | per pin | +39.76 | +40.65 | 45.33 | -16.23 |
+| exs_hd__xor2_4 | B→X (A=1) | rise | 37.80 | 44.12 | per pin | -6.32 | -5.85 | 46.57 | -8.77 |
+| exs_hd__xor2_4 | B→X (A=1) | fall | 17.32 | -10.66 | per pin | +27.98 | +28.34 | -10.57 | +27.89 |
 | exs_hd__xnor2_1 | A→Y (B=0) | rise | 23.61 | 9.40 | per pin | +14.22 | +14.26 | 18.74 | +4.87 |
 | exs_hd__xnor2_1 | A→Y (B=0) | fall | -6.90 | 10.43 | per pin | -17.33 | -17.29 | -7.31 | +0.41 |
 | exs_hd__xnor2_1 | A→Y (B=1) | rise | 12.87 | 9.40 | per pin | +3.47 | +3.33 | 10.96 | +1.91 |
@@ -494,23 +494,23 @@ Last two columns: the kit cell on our benches, and ours − that.
 Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: higher).
 
 - Area:
-  - smaller: exs_hd__xor2_4 (0.68), exs_hd__xnor2_4 (0.68)
+  - smaller: exs_hd__xor2_2 (0.92), exs_hd__xor2_4 (0.64), exs_hd__xnor2_4 (0.68)
   - larger: exs_hd__xor2_1 (1.29), exs_hd__xnor2_1 (1.29), exs_hd__xor2tg_1 (1.14)
-  - within 0.5 %: exs_hd__xor2_2, exs_hd__xnor2_2
+  - within 0.5 %: exs_hd__xnor2_2
 - Input pin capacitance:
-  - lower: exs_hd__xor2_2 A (0.51), exs_hd__xor2_2 B (0.56), exs_hd__xor2_4 A (0.26), exs_hd__xor2_4 B (0.30), exs_hd__xnor2_2 A (0.53), exs_hd__xnor2_2 B (0.55), exs_hd__xnor2_4 A (0.27), exs_hd__xnor2_4 B (0.28)
+  - lower: exs_hd__xor2_2 A (0.52), exs_hd__xor2_2 B (0.55), exs_hd__xor2_4 A (0.26), exs_hd__xor2_4 B (0.30), exs_hd__xnor2_2 A (0.53), exs_hd__xnor2_2 B (0.55), exs_hd__xnor2_4 A (0.27), exs_hd__xnor2_4 B (0.28)
   - higher: exs_hd__xor2_1 A (1.07), exs_hd__xor2_1 B (1.05), exs_hd__xnor2_1 A (1.07), exs_hd__xnor2_1 B (1.04), exs_hd__xor2tg_1 A (1.08), exs_hd__xor2tg_1 B (1.94)
 - Delay at the stated point, against the kit Liberty:
   - exs_hd__xor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.17), B→X (A=0) rise (1.02), B→X (A=1) rise (1.25), B→X (A=1) fall (1.04)
-  - exs_hd__xor2_2: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.23), A→X (B=1) rise (1.08), A→X (B=1) fall (3.76), B→X (A=0) fall (1.54), B→X (A=1) rise (1.32), B→X (A=1) fall (4.41)
-  - exs_hd__xor2_4: 1 lower, 7 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.08), A→X (B=0) fall (1.54), A→X (B=1) rise (1.20), A→X (B=1) fall (5.21), B→X (A=0) fall (1.90), B→X (A=1) rise (1.50), B→X (A=1) fall (6.14)
+  - exs_hd__xor2_2: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.15), A→X (B=1) rise (1.04), A→X (B=1) fall (3.51), B→X (A=0) fall (1.43), B→X (A=1) rise (1.24), B→X (A=1) fall (4.07)
+  - exs_hd__xor2_4: 1 lower, 7 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.03), A→X (B=0) fall (1.46), A→X (B=1) rise (1.16), A→X (B=1) fall (4.96), B→X (A=0) fall (1.80), B→X (A=1) rise (1.41), B→X (A=1) fall (5.79)
   - exs_hd__xnor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.39), B→Y (A=0) rise (1.04), B→Y (A=0) fall (1.02), B→Y (A=1) rise (1.52)
   - exs_hd__xnor2_2: 1 lower, 7 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (4.00), A→Y (B=1) rise (1.10), A→Y (B=1) fall (1.69), B→Y (A=0) rise (1.19), B→Y (A=0) fall (4.39), B→Y (A=1) rise (1.18), B→Y (A=1) fall (2.01)
   - exs_hd__xnor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2tg_1: 7 lower, 1 higher, 0 tied, of 8 edges; higher: B→X (A=1) fall (1.11)
 - Delay at the stated point, against the kit cell on our benches:
   - exs_hd__xor2_1: 5 lower, 3 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.06), B→X (A=1) rise (1.10), B→X (A=1) fall (1.09)
-  - exs_hd__xor2_2: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.40), A→X (B=1) rise (1.08), A→X (B=1) fall (4.33), B→X (A=0) fall (1.71), B→X (A=1) rise (1.34), B→X (A=1) fall (5.01)
+  - exs_hd__xor2_2: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.30), A→X (B=1) rise (1.04), A→X (B=1) fall (4.04), B→X (A=0) fall (1.59), B→X (A=1) rise (1.25), B→X (A=1) fall (4.63)
   - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.38), B→Y (A=0) rise (1.11), B→Y (A=0) fall (1.11), B→Y (A=1) rise (1.52)
   - exs_hd__xnor2_2: 1 lower, 7 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (4.48), A→Y (B=1) rise (1.13), A→Y (B=1) fall (1.85), B→Y (A=0) rise (1.17), B→Y (A=0) fall (4.92), B→Y (A=1) rise (1.21), B→Y (A=1) fall (2.20)
@@ -518,16 +518,16 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xor2tg_1: 7 lower, 1 higher, 0 tied, of 8 edges; higher: B→X (A=1) fall (1.17)
 - Output transition at the stated point, against the kit Liberty:
   - exs_hd__xor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
-  - exs_hd__xor2_2: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.30), A→X (B=1) fall (1.16), B→X (A=0) fall (1.31), B→X (A=1) fall (1.15)
-  - exs_hd__xor2_4: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.80), A→X (B=1) fall (1.78), B→X (A=0) fall (1.81), B→X (A=1) fall (1.76)
+  - exs_hd__xor2_2: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.20), A→X (B=1) fall (1.06), B→X (A=0) fall (1.21), B→X (A=1) fall (1.06)
+  - exs_hd__xor2_4: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.70), A→X (B=1) fall (1.67), B→X (A=0) fall (1.70), B→X (A=1) fall (1.66)
   - exs_hd__xnor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) rise (1.05), A→Y (B=1) rise (2.24), A→Y (B=1) fall (1.11), B→Y (A=0) rise (1.06), B→Y (A=0) fall (1.19), B→Y (A=1) rise (2.24)
   - exs_hd__xnor2_2: 2 lower, 5 higher, 1 tied, of 8 edges; higher: A→Y (B=0) fall (1.10), A→Y (B=1) rise (1.04), A→Y (B=1) fall (1.13), B→Y (A=0) fall (1.24), B→Y (A=1) rise (1.05)
   - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.71), A→Y (B=1) rise (1.07), A→Y (B=1) fall (1.81), B→Y (A=0) fall (2.11), B→Y (A=1) rise (1.07), B→Y (A=1) fall (1.54)
   - exs_hd__xor2tg_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.17), A→X (B=1) fall (1.01), B→X (A=1) rise (1.29), B→X (A=1) fall (1.03)
 - Output transition at the stated point, against the kit cell on our benches:
   - exs_hd__xor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.06), A→X (B=0) fall (1.09), A→X (B=1) fall (1.07), B→X (A=0) fall (1.07), B→X (A=1) rise (1.06), B→X (A=1) fall (1.08)
-  - exs_hd__xor2_2: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.34), A→X (B=1) fall (1.20), B→X (A=0) fall (1.34), B→X (A=1) fall (1.22)
-  - exs_hd__xor2_4: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.87), A→X (B=1) fall (1.81), B→X (A=0) fall (1.87), B→X (A=1) fall (1.85)
+  - exs_hd__xor2_2: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.23), A→X (B=1) fall (1.10), B→X (A=0) fall (1.23), B→X (A=1) fall (1.12)
+  - exs_hd__xor2_4: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.76), A→X (B=1) fall (1.70), B→X (A=0) fall (1.76), B→X (A=1) fall (1.74)
   - exs_hd__xnor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_2: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.15), A→Y (B=1) fall (1.20), B→Y (A=0) fall (1.25), B→Y (A=1) fall (1.11)
   - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.79), A→Y (B=1) rise (1.04), A→Y (B=1) fall (2.00), B→Y (A=0) fall (2.07), B→Y (A=1) rise (1.04), B→Y (A=1) fall (1.77)
@@ -569,8 +569,8 @@ kit, at the stated point. Delay at point / over table / transition: median over 
 | ours | kit | area | pin cap | worst delay | delay at point | delay over table | transition at point | cell_leakage_power | mean state leakage | bench worst delay | bench delay at point | bench leakage |
 |---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
 | exs_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 | 1.29 | 1.08 | 0.96 | 0.91 | 0.86 | 1.13 | 0.02 | 0.02 | 1.03 | 0.96 | 1.17 |
-| exs_hd__xor2_2 | sky130_fd_sc_hd__xor2_2 | 1.00 | 0.54 | 1.22 | 1.35 | 1.17 | 0.64 | 0.02 | 0.02 | 1.46 | 1.50 | 1.24 |
-| exs_hd__xor2_4 | sky130_fd_sc_hd__xor2_4 | 0.68 | 0.28 | 1.50 | 1.60 | 1.35 | 0.81 | 0.02 | 0.02 | 1.88 | 1.89 | 0.81 |
+| exs_hd__xor2_2 | sky130_fd_sc_hd__xor2_2 | 0.92 | 0.54 | 1.15 | 1.27 | 1.09 | 0.59 | 0.02 | 0.02 | 1.37 | 1.41 | 1.03 |
+| exs_hd__xor2_4 | sky130_fd_sc_hd__xor2_4 | 0.64 | 0.28 | 1.43 | 1.53 | 1.28 | 0.76 | 0.01 | 0.01 | 1.79 | 1.79 | 0.69 |
 | exs_hd__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 1.29 | 1.06 | 0.95 | 0.95 | 0.89 | 1.12 | 0.03 | 0.03 | 1.05 | 1.06 | 1.68 |
 | exs_hd__xnor2_2 | sky130_fd_sc_hd__xnor2_2 | 1.00 | 0.54 | 1.51 | 1.44 | 1.14 | 0.82 | 0.02 | 0.02 | 1.63 | 1.59 | 1.23 |
 | exs_hd__xnor2_4 | sky130_fd_sc_hd__xnor2_4 | 0.68 | 0.28 | 1.97 | 1.79 | 1.32 | 1.14 | 0.01 | 0.01 | 2.38 | 2.16 | 0.80 |
@@ -581,8 +581,8 @@ Area (µm²) and leakage (pW), ours / kit:
 | ours | area | cell_leakage_power | mean state leakage |
 |---|--:|--:|--:|
 | exs_hd__xor2_1 | 11.2608 / 8.7584 | 92.06 / 4694.78 | 92.06 / 4694.78 |
-| exs_hd__xor2_2 | 16.2656 / 16.2656 | 149.03 / 7317.22 | 149.03 / 7317.22 |
-| exs_hd__xor2_4 | 18.7680 / 27.5264 | 176.36 / 11478.02 | 176.36 / 11478.02 |
+| exs_hd__xor2_2 | 15.0144 / 16.2656 | 123.08 / 7317.22 | 123.08 / 7317.22 |
+| exs_hd__xor2_4 | 17.5168 / 27.5264 | 150.41 / 11478.02 | 150.41 / 11478.02 |
 | exs_hd__xnor2_1 | 11.2608 / 8.7584 | 95.73 / 3128.32 | 95.73 / 3128.31 |
 | exs_hd__xnor2_2 | 16.2656 / 16.2656 | 144.44 / 9459.11 | 144.44 / 9459.11 |
 | exs_hd__xnor2_4 | 18.7680 / 27.5264 | 171.77 / 13564.53 | 171.77 / 13564.53 |
@@ -611,10 +611,10 @@ difference, not the benches alone.
 |---|---|--:|--:|--:|
 | exs_hd__xor2_1 | A | 4.749 | 4.411 | 1.08 |
 | exs_hd__xor2_1 | B | 4.705 | 4.382 | 1.07 |
-| exs_hd__xor2_2 | A | 4.630 | 9.056 | 0.51 |
-| exs_hd__xor2_2 | B | 4.695 | 8.282 | 0.57 |
-| exs_hd__xor2_4 | A | 4.630 | 17.560 | 0.26 |
-| exs_hd__xor2_4 | B | 4.690 | 15.356 | 0.31 |
+| exs_hd__xor2_2 | A | 4.649 | 9.056 | 0.51 |
+| exs_hd__xor2_2 | B | 4.679 | 8.282 | 0.56 |
+| exs_hd__xor2_4 | A | 4.648 | 17.560 | 0.26 |
+| exs_hd__xor2_4 | B | 4.673 | 15.356 | 0.30 |
 | exs_hd__xnor2_1 | A | 4.694 | 4.435 | 1.06 |
 | exs_hd__xnor2_1 | B | 4.728 | 4.449 | 1.06 |
 | exs_hd__xnor2_2 | A | 4.599 | 8.746 | 0.53 |
@@ -639,22 +639,22 @@ Last two columns: ratio against the kit cell on our benches, at the stated point
 | exs_hd__xor2_1 | B→X (A=0) | fall | 209.3 | 292.6 | 0.72 | 0.78 | 0.96 | 102.0 | 87.0 | 1.17 | 1.05 | 1.55 | 35 | 0.84 | 1.26 |
 | exs_hd__xor2_1 | B→X (A=1) | rise | 308.5 | 269.9 | 1.14 | 1.12 | 1.27 | 280.7 | 229.3 | 1.22 | 1.16 | 1.47 | 35 | 1.10 | 1.08 |
 | exs_hd__xor2_1 | B→X (A=1) | fall | 154.8 | 155.0 | 1.00 | 0.93 | 1.03 | 134.7 | 125.0 | 1.08 | 1.02 | 1.15 | 35 | 1.08 | 1.10 |
-| exs_hd__xor2_2 | A→X (B=0) | rise | 246.4 | 228.7 | 1.08 | 0.90 | 1.39 | 79.4 | 149.7 | 0.53 | 0.54 | 0.94 | 42 | 1.19 | 0.53 |
-| exs_hd__xor2_2 | A→X (B=0) | fall | 355.4 | 321.7 | 1.10 | 1.11 | 1.24 | 76.9 | 65.5 | 1.17 | 1.11 | 1.35 | 42 | 1.32 | 1.26 |
-| exs_hd__xor2_2 | A→X (B=1) | rise | 327.4 | 259.7 | 1.26 | 1.06 | 1.54 | 80.1 | 178.9 | 0.45 | 0.43 | 0.46 | 42 | 1.36 | 0.42 |
-| exs_hd__xor2_2 | A→X (B=1) | fall | 343.8 | 144.7 | 2.38 | 1.43 | 3.59 | 69.9 | 93.2 | 0.75 | 0.51 | 0.86 | 42 | 2.88 | 0.79 |
-| exs_hd__xor2_2 | B→X (A=0) | rise | 259.5 | 246.3 | 1.05 | 1.02 | 1.24 | 80.7 | 178.5 | 0.45 | 0.46 | 0.80 | 42 | 1.15 | 0.43 |
-| exs_hd__xor2_2 | B→X (A=0) | fall | 393.7 | 275.2 | 1.43 | 1.26 | 1.49 | 77.3 | 65.8 | 1.18 | 1.03 | 1.32 | 42 | 1.67 | 1.27 |
-| exs_hd__xor2_2 | B→X (A=1) | rise | 335.3 | 221.0 | 1.52 | 1.23 | 2.06 | 79.0 | 150.4 | 0.52 | 0.44 | 0.63 | 42 | 1.64 | 0.51 |
-| exs_hd__xor2_2 | B→X (A=1) | fall | 377.2 | 130.7 | 2.89 | 1.61 | 4.81 | 69.8 | 93.6 | 0.75 | 0.48 | 0.88 | 42 | 3.44 | 0.81 |
-| exs_hd__xor2_4 | A→X (B=0) | rise | 285.5 | 221.6 | 1.29 | 1.07 | 1.57 | 74.5 | 132.4 | 0.56 | 0.56 | 0.94 | 42 | 1.50 | 0.61 |
-| exs_hd__xor2_4 | A→X (B=0) | fall | 451.9 | 326.2 | 1.39 | 1.33 | 1.43 | 90.3 | 58.4 | 1.55 | 1.41 | 1.68 | 42 | 1.73 | 1.65 |
-| exs_hd__xor2_4 | A→X (B=1) | rise | 364.3 | 252.6 | 1.44 | 1.09 | 1.63 | 75.1 | 159.2 | 0.47 | 0.40 | 0.49 | 42 | 1.67 | 0.46 |
-| exs_hd__xor2_4 | A→X (B=1) | fall | 435.8 | 134.7 | 3.24 | 1.88 | 4.49 | 82.0 | 77.7 | 1.06 | 0.64 | 1.19 | 42 | 3.96 | 1.09 |
-| exs_hd__xor2_4 | B→X (A=0) | rise | 295.5 | 242.9 | 1.22 | 1.21 | 1.34 | 75.7 | 158.6 | 0.48 | 0.48 | 0.81 | 42 | 1.43 | 0.50 |
-| exs_hd__xor2_4 | B→X (A=0) | fall | 490.3 | 277.8 | 1.77 | 1.45 | 1.85 | 90.5 | 58.1 | 1.56 | 1.21 | 1.69 | 42 | 2.14 | 1.66 |
-| exs_hd__xor2_4 | B→X (A=1) | rise | 372.9 | 210.3 | 1.77 | 1.36 | 2.18 | 74.1 | 133.1 | 0.56 | 0.41 | 0.63 | 42 | 2.04 | 0.56 |
-| exs_hd__xor2_4 | B→X (A=1) | fall | 469.7 | 118.4 | 3.97 | 2.12 | 6.04 | 81.9 | 78.2 | 1.05 | 0.55 | 1.21 | 42 | 4.73 | 1.12 |
+| exs_hd__xor2_2 | A→X (B=0) | rise | 229.9 | 228.7 | 1.01 | 0.85 | 1.27 | 74.5 | 149.7 | 0.50 | 0.51 | 0.90 | 42 | 1.11 | 0.49 |
+| exs_hd__xor2_2 | A→X (B=0) | fall | 332.0 | 321.7 | 1.03 | 1.04 | 1.18 | 71.1 | 65.5 | 1.08 | 1.05 | 1.27 | 42 | 1.23 | 1.17 |
+| exs_hd__xor2_2 | A→X (B=1) | rise | 312.9 | 259.7 | 1.21 | 1.03 | 1.45 | 75.3 | 178.9 | 0.42 | 0.42 | 0.43 | 42 | 1.30 | 0.40 |
+| exs_hd__xor2_2 | A→X (B=1) | fall | 323.8 | 144.7 | 2.24 | 1.36 | 3.34 | 64.5 | 93.2 | 0.69 | 0.49 | 0.77 | 42 | 2.71 | 0.73 |
+| exs_hd__xor2_2 | B→X (A=0) | rise | 245.1 | 246.3 | 0.99 | 0.97 | 1.15 | 75.7 | 178.5 | 0.42 | 0.43 | 0.74 | 42 | 1.08 | 0.41 |
+| exs_hd__xor2_2 | B→X (A=0) | fall | 368.6 | 275.2 | 1.34 | 1.21 | 1.38 | 71.3 | 65.8 | 1.08 | 0.98 | 1.18 | 42 | 1.57 | 1.17 |
+| exs_hd__xor2_2 | B→X (A=1) | rise | 312.4 | 221.0 | 1.41 | 1.15 | 1.88 | 74.2 | 150.4 | 0.49 | 0.44 | 0.56 | 42 | 1.53 | 0.48 |
+| exs_hd__xor2_2 | B→X (A=1) | fall | 349.0 | 130.7 | 2.67 | 1.49 | 4.38 | 64.5 | 93.6 | 0.69 | 0.47 | 0.78 | 42 | 3.18 | 0.75 |
+| exs_hd__xor2_4 | A→X (B=0) | rise | 270.9 | 221.6 | 1.22 | 1.02 | 1.47 | 70.9 | 132.4 | 0.54 | 0.54 | 0.91 | 42 | 1.42 | 0.58 |
+| exs_hd__xor2_4 | A→X (B=0) | fall | 430.2 | 326.2 | 1.32 | 1.28 | 1.35 | 85.2 | 58.4 | 1.46 | 1.34 | 1.56 | 42 | 1.65 | 1.56 |
+| exs_hd__xor2_4 | A→X (B=1) | rise | 352.0 | 252.6 | 1.39 | 1.07 | 1.56 | 71.4 | 159.2 | 0.45 | 0.40 | 0.46 | 42 | 1.61 | 0.44 |
+| exs_hd__xor2_4 | A→X (B=1) | fall | 417.2 | 134.7 | 3.10 | 1.81 | 4.27 | 77.3 | 77.7 | 1.00 | 0.62 | 1.11 | 42 | 3.79 | 1.02 |
+| exs_hd__xor2_4 | B→X (A=0) | rise | 283.1 | 242.9 | 1.17 | 1.16 | 1.28 | 71.8 | 158.6 | 0.45 | 0.45 | 0.78 | 42 | 1.37 | 0.47 |
+| exs_hd__xor2_4 | B→X (A=0) | fall | 466.7 | 277.8 | 1.68 | 1.39 | 1.75 | 85.2 | 58.1 | 1.47 | 1.16 | 1.58 | 42 | 2.04 | 1.56 |
+| exs_hd__xor2_4 | B→X (A=1) | rise | 351.9 | 210.3 | 1.67 | 1.29 | 2.03 | 70.5 | 133.1 | 0.53 | 0.40 | 0.59 | 42 | 1.92 | 0.53 |
+| exs_hd__xor2_4 | B→X (A=1) | fall | 442.7 | 118.4 | 3.74 | 1.98 | 5.65 | 77.3 | 78.2 | 0.99 | 0.53 | 1.13 | 42 | 4.45 | 1.06 |
 | exs_hd__xnor2_1 | A→Y (B=0) | rise | 254.8 | 308.6 | 0.83 | 0.86 | 0.95 | 284.2 | 266.0 | 1.07 | 1.13 | 1.34 | 35 | 0.92 | 1.11 |
 | exs_hd__xnor2_1 | A→Y (B=0) | fall | 139.2 | 172.6 | 0.81 | 0.77 | 0.85 | 117.6 | 124.9 | 0.94 | 0.96 | 1.17 | 35 | 0.92 | 1.03 |
 | exs_hd__xnor2_1 | A→Y (B=1) | rise | 251.4 | 235.0 | 1.07 | 0.88 | 1.53 | 224.7 | 107.5 | 2.09 | 2.04 | 2.10 | 35 | 1.16 | 1.88 |
@@ -703,22 +703,22 @@ Last two columns: the kit cell on our benches, and ours − that.
 | exs_hd__xor2_1 | B→X (A=0) | fall | 8.37 | -6.30 | per pin | +14.67 | +14.77 | 8.28 | +0.10 |
 | exs_hd__xor2_1 | B→X (A=1) | rise | 33.79 | 18.87 | per pin | +14.92 | +15.32 | 20.55 | +13.24 |
 | exs_hd__xor2_1 | B→X (A=1) | fall | -9.57 | -6.30 | per pin | -3.27 | -3.06 | -7.86 | -1.71 |
-| exs_hd__xor2_2 | A→X (B=0) | rise | 15.96 | 35.03 | per pin | -19.07 | -18.42 | 12.54 | +3.43 |
-| exs_hd__xor2_2 | A→X (B=0) | fall | 22.81 | -10.13 | per pin | +32.94 | +33.44 | 28.59 | -5.79 |
-| exs_hd__xor2_2 | A→X (B=1) | rise | 29.54 | 35.03 | per pin | -5.50 | -4.86 | 43.25 | -13.71 |
-| exs_hd__xor2_2 | A→X (B=1) | fall | 10.39 | -10.13 | per pin | +20.53 | +20.81 | -12.59 | +22.98 |
-| exs_hd__xor2_2 | B→X (A=0) | rise | 19.37 | 29.07 | per pin | -9.69 | -9.05 | 17.37 | +2.01 |
-| exs_hd__xor2_2 | B→X (A=0) | fall | 28.20 | -7.23 | per pin | +35.42 | +36.08 | 21.99 | +6.21 |
-| exs_hd__xor2_2 | B→X (A=1) | rise | 34.48 | 29.07 | per pin | +5.41 | +6.10 | 30.10 | +4.38 |
-| exs_hd__xor2_2 | B→X (A=1) | fall | 12.43 | -7.23 | per pin | +19.65 | +19.97 | -9.60 | +22.03 |
-| exs_hd__xor2_4 | A→X (B=0) | rise | 26.05 | 64.25 | per pin | -38.20 | -37.21 | 22.01 | +4.04 |
-| exs_hd__xor2_4 | A→X (B=0) | fall | 30.53 | -14.72 | per pin | +45.25 | +46.21 | 62.53 | -31.99 |
-| exs_hd__xor2_4 | A→X (B=1) | rise | 39.76 | 64.25 | per pin | -24.49 | -23.60 | 79.89 | -40.13 |
-| exs_hd__xor2_4 | A→X (B=1) | fall | 18.03 | -14.72 | per pin | +32.75 | +33.67 | -19.03 | +37.06 |
-| exs_hd__xor2_4 | B→X (A=0) | rise | 29.55 | 49.16 | per pin | -19.61 | -18.66 | 31.96 | -2.41 |
-| exs_hd__xor2_4 | B→X (A=0) | fall | 35.87 | -8.54 | per pin | +44.41 | +45.34 | 49.94 | -14.07 |
-| exs_hd__xor2_4 | B→X (A=1) | rise | 44.77 | 49.16 | per pin | -4.39 | -3.25 | 54.72 | -9.95 |
-| exs_hd__xor2_4 | B→X (A=1) | fall | 20.01 | -8.54 | per pin | +28.55 | +29.26 | -12.54 | +32.55 |
+| exs_hd__xor2_2 | A→X (B=0) | rise | 14.99 | 35.03 | per pin | -20.04 | -19.38 | 12.54 | +2.45 |
+| exs_hd__xor2_2 | A→X (B=0) | fall | 20.74 | -10.13 | per pin | +30.87 | +31.36 | 28.59 | -7.86 |
+| exs_hd__xor2_2 | A→X (B=1) | rise | 28.30 | 35.03 | per pin | -6.73 | -6.07 | 43.25 | -14.95 |
+| exs_hd__xor2_2 | A→X (B=1) | fall | 8.85 | -10.13 | per pin | +18.98 | +19.26 | -12.59 | +21.44 |
+| exs_hd__xor2_2 | B→X (A=0) | rise | 17.93 | 29.07 | per pin | -11.13 | -10.50 | 17.37 | +0.57 |
+| exs_hd__xor2_2 | B→X (A=0) | fall | 24.79 | -7.23 | per pin | +32.01 | +32.65 | 21.99 | +2.80 |
+| exs_hd__xor2_2 | B→X (A=1) | rise | 31.89 | 29.07 | per pin | +2.82 | +3.53 | 30.10 | +1.79 |
+| exs_hd__xor2_2 | B→X (A=1) | fall | 10.40 | -7.23 | per pin | +17.62 | +17.93 | -9.60 | +20.00 |
+| exs_hd__xor2_4 | A→X (B=0) | rise | 25.06 | 64.25 | per pin | -39.19 | -38.16 | 22.01 | +3.05 |
+| exs_hd__xor2_4 | A→X (B=0) | fall | 28.43 | -14.72 | per pin | +43.15 | +44.10 | 62.53 | -34.10 |
+| exs_hd__xor2_4 | A→X (B=1) | rise | 38.49 | 64.25 | per pin | -25.77 | -24.86 | 79.89 | -41.41 |
+| exs_hd__xor2_4 | A→X (B=1) | fall | 16.47 | -14.72 | per pin | +31.19 | +32.11 | -19.03 | +35.50 |
+| exs_hd__xor2_4 | B→X (A=0) | rise | 28.09 | 49.16 | per pin | -21.07 | -20.14 | 31.96 | -3.88 |
+| exs_hd__xor2_4 | B→X (A=0) | fall | 32.41 | -8.54 | per pin | +40.95 | +41.89 | 49.94 | -17.52 |
+| exs_hd__xor2_4 | B→X (A=1) | rise | 42.14 | 49.16 | per pin | -7.02 | -5.88 | 54.72 | -12.58 |
+| exs_hd__xor2_4 | B→X (A=1) | fall | 17.98 | -8.54 | per pin | +26.52 | +27.24 | -12.54 | +30.52 |
 | exs_hd__xnor2_1 | A→Y (B=0) | rise | 25.20 | 9.26 | per pin | +15.94 | +16.23 | 21.28 | +3.92 |
 | exs_hd__xnor2_1 | A→Y (B=0) | fall | -7.61 | 11.57 | per pin | -19.18 | -18.92 | -8.18 | +0.57 |
 | exs_hd__xnor2_1 | A→Y (B=1) | rise | 13.03 | 9.26 | per pin | +3.77 | +3.85 | 10.62 | +2.40 |
@@ -757,15 +757,15 @@ Last two columns: the kit cell on our benches, and ours − that.
 Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: higher).
 
 - Area:
-  - smaller: exs_hd__xor2_4 (0.68), exs_hd__xnor2_4 (0.68)
+  - smaller: exs_hd__xor2_2 (0.92), exs_hd__xor2_4 (0.64), exs_hd__xnor2_4 (0.68)
   - larger: exs_hd__xor2_1 (1.29), exs_hd__xnor2_1 (1.29), exs_hd__xor2tg_1 (1.14)
-  - within 0.5 %: exs_hd__xor2_2, exs_hd__xnor2_2
+  - within 0.5 %: exs_hd__xnor2_2
 - Input pin capacitance:
-  - lower: exs_hd__xor2_2 A (0.51), exs_hd__xor2_2 B (0.57), exs_hd__xor2_4 A (0.26), exs_hd__xor2_4 B (0.31), exs_hd__xnor2_2 A (0.53), exs_hd__xnor2_2 B (0.56), exs_hd__xnor2_4 A (0.27), exs_hd__xnor2_4 B (0.29)
+  - lower: exs_hd__xor2_2 A (0.51), exs_hd__xor2_2 B (0.56), exs_hd__xor2_4 A (0.26), exs_hd__xor2_4 B (0.30), exs_hd__xnor2_2 A (0.53), exs_hd__xnor2_2 B (0.56), exs_hd__xnor2_4 A (0.27), exs_hd__xnor2_4 B (0.29)
   - higher: exs_hd__xor2_1 A (1.08), exs_hd__xor2_1 B (1.07), exs_hd__xnor2_1 A (1.06), exs_hd__xnor2_1 B (1.06), exs_hd__xor2tg_1 A (1.10), exs_hd__xor2tg_1 B (2.01)
 - Delay at the stated point, against the kit Liberty:
   - exs_hd__xor2_1: 5 lower, 2 higher, 1 tied, of 8 edges; higher: A→X (B=0) rise (1.03), B→X (A=1) rise (1.14)
-  - exs_hd__xor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xor2_2: 1 lower, 7 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.01), A→X (B=0) fall (1.03), A→X (B=1) rise (1.21), A→X (B=1) fall (2.24), B→X (A=0) fall (1.34), B→X (A=1) rise (1.41), B→X (A=1) fall (2.67)
   - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_1: 4 lower, 3 higher, 1 tied, of 8 edges; higher: A→Y (B=1) rise (1.07), B→Y (A=0) rise (1.05), B→Y (A=1) rise (1.22)
   - exs_hd__xnor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
@@ -781,23 +781,23 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xor2tg_1: 7 lower, 1 higher, 0 tied, of 8 edges; higher: B→X (A=1) fall (1.06)
 - Output transition at the stated point, against the kit Liberty:
   - exs_hd__xor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
-  - exs_hd__xor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.17), B→X (A=0) fall (1.18)
-  - exs_hd__xor2_4: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.55), A→X (B=1) fall (1.06), B→X (A=0) fall (1.56), B→X (A=1) fall (1.05)
+  - exs_hd__xor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.08), B→X (A=0) fall (1.08)
+  - exs_hd__xor2_4: 5 lower, 2 higher, 1 tied, of 8 edges; higher: A→X (B=0) fall (1.46), B→X (A=0) fall (1.47)
   - exs_hd__xnor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) rise (1.07), A→Y (B=1) rise (2.09), A→Y (B=1) fall (1.15), B→Y (A=0) rise (1.09), B→Y (A=0) fall (1.18), B→Y (A=1) rise (2.09)
   - exs_hd__xnor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.07), B→Y (A=1) rise (1.08)
   - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.08), A→Y (B=1) rise (1.20), A→Y (B=1) fall (1.34), B→Y (A=0) fall (1.47), B→Y (A=1) rise (1.21), B→Y (A=1) fall (1.03)
   - exs_hd__xor2tg_1: 5 lower, 3 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.09), B→X (A=0) fall (1.15), B→X (A=1) rise (1.19)
 - Output transition at the stated point, against the kit cell on our benches:
   - exs_hd__xor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.08), A→X (B=0) fall (1.27), A→X (B=1) fall (1.07), B→X (A=0) fall (1.26), B→X (A=1) rise (1.08), B→X (A=1) fall (1.10)
-  - exs_hd__xor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.26), B→X (A=0) fall (1.27)
-  - exs_hd__xor2_4: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.65), A→X (B=1) fall (1.09), B→X (A=0) fall (1.66), B→X (A=1) fall (1.12)
+  - exs_hd__xor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.17), B→X (A=0) fall (1.17)
+  - exs_hd__xor2_4: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.56), A→X (B=1) fall (1.02), B→X (A=0) fall (1.56), B→X (A=1) fall (1.06)
   - exs_hd__xnor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_2: 8 lower, 0 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.14), A→Y (B=1) rise (1.23), A→Y (B=1) fall (1.53), B→Y (A=0) fall (1.49), B→Y (A=1) rise (1.23), B→Y (A=1) fall (1.19)
   - exs_hd__xor2tg_1: 6 lower, 2 higher, 0 tied, of 8 edges; higher: B→X (A=0) fall (1.24), B→X (A=1) rise (1.05)
 - Delay over the table (median ratio per edge), against the kit Liberty:
   - exs_hd__xor2_1: 7 lower, 1 higher, 0 tied, of 8 edges
-  - exs_hd__xor2_2: 1 lower, 7 higher, 0 tied, of 8 edges
+  - exs_hd__xor2_2: 2 lower, 6 higher, 0 tied, of 8 edges
   - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_1: 7 lower, 1 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_2: 1 lower, 7 higher, 0 tied, of 8 edges
@@ -812,9 +812,9 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xnor2_4: 2 lower, 6 higher, of 8 (arc, edge) entries
   - exs_hd__xor2tg_1: 5 lower, 3 higher, of 8 (arc, edge) entries
 - Leakage (cell_leakage_power):
-  - lower: exs_hd__xor2_1 (0.02), exs_hd__xor2_2 (0.02), exs_hd__xor2_4 (0.02), exs_hd__xnor2_1 (0.03), exs_hd__xnor2_2 (0.02), exs_hd__xnor2_4 (0.01), exs_hd__xor2tg_1 (0.03)
+  - lower: exs_hd__xor2_1 (0.02), exs_hd__xor2_2 (0.02), exs_hd__xor2_4 (0.01), exs_hd__xnor2_1 (0.03), exs_hd__xnor2_2 (0.02), exs_hd__xnor2_4 (0.01), exs_hd__xor2tg_1 (0.03)
 - Leakage (mean of the per-state values):
-  - lower: exs_hd__xor2_1 (0.02), exs_hd__xor2_2 (0.02), exs_hd__xor2_4 (0.02), exs_hd__xnor2_1 (0.03), exs_hd__xnor2_2 (0.02), exs_hd__xnor2_4 (0.01), exs_hd__xor2tg_1 (0.03)
+  - lower: exs_hd__xor2_1 (0.02), exs_hd__xor2_2 (0.02), exs_hd__xor2_4 (0.01), exs_hd__xnor2_1 (0.03), exs_hd__xnor2_2 (0.02), exs_hd__xnor2_4 (0.01), exs_hd__xor2tg_1 (0.03)
 - Leakage (cell_leakage_power), against the kit cell on our benches:
-  - lower: exs_hd__xor2_4 (0.81), exs_hd__xnor2_4 (0.80)
-  - higher: exs_hd__xor2_1 (1.17), exs_hd__xor2_2 (1.24), exs_hd__xnor2_1 (1.68), exs_hd__xnor2_2 (1.23), exs_hd__xor2tg_1 (1.57)
+  - lower: exs_hd__xor2_4 (0.69), exs_hd__xnor2_4 (0.80)
+  - higher: exs_hd__xor2_1 (1.17), exs_hd__xor2_2 (1.03), exs_hd__xnor2_1 (1.68), exs_hd__xnor2_2 (1.23), exs_hd__xor2tg_1 (1.57)

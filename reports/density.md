@@ -29,8 +29,8 @@ is a bound, not a layout. **Rows alone**: the same with the n and p rows ordered
 | exs_hd__xnor2_2 | 16 | 13 | 10 | 9 | xnor2_2 | 13 | +0 |
 | exs_hd__xnor2_4 | 20 | 15 | 12 | 11 | xnor2_4 | 22 | -7 |
 | exs_hd__xor2_1 | 12 | 9 | 8 | 7 | xor2_1 | 7 | +2 |
-| exs_hd__xor2_2 | 16 | 13 | 10 | 9 | xor2_2 | 13 | +0 |
-| exs_hd__xor2_4 | 20 | 15 | 12 | 11 | xor2_4 | 22 | -7 |
+| exs_hd__xor2_2 | 16 | 12 | 10 | 9 | xor2_2 | 13 | -1 |
+| exs_hd__xor2_4 | 20 | 14 | 12 | 11 | xor2_4 | 22 | -8 |
 | exs_hd__xor2tg_1 | 8 | 8 | 6 | 5 | xor2_1 | 7 | +1 |
 
 ## Width goals (issue 9)

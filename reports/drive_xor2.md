@@ -6,8 +6,8 @@ into each output, tt_027C_1v80, slew 100 ps, Magic-extracted R+C netlists, load 
 | cell | output | 5 fF | 10 fF | 20 fF |
 |---|---|--:|--:|--:|
 | exs_hd__xor2_1 | X | 234 / 207 | 319 / 323 | 486 / 554 |
-| exs_hd__xor2_2 | X | 282 / 56 | 302 / 84 | 333 / 139 |
-| exs_hd__xor2_4 | X | 349 / 67 | 365 / 76 | 390 / 94 |
+| exs_hd__xor2_2 | X | 266 / 53 | 286 / 81 | 316 / 137 |
+| exs_hd__xor2_4 | X | 334 / 63 | 350 / 72 | 374 / 92 |
 
 A drive-k cell carries k times the load when its output transition at k x the base load is
 no worse than drive 1's at 1 x; delay also carries the stages before the output.
