@@ -3,6 +3,13 @@
 A description is a stick diagram: stacks of shared diffusion (gate nets, and the net of every
 source/drain slot in the nfet and pfet rows), then routes on li1/met1 between named points, and
 pins at hd track crossings. Slots and gates are numbered left to right across the whole cell.
+
+Dense forms: wn/wp may give one width per gate (a notched strip); a slot written net<k or net>k keeps
+only its k lowest or highest licons so li1 can run over the rest (net<1s / net>1s: its one licon's li1
+takes li.5 on the left and right, so the strap ends flush with the licon) of the transistor; with li5 = "auto"
+gate contacts may be offset from their gates ('pad', a poly jog along the contact row), their li1 takes
+li.5 on whichever pair of sides is narrower, and gates are placed by their contacts' real extents;
+join = "n" or "p" runs that row's strip on from the previous stack (only the other row breaks).
 """
 import re
 import tomllib
@@ -14,6 +21,7 @@ from . import dynamic, paths
 POWER = {"n": "VGND", "p": "VPWR"}
 CELL_NAME = re.compile(r"^exs_hd__[a-z][a-z0-9]*(?:_[a-z][a-z0-9]*)*_[0-9]+$")   # function words, then the drive
 NUM = r"\d+(?:\.\d+)?"
+SLOT = re.compile(r"^(?P<net>[A-Za-z_][A-Za-z0-9_]*)(?:(?P<keep>[<>])(?P<k>\d+)(?P<sides>s)?)?$")
 # s3.n / s3.p (a slot's contact strap), g2 (a gate's contact), or X@Y where X is a slot, gate or track
 # with an optional offset (g3+0.42), or a number; all in um
 POINT = re.compile(rf"^(?:(?P<slot>s\d+)\.(?P<row>[np])|(?P<gate>g\d+)|"
@@ -29,9 +37,12 @@ class Stack:
     gates: list[str]
     n: list[str]          # slot nets, nfet row; '_x' marks an uncontacted internal node; [] = no nfets
     p: list[str]          # the same for the pfet row ([] = no pfets: a one-row stack)
-    wn: float | None
-    wp: float | None
+    wn: list[float] | None   # per gate; a stack of mixed widths has a notched diffusion strip
+    wp: list[float] | None
     space: list[float]    # extra room (um) on each slot's gate side (inner slots: on the left), beyond the minimum
+    pad: list[float] = field(default_factory=list)   # per gate: its contact's x offset from the gate (poly jog)
+    keep: dict = field(default_factory=dict)   # (row, slot) -> ('<' or '>', k, sides): the k lowest/highest licons
+    join: str | None = None   # 'n' or 'p': that row's diffusion runs on from the previous stack (one-row break)
 
 
 @dataclass
@@ -53,6 +64,10 @@ class Cell:
     sites: int | None = None
     bare: list[int] = field(default_factory=list)   # gates without a contact (joined by a poly route)
     form: str = "static"  # static, or the dynamic form whose input discipline the cell needs (exs.dynamic)
+    li5: str = "sides"    # li1 over gate contacts: li.5 on the left/right sides, or "auto": on whichever
+                          # pair of sides is narrower, with gates placed by their contacts' real extents
+    tall: list[int] = field(default_factory=list)   # gates whose contact li1 takes li.5 top and bottom anyway
+    wide: list[int] = field(default_factory=list)   # gates whose contact li1 keeps li.5 left and right anyway
 
 
 def _need(d: dict, key: str, where: str):
@@ -62,19 +77,67 @@ def _need(d: dict, key: str, where: str):
 
 
 def _stack(d: dict, where: str) -> Stack:
-    gates, n, p = (_need(d, k, where) for k in ("gates", "n", "p"))
+    gates, n, p = (list(_need(d, k, where)) for k in ("gates", "n", "p"))
     if not gates or not (n or p) or any(row and len(row) != len(gates) + 1 for row in (n, p)):
         raise DescriptionError(f"{where}: needs k gates and k+1 slots in each row (or [] for a row without "
                                f"devices), got {len(gates)} gates, {len(n)} n slots, {len(p)} p slots")
-    for row in (n, p):
+    keep = {}
+    for name, row in (("n", n), ("p", p)):
+        for j, net in enumerate(row):
+            m = SLOT.match(net) if isinstance(net, str) else None
+            if not m:
+                raise DescriptionError(f"{where}: bad slot {net!r} (a net, '_x' uncontacted, or net<k / net>k: "
+                                       f"only the k lowest / highest licons, so li1 can pass over the rest)")
+            if m["keep"]:
+                if net.startswith("_") or int(m["k"]) < 1:
+                    raise DescriptionError(f"{where}: {net!r}: keep at least one licon of a contacted slot")
+                if m["sides"] and int(m["k"]) != 1:
+                    raise DescriptionError(f"{where}: {net!r}: li.5 on the sides ('s') holds one licon only")
+                keep[(name, j)] = (m["keep"], int(m["k"]), bool(m["sides"]))
+            row[j] = m["net"]
         if row and (row[0].startswith("_") or row[-1].startswith("_")):
             raise DescriptionError(f"{where}: the end slots of a stack must be contacted")
     space = d.get("space", [0.0] * (len(gates) + 1))
     if not isinstance(space, list) or len(space) != len(gates) + 1:
         raise DescriptionError(f"{where}: 'space' needs one value per slot")
-    wn = _number(_need(d, "wn", where), f"{where} wn") if n else None
-    wp = _number(_need(d, "wp", where), f"{where} wp") if p else None
-    return Stack(gates, n, p, wn, wp, [_number(s, f"{where} space") for s in space])
+    wn = _widths(_need(d, "wn", where), len(gates), f"{where} wn") if n else None
+    wp = _widths(_need(d, "wp", where), len(gates), f"{where} wp") if p else None
+    pad = d.get("pad", [0.0] * len(gates))
+    if not isinstance(pad, list) or len(pad) != len(gates):
+        raise DescriptionError(f"{where}: 'pad' needs one offset per gate")
+    join = d.get("join")
+    if join not in (None, "n", "p"):
+        raise DescriptionError(f"{where}: join must be 'n' or 'p' (the row whose diffusion runs on), not {join!r}")
+    return Stack(gates, n, p, wn, wp, [_number(s, f"{where} space") for s in space],
+                 [_number(x, f"{where} pad") for x in pad], keep, join)
+
+
+def _check_join(prev: Stack | None, st: Stack, where: str) -> None:
+    """A joined row continues the previous stack's strip: same net and width where they meet, and the
+    other row breaks (else the two are one stack)."""
+    r = st.join
+    if r is None:
+        return
+    other = "p" if r == "n" else "n"
+    if prev is None or not getattr(prev, r) or not getattr(st, r):
+        raise DescriptionError(f"{where}: join = '{r}' needs {r} devices in this stack and the one before")
+    if getattr(prev, r)[-1] != getattr(st, r)[0]:
+        raise DescriptionError(f"{where}: join = '{r}' needs the same net where the strips meet, "
+                               f"not {getattr(prev, r)[-1]!r} and {getattr(st, r)[0]!r}")
+    wa, wb = (prev.wn, st.wn) if r == "n" else (prev.wp, st.wp)
+    if wa[-1] != wb[0]:
+        raise DescriptionError(f"{where}: join = '{r}' needs one width where the strips meet")
+    if getattr(prev, other) and getattr(st, other) and getattr(prev, other)[-1] == getattr(st, other)[0]:
+        raise DescriptionError(f"{where}: both rows would run on: write the two as one stack")
+
+
+def _widths(v, k: int, where: str) -> list[float]:
+    """One width for the whole row, or one per gate."""
+    if isinstance(v, list):
+        if len(v) != k:
+            raise DescriptionError(f"{where}: one width per gate ({k}), got {len(v)}")
+        return [_number(x, where) for x in v]
+    return [_number(v, where)] * k
 
 
 def _number(v, where: str) -> float:
@@ -105,17 +168,26 @@ def parse(text: str, source: str) -> Cell:
     if not CELL_NAME.match(name):
         raise DescriptionError(f"{source}: cell name {name!r} is not exs_hd__<function>_<drive>")
     stacks = [_stack(s, f"{source} stack {i}") for i, s in enumerate(_need(d, "stack", source))]
+    for i, st in enumerate(stacks):
+        _check_join(stacks[i - 1] if i else None, st, f"{source} stack {i}")
     routes = [_route(r, f"{source} route {i}") for i, r in enumerate(d.get("route", []))]
     cell = Cell(name, list(_need(d, "inputs", source)), list(_need(d, "outputs", source)),
                 stacks, routes, dict(_need(d, "pins", source)), d.get("sites"), d.get("bare", []),
-                d.get("form", "static"))
+                d.get("form", "static"), d.get("li5", "sides"), d.get("tall", []), d.get("wide", []))
+    if cell.li5 not in ("sides", "auto"):
+        raise DescriptionError(f"{source}: li5 must be 'sides' or 'auto', not {cell.li5!r}")
+    if cell.li5 == "sides" and any(x for s in stacks for x in s.pad):
+        raise DescriptionError(f"{source}: contact offsets ('pad') need li5 = \"auto\"")
     try:
         dynamic.check_pins(cell.form, tuple(cell.inputs))
     except dynamic.FormError as e:
         raise DescriptionError(f"{source}: {e}") from None
     n_gates = sum(len(s.gates) for s in stacks)
-    if not all(isinstance(g, int) and 0 <= g < n_gates for g in cell.bare):
-        raise DescriptionError(f"{source}: 'bare' lists gate indices 0..{n_gates - 1}, got {cell.bare}")
+    if set(cell.tall) & set(cell.wide):
+        raise DescriptionError(f"{source}: gates {sorted(set(cell.tall) & set(cell.wide))} both 'tall' and 'wide'")
+    for key in ("bare", "tall", "wide"):
+        if not all(isinstance(g, int) and 0 <= g < n_gates for g in getattr(cell, key)):
+            raise DescriptionError(f"{source}: '{key}' lists gate indices 0..{n_gates - 1}, got {getattr(cell, key)}")
     _check_nets(cell, source)
     return cell
 

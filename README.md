@@ -10,15 +10,15 @@ Cells so far (sites of 0.46 um; hd's nearest cell in brackets):
 
 | cell | function | sites | transistors |
 |---|---|--:|--:|
-| `exs_hd__pg_1` | G = A & B, P = A ^ B | 13 (ha_1: 10) | 14 |
-| `exs_hd__pg_2` | the same, twice the output drive | 15 | 18 |
-| `exs_hd__xor2_1` | X = A ^ B, 12T complementary | 10 (7) | 12 |
-| `exs_hd__xor2_2`, `_4` | XNOR core + 2/4-finger output inverter | 13, 15 (13, 22) | 16, 20 |
-| `exs_hd__xnor2_1` | Y = !(A ^ B), 12T complementary | 10 (7) | 12 |
+| `exs_hd__pg_1` | G = A & B, P = A ^ B | 11 (ha_1: 10) | 14 |
+| `exs_hd__pg_2` | the same, twice the output drive | 13 (ha_2: 12) | 18 |
+| `exs_hd__xor2_1` | X = A ^ B, 12T complementary | 9 (7) | 12 |
+| `exs_hd__xor2_2`, `_4` | XNOR core + 2/4-finger output inverter | 12, 14 (13, 22) | 16, 20 |
+| `exs_hd__xnor2_1` | Y = !(A ^ B), 12T complementary | 9 (7) | 12 |
 | `exs_hd__xnor2_2`, `_4` | XOR core + 2/4-finger output inverter | 13, 15 (13, 22) | 16, 20 |
 | `exs_hd__xor2tg_1` | X = A ^ B, transmission gates, not buffered | 8 (7) | 8 |
-| `exs_hd__sum_1` | S = P ^ C, C (late, monotonic) next to S | 10 (xor2_1: 7) | 12 |
-| `exs_hd__sum_2` | the same as XNOR core + output inverter | 13 | 14 |
+| `exs_hd__sum_1` | S = P ^ C, C (late, monotonic) next to S | 9 (xor2_1: 7) | 12 |
+| `exs_hd__sum_2` | the same as XNOR core + output inverter | 11 | 14 |
 | `exs_hd__dot_dom_1` | G = GI + PI GJ, P = PI PJ, clocked domino (CLK) | 17 (a21o_1 + and2_1: 11) | 14 |
 | `exs_hd__dot_d3l_1` | the same, D3L (pull-ups driven by GI, PI) | 19 | 16 |
 | `exs_hd__dot_oeo_1` | the same, odd node (pull-ups driven by GPRE, PPRE) | 20 | 14 |
@@ -135,8 +135,8 @@ Other targets, each a step of the proof that pytest drives: `make drc`, `make lv
 (tt 27 C, ss -40 C, ss 125 C), `make corners` (ff, sf, fs and tt at -40/125 C, Liberty at the
 extra corners and `reports/margins.md` at all nine corners; outside CI), `make lef`, `make blackbox`, `make views` (cross-view pin check), `make lib`,
 `make calibrate`, `make compare`, `make compare-dot` (`reports/compare_dot.md`), `make synth` (`reports/synth.md`), `make margins` (the margin
-tests), `make kitxor`, `make report` (runs the checks, then writes
-`reports/cells.md`), `make figures` (`reports/open_figures.md`), `make clean`.
+tests), `make kitxor`, `make order` (`reports/density.md`), `make report` (runs the checks, then writes
+`reports/cells.md`, the drive reports, `reports/density.md` and the figures), `make figures` (`reports/open_figures.md`), `make clean`.
 Build outputs go under `build/` and are never committed.
 
 **Bad input.** Every step (`python -m exs.<step>`, which the make targets call) stops on a missing tool,
@@ -272,6 +272,17 @@ the kit cells re-characterised with our benches.
   row's previous stack, since diffusion keeps its spacing only within a row. `exs/generate.py` places
   gates at the rule-minimum pitch, contacts every slot, draws the routes, and `exs/template.py` adds
   the hd frame. `form` names a dynamic cell's input discipline (`exs/dynamic.py`).
+- Dense forms (issue 9, `tests/test_density.py` damages each): `wn`/`wp` may give one width per gate,
+  and the strip is notched (gates of different W stand poly.4 + poly.7 apart); a slot `net<k` / `net>k`
+  keeps only its k lowest / highest licons, so li1 runs over the rest of the transistor (`net<1s` /
+  `net>1s`: the one licon's li1 takes li.5 on its sides, flush top and bottom); with
+  `li5 = "auto"` a gate's contact may be offset from it (`pad`, a poly jog along the contact row),
+  its li1 takes li.5 on whichever pair of sides is narrower (`tall` / `wide` force one form), and gates
+  are placed by their contacts' real poly extents instead of a fixed contact pitch; `join = "n"` or
+  `"p"` runs that row's strip on from the previous stack (one-row break: only the other row breaks).
+- `python -m exs.order CELL` (`make order`) searches the hand CDL's column orders, n/p pairings and
+  source/drain flips for the narrowest placement under the generator's pitches (routing not drawn);
+  `reports/density.md` lists per cell the sites drawn, that bound and hd's sites.
 - The hd template is matched: height 2.72, width a multiple of the 0.46 unithd site, met1 rails
   0.48 wide on y=0 and 2.72 with li1 under them, nwell/hvtp/nsdm/psdm edges where hd has them (so
   our cells abut hd cells in either order), areaid.standardc (81/4) exactly on the cell box, pins
