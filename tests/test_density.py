@@ -8,14 +8,13 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from exs import arrays, describe, drc, extract, generate, lvs, rules, tools
+from exs import arrays, describe, drc, extract, generate, lvs, rules
 
 CASES = Path(__file__).parent / "cases"
 CASE = CASES / "ok_density.toml"
 JOIN = CASES / "ok_join.toml"
 CUT = 60  # dbu a gap shrinks by
 
-tools_missing = pytest.mark.skipif(bool(tools.check_all()), reason="toolchain or PDK missing")
 
 
 @pytest.fixture(scope="module")
@@ -160,7 +159,6 @@ def _decks(gds: Path, top: str, work: Path) -> dict:
         return {"magic": m.result(), "klayout": k.result()}
 
 
-@tools_missing
 @pytest.mark.parametrize("which", ["density", "join"])
 def test_case_is_clean_and_matches_its_schematic(which, request, tmp_path):
     drawer = request.getfixturevalue("drawer" if which == "density" else "join_drawer")
@@ -221,7 +219,6 @@ DAMAGES = {"jog_toward_contact": jog_toward_contact, "jog_toward_diffusion": jog
 JOIN_DAMAGES = {"break_too_narrow", "side_strap_too_wide"}
 
 
-@tools_missing
 @pytest.mark.parametrize("which", sorted(DAMAGES))
 def test_damaged_construct_is_caught(which, request, R, tmp_path):
     join = which in JOIN_DAMAGES
