@@ -7,7 +7,7 @@ STAMP := $(VENV)/.installed
 CELLS := $(basename $(notdir $(wildcard cells/exs_hd__*.toml)))
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv cells views lef blackbox kitxor lib calibrate compare compare-dot margins drc lvs sim corners report check test clean
+.PHONY: all venv cells views lef blackbox kitxor lib calibrate compare compare-dot margins drc lvs sim corners report check test ci-times clean
 
 all: cells views lib
 
@@ -74,10 +74,17 @@ report: $(STAMP)
 	$(PY) -m exs.report exs_hd__pg_1 exs_hd__pg_2
 	$(PY) -m exs.drive pg xor2 xnor2 sum
 
+# the tests spread over pytest-xdist workers, one per job slot; every tool run of every worker takes a
+# slot first (exs/jobs.py), so JOBS cores run JOBS tools at once (default: the CPUs make may use)
+JOBS ?= $(or $(EXS_JOBS),$(shell nproc))
 check: $(STAMP)
-	$(PYTEST) --durations=25 tests
+	EXS_JOBS=$(JOBS) $(PYTEST) -n $(JOBS) --dist loadgroup --no-loadscope-reorder --durations=25 tests
 
 test: check
+
+# `make test` in a fresh clone of HEAD (build/ci-times/), timed per stage: the table in README.md
+ci-times: $(STAMP)
+	$(PY) -m exs.citimes
 
 clean:
 	rm -rf build

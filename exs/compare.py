@@ -227,6 +227,7 @@ def bench_kit(kit_cells: list[str], corners=CORNERS, n_workers: int | None = Non
     """The kit cells characterised by our benches (exs.char.run) on their Magic-extracted layout, on the
     kit's own load axes at the matching kit corner; {(kit cell, our corner): cell_view}."""
     from exs import liberty, sim
+    from exs import jobs as jobs_limit
     from exs.char import bench, kit, run
     model = sim.kit_model()
     nets = {c: kit.netlist(c) for c in kit_cells}
@@ -238,8 +239,9 @@ def bench_kit(kit_cells: list[str], corners=CORNERS, n_workers: int | None = Non
             for tg in views[c]["timing"]:
                 axes.setdefault(tg["output"], [float(x) for x in tg["tables"]["cell_rise"][1]])
             jobs.append((c, oc, axes, views[c]["area"]))
-    n_workers = n_workers or run.workers()
-    bench.set_limit(n_workers)
+    if n_workers:
+        jobs_limit.set_limit(n_workers)
+    n_workers = jobs_limit.limit()
     progress(f"compare: our benches on {len(kit_cells)} kit cells x {len(corners)} corners "
              f"(cached under build/char/), at most {n_workers} ngspice at once")
 

@@ -1,5 +1,6 @@
 """DRC half of the proof of a cell: Magic drc(full) and the KLayout sky130A_mr deck on lone, wrapped and arrayed cells."""
 import argparse
+import fcntl
 import hashlib
 import json
 import os
@@ -100,7 +101,8 @@ def merge_counts(results: list[dict]) -> dict:
 def _array_runs(pool: ThreadPoolExecutor) -> dict:
     """Both decks on the abutment arrays of every built cell (the pair chunks dealt into ARRAY_PARTS arrays,
     counts summed). The arrays are the same for every cell of a session, so their result is kept in
-    build/drc/array/<sha256 of the array GDS files and the decks>.json and each set is checked once."""
+    build/drc/array/<sha256 of the array GDS files and the decks>.json and each set is checked once,
+    also by concurrent processes (a lock per set)."""
     d = paths.build_dir("drc", "array")
     cells = array_cells()
     parts = arrays.split_chunks(arrays.pair_chunks(cells, arrays.KIT_CELLS), ARRAY_PARTS)
@@ -118,20 +120,25 @@ def _array_runs(pool: ThreadPoolExecutor) -> dict:
         h.update(" ".join(MR_GROUPS).encode())
         key = h.hexdigest()[:16]
         cached = d / f"{key}.json"
-        if cached.is_file():
-            return json.loads(cached.read_text())
-        gds = [d / f"{key}_{i}.gds" for i in range(len(parts))]
-        for tmp, g in zip(tmps, gds):
-            os.replace(tmp, g)
+        # one process checks a set; the others (pytest-xdist workers) wait for its result
+        with open(d / f"{key}.lock", "a") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if cached.is_file():
+                return json.loads(cached.read_text())
+            gds = [d / f"{key}_{i}.gds" for i in range(len(parts))]
+            for tmp, g in zip(tmps, gds):
+                os.replace(tmp, g)
+            futures = {tool: [pool.submit(run, g, arrays.ARRAY_TOP, d / f"{g.stem}.{tool}") for g in gds]
+                       for tool, run in (("magic", magic_drc), ("klayout", klayout_drc))}
+            runs = {f"{tool}/array": merge_counts([f.result() for f in fs]) for tool, fs in futures.items()}
+            part = cached.with_suffix(f".{os.getpid()}.tmp")
+            part.write_text(json.dumps(runs, indent=2, sort_keys=True) + "\n")
+            os.replace(part, cached)
+            return runs
     finally:
         for tmp in tmps:
             if os.path.exists(tmp):
                 os.unlink(tmp)
-    futures = {tool: [pool.submit(run, g, arrays.ARRAY_TOP, d / f"{g.stem}.{tool}") for g in gds]
-               for tool, run in (("magic", magic_drc), ("klayout", klayout_drc))}
-    runs = {f"{tool}/array": merge_counts([f.result() for f in fs]) for tool, fs in futures.items()}
-    cached.write_text(json.dumps(runs, indent=2, sort_keys=True) + "\n")
-    return runs
 
 
 def check_cell(cell: str) -> dict:

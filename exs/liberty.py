@@ -5,8 +5,8 @@ python -m exs.liberty [--corners ci|extra|all|LIST] [--out DIR] [--jobs N] [CELL
 Every cell in cells/ (or the cells named) is rebuilt, Magic-extracted with R and C, characterised by
 exs.char at each corner (a bounded pool of ngspice sessions, progress printed) and rendered with
 jinja2 into DIR (default build/lib/). The output is deterministic: fixed number formatting, no dates,
-so a test can compare build/lib/ with the committed lib/. `--corners ci` gives the three CI corners
-(tt_025C_1v80, ss_n40C_1v60, ss_125C_1v60); `--corners extra` the others (make corners).
+so a test can compare build/lib/ with the committed lib/. `--corners ci` gives the CI corners
+(exs.char.corners.CI); `--corners extra` the others (make corners).
 
 A dynamic cell (a form in its description) gets one-way arcs: combinational_rise from the inputs that
 evaluate its node (its output rises), combinational_fall from those that precharge it; dont_use; no

@@ -38,7 +38,8 @@ CI_CORNERS = ("tt_027C_1v80", "ss_n40C_1v60", "ss_125C_1v60")
 LEVEL_TOL = 0.10       # an output level is right only within this fraction of VDD of its rail
 SLEW_PS = 100.0        # input transition, 20-80 % (hd Liberty convention)
 LOAD_FF = 5.0          # capacitance on every output
-PERIOD_PS = 2000.0     # time per vector; outputs are sampled SAMPLE_PS before its end
+PERIOD_PS = 1000.0     # time per vector; outputs are sampled SAMPLE_PS before its end (slowest arc in CI:
+                       # dot_dom_1 CLK -> G at ss -40 C, 600 ps)
 SAMPLE_PS = 20.0
 MAX_STEP_PS = 1.0      # transient max step (<= output transition / 50)
 POWER = ("VGND", "VNB", "VPB", "VPWR")
@@ -152,8 +153,9 @@ def _pwl(bits: list[int], vdd: float, ramp_ps: float) -> str:
 
 def _deck(cell: str, netlist: Path, corner: Corner, pins_: Pins, vecs, load_ff: float, slew_ps: float) -> str:
     ramp = slew_ps / 0.6  # 0-100 % of a linear ramp whose 20-80 % is slew_ps
+    from exs.char import models     # its MOSFET part: loads in 0.1 s, same waveforms (exs.char.models)
     lines = [f"* {cell} at {corner.name}: {len(vecs)} vectors, slew {slew_ps} ps, load {load_ff} fF",
-             f".lib {tools.kit_file(MODEL_LIB)} {corner.section}",
+             f".lib {models.path(corner.section)} {corner.section}",
              f".include {Path(netlist).resolve()}",
              f".temp {corner.temp}",
              f"VPWR VPWR 0 {corner.vdd}", "VGND VGND 0 0", f"VPB VPB 0 {corner.vdd}", "VNB VNB 0 0"]

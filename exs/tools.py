@@ -4,6 +4,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from exs import jobs
+
 TOOLS = ("magic", "netgen", "ngspice", "klayout", "openroad", "sta", "yosys", "iverilog", "vvp")
 
 
@@ -42,11 +44,13 @@ HD_SPICE = f"{HD}/spice/sky130_fd_sc_hd.spice"
 
 
 def run(cmd: list[str], cwd: Path, log: str, env: dict | None = None, timeout: int = 1800) -> str:
-    """Run cmd in cwd, keep stdout+stderr in cwd/log, return the text; raise ToolError on a non-zero exit."""
+    """Run cmd in cwd, keep stdout+stderr in cwd/log, return the text; raise ToolError on a non-zero exit.
+    The run waits for a slot of the checkout's job limit (exs.jobs)."""
     require(cmd[0])
     full_env = dict(os.environ, **(env or {}))
-    proc = subprocess.run(cmd, cwd=cwd, env=full_env, stdin=subprocess.DEVNULL,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout)
+    with jobs.slot():
+        proc = subprocess.run(cmd, cwd=cwd, env=full_env, stdin=subprocess.DEVNULL,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout)
     (Path(cwd) / log).write_text(proc.stdout)
     if proc.returncode != 0:
         tail = "\n".join(proc.stdout.splitlines()[-15:])

@@ -1,14 +1,63 @@
-"""Shared fixtures: every described cell is rebuilt once per session from its description."""
+"""Shared fixtures: every described cell is rebuilt once per session from its description.
+
+`make check` spreads the tests over pytest-xdist workers (--dist loadgroup --no-loadscope-reorder).
+A test module whose module or session fixtures run tools goes to one worker whole, so each fixture
+runs once; the modules in SPLIT hold independent tests and are dealt out test by test. The longest
+units go first (FIRST), so the run does not end on one long test. Tool runs of all workers share one
+job limit (exs.jobs). The workers of one run build the cells once between them (a lock and a stamp
+naming the run); a build writes each GDS beside it and renames it in place.
+EXS_TIMES=<file>: each test's phases (start, stop, outcome) are appended there as JSON lines (exs.citimes)."""
+import fcntl
+import json
+import os
+
 import pytest
 
-from exs import build, describe, rules
+from exs import build, describe, paths, rules
 
 CELLS = describe.all_cells()
+SPLIT = ("test_proof.py", "test_margins.py", "test_describe.py", "test_rules.py", "test_dynamic.py",
+         "test_report.py", "test_compare.py")
+FIRST = ("test_liberty_views.py", "test_proof.py", "test_margins.py", "test_liberty.py", "test_liberty_dynamic.py")
+
+
+def _build_all():
+    R = rules.load()
+    for name in CELLS:
+        build.build(name, R)
 
 
 @pytest.fixture(scope="session")
 def built():
-    R = rules.load()
-    for name in CELLS:
-        build.build(name, R)
+    run = os.environ.get("PYTEST_XDIST_TESTRUNUID")
+    if run is None:
+        _build_all()
+        return CELLS
+    d = paths.build_dir("gds")
+    stamp = d / ".built_by_run"
+    with open(d / ".build.lock", "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (stamp.is_file() and stamp.read_text() == run):
+            _build_all()
+            tmp = stamp.with_suffix(f".{os.getpid()}")
+            tmp.write_text(run)
+            tmp.replace(stamp)
     return CELLS
+
+
+def pytest_collection_modifyitems(config, items):
+    rank = {m: i for i, m in enumerate(FIRST)}
+    items.sort(key=lambda it: rank.get(it.path.name, len(FIRST)))      # stable: the rest keep their order
+    if not config.pluginmanager.hasplugin("xdist"):
+        return
+    for item in items:
+        if item.path.name not in SPLIT:
+            item.add_marker(pytest.mark.xdist_group(item.path.name))
+
+
+def pytest_runtest_logreport(report):
+    out = os.environ.get("EXS_TIMES")
+    if out and "PYTEST_XDIST_WORKER" not in os.environ:     # the controller (or a run without xdist)
+        with open(out, "a") as f:
+            f.write(json.dumps({"test": report.nodeid, "when": report.when, "start": report.start,
+                                "stop": report.stop, "outcome": report.outcome}) + "\n")

@@ -7,15 +7,13 @@ Ramp convention: hd transitions are 20-80 %, so a linear input ramp 0-100 % last
 Max step: the expected output transition / STEP_DIV (set per point by the caller), with trtol=1 and
 reltol=1e-4;
 reports/calibration.md gives the error against a run with a 4x finer max step."""
-import os
-import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from exs import sim, tools
+from exs import jobs, sim, tools
 from exs.char import models
 
 RAMP_FRACTION = 0.6      # (80 - 20) % of a linear ramp
@@ -24,7 +22,8 @@ T0_PS = 200.0            # first edge starts here (after the operating point)
 # nodes move, so the max step can stay coarse during long input ramps
 TRAN_OPTIONS = "trtol=1 reltol=1e-4"
 LEAKAGE_OPTIONS = "abstol=1e-16 gmin=1e-15"   # see exs.char.leakage
-STEP_DIV = 8            # max step = expected output transition / STEP_DIV
+STEP_DIV = 4            # max step = expected output transition / STEP_DIV (8 took 25-35 % more ngspice
+                        # time; its tables were within 0.53 % of these, xor2_1 and dot_d3l_1 at tt)
 QUIET_PS = 100.0        # settle after the ramp of a quiet edge (one that switches no output)
 
 
@@ -132,24 +131,15 @@ class Waves:
     i_in: dict[str, np.ndarray]    # input -> A, into the + terminal of its source
 
 
-_LIMIT = threading.BoundedSemaphore(len(os.sched_getaffinity(0)))
-
-
-def set_limit(n: int) -> None:
-    """At most n ngspice processes at once, over all threads."""
-    global _LIMIT
-    _LIMIT = threading.BoundedSemaphore(n)
-
-
 def run(s: Session, work: Path) -> tuple[list[Waves], str, float]:
-    """Run the session in work/ (waiting for a free slot, see set_limit); return the waveforms of each
+    """Run the session in work/ (waiting for a free slot of exs.jobs); return the waveforms of each
     point, the ngspice log and the seconds ngspice ran."""
     work.mkdir(parents=True, exist_ok=True)
     for f in work.glob("p*.txt"):
         f.unlink()
     sim.write_spiceinit(work)    # one thread per ngspice: the pool runs many at once
     (work / "deck.spice").write_text(deck(s))
-    with _LIMIT:
+    with jobs.slot():
         t0 = time.monotonic()
         log = tools.run(["ngspice", "-b", "deck.spice"], work, "ngspice.log", env={"OMP_NUM_THREADS": "1"})
         seconds = time.monotonic() - t0

@@ -13,9 +13,10 @@ _OWN = {c.name: c for c in (
 )}
 CORNERS: dict[str, Corner] = {**SIM_CORNERS, **_OWN}
 
-CI = ("tt_025C_1v80", "ss_n40C_1v60", "ss_125C_1v60")
-EXTRA = ("ff_n40C_1v95", "ff_100C_1v95", "ff_125C_1v95", "ss_100C_1v60", "tt_100C_1v80",
-         "tt_n40C_1v80", "tt_125C_1v80")
+# CI: ours at -40 and 125 C, and the kit's sign-off set (OpenROAD-flow-scripts' sky130hd platform pairs
+# ff_n40C_1v95 and ss_100C_1v60 with tt for multi-corner timing)
+CI = ("tt_025C_1v80", "ss_n40C_1v60", "ss_125C_1v60", "ff_n40C_1v95", "ss_100C_1v60")
+EXTRA = ("ff_100C_1v95", "ff_125C_1v95", "tt_100C_1v80", "tt_n40C_1v80", "tt_125C_1v80")
 
 # our Liberty corner -> the kit Liberty corner read with it (same name where the kit has it)
 KIT_MATCH = {

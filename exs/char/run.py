@@ -1,18 +1,17 @@
 """One cell at one Liberty corner: a sizing session (three loads, then the leakage states), then the
 grid: one session per input-transition row (7 points each, every edge of the walk in each point), all
-on the Magic-extracted R+C netlist (its canonical copy, exs.char.canon). Sessions of many (cell, corner) jobs run at once, at most
-`workers` ngspice processes over all of them (exs.char.bench.set_limit). The split into sessions is
-fixed, so results do not depend on the number of CPUs.
+on the Magic-extracted R+C netlist (its canonical copy, exs.char.canon). Sessions of many (cell, corner)
+jobs run at once, as many ngspice processes as the job limit allows (exs.jobs: shared with every other
+tool run of the checkout). The split into sessions is fixed, so results do not depend on the number of CPUs.
 Results: build/char/<cell>/<corner>.json, reused while the netlist, the benches and the settings are
 unchanged."""
 import hashlib
 import json
-import os
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from exs import describe, paths, sim, tools
+from exs import describe, jobs, paths, sim, tools
 from exs.char import bench, canon, cell as cellmod, delay, hdconv, leakage, pincap, power, sizing
 
 N = 7
@@ -24,10 +23,6 @@ DIGITS = 7                   # load axis rounding (pF)
 RESULT_MODULES = ("bench", "canon", "cell", "corners", "delay", "hdconv", "leakage", "models", "pincap", "power",
                   "run", "sizing")   # the code a result depends on (its cache key)
 SIZING_TRIES = 3             # sizing settle time doubles on each retry
-
-
-def workers() -> int:
-    return len(os.sched_getaffinity(0))
 
 
 def load_axis(max_cap_pf: float) -> list[float]:
@@ -204,21 +199,22 @@ def characterize(cell: str, netlist: Path, corner: str, step_div: float = bench.
     return result
 
 
-def characterize_all(jobs: list[tuple], n_workers: int | None = None, progress=print, **kw) -> dict:
-    """jobs: (cell, netlist, corner); returns {(cell, corner): result}. At most n_workers ngspice
-    processes at once (default: the CPUs this process may use); progress printed."""
-    n_workers = n_workers or workers()
-    bench.set_limit(n_workers)
+def characterize_all(todo: list[tuple], n_workers: int | None = None, progress=print, **kw) -> dict:
+    """todo: (cell, netlist, corner); returns {(cell, corner): result}. At most n_workers ngspice
+    processes at once (default: the job limit, exs.jobs); progress printed."""
+    if n_workers:
+        jobs.set_limit(n_workers)
+    n_workers = jobs.limit()
     t0, done, results = time.monotonic(), 0, {}
-    progress(f"characterising {len(jobs)} cell-corners, at most {n_workers} ngspice at once")
-    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), 2 * n_workers))) as pool:
+    progress(f"characterising {len(todo)} cell-corners, at most {n_workers} ngspice at once")
+    with ThreadPoolExecutor(max_workers=max(1, min(len(todo), 2 * n_workers))) as pool:
         futs = {pool.submit(characterize, cell, netlist, corner, progress=progress, **kw): (cell, corner)
-                for cell, netlist, corner in jobs}
+                for cell, netlist, corner in todo}
         for f in as_completed(futs):
             cell, corner = futs[f]
             r = results[cell, corner] = f.result()
             done += 1
-            progress(f"  [{done}/{len(jobs)}] {cell} {corner}: ngspice {r['ngspice_seconds']} s "
+            progress(f"  [{done}/{len(todo)}] {cell} {corner}: ngspice {r['ngspice_seconds']} s "
                      f"(max_capacitance {', '.join(f'{o} {v:g} pF' for o, v in r['max_capacitance'].items())}) "
                      f"at {time.monotonic() - t0:.0f} s")
     return results

@@ -127,19 +127,24 @@ tests), `make kitxor`, `make report` (runs the checks, then writes
 Build outputs go under `build/` and are never committed. A missing tool or `PDK_ROOT` stops the
 set-up with its name.
 
-CI wall time for `make test` from a fresh clone (venv creation included), measured on this machine:
+CI time (`make test` from a fresh clone, venv included), per stage, written by `make ci-times` from a
+real run (`taskset -c 0,1 make ci-times` gives the 2-core figure):
 
-| machine | wall time |
-|---|--:|
-| 8 cores | 30 min 43 s (666 tests) |
-| 2 cores (`taskset -c 0,1`) | 47 min 21 s (666 tests) |
+<!-- ci-times -->
+(not measured yet)
+<!-- /ci-times -->
 
-pytest runs the tests one after another; the parallel parts are the Liberty rebuild (every cell at
-three corners, compared byte for byte with `lib/`: 22.6 min of the 2-core run, 7.9 min on 8 cores),
-the per-corner re-simulations and the abutment-array DRC. Every ngspice runs with one thread
-(`set num_threads=1`: with more ngspice processes than cores its second thread made each run 10-40x
-slower) and the KLU solver (11-30 % less ngspice time than the default solver, one cell, one core).
-`make check` prints the 25 slowest tests.
+`make check` spreads the tests over pytest-xdist workers, one per CPU it may use (`JOBS=N` or
+`EXS_JOBS=N` to choose); every tool run (ngspice, Magic, KLayout, netgen, ...) of every worker and of
+the pools inside them first takes one of that many job slots (`exs/jobs.py`), so the cores are never
+oversubscribed and the Liberty rebuild, the proof runs and the abutment-array DRC share them. A test
+module whose fixtures run tools goes to one worker whole; the longest units start first. Results do not
+depend on the number of cores or workers (each Liberty session is a fixed deck; the lib/ byte compare
+holds at any job count). Every ngspice runs with one thread (`set num_threads=1`: with more ngspice
+processes than cores its second thread made each run 10-40x slower), the KLU solver (11-30 % less
+ngspice time than the default solver, one cell, one core) and only the MOSFET part of the kit's model
+library (`exs/char/models.py`: 0.1 s to load instead of 3.8 s, same waveforms). `make check` prints the
+25 slowest tests.
 
 ## Using the library in OpenROAD-flow-scripts next to hd
 
@@ -148,13 +153,20 @@ slower) and the KLU solver (11-30 % less ngspice time than the default solver, o
 export ADDITIONAL_LEFS = $(EXS)/lef/exs_hd.lef
 export ADDITIONAL_LIBS = $(EXS)/lib/exs_hd__tt_025C_1v80.lib
 export ADDITIONAL_GDS  = $(EXS)/build/gds/exs_hd__pg_1.gds $(EXS)/build/gds/exs_hd__xor2_1.gds ...
+# multi-corner timing: each of ours beside the kit Liberty
+# ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/) of its corner
+#   $(EXS)/lib/exs_hd__tt_025C_1v80.lib  with  sky130_fd_sc_hd__tt_025C_1v80.lib
+#   $(EXS)/lib/exs_hd__ff_n40C_1v95.lib  with  sky130_fd_sc_hd__ff_n40C_1v95.lib
+#   $(EXS)/lib/exs_hd__ss_100C_1v60.lib  with  sky130_fd_sc_hd__ss_100C_1v60.lib
+#   $(EXS)/lib/exs_hd__ss_n40C_1v60.lib  with  sky130_fd_sc_hd__ss_n40C_1v60.lib
+#   $(EXS)/lib/exs_hd__ss_125C_1v60.lib  with  sky130_fd_sc_hd__ss_100C_1v60.lib (the kit has no 125 C)
 ```
 
 `$(EXS)` is this checkout after `make`. The GDS files are rebuilt by `make`, never committed. Our
 cells carry footprints of their own (`exs_hd__pg`, `exs_hd__xor2`, ...), so the resizer never swaps
-them for kit cells; put them in `DONT_USE_CELLS` if synthesis must not pick them. For multi-corner
-timing give `lib/exs_hd__ss_n40C_1v60.lib` / `lib/exs_hd__ss_125C_1v60.lib` beside the kit's
-`ss_n40C_1v60` / `ss_100C_1v60` (the kit has no ss 125 C Liberty). The synthesis blackbox is
+them for kit cells; put them in `DONT_USE_CELLS` if synthesis must not pick them. The first three
+corners are the kit's sign-off set (OpenROAD-flow-scripts' sky130hd platform pairs ff_n40C_1v95 and
+ss_100C_1v60 with tt); `make corners` writes ours at the other corners into build/lib/. The synthesis blackbox is
 `verilog/exs_hd.blackbox.v`; functional models are `verilog/<cell>.v`.
 
 ## The views
