@@ -6,7 +6,7 @@ The Liberty benches (`exs/char`) run on `sky130_fd_sc_hd__xor2_1` extracted by M
 `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds` (port order from the kit spice netlist), on the kit's own
 index values (input transition x load), and are compared with the kit's Liberty at the same corner.
 Bench settings: linear input ramp 0-100 % = transition / 0.6, max step = expected
-output transition / 8, ngspice options `trtol=1 reltol=1e-4`, MOSFET models of the
+output transition / 4, ngspice options `trtol=1 reltol=1e-4`, MOSFET models of the
 combined library section (`exs/char/models.py`), energy = VPWR energy - 1/2 C V^2 of the switching loads,
 pin capacitance from the input charge while the input ramps (at index_1[3], smallest load).
 
@@ -25,44 +25,44 @@ whose median error is above 10 %:
 - internal power: rise_power median error 8-12 % (bias -12 to -8 %); fall_power is off by a nearly constant 6.6-10.3 fJ (median), so its % error
   is large where the kit value is near zero: the kit's fall energy is about -1/2 C V^2 alone, ours also
   holds the charge of internal nodes that switch while the output falls.
-- pin capacitance error +2.0 to +7.7 %; leakage per state ours/kit = 0.18 to 1.14 (pW-level currents).
+- pin capacitance error +2.0 to +7.7 %; leakage per state ours/kit = 0.19 to 1.14 (pW-level currents).
 
 ## tt_025C_1v80
 
 | table | median % | worst % | median abs | worst abs | bias % |
 |---|--:|--:|--:|--:|--:|
-| A→X positive cell_rise | 24.2 | 30.0 | 47.1 ps | 357.3 ps | +24.2 |
-| A→X positive cell_fall | 6.3 | 10.1 | 13.6 ps | 40.7 ps | +6.3 |
-| A→X positive rise_transition | 34.3 | 45.2 | 57.4 ps | 456.7 ps | +34.3 |
-| A→X positive fall_transition | 13.1 | 18.2 | 6.8 ps | 41.6 ps | +13.1 |
-| A→X negative cell_rise | 17.7 | 24.2 | 37.8 ps | 272.4 ps | +17.7 |
-| A→X negative cell_fall | 16.2 | 40.1 | 21.2 ps | 88.4 ps | +16.2 |
-| A→X negative rise_transition | 26.7 | 36.8 | 51.3 ps | 372.8 ps | +26.7 |
-| A→X negative fall_transition | 23.3 | 35.9 | 16.9 ps | 120.1 ps | +23.3 |
+| A→X positive cell_rise | 24.2 | 30.0 | 47.1 ps | 357.0 ps | +24.2 |
+| A→X positive cell_fall | 6.2 | 10.1 | 13.5 ps | 39.7 ps | +6.2 |
+| A→X positive rise_transition | 34.4 | 45.3 | 57.4 ps | 457.0 ps | +34.4 |
+| A→X positive fall_transition | 13.1 | 17.9 | 6.9 ps | 41.6 ps | +13.1 |
+| A→X negative cell_rise | 17.6 | 24.2 | 37.8 ps | 272.4 ps | +17.6 |
+| A→X negative cell_fall | 16.0 | 40.1 | 21.2 ps | 88.3 ps | +16.0 |
+| A→X negative rise_transition | 26.7 | 36.9 | 51.3 ps | 373.0 ps | +26.7 |
+| A→X negative fall_transition | 23.4 | 36.2 | 17.0 ps | 120.6 ps | +23.4 |
 | B→X positive cell_rise | 18.7 | 24.2 | 36.3 ps | 270.9 ps | +18.7 |
-| B→X positive cell_fall | 8.7 | 12.3 | 21.4 ps | 85.2 ps | +8.7 |
-| B→X positive rise_transition | 27.5 | 38.2 | 51.2 ps | 375.4 ps | +27.5 |
-| B→X positive fall_transition | 12.8 | 18.6 | 6.9 ps | 42.0 ps | +12.8 |
-| B→X negative cell_rise | 22.6 | 30.5 | 76.6 ps | 340.9 ps | +22.6 |
-| B→X negative cell_fall | 18.1 | 49.9 | 26.5 ps | 121.3 ps | +18.1 |
-| B→X negative rise_transition | 31.4 | 46.4 | 57.3 ps | 454.0 ps | +31.4 |
-| B→X negative fall_transition | 23.1 | 34.9 | 18.0 ps | 120.7 ps | +23.1 |
-| A→X rise_power | 12.0 | 19.5 | 3.3 fJ | 3.7 fJ | -12.0 |
+| B→X positive cell_fall | 8.7 | 12.3 | 21.4 ps | 84.7 ps | +8.7 |
+| B→X positive rise_transition | 27.6 | 38.2 | 51.3 ps | 375.6 ps | +27.6 |
+| B→X positive fall_transition | 12.8 | 18.9 | 7.0 ps | 42.1 ps | +12.8 |
+| B→X negative cell_rise | 22.5 | 30.5 | 76.6 ps | 340.5 ps | +22.5 |
+| B→X negative cell_fall | 18.1 | 49.9 | 26.4 ps | 121.1 ps | +18.1 |
+| B→X negative rise_transition | 31.4 | 46.3 | 57.4 ps | 454.3 ps | +31.4 |
+| B→X negative fall_transition | 23.2 | 35.0 | 18.2 ps | 121.2 ps | +23.2 |
+| A→X rise_power | 11.9 | 19.5 | 3.3 fJ | 3.7 fJ | -11.9 |
 | A→X fall_power | 89.7 | 621.3 | 10.3 fJ | 10.5 fJ | +89.7 |
-| B→X rise_power | 8.3 | 15.5 | 2.0 fJ | 2.3 fJ | -8.3 |
-| B→X fall_power | 81.5 | 3872.0 | 8.0 fJ | 8.3 fJ | +81.5 |
+| B→X rise_power | 8.2 | 15.5 | 2.0 fJ | 2.3 fJ | -8.2 |
+| B→X fall_power | 81.6 | 3872.6 | 8.0 fJ | 8.3 fJ | +81.6 |
 
 | pin capacitance | kit fF | ours fF | error % |
 |---|--:|--:|--:|
-| A rise | 4.544 | 4.676 | +2.9 |
-| A fall | 4.210 | 4.445 | +5.6 |
-| B rise | 4.509 | 4.856 | +7.7 |
-| B fall | 4.170 | 4.347 | +4.2 |
+| A rise | 4.544 | 4.674 | +2.9 |
+| A fall | 4.210 | 4.443 | +5.5 |
+| B rise | 4.509 | 4.854 | +7.7 |
+| B fall | 4.170 | 4.344 | +4.2 |
 
 | leakage state | kit pW | ours pW | error % |
 |---|--:|--:|--:|
 | !A&!B | 9.53 | 3.13 | -67 |
-| !A&B | 3.39 | 3.08 | -9 |
+| !A&B | 3.39 | 3.09 | -9 |
 | A&!B | 1.62 | 0.55 | -66 |
 | A&B | 2.57 | 2.93 | +14 |
 
@@ -70,58 +70,58 @@ Numerical error, our max step against a 4x finer one (all tables of the cell):
 
 | quantity | median % | worst % | median abs | worst abs |
 |---|--:|--:|--:|--:|
-| delay | 0.011 | 0.25 | 0.026 ps | 0.97 ps |
-| transition | 0.017 | 0.23 | 0.039 ps | 0.54 ps |
-| energy | 0.007 | 0.65 | 0.002 fJ | 0.08 fJ |
+| delay | 0.026 | 0.55 | 0.066 ps | 1.41 ps |
+| transition | 0.054 | 0.64 | 0.119 ps | 1.67 ps |
+| energy | 0.017 | 1.07 | 0.004 fJ | 0.11 fJ |
 
-ngspice time: 18.5 s (finer: 45.9 s).
+ngspice time: 9.7 s (finer: 28.2 s).
 
 ## ss_n40C_1v60
 
 | table | median % | worst % | median abs | worst abs | bias % |
 |---|--:|--:|--:|--:|--:|
-| A→X positive cell_rise | 12.4 | 26.4 | 87.2 ps | 658.2 ps | +9.2 |
-| A→X positive cell_fall | 6.9 | 14.0 | 50.1 ps | 90.4 ps | -6.9 |
-| A→X positive rise_transition | 19.6 | 31.5 | 79.2 ps | 842.2 ps | +19.6 |
-| A→X positive fall_transition | 4.0 | 7.5 | 5.3 ps | 26.3 ps | -4.0 |
-| A→X negative cell_rise | 5.5 | 9.5 | 31.7 ps | 372.4 ps | +5.5 |
-| A→X negative cell_fall | 6.3 | 29.9 | 28.2 ps | 304.9 ps | -6.3 |
-| A→X negative rise_transition | 11.0 | 22.7 | 56.5 ps | 484.5 ps | +11.0 |
-| A→X negative fall_transition | 2.3 | 9.6 | 5.1 ps | 29.1 ps | +1.8 |
-| B→X positive cell_rise | 7.7 | 32.2 | 62.2 ps | 388.1 ps | +4.1 |
-| B→X positive cell_fall | 6.9 | 15.0 | 41.8 ps | 108.9 ps | -6.9 |
-| B→X positive rise_transition | 11.8 | 23.1 | 56.7 ps | 486.3 ps | +11.8 |
-| B→X positive fall_transition | 4.1 | 6.7 | 7.2 ps | 26.7 ps | -4.1 |
-| B→X negative cell_rise | 11.8 | 17.7 | 124.1 ps | 704.7 ps | +11.8 |
-| B→X negative cell_fall | 5.9 | 33.5 | 29.2 ps | 296.3 ps | -5.9 |
-| B→X negative rise_transition | 17.5 | 31.6 | 77.5 ps | 832.7 ps | +17.5 |
-| B→X negative fall_transition | 2.3 | 7.1 | 6.1 ps | 45.0 ps | +2.2 |
+| A→X positive cell_rise | 12.4 | 26.4 | 87.2 ps | 658.2 ps | +9.0 |
+| A→X positive cell_fall | 6.9 | 14.0 | 50.0 ps | 93.8 ps | -6.9 |
+| A→X positive rise_transition | 19.6 | 31.6 | 79.3 ps | 842.5 ps | +19.6 |
+| A→X positive fall_transition | 4.0 | 7.3 | 5.2 ps | 25.8 ps | -4.0 |
+| A→X negative cell_rise | 5.5 | 9.5 | 31.7 ps | 372.6 ps | +5.5 |
+| A→X negative cell_fall | 6.3 | 29.9 | 28.1 ps | 304.9 ps | -6.3 |
+| A→X negative rise_transition | 11.0 | 22.8 | 56.6 ps | 484.8 ps | +11.0 |
+| A→X negative fall_transition | 2.2 | 9.7 | 5.3 ps | 28.2 ps | +1.9 |
+| B→X positive cell_rise | 7.7 | 32.2 | 62.2 ps | 388.1 ps | +4.0 |
+| B→X positive cell_fall | 6.9 | 15.1 | 41.9 ps | 108.8 ps | -6.9 |
+| B→X positive rise_transition | 11.9 | 23.2 | 56.8 ps | 486.7 ps | +11.9 |
+| B→X positive fall_transition | 4.1 | 6.7 | 7.0 ps | 26.4 ps | -4.1 |
+| B→X negative cell_rise | 11.8 | 17.7 | 123.3 ps | 704.6 ps | +11.8 |
+| B→X negative cell_fall | 6.1 | 33.5 | 29.1 ps | 296.3 ps | -6.1 |
+| B→X negative rise_transition | 17.5 | 31.7 | 77.6 ps | 833.0 ps | +17.5 |
+| B→X negative fall_transition | 2.3 | 7.2 | 6.2 ps | 46.9 ps | +2.3 |
 | A→X rise_power | 11.2 | 20.9 | 2.6 fJ | 3.0 fJ | -11.2 |
-| A→X fall_power | 69.8 | 401.8 | 8.0 fJ | 8.3 fJ | +69.8 |
+| A→X fall_power | 69.8 | 401.9 | 8.0 fJ | 8.3 fJ | +69.8 |
 | B→X rise_power | 7.9 | 16.6 | 1.6 fJ | 2.1 fJ | -7.9 |
-| B→X fall_power | 63.8 | 643.4 | 6.6 fJ | 6.9 fJ | +63.8 |
+| B→X fall_power | 63.8 | 643.6 | 6.6 fJ | 6.9 fJ | +63.8 |
 
 | pin capacitance | kit fF | ours fF | error % |
 |---|--:|--:|--:|
-| A rise | 4.245 | 4.330 | +2.0 |
-| A fall | 3.932 | 4.113 | +4.6 |
-| B rise | 4.317 | 4.568 | +5.8 |
-| B fall | 3.990 | 4.172 | +4.6 |
+| A rise | 4.245 | 4.328 | +2.0 |
+| A fall | 3.932 | 4.111 | +4.6 |
+| B rise | 4.317 | 4.566 | +5.8 |
+| B fall | 3.990 | 4.170 | +4.5 |
 
 | leakage state | kit pW | ours pW | error % |
 |---|--:|--:|--:|
 | !A&!B | 0.56 | 0.40 | -27 |
 | !A&B | 0.54 | 0.41 | -25 |
-| A&!B | 0.07 | 0.01 | -82 |
+| A&!B | 0.07 | 0.01 | -81 |
 | A&B | 0.59 | 0.41 | -31 |
 
 Numerical error, our max step against a 4x finer one (all tables of the cell):
 
 | quantity | median % | worst % | median abs | worst abs |
 |---|--:|--:|--:|--:|
-| delay | 0.006 | 0.24 | 0.046 ps | 1.94 ps |
-| transition | 0.009 | 0.24 | 0.050 ps | 0.89 ps |
-| energy | 0.002 | 0.32 | 0.000 fJ | 0.03 fJ |
+| delay | 0.017 | 0.45 | 0.105 ps | 3.15 ps |
+| transition | 0.036 | 0.56 | 0.138 ps | 2.85 ps |
+| energy | 0.005 | 0.30 | 0.002 fJ | 0.08 fJ |
 
-ngspice time: 25.4 s (finer: 72.5 s).
+ngspice time: 15.0 s (finer: 39.9 s).
 
