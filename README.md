@@ -131,8 +131,34 @@ CI time (`make test` from a fresh clone, venv included), per stage, written by `
 real run (`taskset -c 0,1 make ci-times` gives the 2-core figure):
 
 <!-- ci-times -->
-(not measured yet)
+Measured 2026-12-16 18:10 UTC by `make ci-times`: a fresh clone, `make venv` then `make test`, on 2 cores (`taskset`): **26 min 17 s** in all (venv 28 s, tests 25 min 49 s, 692 passed).
+
+| stage | tests | worker time | wall span (from start) |
+|---|--:|--:|--:|
+| Liberty rebuild, compared with lib/ | 6 | 21 min 30 s | 2 s to 21 min 32 s |
+| Liberty checks (parse, re-simulation, OpenSTA) | 61 | 5 min 36 s | 21 min 44 s to 25 min 37 s |
+| proof DRC (lone, wrap, abutment array) | 19 | 5 min 26 s | 2 s to 5 min 28 s |
+| proof LVS | 19 | 1 min 28 s | 5 min 28 s to 6 min 56 s |
+| proof sim (3 corners) | 19 | 10 min 47 s | 6 min 56 s to 17 min 43 s |
+| margins | 41 | 4 min 15 s | 17 min 43 s to 21 min 47 s |
+| damage | 20 | 1 min 12 s | 24 min 04 s to 25 min 16 s |
+| views (LEF, Verilog, kit XOR) | 241 | 15 s | 25 min 34 s to 25 min 49 s |
+| other | 266 | 55 s | 23 min 30 s to 25 min 40 s |
+
+| Liberty corner | cells | ngspice time |
+|---|--:|--:|
+| tt_025C_1v80 | 19 | 6 min 04 s |
+| ss_n40C_1v60 | 19 | 7 min 58 s |
+| ss_125C_1v60 | 19 | 6 min 49 s |
+| ff_n40C_1v95 | 19 | 5 min 13 s |
+| ss_100C_1v60 | 19 | 5 min 14 s |
 <!-- /ci-times -->
+
+Worker time is a stage's tests' durations summed; they wait for job slots while other stages run, so it
+is more than the CPU they used. A Liberty corner's ngspice time is summed over its cells' sessions (each
+holds one slot); the corners run interleaved. Before issue 10 (three Liberty corners, one test at a time,
+max step transition/8, proof sims on the whole model library, 2 ns per vector): 47 min 21 s on 2 cores,
+30 min 43 s on 8.
 
 `make check` spreads the tests over pytest-xdist workers, one per CPU it may use (`JOBS=N` or
 `EXS_JOBS=N` to choose); every tool run (ngspice, Magic, KLayout, netgen, ...) of every worker and of
