@@ -7,7 +7,7 @@ STAMP := $(VENV)/.installed
 CELLS := $(basename $(notdir $(wildcard cells/exs_hd__*.toml)))
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv cells views lef blackbox kitxor lib calibrate compare compare-dot margins drc lvs sim corners order report figures check test clean
+.PHONY: all venv cells views lef blackbox kitxor lib calibrate compare compare-dot margins drc lvs sim corners order report figures check test ci-times clean pinaccess block synth
 
 all: cells views lib
 
@@ -85,14 +85,20 @@ figures: $(STAMP)
 	$(PY) -m exs.figures
 
 # OpenROAD's pin access on every cell, N and FS, every track phase (exs/block/pinaccess.py)
-.PHONY: pinaccess block
 pinaccess: lef
 	$(PY) -m exs.block.pinaccess
 
+# the tests spread over pytest-xdist workers, one per job slot; every tool run of every worker takes a
+# slot first (exs/jobs.py), so JOBS cores run JOBS tools at once (default: the CPUs make may use)
+JOBS ?= $(or $(EXS_JOBS),$(shell nproc))
 check: $(STAMP)
-	$(PYTEST) --durations=25 tests
+	EXS_JOBS=$(JOBS) $(PYTEST) -n $(JOBS) --dist loadgroup --no-loadscope-reorder --durations=25 tests
 
 test: check
+
+# `make test` in a fresh clone of HEAD (build/ci-times/), timed per stage: the table in README.md
+ci-times: $(STAMP)
+	$(PY) -m exs.citimes
 
 clean:
 	rm -rf build
@@ -102,6 +108,5 @@ block: cells lef
 	$(PY) -m exs.block
 
 # ORFS sky130hd synthesis of exs/synth/arith.v with our libraries as the README's snippet adds them: reports/synth.md
-.PHONY: synth
 synth: $(STAMP)
 	$(PY) -m exs.synth

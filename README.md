@@ -155,19 +155,50 @@ a test checks the committed list equals a fresh one. `.ci/run` prints it at the 
 else is set aside: a skipped, xfailed or deselected test fails the run (`tests/conftest.py`), no source
 may skip, and no release is tagged on a commit whose list holds a row (`tests/test_figures.py`).
 
-CI wall time for `make test` from a fresh clone (venv creation included), measured on this machine:
+CI time (`make test` from a fresh clone, venv included), per stage, written by `make ci-times` from a
+real run (`taskset -c 0,1 make ci-times` gives the 2-core figure):
 
-| machine | wall time |
-|---|--:|
-| 8 cores | 30 min 43 s (666 tests) |
-| 2 cores (`taskset -c 0,1`) | 47 min 21 s (666 tests) |
+<!-- ci-times -->
+Measured 2026-12-16 18:10 UTC by `make ci-times`: a fresh clone, `make venv` then `make test`, on 2 cores (`taskset`): **26 min 17 s** in all (venv 28 s, tests 25 min 49 s, 692 passed).
 
-pytest runs the tests one after another; the parallel parts are the Liberty rebuild (every cell at
-three corners, compared byte for byte with `lib/`: 22.6 min of the 2-core run, 7.9 min on 8 cores),
-the per-corner re-simulations and the abutment-array DRC. Every ngspice runs with one thread
-(`set num_threads=1`: with more ngspice processes than cores its second thread made each run 10-40x
-slower) and the KLU solver (11-30 % less ngspice time than the default solver, one cell, one core).
-`make check` prints the 25 slowest tests.
+| stage | tests | worker time | wall span (from start) |
+|---|--:|--:|--:|
+| Liberty rebuild, compared with lib/ | 6 | 21 min 30 s | 2 s to 21 min 32 s |
+| Liberty checks (parse, re-simulation, OpenSTA) | 61 | 5 min 36 s | 21 min 44 s to 25 min 37 s |
+| proof DRC (lone, wrap, abutment array) | 19 | 5 min 26 s | 2 s to 5 min 28 s |
+| proof LVS | 19 | 1 min 28 s | 5 min 28 s to 6 min 56 s |
+| proof sim (3 corners) | 19 | 10 min 47 s | 6 min 56 s to 17 min 43 s |
+| margins | 41 | 4 min 15 s | 17 min 43 s to 21 min 47 s |
+| damage | 20 | 1 min 12 s | 24 min 04 s to 25 min 16 s |
+| views (LEF, Verilog, kit XOR) | 241 | 15 s | 25 min 34 s to 25 min 49 s |
+| other | 266 | 55 s | 23 min 30 s to 25 min 40 s |
+
+| Liberty corner | cells | ngspice time |
+|---|--:|--:|
+| tt_025C_1v80 | 19 | 6 min 04 s |
+| ss_n40C_1v60 | 19 | 7 min 58 s |
+| ss_125C_1v60 | 19 | 6 min 49 s |
+| ff_n40C_1v95 | 19 | 5 min 13 s |
+| ss_100C_1v60 | 19 | 5 min 14 s |
+<!-- /ci-times -->
+
+Worker time is a stage's tests' durations summed; they wait for job slots while other stages run, so it
+is more than the CPU they used. A Liberty corner's ngspice time is summed over its cells' sessions (each
+holds one slot); the corners run interleaved. Before issue 10 (three Liberty corners, one test at a time,
+max step transition/8, proof sims on the whole model library, 2 ns per vector): 47 min 21 s on 2 cores,
+30 min 43 s on 8.
+
+`make check` spreads the tests over pytest-xdist workers, one per CPU it may use (`JOBS=N` or
+`EXS_JOBS=N` to choose); every tool run (ngspice, Magic, KLayout, netgen, ...) of every worker and of
+the pools inside them first takes one of that many job slots (`exs/jobs.py`), so the cores are never
+oversubscribed and the Liberty rebuild, the proof runs and the abutment-array DRC share them. A test
+module whose fixtures run tools goes to one worker whole; the longest units start first. Results do not
+depend on the number of cores or workers (each Liberty session is a fixed deck; the lib/ byte compare
+holds at any job count). Every ngspice runs with one thread (`set num_threads=1`: with more ngspice
+processes than cores its second thread made each run 10-40x slower), the KLU solver (11-30 % less
+ngspice time than the default solver, one cell, one core) and only the MOSFET part of the kit's model
+library (`exs/char/models.py`: 0.1 s to load instead of 3.8 s, same waveforms). `make check` prints the
+25 slowest tests.
 
 ## Using the library in OpenROAD-flow-scripts next to hd
 
@@ -185,9 +216,15 @@ arithmetic design (`exs/synth/arith.v`) with exactly these lines, in the flow's 
 and, for the others, the hd cell of the same function that won and by what (area, delay). The dynamic
 cells are `dont_use` in their Liberty, so synthesis never maps logic onto them; instantiate them by hand.
 Our cells carry footprints of their own (`exs_hd__pg`, `exs_hd__xor2`, ...), so the resizer never swaps
-them for kit cells; put the static ones in `DONT_USE_CELLS` if synthesis must not pick them. For
-multi-corner timing give `lib/exs_hd__ss_n40C_1v60.lib` / `lib/exs_hd__ss_125C_1v60.lib` beside the kit's
-`ss_n40C_1v60` / `ss_100C_1v60` (the kit has no ss 125 C Liberty). The synthesis blackbox is
+them for kit cells; put the static ones in `DONT_USE_CELLS` if synthesis must not pick them.
+
+For multi-corner timing give each of our Liberty files beside the kit's of its corner
+(`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/`): `lib/exs_hd__tt_025C_1v80.lib` with
+`sky130_fd_sc_hd__tt_025C_1v80.lib`, `lib/exs_hd__ff_n40C_1v95.lib` with `..._ff_n40C_1v95.lib`,
+`lib/exs_hd__ss_100C_1v60.lib` with `..._ss_100C_1v60.lib` (these three are the kit's sign-off set, the
+corners OpenROAD-flow-scripts' sky130hd platform pairs), `lib/exs_hd__ss_n40C_1v60.lib` with
+`..._ss_n40C_1v60.lib`, and `lib/exs_hd__ss_125C_1v60.lib` with `..._ss_100C_1v60.lib` (the kit has no
+125 C). `make corners` writes ours at the other corners into build/lib/. The synthesis blackbox is
 `verilog/exs_hd.blackbox.v`; functional models are `verilog/<cell>.v`.
 
 ### The every-cell block (`make block`)
