@@ -191,7 +191,22 @@ def compare_cells(ours: dict, kit: dict) -> dict:
     leak = {"cell": (ours["cell_leakage"], kit["cell_leakage"]),
             "mean": (sum(lo.values()) / len(lo), sum(lk.values()) / len(lk)) if lo and lk else (None, None)}
     return {"area": (ours["area"], kit["area"]), "pins": pins, "arcs": arcs, "energy": energy,
-            "leakage": leak, "unmatched": unmatched}
+            "leakage": leak, "unmatched": unmatched, "over_load": worst_over_load(ours, kit)}
+
+
+def worst_over_load(ours: dict, kit: dict) -> dict | None:
+    """Slowest arc of ours / slowest arc of the kit at the stated input transition, at each load of the
+    kit's own load axis that lies inside every one of our delay tables; the worst of those ratios, and
+    how many of the kit's loads were inside ours (our axes end at our max_capacitance)."""
+    pairs = [(tg["tables"][d], kg["tables"][d]) for tg in ours["timing"]
+             if (kg := _match(kit["timing"], tg["output"], tg["pin"], tg["when"], tg["sense"])) is not None
+             for _, d, _, _ in EDGES]
+    if not pairs:
+        return None
+    kit_loads = list(pairs[0][1][1])
+    loads = [y for y in kit_loads if all(o[1][0] - 1e-12 <= y <= o[1][-1] + 1e-12 for o, _ in pairs)]
+    ratios = [max(at(o, SLEW_NS, y) for o, _ in pairs) / max(at(k, SLEW_NS, y) for _, k in pairs) for y in loads]
+    return {"worst": max(ratios), "n": len(loads), "of": len(kit_loads)} if ratios else None
 
 
 def gather(lib_dir: Path = paths.ROOT / "lib", pairs=PAIRS, corners=CORNERS, kit_path=kit_lib,
@@ -311,7 +326,9 @@ def view(data: dict) -> dict:
             bd = [a["delay"]["ratio"] for a in b["arcs"]] if b else []
             bw = _ratio(max(a["delay"]["ours"] for a in b["arcs"]), max(a["delay"]["kit"] for a in b["arcs"])) \
                 if b and b["arcs"] else None
+            ol = b["over_load"] if b else None
             summary.append({"ours": p["ours"], "kit": p["kit"], "area": _r(_ratio(*v["area"])),
+                            "bench_load": f"{_r(ol['worst'])} ({ol['n']}/{ol['of']})" if ol else "—",
                             "cap": _r(_med([x["ratio"] for x in v["pins"]])),
                             "worst_delay": _r(_ratio(worst_o, worst_k)), "delay_pt": _r(_med(d_pt)),
                             "delay_grid": _r(_med(d_grid)), "tr_pt": _r(_med(t_pt)),

@@ -107,3 +107,24 @@ def test_main_missing_lib(tmp_path, capsys):
     err = capsys.readouterr().err
     assert "compare: ERROR" in err and "is missing" in err
     assert not (tmp_path / "x.md").exists()
+
+
+def _timing(pin, delays_rise, delays_fall, loads):
+    """One arc of a made-up cell view: delay tables constant in input transition."""
+    slews = [0.01, 0.5]
+    tab = lambda ds: (slews, loads, [list(ds), list(ds)])
+    return {"output": "X", "pin": pin, "when": "", "sense": "positive_unate",
+            "tables": {"cell_rise": tab(delays_rise), "cell_fall": tab(delays_fall)}}
+
+
+def test_worst_over_the_kits_load_axis():
+    kit_loads = [0.001, 0.01, 0.1]
+    kit = {"timing": [_timing("A", [1, 2, 4], [1, 1, 1], kit_loads), _timing("B", [1, 1, 1], [1, 3, 2], kit_loads)]}
+    # ours reaches the first two of the kit's loads only; at 0.01 pF its slowest edge (B fall) is
+    # 1 + 6 * 9/19 against the kit's 3, at 0.001 pF 1 against 1
+    ours = {"timing": [_timing("A", [1, 2], [1, 1], [0.001, 0.02]), _timing("B", [1, 1], [1, 7], [0.001, 0.02])]}
+    r = compare.worst_over_load(ours, kit)
+    assert (r["n"], r["of"]) == (2, 3)
+    assert r["worst"] == pytest.approx((1 + 6 * 9 / 19) / 3)
+    ours["timing"][1]["tables"]["cell_fall"] = ([0.01, 0.5], [0.001, 0.02], [[1, 2], [1, 2]])
+    assert compare.worst_over_load(ours, kit)["worst"] == pytest.approx(1.0)
