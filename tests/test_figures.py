@@ -43,7 +43,7 @@ def test_met_and_open_figures(root):
 
 def test_a_met_figure_leaves_the_list(root):
     readme = root / "README.md"
-    readme.write_text(readme.read_text().replace("31 min 30 s", "29 min 59 s"))
+    readme.write_text(readme.read_text().replace("**31 min 30 s**", "**29 min 59 s**"))
     f = [f for f in figures.measure(root, root / "goals.toml") if f.item == "2 cores"]
     assert not f[0].open
 

@@ -131,19 +131,15 @@ def dot_energy(root: Path, goal: dict, cell: str):
 
 
 def ci_minutes(root: Path, goal: dict, _item: str):
-    """The measured fresh-clone `make test` wall time on N cores, from the README's table."""
+    """The fresh-clone `make test` wall time on N cores, from the line `make ci-times` writes in the README."""
     text = _read(root, goal)
     if text is None:
         return None, f"{goal['report']} missing"
-    for _heads, header, rows in tables(text):
-        if header[:1] == ["machine"] and "wall time" in header:
-            k = header.index("wall time")
-            for r in rows:
-                if re.match(rf"^{goal['cores']} cores\b", r[0]):
-                    m = re.match(r"^(\d+) min(?: (\d+) s)?", r[k])
-                    if m:
-                        return round(int(m.group(1)) + int(m.group(2) or 0) / 60, 1), ""
-    return None, f"no {goal['cores']}-core wall time in {goal['report']}"
+    m = re.search(rf"Measured (\S+ \S+ UTC) by `make ci-times`.* on {goal['cores']} cores .*?\*\*(\d+) min (\d+) s\*\* in all",
+                  text)
+    if not m:
+        return None, f"no {goal['cores']}-core `make ci-times` line in {goal['report']}"
+    return round(int(m.group(2)) + int(m.group(3)) / 60, 1), f"measured {m.group(1)}"
 
 
 def ks16(root: Path, goal: dict, block: str):

@@ -18,6 +18,8 @@ Corners (ours vs kit):
 - tt_025C_1v80 vs kit tt_025C_1v80 (`lib/exs_hd__tt_025C_1v80.lib` vs `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`).
 - ss_n40C_1v60 vs kit ss_n40C_1v60 (`lib/exs_hd__ss_n40C_1v60.lib` vs `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib`).
 - ss_125C_1v60 vs kit ss_100C_1v60 (`lib/exs_hd__ss_125C_1v60.lib` vs `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib`): the kit has no ss_125C_1v60 Liberty (no ss 125 C at all), so its ss_100C_1v60 is the nearest it offers; our ss_125C_1v60 is 25 C hotter (the "kit on our benches" columns run the kit cell at ss_125C_1v60 itself).
+- ff_n40C_1v95 vs kit ff_n40C_1v95 (`lib/exs_hd__ff_n40C_1v95.lib` vs `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib`).
+- ss_100C_1v60 vs kit ss_100C_1v60 (`lib/exs_hd__ss_100C_1v60.lib` vs `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib`).
 
 How the numbers are made:
 
@@ -42,17 +44,20 @@ How the numbers are made:
 
 Ratios ours / kit. Pin cap: median over pins. Worst delay: slowest edge of ours / slowest edge of the
 kit, at the stated point. Delay at point / over table / transition: median over the edges.
-"Bench": the same against the kit cell on our benches.
+"Bench": the same against the kit cell on our benches. "Over load axis": slowest edge of ours /
+slowest edge of the kit at the stated input transition, at each load of the kit cell's own load axis that
+lies inside our tables; the worst ratio, and (n/m) how many of the kit's m loads our tables reach (they
+end at our max_capacitance).
 
-| ours | kit | area | pin cap | worst delay | delay at point | delay over table | transition at point | cell_leakage_power | mean state leakage | bench worst delay | bench delay at point | bench leakage |
-|---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| exs_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 | 1.29 | 1.08 | 1.20 | 1.14 | 1.14 | 1.33 | 1.06 | 1.06 | 1.03 | 0.98 | 1.87 |
-| exs_hd__xor2_2 | sky130_fd_sc_hd__xor2_2 | 0.92 | 0.55 | 1.39 | 1.39 | 1.29 | 0.71 | 1.33 | 1.33 | 1.33 | 1.30 | 1.54 |
-| exs_hd__xor2_4 | sky130_fd_sc_hd__xor2_4 | 0.64 | 0.29 | 1.72 | 1.66 | 1.48 | 0.86 | 1.40 | 1.40 | 1.73 | 1.66 | 1.07 |
-| exs_hd__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 1.29 | 1.04 | 1.10 | 1.12 | 1.10 | 1.38 | 2.19 | 2.19 | 1.05 | 1.04 | 1.24 |
-| exs_hd__xnor2_2 | sky130_fd_sc_hd__xnor2_2 | 1.00 | 0.55 | 1.63 | 1.57 | 1.41 | 1.13 | 0.96 | 0.96 | 1.50 | 1.45 | 1.02 |
-| exs_hd__xnor2_4 | sky130_fd_sc_hd__xnor2_4 | 0.68 | 0.28 | 2.09 | 1.90 | 1.66 | 1.33 | 1.14 | 1.14 | 2.16 | 1.91 | 0.71 |
-| exs_hd__xor2tg_1 | sky130_fd_sc_hd__xor2_1 | 1.14 | 1.52 | 0.93 | 0.70 | 0.73 | 1.20 | 1.37 | 1.37 | 0.79 | 0.61 | 2.41 |
+| ours | kit | area | pin cap | worst delay | delay at point | delay over table | transition at point | cell_leakage_power | mean state leakage | bench worst delay | bench worst delay over load axis | bench delay at point | bench leakage |
+|---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
+| exs_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 | 1.29 | 1.08 | 1.20 | 1.14 | 1.14 | 1.34 | 1.06 | 1.06 | 1.03 | 1.04 (6/7) | 0.98 | 1.87 |
+| exs_hd__xor2_2 | sky130_fd_sc_hd__xor2_2 | 0.92 | 0.55 | 1.39 | 1.39 | 1.29 | 0.71 | 1.33 | 1.33 | 1.33 | 1.33 (7/7) | 1.31 | 1.54 |
+| exs_hd__xor2_4 | sky130_fd_sc_hd__xor2_4 | 0.64 | 0.29 | 1.72 | 1.66 | 1.48 | 0.86 | 1.40 | 1.40 | 1.73 | 1.72 (7/7) | 1.66 | 1.07 |
+| exs_hd__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 1.29 | 1.04 | 1.10 | 1.12 | 1.10 | 1.38 | 2.19 | 2.19 | 1.05 | 1.05 (6/7) | 1.04 | 1.24 |
+| exs_hd__xnor2_2 | sky130_fd_sc_hd__xnor2_2 | 1.00 | 0.55 | 1.63 | 1.57 | 1.41 | 1.13 | 0.96 | 0.96 | 1.50 | 1.78 (7/7) | 1.45 | 1.02 |
+| exs_hd__xnor2_4 | sky130_fd_sc_hd__xnor2_4 | 0.68 | 0.28 | 2.09 | 1.90 | 1.66 | 1.33 | 1.14 | 1.14 | 2.16 | 2.33 (7/7) | 1.91 | 0.71 |
+| exs_hd__xor2tg_1 | sky130_fd_sc_hd__xor2_1 | 1.14 | 1.52 | 0.92 | 0.70 | 0.73 | 1.20 | 1.37 | 1.37 | 0.79 | 0.83 (6/7) | 0.61 | 2.41 |
 
 Area (µm²) and leakage (pW), ours / kit:
 
@@ -74,30 +79,30 @@ calibration on xor2_1); leakage: cell_leakage_power.
 
 | kit cell | delay rise | delay fall | transition rise | transition fall | leakage |
 |---|--:|--:|--:|--:|--:|
-| sky130_fd_sc_hd__xnor2_1 | 1.08 | 1.07 | 1.18 | 1.17 | 1.76 |
+| sky130_fd_sc_hd__xnor2_1 | 1.08 | 1.06 | 1.18 | 1.17 | 1.76 |
 | sky130_fd_sc_hd__xnor2_2 | 1.12 | 1.06 | 1.27 | 1.15 | 0.95 |
-| sky130_fd_sc_hd__xnor2_4 | 1.02 | 1.01 | 1.14 | 1.08 | 1.60 |
+| sky130_fd_sc_hd__xnor2_4 | 1.02 | 1.00 | 1.14 | 1.08 | 1.60 |
 | sky130_fd_sc_hd__xor2_1 | 1.20 | 1.10 | 1.33 | 1.18 | 0.57 |
 | sky130_fd_sc_hd__xor2_2 | 1.09 | 1.05 | 1.21 | 1.14 | 0.87 |
-| sky130_fd_sc_hd__xor2_4 | 1.02 | 1.02 | 1.13 | 1.13 | 1.31 |
+| sky130_fd_sc_hd__xor2_4 | 1.02 | 1.01 | 1.13 | 1.13 | 1.31 |
 
 ### Input pin capacitance (fF)
 
 | ours | pin | ours | kit | ratio |
 |---|---|--:|--:|--:|
-| exs_hd__xor2_1 | A | 4.737 | 4.377 | 1.08 |
-| exs_hd__xor2_1 | B | 4.705 | 4.339 | 1.08 |
-| exs_hd__xor2_2 | A | 4.674 | 8.980 | 0.52 |
-| exs_hd__xor2_2 | B | 4.677 | 8.165 | 0.57 |
-| exs_hd__xor2_4 | A | 4.665 | 17.359 | 0.27 |
-| exs_hd__xor2_4 | B | 4.672 | 15.083 | 0.31 |
-| exs_hd__xnor2_1 | A | 4.723 | 4.508 | 1.05 |
-| exs_hd__xnor2_1 | B | 4.730 | 4.562 | 1.04 |
-| exs_hd__xnor2_2 | A | 4.589 | 8.679 | 0.53 |
-| exs_hd__xnor2_2 | B | 4.702 | 8.259 | 0.57 |
-| exs_hd__xnor2_4 | A | 4.568 | 16.766 | 0.27 |
-| exs_hd__xnor2_4 | B | 4.702 | 15.928 | 0.30 |
-| exs_hd__xor2tg_1 | A | 4.813 | 4.377 | 1.10 |
+| exs_hd__xor2_1 | A | 4.734 | 4.377 | 1.08 |
+| exs_hd__xor2_1 | B | 4.702 | 4.339 | 1.08 |
+| exs_hd__xor2_2 | A | 4.673 | 8.980 | 0.52 |
+| exs_hd__xor2_2 | B | 4.678 | 8.165 | 0.57 |
+| exs_hd__xor2_4 | A | 4.662 | 17.359 | 0.27 |
+| exs_hd__xor2_4 | B | 4.669 | 15.083 | 0.31 |
+| exs_hd__xnor2_1 | A | 4.720 | 4.508 | 1.05 |
+| exs_hd__xnor2_1 | B | 4.727 | 4.562 | 1.04 |
+| exs_hd__xnor2_2 | A | 4.587 | 8.679 | 0.53 |
+| exs_hd__xnor2_2 | B | 4.700 | 8.259 | 0.57 |
+| exs_hd__xnor2_4 | A | 4.565 | 16.766 | 0.27 |
+| exs_hd__xnor2_4 | B | 4.700 | 15.928 | 0.30 |
+| exs_hd__xor2tg_1 | A | 4.812 | 4.377 | 1.10 |
 | exs_hd__xor2tg_1 | B | 8.438 | 4.339 | 1.94 |
 
 ### Delay and transition per arc (ps)
@@ -107,62 +112,62 @@ Last two columns: ratio against the kit cell on our benches, at the stated point
 
 | ours | arc | edge | delay | kit | ratio | table median | table worst | transition | kit | ratio | table median | table worst | n | bench delay | bench transition |
 |---|---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| exs_hd__xor2_1 | A→X (B=0) | rise | 214.3 | 172.0 | 1.25 | 1.23 | 1.42 | 207.4 | 140.4 | 1.48 | 1.37 | 1.82 | 42 | 1.02 | 1.09 |
-| exs_hd__xor2_1 | A→X (B=0) | fall | 145.9 | 186.1 | 0.78 | 0.85 | 1.08 | 61.6 | 46.5 | 1.32 | 1.20 | 1.82 | 42 | 0.74 | 1.16 |
-| exs_hd__xor2_1 | A→X (B=1) | rise | 198.4 | 194.2 | 1.02 | 0.99 | 1.19 | 191.2 | 154.6 | 1.24 | 1.21 | 1.25 | 42 | 0.88 | 0.95 |
-| exs_hd__xor2_1 | A→X (B=1) | fall | 95.2 | 85.9 | 1.11 | 1.14 | 1.25 | 83.1 | 59.0 | 1.41 | 1.39 | 1.44 | 42 | 0.99 | 1.13 |
-| exs_hd__xor2_1 | B→X (A=0) | rise | 206.4 | 177.3 | 1.16 | 1.14 | 1.23 | 193.7 | 154.4 | 1.25 | 1.26 | 1.42 | 42 | 0.98 | 0.97 |
-| exs_hd__xor2_1 | B→X (A=0) | fall | 151.3 | 167.5 | 0.90 | 0.93 | 1.18 | 61.2 | 46.6 | 1.31 | 1.18 | 1.82 | 42 | 0.84 | 1.15 |
-| exs_hd__xor2_1 | B→X (A=1) | rise | 233.9 | 174.2 | 1.34 | 1.32 | 1.54 | 207.7 | 140.5 | 1.48 | 1.35 | 1.82 | 42 | 1.10 | 1.09 |
-| exs_hd__xor2_1 | B→X (A=1) | fall | 102.1 | 83.9 | 1.22 | 1.28 | 1.63 | 82.7 | 61.4 | 1.35 | 1.33 | 1.55 | 42 | 1.06 | 1.11 |
+| exs_hd__xor2_1 | A→X (B=0) | rise | 214.0 | 172.0 | 1.24 | 1.23 | 1.42 | 207.5 | 140.4 | 1.48 | 1.37 | 1.82 | 42 | 1.02 | 1.09 |
+| exs_hd__xor2_1 | A→X (B=0) | fall | 145.7 | 186.1 | 0.78 | 0.85 | 1.08 | 61.7 | 46.5 | 1.32 | 1.21 | 1.82 | 42 | 0.74 | 1.16 |
+| exs_hd__xor2_1 | A→X (B=1) | rise | 198.2 | 194.2 | 1.02 | 0.99 | 1.19 | 191.3 | 154.6 | 1.24 | 1.21 | 1.25 | 42 | 0.88 | 0.95 |
+| exs_hd__xor2_1 | A→X (B=1) | fall | 95.2 | 85.9 | 1.11 | 1.14 | 1.25 | 83.0 | 59.0 | 1.41 | 1.40 | 1.45 | 42 | 0.99 | 1.13 |
+| exs_hd__xor2_1 | B→X (A=0) | rise | 206.3 | 177.3 | 1.16 | 1.14 | 1.23 | 193.8 | 154.4 | 1.25 | 1.26 | 1.42 | 42 | 0.98 | 0.97 |
+| exs_hd__xor2_1 | B→X (A=0) | fall | 151.1 | 167.5 | 0.90 | 0.93 | 1.18 | 61.2 | 46.6 | 1.31 | 1.18 | 1.82 | 42 | 0.84 | 1.15 |
+| exs_hd__xor2_1 | B→X (A=1) | rise | 233.7 | 174.2 | 1.34 | 1.32 | 1.53 | 207.8 | 140.5 | 1.48 | 1.35 | 1.82 | 42 | 1.10 | 1.09 |
+| exs_hd__xor2_1 | B→X (A=1) | fall | 101.9 | 83.9 | 1.21 | 1.28 | 1.63 | 82.7 | 61.4 | 1.35 | 1.33 | 1.55 | 42 | 1.06 | 1.11 |
 | exs_hd__xor2_2 | A→X (B=0) | rise | 153.0 | 137.6 | 1.11 | 1.07 | 1.48 | 52.8 | 94.1 | 0.56 | 0.56 | 0.90 | 49 | 1.01 | 0.47 |
-| exs_hd__xor2_2 | A→X (B=0) | fall | 238.7 | 190.0 | 1.26 | 1.27 | 1.36 | 51.1 | 36.5 | 1.40 | 1.33 | 1.59 | 49 | 1.20 | 1.23 |
+| exs_hd__xor2_2 | A→X (B=0) | fall | 238.6 | 190.0 | 1.26 | 1.27 | 1.36 | 51.2 | 36.5 | 1.40 | 1.33 | 1.58 | 49 | 1.20 | 1.23 |
 | exs_hd__xor2_2 | A→X (B=1) | rise | 221.3 | 173.7 | 1.27 | 1.14 | 1.54 | 53.3 | 116.1 | 0.46 | 0.45 | 0.52 | 49 | 1.18 | 0.37 |
-| exs_hd__xor2_2 | A→X (B=1) | fall | 221.8 | 78.6 | 2.82 | 2.07 | 4.70 | 44.4 | 48.9 | 0.91 | 0.66 | 1.09 | 49 | 2.75 | 0.78 |
+| exs_hd__xor2_2 | A→X (B=1) | fall | 221.7 | 78.6 | 2.82 | 2.07 | 4.71 | 44.5 | 48.9 | 0.91 | 0.66 | 1.08 | 49 | 2.75 | 0.78 |
 | exs_hd__xor2_2 | B→X (A=0) | rise | 163.0 | 146.7 | 1.11 | 1.14 | 2.16 | 53.5 | 114.8 | 0.47 | 0.51 | 0.78 | 49 | 1.00 | 0.38 |
-| exs_hd__xor2_2 | B→X (A=0) | fall | 264.0 | 162.2 | 1.63 | 1.43 | 1.78 | 51.3 | 36.6 | 1.40 | 1.19 | 1.59 | 49 | 1.52 | 1.23 |
-| exs_hd__xor2_2 | B→X (A=1) | rise | 221.5 | 147.0 | 1.51 | 1.32 | 2.08 | 52.6 | 95.4 | 0.55 | 0.53 | 0.59 | 49 | 1.41 | 0.45 |
-| exs_hd__xor2_2 | B→X (A=1) | fall | 239.9 | 73.1 | 3.28 | 2.60 | 6.45 | 44.4 | 51.9 | 0.85 | 0.64 | 1.10 | 49 | 3.09 | 0.76 |
-| exs_hd__xor2_4 | A→X (B=0) | rise | 177.8 | 134.1 | 1.33 | 1.25 | 2.01 | 48.1 | 84.7 | 0.57 | 0.54 | 0.87 | 49 | 1.26 | 0.53 |
-| exs_hd__xor2_4 | A→X (B=0) | fall | 307.3 | 193.3 | 1.59 | 1.53 | 1.69 | 63.3 | 33.1 | 1.91 | 1.68 | 2.08 | 49 | 1.60 | 1.68 |
-| exs_hd__xor2_4 | A→X (B=1) | rise | 245.0 | 170.5 | 1.44 | 1.18 | 1.62 | 48.5 | 104.7 | 0.46 | 0.46 | 0.47 | 49 | 1.43 | 0.40 |
-| exs_hd__xor2_4 | A→X (B=1) | fall | 287.4 | 76.3 | 3.77 | 2.85 | 5.56 | 55.2 | 44.6 | 1.24 | 0.78 | 1.49 | 49 | 3.78 | 1.09 |
+| exs_hd__xor2_2 | B→X (A=0) | fall | 263.9 | 162.2 | 1.63 | 1.43 | 1.78 | 51.4 | 36.6 | 1.41 | 1.19 | 1.59 | 49 | 1.52 | 1.23 |
+| exs_hd__xor2_2 | B→X (A=1) | rise | 221.6 | 147.0 | 1.51 | 1.32 | 2.08 | 52.6 | 95.4 | 0.55 | 0.53 | 0.60 | 49 | 1.41 | 0.45 |
+| exs_hd__xor2_2 | B→X (A=1) | fall | 239.8 | 73.1 | 3.28 | 2.60 | 6.45 | 44.5 | 51.9 | 0.86 | 0.64 | 1.09 | 49 | 3.09 | 0.76 |
+| exs_hd__xor2_4 | A→X (B=0) | rise | 177.8 | 134.1 | 1.33 | 1.25 | 2.01 | 48.2 | 84.7 | 0.57 | 0.54 | 0.87 | 49 | 1.26 | 0.53 |
+| exs_hd__xor2_4 | A→X (B=0) | fall | 307.2 | 193.3 | 1.59 | 1.53 | 1.69 | 63.3 | 33.1 | 1.91 | 1.68 | 2.08 | 49 | 1.60 | 1.68 |
+| exs_hd__xor2_4 | A→X (B=1) | rise | 245.0 | 170.5 | 1.44 | 1.18 | 1.62 | 48.6 | 104.7 | 0.46 | 0.46 | 0.47 | 49 | 1.43 | 0.40 |
+| exs_hd__xor2_4 | A→X (B=1) | fall | 287.3 | 76.3 | 3.77 | 2.85 | 5.56 | 55.2 | 44.6 | 1.24 | 0.77 | 1.49 | 49 | 3.78 | 1.09 |
 | exs_hd__xor2_4 | B→X (A=0) | rise | 186.1 | 145.1 | 1.28 | 1.28 | 2.66 | 48.7 | 103.4 | 0.47 | 0.47 | 0.80 | 49 | 1.24 | 0.42 |
-| exs_hd__xor2_4 | B→X (A=0) | fall | 332.6 | 164.6 | 2.02 | 1.68 | 2.24 | 63.4 | 33.3 | 1.90 | 1.46 | 2.07 | 49 | 1.95 | 1.68 |
-| exs_hd__xor2_4 | B→X (A=1) | rise | 245.4 | 141.2 | 1.74 | 1.42 | 2.19 | 47.9 | 85.7 | 0.56 | 0.46 | 0.60 | 49 | 1.72 | 0.49 |
-| exs_hd__xor2_4 | B→X (A=1) | fall | 305.6 | 69.6 | 4.39 | 3.36 | 7.75 | 55.1 | 47.6 | 1.16 | 0.72 | 1.51 | 49 | 4.25 | 1.04 |
-| exs_hd__xnor2_1 | A→Y (B=0) | rise | 194.7 | 199.9 | 0.97 | 1.00 | 1.08 | 208.7 | 163.1 | 1.28 | 1.30 | 1.40 | 42 | 0.93 | 1.12 |
-| exs_hd__xnor2_1 | A→Y (B=0) | fall | 91.6 | 91.8 | 1.00 | 0.97 | 1.11 | 72.7 | 61.3 | 1.19 | 1.16 | 1.20 | 42 | 0.93 | 1.03 |
-| exs_hd__xnor2_1 | A→Y (B=1) | rise | 180.1 | 137.8 | 1.31 | 1.23 | 1.82 | 162.6 | 73.7 | 2.21 | 2.12 | 2.37 | 42 | 1.19 | 1.81 |
-| exs_hd__xnor2_1 | A→Y (B=1) | fall | 157.8 | 157.1 | 1.00 | 1.00 | 1.11 | 76.8 | 52.8 | 1.45 | 1.35 | 1.74 | 42 | 0.96 | 1.24 |
-| exs_hd__xnor2_1 | B→Y (A=0) | rise | 220.6 | 181.4 | 1.22 | 1.16 | 1.34 | 212.9 | 163.0 | 1.31 | 1.22 | 1.48 | 42 | 1.13 | 1.15 |
-| exs_hd__xnor2_1 | B→Y (A=0) | fall | 101.1 | 83.4 | 1.21 | 1.27 | 2.32 | 78.5 | 52.9 | 1.48 | 1.35 | 2.34 | 42 | 1.15 | 1.25 |
-| exs_hd__xnor2_1 | B→Y (A=1) | rise | 198.0 | 137.8 | 1.44 | 1.36 | 1.90 | 162.6 | 73.9 | 2.20 | 2.12 | 2.38 | 42 | 1.32 | 1.81 |
-| exs_hd__xnor2_1 | B→Y (A=1) | fall | 158.2 | 153.8 | 1.03 | 1.03 | 1.09 | 73.5 | 61.9 | 1.19 | 1.19 | 1.25 | 42 | 0.96 | 1.02 |
-| exs_hd__xnor2_2 | A→Y (B=0) | rise | 210.7 | 173.7 | 1.21 | 1.11 | 1.45 | 53.0 | 125.8 | 0.42 | 0.41 | 0.49 | 49 | 1.12 | 0.34 |
-| exs_hd__xnor2_2 | A→Y (B=0) | fall | 263.5 | 79.6 | 3.31 | 2.51 | 5.49 | 52.4 | 50.9 | 1.03 | 0.71 | 1.30 | 49 | 3.08 | 0.89 |
-| exs_hd__xnor2_2 | A→Y (B=1) | rise | 164.4 | 121.6 | 1.35 | 1.35 | 1.80 | 55.6 | 44.9 | 1.24 | 1.20 | 1.27 | 49 | 1.21 | 0.94 |
-| exs_hd__xnor2_2 | A→Y (B=1) | fall | 255.6 | 156.0 | 1.64 | 1.32 | 1.97 | 52.0 | 42.2 | 1.23 | 1.11 | 1.58 | 49 | 1.55 | 1.07 |
-| exs_hd__xnor2_2 | B→Y (A=0) | rise | 221.9 | 147.1 | 1.51 | 1.25 | 2.02 | 53.0 | 125.3 | 0.42 | 0.41 | 0.49 | 49 | 1.35 | 0.35 |
-| exs_hd__xnor2_2 | B→Y (A=0) | fall | 267.0 | 69.7 | 3.83 | 3.19 | 10.89 | 51.6 | 41.3 | 1.25 | 0.75 | 2.16 | 49 | 3.61 | 1.05 |
-| exs_hd__xnor2_2 | B→Y (A=1) | rise | 168.6 | 117.2 | 1.44 | 1.46 | 1.95 | 56.0 | 45.3 | 1.23 | 1.20 | 1.28 | 49 | 1.27 | 0.94 |
-| exs_hd__xnor2_2 | B→Y (A=1) | fall | 282.5 | 150.6 | 1.88 | 1.57 | 2.25 | 52.6 | 52.3 | 1.01 | 0.95 | 1.14 | 49 | 1.80 | 0.90 |
+| exs_hd__xor2_4 | B→X (A=0) | fall | 332.5 | 164.6 | 2.02 | 1.68 | 2.24 | 63.4 | 33.3 | 1.90 | 1.46 | 2.07 | 49 | 1.95 | 1.68 |
+| exs_hd__xor2_4 | B→X (A=1) | rise | 245.5 | 141.2 | 1.74 | 1.42 | 2.19 | 48.0 | 85.7 | 0.56 | 0.46 | 0.60 | 49 | 1.72 | 0.49 |
+| exs_hd__xor2_4 | B→X (A=1) | fall | 305.4 | 69.6 | 4.39 | 3.36 | 7.75 | 55.2 | 47.6 | 1.16 | 0.72 | 1.50 | 49 | 4.25 | 1.04 |
+| exs_hd__xnor2_1 | A→Y (B=0) | rise | 194.5 | 199.9 | 0.97 | 1.00 | 1.08 | 208.6 | 163.1 | 1.28 | 1.30 | 1.40 | 42 | 0.93 | 1.12 |
+| exs_hd__xnor2_1 | A→Y (B=0) | fall | 91.4 | 91.8 | 1.00 | 0.97 | 1.11 | 72.7 | 61.3 | 1.19 | 1.16 | 1.20 | 42 | 0.93 | 1.03 |
+| exs_hd__xnor2_1 | A→Y (B=1) | rise | 179.9 | 137.8 | 1.31 | 1.23 | 1.82 | 162.7 | 73.7 | 2.21 | 2.12 | 2.38 | 42 | 1.19 | 1.81 |
+| exs_hd__xnor2_1 | A→Y (B=1) | fall | 157.6 | 157.1 | 1.00 | 1.00 | 1.11 | 76.9 | 52.8 | 1.46 | 1.35 | 1.74 | 42 | 0.96 | 1.24 |
+| exs_hd__xnor2_1 | B→Y (A=0) | rise | 220.4 | 181.4 | 1.22 | 1.16 | 1.34 | 213.0 | 163.0 | 1.31 | 1.22 | 1.48 | 42 | 1.13 | 1.15 |
+| exs_hd__xnor2_1 | B→Y (A=0) | fall | 100.9 | 83.4 | 1.21 | 1.27 | 2.32 | 78.5 | 52.9 | 1.48 | 1.35 | 2.34 | 42 | 1.15 | 1.25 |
+| exs_hd__xnor2_1 | B→Y (A=1) | rise | 197.9 | 137.8 | 1.44 | 1.36 | 1.90 | 162.6 | 73.9 | 2.20 | 2.12 | 2.38 | 42 | 1.32 | 1.81 |
+| exs_hd__xnor2_1 | B→Y (A=1) | fall | 158.1 | 153.8 | 1.03 | 1.03 | 1.09 | 73.5 | 61.9 | 1.19 | 1.19 | 1.25 | 42 | 0.96 | 1.02 |
+| exs_hd__xnor2_2 | A→Y (B=0) | rise | 210.7 | 173.7 | 1.21 | 1.11 | 1.45 | 53.1 | 125.8 | 0.42 | 0.41 | 0.49 | 49 | 1.12 | 0.34 |
+| exs_hd__xnor2_2 | A→Y (B=0) | fall | 263.4 | 79.6 | 3.31 | 2.51 | 5.50 | 52.5 | 50.9 | 1.03 | 0.71 | 1.30 | 49 | 3.08 | 0.89 |
+| exs_hd__xnor2_2 | A→Y (B=1) | rise | 164.4 | 121.6 | 1.35 | 1.35 | 1.80 | 55.7 | 44.9 | 1.24 | 1.20 | 1.28 | 49 | 1.21 | 0.94 |
+| exs_hd__xnor2_2 | A→Y (B=1) | fall | 255.5 | 156.0 | 1.64 | 1.32 | 1.97 | 52.0 | 42.2 | 1.23 | 1.11 | 1.58 | 49 | 1.55 | 1.08 |
+| exs_hd__xnor2_2 | B→Y (A=0) | rise | 221.9 | 147.1 | 1.51 | 1.25 | 2.02 | 53.1 | 125.3 | 0.42 | 0.41 | 0.49 | 49 | 1.35 | 0.35 |
+| exs_hd__xnor2_2 | B→Y (A=0) | fall | 266.9 | 69.7 | 3.83 | 3.19 | 10.89 | 51.7 | 41.3 | 1.25 | 0.75 | 2.16 | 49 | 3.61 | 1.05 |
+| exs_hd__xnor2_2 | B→Y (A=1) | rise | 168.6 | 117.2 | 1.44 | 1.46 | 1.95 | 56.0 | 45.3 | 1.24 | 1.20 | 1.29 | 49 | 1.27 | 0.94 |
+| exs_hd__xnor2_2 | B→Y (A=1) | fall | 282.5 | 150.6 | 1.88 | 1.57 | 2.25 | 52.7 | 52.3 | 1.01 | 0.95 | 1.14 | 49 | 1.80 | 0.90 |
 | exs_hd__xnor2_4 | A→Y (B=0) | rise | 231.4 | 167.4 | 1.38 | 1.18 | 1.53 | 47.5 | 110.6 | 0.43 | 0.43 | 0.44 | 49 | 1.43 | 0.38 |
-| exs_hd__xnor2_4 | A→Y (B=0) | fall | 330.0 | 76.3 | 4.33 | 3.31 | 6.58 | 63.7 | 47.0 | 1.35 | 0.83 | 1.65 | 49 | 4.29 | 1.24 |
-| exs_hd__xnor2_4 | A→Y (B=1) | rise | 185.7 | 118.8 | 1.56 | 1.57 | 2.43 | 50.3 | 37.9 | 1.33 | 1.25 | 1.42 | 49 | 1.50 | 1.14 |
-| exs_hd__xnor2_4 | A→Y (B=1) | fall | 324.0 | 155.3 | 2.09 | 1.67 | 2.54 | 63.2 | 35.3 | 1.79 | 1.39 | 2.19 | 49 | 2.11 | 1.67 |
-| exs_hd__xnor2_4 | B→Y (A=0) | rise | 242.9 | 141.8 | 1.71 | 1.23 | 2.07 | 47.4 | 109.9 | 0.43 | 0.42 | 0.44 | 49 | 1.72 | 0.40 |
-| exs_hd__xnor2_4 | B→Y (A=0) | fall | 334.3 | 65.9 | 5.08 | 4.32 | 24.02 | 62.9 | 33.9 | 1.85 | 0.92 | 3.01 | 49 | 5.06 | 1.59 |
-| exs_hd__xnor2_4 | B→Y (A=1) | rise | 189.9 | 115.5 | 1.64 | 1.66 | 2.44 | 50.5 | 38.3 | 1.32 | 1.18 | 1.43 | 49 | 1.56 | 1.14 |
-| exs_hd__xnor2_4 | B→Y (A=1) | fall | 350.0 | 140.9 | 2.48 | 1.88 | 3.14 | 63.9 | 48.1 | 1.33 | 1.19 | 1.50 | 49 | 2.44 | 1.29 |
-| exs_hd__xor2tg_1 | A→X (B=0) | rise | 130.9 | 172.0 | 0.76 | 0.78 | 1.06 | 176.4 | 140.4 | 1.26 | 1.30 | 1.63 | 42 | 0.62 | 0.92 |
-| exs_hd__xor2tg_1 | A→X (B=0) | fall | 119.6 | 186.1 | 0.64 | 0.68 | 0.87 | 53.0 | 46.5 | 1.14 | 1.15 | 1.51 | 42 | 0.61 | 1.00 |
-| exs_hd__xor2tg_1 | A→X (B=1) | rise | 110.7 | 194.2 | 0.57 | 0.55 | 0.79 | 87.4 | 154.6 | 0.57 | 0.56 | 0.97 | 42 | 0.49 | 0.44 |
-| exs_hd__xor2tg_1 | A→X (B=1) | fall | 82.1 | 85.9 | 0.96 | 0.91 | 1.06 | 72.3 | 59.0 | 1.23 | 1.24 | 1.38 | 42 | 0.85 | 0.99 |
-| exs_hd__xor2tg_1 | B→X (A=0) | rise | 56.2 | 177.3 | 0.32 | 0.34 | 0.77 | 148.3 | 154.4 | 0.96 | 1.02 | 20.87 | 42 | 0.27 | 0.74 |
-| exs_hd__xor2tg_1 | B→X (A=0) | fall | 55.9 | 167.5 | 0.33 | 0.31 | 0.67 | 89.3 | 46.6 | 1.92 | 1.92 | 26.72 | 42 | 0.31 | 1.68 |
-| exs_hd__xor2tg_1 | B→X (A=1) | rise | 179.7 | 174.2 | 1.03 | 1.08 | 1.41 | 195.7 | 140.5 | 1.39 | 1.39 | 1.94 | 42 | 0.85 | 1.02 |
-| exs_hd__xor2tg_1 | B→X (A=1) | fall | 103.3 | 83.9 | 1.23 | 1.28 | 1.88 | 72.6 | 61.4 | 1.18 | 1.24 | 1.32 | 42 | 1.08 | 0.97 |
+| exs_hd__xnor2_4 | A→Y (B=0) | fall | 329.8 | 76.3 | 4.32 | 3.31 | 6.59 | 63.7 | 47.0 | 1.36 | 0.83 | 1.65 | 49 | 4.29 | 1.24 |
+| exs_hd__xnor2_4 | A→Y (B=1) | rise | 185.7 | 118.8 | 1.56 | 1.57 | 2.43 | 50.3 | 37.9 | 1.33 | 1.25 | 1.41 | 49 | 1.50 | 1.14 |
+| exs_hd__xnor2_4 | A→Y (B=1) | fall | 323.8 | 155.3 | 2.09 | 1.67 | 2.54 | 63.2 | 35.3 | 1.79 | 1.39 | 2.19 | 49 | 2.11 | 1.67 |
+| exs_hd__xnor2_4 | B→Y (A=0) | rise | 242.9 | 141.8 | 1.71 | 1.23 | 2.07 | 47.5 | 109.9 | 0.43 | 0.42 | 0.44 | 49 | 1.72 | 0.40 |
+| exs_hd__xnor2_4 | B→Y (A=0) | fall | 334.3 | 65.9 | 5.08 | 4.32 | 24.02 | 62.9 | 33.9 | 1.86 | 0.92 | 3.01 | 49 | 5.07 | 1.59 |
+| exs_hd__xnor2_4 | B→Y (A=1) | rise | 189.9 | 115.5 | 1.64 | 1.66 | 2.44 | 50.6 | 38.3 | 1.32 | 1.18 | 1.43 | 49 | 1.56 | 1.14 |
+| exs_hd__xnor2_4 | B→Y (A=1) | fall | 350.0 | 140.9 | 2.48 | 1.88 | 3.14 | 63.9 | 48.1 | 1.33 | 1.19 | 1.49 | 49 | 2.44 | 1.29 |
+| exs_hd__xor2tg_1 | A→X (B=0) | rise | 130.8 | 172.0 | 0.76 | 0.78 | 1.06 | 176.3 | 140.4 | 1.26 | 1.30 | 1.63 | 42 | 0.62 | 0.92 |
+| exs_hd__xor2tg_1 | A→X (B=0) | fall | 119.5 | 186.1 | 0.64 | 0.68 | 0.87 | 53.1 | 46.5 | 1.14 | 1.15 | 1.51 | 42 | 0.61 | 1.00 |
+| exs_hd__xor2tg_1 | A→X (B=1) | rise | 110.6 | 194.2 | 0.57 | 0.55 | 0.79 | 87.4 | 154.6 | 0.57 | 0.56 | 0.97 | 42 | 0.49 | 0.44 |
+| exs_hd__xor2tg_1 | A→X (B=1) | fall | 82.0 | 85.9 | 0.96 | 0.91 | 1.06 | 72.3 | 59.0 | 1.23 | 1.24 | 1.38 | 42 | 0.85 | 0.98 |
+| exs_hd__xor2tg_1 | B→X (A=0) | rise | 56.1 | 177.3 | 0.32 | 0.34 | 0.77 | 148.2 | 154.4 | 0.96 | 1.02 | 20.87 | 42 | 0.27 | 0.74 |
+| exs_hd__xor2tg_1 | B→X (A=0) | fall | 55.9 | 167.5 | 0.33 | 0.31 | 0.67 | 89.3 | 46.6 | 1.91 | 1.92 | 26.72 | 42 | 0.31 | 1.67 |
+| exs_hd__xor2tg_1 | B→X (A=1) | rise | 179.6 | 174.2 | 1.03 | 1.08 | 1.41 | 195.7 | 140.5 | 1.39 | 1.39 | 1.94 | 42 | 0.85 | 1.02 |
+| exs_hd__xor2tg_1 | B→X (A=1) | fall | 103.3 | 83.9 | 1.23 | 1.28 | 1.88 | 72.7 | 61.4 | 1.18 | 1.24 | 1.32 | 42 | 1.08 | 0.97 |
 
 ### Internal energy per arc (fJ)
 
@@ -171,62 +176,62 @@ Last two columns: the kit cell on our benches, and ours − that.
 
 | ours | arc | edge | ours | kit | kit group | ours − kit | table median | kit on our benches | ours − that |
 |---|---|---|--:|--:|---|--:|--:|--:|--:|
-| exs_hd__xor2_1 | A→X (B=0) | rise | 17.11 | 26.40 | per pin | -9.29 | -9.03 | 14.46 | +2.65 |
-| exs_hd__xor2_1 | A→X (B=0) | fall | 8.91 | -9.77 | per pin | +18.68 | +18.70 | 13.33 | -4.42 |
-| exs_hd__xor2_1 | A→X (B=1) | rise | 35.18 | 26.40 | per pin | +8.78 | +9.27 | 31.36 | +3.82 |
-| exs_hd__xor2_1 | A→X (B=1) | fall | -12.27 | -9.77 | per pin | -2.50 | -2.31 | -12.04 | -0.23 |
-| exs_hd__xor2_1 | B→X (A=0) | rise | 13.94 | 22.78 | per pin | -8.84 | -8.72 | 16.42 | -2.47 |
-| exs_hd__xor2_1 | B→X (A=0) | fall | 10.28 | -8.11 | per pin | +18.40 | +18.38 | 10.01 | +0.28 |
-| exs_hd__xor2_1 | B→X (A=1) | rise | 41.36 | 22.78 | per pin | +18.57 | +18.81 | 24.85 | +16.51 |
-| exs_hd__xor2_1 | B→X (A=1) | fall | -12.18 | -8.11 | per pin | -4.07 | -4.04 | -9.97 | -2.21 |
-| exs_hd__xor2_2 | A→X (B=0) | rise | 18.39 | 43.33 | per pin | -24.94 | -24.47 | 14.98 | +3.42 |
-| exs_hd__xor2_2 | A→X (B=0) | fall | 25.28 | -12.96 | per pin | +38.23 | +38.60 | 34.90 | -9.62 |
-| exs_hd__xor2_2 | A→X (B=1) | rise | 34.83 | 43.33 | per pin | -8.50 | -8.02 | 52.45 | -17.62 |
-| exs_hd__xor2_2 | A→X (B=1) | fall | 10.91 | -12.96 | per pin | +23.87 | +23.87 | -16.07 | +26.98 |
-| exs_hd__xor2_2 | B→X (A=0) | rise | 21.95 | 34.06 | per pin | -12.11 | -11.79 | 20.57 | +1.38 |
-| exs_hd__xor2_2 | B→X (A=0) | fall | 30.16 | -9.27 | per pin | +39.43 | +39.53 | 27.02 | +3.14 |
-| exs_hd__xor2_2 | B→X (A=1) | rise | 39.08 | 34.06 | per pin | +5.02 | +5.40 | 36.36 | +2.72 |
-| exs_hd__xor2_2 | B→X (A=1) | fall | 12.64 | -9.27 | per pin | +21.91 | +21.89 | -12.22 | +24.86 |
-| exs_hd__xor2_4 | A→X (B=0) | rise | 30.55 | 79.36 | per pin | -48.81 | -47.77 | 25.95 | +4.61 |
-| exs_hd__xor2_4 | A→X (B=0) | fall | 35.47 | -18.93 | per pin | +54.41 | +54.87 | 76.72 | -41.25 |
-| exs_hd__xor2_4 | A→X (B=1) | rise | 47.11 | 79.36 | per pin | -32.25 | -31.33 | 96.91 | -49.80 |
-| exs_hd__xor2_4 | A→X (B=1) | fall | 21.03 | -18.93 | per pin | +39.96 | +40.05 | -24.35 | +45.37 |
-| exs_hd__xor2_4 | B→X (A=0) | rise | 34.24 | 57.49 | per pin | -23.25 | -22.66 | 37.54 | -3.30 |
-| exs_hd__xor2_4 | B→X (A=0) | fall | 40.30 | -11.01 | per pin | +51.32 | +51.51 | 61.62 | -21.32 |
-| exs_hd__xor2_4 | B→X (A=1) | rise | 51.43 | 57.49 | per pin | -6.06 | -5.24 | 65.99 | -14.56 |
-| exs_hd__xor2_4 | B→X (A=1) | fall | 22.71 | -11.01 | per pin | +33.73 | +33.75 | -16.00 | +38.71 |
-| exs_hd__xnor2_1 | A→Y (B=0) | rise | 30.54 | 11.49 | per pin | +19.05 | +19.38 | 25.94 | +4.60 |
-| exs_hd__xnor2_1 | A→Y (B=0) | fall | -9.64 | 14.06 | per pin | -23.71 | -23.60 | -10.24 | +0.60 |
-| exs_hd__xnor2_1 | A→Y (B=1) | rise | 15.91 | 11.49 | per pin | +4.42 | +4.47 | 12.89 | +3.02 |
-| exs_hd__xnor2_1 | A→Y (B=1) | fall | 6.65 | 14.06 | per pin | -7.42 | -7.14 | 14.06 | -7.41 |
-| exs_hd__xnor2_1 | B→Y (A=0) | rise | 35.52 | 12.79 | per pin | +22.72 | +22.77 | 22.86 | +12.66 |
-| exs_hd__xnor2_1 | B→Y (A=0) | fall | -6.11 | 12.40 | per pin | -18.51 | -18.39 | -9.30 | +3.19 |
-| exs_hd__xnor2_1 | B→Y (A=1) | rise | 17.67 | 12.79 | per pin | +4.87 | +4.86 | 14.88 | +2.79 |
-| exs_hd__xnor2_1 | B→Y (A=1) | fall | 10.88 | 12.40 | per pin | -1.52 | -1.35 | 8.63 | +2.25 |
-| exs_hd__xnor2_2 | A→Y (B=0) | rise | 38.69 | 15.39 | per pin | +23.30 | +23.50 | 44.40 | -5.71 |
-| exs_hd__xnor2_2 | A→Y (B=0) | fall | 12.64 | 34.02 | per pin | -21.38 | -21.69 | -12.56 | +25.19 |
-| exs_hd__xnor2_2 | A→Y (B=1) | rise | 17.14 | 15.39 | per pin | +1.75 | +2.17 | 17.62 | -0.48 |
+| exs_hd__xor2_1 | A→X (B=0) | rise | 17.11 | 26.40 | per pin | -9.29 | -9.02 | 14.48 | +2.64 |
+| exs_hd__xor2_1 | A→X (B=0) | fall | 8.93 | -9.77 | per pin | +18.70 | +18.71 | 13.33 | -4.40 |
+| exs_hd__xor2_1 | A→X (B=1) | rise | 35.19 | 26.40 | per pin | +8.79 | +9.28 | 31.36 | +3.83 |
+| exs_hd__xor2_1 | A→X (B=1) | fall | -12.25 | -9.77 | per pin | -2.48 | -2.31 | -12.04 | -0.22 |
+| exs_hd__xor2_1 | B→X (A=0) | rise | 13.97 | 22.78 | per pin | -8.82 | -8.72 | 16.43 | -2.46 |
+| exs_hd__xor2_1 | B→X (A=0) | fall | 10.29 | -8.11 | per pin | +18.40 | +18.38 | 10.01 | +0.28 |
+| exs_hd__xor2_1 | B→X (A=1) | rise | 41.37 | 22.78 | per pin | +18.58 | +18.81 | 24.85 | +16.52 |
+| exs_hd__xor2_1 | B→X (A=1) | fall | -12.16 | -8.11 | per pin | -4.05 | -4.03 | -9.97 | -2.19 |
+| exs_hd__xor2_2 | A→X (B=0) | rise | 18.41 | 43.33 | per pin | -24.93 | -24.45 | 15.00 | +3.40 |
+| exs_hd__xor2_2 | A→X (B=0) | fall | 25.29 | -12.96 | per pin | +38.25 | +38.61 | 34.91 | -9.62 |
+| exs_hd__xor2_2 | A→X (B=1) | rise | 34.85 | 43.33 | per pin | -8.49 | -8.00 | 52.45 | -17.60 |
+| exs_hd__xor2_2 | A→X (B=1) | fall | 10.93 | -12.96 | per pin | +23.88 | +23.88 | -16.06 | +26.99 |
+| exs_hd__xor2_2 | B→X (A=0) | rise | 21.96 | 34.06 | per pin | -12.10 | -11.79 | 20.59 | +1.37 |
+| exs_hd__xor2_2 | B→X (A=0) | fall | 30.17 | -9.27 | per pin | +39.44 | +39.54 | 27.03 | +3.14 |
+| exs_hd__xor2_2 | B→X (A=1) | rise | 39.10 | 34.06 | per pin | +5.04 | +5.42 | 36.36 | +2.74 |
+| exs_hd__xor2_2 | B→X (A=1) | fall | 12.65 | -9.27 | per pin | +21.92 | +21.90 | -12.21 | +24.86 |
+| exs_hd__xor2_4 | A→X (B=0) | rise | 30.57 | 79.36 | per pin | -48.79 | -47.75 | 25.99 | +4.58 |
+| exs_hd__xor2_4 | A→X (B=0) | fall | 35.49 | -18.93 | per pin | +54.43 | +54.90 | 76.74 | -41.25 |
+| exs_hd__xor2_4 | A→X (B=1) | rise | 47.13 | 79.36 | per pin | -32.23 | -31.32 | 96.90 | -49.77 |
+| exs_hd__xor2_4 | A→X (B=1) | fall | 21.05 | -18.93 | per pin | +39.98 | +40.07 | -24.34 | +45.39 |
+| exs_hd__xor2_4 | B→X (A=0) | rise | 34.26 | 57.49 | per pin | -23.23 | -22.65 | 37.58 | -3.32 |
+| exs_hd__xor2_4 | B→X (A=0) | fall | 40.32 | -11.01 | per pin | +51.33 | +51.55 | 61.63 | -21.31 |
+| exs_hd__xor2_4 | B→X (A=1) | rise | 51.46 | 57.49 | per pin | -6.03 | -5.24 | 65.99 | -14.52 |
+| exs_hd__xor2_4 | B→X (A=1) | fall | 22.74 | -11.01 | per pin | +33.75 | +33.79 | -15.99 | +38.72 |
+| exs_hd__xnor2_1 | A→Y (B=0) | rise | 30.56 | 11.49 | per pin | +19.06 | +19.39 | 25.94 | +4.62 |
+| exs_hd__xnor2_1 | A→Y (B=0) | fall | -9.62 | 14.06 | per pin | -23.68 | -23.60 | -10.24 | +0.62 |
+| exs_hd__xnor2_1 | A→Y (B=1) | rise | 15.93 | 11.49 | per pin | +4.44 | +4.47 | 12.89 | +3.04 |
+| exs_hd__xnor2_1 | A→Y (B=1) | fall | 6.65 | 14.06 | per pin | -7.41 | -7.13 | 14.07 | -7.42 |
+| exs_hd__xnor2_1 | B→Y (A=0) | rise | 35.53 | 12.79 | per pin | +22.73 | +22.76 | 22.86 | +12.67 |
+| exs_hd__xnor2_1 | B→Y (A=0) | fall | -6.10 | 12.40 | per pin | -18.50 | -18.38 | -9.30 | +3.21 |
+| exs_hd__xnor2_1 | B→Y (A=1) | rise | 17.68 | 12.79 | per pin | +4.89 | +4.87 | 14.90 | +2.79 |
+| exs_hd__xnor2_1 | B→Y (A=1) | fall | 10.89 | 12.40 | per pin | -1.51 | -1.35 | 8.63 | +2.26 |
+| exs_hd__xnor2_2 | A→Y (B=0) | rise | 38.71 | 15.39 | per pin | +23.32 | +23.51 | 44.40 | -5.69 |
+| exs_hd__xnor2_2 | A→Y (B=0) | fall | 12.65 | 34.02 | per pin | -21.37 | -21.67 | -12.55 | +25.20 |
+| exs_hd__xnor2_2 | A→Y (B=1) | rise | 17.15 | 15.39 | per pin | +1.76 | +2.17 | 17.64 | -0.48 |
 | exs_hd__xnor2_2 | A→Y (B=1) | fall | 32.25 | 34.02 | per pin | -1.77 | -1.98 | 38.21 | -5.96 |
-| exs_hd__xnor2_2 | B→Y (A=0) | rise | 41.31 | 18.60 | per pin | +22.71 | +22.53 | 36.44 | +4.87 |
-| exs_hd__xnor2_2 | B→Y (A=0) | fall | 10.78 | 30.77 | per pin | -20.00 | -19.35 | -9.15 | +19.93 |
-| exs_hd__xnor2_2 | B→Y (A=1) | rise | 17.12 | 18.60 | per pin | -1.49 | -1.54 | 21.50 | -4.38 |
-| exs_hd__xnor2_2 | B→Y (A=1) | fall | 38.34 | 30.77 | per pin | +7.57 | +8.74 | 24.16 | +14.19 |
-| exs_hd__xnor2_4 | A→Y (B=0) | rise | 51.20 | 18.55 | per pin | +32.64 | +32.73 | 77.68 | -26.48 |
-| exs_hd__xnor2_4 | A→Y (B=0) | fall | 22.53 | 77.43 | per pin | -54.90 | -56.19 | -16.88 | +39.41 |
-| exs_hd__xnor2_4 | A→Y (B=1) | rise | 29.53 | 18.55 | per pin | +10.98 | +11.11 | 24.57 | +4.96 |
-| exs_hd__xnor2_4 | A→Y (B=1) | fall | 42.38 | 77.43 | per pin | -35.04 | -36.10 | 81.34 | -38.96 |
-| exs_hd__xnor2_4 | B→Y (A=0) | rise | 53.84 | 24.47 | per pin | +29.37 | +28.57 | 62.96 | -9.12 |
-| exs_hd__xnor2_4 | B→Y (A=0) | fall | 20.73 | 67.90 | per pin | -47.17 | -46.09 | -11.04 | +31.77 |
-| exs_hd__xnor2_4 | B→Y (A=1) | rise | 29.53 | 24.47 | per pin | +5.06 | +4.30 | 32.38 | -2.86 |
-| exs_hd__xnor2_4 | B→Y (A=1) | fall | 48.29 | 67.90 | per pin | -19.62 | -18.43 | 56.41 | -8.12 |
-| exs_hd__xor2tg_1 | A→X (B=0) | rise | 19.19 | 26.40 | per pin | -7.21 | -6.76 | 14.46 | +4.73 |
-| exs_hd__xor2tg_1 | A→X (B=0) | fall | 8.69 | -9.77 | per pin | +18.46 | +18.69 | 13.33 | -4.64 |
-| exs_hd__xor2tg_1 | A→X (B=1) | rise | 3.43 | 26.40 | per pin | -22.97 | -19.92 | 31.36 | -27.92 |
-| exs_hd__xor2tg_1 | A→X (B=1) | fall | -10.28 | -9.77 | per pin | -0.51 | -0.41 | -12.04 | +1.76 |
-| exs_hd__xor2tg_1 | B→X (A=0) | rise | -13.49 | 22.78 | per pin | -36.27 | -33.33 | 16.42 | -29.91 |
-| exs_hd__xor2tg_1 | B→X (A=0) | fall | 7.80 | -8.11 | per pin | +15.91 | +15.96 | 10.01 | -2.21 |
+| exs_hd__xnor2_2 | B→Y (A=0) | rise | 41.33 | 18.60 | per pin | +22.73 | +22.56 | 36.44 | +4.88 |
+| exs_hd__xnor2_2 | B→Y (A=0) | fall | 10.79 | 30.77 | per pin | -19.98 | -19.33 | -9.15 | +19.94 |
+| exs_hd__xnor2_2 | B→Y (A=1) | rise | 17.13 | 18.60 | per pin | -1.48 | -1.52 | 21.52 | -4.39 |
+| exs_hd__xnor2_2 | B→Y (A=1) | fall | 38.35 | 30.77 | per pin | +7.58 | +8.75 | 24.16 | +14.19 |
+| exs_hd__xnor2_4 | A→Y (B=0) | rise | 51.23 | 18.55 | per pin | +32.68 | +32.74 | 77.68 | -26.45 |
+| exs_hd__xnor2_4 | A→Y (B=0) | fall | 22.54 | 77.43 | per pin | -54.88 | -56.16 | -16.88 | +39.42 |
+| exs_hd__xnor2_4 | A→Y (B=1) | rise | 29.55 | 18.55 | per pin | +11.00 | +11.15 | 24.59 | +4.96 |
+| exs_hd__xnor2_4 | A→Y (B=1) | fall | 42.39 | 77.43 | per pin | -35.04 | -36.04 | 81.35 | -38.96 |
+| exs_hd__xnor2_4 | B→Y (A=0) | rise | 53.87 | 24.47 | per pin | +29.40 | +28.61 | 62.96 | -9.09 |
+| exs_hd__xnor2_4 | B→Y (A=0) | fall | 20.75 | 67.90 | per pin | -47.15 | -46.06 | -11.03 | +31.78 |
+| exs_hd__xnor2_4 | B→Y (A=1) | rise | 29.54 | 24.47 | per pin | +5.08 | +4.33 | 32.40 | -2.86 |
+| exs_hd__xnor2_4 | B→Y (A=1) | fall | 48.31 | 67.90 | per pin | -19.60 | -18.41 | 56.42 | -8.12 |
+| exs_hd__xor2tg_1 | A→X (B=0) | rise | 19.20 | 26.40 | per pin | -7.21 | -6.74 | 14.48 | +4.72 |
+| exs_hd__xor2tg_1 | A→X (B=0) | fall | 8.69 | -9.77 | per pin | +18.46 | +18.69 | 13.33 | -4.65 |
+| exs_hd__xor2tg_1 | A→X (B=1) | rise | 3.44 | 26.40 | per pin | -22.96 | -19.92 | 31.36 | -27.93 |
+| exs_hd__xor2tg_1 | A→X (B=1) | fall | -10.27 | -9.77 | per pin | -0.50 | -0.41 | -12.04 | +1.76 |
+| exs_hd__xor2tg_1 | B→X (A=0) | rise | -13.48 | 22.78 | per pin | -36.27 | -33.34 | 16.43 | -29.91 |
+| exs_hd__xor2tg_1 | B→X (A=0) | fall | 7.81 | -8.11 | per pin | +15.92 | +15.95 | 10.01 | -2.21 |
 | exs_hd__xor2tg_1 | B→X (A=1) | rise | 33.79 | 22.78 | per pin | +11.00 | +11.07 | 24.85 | +8.94 |
-| exs_hd__xor2tg_1 | B→X (A=1) | fall | -10.93 | -8.11 | per pin | -2.82 | -2.91 | -9.97 | -0.96 |
+| exs_hd__xor2tg_1 | B→X (A=1) | fall | -10.93 | -8.11 | per pin | -2.82 | -2.90 | -9.97 | -0.97 |
 
 ### Where we win, where we lose (tt_025C_1v80)
 
@@ -240,7 +245,7 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - lower: exs_hd__xor2_2 A (0.52), exs_hd__xor2_2 B (0.57), exs_hd__xor2_4 A (0.27), exs_hd__xor2_4 B (0.31), exs_hd__xnor2_2 A (0.53), exs_hd__xnor2_2 B (0.57), exs_hd__xnor2_4 A (0.27), exs_hd__xnor2_4 B (0.30)
   - higher: exs_hd__xor2_1 A (1.08), exs_hd__xor2_1 B (1.08), exs_hd__xnor2_1 A (1.05), exs_hd__xnor2_1 B (1.04), exs_hd__xor2tg_1 A (1.10), exs_hd__xor2tg_1 B (1.94)
 - Delay at the stated point, against the kit Liberty:
-  - exs_hd__xor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.25), A→X (B=1) rise (1.02), A→X (B=1) fall (1.11), B→X (A=0) rise (1.16), B→X (A=1) rise (1.34), B→X (A=1) fall (1.22)
+  - exs_hd__xor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.24), A→X (B=1) rise (1.02), A→X (B=1) fall (1.11), B→X (A=0) rise (1.16), B→X (A=1) rise (1.34), B→X (A=1) fall (1.21)
   - exs_hd__xor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_1: 1 lower, 5 higher, 2 tied, of 8 edges; higher: A→Y (B=1) rise (1.31), B→Y (A=0) rise (1.22), B→Y (A=0) fall (1.21), B→Y (A=1) rise (1.44), B→Y (A=1) fall (1.03)
@@ -257,20 +262,20 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xor2tg_1: 7 lower, 1 higher, 0 tied, of 8 edges; higher: B→X (A=1) fall (1.08)
 - Output transition at the stated point, against the kit Liberty:
   - exs_hd__xor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
-  - exs_hd__xor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.40), B→X (A=0) fall (1.40)
+  - exs_hd__xor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.40), B→X (A=0) fall (1.41)
   - exs_hd__xor2_4: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.91), A→X (B=1) fall (1.24), B→X (A=0) fall (1.90), B→X (A=1) fall (1.16)
   - exs_hd__xnor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
-  - exs_hd__xnor2_2: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.03), A→Y (B=1) rise (1.24), A→Y (B=1) fall (1.23), B→Y (A=0) fall (1.25), B→Y (A=1) rise (1.23), B→Y (A=1) fall (1.01)
-  - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.35), A→Y (B=1) rise (1.33), A→Y (B=1) fall (1.79), B→Y (A=0) fall (1.85), B→Y (A=1) rise (1.32), B→Y (A=1) fall (1.33)
-  - exs_hd__xor2tg_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.26), A→X (B=0) fall (1.14), A→X (B=1) fall (1.23), B→X (A=0) fall (1.92), B→X (A=1) rise (1.39), B→X (A=1) fall (1.18)
+  - exs_hd__xnor2_2: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.03), A→Y (B=1) rise (1.24), A→Y (B=1) fall (1.23), B→Y (A=0) fall (1.25), B→Y (A=1) rise (1.24), B→Y (A=1) fall (1.01)
+  - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.36), A→Y (B=1) rise (1.33), A→Y (B=1) fall (1.79), B→Y (A=0) fall (1.86), B→Y (A=1) rise (1.32), B→Y (A=1) fall (1.33)
+  - exs_hd__xor2tg_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.26), A→X (B=0) fall (1.14), A→X (B=1) fall (1.23), B→X (A=0) fall (1.91), B→X (A=1) rise (1.39), B→X (A=1) fall (1.18)
 - Output transition at the stated point, against the kit cell on our benches:
   - exs_hd__xor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.09), A→X (B=0) fall (1.16), A→X (B=1) fall (1.13), B→X (A=0) fall (1.15), B→X (A=1) rise (1.09), B→X (A=1) fall (1.11)
   - exs_hd__xor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.23), B→X (A=0) fall (1.23)
   - exs_hd__xor2_4: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.68), A→X (B=1) fall (1.09), B→X (A=0) fall (1.68), B→X (A=1) fall (1.04)
   - exs_hd__xnor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
-  - exs_hd__xnor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→Y (B=1) fall (1.07), B→Y (A=0) fall (1.05)
+  - exs_hd__xnor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→Y (B=1) fall (1.08), B→Y (A=0) fall (1.05)
   - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.24), A→Y (B=1) rise (1.14), A→Y (B=1) fall (1.67), B→Y (A=0) fall (1.59), B→Y (A=1) rise (1.14), B→Y (A=1) fall (1.29)
-  - exs_hd__xor2tg_1: 5 lower, 2 higher, 1 tied, of 8 edges; higher: B→X (A=0) fall (1.68), B→X (A=1) rise (1.02)
+  - exs_hd__xor2tg_1: 5 lower, 2 higher, 1 tied, of 8 edges; higher: B→X (A=0) fall (1.67), B→X (A=1) rise (1.02)
 - Delay over the table (median ratio per edge), against the kit Liberty:
   - exs_hd__xor2_1: 3 lower, 5 higher, 0 tied, of 8 edges
   - exs_hd__xor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
@@ -303,17 +308,20 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
 
 Ratios ours / kit. Pin cap: median over pins. Worst delay: slowest edge of ours / slowest edge of the
 kit, at the stated point. Delay at point / over table / transition: median over the edges.
-"Bench": the same against the kit cell on our benches.
+"Bench": the same against the kit cell on our benches. "Over load axis": slowest edge of ours /
+slowest edge of the kit at the stated input transition, at each load of the kit cell's own load axis that
+lies inside our tables; the worst ratio, and (n/m) how many of the kit's m loads our tables reach (they
+end at our max_capacitance).
 
-| ours | kit | area | pin cap | worst delay | delay at point | delay over table | transition at point | cell_leakage_power | mean state leakage | bench worst delay | bench delay at point | bench leakage |
-|---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| exs_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 | 1.29 | 1.06 | 1.10 | 0.98 | 0.95 | 1.09 | 1.41 | 1.41 | 1.03 | 0.97 | 2.01 |
-| exs_hd__xor2_2 | sky130_fd_sc_hd__xor2_2 | 0.92 | 0.53 | 1.25 | 1.19 | 1.08 | 0.76 | 1.14 | 1.14 | 1.42 | 1.28 | 1.66 |
-| exs_hd__xor2_4 | sky130_fd_sc_hd__xor2_4 | 0.64 | 0.28 | 1.56 | 1.44 | 1.26 | 1.05 | 0.11 | 0.11 | 1.89 | 1.65 | 1.15 |
-| exs_hd__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 1.29 | 1.05 | 0.96 | 0.97 | 0.95 | 1.08 | 0.92 | 0.92 | 1.04 | 1.03 | 1.20 |
-| exs_hd__xnor2_2 | sky130_fd_sc_hd__xnor2_2 | 1.00 | 0.54 | 1.52 | 1.44 | 1.21 | 1.05 | 0.14 | 0.14 | 1.53 | 1.53 | 0.99 |
-| exs_hd__xnor2_4 | sky130_fd_sc_hd__xnor2_4 | 0.68 | 0.28 | 2.03 | 1.78 | 1.37 | 1.31 | 0.10 | 0.10 | 2.31 | 2.05 | 0.69 |
-| exs_hd__xor2tg_1 | sky130_fd_sc_hd__xor2_1 | 1.14 | 1.51 | 0.86 | 0.59 | 0.64 | 1.00 | 1.85 | 1.85 | 0.81 | 0.59 | 2.64 |
+| ours | kit | area | pin cap | worst delay | delay at point | delay over table | transition at point | cell_leakage_power | mean state leakage | bench worst delay | bench worst delay over load axis | bench delay at point | bench leakage |
+|---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
+| exs_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 | 1.29 | 1.06 | 1.09 | 0.98 | 0.95 | 1.09 | 1.41 | 1.41 | 1.03 | 1.03 (5/7) | 0.97 | 2.01 |
+| exs_hd__xor2_2 | sky130_fd_sc_hd__xor2_2 | 0.92 | 0.53 | 1.25 | 1.19 | 1.08 | 0.76 | 1.14 | 1.14 | 1.42 | 1.43 (6/7) | 1.28 | 1.66 |
+| exs_hd__xor2_4 | sky130_fd_sc_hd__xor2_4 | 0.64 | 0.28 | 1.56 | 1.44 | 1.26 | 1.05 | 0.11 | 0.11 | 1.89 | 1.89 (6/7) | 1.65 | 1.15 |
+| exs_hd__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 1.29 | 1.05 | 0.96 | 0.97 | 0.95 | 1.09 | 0.92 | 0.92 | 1.04 | 1.04 (5/7) | 1.03 | 1.20 |
+| exs_hd__xnor2_2 | sky130_fd_sc_hd__xnor2_2 | 1.00 | 0.54 | 1.52 | 1.44 | 1.21 | 1.05 | 0.14 | 0.14 | 1.53 | 1.95 (6/7) | 1.53 | 0.99 |
+| exs_hd__xnor2_4 | sky130_fd_sc_hd__xnor2_4 | 0.68 | 0.28 | 2.03 | 1.78 | 1.37 | 1.31 | 0.10 | 0.10 | 2.31 | 2.66 (6/7) | 2.05 | 0.69 |
+| exs_hd__xor2tg_1 | sky130_fd_sc_hd__xor2_1 | 1.14 | 1.51 | 0.86 | 0.59 | 0.64 | 1.00 | 1.85 | 1.85 | 0.81 | 0.84 (5/7) | 0.59 | 2.64 |
 
 Area (µm²) and leakage (pW), ours / kit:
 
@@ -338,28 +346,28 @@ calibration on xor2_1); leakage: cell_leakage_power.
 | sky130_fd_sc_hd__xnor2_1 | 0.97 | 0.92 | 1.04 | 0.97 | 0.77 |
 | sky130_fd_sc_hd__xnor2_2 | 0.98 | 0.90 | 1.12 | 0.94 | 0.14 |
 | sky130_fd_sc_hd__xnor2_4 | 0.90 | 0.86 | 1.02 | 0.93 | 0.14 |
-| sky130_fd_sc_hd__xor2_1 | 1.09 | 0.92 | 1.18 | 0.98 | 0.70 |
+| sky130_fd_sc_hd__xor2_1 | 1.09 | 0.91 | 1.18 | 0.99 | 0.70 |
 | sky130_fd_sc_hd__xor2_2 | 0.99 | 0.88 | 1.10 | 0.97 | 0.69 |
-| sky130_fd_sc_hd__xor2_4 | 0.91 | 0.86 | 1.03 | 0.96 | 0.10 |
+| sky130_fd_sc_hd__xor2_4 | 0.91 | 0.86 | 1.03 | 0.97 | 0.10 |
 
 ### Input pin capacitance (fF)
 
 | ours | pin | ours | kit | ratio |
 |---|---|--:|--:|--:|
-| exs_hd__xor2_1 | A | 4.379 | 4.088 | 1.07 |
-| exs_hd__xor2_1 | B | 4.359 | 4.153 | 1.05 |
-| exs_hd__xor2_2 | A | 4.336 | 8.411 | 0.52 |
-| exs_hd__xor2_2 | B | 4.313 | 7.810 | 0.55 |
-| exs_hd__xor2_4 | A | 4.319 | 16.334 | 0.26 |
-| exs_hd__xor2_4 | B | 4.308 | 14.531 | 0.30 |
-| exs_hd__xnor2_1 | A | 4.385 | 4.097 | 1.07 |
-| exs_hd__xnor2_1 | B | 4.360 | 4.205 | 1.04 |
-| exs_hd__xnor2_2 | A | 4.259 | 8.109 | 0.53 |
-| exs_hd__xnor2_2 | B | 4.347 | 7.897 | 0.55 |
-| exs_hd__xnor2_4 | A | 4.228 | 15.704 | 0.27 |
-| exs_hd__xnor2_4 | B | 4.345 | 15.304 | 0.28 |
-| exs_hd__xor2tg_1 | A | 4.422 | 4.088 | 1.08 |
-| exs_hd__xor2tg_1 | B | 8.054 | 4.153 | 1.94 |
+| exs_hd__xor2_1 | A | 4.378 | 4.088 | 1.07 |
+| exs_hd__xor2_1 | B | 4.358 | 4.153 | 1.05 |
+| exs_hd__xor2_2 | A | 4.334 | 8.411 | 0.52 |
+| exs_hd__xor2_2 | B | 4.312 | 7.810 | 0.55 |
+| exs_hd__xor2_4 | A | 4.317 | 16.334 | 0.26 |
+| exs_hd__xor2_4 | B | 4.305 | 14.531 | 0.30 |
+| exs_hd__xnor2_1 | A | 4.384 | 4.097 | 1.07 |
+| exs_hd__xnor2_1 | B | 4.359 | 4.205 | 1.04 |
+| exs_hd__xnor2_2 | A | 4.257 | 8.109 | 0.52 |
+| exs_hd__xnor2_2 | B | 4.345 | 7.897 | 0.55 |
+| exs_hd__xnor2_4 | A | 4.226 | 15.704 | 0.27 |
+| exs_hd__xnor2_4 | B | 4.343 | 15.304 | 0.28 |
+| exs_hd__xor2tg_1 | A | 4.421 | 4.088 | 1.08 |
+| exs_hd__xor2tg_1 | B | 8.052 | 4.153 | 1.94 |
 
 ### Delay and transition per arc (ps)
 
@@ -368,62 +376,62 @@ Last two columns: ratio against the kit cell on our benches, at the stated point
 
 | ours | arc | edge | delay | kit | ratio | table median | table worst | transition | kit | ratio | table median | table worst | n | bench delay | bench transition |
 |---|---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| exs_hd__xor2_1 | A→X (B=0) | rise | 400.6 | 343.0 | 1.17 | 1.11 | 1.32 | 372.2 | 290.4 | 1.28 | 1.24 | 1.55 | 35 | 1.06 | 1.06 |
-| exs_hd__xor2_1 | A→X (B=0) | fall | 216.8 | 382.8 | 0.57 | 0.66 | 0.89 | 78.3 | 76.3 | 1.03 | 1.06 | 1.39 | 35 | 0.64 | 1.09 |
-| exs_hd__xor2_1 | A→X (B=1) | rise | 365.9 | 392.5 | 0.93 | 0.94 | 1.03 | 348.8 | 321.0 | 1.09 | 1.09 | 1.14 | 35 | 0.87 | 0.95 |
-| exs_hd__xor2_1 | A→X (B=1) | fall | 115.4 | 128.4 | 0.90 | 0.83 | 0.97 | 89.9 | 82.8 | 1.09 | 1.18 | 1.33 | 35 | 0.95 | 1.07 |
-| exs_hd__xor2_1 | B→X (A=0) | rise | 384.5 | 376.0 | 1.02 | 0.97 | 1.08 | 351.7 | 320.7 | 1.10 | 1.11 | 1.25 | 35 | 0.98 | 0.96 |
-| exs_hd__xor2_1 | B→X (A=0) | fall | 224.0 | 352.0 | 0.64 | 0.74 | 0.98 | 77.6 | 76.0 | 1.02 | 0.92 | 1.39 | 35 | 0.72 | 1.07 |
-| exs_hd__xor2_1 | B→X (A=1) | rise | 430.1 | 344.8 | 1.25 | 1.19 | 1.38 | 372.4 | 289.8 | 1.29 | 1.24 | 1.55 | 35 | 1.10 | 1.06 |
-| exs_hd__xor2_1 | B→X (A=1) | fall | 127.5 | 122.8 | 1.04 | 0.96 | 1.09 | 91.8 | 83.4 | 1.10 | 1.02 | 1.13 | 35 | 1.09 | 1.08 |
-| exs_hd__xor2_2 | A→X (B=0) | rise | 231.4 | 265.0 | 0.87 | 0.87 | 1.12 | 85.1 | 186.6 | 0.46 | 0.46 | 0.82 | 42 | 0.90 | 0.42 |
-| exs_hd__xor2_2 | A→X (B=0) | fall | 444.6 | 387.5 | 1.15 | 1.11 | 1.16 | 70.6 | 58.8 | 1.20 | 1.20 | 1.45 | 42 | 1.30 | 1.23 |
-| exs_hd__xor2_2 | A→X (B=1) | rise | 343.7 | 331.3 | 1.04 | 0.97 | 1.23 | 85.6 | 218.4 | 0.39 | 0.39 | 0.44 | 42 | 1.04 | 0.35 |
-| exs_hd__xor2_2 | A→X (B=1) | fall | 406.3 | 115.6 | 3.51 | 1.85 | 6.67 | 65.5 | 61.6 | 1.06 | 0.67 | 1.43 | 42 | 4.04 | 1.10 |
-| exs_hd__xor2_2 | B→X (A=0) | rise | 240.0 | 297.6 | 0.81 | 0.84 | 1.03 | 85.9 | 218.3 | 0.39 | 0.43 | 0.72 | 42 | 0.81 | 0.35 |
-| exs_hd__xor2_2 | B→X (A=0) | fall | 484.7 | 337.9 | 1.43 | 1.28 | 1.47 | 70.7 | 58.6 | 1.21 | 1.02 | 1.33 | 42 | 1.59 | 1.23 |
-| exs_hd__xor2_2 | B→X (A=1) | rise | 343.8 | 278.1 | 1.24 | 1.05 | 1.66 | 84.9 | 186.6 | 0.45 | 0.44 | 0.48 | 42 | 1.25 | 0.42 |
-| exs_hd__xor2_2 | B→X (A=1) | fall | 431.4 | 105.9 | 4.07 | 2.07 | 8.76 | 65.5 | 62.0 | 1.06 | 0.55 | 1.42 | 42 | 4.63 | 1.12 |
-| exs_hd__xor2_4 | A→X (B=0) | rise | 265.0 | 258.1 | 1.03 | 1.02 | 1.24 | 73.0 | 165.3 | 0.44 | 0.44 | 0.80 | 42 | 1.14 | 0.45 |
-| exs_hd__xor2_4 | A→X (B=0) | fall | 591.1 | 404.9 | 1.46 | 1.38 | 1.50 | 93.6 | 55.1 | 1.70 | 1.54 | 1.85 | 42 | 1.77 | 1.76 |
-| exs_hd__xor2_4 | A→X (B=1) | rise | 375.8 | 324.6 | 1.16 | 1.01 | 1.28 | 73.2 | 195.7 | 0.37 | 0.37 | 0.38 | 42 | 1.26 | 0.35 |
-| exs_hd__xor2_4 | A→X (B=1) | fall | 545.6 | 109.9 | 4.96 | 2.42 | 8.32 | 87.0 | 52.1 | 1.67 | 0.87 | 2.12 | 42 | 5.75 | 1.70 |
-| exs_hd__xor2_4 | B→X (A=0) | rise | 270.9 | 294.8 | 0.92 | 0.94 | 1.17 | 73.6 | 195.3 | 0.38 | 0.38 | 0.73 | 42 | 1.02 | 0.37 |
-| exs_hd__xor2_4 | B→X (A=0) | fall | 631.2 | 350.6 | 1.80 | 1.60 | 1.87 | 93.6 | 55.1 | 1.70 | 1.34 | 1.86 | 42 | 2.11 | 1.76 |
-| exs_hd__xor2_4 | B→X (A=1) | rise | 376.4 | 266.1 | 1.41 | 1.14 | 1.71 | 72.7 | 164.6 | 0.44 | 0.39 | 0.47 | 42 | 1.53 | 0.43 |
-| exs_hd__xor2_4 | B→X (A=1) | fall | 571.3 | 98.7 | 5.79 | 2.70 | 11.14 | 87.0 | 52.5 | 1.66 | 0.83 | 2.13 | 42 | 6.58 | 1.74 |
-| exs_hd__xnor2_1 | A→Y (B=0) | rise | 369.1 | 428.1 | 0.86 | 0.89 | 0.98 | 380.0 | 362.8 | 1.05 | 1.11 | 1.46 | 35 | 0.94 | 1.12 |
-| exs_hd__xnor2_1 | A→Y (B=0) | fall | 119.4 | 136.2 | 0.88 | 0.84 | 0.92 | 84.6 | 85.3 | 0.99 | 1.03 | 1.35 | 35 | 0.95 | 1.03 |
-| exs_hd__xnor2_1 | A→Y (B=1) | rise | 334.6 | 241.5 | 1.39 | 1.14 | 1.80 | 307.0 | 137.4 | 2.24 | 2.20 | 2.46 | 35 | 1.38 | 1.97 |
-| exs_hd__xnor2_1 | A→Y (B=1) | fall | 229.3 | 273.5 | 0.84 | 0.87 | 0.92 | 89.8 | 80.9 | 1.11 | 1.12 | 1.25 | 35 | 0.91 | 1.14 |
-| exs_hd__xnor2_1 | B→Y (A=0) | rise | 410.2 | 394.5 | 1.04 | 1.04 | 1.12 | 384.3 | 362.7 | 1.06 | 1.03 | 1.22 | 35 | 1.11 | 1.13 |
-| exs_hd__xnor2_1 | B→Y (A=0) | fall | 127.8 | 125.7 | 1.02 | 0.96 | 1.22 | 90.2 | 76.0 | 1.19 | 1.14 | 1.69 | 35 | 1.11 | 1.19 |
-| exs_hd__xnor2_1 | B→Y (A=1) | rise | 360.3 | 236.9 | 1.52 | 1.28 | 1.91 | 307.0 | 137.0 | 2.24 | 2.20 | 2.46 | 35 | 1.52 | 1.97 |
-| exs_hd__xnor2_1 | B→Y (A=1) | fall | 229.0 | 247.8 | 0.92 | 0.95 | 1.02 | 87.3 | 89.2 | 0.98 | 0.99 | 1.03 | 35 | 0.93 | 1.02 |
-| exs_hd__xnor2_2 | A→Y (B=0) | rise | 335.0 | 341.7 | 0.98 | 0.96 | 1.17 | 86.8 | 243.5 | 0.36 | 0.35 | 0.41 | 42 | 0.99 | 0.33 |
-| exs_hd__xnor2_2 | A→Y (B=0) | fall | 491.0 | 122.8 | 4.00 | 2.15 | 7.66 | 74.9 | 68.4 | 1.10 | 0.68 | 1.52 | 42 | 4.48 | 1.15 |
-| exs_hd__xnor2_2 | A→Y (B=1) | rise | 237.6 | 215.8 | 1.10 | 1.08 | 1.13 | 89.5 | 85.7 | 1.04 | 1.04 | 1.05 | 42 | 1.13 | 0.90 |
-| exs_hd__xnor2_2 | A→Y (B=1) | fall | 471.4 | 278.4 | 1.69 | 1.31 | 1.94 | 74.6 | 66.1 | 1.13 | 0.95 | 1.51 | 42 | 1.85 | 1.20 |
-| exs_hd__xnor2_2 | B→Y (A=0) | rise | 354.1 | 296.6 | 1.19 | 1.06 | 1.54 | 86.8 | 243.4 | 0.36 | 0.35 | 0.41 | 42 | 1.17 | 0.33 |
-| exs_hd__xnor2_2 | B→Y (A=0) | fall | 494.4 | 112.7 | 4.39 | 2.37 | 9.37 | 74.5 | 60.0 | 1.24 | 0.70 | 2.08 | 42 | 4.92 | 1.25 |
-| exs_hd__xnor2_2 | B→Y (A=1) | rise | 246.3 | 208.2 | 1.18 | 1.11 | 1.24 | 90.0 | 85.9 | 1.05 | 1.04 | 1.06 | 42 | 1.21 | 0.90 |
-| exs_hd__xnor2_2 | B→Y (A=1) | fall | 518.6 | 258.0 | 2.01 | 1.46 | 2.34 | 75.1 | 75.2 | 1.00 | 0.87 | 1.24 | 42 | 2.20 | 1.11 |
-| exs_hd__xnor2_4 | A→Y (B=0) | rise | 362.7 | 325.9 | 1.11 | 0.99 | 1.24 | 73.0 | 205.9 | 0.35 | 0.35 | 0.36 | 42 | 1.26 | 0.35 |
-| exs_hd__xnor2_4 | A→Y (B=0) | fall | 632.7 | 115.7 | 5.47 | 2.74 | 9.59 | 97.1 | 56.9 | 1.71 | 0.86 | 2.22 | 42 | 6.33 | 1.79 |
-| exs_hd__xnor2_4 | A→Y (B=1) | rise | 265.9 | 210.2 | 1.27 | 1.19 | 1.33 | 76.0 | 70.9 | 1.07 | 1.06 | 1.17 | 42 | 1.40 | 1.04 |
-| exs_hd__xnor2_4 | A→Y (B=1) | fall | 616.7 | 280.1 | 2.20 | 1.54 | 2.52 | 96.7 | 53.5 | 1.81 | 1.39 | 2.29 | 42 | 2.58 | 2.00 |
-| exs_hd__xnor2_4 | B→Y (A=0) | rise | 382.2 | 280.6 | 1.36 | 1.12 | 1.58 | 72.9 | 205.7 | 0.35 | 0.35 | 0.36 | 42 | 1.52 | 0.36 |
-| exs_hd__xnor2_4 | B→Y (A=0) | fall | 637.9 | 103.9 | 6.14 | 3.13 | 11.66 | 96.6 | 45.8 | 2.11 | 0.95 | 3.30 | 42 | 7.06 | 2.07 |
-| exs_hd__xnor2_4 | B→Y (A=1) | rise | 274.6 | 203.9 | 1.35 | 1.20 | 1.45 | 76.4 | 71.3 | 1.07 | 1.01 | 1.14 | 42 | 1.50 | 1.04 |
-| exs_hd__xnor2_4 | B→Y (A=1) | fall | 662.7 | 251.2 | 2.64 | 1.72 | 3.10 | 97.2 | 63.1 | 1.54 | 1.23 | 1.86 | 42 | 3.05 | 1.77 |
-| exs_hd__xor2tg_1 | A→X (B=0) | rise | 239.0 | 343.0 | 0.70 | 0.70 | 0.84 | 339.8 | 290.4 | 1.17 | 1.20 | 1.48 | 35 | 0.63 | 0.96 |
-| exs_hd__xor2tg_1 | A→X (B=0) | fall | 188.7 | 382.8 | 0.49 | 0.58 | 0.87 | 68.6 | 76.3 | 0.90 | 0.98 | 1.23 | 35 | 0.56 | 0.95 |
-| exs_hd__xor2tg_1 | A→X (B=1) | rise | 182.1 | 392.5 | 0.46 | 0.56 | 0.85 | 152.6 | 321.0 | 0.48 | 0.48 | 1.25 | 35 | 0.43 | 0.41 |
-| exs_hd__xor2tg_1 | A→X (B=1) | fall | 106.0 | 128.4 | 0.83 | 0.76 | 0.92 | 83.6 | 82.8 | 1.01 | 1.19 | 1.50 | 35 | 0.88 | 0.99 |
-| exs_hd__xor2tg_1 | B→X (A=0) | rise | 97.0 | 376.0 | 0.26 | 0.42 | 1.42 | 212.1 | 320.7 | 0.66 | 1.08 | 34.86 | 35 | 0.25 | 0.58 |
-| exs_hd__xor2tg_1 | B→X (A=0) | fall | 79.8 | 352.0 | 0.23 | 0.30 | 0.59 | 75.3 | 76.0 | 0.99 | 2.65 | 41.95 | 35 | 0.26 | 1.04 |
-| exs_hd__xor2tg_1 | B→X (A=1) | rise | 337.7 | 344.8 | 0.98 | 1.07 | 1.20 | 373.5 | 289.8 | 1.29 | 1.42 | 1.85 | 35 | 0.87 | 1.06 |
-| exs_hd__xor2tg_1 | B→X (A=1) | fall | 136.7 | 122.8 | 1.11 | 1.04 | 1.36 | 85.5 | 83.4 | 1.03 | 1.03 | 1.28 | 35 | 1.17 | 1.01 |
+| exs_hd__xor2_1 | A→X (B=0) | rise | 400.1 | 343.0 | 1.17 | 1.11 | 1.32 | 372.3 | 290.4 | 1.28 | 1.24 | 1.55 | 35 | 1.06 | 1.06 |
+| exs_hd__xor2_1 | A→X (B=0) | fall | 216.1 | 382.8 | 0.56 | 0.66 | 0.89 | 78.5 | 76.3 | 1.03 | 1.06 | 1.39 | 35 | 0.64 | 1.09 |
+| exs_hd__xor2_1 | A→X (B=1) | rise | 365.7 | 392.5 | 0.93 | 0.94 | 1.03 | 348.9 | 321.0 | 1.09 | 1.09 | 1.14 | 35 | 0.87 | 0.95 |
+| exs_hd__xor2_1 | A→X (B=1) | fall | 115.2 | 128.4 | 0.90 | 0.83 | 0.98 | 89.9 | 82.8 | 1.09 | 1.18 | 1.33 | 35 | 0.95 | 1.06 |
+| exs_hd__xor2_1 | B→X (A=0) | rise | 384.4 | 376.0 | 1.02 | 0.97 | 1.08 | 351.8 | 320.7 | 1.10 | 1.11 | 1.25 | 35 | 0.98 | 0.96 |
+| exs_hd__xor2_1 | B→X (A=0) | fall | 223.4 | 352.0 | 0.63 | 0.74 | 0.98 | 77.7 | 76.0 | 1.02 | 0.92 | 1.39 | 35 | 0.72 | 1.07 |
+| exs_hd__xor2_1 | B→X (A=1) | rise | 429.7 | 344.8 | 1.25 | 1.19 | 1.38 | 372.5 | 289.8 | 1.29 | 1.24 | 1.55 | 35 | 1.10 | 1.06 |
+| exs_hd__xor2_1 | B→X (A=1) | fall | 127.2 | 122.8 | 1.04 | 0.96 | 1.09 | 91.8 | 83.4 | 1.10 | 1.02 | 1.13 | 35 | 1.09 | 1.08 |
+| exs_hd__xor2_2 | A→X (B=0) | rise | 231.4 | 265.0 | 0.87 | 0.87 | 1.12 | 85.2 | 186.6 | 0.46 | 0.46 | 0.82 | 42 | 0.90 | 0.42 |
+| exs_hd__xor2_2 | A→X (B=0) | fall | 444.2 | 387.5 | 1.15 | 1.11 | 1.16 | 70.6 | 58.8 | 1.20 | 1.21 | 1.45 | 42 | 1.30 | 1.23 |
+| exs_hd__xor2_2 | A→X (B=1) | rise | 343.4 | 331.3 | 1.04 | 0.97 | 1.23 | 85.6 | 218.4 | 0.39 | 0.39 | 0.44 | 42 | 1.04 | 0.35 |
+| exs_hd__xor2_2 | A→X (B=1) | fall | 406.0 | 115.6 | 3.51 | 1.85 | 6.67 | 65.6 | 61.6 | 1.06 | 0.67 | 1.43 | 42 | 4.05 | 1.10 |
+| exs_hd__xor2_2 | B→X (A=0) | rise | 239.9 | 297.6 | 0.81 | 0.84 | 1.03 | 86.0 | 218.3 | 0.39 | 0.43 | 0.72 | 42 | 0.81 | 0.35 |
+| exs_hd__xor2_2 | B→X (A=0) | fall | 484.4 | 337.9 | 1.43 | 1.28 | 1.47 | 70.8 | 58.6 | 1.21 | 1.02 | 1.33 | 42 | 1.59 | 1.23 |
+| exs_hd__xor2_2 | B→X (A=1) | rise | 343.5 | 278.1 | 1.24 | 1.05 | 1.66 | 84.9 | 186.6 | 0.46 | 0.44 | 0.48 | 42 | 1.25 | 0.42 |
+| exs_hd__xor2_2 | B→X (A=1) | fall | 431.4 | 105.9 | 4.07 | 2.07 | 8.76 | 65.6 | 62.0 | 1.06 | 0.55 | 1.41 | 42 | 4.64 | 1.13 |
+| exs_hd__xor2_4 | A→X (B=0) | rise | 264.7 | 258.1 | 1.03 | 1.02 | 1.24 | 73.1 | 165.3 | 0.44 | 0.44 | 0.80 | 42 | 1.14 | 0.45 |
+| exs_hd__xor2_4 | A→X (B=0) | fall | 590.6 | 404.9 | 1.46 | 1.38 | 1.50 | 93.6 | 55.1 | 1.70 | 1.54 | 1.85 | 42 | 1.77 | 1.76 |
+| exs_hd__xor2_4 | A→X (B=1) | rise | 375.4 | 324.6 | 1.16 | 1.00 | 1.28 | 73.3 | 195.7 | 0.37 | 0.37 | 0.39 | 42 | 1.26 | 0.35 |
+| exs_hd__xor2_4 | A→X (B=1) | fall | 545.5 | 109.9 | 4.96 | 2.43 | 8.32 | 87.1 | 52.1 | 1.67 | 0.87 | 2.11 | 42 | 5.75 | 1.70 |
+| exs_hd__xor2_4 | B→X (A=0) | rise | 270.8 | 294.8 | 0.92 | 0.94 | 1.17 | 73.7 | 195.3 | 0.38 | 0.38 | 0.73 | 42 | 1.02 | 0.37 |
+| exs_hd__xor2_4 | B→X (A=0) | fall | 630.8 | 350.6 | 1.80 | 1.61 | 1.86 | 93.6 | 55.1 | 1.70 | 1.34 | 1.86 | 42 | 2.11 | 1.76 |
+| exs_hd__xor2_4 | B→X (A=1) | rise | 376.1 | 266.1 | 1.41 | 1.14 | 1.71 | 72.8 | 164.6 | 0.44 | 0.39 | 0.47 | 42 | 1.53 | 0.43 |
+| exs_hd__xor2_4 | B→X (A=1) | fall | 571.3 | 98.7 | 5.79 | 2.71 | 11.14 | 87.0 | 52.5 | 1.66 | 0.83 | 2.13 | 42 | 6.59 | 1.73 |
+| exs_hd__xnor2_1 | A→Y (B=0) | rise | 368.8 | 428.1 | 0.86 | 0.89 | 0.98 | 380.1 | 362.8 | 1.05 | 1.11 | 1.46 | 35 | 0.94 | 1.12 |
+| exs_hd__xnor2_1 | A→Y (B=0) | fall | 119.1 | 136.2 | 0.87 | 0.84 | 0.92 | 84.7 | 85.3 | 0.99 | 1.03 | 1.35 | 35 | 0.95 | 1.03 |
+| exs_hd__xnor2_1 | A→Y (B=1) | rise | 334.4 | 241.5 | 1.38 | 1.14 | 1.80 | 307.1 | 137.4 | 2.24 | 2.20 | 2.46 | 35 | 1.38 | 1.97 |
+| exs_hd__xnor2_1 | A→Y (B=1) | fall | 228.7 | 273.5 | 0.84 | 0.87 | 0.92 | 90.0 | 80.9 | 1.11 | 1.12 | 1.26 | 35 | 0.91 | 1.14 |
+| exs_hd__xnor2_1 | B→Y (A=0) | rise | 409.8 | 394.5 | 1.04 | 1.03 | 1.12 | 384.5 | 362.7 | 1.06 | 1.03 | 1.22 | 35 | 1.11 | 1.13 |
+| exs_hd__xnor2_1 | B→Y (A=0) | fall | 127.5 | 125.7 | 1.01 | 0.96 | 1.22 | 90.3 | 76.0 | 1.19 | 1.14 | 1.69 | 35 | 1.11 | 1.18 |
+| exs_hd__xnor2_1 | B→Y (A=1) | rise | 360.0 | 236.9 | 1.52 | 1.28 | 1.91 | 307.1 | 137.0 | 2.24 | 2.20 | 2.46 | 35 | 1.52 | 1.97 |
+| exs_hd__xnor2_1 | B→Y (A=1) | fall | 228.6 | 247.8 | 0.92 | 0.95 | 1.02 | 87.3 | 89.2 | 0.98 | 0.99 | 1.03 | 35 | 0.93 | 1.01 |
+| exs_hd__xnor2_2 | A→Y (B=0) | rise | 334.7 | 341.7 | 0.98 | 0.96 | 1.17 | 86.8 | 243.5 | 0.36 | 0.35 | 0.41 | 42 | 0.99 | 0.33 |
+| exs_hd__xnor2_2 | A→Y (B=0) | fall | 490.6 | 122.8 | 3.99 | 2.15 | 7.66 | 75.0 | 68.4 | 1.10 | 0.68 | 1.51 | 42 | 4.48 | 1.15 |
+| exs_hd__xnor2_2 | A→Y (B=1) | rise | 237.5 | 215.8 | 1.10 | 1.08 | 1.14 | 89.5 | 85.7 | 1.04 | 1.04 | 1.05 | 42 | 1.13 | 0.90 |
+| exs_hd__xnor2_2 | A→Y (B=1) | fall | 471.4 | 278.4 | 1.69 | 1.31 | 1.94 | 74.7 | 66.1 | 1.13 | 0.95 | 1.51 | 42 | 1.85 | 1.20 |
+| exs_hd__xnor2_2 | B→Y (A=0) | rise | 353.6 | 296.6 | 1.19 | 1.06 | 1.54 | 86.8 | 243.4 | 0.36 | 0.35 | 0.41 | 42 | 1.17 | 0.33 |
+| exs_hd__xnor2_2 | B→Y (A=0) | fall | 494.3 | 112.7 | 4.39 | 2.37 | 9.37 | 74.5 | 60.0 | 1.24 | 0.70 | 2.08 | 42 | 4.93 | 1.24 |
+| exs_hd__xnor2_2 | B→Y (A=1) | rise | 246.2 | 208.2 | 1.18 | 1.11 | 1.24 | 90.1 | 85.9 | 1.05 | 1.04 | 1.06 | 42 | 1.21 | 0.90 |
+| exs_hd__xnor2_2 | B→Y (A=1) | fall | 518.2 | 258.0 | 2.01 | 1.46 | 2.34 | 75.3 | 75.2 | 1.00 | 0.87 | 1.24 | 42 | 2.20 | 1.11 |
+| exs_hd__xnor2_4 | A→Y (B=0) | rise | 362.3 | 325.9 | 1.11 | 0.99 | 1.23 | 73.0 | 205.9 | 0.35 | 0.35 | 0.36 | 42 | 1.26 | 0.35 |
+| exs_hd__xnor2_4 | A→Y (B=0) | fall | 632.2 | 115.7 | 5.46 | 2.74 | 9.60 | 97.1 | 56.9 | 1.71 | 0.86 | 2.22 | 42 | 6.33 | 1.79 |
+| exs_hd__xnor2_4 | A→Y (B=1) | rise | 265.7 | 210.2 | 1.26 | 1.19 | 1.33 | 76.1 | 70.9 | 1.07 | 1.07 | 1.17 | 42 | 1.40 | 1.04 |
+| exs_hd__xnor2_4 | A→Y (B=1) | fall | 616.5 | 280.1 | 2.20 | 1.54 | 2.52 | 96.7 | 53.5 | 1.81 | 1.40 | 2.29 | 42 | 2.58 | 1.99 |
+| exs_hd__xnor2_4 | B→Y (A=0) | rise | 381.7 | 280.6 | 1.36 | 1.12 | 1.58 | 73.1 | 205.7 | 0.36 | 0.35 | 0.36 | 42 | 1.52 | 0.36 |
+| exs_hd__xnor2_4 | B→Y (A=0) | fall | 637.7 | 103.9 | 6.14 | 3.13 | 11.66 | 96.6 | 45.8 | 2.11 | 0.95 | 3.30 | 42 | 7.07 | 2.06 |
+| exs_hd__xnor2_4 | B→Y (A=1) | rise | 274.5 | 203.9 | 1.35 | 1.20 | 1.45 | 76.5 | 71.3 | 1.07 | 1.01 | 1.14 | 42 | 1.50 | 1.04 |
+| exs_hd__xnor2_4 | B→Y (A=1) | fall | 662.2 | 251.2 | 2.64 | 1.72 | 3.10 | 97.2 | 63.1 | 1.54 | 1.23 | 1.86 | 42 | 3.05 | 1.77 |
+| exs_hd__xor2tg_1 | A→X (B=0) | rise | 238.8 | 343.0 | 0.70 | 0.70 | 0.84 | 339.6 | 290.4 | 1.17 | 1.20 | 1.48 | 35 | 0.63 | 0.96 |
+| exs_hd__xor2tg_1 | A→X (B=0) | fall | 188.5 | 382.8 | 0.49 | 0.58 | 0.87 | 68.9 | 76.3 | 0.90 | 0.98 | 1.23 | 35 | 0.56 | 0.95 |
+| exs_hd__xor2tg_1 | A→X (B=1) | rise | 181.9 | 392.5 | 0.46 | 0.56 | 0.85 | 152.7 | 321.0 | 0.48 | 0.48 | 1.25 | 35 | 0.43 | 0.41 |
+| exs_hd__xor2tg_1 | A→X (B=1) | fall | 105.8 | 128.4 | 0.82 | 0.76 | 0.92 | 83.7 | 82.8 | 1.01 | 1.19 | 1.50 | 35 | 0.88 | 0.99 |
+| exs_hd__xor2tg_1 | B→X (A=0) | rise | 96.8 | 376.0 | 0.26 | 0.42 | 1.42 | 211.9 | 320.7 | 0.66 | 1.08 | 34.86 | 35 | 0.25 | 0.58 |
+| exs_hd__xor2tg_1 | B→X (A=0) | fall | 79.7 | 352.0 | 0.23 | 0.30 | 0.59 | 75.5 | 76.0 | 0.99 | 2.65 | 41.95 | 35 | 0.26 | 1.04 |
+| exs_hd__xor2tg_1 | B→X (A=1) | rise | 337.4 | 344.8 | 0.98 | 1.07 | 1.19 | 373.5 | 289.8 | 1.29 | 1.42 | 1.85 | 35 | 0.87 | 1.06 |
+| exs_hd__xor2tg_1 | B→X (A=1) | fall | 136.6 | 122.8 | 1.11 | 1.04 | 1.36 | 85.5 | 83.4 | 1.03 | 1.03 | 1.28 | 35 | 1.17 | 1.01 |
 
 ### Internal energy per arc (fJ)
 
@@ -432,61 +440,61 @@ Last two columns: the kit cell on our benches, and ours − that.
 
 | ours | arc | edge | ours | kit | kit group | ours − kit | table median | kit on our benches | ours − that |
 |---|---|---|--:|--:|---|--:|--:|--:|--:|
-| exs_hd__xor2_1 | A→X (B=0) | rise | 14.03 | 20.07 | per pin | -6.05 | -6.20 | 12.31 | +1.72 |
-| exs_hd__xor2_1 | A→X (B=0) | fall | 6.16 | -7.91 | per pin | +14.07 | +13.97 | 8.88 | -2.72 |
-| exs_hd__xor2_1 | A→X (B=1) | rise | 26.20 | 20.07 | per pin | +6.13 | +6.15 | 22.45 | +3.75 |
-| exs_hd__xor2_1 | A→X (B=1) | fall | -8.67 | -7.91 | per pin | -0.76 | -0.90 | -8.53 | -0.15 |
+| exs_hd__xor2_1 | A→X (B=0) | rise | 14.02 | 20.07 | per pin | -6.05 | -6.20 | 12.31 | +1.71 |
+| exs_hd__xor2_1 | A→X (B=0) | fall | 6.15 | -7.91 | per pin | +14.06 | +13.95 | 8.88 | -2.73 |
+| exs_hd__xor2_1 | A→X (B=1) | rise | 26.21 | 20.07 | per pin | +6.14 | +6.14 | 22.46 | +3.75 |
+| exs_hd__xor2_1 | A→X (B=1) | fall | -8.68 | -7.91 | per pin | -0.77 | -0.90 | -8.53 | -0.15 |
 | exs_hd__xor2_1 | B→X (A=0) | rise | 11.79 | 17.73 | per pin | -5.94 | -5.94 | 13.78 | -1.99 |
-| exs_hd__xor2_1 | B→X (A=0) | fall | 7.02 | -6.93 | per pin | +13.95 | +13.91 | 7.09 | -0.08 |
-| exs_hd__xor2_1 | B→X (A=1) | rise | 30.47 | 17.73 | per pin | +12.74 | +12.84 | 18.33 | +12.14 |
+| exs_hd__xor2_1 | B→X (A=0) | fall | 7.01 | -6.93 | per pin | +13.94 | +13.91 | 7.09 | -0.08 |
+| exs_hd__xor2_1 | B→X (A=1) | rise | 30.46 | 17.73 | per pin | +12.73 | +12.84 | 18.33 | +12.13 |
 | exs_hd__xor2_1 | B→X (A=1) | fall | -8.64 | -6.93 | per pin | -1.71 | -1.83 | -7.43 | -1.21 |
-| exs_hd__xor2_2 | A→X (B=0) | rise | 14.61 | 32.45 | per pin | -17.84 | -17.90 | 13.35 | +1.26 |
-| exs_hd__xor2_2 | A→X (B=0) | fall | 19.28 | -10.80 | per pin | +30.08 | +29.99 | 23.84 | -4.56 |
-| exs_hd__xor2_2 | A→X (B=1) | rise | 26.34 | 32.45 | per pin | -6.11 | -5.98 | 35.80 | -9.46 |
-| exs_hd__xor2_2 | A→X (B=1) | fall | 8.86 | -10.80 | per pin | +19.66 | +19.43 | -10.70 | +19.56 |
-| exs_hd__xor2_2 | B→X (A=0) | rise | 16.68 | 25.25 | per pin | -8.57 | -8.44 | 17.47 | -0.79 |
-| exs_hd__xor2_2 | B→X (A=0) | fall | 22.00 | -8.58 | per pin | +30.59 | +30.61 | 19.69 | +2.32 |
-| exs_hd__xor2_2 | B→X (A=1) | rise | 28.74 | 25.25 | per pin | +3.50 | +3.76 | 25.65 | +3.10 |
-| exs_hd__xor2_2 | B→X (A=1) | fall | 9.91 | -8.58 | per pin | +18.50 | +18.31 | -8.69 | +18.61 |
-| exs_hd__xor2_4 | A→X (B=0) | rise | 23.44 | 58.83 | per pin | -35.39 | -35.20 | 23.74 | -0.30 |
-| exs_hd__xor2_4 | A→X (B=0) | fall | 26.45 | -15.49 | per pin | +41.94 | +42.34 | 53.34 | -26.89 |
-| exs_hd__xor2_4 | A→X (B=1) | rise | 35.32 | 58.83 | per pin | -23.51 | -23.20 | 66.16 | -30.84 |
-| exs_hd__xor2_4 | A→X (B=1) | fall | 16.29 | -15.49 | per pin | +31.78 | +31.98 | -15.13 | +31.42 |
-| exs_hd__xor2_4 | B→X (A=0) | rise | 25.61 | 44.12 | per pin | -18.51 | -18.06 | 32.32 | -6.70 |
+| exs_hd__xor2_2 | A→X (B=0) | rise | 14.60 | 32.45 | per pin | -17.85 | -17.90 | 13.35 | +1.25 |
+| exs_hd__xor2_2 | A→X (B=0) | fall | 19.27 | -10.80 | per pin | +30.08 | +29.99 | 23.84 | -4.57 |
+| exs_hd__xor2_2 | A→X (B=1) | rise | 26.33 | 32.45 | per pin | -6.12 | -5.98 | 35.80 | -9.47 |
+| exs_hd__xor2_2 | A→X (B=1) | fall | 8.86 | -10.80 | per pin | +19.66 | +19.43 | -10.70 | +19.55 |
+| exs_hd__xor2_2 | B→X (A=0) | rise | 16.68 | 25.25 | per pin | -8.57 | -8.45 | 17.47 | -0.80 |
+| exs_hd__xor2_2 | B→X (A=0) | fall | 22.00 | -8.58 | per pin | +30.58 | +30.61 | 19.69 | +2.31 |
+| exs_hd__xor2_2 | B→X (A=1) | rise | 28.73 | 25.25 | per pin | +3.49 | +3.76 | 25.65 | +3.08 |
+| exs_hd__xor2_2 | B→X (A=1) | fall | 9.92 | -8.58 | per pin | +18.51 | +18.31 | -8.69 | +18.61 |
+| exs_hd__xor2_4 | A→X (B=0) | rise | 23.43 | 58.83 | per pin | -35.40 | -35.20 | 23.76 | -0.32 |
+| exs_hd__xor2_4 | A→X (B=0) | fall | 26.44 | -15.49 | per pin | +41.94 | +42.34 | 53.34 | -26.90 |
+| exs_hd__xor2_4 | A→X (B=1) | rise | 35.31 | 58.83 | per pin | -23.53 | -23.21 | 66.17 | -30.86 |
+| exs_hd__xor2_4 | A→X (B=1) | fall | 16.28 | -15.49 | per pin | +31.78 | +31.98 | -15.12 | +31.41 |
+| exs_hd__xor2_4 | B→X (A=0) | rise | 25.61 | 44.12 | per pin | -18.51 | -18.07 | 32.32 | -6.71 |
 | exs_hd__xor2_4 | B→X (A=0) | fall | 29.10 | -10.66 | per pin | +39.76 | +40.65 | 45.33 | -16.23 |
-| exs_hd__xor2_4 | B→X (A=1) | rise | 37.80 | 44.12 | per pin | -6.32 | -5.85 | 46.57 | -8.77 |
+| exs_hd__xor2_4 | B→X (A=1) | rise | 37.78 | 44.12 | per pin | -6.34 | -5.86 | 46.57 | -8.79 |
 | exs_hd__xor2_4 | B→X (A=1) | fall | 17.32 | -10.66 | per pin | +27.98 | +28.34 | -10.57 | +27.89 |
-| exs_hd__xnor2_1 | A→Y (B=0) | rise | 23.61 | 9.40 | per pin | +14.22 | +14.26 | 18.74 | +4.87 |
-| exs_hd__xnor2_1 | A→Y (B=0) | fall | -6.90 | 10.43 | per pin | -17.33 | -17.29 | -7.31 | +0.41 |
+| exs_hd__xnor2_1 | A→Y (B=0) | rise | 23.61 | 9.40 | per pin | +14.22 | +14.26 | 18.75 | +4.87 |
+| exs_hd__xnor2_1 | A→Y (B=0) | fall | -6.90 | 10.43 | per pin | -17.32 | -17.29 | -7.31 | +0.41 |
 | exs_hd__xnor2_1 | A→Y (B=1) | rise | 12.87 | 9.40 | per pin | +3.47 | +3.33 | 10.96 | +1.91 |
-| exs_hd__xnor2_1 | A→Y (B=1) | fall | 4.73 | 10.43 | per pin | -5.69 | -5.40 | 9.81 | -5.08 |
-| exs_hd__xnor2_1 | B→Y (A=0) | rise | 26.46 | 10.39 | per pin | +16.08 | +16.16 | 17.10 | +9.36 |
+| exs_hd__xnor2_1 | A→Y (B=1) | fall | 4.72 | 10.43 | per pin | -5.70 | -5.40 | 9.81 | -5.09 |
+| exs_hd__xnor2_1 | B→Y (A=0) | rise | 26.46 | 10.39 | per pin | +16.08 | +16.16 | 17.10 | +9.37 |
 | exs_hd__xnor2_1 | B→Y (A=0) | fall | -4.79 | 8.78 | per pin | -13.57 | -13.44 | -6.62 | +1.83 |
-| exs_hd__xnor2_1 | B→Y (A=1) | rise | 13.96 | 10.39 | per pin | +3.57 | +3.45 | 12.03 | +1.92 |
-| exs_hd__xnor2_1 | B→Y (A=1) | fall | 7.13 | 8.78 | per pin | -1.65 | -1.43 | 6.33 | +0.80 |
-| exs_hd__xnor2_2 | A→Y (B=0) | rise | 29.08 | 13.43 | per pin | +15.65 | +16.14 | 31.17 | -2.08 |
-| exs_hd__xnor2_2 | A→Y (B=0) | fall | 10.44 | 26.28 | per pin | -15.84 | -15.81 | -8.33 | +18.77 |
+| exs_hd__xnor2_1 | B→Y (A=1) | rise | 13.96 | 10.39 | per pin | +3.57 | +3.45 | 12.03 | +1.93 |
+| exs_hd__xnor2_1 | B→Y (A=1) | fall | 7.13 | 8.78 | per pin | -1.65 | -1.43 | 6.32 | +0.81 |
+| exs_hd__xnor2_2 | A→Y (B=0) | rise | 29.07 | 13.43 | per pin | +15.64 | +16.14 | 31.17 | -2.10 |
+| exs_hd__xnor2_2 | A→Y (B=0) | fall | 10.44 | 26.28 | per pin | -15.85 | -15.81 | -8.33 | +18.76 |
 | exs_hd__xnor2_2 | A→Y (B=1) | rise | 13.95 | 13.43 | per pin | +0.52 | +0.63 | 15.50 | -1.55 |
-| exs_hd__xnor2_2 | A→Y (B=1) | fall | 23.70 | 26.28 | per pin | -2.58 | -2.45 | 27.14 | -3.44 |
-| exs_hd__xnor2_2 | B→Y (A=0) | rise | 31.02 | 15.44 | per pin | +15.57 | +16.38 | 26.90 | +4.12 |
-| exs_hd__xnor2_2 | B→Y (A=0) | fall | 9.17 | 22.60 | per pin | -13.43 | -12.17 | -5.80 | +14.97 |
-| exs_hd__xnor2_2 | B→Y (A=1) | rise | 13.82 | 15.44 | per pin | -1.62 | -1.01 | 17.56 | -3.74 |
-| exs_hd__xnor2_2 | B→Y (A=1) | fall | 28.03 | 22.60 | per pin | +5.43 | +6.79 | 18.20 | +9.82 |
-| exs_hd__xnor2_4 | A→Y (B=0) | rise | 38.25 | 17.15 | per pin | +21.10 | +21.92 | 53.74 | -15.49 |
-| exs_hd__xnor2_4 | A→Y (B=0) | fall | 17.45 | 59.08 | per pin | -41.63 | -41.13 | -10.06 | +27.51 |
-| exs_hd__xnor2_4 | A→Y (B=1) | rise | 22.90 | 17.15 | per pin | +5.75 | +6.35 | 22.68 | +0.22 |
-| exs_hd__xnor2_4 | A→Y (B=1) | fall | 30.93 | 59.08 | per pin | -28.14 | -27.71 | 58.54 | -27.61 |
-| exs_hd__xnor2_4 | B→Y (A=0) | rise | 40.21 | 20.84 | per pin | +19.38 | +20.85 | 45.91 | -5.69 |
-| exs_hd__xnor2_4 | B→Y (A=0) | fall | 16.27 | 53.00 | per pin | -36.73 | -33.92 | -5.71 | +21.97 |
-| exs_hd__xnor2_4 | B→Y (A=1) | rise | 22.80 | 20.84 | per pin | +1.96 | +3.36 | 26.84 | -4.05 |
-| exs_hd__xnor2_4 | B→Y (A=1) | fall | 35.05 | 53.00 | per pin | -17.94 | -14.96 | 42.90 | -7.85 |
-| exs_hd__xor2tg_1 | A→X (B=0) | rise | 15.19 | 20.07 | per pin | -4.89 | -4.57 | 12.31 | +2.88 |
+| exs_hd__xnor2_2 | A→Y (B=1) | fall | 23.71 | 26.28 | per pin | -2.57 | -2.45 | 27.14 | -3.42 |
+| exs_hd__xnor2_2 | B→Y (A=0) | rise | 31.00 | 15.44 | per pin | +15.55 | +16.38 | 26.89 | +4.11 |
+| exs_hd__xnor2_2 | B→Y (A=0) | fall | 9.17 | 22.60 | per pin | -13.43 | -12.17 | -5.80 | +14.98 |
+| exs_hd__xnor2_2 | B→Y (A=1) | rise | 13.82 | 15.44 | per pin | -1.62 | -1.01 | 17.56 | -3.73 |
+| exs_hd__xnor2_2 | B→Y (A=1) | fall | 28.02 | 22.60 | per pin | +5.43 | +6.79 | 18.20 | +9.83 |
+| exs_hd__xnor2_4 | A→Y (B=0) | rise | 38.24 | 17.15 | per pin | +21.08 | +21.91 | 53.75 | -15.51 |
+| exs_hd__xnor2_4 | A→Y (B=0) | fall | 17.44 | 59.08 | per pin | -41.64 | -41.13 | -10.05 | +27.49 |
+| exs_hd__xnor2_4 | A→Y (B=1) | rise | 22.89 | 17.15 | per pin | +5.74 | +6.35 | 22.69 | +0.20 |
+| exs_hd__xnor2_4 | A→Y (B=1) | fall | 30.94 | 59.08 | per pin | -28.13 | -27.73 | 58.55 | -27.60 |
+| exs_hd__xnor2_4 | B→Y (A=0) | rise | 40.20 | 20.84 | per pin | +19.37 | +20.84 | 45.91 | -5.70 |
+| exs_hd__xnor2_4 | B→Y (A=0) | fall | 16.27 | 53.00 | per pin | -36.72 | -33.92 | -5.71 | +21.98 |
+| exs_hd__xnor2_4 | B→Y (A=1) | rise | 22.79 | 20.84 | per pin | +1.95 | +3.36 | 26.85 | -4.06 |
+| exs_hd__xnor2_4 | B→Y (A=1) | fall | 35.06 | 53.00 | per pin | -17.94 | -14.97 | 42.90 | -7.84 |
+| exs_hd__xor2tg_1 | A→X (B=0) | rise | 15.18 | 20.07 | per pin | -4.89 | -4.57 | 12.31 | +2.87 |
 | exs_hd__xor2tg_1 | A→X (B=0) | fall | 5.99 | -7.91 | per pin | +13.90 | +14.21 | 8.88 | -2.89 |
-| exs_hd__xor2tg_1 | A→X (B=1) | rise | 2.53 | 20.07 | per pin | -17.54 | -12.67 | 22.45 | -19.92 |
-| exs_hd__xor2tg_1 | A→X (B=1) | fall | -7.57 | -7.91 | per pin | +0.34 | +0.25 | -8.53 | +0.96 |
-| exs_hd__xor2tg_1 | B→X (A=0) | rise | -9.98 | 17.73 | per pin | -27.71 | -22.85 | 13.78 | -23.75 |
+| exs_hd__xor2tg_1 | A→X (B=1) | rise | 2.53 | 20.07 | per pin | -17.54 | -12.67 | 22.46 | -19.92 |
+| exs_hd__xor2tg_1 | A→X (B=1) | fall | -7.57 | -7.91 | per pin | +0.34 | +0.24 | -8.53 | +0.96 |
+| exs_hd__xor2tg_1 | B→X (A=0) | rise | -9.98 | 17.73 | per pin | -27.71 | -22.85 | 13.78 | -23.76 |
 | exs_hd__xor2tg_1 | B→X (A=0) | fall | 5.94 | -6.93 | per pin | +12.86 | +12.89 | 7.09 | -1.16 |
-| exs_hd__xor2tg_1 | B→X (A=1) | rise | 26.24 | 17.73 | per pin | +8.51 | +8.58 | 18.33 | +7.92 |
+| exs_hd__xor2tg_1 | B→X (A=1) | rise | 26.24 | 17.73 | per pin | +8.51 | +8.58 | 18.33 | +7.91 |
 | exs_hd__xor2tg_1 | B→X (A=1) | fall | -8.18 | -6.93 | per pin | -1.25 | -1.34 | -7.43 | -0.75 |
 
 ### Where we win, where we lose (ss_n40C_1v60)
@@ -498,22 +506,22 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - larger: exs_hd__xor2_1 (1.29), exs_hd__xnor2_1 (1.29), exs_hd__xor2tg_1 (1.14)
   - within 0.5 %: exs_hd__xnor2_2
 - Input pin capacitance:
-  - lower: exs_hd__xor2_2 A (0.52), exs_hd__xor2_2 B (0.55), exs_hd__xor2_4 A (0.26), exs_hd__xor2_4 B (0.30), exs_hd__xnor2_2 A (0.53), exs_hd__xnor2_2 B (0.55), exs_hd__xnor2_4 A (0.27), exs_hd__xnor2_4 B (0.28)
+  - lower: exs_hd__xor2_2 A (0.52), exs_hd__xor2_2 B (0.55), exs_hd__xor2_4 A (0.26), exs_hd__xor2_4 B (0.30), exs_hd__xnor2_2 A (0.52), exs_hd__xnor2_2 B (0.55), exs_hd__xnor2_4 A (0.27), exs_hd__xnor2_4 B (0.28)
   - higher: exs_hd__xor2_1 A (1.07), exs_hd__xor2_1 B (1.05), exs_hd__xnor2_1 A (1.07), exs_hd__xnor2_1 B (1.04), exs_hd__xor2tg_1 A (1.08), exs_hd__xor2tg_1 B (1.94)
 - Delay at the stated point, against the kit Liberty:
   - exs_hd__xor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.17), B→X (A=0) rise (1.02), B→X (A=1) rise (1.25), B→X (A=1) fall (1.04)
   - exs_hd__xor2_2: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.15), A→X (B=1) rise (1.04), A→X (B=1) fall (3.51), B→X (A=0) fall (1.43), B→X (A=1) rise (1.24), B→X (A=1) fall (4.07)
   - exs_hd__xor2_4: 1 lower, 7 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.03), A→X (B=0) fall (1.46), A→X (B=1) rise (1.16), A→X (B=1) fall (4.96), B→X (A=0) fall (1.80), B→X (A=1) rise (1.41), B→X (A=1) fall (5.79)
-  - exs_hd__xnor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.39), B→Y (A=0) rise (1.04), B→Y (A=0) fall (1.02), B→Y (A=1) rise (1.52)
-  - exs_hd__xnor2_2: 1 lower, 7 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (4.00), A→Y (B=1) rise (1.10), A→Y (B=1) fall (1.69), B→Y (A=0) rise (1.19), B→Y (A=0) fall (4.39), B→Y (A=1) rise (1.18), B→Y (A=1) fall (2.01)
+  - exs_hd__xnor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.38), B→Y (A=0) rise (1.04), B→Y (A=0) fall (1.01), B→Y (A=1) rise (1.52)
+  - exs_hd__xnor2_2: 1 lower, 7 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (3.99), A→Y (B=1) rise (1.10), A→Y (B=1) fall (1.69), B→Y (A=0) rise (1.19), B→Y (A=0) fall (4.39), B→Y (A=1) rise (1.18), B→Y (A=1) fall (2.01)
   - exs_hd__xnor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2tg_1: 7 lower, 1 higher, 0 tied, of 8 edges; higher: B→X (A=1) fall (1.11)
 - Delay at the stated point, against the kit cell on our benches:
   - exs_hd__xor2_1: 5 lower, 3 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.06), B→X (A=1) rise (1.10), B→X (A=1) fall (1.09)
-  - exs_hd__xor2_2: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.30), A→X (B=1) rise (1.04), A→X (B=1) fall (4.04), B→X (A=0) fall (1.59), B→X (A=1) rise (1.25), B→X (A=1) fall (4.63)
+  - exs_hd__xor2_2: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.30), A→X (B=1) rise (1.04), A→X (B=1) fall (4.05), B→X (A=0) fall (1.59), B→X (A=1) rise (1.25), B→X (A=1) fall (4.64)
   - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.38), B→Y (A=0) rise (1.11), B→Y (A=0) fall (1.11), B→Y (A=1) rise (1.52)
-  - exs_hd__xnor2_2: 1 lower, 7 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (4.48), A→Y (B=1) rise (1.13), A→Y (B=1) fall (1.85), B→Y (A=0) rise (1.17), B→Y (A=0) fall (4.92), B→Y (A=1) rise (1.21), B→Y (A=1) fall (2.20)
+  - exs_hd__xnor2_2: 1 lower, 7 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (4.48), A→Y (B=1) rise (1.13), A→Y (B=1) fall (1.85), B→Y (A=0) rise (1.17), B→Y (A=0) fall (4.93), B→Y (A=1) rise (1.21), B→Y (A=1) fall (2.20)
   - exs_hd__xnor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xor2tg_1: 7 lower, 1 higher, 0 tied, of 8 edges; higher: B→X (A=1) fall (1.17)
 - Output transition at the stated point, against the kit Liberty:
@@ -525,17 +533,17 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.71), A→Y (B=1) rise (1.07), A→Y (B=1) fall (1.81), B→Y (A=0) fall (2.11), B→Y (A=1) rise (1.07), B→Y (A=1) fall (1.54)
   - exs_hd__xor2tg_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.17), A→X (B=1) fall (1.01), B→X (A=1) rise (1.29), B→X (A=1) fall (1.03)
 - Output transition at the stated point, against the kit cell on our benches:
-  - exs_hd__xor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.06), A→X (B=0) fall (1.09), A→X (B=1) fall (1.07), B→X (A=0) fall (1.07), B→X (A=1) rise (1.06), B→X (A=1) fall (1.08)
-  - exs_hd__xor2_2: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.23), A→X (B=1) fall (1.10), B→X (A=0) fall (1.23), B→X (A=1) fall (1.12)
-  - exs_hd__xor2_4: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.76), A→X (B=1) fall (1.70), B→X (A=0) fall (1.76), B→X (A=1) fall (1.74)
+  - exs_hd__xor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.06), A→X (B=0) fall (1.09), A→X (B=1) fall (1.06), B→X (A=0) fall (1.07), B→X (A=1) rise (1.06), B→X (A=1) fall (1.08)
+  - exs_hd__xor2_2: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.23), A→X (B=1) fall (1.10), B→X (A=0) fall (1.23), B→X (A=1) fall (1.13)
+  - exs_hd__xor2_4: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.76), A→X (B=1) fall (1.70), B→X (A=0) fall (1.76), B→X (A=1) fall (1.73)
   - exs_hd__xnor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
-  - exs_hd__xnor2_2: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.15), A→Y (B=1) fall (1.20), B→Y (A=0) fall (1.25), B→Y (A=1) fall (1.11)
-  - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.79), A→Y (B=1) rise (1.04), A→Y (B=1) fall (2.00), B→Y (A=0) fall (2.07), B→Y (A=1) rise (1.04), B→Y (A=1) fall (1.77)
+  - exs_hd__xnor2_2: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.15), A→Y (B=1) fall (1.20), B→Y (A=0) fall (1.24), B→Y (A=1) fall (1.11)
+  - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.79), A→Y (B=1) rise (1.04), A→Y (B=1) fall (1.99), B→Y (A=0) fall (2.06), B→Y (A=1) rise (1.04), B→Y (A=1) fall (1.77)
   - exs_hd__xor2tg_1: 5 lower, 3 higher, 0 tied, of 8 edges; higher: B→X (A=0) fall (1.04), B→X (A=1) rise (1.06), B→X (A=1) fall (1.01)
 - Delay over the table (median ratio per edge), against the kit Liberty:
   - exs_hd__xor2_1: 6 lower, 2 higher, 0 tied, of 8 edges
   - exs_hd__xor2_2: 3 lower, 5 higher, 0 tied, of 8 edges
-  - exs_hd__xor2_4: 1 lower, 7 higher, 0 tied, of 8 edges
+  - exs_hd__xor2_4: 1 lower, 6 higher, 1 tied, of 8 edges
   - exs_hd__xnor2_1: 5 lower, 3 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_2: 1 lower, 7 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_4: 1 lower, 7 higher, 0 tied, of 8 edges
@@ -564,17 +572,20 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
 
 Ratios ours / kit. Pin cap: median over pins. Worst delay: slowest edge of ours / slowest edge of the
 kit, at the stated point. Delay at point / over table / transition: median over the edges.
-"Bench": the same against the kit cell on our benches.
+"Bench": the same against the kit cell on our benches. "Over load axis": slowest edge of ours /
+slowest edge of the kit at the stated input transition, at each load of the kit cell's own load axis that
+lies inside our tables; the worst ratio, and (n/m) how many of the kit's m loads our tables reach (they
+end at our max_capacitance).
 
-| ours | kit | area | pin cap | worst delay | delay at point | delay over table | transition at point | cell_leakage_power | mean state leakage | bench worst delay | bench delay at point | bench leakage |
-|---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| exs_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 | 1.29 | 1.08 | 0.96 | 0.91 | 0.86 | 1.13 | 0.02 | 0.02 | 1.03 | 0.96 | 1.17 |
-| exs_hd__xor2_2 | sky130_fd_sc_hd__xor2_2 | 0.92 | 0.54 | 1.15 | 1.27 | 1.09 | 0.59 | 0.02 | 0.02 | 1.37 | 1.41 | 1.03 |
-| exs_hd__xor2_4 | sky130_fd_sc_hd__xor2_4 | 0.64 | 0.28 | 1.43 | 1.53 | 1.28 | 0.76 | 0.01 | 0.01 | 1.79 | 1.79 | 0.69 |
-| exs_hd__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 1.29 | 1.06 | 0.95 | 0.95 | 0.89 | 1.12 | 0.03 | 0.03 | 1.05 | 1.06 | 1.68 |
-| exs_hd__xnor2_2 | sky130_fd_sc_hd__xnor2_2 | 1.00 | 0.54 | 1.51 | 1.44 | 1.14 | 0.82 | 0.02 | 0.02 | 1.63 | 1.59 | 1.23 |
-| exs_hd__xnor2_4 | sky130_fd_sc_hd__xnor2_4 | 0.68 | 0.28 | 1.97 | 1.79 | 1.32 | 1.14 | 0.01 | 0.01 | 2.38 | 2.16 | 0.80 |
-| exs_hd__xor2tg_1 | sky130_fd_sc_hd__xor2_1 | 1.14 | 1.56 | 0.75 | 0.56 | 0.60 | 0.93 | 0.03 | 0.03 | 0.80 | 0.60 | 1.57 |
+| ours | kit | area | pin cap | worst delay | delay at point | delay over table | transition at point | cell_leakage_power | mean state leakage | bench worst delay | bench worst delay over load axis | bench delay at point | bench leakage |
+|---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
+| exs_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 | 1.29 | 1.07 | 0.95 | 0.91 | 0.86 | 1.13 | 0.02 | 0.02 | 1.03 | 1.03 (5/7) | 0.96 | 1.17 |
+| exs_hd__xor2_2 | sky130_fd_sc_hd__xor2_2 | 0.92 | 0.54 | 1.15 | 1.27 | 1.09 | 0.59 | 0.02 | 0.02 | 1.37 | 1.37 (6/7) | 1.42 | 1.03 |
+| exs_hd__xor2_4 | sky130_fd_sc_hd__xor2_4 | 0.64 | 0.28 | 1.43 | 1.53 | 1.28 | 0.76 | 0.01 | 0.01 | 1.79 | 1.79 (6/7) | 1.79 | 0.69 |
+| exs_hd__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 1.29 | 1.06 | 0.95 | 0.95 | 0.89 | 1.12 | 0.03 | 0.03 | 1.05 | 1.06 (5/7) | 1.06 | 1.68 |
+| exs_hd__xnor2_2 | sky130_fd_sc_hd__xnor2_2 | 1.00 | 0.54 | 1.51 | 1.44 | 1.14 | 0.83 | 0.02 | 0.02 | 1.63 | 1.92 (6/7) | 1.59 | 1.23 |
+| exs_hd__xnor2_4 | sky130_fd_sc_hd__xnor2_4 | 0.68 | 0.28 | 1.97 | 1.79 | 1.32 | 1.14 | 0.01 | 0.01 | 2.38 | 2.55 (6/7) | 2.16 | 0.80 |
+| exs_hd__xor2tg_1 | sky130_fd_sc_hd__xor2_1 | 1.14 | 1.56 | 0.74 | 0.56 | 0.60 | 0.93 | 0.03 | 0.03 | 0.80 | 0.82 (5/7) | 0.60 | 1.57 |
 
 Area (µm²) and leakage (pW), ours / kit:
 
@@ -600,7 +611,7 @@ difference, not the benches alone.
 |---|--:|--:|--:|--:|--:|
 | sky130_fd_sc_hd__xnor2_1 | 0.92 | 0.88 | 1.03 | 0.92 | 0.02 |
 | sky130_fd_sc_hd__xnor2_2 | 0.91 | 0.85 | 1.07 | 0.92 | 0.01 |
-| sky130_fd_sc_hd__xnor2_4 | 0.85 | 0.82 | 0.98 | 0.91 | 0.02 |
+| sky130_fd_sc_hd__xnor2_4 | 0.84 | 0.82 | 0.98 | 0.91 | 0.02 |
 | sky130_fd_sc_hd__xor2_1 | 1.00 | 0.88 | 1.11 | 0.96 | 0.02 |
 | sky130_fd_sc_hd__xor2_2 | 0.92 | 0.84 | 1.04 | 0.93 | 0.02 |
 | sky130_fd_sc_hd__xor2_4 | 0.86 | 0.82 | 0.98 | 0.94 | 0.02 |
@@ -609,20 +620,20 @@ difference, not the benches alone.
 
 | ours | pin | ours | kit | ratio |
 |---|---|--:|--:|--:|
-| exs_hd__xor2_1 | A | 4.749 | 4.411 | 1.08 |
-| exs_hd__xor2_1 | B | 4.705 | 4.382 | 1.07 |
-| exs_hd__xor2_2 | A | 4.649 | 9.056 | 0.51 |
-| exs_hd__xor2_2 | B | 4.679 | 8.282 | 0.56 |
-| exs_hd__xor2_4 | A | 4.648 | 17.560 | 0.26 |
-| exs_hd__xor2_4 | B | 4.673 | 15.356 | 0.30 |
-| exs_hd__xnor2_1 | A | 4.694 | 4.435 | 1.06 |
-| exs_hd__xnor2_1 | B | 4.728 | 4.449 | 1.06 |
-| exs_hd__xnor2_2 | A | 4.599 | 8.746 | 0.53 |
-| exs_hd__xnor2_2 | B | 4.678 | 8.356 | 0.56 |
-| exs_hd__xnor2_4 | A | 4.573 | 16.947 | 0.27 |
-| exs_hd__xnor2_4 | B | 4.678 | 16.192 | 0.29 |
-| exs_hd__xor2tg_1 | A | 4.840 | 4.411 | 1.10 |
-| exs_hd__xor2tg_1 | B | 8.826 | 4.382 | 2.01 |
+| exs_hd__xor2_1 | A | 4.747 | 4.411 | 1.08 |
+| exs_hd__xor2_1 | B | 4.702 | 4.382 | 1.07 |
+| exs_hd__xor2_2 | A | 4.646 | 9.056 | 0.51 |
+| exs_hd__xor2_2 | B | 4.677 | 8.282 | 0.56 |
+| exs_hd__xor2_4 | A | 4.645 | 17.560 | 0.26 |
+| exs_hd__xor2_4 | B | 4.671 | 15.356 | 0.30 |
+| exs_hd__xnor2_1 | A | 4.692 | 4.435 | 1.06 |
+| exs_hd__xnor2_1 | B | 4.725 | 4.449 | 1.06 |
+| exs_hd__xnor2_2 | A | 4.597 | 8.746 | 0.53 |
+| exs_hd__xnor2_2 | B | 4.676 | 8.356 | 0.56 |
+| exs_hd__xnor2_4 | A | 4.570 | 16.947 | 0.27 |
+| exs_hd__xnor2_4 | B | 4.679 | 16.192 | 0.29 |
+| exs_hd__xor2tg_1 | A | 4.839 | 4.411 | 1.10 |
+| exs_hd__xor2tg_1 | B | 8.824 | 4.382 | 2.01 |
 
 ### Delay and transition per arc (ps)
 
@@ -631,62 +642,62 @@ Last two columns: ratio against the kit cell on our benches, at the stated point
 
 | ours | arc | edge | delay | kit | ratio | table median | table worst | transition | kit | ratio | table median | table worst | n | bench delay | bench transition |
 |---|---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| exs_hd__xor2_1 | A→X (B=0) | rise | 295.7 | 288.4 | 1.03 | 0.97 | 1.10 | 280.4 | 229.3 | 1.22 | 1.16 | 1.47 | 35 | 1.02 | 1.08 |
-| exs_hd__xor2_1 | A→X (B=0) | fall | 200.0 | 322.9 | 0.62 | 0.71 | 0.87 | 102.1 | 86.6 | 1.18 | 1.10 | 1.55 | 35 | 0.73 | 1.27 |
-| exs_hd__xor2_1 | A→X (B=1) | rise | 263.8 | 301.5 | 0.88 | 0.84 | 0.97 | 260.5 | 253.0 | 1.03 | 1.03 | 1.14 | 35 | 0.88 | 0.95 |
-| exs_hd__xor2_1 | A→X (B=1) | fall | 138.2 | 162.9 | 0.85 | 0.81 | 0.95 | 131.1 | 124.5 | 1.05 | 1.07 | 1.31 | 35 | 0.94 | 1.07 |
-| exs_hd__xor2_1 | B→X (A=0) | rise | 286.0 | 304.1 | 0.94 | 0.88 | 1.00 | 262.8 | 253.1 | 1.04 | 1.04 | 1.13 | 35 | 0.97 | 0.96 |
-| exs_hd__xor2_1 | B→X (A=0) | fall | 209.3 | 292.6 | 0.72 | 0.78 | 0.96 | 102.0 | 87.0 | 1.17 | 1.05 | 1.55 | 35 | 0.84 | 1.26 |
-| exs_hd__xor2_1 | B→X (A=1) | rise | 308.5 | 269.9 | 1.14 | 1.12 | 1.27 | 280.7 | 229.3 | 1.22 | 1.16 | 1.47 | 35 | 1.10 | 1.08 |
-| exs_hd__xor2_1 | B→X (A=1) | fall | 154.8 | 155.0 | 1.00 | 0.93 | 1.03 | 134.7 | 125.0 | 1.08 | 1.02 | 1.15 | 35 | 1.08 | 1.10 |
-| exs_hd__xor2_2 | A→X (B=0) | rise | 229.9 | 228.7 | 1.01 | 0.85 | 1.27 | 74.5 | 149.7 | 0.50 | 0.51 | 0.90 | 42 | 1.11 | 0.49 |
-| exs_hd__xor2_2 | A→X (B=0) | fall | 332.0 | 321.7 | 1.03 | 1.04 | 1.18 | 71.1 | 65.5 | 1.08 | 1.05 | 1.27 | 42 | 1.23 | 1.17 |
-| exs_hd__xor2_2 | A→X (B=1) | rise | 312.9 | 259.7 | 1.21 | 1.03 | 1.45 | 75.3 | 178.9 | 0.42 | 0.42 | 0.43 | 42 | 1.30 | 0.40 |
-| exs_hd__xor2_2 | A→X (B=1) | fall | 323.8 | 144.7 | 2.24 | 1.36 | 3.34 | 64.5 | 93.2 | 0.69 | 0.49 | 0.77 | 42 | 2.71 | 0.73 |
-| exs_hd__xor2_2 | B→X (A=0) | rise | 245.1 | 246.3 | 0.99 | 0.97 | 1.15 | 75.7 | 178.5 | 0.42 | 0.43 | 0.74 | 42 | 1.08 | 0.41 |
-| exs_hd__xor2_2 | B→X (A=0) | fall | 368.6 | 275.2 | 1.34 | 1.21 | 1.38 | 71.3 | 65.8 | 1.08 | 0.98 | 1.18 | 42 | 1.57 | 1.17 |
-| exs_hd__xor2_2 | B→X (A=1) | rise | 312.4 | 221.0 | 1.41 | 1.15 | 1.88 | 74.2 | 150.4 | 0.49 | 0.44 | 0.56 | 42 | 1.53 | 0.48 |
-| exs_hd__xor2_2 | B→X (A=1) | fall | 349.0 | 130.7 | 2.67 | 1.49 | 4.38 | 64.5 | 93.6 | 0.69 | 0.47 | 0.78 | 42 | 3.18 | 0.75 |
-| exs_hd__xor2_4 | A→X (B=0) | rise | 270.9 | 221.6 | 1.22 | 1.02 | 1.47 | 70.9 | 132.4 | 0.54 | 0.54 | 0.91 | 42 | 1.42 | 0.58 |
-| exs_hd__xor2_4 | A→X (B=0) | fall | 430.2 | 326.2 | 1.32 | 1.28 | 1.35 | 85.2 | 58.4 | 1.46 | 1.34 | 1.56 | 42 | 1.65 | 1.56 |
-| exs_hd__xor2_4 | A→X (B=1) | rise | 352.0 | 252.6 | 1.39 | 1.07 | 1.56 | 71.4 | 159.2 | 0.45 | 0.40 | 0.46 | 42 | 1.61 | 0.44 |
-| exs_hd__xor2_4 | A→X (B=1) | fall | 417.2 | 134.7 | 3.10 | 1.81 | 4.27 | 77.3 | 77.7 | 1.00 | 0.62 | 1.11 | 42 | 3.79 | 1.02 |
-| exs_hd__xor2_4 | B→X (A=0) | rise | 283.1 | 242.9 | 1.17 | 1.16 | 1.28 | 71.8 | 158.6 | 0.45 | 0.45 | 0.78 | 42 | 1.37 | 0.47 |
-| exs_hd__xor2_4 | B→X (A=0) | fall | 466.7 | 277.8 | 1.68 | 1.39 | 1.75 | 85.2 | 58.1 | 1.47 | 1.16 | 1.58 | 42 | 2.04 | 1.56 |
-| exs_hd__xor2_4 | B→X (A=1) | rise | 351.9 | 210.3 | 1.67 | 1.29 | 2.03 | 70.5 | 133.1 | 0.53 | 0.40 | 0.59 | 42 | 1.92 | 0.53 |
-| exs_hd__xor2_4 | B→X (A=1) | fall | 442.7 | 118.4 | 3.74 | 1.98 | 5.65 | 77.3 | 78.2 | 0.99 | 0.53 | 1.13 | 42 | 4.45 | 1.06 |
-| exs_hd__xnor2_1 | A→Y (B=0) | rise | 254.8 | 308.6 | 0.83 | 0.86 | 0.95 | 284.2 | 266.0 | 1.07 | 1.13 | 1.34 | 35 | 0.92 | 1.11 |
-| exs_hd__xnor2_1 | A→Y (B=0) | fall | 139.2 | 172.6 | 0.81 | 0.77 | 0.85 | 117.6 | 124.9 | 0.94 | 0.96 | 1.17 | 35 | 0.92 | 1.03 |
-| exs_hd__xnor2_1 | A→Y (B=1) | rise | 251.4 | 235.0 | 1.07 | 0.88 | 1.53 | 224.7 | 107.5 | 2.09 | 2.04 | 2.10 | 35 | 1.16 | 1.88 |
-| exs_hd__xnor2_1 | A→Y (B=1) | fall | 219.4 | 252.6 | 0.87 | 0.86 | 0.88 | 125.6 | 109.6 | 1.15 | 1.08 | 1.45 | 35 | 0.98 | 1.24 |
-| exs_hd__xnor2_1 | B→Y (A=0) | rise | 292.4 | 279.1 | 1.05 | 0.97 | 1.14 | 288.7 | 266.1 | 1.09 | 1.03 | 1.26 | 35 | 1.14 | 1.13 |
-| exs_hd__xnor2_1 | B→Y (A=0) | fall | 154.1 | 154.1 | 1.00 | 0.95 | 1.20 | 126.7 | 107.7 | 1.18 | 1.12 | 1.70 | 35 | 1.17 | 1.26 |
-| exs_hd__xnor2_1 | B→Y (A=1) | rise | 276.8 | 227.4 | 1.22 | 1.04 | 1.64 | 224.7 | 107.7 | 2.09 | 2.03 | 2.10 | 35 | 1.31 | 1.88 |
-| exs_hd__xnor2_1 | B→Y (A=1) | fall | 219.5 | 241.8 | 0.91 | 0.90 | 0.96 | 120.3 | 126.6 | 0.95 | 0.97 | 1.11 | 35 | 0.96 | 1.03 |
-| exs_hd__xnor2_2 | A→Y (B=0) | rise | 297.2 | 261.3 | 1.14 | 0.97 | 1.36 | 75.4 | 195.2 | 0.39 | 0.38 | 0.41 | 42 | 1.23 | 0.37 |
-| exs_hd__xnor2_2 | A→Y (B=0) | fall | 383.3 | 152.3 | 2.52 | 1.52 | 3.86 | 74.6 | 98.5 | 0.76 | 0.53 | 0.90 | 42 | 2.95 | 0.82 |
-| exs_hd__xnor2_2 | A→Y (B=1) | rise | 241.8 | 218.4 | 1.11 | 1.08 | 1.14 | 79.3 | 74.2 | 1.07 | 1.04 | 1.10 | 42 | 1.24 | 0.99 |
-| exs_hd__xnor2_2 | A→Y (B=1) | fall | 361.6 | 250.5 | 1.44 | 1.13 | 1.66 | 74.0 | 83.0 | 0.89 | 0.90 | 1.15 | 42 | 1.66 | 0.99 |
-| exs_hd__xnor2_2 | B→Y (A=0) | rise | 316.1 | 218.7 | 1.45 | 1.15 | 1.89 | 75.4 | 194.8 | 0.39 | 0.38 | 0.41 | 42 | 1.51 | 0.37 |
-| exs_hd__xnor2_2 | B→Y (A=0) | fall | 389.3 | 132.1 | 2.95 | 1.66 | 5.18 | 73.7 | 79.3 | 0.93 | 0.56 | 1.39 | 42 | 3.52 | 0.98 |
-| exs_hd__xnor2_2 | B→Y (A=1) | rise | 254.7 | 206.8 | 1.23 | 1.09 | 1.28 | 79.9 | 74.3 | 1.08 | 1.01 | 1.11 | 42 | 1.37 | 0.99 |
-| exs_hd__xnor2_2 | B→Y (A=1) | fall | 394.6 | 249.1 | 1.58 | 1.32 | 1.79 | 74.8 | 102.1 | 0.73 | 0.75 | 0.95 | 42 | 1.87 | 0.82 |
+| exs_hd__xor2_1 | A→X (B=0) | rise | 294.8 | 288.4 | 1.02 | 0.97 | 1.10 | 280.6 | 229.3 | 1.22 | 1.16 | 1.47 | 35 | 1.02 | 1.08 |
+| exs_hd__xor2_1 | A→X (B=0) | fall | 199.6 | 322.9 | 0.62 | 0.71 | 0.87 | 102.1 | 86.6 | 1.18 | 1.10 | 1.55 | 35 | 0.73 | 1.27 |
+| exs_hd__xor2_1 | A→X (B=1) | rise | 263.0 | 301.5 | 0.87 | 0.84 | 0.97 | 260.6 | 253.0 | 1.03 | 1.03 | 1.14 | 35 | 0.88 | 0.95 |
+| exs_hd__xor2_1 | A→X (B=1) | fall | 138.0 | 162.9 | 0.85 | 0.81 | 0.95 | 130.9 | 124.5 | 1.05 | 1.07 | 1.31 | 35 | 0.94 | 1.07 |
+| exs_hd__xor2_1 | B→X (A=0) | rise | 285.6 | 304.1 | 0.94 | 0.88 | 1.00 | 263.0 | 253.1 | 1.04 | 1.05 | 1.13 | 35 | 0.97 | 0.96 |
+| exs_hd__xor2_1 | B→X (A=0) | fall | 208.8 | 292.6 | 0.71 | 0.78 | 0.96 | 102.2 | 87.0 | 1.17 | 1.06 | 1.55 | 35 | 0.83 | 1.26 |
+| exs_hd__xor2_1 | B→X (A=1) | rise | 308.0 | 269.9 | 1.14 | 1.12 | 1.27 | 280.8 | 229.3 | 1.22 | 1.16 | 1.47 | 35 | 1.10 | 1.08 |
+| exs_hd__xor2_1 | B→X (A=1) | fall | 154.4 | 155.0 | 1.00 | 0.93 | 1.03 | 134.6 | 125.0 | 1.08 | 1.02 | 1.15 | 35 | 1.08 | 1.09 |
+| exs_hd__xor2_2 | A→X (B=0) | rise | 229.8 | 228.7 | 1.00 | 0.85 | 1.27 | 74.6 | 149.7 | 0.50 | 0.51 | 0.90 | 42 | 1.11 | 0.49 |
+| exs_hd__xor2_2 | A→X (B=0) | fall | 331.8 | 321.7 | 1.03 | 1.04 | 1.18 | 71.2 | 65.5 | 1.09 | 1.06 | 1.27 | 42 | 1.23 | 1.17 |
+| exs_hd__xor2_2 | A→X (B=1) | rise | 312.9 | 259.7 | 1.21 | 1.03 | 1.45 | 75.4 | 178.9 | 0.42 | 0.42 | 0.43 | 42 | 1.30 | 0.40 |
+| exs_hd__xor2_2 | A→X (B=1) | fall | 323.6 | 144.7 | 2.24 | 1.36 | 3.34 | 64.7 | 93.2 | 0.69 | 0.49 | 0.76 | 42 | 2.71 | 0.73 |
+| exs_hd__xor2_2 | B→X (A=0) | rise | 245.1 | 246.3 | 1.00 | 0.97 | 1.15 | 75.7 | 178.5 | 0.42 | 0.43 | 0.74 | 42 | 1.08 | 0.41 |
+| exs_hd__xor2_2 | B→X (A=0) | fall | 368.4 | 275.2 | 1.34 | 1.21 | 1.38 | 71.4 | 65.8 | 1.09 | 0.98 | 1.17 | 42 | 1.57 | 1.17 |
+| exs_hd__xor2_2 | B→X (A=1) | rise | 312.4 | 221.0 | 1.41 | 1.15 | 1.88 | 74.3 | 150.4 | 0.49 | 0.44 | 0.56 | 42 | 1.53 | 0.48 |
+| exs_hd__xor2_2 | B→X (A=1) | fall | 348.8 | 130.7 | 2.67 | 1.49 | 4.38 | 64.6 | 93.6 | 0.69 | 0.47 | 0.78 | 42 | 3.18 | 0.75 |
+| exs_hd__xor2_4 | A→X (B=0) | rise | 270.8 | 221.6 | 1.22 | 1.02 | 1.48 | 71.0 | 132.4 | 0.54 | 0.54 | 0.91 | 42 | 1.42 | 0.58 |
+| exs_hd__xor2_4 | A→X (B=0) | fall | 429.9 | 326.2 | 1.32 | 1.28 | 1.35 | 85.3 | 58.4 | 1.46 | 1.35 | 1.56 | 42 | 1.65 | 1.56 |
+| exs_hd__xor2_4 | A→X (B=1) | rise | 352.0 | 252.6 | 1.39 | 1.07 | 1.56 | 71.5 | 159.2 | 0.45 | 0.40 | 0.46 | 42 | 1.61 | 0.44 |
+| exs_hd__xor2_4 | A→X (B=1) | fall | 416.9 | 134.7 | 3.10 | 1.81 | 4.27 | 77.5 | 77.7 | 1.00 | 0.62 | 1.11 | 42 | 3.80 | 1.02 |
+| exs_hd__xor2_4 | B→X (A=0) | rise | 283.1 | 242.9 | 1.17 | 1.16 | 1.28 | 71.9 | 158.6 | 0.45 | 0.45 | 0.78 | 42 | 1.37 | 0.47 |
+| exs_hd__xor2_4 | B→X (A=0) | fall | 466.5 | 277.8 | 1.68 | 1.39 | 1.74 | 85.3 | 58.1 | 1.47 | 1.16 | 1.58 | 42 | 2.04 | 1.56 |
+| exs_hd__xor2_4 | B→X (A=1) | rise | 352.0 | 210.3 | 1.67 | 1.29 | 2.03 | 70.6 | 133.1 | 0.53 | 0.40 | 0.59 | 42 | 1.92 | 0.53 |
+| exs_hd__xor2_4 | B→X (A=1) | fall | 442.4 | 118.4 | 3.74 | 1.98 | 5.65 | 77.4 | 78.2 | 0.99 | 0.53 | 1.13 | 42 | 4.46 | 1.06 |
+| exs_hd__xnor2_1 | A→Y (B=0) | rise | 254.3 | 308.6 | 0.82 | 0.86 | 0.95 | 284.3 | 266.0 | 1.07 | 1.13 | 1.34 | 35 | 0.92 | 1.11 |
+| exs_hd__xnor2_1 | A→Y (B=0) | fall | 139.0 | 172.6 | 0.81 | 0.77 | 0.85 | 117.6 | 124.9 | 0.94 | 0.96 | 1.17 | 35 | 0.92 | 1.02 |
+| exs_hd__xnor2_1 | A→Y (B=1) | rise | 250.8 | 235.0 | 1.07 | 0.88 | 1.54 | 224.9 | 107.5 | 2.09 | 2.04 | 2.10 | 35 | 1.16 | 1.88 |
+| exs_hd__xnor2_1 | A→Y (B=1) | fall | 218.8 | 252.6 | 0.87 | 0.86 | 0.88 | 125.7 | 109.6 | 1.15 | 1.08 | 1.45 | 35 | 0.98 | 1.24 |
+| exs_hd__xnor2_1 | B→Y (A=0) | rise | 292.0 | 279.1 | 1.05 | 0.97 | 1.14 | 288.9 | 266.1 | 1.09 | 1.03 | 1.26 | 35 | 1.14 | 1.13 |
+| exs_hd__xnor2_1 | B→Y (A=0) | fall | 153.4 | 154.1 | 1.00 | 0.95 | 1.20 | 126.8 | 107.7 | 1.18 | 1.13 | 1.71 | 35 | 1.17 | 1.26 |
+| exs_hd__xnor2_1 | B→Y (A=1) | rise | 276.5 | 227.4 | 1.22 | 1.04 | 1.64 | 224.8 | 107.7 | 2.09 | 2.03 | 2.10 | 35 | 1.31 | 1.88 |
+| exs_hd__xnor2_1 | B→Y (A=1) | fall | 219.1 | 241.8 | 0.91 | 0.90 | 0.96 | 120.4 | 126.6 | 0.95 | 0.97 | 1.12 | 35 | 0.96 | 1.03 |
+| exs_hd__xnor2_2 | A→Y (B=0) | rise | 297.3 | 261.3 | 1.14 | 0.97 | 1.36 | 75.5 | 195.2 | 0.39 | 0.38 | 0.41 | 42 | 1.23 | 0.37 |
+| exs_hd__xnor2_2 | A→Y (B=0) | fall | 383.0 | 152.3 | 2.51 | 1.52 | 3.86 | 74.8 | 98.5 | 0.76 | 0.53 | 0.90 | 42 | 2.95 | 0.82 |
+| exs_hd__xnor2_2 | A→Y (B=1) | rise | 241.7 | 218.4 | 1.11 | 1.08 | 1.14 | 79.5 | 74.2 | 1.07 | 1.04 | 1.10 | 42 | 1.24 | 0.99 |
+| exs_hd__xnor2_2 | A→Y (B=1) | fall | 361.6 | 250.5 | 1.44 | 1.13 | 1.66 | 74.1 | 83.0 | 0.89 | 0.91 | 1.15 | 42 | 1.67 | 0.99 |
+| exs_hd__xnor2_2 | B→Y (A=0) | rise | 315.9 | 218.7 | 1.44 | 1.15 | 1.89 | 75.6 | 194.8 | 0.39 | 0.38 | 0.41 | 42 | 1.51 | 0.37 |
+| exs_hd__xnor2_2 | B→Y (A=0) | fall | 389.1 | 132.1 | 2.95 | 1.66 | 5.18 | 73.8 | 79.3 | 0.93 | 0.56 | 1.39 | 42 | 3.52 | 0.98 |
+| exs_hd__xnor2_2 | B→Y (A=1) | rise | 254.8 | 206.8 | 1.23 | 1.09 | 1.29 | 80.0 | 74.3 | 1.08 | 1.01 | 1.11 | 42 | 1.37 | 1.00 |
+| exs_hd__xnor2_2 | B→Y (A=1) | fall | 394.4 | 249.1 | 1.58 | 1.32 | 1.79 | 75.0 | 102.1 | 0.73 | 0.75 | 0.95 | 42 | 1.87 | 0.82 |
 | exs_hd__xnor2_4 | A→Y (B=0) | rise | 332.3 | 248.8 | 1.34 | 1.07 | 1.48 | 70.6 | 167.4 | 0.42 | 0.37 | 0.43 | 42 | 1.61 | 0.43 |
-| exs_hd__xnor2_4 | A→Y (B=0) | fall | 477.6 | 140.6 | 3.40 | 2.03 | 4.90 | 87.4 | 81.1 | 1.08 | 0.63 | 1.24 | 42 | 4.11 | 1.14 |
-| exs_hd__xnor2_4 | A→Y (B=1) | rise | 277.0 | 210.7 | 1.31 | 1.25 | 1.37 | 74.5 | 62.0 | 1.20 | 1.12 | 1.28 | 42 | 1.56 | 1.23 |
-| exs_hd__xnor2_4 | A→Y (B=1) | fall | 458.8 | 242.5 | 1.89 | 1.39 | 2.17 | 86.7 | 64.5 | 1.34 | 1.13 | 1.65 | 42 | 2.30 | 1.53 |
-| exs_hd__xnor2_4 | B→Y (A=0) | rise | 351.7 | 207.1 | 1.70 | 1.18 | 1.99 | 70.6 | 167.0 | 0.42 | 0.37 | 0.43 | 42 | 2.01 | 0.44 |
-| exs_hd__xnor2_4 | B→Y (A=0) | fall | 485.0 | 119.1 | 4.07 | 2.35 | 6.47 | 86.5 | 59.0 | 1.47 | 0.70 | 2.05 | 42 | 4.99 | 1.49 |
-| exs_hd__xnor2_4 | B→Y (A=1) | rise | 290.0 | 200.0 | 1.45 | 1.25 | 1.52 | 75.0 | 62.0 | 1.21 | 1.04 | 1.29 | 42 | 1.71 | 1.23 |
-| exs_hd__xnor2_4 | B→Y (A=1) | fall | 490.7 | 232.9 | 2.11 | 1.55 | 2.42 | 87.5 | 84.6 | 1.03 | 0.99 | 1.22 | 42 | 2.58 | 1.19 |
-| exs_hd__xor2tg_1 | A→X (B=0) | rise | 183.6 | 288.4 | 0.64 | 0.63 | 0.75 | 249.8 | 229.3 | 1.09 | 1.12 | 1.38 | 35 | 0.63 | 0.96 |
-| exs_hd__xor2tg_1 | A→X (B=0) | fall | 153.3 | 322.9 | 0.47 | 0.57 | 0.73 | 79.9 | 86.6 | 0.92 | 0.96 | 1.17 | 35 | 0.56 | 0.99 |
-| exs_hd__xor2tg_1 | A→X (B=1) | rise | 136.0 | 301.5 | 0.45 | 0.53 | 0.68 | 116.2 | 253.0 | 0.46 | 0.49 | 0.97 | 35 | 0.45 | 0.42 |
-| exs_hd__xor2tg_1 | A→X (B=1) | fall | 116.7 | 162.9 | 0.72 | 0.64 | 0.83 | 111.3 | 124.5 | 0.89 | 1.03 | 1.22 | 35 | 0.79 | 0.91 |
-| exs_hd__xor2tg_1 | B→X (A=0) | rise | 75.9 | 304.1 | 0.25 | 0.28 | 0.66 | 167.5 | 253.1 | 0.66 | 1.04 | 31.47 | 35 | 0.26 | 0.61 |
-| exs_hd__xor2tg_1 | B→X (A=0) | fall | 73.7 | 292.6 | 0.25 | 0.26 | 0.63 | 100.3 | 87.0 | 1.15 | 2.60 | 36.27 | 35 | 0.29 | 1.24 |
-| exs_hd__xor2tg_1 | B→X (A=1) | rise | 240.7 | 269.9 | 0.89 | 0.97 | 1.36 | 272.2 | 229.3 | 1.19 | 1.26 | 1.71 | 35 | 0.86 | 1.05 |
-| exs_hd__xor2tg_1 | B→X (A=1) | fall | 151.1 | 155.0 | 0.98 | 0.91 | 1.08 | 117.7 | 125.0 | 0.94 | 0.97 | 1.14 | 35 | 1.06 | 0.96 |
+| exs_hd__xnor2_4 | A→Y (B=0) | fall | 477.2 | 140.6 | 3.39 | 2.03 | 4.90 | 87.5 | 81.1 | 1.08 | 0.63 | 1.24 | 42 | 4.11 | 1.14 |
+| exs_hd__xnor2_4 | A→Y (B=1) | rise | 276.9 | 210.7 | 1.31 | 1.25 | 1.37 | 74.6 | 62.0 | 1.20 | 1.13 | 1.28 | 42 | 1.55 | 1.23 |
+| exs_hd__xnor2_4 | A→Y (B=1) | fall | 458.9 | 242.5 | 1.89 | 1.39 | 2.17 | 86.9 | 64.5 | 1.35 | 1.13 | 1.65 | 42 | 2.31 | 1.54 |
+| exs_hd__xnor2_4 | B→Y (A=0) | rise | 351.6 | 207.1 | 1.70 | 1.18 | 1.98 | 70.6 | 167.0 | 0.42 | 0.37 | 0.43 | 42 | 2.01 | 0.44 |
+| exs_hd__xnor2_4 | B→Y (A=0) | fall | 484.8 | 119.1 | 4.07 | 2.35 | 6.47 | 86.6 | 59.0 | 1.47 | 0.70 | 2.05 | 42 | 5.00 | 1.49 |
+| exs_hd__xnor2_4 | B→Y (A=1) | rise | 290.1 | 200.0 | 1.45 | 1.25 | 1.52 | 75.1 | 62.0 | 1.21 | 1.05 | 1.29 | 42 | 1.71 | 1.23 |
+| exs_hd__xnor2_4 | B→Y (A=1) | fall | 490.5 | 232.9 | 2.11 | 1.55 | 2.42 | 87.6 | 84.6 | 1.04 | 1.00 | 1.22 | 42 | 2.58 | 1.19 |
+| exs_hd__xor2tg_1 | A→X (B=0) | rise | 183.4 | 288.4 | 0.64 | 0.63 | 0.75 | 249.6 | 229.3 | 1.09 | 1.12 | 1.38 | 35 | 0.63 | 0.96 |
+| exs_hd__xor2tg_1 | A→X (B=0) | fall | 153.2 | 322.9 | 0.47 | 0.57 | 0.73 | 80.0 | 86.6 | 0.92 | 0.96 | 1.17 | 35 | 0.56 | 0.99 |
+| exs_hd__xor2tg_1 | A→X (B=1) | rise | 135.8 | 301.5 | 0.45 | 0.53 | 0.68 | 116.2 | 253.0 | 0.46 | 0.49 | 0.97 | 35 | 0.45 | 0.42 |
+| exs_hd__xor2tg_1 | A→X (B=1) | fall | 116.5 | 162.9 | 0.72 | 0.64 | 0.83 | 111.3 | 124.5 | 0.89 | 1.03 | 1.22 | 35 | 0.79 | 0.91 |
+| exs_hd__xor2tg_1 | B→X (A=0) | rise | 75.7 | 304.1 | 0.25 | 0.28 | 0.66 | 167.3 | 253.1 | 0.66 | 1.04 | 31.47 | 35 | 0.26 | 0.61 |
+| exs_hd__xor2tg_1 | B→X (A=0) | fall | 73.6 | 292.6 | 0.25 | 0.26 | 0.63 | 100.5 | 87.0 | 1.16 | 2.60 | 36.27 | 35 | 0.29 | 1.24 |
+| exs_hd__xor2tg_1 | B→X (A=1) | rise | 240.4 | 269.9 | 0.89 | 0.97 | 1.36 | 272.2 | 229.3 | 1.19 | 1.26 | 1.71 | 35 | 0.86 | 1.05 |
+| exs_hd__xor2tg_1 | B→X (A=1) | fall | 151.0 | 155.0 | 0.97 | 0.91 | 1.08 | 117.8 | 125.0 | 0.94 | 0.97 | 1.14 | 35 | 1.06 | 0.96 |
 
 ### Internal energy per arc (fJ)
 
@@ -695,61 +706,61 @@ Last two columns: the kit cell on our benches, and ours − that.
 
 | ours | arc | edge | ours | kit | kit group | ours − kit | table median | kit on our benches | ours − that |
 |---|---|---|--:|--:|---|--:|--:|--:|--:|
-| exs_hd__xor2_1 | A→X (B=0) | rise | 13.99 | 21.55 | per pin | -7.56 | -7.32 | 12.02 | +1.97 |
-| exs_hd__xor2_1 | A→X (B=0) | fall | 7.37 | -7.60 | per pin | +14.97 | +15.11 | 11.07 | -3.70 |
-| exs_hd__xor2_1 | A→X (B=1) | rise | 29.15 | 21.55 | per pin | +7.61 | +7.94 | 25.87 | +3.29 |
-| exs_hd__xor2_1 | A→X (B=1) | fall | -9.64 | -7.60 | per pin | -2.04 | -1.89 | -9.48 | -0.16 |
-| exs_hd__xor2_1 | B→X (A=0) | rise | 11.59 | 18.87 | per pin | -7.28 | -7.12 | 13.74 | -2.14 |
-| exs_hd__xor2_1 | B→X (A=0) | fall | 8.37 | -6.30 | per pin | +14.67 | +14.77 | 8.28 | +0.10 |
-| exs_hd__xor2_1 | B→X (A=1) | rise | 33.79 | 18.87 | per pin | +14.92 | +15.32 | 20.55 | +13.24 |
-| exs_hd__xor2_1 | B→X (A=1) | fall | -9.57 | -6.30 | per pin | -3.27 | -3.06 | -7.86 | -1.71 |
-| exs_hd__xor2_2 | A→X (B=0) | rise | 14.99 | 35.03 | per pin | -20.04 | -19.38 | 12.54 | +2.45 |
-| exs_hd__xor2_2 | A→X (B=0) | fall | 20.74 | -10.13 | per pin | +30.87 | +31.36 | 28.59 | -7.86 |
-| exs_hd__xor2_2 | A→X (B=1) | rise | 28.30 | 35.03 | per pin | -6.73 | -6.07 | 43.25 | -14.95 |
-| exs_hd__xor2_2 | A→X (B=1) | fall | 8.85 | -10.13 | per pin | +18.98 | +19.26 | -12.59 | +21.44 |
-| exs_hd__xor2_2 | B→X (A=0) | rise | 17.93 | 29.07 | per pin | -11.13 | -10.50 | 17.37 | +0.57 |
-| exs_hd__xor2_2 | B→X (A=0) | fall | 24.79 | -7.23 | per pin | +32.01 | +32.65 | 21.99 | +2.80 |
-| exs_hd__xor2_2 | B→X (A=1) | rise | 31.89 | 29.07 | per pin | +2.82 | +3.53 | 30.10 | +1.79 |
-| exs_hd__xor2_2 | B→X (A=1) | fall | 10.40 | -7.23 | per pin | +17.62 | +17.93 | -9.60 | +20.00 |
-| exs_hd__xor2_4 | A→X (B=0) | rise | 25.06 | 64.25 | per pin | -39.19 | -38.16 | 22.01 | +3.05 |
-| exs_hd__xor2_4 | A→X (B=0) | fall | 28.43 | -14.72 | per pin | +43.15 | +44.10 | 62.53 | -34.10 |
-| exs_hd__xor2_4 | A→X (B=1) | rise | 38.49 | 64.25 | per pin | -25.77 | -24.86 | 79.89 | -41.41 |
-| exs_hd__xor2_4 | A→X (B=1) | fall | 16.47 | -14.72 | per pin | +31.19 | +32.11 | -19.03 | +35.50 |
-| exs_hd__xor2_4 | B→X (A=0) | rise | 28.09 | 49.16 | per pin | -21.07 | -20.14 | 31.96 | -3.88 |
-| exs_hd__xor2_4 | B→X (A=0) | fall | 32.41 | -8.54 | per pin | +40.95 | +41.89 | 49.94 | -17.52 |
-| exs_hd__xor2_4 | B→X (A=1) | rise | 42.14 | 49.16 | per pin | -7.02 | -5.88 | 54.72 | -12.58 |
-| exs_hd__xor2_4 | B→X (A=1) | fall | 17.98 | -8.54 | per pin | +26.52 | +27.24 | -12.54 | +30.52 |
-| exs_hd__xnor2_1 | A→Y (B=0) | rise | 25.20 | 9.26 | per pin | +15.94 | +16.23 | 21.28 | +3.92 |
-| exs_hd__xnor2_1 | A→Y (B=0) | fall | -7.61 | 11.57 | per pin | -19.18 | -18.92 | -8.18 | +0.57 |
-| exs_hd__xnor2_1 | A→Y (B=1) | rise | 13.03 | 9.26 | per pin | +3.77 | +3.85 | 10.62 | +2.40 |
-| exs_hd__xnor2_1 | A→Y (B=1) | fall | 5.56 | 11.57 | per pin | -6.00 | -5.51 | 11.64 | -6.08 |
-| exs_hd__xnor2_1 | B→Y (A=0) | rise | 29.37 | 10.55 | per pin | +18.82 | +19.14 | 18.71 | +10.66 |
-| exs_hd__xnor2_1 | B→Y (A=0) | fall | -4.67 | 9.86 | per pin | -14.53 | -14.07 | -7.30 | +2.63 |
-| exs_hd__xnor2_1 | B→Y (A=1) | rise | 14.62 | 10.55 | per pin | +4.06 | +4.25 | 12.21 | +2.41 |
-| exs_hd__xnor2_1 | B→Y (A=1) | fall | 9.18 | 9.86 | per pin | -0.68 | -0.18 | 7.23 | +1.96 |
-| exs_hd__xnor2_2 | A→Y (B=0) | rise | 31.55 | 13.12 | per pin | +18.43 | +19.29 | 36.64 | -5.09 |
-| exs_hd__xnor2_2 | A→Y (B=0) | fall | 10.27 | 28.21 | per pin | -17.94 | -17.67 | -10.09 | +20.35 |
-| exs_hd__xnor2_2 | A→Y (B=1) | rise | 14.21 | 13.12 | per pin | +1.09 | +1.88 | 14.78 | -0.57 |
-| exs_hd__xnor2_2 | A→Y (B=1) | fall | 26.71 | 28.21 | per pin | -1.50 | -1.14 | 31.40 | -4.68 |
-| exs_hd__xnor2_2 | B→Y (A=0) | rise | 33.69 | 15.71 | per pin | +17.98 | +18.91 | 29.98 | +3.71 |
-| exs_hd__xnor2_2 | B→Y (A=0) | fall | 8.96 | 26.15 | per pin | -17.18 | -15.38 | -7.04 | +16.00 |
-| exs_hd__xnor2_2 | B→Y (A=1) | rise | 14.17 | 15.71 | per pin | -1.53 | -0.64 | 17.84 | -3.67 |
-| exs_hd__xnor2_2 | B→Y (A=1) | fall | 31.38 | 26.15 | per pin | +5.24 | +7.43 | 19.92 | +11.47 |
-| exs_hd__xnor2_4 | A→Y (B=0) | rise | 41.90 | 16.40 | per pin | +25.51 | +27.17 | 64.22 | -22.32 |
-| exs_hd__xnor2_4 | A→Y (B=0) | fall | 17.66 | 62.88 | per pin | -45.22 | -44.51 | -13.67 | +31.33 |
-| exs_hd__xnor2_4 | A→Y (B=1) | rise | 24.45 | 16.40 | per pin | +8.05 | +9.62 | 21.02 | +3.43 |
-| exs_hd__xnor2_4 | A→Y (B=1) | fall | 34.37 | 62.88 | per pin | -28.51 | -27.81 | 66.34 | -31.97 |
-| exs_hd__xnor2_4 | B→Y (A=0) | rise | 44.05 | 21.14 | per pin | +22.91 | +23.96 | 51.96 | -7.91 |
-| exs_hd__xnor2_4 | B→Y (A=0) | fall | 16.44 | -12.32 | per pin | +28.75 | +29.27 | -8.42 | +24.85 |
-| exs_hd__xnor2_4 | B→Y (A=1) | rise | 24.42 | 21.14 | per pin | +3.28 | +4.87 | 27.22 | -2.80 |
-| exs_hd__xnor2_4 | B→Y (A=1) | fall | 38.88 | -12.32 | per pin | +51.20 | +51.90 | 46.24 | -7.35 |
-| exs_hd__xor2tg_1 | A→X (B=0) | rise | 15.42 | 21.55 | per pin | -6.12 | -5.65 | 12.02 | +3.40 |
+| exs_hd__xor2_1 | A→X (B=0) | rise | 14.00 | 21.55 | per pin | -7.54 | -7.33 | 12.03 | +1.98 |
+| exs_hd__xor2_1 | A→X (B=0) | fall | 7.37 | -7.60 | per pin | +14.98 | +15.11 | 11.07 | -3.70 |
+| exs_hd__xor2_1 | A→X (B=1) | rise | 29.16 | 21.55 | per pin | +7.61 | +7.94 | 25.87 | +3.29 |
+| exs_hd__xor2_1 | A→X (B=1) | fall | -9.61 | -7.60 | per pin | -2.01 | -1.89 | -9.47 | -0.14 |
+| exs_hd__xor2_1 | B→X (A=0) | rise | 11.61 | 18.87 | per pin | -7.26 | -7.13 | 13.75 | -2.14 |
+| exs_hd__xor2_1 | B→X (A=0) | fall | 8.38 | -6.30 | per pin | +14.68 | +14.77 | 8.28 | +0.10 |
+| exs_hd__xor2_1 | B→X (A=1) | rise | 33.79 | 18.87 | per pin | +14.92 | +15.31 | 20.56 | +13.23 |
+| exs_hd__xor2_1 | B→X (A=1) | fall | -9.55 | -6.30 | per pin | -3.26 | -3.05 | -7.86 | -1.69 |
+| exs_hd__xor2_2 | A→X (B=0) | rise | 15.00 | 35.03 | per pin | -20.03 | -19.37 | 12.56 | +2.44 |
+| exs_hd__xor2_2 | A→X (B=0) | fall | 20.75 | -10.13 | per pin | +30.88 | +31.38 | 28.61 | -7.86 |
+| exs_hd__xor2_2 | A→X (B=1) | rise | 28.31 | 35.03 | per pin | -6.72 | -6.06 | 43.26 | -14.95 |
+| exs_hd__xor2_2 | A→X (B=1) | fall | 8.86 | -10.13 | per pin | +18.99 | +19.28 | -12.59 | +21.45 |
+| exs_hd__xor2_2 | B→X (A=0) | rise | 17.94 | 29.07 | per pin | -11.13 | -10.49 | 17.38 | +0.56 |
+| exs_hd__xor2_2 | B→X (A=0) | fall | 24.79 | -7.23 | per pin | +32.02 | +32.67 | 22.00 | +2.79 |
+| exs_hd__xor2_2 | B→X (A=1) | rise | 31.89 | 29.07 | per pin | +2.83 | +3.53 | 30.10 | +1.79 |
+| exs_hd__xor2_2 | B→X (A=1) | fall | 10.41 | -7.23 | per pin | +17.64 | +17.93 | -9.60 | +20.01 |
+| exs_hd__xor2_4 | A→X (B=0) | rise | 25.08 | 64.25 | per pin | -39.18 | -38.16 | 22.06 | +3.02 |
+| exs_hd__xor2_4 | A→X (B=0) | fall | 28.44 | -14.72 | per pin | +43.16 | +44.12 | 62.54 | -34.10 |
+| exs_hd__xor2_4 | A→X (B=1) | rise | 38.50 | 64.25 | per pin | -25.76 | -24.85 | 79.90 | -41.40 |
+| exs_hd__xor2_4 | A→X (B=1) | fall | 16.49 | -14.72 | per pin | +31.21 | +32.13 | -19.02 | +35.51 |
+| exs_hd__xor2_4 | B→X (A=0) | rise | 28.11 | 49.16 | per pin | -21.05 | -20.13 | 32.01 | -3.90 |
+| exs_hd__xor2_4 | B→X (A=0) | fall | 32.42 | -8.54 | per pin | +40.96 | +41.91 | 49.96 | -17.53 |
+| exs_hd__xor2_4 | B→X (A=1) | rise | 42.16 | 49.16 | per pin | -7.00 | -5.88 | 54.72 | -12.56 |
+| exs_hd__xor2_4 | B→X (A=1) | fall | 18.00 | -8.54 | per pin | +26.54 | +27.25 | -12.52 | +30.52 |
+| exs_hd__xnor2_1 | A→Y (B=0) | rise | 25.21 | 9.26 | per pin | +15.95 | +16.20 | 21.29 | +3.92 |
+| exs_hd__xnor2_1 | A→Y (B=0) | fall | -7.59 | 11.57 | per pin | -19.16 | -18.91 | -8.19 | +0.60 |
+| exs_hd__xnor2_1 | A→Y (B=1) | rise | 13.04 | 9.26 | per pin | +3.78 | +3.87 | 10.63 | +2.41 |
+| exs_hd__xnor2_1 | A→Y (B=1) | fall | 5.56 | 11.57 | per pin | -6.01 | -5.51 | 11.64 | -6.09 |
+| exs_hd__xnor2_1 | B→Y (A=0) | rise | 29.39 | 10.55 | per pin | +18.84 | +19.14 | 18.71 | +10.68 |
+| exs_hd__xnor2_1 | B→Y (A=0) | fall | -4.65 | 9.86 | per pin | -14.51 | -14.07 | -7.30 | +2.65 |
+| exs_hd__xnor2_1 | B→Y (A=1) | rise | 14.65 | 10.55 | per pin | +4.10 | +4.24 | 12.22 | +2.44 |
+| exs_hd__xnor2_1 | B→Y (A=1) | fall | 9.19 | 9.86 | per pin | -0.67 | -0.16 | 7.23 | +1.96 |
+| exs_hd__xnor2_2 | A→Y (B=0) | rise | 31.56 | 13.12 | per pin | +18.44 | +19.30 | 36.65 | -5.09 |
+| exs_hd__xnor2_2 | A→Y (B=0) | fall | 10.27 | 28.21 | per pin | -17.94 | -17.66 | -10.08 | +20.35 |
+| exs_hd__xnor2_2 | A→Y (B=1) | rise | 14.22 | 13.12 | per pin | +1.11 | +1.88 | 14.79 | -0.57 |
+| exs_hd__xnor2_2 | A→Y (B=1) | fall | 26.72 | 28.21 | per pin | -1.48 | -1.13 | 31.42 | -4.70 |
+| exs_hd__xnor2_2 | B→Y (A=0) | rise | 33.70 | 15.71 | per pin | +17.99 | +18.92 | 29.98 | +3.71 |
+| exs_hd__xnor2_2 | B→Y (A=0) | fall | 8.98 | 26.15 | per pin | -17.17 | -15.37 | -7.03 | +16.00 |
+| exs_hd__xnor2_2 | B→Y (A=1) | rise | 14.18 | 15.71 | per pin | -1.52 | -0.64 | 17.85 | -3.67 |
+| exs_hd__xnor2_2 | B→Y (A=1) | fall | 31.39 | 26.15 | per pin | +5.25 | +7.43 | 19.92 | +11.47 |
+| exs_hd__xnor2_4 | A→Y (B=0) | rise | 41.92 | 16.40 | per pin | +25.52 | +27.20 | 64.23 | -22.31 |
+| exs_hd__xnor2_4 | A→Y (B=0) | fall | 17.68 | 62.88 | per pin | -45.21 | -44.50 | -13.65 | +31.33 |
+| exs_hd__xnor2_4 | A→Y (B=1) | rise | 24.46 | 16.40 | per pin | +8.06 | +9.64 | 21.05 | +3.42 |
+| exs_hd__xnor2_4 | A→Y (B=1) | fall | 34.40 | 62.88 | per pin | -28.48 | -27.80 | 66.37 | -31.97 |
+| exs_hd__xnor2_4 | B→Y (A=0) | rise | 44.06 | 21.14 | per pin | +22.92 | +23.97 | 51.96 | -7.90 |
+| exs_hd__xnor2_4 | B→Y (A=0) | fall | 16.46 | -12.32 | per pin | +28.78 | +29.30 | -8.41 | +24.87 |
+| exs_hd__xnor2_4 | B→Y (A=1) | rise | 24.44 | 21.14 | per pin | +3.30 | +4.89 | 27.24 | -2.80 |
+| exs_hd__xnor2_4 | B→Y (A=1) | fall | 38.90 | -12.32 | per pin | +51.22 | +51.92 | 46.23 | -7.33 |
+| exs_hd__xor2tg_1 | A→X (B=0) | rise | 15.42 | 21.55 | per pin | -6.13 | -5.65 | 12.03 | +3.39 |
 | exs_hd__xor2tg_1 | A→X (B=0) | fall | 7.08 | -7.60 | per pin | +14.68 | +15.11 | 11.07 | -3.99 |
-| exs_hd__xor2tg_1 | A→X (B=1) | rise | 3.05 | 21.55 | per pin | -18.49 | -14.31 | 25.87 | -22.81 |
-| exs_hd__xor2tg_1 | A→X (B=1) | fall | -8.10 | -7.60 | per pin | -0.49 | -0.39 | -9.48 | +1.38 |
-| exs_hd__xor2tg_1 | B→X (A=0) | rise | -10.57 | 18.87 | per pin | -29.44 | -25.29 | 13.74 | -24.31 |
-| exs_hd__xor2tg_1 | B→X (A=0) | fall | 6.75 | -6.30 | per pin | +13.04 | +13.19 | 8.28 | -1.53 |
-| exs_hd__xor2tg_1 | B→X (A=1) | rise | 27.88 | 18.87 | per pin | +9.01 | +9.10 | 20.55 | +7.33 |
+| exs_hd__xor2tg_1 | A→X (B=1) | rise | 3.06 | 21.55 | per pin | -18.49 | -14.32 | 25.87 | -22.81 |
+| exs_hd__xor2tg_1 | A→X (B=1) | fall | -8.09 | -7.60 | per pin | -0.48 | -0.39 | -9.47 | +1.39 |
+| exs_hd__xor2tg_1 | B→X (A=0) | rise | -10.57 | 18.87 | per pin | -29.44 | -25.29 | 13.75 | -24.32 |
+| exs_hd__xor2tg_1 | B→X (A=0) | fall | 6.74 | -6.30 | per pin | +13.04 | +13.19 | 8.28 | -1.54 |
+| exs_hd__xor2tg_1 | B→X (A=1) | rise | 27.88 | 18.87 | per pin | +9.01 | +9.09 | 20.56 | +7.32 |
 | exs_hd__xor2tg_1 | B→X (A=1) | fall | -8.62 | -6.30 | per pin | -2.32 | -2.23 | -7.86 | -0.75 |
 
 ### Where we win, where we lose (ss_125C_1v60)
@@ -764,8 +775,8 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - lower: exs_hd__xor2_2 A (0.51), exs_hd__xor2_2 B (0.56), exs_hd__xor2_4 A (0.26), exs_hd__xor2_4 B (0.30), exs_hd__xnor2_2 A (0.53), exs_hd__xnor2_2 B (0.56), exs_hd__xnor2_4 A (0.27), exs_hd__xnor2_4 B (0.29)
   - higher: exs_hd__xor2_1 A (1.08), exs_hd__xor2_1 B (1.07), exs_hd__xnor2_1 A (1.06), exs_hd__xnor2_1 B (1.06), exs_hd__xor2tg_1 A (1.10), exs_hd__xor2tg_1 B (2.01)
 - Delay at the stated point, against the kit Liberty:
-  - exs_hd__xor2_1: 5 lower, 2 higher, 1 tied, of 8 edges; higher: A→X (B=0) rise (1.03), B→X (A=1) rise (1.14)
-  - exs_hd__xor2_2: 1 lower, 7 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.01), A→X (B=0) fall (1.03), A→X (B=1) rise (1.21), A→X (B=1) fall (2.24), B→X (A=0) fall (1.34), B→X (A=1) rise (1.41), B→X (A=1) fall (2.67)
+  - exs_hd__xor2_1: 5 lower, 2 higher, 1 tied, of 8 edges; higher: A→X (B=0) rise (1.02), B→X (A=1) rise (1.14)
+  - exs_hd__xor2_2: 0 lower, 6 higher, 2 tied, of 8 edges; higher: A→X (B=0) fall (1.03), A→X (B=1) rise (1.21), A→X (B=1) fall (2.24), B→X (A=0) fall (1.34), B→X (A=1) rise (1.41), B→X (A=1) fall (2.67)
   - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
   - exs_hd__xnor2_1: 4 lower, 3 higher, 1 tied, of 8 edges; higher: A→Y (B=1) rise (1.07), B→Y (A=0) rise (1.05), B→Y (A=1) rise (1.22)
   - exs_hd__xnor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
@@ -781,19 +792,19 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
   - exs_hd__xor2tg_1: 7 lower, 1 higher, 0 tied, of 8 edges; higher: B→X (A=1) fall (1.06)
 - Output transition at the stated point, against the kit Liberty:
   - exs_hd__xor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
-  - exs_hd__xor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.08), B→X (A=0) fall (1.08)
+  - exs_hd__xor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.09), B→X (A=0) fall (1.09)
   - exs_hd__xor2_4: 5 lower, 2 higher, 1 tied, of 8 edges; higher: A→X (B=0) fall (1.46), B→X (A=0) fall (1.47)
   - exs_hd__xnor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) rise (1.07), A→Y (B=1) rise (2.09), A→Y (B=1) fall (1.15), B→Y (A=0) rise (1.09), B→Y (A=0) fall (1.18), B→Y (A=1) rise (2.09)
   - exs_hd__xnor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.07), B→Y (A=1) rise (1.08)
-  - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.08), A→Y (B=1) rise (1.20), A→Y (B=1) fall (1.34), B→Y (A=0) fall (1.47), B→Y (A=1) rise (1.21), B→Y (A=1) fall (1.03)
-  - exs_hd__xor2tg_1: 5 lower, 3 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.09), B→X (A=0) fall (1.15), B→X (A=1) rise (1.19)
+  - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.08), A→Y (B=1) rise (1.20), A→Y (B=1) fall (1.35), B→Y (A=0) fall (1.47), B→Y (A=1) rise (1.21), B→Y (A=1) fall (1.04)
+  - exs_hd__xor2tg_1: 5 lower, 3 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.09), B→X (A=0) fall (1.16), B→X (A=1) rise (1.19)
 - Output transition at the stated point, against the kit cell on our benches:
-  - exs_hd__xor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.08), A→X (B=0) fall (1.27), A→X (B=1) fall (1.07), B→X (A=0) fall (1.26), B→X (A=1) rise (1.08), B→X (A=1) fall (1.10)
+  - exs_hd__xor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.08), A→X (B=0) fall (1.27), A→X (B=1) fall (1.07), B→X (A=0) fall (1.26), B→X (A=1) rise (1.08), B→X (A=1) fall (1.09)
   - exs_hd__xor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.17), B→X (A=0) fall (1.17)
   - exs_hd__xor2_4: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.56), A→X (B=1) fall (1.02), B→X (A=0) fall (1.56), B→X (A=1) fall (1.06)
   - exs_hd__xnor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
-  - exs_hd__xnor2_2: 8 lower, 0 higher, 0 tied, of 8 edges
-  - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.14), A→Y (B=1) rise (1.23), A→Y (B=1) fall (1.53), B→Y (A=0) fall (1.49), B→Y (A=1) rise (1.23), B→Y (A=1) fall (1.19)
+  - exs_hd__xnor2_2: 7 lower, 0 higher, 1 tied, of 8 edges
+  - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.14), A→Y (B=1) rise (1.23), A→Y (B=1) fall (1.54), B→Y (A=0) fall (1.49), B→Y (A=1) rise (1.23), B→Y (A=1) fall (1.19)
   - exs_hd__xor2tg_1: 6 lower, 2 higher, 0 tied, of 8 edges; higher: B→X (A=0) fall (1.24), B→X (A=1) rise (1.05)
 - Delay over the table (median ratio per edge), against the kit Liberty:
   - exs_hd__xor2_1: 7 lower, 1 higher, 0 tied, of 8 edges
@@ -818,3 +829,530 @@ Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: 
 - Leakage (cell_leakage_power), against the kit cell on our benches:
   - lower: exs_hd__xor2_4 (0.69), exs_hd__xnor2_4 (0.80)
   - higher: exs_hd__xor2_1 (1.17), exs_hd__xor2_2 (1.03), exs_hd__xnor2_1 (1.68), exs_hd__xnor2_2 (1.23), exs_hd__xor2tg_1 (1.57)
+
+## ff_n40C_1v95 (kit ff_n40C_1v95)
+
+### Summary
+
+Ratios ours / kit. Pin cap: median over pins. Worst delay: slowest edge of ours / slowest edge of the
+kit, at the stated point. Delay at point / over table / transition: median over the edges.
+"Bench": the same against the kit cell on our benches. "Over load axis": slowest edge of ours /
+slowest edge of the kit at the stated input transition, at each load of the kit cell's own load axis that
+lies inside our tables; the worst ratio, and (n/m) how many of the kit's m loads our tables reach (they
+end at our max_capacitance).
+
+| ours | kit | area | pin cap | worst delay | delay at point | delay over table | transition at point | cell_leakage_power | mean state leakage | bench worst delay | bench worst delay over load axis | bench delay at point | bench leakage |
+|---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
+| exs_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 | 1.29 | 1.12 | 1.34 | 1.34 | 1.36 | 1.44 | 2.79 | 2.79 | 1.04 | 1.04 (6/7) | 1.01 | 1.97 |
+| exs_hd__xor2_2 | sky130_fd_sc_hd__xor2_2 | 0.92 | 0.56 | 1.54 | 1.47 | 1.32 | 0.74 | 2.36 | 2.36 | 1.30 | 1.30 (7/7) | 1.25 | 1.64 |
+| exs_hd__xor2_4 | sky130_fd_sc_hd__xor2_4 | 0.64 | 0.30 | 1.90 | 1.75 | 1.45 | 0.86 | 1.65 | 1.65 | 1.69 | 1.68 (7/7) | 1.58 | 1.14 |
+| exs_hd__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 1.29 | 1.07 | 1.23 | 1.24 | 1.24 | 1.50 | 1.82 | 1.82 | 1.04 | 1.05 (6/7) | 1.04 | 0.02 |
+| exs_hd__xnor2_2 | sky130_fd_sc_hd__xnor2_2 | 1.00 | 0.57 | 1.67 | 1.68 | 1.56 | 1.24 | 0.95 | 0.95 | 1.41 | 1.67 (7/7) | 1.36 | 1.00 |
+| exs_hd__xnor2_4 | sky130_fd_sc_hd__xnor2_4 | 0.68 | 0.29 | 2.14 | 1.99 | 1.76 | 1.39 | 0.67 | 0.67 | 2.02 | 2.19 (7/7) | 1.75 | -0.13 |
+| exs_hd__xor2tg_1 | sky130_fd_sc_hd__xor2_1 | 1.14 | 1.54 | 1.02 | 0.82 | 0.82 | 1.28 | 3.70 | 3.70 | 0.79 | 0.82 (6/7) | 0.63 | 2.61 |
+
+Area (µm²) and leakage (pW), ours / kit:
+
+| ours | area | cell_leakage_power | mean state leakage |
+|---|--:|--:|--:|
+| exs_hd__xor2_1 | 11.2608 / 8.7584 | 14.30 / 5.12 | 14.30 / 5.12 |
+| exs_hd__xor2_2 | 15.0144 / 16.2656 | 23.77 / 10.09 | 23.77 / 10.09 |
+| exs_hd__xor2_4 | 17.5168 / 27.5264 | 33.22 / 20.13 | 33.22 / 20.13 |
+| exs_hd__xnor2_1 | 11.2608 / 8.7584 | 14.30 / 7.87 | 14.30 / 7.87 |
+| exs_hd__xnor2_2 | 16.2656 / 16.2656 | 23.75 / 25.09 | 23.75 / 25.09 |
+| exs_hd__xnor2_4 | 18.7680 / 27.5264 | 33.21 / 49.25 | 33.21 / 49.25 |
+| exs_hd__xor2tg_1 | 10.0096 / 8.7584 | 18.93 / 5.12 | 18.93 / 5.12 |
+
+### Our benches on the kit cells vs the kit Liberty
+
+How far our benches sit from the kit's own tables at this corner, per kit cell: median over its arcs of
+(kit cell on our benches) / (kit Liberty) at the stated point (see `reports/calibration.md` for the full
+calibration on xor2_1); leakage: cell_leakage_power.
+
+| kit cell | delay rise | delay fall | transition rise | transition fall | leakage |
+|---|--:|--:|--:|--:|--:|
+| sky130_fd_sc_hd__xnor2_1 | 1.25 | 1.20 | 1.37 | 1.24 | 103.84 |
+| sky130_fd_sc_hd__xnor2_2 | 1.25 | 1.21 | 1.43 | 1.21 | 0.95 |
+| sky130_fd_sc_hd__xnor2_4 | 1.14 | 1.13 | 1.26 | 1.12 | -5.23 |
+| sky130_fd_sc_hd__xor2_1 | 1.37 | 1.24 | 1.52 | 1.22 | 1.42 |
+| sky130_fd_sc_hd__xor2_2 | 1.23 | 1.18 | 1.35 | 1.19 | 1.44 |
+| sky130_fd_sc_hd__xor2_4 | 1.15 | 1.15 | 1.25 | 1.18 | 1.44 |
+
+### Input pin capacitance (fF)
+
+| ours | pin | ours | kit | ratio |
+|---|---|--:|--:|--:|
+| exs_hd__xor2_1 | A | 4.901 | 4.355 | 1.13 |
+| exs_hd__xor2_1 | B | 4.839 | 4.309 | 1.12 |
+| exs_hd__xor2_2 | A | 4.743 | 8.955 | 0.53 |
+| exs_hd__xor2_2 | B | 4.798 | 8.063 | 0.60 |
+| exs_hd__xor2_4 | A | 4.738 | 17.334 | 0.27 |
+| exs_hd__xor2_4 | B | 4.793 | 14.894 | 0.32 |
+| exs_hd__xnor2_1 | A | 4.824 | 4.484 | 1.08 |
+| exs_hd__xnor2_1 | B | 4.857 | 4.546 | 1.07 |
+| exs_hd__xnor2_2 | A | 4.756 | 8.624 | 0.55 |
+| exs_hd__xnor2_2 | B | 4.798 | 8.198 | 0.59 |
+| exs_hd__xnor2_4 | A | 4.699 | 16.643 | 0.28 |
+| exs_hd__xnor2_4 | B | 4.794 | 15.807 | 0.30 |
+| exs_hd__xor2tg_1 | A | 4.984 | 4.355 | 1.14 |
+| exs_hd__xor2tg_1 | B | 8.373 | 4.309 | 1.94 |
+
+### Delay and transition per arc (ps)
+
+At the stated point: ours, kit, ratio; over the table: median and worst ratio (n grid points).
+Last two columns: ratio against the kit cell on our benches, at the stated point.
+
+| ours | arc | edge | delay | kit | ratio | table median | table worst | transition | kit | ratio | table median | table worst | n | bench delay | bench transition |
+|---|---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
+| exs_hd__xor2_1 | A→X (B=0) | rise | 164.9 | 113.4 | 1.45 | 1.47 | 7.70 | 171.2 | 101.0 | 1.69 | 1.53 | 2.16 | 42 | 1.02 | 1.09 |
+| exs_hd__xor2_1 | A→X (B=0) | fall | 115.5 | 129.3 | 0.89 | 0.89 | 1.23 | 43.4 | 32.5 | 1.33 | 1.24 | 1.83 | 42 | 0.75 | 1.09 |
+| exs_hd__xor2_1 | A→X (B=1) | rise | 161.9 | 144.1 | 1.12 | 1.08 | 1.38 | 158.2 | 112.2 | 1.41 | 1.36 | 1.44 | 42 | 0.87 | 0.96 |
+| exs_hd__xor2_1 | A→X (B=1) | fall | 70.9 | 54.7 | 1.30 | 1.32 | 8.47 | 65.3 | 44.2 | 1.48 | 1.47 | 1.69 | 42 | 1.02 | 1.21 |
+| exs_hd__xor2_1 | B→X (A=0) | rise | 158.7 | 114.0 | 1.39 | 1.40 | 8.96 | 160.7 | 109.1 | 1.47 | 1.45 | 1.70 | 42 | 0.99 | 0.98 |
+| exs_hd__xor2_1 | B→X (A=0) | fall | 119.5 | 117.6 | 1.02 | 0.98 | 1.33 | 42.4 | 32.9 | 1.29 | 1.19 | 1.82 | 42 | 0.85 | 1.06 |
+| exs_hd__xor2_1 | B→X (A=1) | rise | 192.6 | 129.9 | 1.48 | 1.45 | 1.81 | 172.8 | 102.5 | 1.69 | 1.52 | 2.14 | 42 | 1.11 | 1.10 |
+| exs_hd__xor2_1 | B→X (A=1) | fall | 73.6 | 51.2 | 1.44 | 1.48 | 97.84 | 61.8 | 47.5 | 1.30 | 1.31 | 1.80 | 42 | 1.06 | 1.09 |
+| exs_hd__xor2_2 | A→X (B=0) | rise | 112.2 | 90.1 | 1.25 | 1.11 | 42.27 | 44.1 | 69.3 | 0.64 | 0.64 | 1.02 | 49 | 0.97 | 0.48 |
+| exs_hd__xor2_2 | A→X (B=0) | fall | 184.1 | 133.2 | 1.38 | 1.37 | 1.49 | 42.6 | 26.2 | 1.63 | 1.49 | 1.87 | 49 | 1.17 | 1.31 |
+| exs_hd__xor2_2 | A→X (B=1) | rise | 172.9 | 131.5 | 1.31 | 1.07 | 1.62 | 44.2 | 88.6 | 0.50 | 0.49 | 0.63 | 49 | 1.12 | 0.37 |
+| exs_hd__xor2_2 | A→X (B=1) | fall | 162.1 | 49.8 | 3.26 | 2.56 | 25.60 | 35.2 | 38.9 | 0.91 | 0.70 | 1.33 | 49 | 2.76 | 0.78 |
+| exs_hd__xor2_2 | B→X (A=0) | rise | 120.3 | 94.4 | 1.27 | 1.10 | 5.16 | 44.5 | 83.6 | 0.53 | 0.61 | 0.88 | 49 | 0.98 | 0.39 |
+| exs_hd__xor2_2 | B→X (A=0) | fall | 204.5 | 115.8 | 1.77 | 1.51 | 2.12 | 43.0 | 26.4 | 1.63 | 1.31 | 1.87 | 49 | 1.49 | 1.32 |
+| exs_hd__xor2_2 | B→X (A=1) | rise | 173.4 | 111.4 | 1.56 | 1.26 | 2.25 | 43.7 | 72.4 | 0.60 | 0.62 | 0.64 | 49 | 1.33 | 0.45 |
+| exs_hd__xor2_2 | B→X (A=1) | fall | 177.3 | 44.8 | 3.96 | 2.89 | 60.35 | 35.2 | 41.9 | 0.84 | 0.70 | 1.33 | 49 | 3.12 | 0.73 |
+| exs_hd__xor2_4 | A→X (B=0) | rise | 128.2 | 88.0 | 1.46 | 1.24 | 3.73 | 38.1 | 63.2 | 0.60 | 0.59 | 0.93 | 49 | 1.19 | 0.50 |
+| exs_hd__xor2_4 | A→X (B=0) | fall | 236.9 | 135.3 | 1.75 | 1.63 | 1.96 | 52.3 | 23.9 | 2.19 | 1.90 | 2.43 | 49 | 1.55 | 1.77 |
+| exs_hd__xor2_4 | A→X (B=1) | rise | 187.6 | 129.9 | 1.44 | 1.08 | 1.67 | 38.3 | 80.7 | 0.48 | 0.48 | 0.56 | 49 | 1.32 | 0.37 |
+| exs_hd__xor2_4 | A→X (B=1) | fall | 213.2 | 48.8 | 4.37 | 3.47 | 33.32 | 44.4 | 36.4 | 1.22 | 0.74 | 1.77 | 49 | 3.81 | 1.07 |
+| exs_hd__xor2_4 | B→X (A=0) | rise | 134.8 | 93.8 | 1.44 | 1.23 | 5.58 | 38.4 | 75.1 | 0.51 | 0.55 | 0.86 | 49 | 1.20 | 0.41 |
+| exs_hd__xor2_4 | B→X (A=0) | fall | 257.3 | 117.8 | 2.18 | 1.76 | 2.68 | 52.4 | 24.3 | 2.16 | 1.58 | 2.43 | 49 | 1.90 | 1.77 |
+| exs_hd__xor2_4 | B→X (A=1) | rise | 188.2 | 107.7 | 1.75 | 1.26 | 2.29 | 37.9 | 66.2 | 0.57 | 0.54 | 0.61 | 49 | 1.60 | 0.45 |
+| exs_hd__xor2_4 | B→X (A=1) | fall | 228.4 | 43.3 | 5.27 | 3.94 | 78.24 | 44.3 | 39.7 | 1.12 | 0.68 | 1.79 | 49 | 4.30 | 0.99 |
+| exs_hd__xnor2_1 | A→Y (B=0) | rise | 159.9 | 146.4 | 1.09 | 1.08 | 1.28 | 172.7 | 116.2 | 1.49 | 1.46 | 1.58 | 42 | 0.92 | 1.12 |
+| exs_hd__xnor2_1 | A→Y (B=0) | fall | 64.6 | 57.2 | 1.13 | 1.17 | 14.58 | 54.7 | 44.5 | 1.23 | 1.20 | 1.35 | 42 | 0.92 | 1.04 |
+| exs_hd__xnor2_1 | A→Y (B=1) | rise | 137.5 | 89.4 | 1.54 | 1.67 | 7.91 | 133.2 | 55.0 | 2.42 | 2.29 | 2.75 | 42 | 1.18 | 1.71 |
+| exs_hd__xnor2_1 | A→Y (B=1) | fall | 124.3 | 114.0 | 1.09 | 1.10 | 1.27 | 55.0 | 33.6 | 1.64 | 1.48 | 1.91 | 42 | 0.94 | 1.26 |
+| exs_hd__xnor2_1 | B→Y (A=0) | rise | 180.5 | 134.8 | 1.34 | 1.31 | 1.55 | 176.0 | 116.9 | 1.51 | 1.39 | 1.70 | 42 | 1.12 | 1.15 |
+| exs_hd__xnor2_1 | B→Y (A=0) | fall | 72.4 | 51.7 | 1.40 | 1.44 | 5.77 | 58.6 | 40.1 | 1.46 | 1.43 | 2.74 | 42 | 1.15 | 1.24 |
+| exs_hd__xnor2_1 | B→Y (A=1) | rise | 152.3 | 87.4 | 1.74 | 1.86 | 5.12 | 133.3 | 55.2 | 2.41 | 2.29 | 2.76 | 42 | 1.33 | 1.71 |
+| exs_hd__xnor2_1 | B→Y (A=1) | fall | 124.7 | 110.1 | 1.13 | 1.13 | 1.24 | 52.5 | 40.0 | 1.31 | 1.32 | 1.38 | 42 | 0.95 | 1.01 |
+| exs_hd__xnor2_2 | A→Y (B=0) | rise | 164.6 | 131.4 | 1.25 | 1.04 | 1.52 | 43.7 | 95.8 | 0.46 | 0.45 | 0.59 | 49 | 1.05 | 0.34 |
+| exs_hd__xnor2_2 | A→Y (B=0) | fall | 192.1 | 48.0 | 4.00 | 2.94 | 41.39 | 42.6 | 38.5 | 1.11 | 0.71 | 1.64 | 49 | 3.20 | 0.94 |
+| exs_hd__xnor2_2 | A→Y (B=1) | rise | 123.9 | 79.0 | 1.57 | 1.48 | 20.56 | 46.0 | 33.6 | 1.37 | 1.39 | 1.42 | 49 | 1.20 | 0.91 |
+| exs_hd__xnor2_2 | A→Y (B=1) | fall | 196.3 | 116.1 | 1.69 | 1.39 | 2.17 | 42.2 | 29.2 | 1.44 | 1.22 | 1.79 | 49 | 1.46 | 1.16 |
+| exs_hd__xnor2_2 | B→Y (A=0) | rise | 172.7 | 114.3 | 1.51 | 1.06 | 2.14 | 43.7 | 96.5 | 0.45 | 0.45 | 0.59 | 49 | 1.26 | 0.34 |
+| exs_hd__xnor2_2 | B→Y (A=0) | fall | 195.1 | 40.8 | 4.78 | 3.01 | 14.18 | 41.8 | 32.4 | 1.29 | 0.75 | 2.79 | 49 | 3.74 | 1.09 |
+| exs_hd__xnor2_2 | B→Y (A=1) | rise | 124.2 | 74.7 | 1.66 | 1.65 | 78.29 | 46.2 | 33.7 | 1.37 | 1.39 | 1.42 | 49 | 1.24 | 0.91 |
+| exs_hd__xnor2_2 | B→Y (A=1) | fall | 219.9 | 108.2 | 2.03 | 1.63 | 2.67 | 42.9 | 36.2 | 1.19 | 1.11 | 1.33 | 49 | 1.74 | 0.97 |
+| exs_hd__xnor2_4 | A→Y (B=0) | rise | 176.9 | 127.2 | 1.39 | 1.06 | 1.57 | 37.1 | 85.9 | 0.43 | 0.43 | 0.52 | 49 | 1.31 | 0.35 |
+| exs_hd__xnor2_4 | A→Y (B=0) | fall | 243.7 | 46.2 | 5.27 | 3.84 | 70.50 | 52.2 | 37.7 | 1.38 | 0.78 | 1.93 | 49 | 4.56 | 1.26 |
+| exs_hd__xnor2_4 | A→Y (B=1) | rise | 137.5 | 77.5 | 1.77 | 1.66 | 8.23 | 39.5 | 28.5 | 1.39 | 1.32 | 1.50 | 49 | 1.48 | 1.07 |
+| exs_hd__xnor2_4 | A→Y (B=1) | fall | 249.4 | 116.9 | 2.13 | 1.72 | 2.80 | 51.5 | 25.7 | 2.00 | 1.48 | 2.45 | 49 | 1.97 | 1.74 |
+| exs_hd__xnor2_4 | B→Y (A=0) | rise | 185.1 | 111.5 | 1.66 | 1.14 | 2.11 | 37.1 | 86.7 | 0.43 | 0.43 | 0.52 | 49 | 1.54 | 0.36 |
+| exs_hd__xnor2_4 | B→Y (A=0) | fall | 247.3 | 38.8 | 6.37 | 3.96 | 21.97 | 51.1 | 28.6 | 1.79 | 0.85 | 3.69 | 49 | 5.28 | 1.61 |
+| exs_hd__xnor2_4 | B→Y (A=1) | rise | 137.3 | 74.5 | 1.84 | 1.80 | 7.55 | 39.7 | 28.6 | 1.39 | 1.29 | 1.50 | 49 | 1.50 | 1.07 |
+| exs_hd__xnor2_4 | B→Y (A=1) | fall | 272.0 | 105.0 | 2.59 | 1.93 | 3.57 | 52.3 | 34.3 | 1.52 | 1.33 | 1.70 | 49 | 2.33 | 1.34 |
+| exs_hd__xor2tg_1 | A→X (B=0) | rise | 100.6 | 113.4 | 0.89 | 0.84 | 6.84 | 143.3 | 101.0 | 1.42 | 1.46 | 1.89 | 42 | 0.62 | 0.91 |
+| exs_hd__xor2tg_1 | A→X (B=0) | fall | 98.6 | 129.3 | 0.76 | 0.80 | 0.91 | 41.1 | 32.5 | 1.26 | 1.25 | 1.83 | 42 | 0.64 | 1.03 |
+| exs_hd__xor2tg_1 | A→X (B=1) | rise | 94.4 | 144.1 | 0.66 | 0.58 | 0.77 | 76.9 | 112.2 | 0.69 | 0.65 | 1.07 | 42 | 0.51 | 0.47 |
+| exs_hd__xor2tg_1 | A→X (B=1) | fall | 59.4 | 54.7 | 1.09 | 1.11 | 4.01 | 57.0 | 44.2 | 1.29 | 1.26 | 1.44 | 42 | 0.85 | 1.06 |
+| exs_hd__xor2tg_1 | B→X (A=0) | rise | 37.6 | 114.0 | 0.33 | 0.31 | 4.50 | 138.4 | 109.1 | 1.27 | 1.30 | 27.37 | 42 | 0.24 | 0.85 |
+| exs_hd__xor2tg_1 | B→X (A=0) | fall | 42.0 | 117.6 | 0.36 | 0.31 | 0.69 | 83.7 | 32.9 | 2.55 | 2.49 | 34.49 | 42 | 0.30 | 2.08 |
+| exs_hd__xor2tg_1 | B→X (A=1) | rise | 146.5 | 129.9 | 1.13 | 1.13 | 1.33 | 161.3 | 102.5 | 1.57 | 1.52 | 2.24 | 42 | 0.84 | 1.02 |
+| exs_hd__xor2tg_1 | B→X (A=1) | fall | 74.9 | 51.2 | 1.46 | 1.47 | 106.39 | 54.1 | 47.5 | 1.14 | 1.23 | 1.45 | 42 | 1.08 | 0.95 |
+
+### Internal energy per arc (fJ)
+
+At the stated point: ours, kit (and which kit group), ours − kit; over the table: median of ours − kit.
+Last two columns: the kit cell on our benches, and ours − that.
+
+| ours | arc | edge | ours | kit | kit group | ours − kit | table median | kit on our benches | ours − that |
+|---|---|---|--:|--:|---|--:|--:|--:|--:|
+| exs_hd__xor2_1 | A→X (B=0) | rise | 19.41 | 29.84 | per pin | -10.43 | -9.93 | 16.15 | +3.26 |
+| exs_hd__xor2_1 | A→X (B=0) | fall | 10.31 | -11.44 | per pin | +21.76 | +21.65 | 15.27 | -4.96 |
+| exs_hd__xor2_1 | A→X (B=1) | rise | 40.08 | 29.84 | per pin | +10.25 | +10.87 | 35.86 | +4.22 |
+| exs_hd__xor2_1 | A→X (B=1) | fall | -14.45 | -11.44 | per pin | -3.01 | -2.81 | -14.28 | -0.17 |
+| exs_hd__xor2_1 | B→X (A=0) | rise | 15.66 | 25.53 | per pin | -9.87 | -9.82 | 18.26 | -2.60 |
+| exs_hd__xor2_1 | B→X (A=0) | fall | 12.04 | -9.49 | per pin | +21.52 | +21.39 | 11.51 | +0.52 |
+| exs_hd__xor2_1 | B→X (A=1) | rise | 47.68 | 25.53 | per pin | +22.15 | +22.44 | 28.28 | +19.40 |
+| exs_hd__xor2_1 | B→X (A=1) | fall | -14.35 | -9.49 | per pin | -4.86 | -4.93 | -11.76 | -2.58 |
+| exs_hd__xor2_2 | A→X (B=0) | rise | 21.20 | 49.34 | per pin | -28.13 | -27.22 | 16.63 | +4.57 |
+| exs_hd__xor2_2 | A→X (B=0) | fall | 29.26 | -14.97 | per pin | +44.23 | +44.39 | 40.44 | -11.18 |
+| exs_hd__xor2_2 | A→X (B=1) | rise | 40.24 | 49.34 | per pin | -9.09 | -8.61 | 60.37 | -20.12 |
+| exs_hd__xor2_2 | A→X (B=1) | fall | 12.72 | -14.97 | per pin | +27.69 | +27.59 | -19.16 | +31.89 |
+| exs_hd__xor2_2 | B→X (A=0) | rise | 25.35 | 37.38 | per pin | -12.03 | -11.90 | 22.76 | +2.59 |
+| exs_hd__xor2_2 | B→X (A=0) | fall | 34.93 | -10.59 | per pin | +45.52 | +45.46 | 31.39 | +3.54 |
+| exs_hd__xor2_2 | B→X (A=1) | rise | 45.21 | 37.38 | per pin | +7.83 | +8.06 | 41.65 | +3.55 |
+| exs_hd__xor2_2 | B→X (A=1) | fall | 14.65 | -10.59 | per pin | +25.24 | +25.37 | -14.44 | +29.09 |
+| exs_hd__xor2_4 | A→X (B=0) | rise | 35.32 | 89.77 | per pin | -54.46 | -53.58 | 28.42 | +6.90 |
+| exs_hd__xor2_4 | A→X (B=0) | fall | 43.31 | -21.84 | per pin | +65.15 | +64.27 | 89.16 | -45.85 |
+| exs_hd__xor2_4 | A→X (B=1) | rise | 54.48 | 89.77 | per pin | -35.30 | -34.99 | 111.64 | -57.16 |
+| exs_hd__xor2_4 | A→X (B=1) | fall | 26.20 | -21.84 | per pin | +48.04 | +47.06 | -29.18 | +55.38 |
+| exs_hd__xor2_4 | B→X (A=0) | rise | 39.64 | 64.33 | per pin | -24.69 | -24.75 | 41.24 | -1.60 |
+| exs_hd__xor2_4 | B→X (A=0) | fall | 48.92 | -12.45 | per pin | +61.37 | +60.20 | 71.70 | -22.78 |
+| exs_hd__xor2_4 | B→X (A=1) | rise | 59.49 | 64.33 | per pin | -4.84 | -4.89 | 75.53 | -16.04 |
+| exs_hd__xor2_4 | B→X (A=1) | fall | 28.06 | -12.45 | per pin | +40.50 | +39.94 | -18.97 | +47.03 |
+| exs_hd__xnor2_1 | A→Y (B=0) | rise | 34.76 | 12.98 | per pin | +21.79 | +22.15 | 29.71 | +5.06 |
+| exs_hd__xnor2_1 | A→Y (B=0) | fall | -11.27 | 15.73 | per pin | -27.00 | -27.03 | -12.04 | +0.77 |
+| exs_hd__xnor2_1 | A→Y (B=1) | rise | 18.17 | 12.98 | per pin | +5.19 | +5.09 | 14.49 | +3.67 |
+| exs_hd__xnor2_1 | A→Y (B=1) | fall | 7.60 | 15.73 | per pin | -8.13 | -8.66 | 16.12 | -8.52 |
+| exs_hd__xnor2_1 | B→Y (A=0) | rise | 40.49 | 14.65 | per pin | +25.84 | +25.51 | 26.17 | +14.31 |
+| exs_hd__xnor2_1 | B→Y (A=0) | fall | -7.18 | 13.51 | per pin | -20.69 | -20.83 | -11.08 | +3.90 |
+| exs_hd__xnor2_1 | B→Y (A=1) | rise | 20.09 | 14.65 | per pin | +5.44 | +5.43 | 16.93 | +3.16 |
+| exs_hd__xnor2_1 | B→Y (A=1) | fall | 12.49 | 13.51 | per pin | -1.03 | -1.32 | 9.78 | +2.71 |
+| exs_hd__xnor2_2 | A→Y (B=0) | rise | 44.56 | 17.17 | per pin | +27.39 | +26.61 | 50.81 | -6.24 |
+| exs_hd__xnor2_2 | A→Y (B=0) | fall | 14.65 | 39.21 | per pin | -24.55 | -25.11 | -14.76 | +29.41 |
+| exs_hd__xnor2_2 | A→Y (B=1) | rise | 19.45 | 17.17 | per pin | +2.28 | +1.80 | 19.53 | -0.08 |
+| exs_hd__xnor2_2 | A→Y (B=1) | fall | 37.05 | 39.21 | per pin | -2.15 | -2.61 | 44.03 | -6.98 |
+| exs_hd__xnor2_2 | B→Y (A=0) | rise | 47.55 | 21.17 | per pin | +26.38 | +25.72 | 41.65 | +5.90 |
+| exs_hd__xnor2_2 | B→Y (A=0) | fall | 12.31 | 33.02 | per pin | -20.71 | -21.23 | -11.12 | +23.42 |
+| exs_hd__xnor2_2 | B→Y (A=1) | rise | 19.45 | 21.17 | per pin | -1.72 | -2.18 | 24.31 | -4.87 |
+| exs_hd__xnor2_2 | B→Y (A=1) | fall | 44.41 | 33.02 | per pin | +11.39 | +10.63 | 27.64 | +16.77 |
+| exs_hd__xnor2_4 | A→Y (B=0) | rise | 59.03 | 20.53 | per pin | +38.50 | +36.71 | 88.98 | -29.94 |
+| exs_hd__xnor2_4 | A→Y (B=0) | fall | 28.32 | 88.05 | per pin | -59.73 | -62.68 | -19.85 | +48.17 |
+| exs_hd__xnor2_4 | A→Y (B=1) | rise | 33.87 | 20.53 | per pin | +13.34 | +12.00 | 26.79 | +7.08 |
+| exs_hd__xnor2_4 | A→Y (B=1) | fall | 50.89 | 88.05 | per pin | -37.16 | -40.12 | 94.28 | -43.39 |
+| exs_hd__xnor2_4 | B→Y (A=0) | rise | 62.05 | 27.67 | per pin | +34.39 | +32.85 | 71.95 | -9.90 |
+| exs_hd__xnor2_4 | B→Y (A=0) | fall | 25.95 | 76.64 | per pin | -50.69 | -51.77 | -13.54 | +39.49 |
+| exs_hd__xnor2_4 | B→Y (A=1) | rise | 33.91 | 27.67 | per pin | +6.24 | +4.62 | 36.37 | -2.46 |
+| exs_hd__xnor2_4 | B→Y (A=1) | fall | 58.04 | 76.64 | per pin | -18.60 | -19.68 | 64.82 | -6.79 |
+| exs_hd__xor2tg_1 | A→X (B=0) | rise | 22.22 | 29.84 | per pin | -7.61 | -7.11 | 16.15 | +6.07 |
+| exs_hd__xor2tg_1 | A→X (B=0) | fall | 10.20 | -11.44 | per pin | +21.65 | +21.88 | 15.27 | -5.07 |
+| exs_hd__xor2tg_1 | A→X (B=1) | rise | 3.77 | 29.84 | per pin | -26.06 | -24.88 | 35.86 | -32.09 |
+| exs_hd__xor2tg_1 | A→X (B=1) | fall | -12.06 | -11.44 | per pin | -0.61 | -0.60 | -14.28 | +2.22 |
+| exs_hd__xor2tg_1 | B→X (A=0) | rise | -15.90 | 25.53 | per pin | -41.43 | -41.21 | 18.26 | -34.16 |
+| exs_hd__xor2tg_1 | B→X (A=0) | fall | 8.61 | -9.49 | per pin | +18.09 | +17.95 | 11.51 | -2.91 |
+| exs_hd__xor2tg_1 | B→X (A=1) | rise | 38.30 | 25.53 | per pin | +12.77 | +12.74 | 28.28 | +10.02 |
+| exs_hd__xor2tg_1 | B→X (A=1) | fall | -12.85 | -9.49 | per pin | -3.36 | -3.55 | -11.76 | -1.09 |
+
+### Where we win, where we lose (ff_n40C_1v95)
+
+Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: higher).
+
+- Area:
+  - smaller: exs_hd__xor2_2 (0.92), exs_hd__xor2_4 (0.64), exs_hd__xnor2_4 (0.68)
+  - larger: exs_hd__xor2_1 (1.29), exs_hd__xnor2_1 (1.29), exs_hd__xor2tg_1 (1.14)
+  - within 0.5 %: exs_hd__xnor2_2
+- Input pin capacitance:
+  - lower: exs_hd__xor2_2 A (0.53), exs_hd__xor2_2 B (0.60), exs_hd__xor2_4 A (0.27), exs_hd__xor2_4 B (0.32), exs_hd__xnor2_2 A (0.55), exs_hd__xnor2_2 B (0.59), exs_hd__xnor2_4 A (0.28), exs_hd__xnor2_4 B (0.30)
+  - higher: exs_hd__xor2_1 A (1.13), exs_hd__xor2_1 B (1.12), exs_hd__xnor2_1 A (1.08), exs_hd__xnor2_1 B (1.07), exs_hd__xor2tg_1 A (1.14), exs_hd__xor2tg_1 B (1.94)
+- Delay at the stated point, against the kit Liberty:
+  - exs_hd__xor2_1: 1 lower, 7 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.45), A→X (B=1) rise (1.12), A→X (B=1) fall (1.30), B→X (A=0) rise (1.39), B→X (A=0) fall (1.02), B→X (A=1) rise (1.48), B→X (A=1) fall (1.44)
+  - exs_hd__xor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xnor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xnor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xnor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xor2tg_1: 5 lower, 3 higher, 0 tied, of 8 edges; higher: A→X (B=1) fall (1.09), B→X (A=1) rise (1.13), B→X (A=1) fall (1.46)
+- Delay at the stated point, against the kit cell on our benches:
+  - exs_hd__xor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.02), A→X (B=1) fall (1.02), B→X (A=1) rise (1.11), B→X (A=1) fall (1.06)
+  - exs_hd__xor2_2: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.17), A→X (B=1) rise (1.12), A→X (B=1) fall (2.76), B→X (A=0) fall (1.49), B→X (A=1) rise (1.33), B→X (A=1) fall (3.12)
+  - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xnor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.18), B→Y (A=0) rise (1.12), B→Y (A=0) fall (1.15), B→Y (A=1) rise (1.33)
+  - exs_hd__xnor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xnor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xor2tg_1: 7 lower, 1 higher, 0 tied, of 8 edges; higher: B→X (A=1) fall (1.08)
+- Output transition at the stated point, against the kit Liberty:
+  - exs_hd__xor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.63), B→X (A=0) fall (1.63)
+  - exs_hd__xor2_4: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (2.19), A→X (B=1) fall (1.22), B→X (A=0) fall (2.16), B→X (A=1) fall (1.12)
+  - exs_hd__xnor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xnor2_2: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.11), A→Y (B=1) rise (1.37), A→Y (B=1) fall (1.44), B→Y (A=0) fall (1.29), B→Y (A=1) rise (1.37), B→Y (A=1) fall (1.19)
+  - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.38), A→Y (B=1) rise (1.39), A→Y (B=1) fall (2.00), B→Y (A=0) fall (1.79), B→Y (A=1) rise (1.39), B→Y (A=1) fall (1.52)
+  - exs_hd__xor2tg_1: 1 lower, 7 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.42), A→X (B=0) fall (1.26), A→X (B=1) fall (1.29), B→X (A=0) rise (1.27), B→X (A=0) fall (2.55), B→X (A=1) rise (1.57), B→X (A=1) fall (1.14)
+- Output transition at the stated point, against the kit cell on our benches:
+  - exs_hd__xor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.09), A→X (B=0) fall (1.09), A→X (B=1) fall (1.21), B→X (A=0) fall (1.06), B→X (A=1) rise (1.10), B→X (A=1) fall (1.09)
+  - exs_hd__xor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.31), B→X (A=0) fall (1.32)
+  - exs_hd__xor2_4: 5 lower, 3 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.77), A→X (B=1) fall (1.07), B→X (A=0) fall (1.77)
+  - exs_hd__xnor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xnor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→Y (B=1) fall (1.16), B→Y (A=0) fall (1.09)
+  - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.26), A→Y (B=1) rise (1.07), A→Y (B=1) fall (1.74), B→Y (A=0) fall (1.61), B→Y (A=1) rise (1.07), B→Y (A=1) fall (1.34)
+  - exs_hd__xor2tg_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.03), A→X (B=1) fall (1.06), B→X (A=0) fall (2.08), B→X (A=1) rise (1.02)
+- Delay over the table (median ratio per edge), against the kit Liberty:
+  - exs_hd__xor2_1: 2 lower, 6 higher, 0 tied, of 8 edges
+  - exs_hd__xor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xnor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xnor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xnor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xor2tg_1: 5 lower, 3 higher, 0 tied, of 8 edges
+- Internal energy at the stated point (ours − kit):
+  - exs_hd__xor2_1: 4 lower, 4 higher, of 8 (arc, edge) entries
+  - exs_hd__xor2_2: 3 lower, 5 higher, of 8 (arc, edge) entries
+  - exs_hd__xor2_4: 4 lower, 4 higher, of 8 (arc, edge) entries
+  - exs_hd__xnor2_1: 4 lower, 4 higher, of 8 (arc, edge) entries
+  - exs_hd__xnor2_2: 4 lower, 4 higher, of 8 (arc, edge) entries
+  - exs_hd__xnor2_4: 4 lower, 4 higher, of 8 (arc, edge) entries
+  - exs_hd__xor2tg_1: 5 lower, 3 higher, of 8 (arc, edge) entries
+- Leakage (cell_leakage_power):
+  - lower: exs_hd__xnor2_2 (0.95), exs_hd__xnor2_4 (0.67)
+  - higher: exs_hd__xor2_1 (2.79), exs_hd__xor2_2 (2.36), exs_hd__xor2_4 (1.65), exs_hd__xnor2_1 (1.82), exs_hd__xor2tg_1 (3.70)
+- Leakage (mean of the per-state values):
+  - lower: exs_hd__xnor2_2 (0.95), exs_hd__xnor2_4 (0.67)
+  - higher: exs_hd__xor2_1 (2.79), exs_hd__xor2_2 (2.36), exs_hd__xor2_4 (1.65), exs_hd__xnor2_1 (1.82), exs_hd__xor2tg_1 (3.70)
+- Leakage (cell_leakage_power), against the kit cell on our benches:
+  - lower: exs_hd__xnor2_1 (0.02), exs_hd__xnor2_4 (-0.13)
+  - higher: exs_hd__xor2_1 (1.97), exs_hd__xor2_2 (1.64), exs_hd__xor2_4 (1.14), exs_hd__xor2tg_1 (2.61)
+  - within 0.5 %: exs_hd__xnor2_2
+
+## ss_100C_1v60 (kit ss_100C_1v60)
+
+### Summary
+
+Ratios ours / kit. Pin cap: median over pins. Worst delay: slowest edge of ours / slowest edge of the
+kit, at the stated point. Delay at point / over table / transition: median over the edges.
+"Bench": the same against the kit cell on our benches. "Over load axis": slowest edge of ours /
+slowest edge of the kit at the stated input transition, at each load of the kit cell's own load axis that
+lies inside our tables; the worst ratio, and (n/m) how many of the kit's m loads our tables reach (they
+end at our max_capacitance).
+
+| ours | kit | area | pin cap | worst delay | delay at point | delay over table | transition at point | cell_leakage_power | mean state leakage | bench worst delay | bench worst delay over load axis | bench delay at point | bench leakage |
+|---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
+| exs_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 | 1.29 | 1.06 | 1.00 | 0.94 | 0.90 | 1.10 | 0.00 | 0.00 | 1.03 | 1.03 (5/7) | 0.96 | 1.22 |
+| exs_hd__xor2_2 | sky130_fd_sc_hd__xor2_2 | 0.92 | 0.53 | 1.18 | 1.30 | 1.13 | 0.59 | 0.00 | 0.00 | 1.37 | 1.38 (6/7) | 1.38 | 1.03 |
+| exs_hd__xor2_4 | sky130_fd_sc_hd__xor2_4 | 0.64 | 0.28 | 1.48 | 1.55 | 1.36 | 0.77 | 0.00 | 0.00 | 1.80 | 1.80 (6/7) | 1.76 | 0.70 |
+| exs_hd__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 1.29 | 1.05 | 0.99 | 0.94 | 0.92 | 1.11 | 0.01 | 0.01 | 1.05 | 1.05 (5/7) | 1.05 | 1.65 |
+| exs_hd__xnor2_2 | sky130_fd_sc_hd__xnor2_2 | 1.00 | 0.54 | 1.56 | 1.48 | 1.20 | 0.82 | 0.00 | 0.00 | 1.61 | 1.94 (6/7) | 1.58 | 1.23 |
+| exs_hd__xnor2_4 | sky130_fd_sc_hd__xnor2_4 | 0.68 | 0.28 | 2.05 | 1.84 | 1.37 | 1.14 | 0.00 | 0.00 | 2.36 | 2.58 (6/7) | 2.14 | 0.81 |
+| exs_hd__xor2tg_1 | sky130_fd_sc_hd__xor2_1 | 1.14 | 1.54 | 0.78 | 0.57 | 0.62 | 0.91 | 0.00 | 0.00 | 0.80 | 0.82 (5/7) | 0.60 | 1.55 |
+
+Area (µm²) and leakage (pW), ours / kit:
+
+| ours | area | cell_leakage_power | mean state leakage |
+|---|--:|--:|--:|
+| exs_hd__xor2_1 | 11.2608 / 8.7584 | 18.37 / 4694.78 | 18.37 / 4694.78 |
+| exs_hd__xor2_2 | 15.0144 / 16.2656 | 25.64 / 7317.22 | 25.64 / 7317.22 |
+| exs_hd__xor2_4 | 17.5168 / 27.5264 | 32.42 / 11478.02 | 32.42 / 11478.02 |
+| exs_hd__xnor2_1 | 11.2608 / 8.7584 | 18.84 / 3128.32 | 18.84 / 3128.31 |
+| exs_hd__xnor2_2 | 16.2656 / 16.2656 | 28.69 / 9459.11 | 28.69 / 9459.11 |
+| exs_hd__xnor2_4 | 18.7680 / 27.5264 | 35.48 / 13564.53 | 35.49 / 13564.53 |
+| exs_hd__xor2tg_1 | 10.0096 / 8.7584 | 23.21 / 4694.78 | 23.21 / 4694.78 |
+
+### Our benches on the kit cells vs the kit Liberty
+
+How far our benches sit from the kit's own tables at this corner, per kit cell: median over its arcs of
+(kit cell on our benches) / (kit Liberty) at the stated point (see `reports/calibration.md` for the full
+calibration on xor2_1); leakage: cell_leakage_power.
+
+| kit cell | delay rise | delay fall | transition rise | transition fall | leakage |
+|---|--:|--:|--:|--:|--:|
+| sky130_fd_sc_hd__xnor2_1 | 0.94 | 0.88 | 1.06 | 0.89 | 0.00 |
+| sky130_fd_sc_hd__xnor2_2 | 0.94 | 0.85 | 1.09 | 0.88 | 0.00 |
+| sky130_fd_sc_hd__xnor2_4 | 0.86 | 0.82 | 1.00 | 0.88 | 0.00 |
+| sky130_fd_sc_hd__xor2_1 | 1.04 | 0.88 | 1.14 | 0.93 | 0.00 |
+| sky130_fd_sc_hd__xor2_2 | 0.95 | 0.84 | 1.07 | 0.91 | 0.00 |
+| sky130_fd_sc_hd__xor2_4 | 0.89 | 0.82 | 1.00 | 0.93 | 0.00 |
+
+### Input pin capacitance (fF)
+
+| ours | pin | ours | kit | ratio |
+|---|---|--:|--:|--:|
+| exs_hd__xor2_1 | A | 4.691 | 4.411 | 1.06 |
+| exs_hd__xor2_1 | B | 4.643 | 4.382 | 1.06 |
+| exs_hd__xor2_2 | A | 4.604 | 9.056 | 0.51 |
+| exs_hd__xor2_2 | B | 4.618 | 8.282 | 0.56 |
+| exs_hd__xor2_4 | A | 4.598 | 17.560 | 0.26 |
+| exs_hd__xor2_4 | B | 4.612 | 15.356 | 0.30 |
+| exs_hd__xnor2_1 | A | 4.641 | 4.435 | 1.05 |
+| exs_hd__xnor2_1 | B | 4.668 | 4.449 | 1.05 |
+| exs_hd__xnor2_2 | A | 4.542 | 8.746 | 0.52 |
+| exs_hd__xnor2_2 | B | 4.623 | 8.356 | 0.55 |
+| exs_hd__xnor2_4 | A | 4.515 | 16.947 | 0.27 |
+| exs_hd__xnor2_4 | B | 4.624 | 16.192 | 0.29 |
+| exs_hd__xor2tg_1 | A | 4.774 | 4.411 | 1.08 |
+| exs_hd__xor2tg_1 | B | 8.732 | 4.382 | 1.99 |
+
+### Delay and transition per arc (ps)
+
+At the stated point: ours, kit, ratio; over the table: median and worst ratio (n grid points).
+Last two columns: ratio against the kit cell on our benches, at the stated point.
+
+| ours | arc | edge | delay | kit | ratio | table median | table worst | transition | kit | ratio | table median | table worst | n | bench delay | bench transition |
+|---|---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
+| exs_hd__xor2_1 | A→X (B=0) | rise | 306.2 | 288.4 | 1.06 | 1.00 | 1.14 | 289.1 | 229.3 | 1.26 | 1.20 | 1.50 | 35 | 1.02 | 1.08 |
+| exs_hd__xor2_1 | A→X (B=0) | fall | 201.3 | 322.9 | 0.62 | 0.74 | 0.89 | 98.7 | 86.6 | 1.14 | 1.06 | 1.50 | 35 | 0.72 | 1.25 |
+| exs_hd__xor2_1 | A→X (B=1) | rise | 274.7 | 301.5 | 0.91 | 0.89 | 1.01 | 268.8 | 253.0 | 1.06 | 1.06 | 1.12 | 35 | 0.88 | 0.95 |
+| exs_hd__xor2_1 | A→X (B=1) | fall | 134.9 | 162.9 | 0.83 | 0.80 | 0.94 | 124.7 | 124.5 | 1.00 | 1.05 | 1.28 | 35 | 0.94 | 1.06 |
+| exs_hd__xor2_1 | B→X (A=0) | rise | 296.2 | 304.1 | 0.97 | 0.91 | 1.05 | 271.2 | 253.1 | 1.07 | 1.07 | 1.16 | 35 | 0.98 | 0.96 |
+| exs_hd__xor2_1 | B→X (A=0) | fall | 210.4 | 292.6 | 0.72 | 0.83 | 1.00 | 98.6 | 87.0 | 1.13 | 1.02 | 1.50 | 35 | 0.82 | 1.24 |
+| exs_hd__xor2_1 | B→X (A=1) | rise | 321.6 | 269.9 | 1.19 | 1.19 | 1.47 | 289.3 | 229.3 | 1.26 | 1.20 | 1.50 | 35 | 1.10 | 1.08 |
+| exs_hd__xor2_1 | B→X (A=1) | fall | 150.8 | 155.0 | 0.97 | 0.92 | 0.99 | 128.1 | 125.0 | 1.02 | 0.98 | 1.08 | 35 | 1.08 | 1.09 |
+| exs_hd__xor2_2 | A→X (B=0) | rise | 230.5 | 228.7 | 1.01 | 0.86 | 1.26 | 75.0 | 149.7 | 0.50 | 0.51 | 0.90 | 42 | 1.09 | 0.48 |
+| exs_hd__xor2_2 | A→X (B=0) | fall | 343.9 | 321.7 | 1.07 | 1.07 | 1.31 | 70.7 | 65.5 | 1.08 | 1.04 | 1.27 | 42 | 1.24 | 1.17 |
+| exs_hd__xor2_2 | A→X (B=1) | rise | 316.5 | 259.7 | 1.22 | 1.05 | 1.46 | 75.8 | 178.9 | 0.42 | 0.42 | 0.45 | 42 | 1.26 | 0.39 |
+| exs_hd__xor2_2 | A→X (B=1) | fall | 331.9 | 144.7 | 2.29 | 1.39 | 3.44 | 64.4 | 93.2 | 0.69 | 0.48 | 0.78 | 42 | 2.85 | 0.77 |
+| exs_hd__xor2_2 | B→X (A=0) | rise | 244.3 | 246.3 | 0.99 | 0.99 | 1.14 | 76.1 | 178.5 | 0.43 | 0.44 | 0.75 | 42 | 1.05 | 0.40 |
+| exs_hd__xor2_2 | B→X (A=0) | fall | 381.1 | 275.2 | 1.38 | 1.28 | 1.43 | 70.9 | 65.8 | 1.08 | 0.95 | 1.18 | 42 | 1.57 | 1.17 |
+| exs_hd__xor2_2 | B→X (A=1) | rise | 316.0 | 221.0 | 1.43 | 1.19 | 1.89 | 74.8 | 150.4 | 0.50 | 0.45 | 0.55 | 42 | 1.49 | 0.47 |
+| exs_hd__xor2_2 | B→X (A=1) | fall | 357.2 | 130.7 | 2.73 | 1.53 | 4.51 | 64.4 | 93.6 | 0.69 | 0.46 | 0.79 | 42 | 3.33 | 0.79 |
+| exs_hd__xor2_4 | A→X (B=0) | rise | 270.8 | 221.6 | 1.22 | 1.04 | 1.47 | 70.5 | 132.4 | 0.53 | 0.53 | 0.92 | 42 | 1.39 | 0.56 |
+| exs_hd__xor2_4 | A→X (B=0) | fall | 447.0 | 326.2 | 1.37 | 1.35 | 1.43 | 86.2 | 58.4 | 1.48 | 1.35 | 1.60 | 42 | 1.66 | 1.59 |
+| exs_hd__xor2_4 | A→X (B=1) | rise | 355.1 | 252.6 | 1.41 | 1.15 | 1.57 | 70.9 | 159.2 | 0.45 | 0.40 | 0.45 | 42 | 1.56 | 0.43 |
+| exs_hd__xor2_4 | A→X (B=1) | fall | 430.2 | 134.7 | 3.19 | 1.87 | 4.41 | 78.4 | 77.7 | 1.01 | 0.61 | 1.13 | 42 | 4.00 | 1.09 |
+| exs_hd__xor2_4 | B→X (A=0) | rise | 281.8 | 242.9 | 1.16 | 1.17 | 1.34 | 71.4 | 158.6 | 0.45 | 0.45 | 0.79 | 42 | 1.32 | 0.46 |
+| exs_hd__xor2_4 | B→X (A=0) | fall | 484.1 | 277.8 | 1.74 | 1.43 | 1.81 | 86.3 | 58.1 | 1.48 | 1.15 | 1.61 | 42 | 2.05 | 1.59 |
+| exs_hd__xor2_4 | B→X (A=1) | rise | 355.0 | 210.3 | 1.69 | 1.37 | 2.04 | 70.1 | 133.1 | 0.53 | 0.41 | 0.58 | 42 | 1.87 | 0.52 |
+| exs_hd__xor2_4 | B→X (A=1) | fall | 455.8 | 118.4 | 3.85 | 2.05 | 5.83 | 78.5 | 78.2 | 1.00 | 0.53 | 1.15 | 42 | 4.68 | 1.13 |
+| exs_hd__xnor2_1 | A→Y (B=0) | rise | 266.8 | 308.6 | 0.86 | 0.92 | 1.02 | 293.2 | 266.0 | 1.10 | 1.16 | 1.32 | 35 | 0.92 | 1.11 |
+| exs_hd__xnor2_1 | A→Y (B=0) | fall | 136.6 | 172.6 | 0.79 | 0.75 | 0.82 | 112.7 | 124.9 | 0.90 | 0.92 | 1.15 | 35 | 0.93 | 1.03 |
+| exs_hd__xnor2_1 | A→Y (B=1) | rise | 259.8 | 235.0 | 1.11 | 0.90 | 1.60 | 232.5 | 107.5 | 2.16 | 2.11 | 2.17 | 35 | 1.19 | 1.90 |
+| exs_hd__xnor2_1 | A→Y (B=1) | fall | 219.4 | 252.6 | 0.87 | 0.86 | 0.90 | 120.2 | 109.6 | 1.10 | 1.03 | 1.37 | 35 | 0.97 | 1.22 |
+| exs_hd__xnor2_1 | B→Y (A=0) | rise | 305.2 | 279.1 | 1.09 | 1.05 | 1.19 | 297.9 | 266.1 | 1.12 | 1.04 | 1.28 | 35 | 1.14 | 1.13 |
+| exs_hd__xnor2_1 | B→Y (A=0) | fall | 149.8 | 154.1 | 0.97 | 0.93 | 1.15 | 121.2 | 107.7 | 1.12 | 1.10 | 1.62 | 35 | 1.16 | 1.24 |
+| exs_hd__xnor2_1 | B→Y (A=1) | rise | 285.3 | 227.4 | 1.25 | 1.06 | 1.71 | 232.5 | 107.7 | 2.16 | 2.11 | 2.16 | 35 | 1.33 | 1.90 |
+| exs_hd__xnor2_1 | B→Y (A=1) | fall | 219.6 | 241.8 | 0.91 | 0.92 | 1.09 | 115.4 | 126.6 | 0.91 | 0.94 | 1.08 | 35 | 0.96 | 1.03 |
+| exs_hd__xnor2_2 | A→Y (B=0) | rise | 301.9 | 261.3 | 1.16 | 1.03 | 1.38 | 76.2 | 195.2 | 0.39 | 0.38 | 0.42 | 42 | 1.19 | 0.36 |
+| exs_hd__xnor2_2 | A→Y (B=0) | fall | 394.0 | 152.3 | 2.59 | 1.56 | 3.99 | 74.4 | 98.5 | 0.75 | 0.52 | 0.91 | 42 | 3.09 | 0.85 |
+| exs_hd__xnor2_2 | A→Y (B=1) | rise | 241.0 | 218.4 | 1.10 | 1.09 | 1.14 | 79.7 | 74.2 | 1.07 | 1.04 | 1.09 | 42 | 1.23 | 0.98 |
+| exs_hd__xnor2_2 | A→Y (B=1) | fall | 373.7 | 250.5 | 1.49 | 1.24 | 1.72 | 73.8 | 83.0 | 0.89 | 0.89 | 1.16 | 42 | 1.69 | 1.01 |
+| exs_hd__xnor2_2 | B→Y (A=0) | rise | 320.5 | 218.7 | 1.47 | 1.17 | 1.91 | 76.1 | 194.8 | 0.39 | 0.38 | 0.42 | 42 | 1.46 | 0.36 |
+| exs_hd__xnor2_2 | B→Y (A=0) | fall | 400.0 | 132.1 | 3.03 | 1.70 | 5.34 | 73.6 | 79.3 | 0.93 | 0.55 | 1.41 | 42 | 3.67 | 1.01 |
+| exs_hd__xnor2_2 | B→Y (A=1) | rise | 253.6 | 206.8 | 1.23 | 1.12 | 1.27 | 80.2 | 74.3 | 1.08 | 1.04 | 1.09 | 42 | 1.35 | 0.98 |
+| exs_hd__xnor2_2 | B→Y (A=1) | fall | 407.8 | 249.1 | 1.64 | 1.41 | 1.86 | 74.6 | 102.1 | 0.73 | 0.75 | 0.95 | 42 | 1.91 | 0.85 |
+| exs_hd__xnor2_4 | A→Y (B=0) | rise | 336.4 | 248.8 | 1.35 | 1.15 | 1.50 | 70.3 | 167.4 | 0.42 | 0.38 | 0.42 | 42 | 1.56 | 0.42 |
+| exs_hd__xnor2_4 | A→Y (B=0) | fall | 493.1 | 140.6 | 3.51 | 2.09 | 5.08 | 88.6 | 81.1 | 1.09 | 0.62 | 1.27 | 42 | 4.31 | 1.21 |
+| exs_hd__xnor2_4 | A→Y (B=1) | rise | 275.8 | 210.7 | 1.31 | 1.27 | 1.36 | 73.9 | 62.0 | 1.19 | 1.12 | 1.26 | 42 | 1.54 | 1.20 |
+| exs_hd__xnor2_4 | A→Y (B=1) | fall | 475.8 | 242.5 | 1.96 | 1.45 | 2.25 | 88.0 | 64.5 | 1.36 | 1.12 | 1.69 | 42 | 2.34 | 1.59 |
+| exs_hd__xnor2_4 | B→Y (A=0) | rise | 355.6 | 207.1 | 1.72 | 1.29 | 2.00 | 70.2 | 167.0 | 0.42 | 0.38 | 0.43 | 42 | 1.94 | 0.43 |
+| exs_hd__xnor2_4 | B→Y (A=0) | fall | 500.6 | 119.1 | 4.20 | 2.42 | 6.69 | 87.8 | 59.0 | 1.49 | 0.69 | 2.10 | 42 | 5.20 | 1.56 |
+| exs_hd__xnor2_4 | B→Y (A=1) | rise | 288.4 | 200.0 | 1.44 | 1.30 | 1.51 | 74.3 | 62.0 | 1.20 | 1.03 | 1.27 | 42 | 1.69 | 1.20 |
+| exs_hd__xnor2_4 | B→Y (A=1) | fall | 508.9 | 232.9 | 2.18 | 1.63 | 2.51 | 88.7 | 84.6 | 1.05 | 0.99 | 1.22 | 42 | 2.64 | 1.26 |
+| exs_hd__xor2tg_1 | A→X (B=0) | rise | 188.7 | 288.4 | 0.65 | 0.66 | 0.79 | 257.5 | 229.3 | 1.12 | 1.14 | 1.40 | 35 | 0.63 | 0.96 |
+| exs_hd__xor2tg_1 | A→X (B=0) | fall | 157.6 | 322.9 | 0.49 | 0.59 | 0.82 | 78.7 | 86.6 | 0.91 | 0.96 | 1.16 | 35 | 0.56 | 0.99 |
+| exs_hd__xor2tg_1 | A→X (B=1) | rise | 141.1 | 301.5 | 0.47 | 0.56 | 0.78 | 119.5 | 253.0 | 0.47 | 0.50 | 0.99 | 35 | 0.45 | 0.42 |
+| exs_hd__xor2tg_1 | A→X (B=1) | fall | 115.4 | 162.9 | 0.71 | 0.65 | 0.83 | 107.5 | 124.5 | 0.86 | 1.00 | 1.22 | 35 | 0.80 | 0.92 |
+| exs_hd__xor2tg_1 | B→X (A=0) | rise | 78.3 | 304.1 | 0.26 | 0.31 | 0.79 | 172.0 | 253.1 | 0.68 | 1.06 | 31.48 | 35 | 0.26 | 0.61 |
+| exs_hd__xor2tg_1 | B→X (A=0) | fall | 74.7 | 292.6 | 0.26 | 0.29 | 0.70 | 98.0 | 87.0 | 1.13 | 2.56 | 36.26 | 35 | 0.29 | 1.23 |
+| exs_hd__xor2tg_1 | B→X (A=1) | rise | 250.9 | 269.9 | 0.93 | 1.03 | 1.56 | 281.6 | 229.3 | 1.23 | 1.31 | 1.71 | 35 | 0.86 | 1.05 |
+| exs_hd__xor2tg_1 | B→X (A=1) | fall | 149.4 | 155.0 | 0.96 | 0.91 | 1.06 | 113.2 | 125.0 | 0.91 | 0.92 | 1.15 | 35 | 1.07 | 0.97 |
+
+### Internal energy per arc (fJ)
+
+At the stated point: ours, kit (and which kit group), ours − kit; over the table: median of ours − kit.
+Last two columns: the kit cell on our benches, and ours − that.
+
+| ours | arc | edge | ours | kit | kit group | ours − kit | table median | kit on our benches | ours − that |
+|---|---|---|--:|--:|---|--:|--:|--:|--:|
+| exs_hd__xor2_1 | A→X (B=0) | rise | 14.00 | 21.55 | per pin | -7.55 | -7.34 | 12.08 | +1.92 |
+| exs_hd__xor2_1 | A→X (B=0) | fall | 7.17 | -7.60 | per pin | +14.77 | +14.86 | 10.75 | -3.58 |
+| exs_hd__xor2_1 | A→X (B=1) | rise | 28.72 | 21.55 | per pin | +7.18 | +7.52 | 25.38 | +3.34 |
+| exs_hd__xor2_1 | A→X (B=1) | fall | -9.50 | -7.60 | per pin | -1.89 | -1.81 | -9.34 | -0.16 |
+| exs_hd__xor2_1 | B→X (A=0) | rise | 11.63 | 18.87 | per pin | -7.24 | -7.11 | 13.75 | -2.12 |
+| exs_hd__xor2_1 | B→X (A=0) | fall | 8.18 | -6.30 | per pin | +14.47 | +14.53 | 8.10 | +0.08 |
+| exs_hd__xor2_1 | B→X (A=1) | rise | 33.31 | 18.87 | per pin | +14.44 | +14.76 | 20.24 | +13.07 |
+| exs_hd__xor2_1 | B→X (A=1) | fall | -9.43 | -6.30 | per pin | -3.13 | -3.02 | -7.79 | -1.64 |
+| exs_hd__xor2_2 | A→X (B=0) | rise | 14.93 | 35.03 | per pin | -20.10 | -19.54 | 12.67 | +2.26 |
+| exs_hd__xor2_2 | A→X (B=0) | fall | 20.45 | -10.13 | per pin | +30.58 | +31.08 | 27.89 | -7.44 |
+| exs_hd__xor2_2 | A→X (B=1) | rise | 28.00 | 35.03 | per pin | -7.03 | -6.39 | 42.19 | -14.19 |
+| exs_hd__xor2_2 | A→X (B=1) | fall | 8.80 | -10.13 | per pin | +18.93 | +19.18 | -12.30 | +21.11 |
+| exs_hd__xor2_2 | B→X (A=0) | rise | 17.74 | 29.07 | per pin | -11.33 | -10.83 | 17.38 | +0.36 |
+| exs_hd__xor2_2 | B→X (A=0) | fall | 24.31 | -7.23 | per pin | +31.54 | +32.14 | 21.62 | +2.69 |
+| exs_hd__xor2_2 | B→X (A=1) | rise | 31.42 | 29.07 | per pin | +2.35 | +2.90 | 29.46 | +1.96 |
+| exs_hd__xor2_2 | B→X (A=1) | fall | 10.28 | -7.23 | per pin | +17.51 | +17.62 | -9.47 | +19.75 |
+| exs_hd__xor2_4 | A→X (B=0) | rise | 24.76 | 64.25 | per pin | -39.49 | -38.51 | 22.31 | +2.45 |
+| exs_hd__xor2_4 | A→X (B=0) | fall | 27.86 | -14.72 | per pin | +42.58 | +43.60 | 61.14 | -33.27 |
+| exs_hd__xor2_4 | A→X (B=1) | rise | 37.94 | 64.25 | per pin | -26.32 | -25.55 | 77.93 | -39.99 |
+| exs_hd__xor2_4 | A→X (B=1) | fall | 16.23 | -14.72 | per pin | +30.95 | +31.85 | -18.45 | +34.69 |
+| exs_hd__xor2_4 | B→X (A=0) | rise | 27.65 | 49.16 | per pin | -21.50 | -20.61 | 32.03 | -4.38 |
+| exs_hd__xor2_4 | B→X (A=0) | fall | 31.67 | -8.54 | per pin | +40.21 | +41.34 | 49.18 | -17.52 |
+| exs_hd__xor2_4 | B→X (A=1) | rise | 41.43 | 49.16 | per pin | -7.73 | -6.59 | 53.54 | -12.12 |
+| exs_hd__xor2_4 | B→X (A=1) | fall | 17.66 | -8.54 | per pin | +26.20 | +26.76 | -12.24 | +29.90 |
+| exs_hd__xnor2_1 | A→Y (B=0) | rise | 24.97 | 9.26 | per pin | +15.71 | +15.97 | 20.92 | +4.05 |
+| exs_hd__xnor2_1 | A→Y (B=0) | fall | -7.49 | 11.57 | per pin | -19.06 | -18.84 | -8.05 | +0.55 |
+| exs_hd__xnor2_1 | A→Y (B=1) | rise | 13.02 | 9.26 | per pin | +3.76 | +3.77 | 10.68 | +2.34 |
+| exs_hd__xnor2_1 | A→Y (B=1) | fall | 5.43 | 11.57 | per pin | -6.14 | -5.69 | 11.38 | -5.95 |
+| exs_hd__xnor2_1 | B→Y (A=0) | rise | 28.96 | 10.55 | per pin | +18.40 | +18.59 | 18.48 | +10.48 |
+| exs_hd__xnor2_1 | B→Y (A=0) | fall | -4.69 | 9.86 | per pin | -14.55 | -14.19 | -7.19 | +2.50 |
+| exs_hd__xnor2_1 | B→Y (A=1) | rise | 14.54 | 10.55 | per pin | +3.99 | +4.01 | 12.18 | +2.36 |
+| exs_hd__xnor2_1 | B→Y (A=1) | fall | 8.88 | 9.86 | per pin | -0.98 | -0.59 | 7.09 | +1.79 |
+| exs_hd__xnor2_2 | A→Y (B=0) | rise | 31.19 | 13.12 | per pin | +18.07 | +18.86 | 35.86 | -4.67 |
+| exs_hd__xnor2_2 | A→Y (B=0) | fall | 10.23 | 28.21 | per pin | -17.98 | -17.73 | -9.81 | +20.04 |
+| exs_hd__xnor2_2 | A→Y (B=1) | rise | 14.16 | 13.12 | per pin | +1.04 | +1.63 | 14.90 | -0.75 |
+| exs_hd__xnor2_2 | A→Y (B=1) | fall | 26.22 | 28.21 | per pin | -1.98 | -1.67 | 30.79 | -4.56 |
+| exs_hd__xnor2_2 | B→Y (A=0) | rise | 33.30 | 15.71 | per pin | +17.59 | +18.03 | 29.54 | +3.76 |
+| exs_hd__xnor2_2 | B→Y (A=0) | fall | 8.94 | 26.15 | per pin | -17.20 | -15.56 | -6.85 | +15.79 |
+| exs_hd__xnor2_2 | B→Y (A=1) | rise | 14.12 | 15.71 | per pin | -1.59 | -0.93 | 17.80 | -3.68 |
+| exs_hd__xnor2_2 | B→Y (A=1) | fall | 30.84 | 26.15 | per pin | +4.69 | +6.71 | 19.65 | +11.19 |
+| exs_hd__xnor2_4 | A→Y (B=0) | rise | 41.30 | 16.40 | per pin | +24.90 | +26.12 | 62.72 | -21.42 |
+| exs_hd__xnor2_4 | A→Y (B=0) | fall | 17.36 | 62.88 | per pin | -45.52 | -44.93 | -13.09 | +30.45 |
+| exs_hd__xnor2_4 | A→Y (B=1) | rise | 24.13 | 16.40 | per pin | +7.73 | +9.14 | 21.27 | +2.86 |
+| exs_hd__xnor2_4 | A→Y (B=1) | fall | 33.62 | 62.88 | per pin | -29.26 | -28.63 | 65.19 | -31.57 |
+| exs_hd__xnor2_4 | B→Y (A=0) | rise | 43.43 | 21.14 | per pin | +22.29 | +22.92 | 51.07 | -7.64 |
+| exs_hd__xnor2_4 | B→Y (A=0) | fall | 16.16 | -12.32 | per pin | +28.47 | +29.09 | -8.01 | +24.17 |
+| exs_hd__xnor2_4 | B→Y (A=1) | rise | 24.10 | 21.14 | per pin | +2.96 | +3.61 | 27.15 | -3.05 |
+| exs_hd__xnor2_4 | B→Y (A=1) | fall | 38.08 | -12.32 | per pin | +50.39 | +51.20 | 45.72 | -7.65 |
+| exs_hd__xor2tg_1 | A→X (B=0) | rise | 15.37 | 21.55 | per pin | -6.18 | -5.73 | 12.08 | +3.29 |
+| exs_hd__xor2tg_1 | A→X (B=0) | fall | 6.91 | -7.60 | per pin | +14.51 | +14.93 | 10.75 | -3.84 |
+| exs_hd__xor2tg_1 | A→X (B=1) | rise | 2.97 | 21.55 | per pin | -18.58 | -14.40 | 25.38 | -22.41 |
+| exs_hd__xor2tg_1 | A→X (B=1) | fall | -8.02 | -7.60 | per pin | -0.42 | -0.34 | -9.34 | +1.32 |
+| exs_hd__xor2tg_1 | B→X (A=0) | rise | -10.48 | 18.87 | per pin | -29.36 | -25.22 | 13.75 | -24.24 |
+| exs_hd__xor2tg_1 | B→X (A=0) | fall | 6.62 | -6.30 | per pin | +12.92 | +13.06 | 8.10 | -1.47 |
+| exs_hd__xor2tg_1 | B→X (A=1) | rise | 27.65 | 18.87 | per pin | +8.78 | +8.86 | 20.24 | +7.41 |
+| exs_hd__xor2tg_1 | B→X (A=1) | fall | -8.56 | -6.30 | per pin | -2.26 | -2.22 | -7.79 | -0.76 |
+
+### Where we win, where we lose (ss_100C_1v60)
+
+Generated from the tables above (ratio below 1 - 0.5 %: lower; above 1 + 0.5 %: higher).
+
+- Area:
+  - smaller: exs_hd__xor2_2 (0.92), exs_hd__xor2_4 (0.64), exs_hd__xnor2_4 (0.68)
+  - larger: exs_hd__xor2_1 (1.29), exs_hd__xnor2_1 (1.29), exs_hd__xor2tg_1 (1.14)
+  - within 0.5 %: exs_hd__xnor2_2
+- Input pin capacitance:
+  - lower: exs_hd__xor2_2 A (0.51), exs_hd__xor2_2 B (0.56), exs_hd__xor2_4 A (0.26), exs_hd__xor2_4 B (0.30), exs_hd__xnor2_2 A (0.52), exs_hd__xnor2_2 B (0.55), exs_hd__xnor2_4 A (0.27), exs_hd__xnor2_4 B (0.29)
+  - higher: exs_hd__xor2_1 A (1.06), exs_hd__xor2_1 B (1.06), exs_hd__xnor2_1 A (1.05), exs_hd__xnor2_1 B (1.05), exs_hd__xor2tg_1 A (1.08), exs_hd__xor2tg_1 B (1.99)
+- Delay at the stated point, against the kit Liberty:
+  - exs_hd__xor2_1: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.06), B→X (A=1) rise (1.19)
+  - exs_hd__xor2_2: 1 lower, 7 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.01), A→X (B=0) fall (1.07), A→X (B=1) rise (1.22), A→X (B=1) fall (2.29), B→X (A=0) fall (1.38), B→X (A=1) rise (1.43), B→X (A=1) fall (2.73)
+  - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xnor2_1: 5 lower, 3 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.11), B→Y (A=0) rise (1.09), B→Y (A=1) rise (1.25)
+  - exs_hd__xnor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xnor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xor2tg_1: 8 lower, 0 higher, 0 tied, of 8 edges
+- Delay at the stated point, against the kit cell on our benches:
+  - exs_hd__xor2_1: 5 lower, 3 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.02), B→X (A=1) rise (1.10), B→X (A=1) fall (1.08)
+  - exs_hd__xor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xnor2_1: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.19), B→Y (A=0) rise (1.14), B→Y (A=0) fall (1.16), B→Y (A=1) rise (1.33)
+  - exs_hd__xnor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xnor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xor2tg_1: 7 lower, 1 higher, 0 tied, of 8 edges; higher: B→X (A=1) fall (1.07)
+- Output transition at the stated point, against the kit Liberty:
+  - exs_hd__xor2_1: 0 lower, 7 higher, 1 tied, of 8 edges; higher: A→X (B=0) rise (1.26), A→X (B=0) fall (1.14), A→X (B=1) rise (1.06), B→X (A=0) rise (1.07), B→X (A=0) fall (1.13), B→X (A=1) rise (1.26), B→X (A=1) fall (1.02)
+  - exs_hd__xor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.08), B→X (A=0) fall (1.08)
+  - exs_hd__xor2_4: 4 lower, 3 higher, 1 tied, of 8 edges; higher: A→X (B=0) fall (1.48), A→X (B=1) fall (1.01), B→X (A=0) fall (1.48)
+  - exs_hd__xnor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) rise (1.10), A→Y (B=1) rise (2.16), A→Y (B=1) fall (1.10), B→Y (A=0) rise (1.12), B→Y (A=0) fall (1.12), B→Y (A=1) rise (2.16)
+  - exs_hd__xnor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→Y (B=1) rise (1.07), B→Y (A=1) rise (1.08)
+  - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.09), A→Y (B=1) rise (1.19), A→Y (B=1) fall (1.36), B→Y (A=0) fall (1.49), B→Y (A=1) rise (1.20), B→Y (A=1) fall (1.05)
+  - exs_hd__xor2tg_1: 5 lower, 3 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.12), B→X (A=0) fall (1.13), B→X (A=1) rise (1.23)
+- Output transition at the stated point, against the kit cell on our benches:
+  - exs_hd__xor2_1: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→X (B=0) rise (1.08), A→X (B=0) fall (1.25), A→X (B=1) fall (1.06), B→X (A=0) fall (1.24), B→X (A=1) rise (1.08), B→X (A=1) fall (1.09)
+  - exs_hd__xor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.17), B→X (A=0) fall (1.17)
+  - exs_hd__xor2_4: 4 lower, 4 higher, 0 tied, of 8 edges; higher: A→X (B=0) fall (1.59), A→X (B=1) fall (1.09), B→X (A=0) fall (1.59), B→X (A=1) fall (1.13)
+  - exs_hd__xnor2_1: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xnor2_2: 6 lower, 2 higher, 0 tied, of 8 edges; higher: A→Y (B=1) fall (1.01), B→Y (A=0) fall (1.01)
+  - exs_hd__xnor2_4: 2 lower, 6 higher, 0 tied, of 8 edges; higher: A→Y (B=0) fall (1.21), A→Y (B=1) rise (1.20), A→Y (B=1) fall (1.59), B→Y (A=0) fall (1.56), B→Y (A=1) rise (1.20), B→Y (A=1) fall (1.26)
+  - exs_hd__xor2tg_1: 6 lower, 2 higher, 0 tied, of 8 edges; higher: B→X (A=0) fall (1.23), B→X (A=1) rise (1.05)
+- Delay over the table (median ratio per edge), against the kit Liberty:
+  - exs_hd__xor2_1: 6 lower, 1 higher, 1 tied, of 8 edges
+  - exs_hd__xor2_2: 2 lower, 6 higher, 0 tied, of 8 edges
+  - exs_hd__xor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xnor2_1: 6 lower, 2 higher, 0 tied, of 8 edges
+  - exs_hd__xnor2_2: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xnor2_4: 0 lower, 8 higher, 0 tied, of 8 edges
+  - exs_hd__xor2tg_1: 7 lower, 1 higher, 0 tied, of 8 edges
+- Internal energy at the stated point (ours − kit):
+  - exs_hd__xor2_1: 4 lower, 4 higher, of 8 (arc, edge) entries
+  - exs_hd__xor2_2: 3 lower, 5 higher, of 8 (arc, edge) entries
+  - exs_hd__xor2_4: 4 lower, 4 higher, of 8 (arc, edge) entries
+  - exs_hd__xnor2_1: 4 lower, 4 higher, of 8 (arc, edge) entries
+  - exs_hd__xnor2_2: 4 lower, 4 higher, of 8 (arc, edge) entries
+  - exs_hd__xnor2_4: 2 lower, 6 higher, of 8 (arc, edge) entries
+  - exs_hd__xor2tg_1: 5 lower, 3 higher, of 8 (arc, edge) entries
+- Leakage (cell_leakage_power):
+  - lower: exs_hd__xor2_1 (0.00), exs_hd__xor2_2 (0.00), exs_hd__xor2_4 (0.00), exs_hd__xnor2_1 (0.01), exs_hd__xnor2_2 (0.00), exs_hd__xnor2_4 (0.00), exs_hd__xor2tg_1 (0.00)
+- Leakage (mean of the per-state values):
+  - lower: exs_hd__xor2_1 (0.00), exs_hd__xor2_2 (0.00), exs_hd__xor2_4 (0.00), exs_hd__xnor2_1 (0.01), exs_hd__xnor2_2 (0.00), exs_hd__xnor2_4 (0.00), exs_hd__xor2tg_1 (0.00)
+- Leakage (cell_leakage_power), against the kit cell on our benches:
+  - lower: exs_hd__xor2_4 (0.70), exs_hd__xnor2_4 (0.81)
+  - higher: exs_hd__xor2_1 (1.22), exs_hd__xor2_2 (1.03), exs_hd__xnor2_1 (1.65), exs_hd__xnor2_2 (1.23), exs_hd__xor2tg_1 (1.55)
