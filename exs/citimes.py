@@ -34,7 +34,10 @@ STAGES = (
     ("damage", lambda t: t.startswith("tests/test_damage")),
     ("views (LEF, Verilog, kit XOR)", lambda t: t.startswith(("tests/test_lef.py", "tests/test_views.py",
                                                               "tests/test_kitxor.py"))),
-    ("block", lambda t: t.startswith("tests/test_block")),
+    ("pin access (OpenROAD)", lambda t: t.startswith("tests/test_pin_access.py")),
+    ("synthesis (ORFS)", lambda t: t.startswith("tests/test_synth.py")),
+    ("every-cell block (flow, sign-off)", lambda t: t.startswith("tests/test_block")),
+    ("Kogge-Stone blocks", lambda t: t.startswith("tests/test_ks16")),
     ("other", lambda t: True),
 )
 
