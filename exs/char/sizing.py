@@ -5,7 +5,11 @@ before 1.5 ns, so the last segment is extended. The grid's last column then sits
 and the output's max_transition attribute is the largest value in its transition tables (as hd).
 
 The same three loads give the expected transitions (the fastest edge sets a grid point's max step)
-and delay (the slowest edge sets its settle time)."""
+and delay (the slowest edge sets its settle time).
+
+Max step TMAX_PS per load: (4, 8, 24) ps gave every cell's sizing transitions within 0.18 % and its
+max_capacitance within one 0.1 fF rounding step of a 4x finer step (1, 2, 6), in a third of the ngspice
+time (19 cells, tt; tests/test_sizing.py keeps checking one cell against the finer step)."""
 import math
 
 import numpy as np
@@ -14,7 +18,7 @@ from exs import tools
 from exs.char import bench, delay
 
 LOADS_PF = (0.0005, 0.010, 0.040)
-TMAX_PS = (1.0, 2.0, 6.0)
+TMAX_PS = (4.0, 8.0, 24.0)
 SETTLE_PS_BASE, SETTLE_PS_PER_PF = 500.0, 100000.0
 ROUND_PF = 1e-4
 
