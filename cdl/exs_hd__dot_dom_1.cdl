@@ -1,6 +1,6 @@
 * exs_hd__dot_dom_1 -- Kogge-Stone dot operator, clocked domino (footed), drive 1.
 * Hand-written schematic, NOT derived from the layout.
-* G = GI + PI*GJ, P = PI*PJ; CLK low precharges, CLK high evaluates. 14 transistors:
+* G = GI + PI*GJ, P = PI*PJ; CLK low precharges, CLK high evaluates. 15 transistors:
 *   xg: precharge pfet (CLK) from VPWR; pull-down GI || (PI over GJ) to f; keeper pfet (gate G)
 *   xp: precharge pfet (CLK) from VPWR; pull-down PI over PJ to f;        keeper pfet (gate P)
 *       ("over": the first is at the dynamic node; PI is at the dynamic node in both stacks)

@@ -2,7 +2,7 @@
 only vectors a Kogge-Stone tree can give, in the orders the forms need."""
 import pytest
 
-from exs import dynamic
+from exs import dynamic, paths
 
 PINS = {
     "domino": ("CLK", "GI", "PI", "GJ", "PJ"),
@@ -121,3 +121,27 @@ def test_every_input_of_a_vector_rises_last_once(form):
         ones = {p for p in pins if peak[pins.index(p)] and p not in dynamic.PRECHARGE}
         if ones:
             assert lasts[peak] == ones
+
+
+def _header_count(text: str) -> int | None:
+    """The transistor count a CDL header states ('... N transistors'), None if it states none."""
+    import re
+    m = re.search(r"^\*.*?\b(\d+) transistors\b", text, re.M)
+    return int(m[1]) if m else None
+
+
+def _device_count(text: str) -> int:
+    return sum(1 for ln in text.splitlines() if ln[:1] in "Xx" and "sky130_fd_pr__" in ln)
+
+
+@pytest.mark.parametrize("cdl", sorted(paths.CDL.glob("exs_hd__dot*.cdl")), ids=lambda p: p.stem)
+def test_cdl_header_states_its_devices(cdl):
+    text = cdl.read_text()
+    assert _header_count(text) == _device_count(text), f"{cdl.name}: header and netlist disagree"
+
+
+def test_cdl_header_count_catches_a_wrong_header():
+    text = (paths.CDL / "exs_hd__dot_dom_1.cdl").read_text()
+    n = _device_count(text)
+    bad = text.replace(f"{n} transistors", f"{n - 1} transistors", 1)
+    assert bad != text and _header_count(bad) != _device_count(bad)

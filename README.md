@@ -19,7 +19,7 @@ Cells so far (sites of 0.46 um; hd's nearest cell in brackets):
 | `exs_hd__xor2tg_1` | X = A ^ B, transmission gates, not buffered | 8 (7) | 8 |
 | `exs_hd__sum_1` | S = P ^ C, C (late, monotonic) next to S | 9 (xor2_1: 7) | 12 |
 | `exs_hd__sum_2` | the same as XNOR core + output inverter | 11 | 14 |
-| `exs_hd__dot_dom_1` | G = GI + PI GJ, P = PI PJ, clocked domino (CLK) | 17 (a21o_1 + and2_1: 11) | 14 |
+| `exs_hd__dot_dom_1` | G = GI + PI GJ, P = PI PJ, clocked domino (CLK) | 17 (a21o_1 + and2_1: 11) | 15 |
 | `exs_hd__dot_d3l_1` | the same, D3L (pull-ups driven by GI, PI) | 19 | 16 |
 | `exs_hd__dot_oeo_1` | the same, odd node (pull-ups driven by GPRE, PPRE) | 20 | 14 |
 | `exs_hd__dot_oee_1` | the same, even node (+ nmos on GPRE, PPRE in the pull-downs) | 21 | 17 |

@@ -1,7 +1,7 @@
 # Sizing: the clocked-domino dot operator `exs_hd__dot_dom_1` and its grey form `exs_hd__dotg_dom_1`
 
 Written by hand from measurements; the scratch benches ran under /tmp and are not part of the repository.
-The circuit is the domino dot operator of `/work/shared/seeds/000_4074d6591f30b051.txt` (its Fig. 4 and
+The circuit is the domino dot operator of `../shared/seeds/000_4074d6591f30b051.txt` (its Fig. 4 and
 section III). Its 90 nm values were the starting point, not the answer (section "What the paper's sizes
 become").
 
@@ -9,7 +9,7 @@ become").
 
 | cell | function | sites | width | transistors |
 |---|---|--:|--:|--:|
-| `exs_hd__dot_dom_1` | G = GI + PI·GJ, P = PI·PJ | 17 | 7.82 um | 14 |
+| `exs_hd__dot_dom_1` | G = GI + PI·GJ, P = PI·PJ | 17 | 7.82 um | 15 |
 | `exs_hd__dotg_dom_1` | G = GI + PI·GJ | 11 | 5.06 um | 10 |
 | hd `a21o_1` + `and2_1` (static G and P) | the same | 6 + 5 | 5.06 um | 8 + 6 |
 
@@ -79,7 +79,7 @@ other row changes only what its name says.
 | inv 0.65/1.68 (2.6, 2 pfet fingers) | 97.7 | 214.4 | 133.7 | 135.2 | 121.1 | 227.5 | 60.1 | 8.2 | 65.9 | 1.782 |
 
 The static reference on the same bench (kit netlists) gave GI→G 95.1 ps, GJ→G 122.1 ps (the 123 ps
-in `/work/shared/notes/dynamic.md`), PJ→P 120.1 ps, and E G 37.1 fJ.
+in `../shared/notes/dynamic.md`), PJ→P 120.1 ps, and E G 37.1 fJ.
 
 ## After layout: Magic-extracted R+C
 
@@ -161,8 +161,13 @@ discharged), G stays at 0.001 V and P at 0.003 V after extraction.
   the shortest CLK-low time: 315-342 ps at tt, up to 599 ps at ss -40 C. Wider precharge (0.65 / 1.0)
   cuts that to 241 / 195 ps, but costs 2 / 4 ps on evaluate and 1.3 / 3.1 fJ of clock energy per cycle.
   Evaluate through a 6-level tree is about 6 × 200 ps, which is much longer than the precharge.
-- **Keeper 0.42 (the minimum modelled width).** L is fixed at 0.15, so the keeper cannot be made weaker.
-  It is the largest single cost after extraction: removing it gains 28 ps on CLK→G and 46 ps on
+- **Keeper 0.42 / 0.15.** This is the strongest keeper of the choices, not the only one: I wrote here first
+  that L is fixed at 0.15, which is wrong. The kit's `nshort`/`phighvt` bins cover L 0.15-20 um at W >= 0.42
+  (`../shared/notes/dynamic.md`, "After extraction": pfet_01v8_hvt W 0.42 at tt gives 55.5 uA at L 0.15,
+  18.9 uA at L 0.5, 9.5 uA at L 1.0), so a longer keeper is a weaker one; but at ss the W 0.42 bins with
+  L about 0.40-0.60 abort ngspice, so every keeper length has to be run at every corner. The generator
+  draws every gate at L 0.15 today, so a longer keeper also needs a gate-length field in the description.
+  The keeper is the largest single cost after extraction: removing it gains 28 ps on CLK→G and 46 ps on
   GJ→G. A stacked keeper (2 × 0.42 in series) would gain 9 ps on GJ→G (schematic) for one more gate
   per node, which at the pad pitch costs about a site each. I kept the brief's single keeper.
 - **Skew ratio: started at 4, ended at 2.4 (0.42 / 1.0).** Ratio 4 with a 0.42 nfet needs a 1.68
@@ -188,7 +193,7 @@ one-footer, one-precharge variant at 10 sites (8 transistors); it was not kept.
 
 | extracted, tt, 5 fF | sites | T | CLK→G eval | CLK→G pre | GJ→G | PI→G | E G | E clock | E P (P cycle) |
 |---|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| full `dot_dom_1` | 17 | 14 | 165.4 | 315.1 | 209.4 | 205.3 | 81.3 | 11.7 | 90.9 |
+| full `dot_dom_1` | 17 | 15 | 165.4 | 315.1 | 209.4 | 205.3 | 81.3 | 11.7 | 90.9 |
 | **`dotg_dom_1`** (2 footers, 2 precharge) | 11 | 10 | 167.3 | 213.5 | 213.8 | 209.8 | 79.2 | 11.1 | 14.4 |
 | one footer, one precharge (not kept) | 10 | 8 | 190.6 | 282.5 | 233.7 | 226.0 | 69.2 | 5.8 | 9.2 |
 

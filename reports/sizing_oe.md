@@ -2,7 +2,7 @@
 
 Cells: `exs_hd__dot_oeo_1` (odd), `exs_hd__dot_oee_1` (even), and their G-only ("grey") forms
 `exs_hd__dotg_oeo_1`, `exs_hd__dotg_oee_1`. Topology: the CDL headers (`cdl/<cell>.cdl`), after
-/work/shared/seeds/000_4074d6591f30b051.txt section IV and Fig. 7. The paper's sizes (Wn = 0.3 um for the
+../shared/seeds/000_4074d6591f30b051.txt section IV and Fig. 7. The paper's sizes (Wn = 0.3 um for the
 pull-down path, W''p = 0.5 um for the pull-up, 90 nm) were the starting point only.
 
 ## Bench
@@ -96,7 +96,7 @@ Output inverter (skewed; Wn/Wp):
 more column, and a slower precharge; a wider nfet only slows the eval.
 
 Keeper (0.42/0.15, the least the models allow; the node must hold through a long evaluate phase,
-see /work/shared/notes/dynamic.md): without it, at Wp 0.7 tt, eval is 104 ps instead of 128 ps and
+see ../shared/notes/dynamic.md): without it, at Wp 0.7 tt, eval is 104 ps instead of 128 ps and
 E 32.1 fJ instead of 40.1 fJ. Kept at the minimum.
 
 ## Choice
