@@ -13,13 +13,13 @@ Written by `python -m exs.compare_dot` (exs/compare_dot.py); every number is mea
 | cell | form | area (um2) | G eval (ps) | G pre (ps) | P eval (ps) | P pre (ps) | E eval (fJ) | E pre (fJ) | E cycle (fJ) | leak eval (pW) | leak pre (pW) |
 |---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
 | exs_hd__dot_d3l_1 | d3l | 23.77 | 224 (GJ) | 164 (together) | 184 (PJ) | 137 (together) | 34.0 | 17.4 | 51.4 | 7.6 | 5.7 |
-| exs_hd__dot_dom_1 | domino | 21.27 | 211 (CLK) | 341 (CLK) | 200 (CLK) | 308 (CLK) | 37.1 | 19.8 | 56.9 | 8.8 | 5.5 |
-| exs_hd__dot_oee_1 | oee | 26.28 | 237 (GJ) | 310 (GPRE) | 229 (PJ) | 195 (PPRE) | 34.5 | 17.6 | 52.1 | 7.4 | 5.5 |
-| exs_hd__dot_oeo_1 | oeo | 25.02 | 180 (GJ) | 266 (together) | 167 (PJ) | 211 (together) | 29.8 | 12.8 | 42.5 | 7.6 | 5.8 |
-| exs_hd__dotg_d3l_1 | d3l | 13.76 | 223 (GJ) | 163 (together) | - | - | 28.8 | 14.9 | 43.7 | 4.7 | 3.0 |
-| exs_hd__dotg_dom_1 | domino | 13.76 | 214 (GJ) | 227 (CLK) | - | - | 32.3 | 17.1 | 49.4 | 7.7 | 2.8 |
+| exs_hd__dot_dom_1 | domino | 25.02 | 183 (CLK) | 381 (CLK) | 174 (CLK) | 354 (CLK) | 36.5 | 22.5 | 58.9 | 12.1 | 10.7 |
+| exs_hd__dot_oee_1 | oee | 26.28 | 237 (GJ) | 310 (GPRE) | 229 (PJ) | 195 (PPRE) | 34.8 | 17.7 | 52.6 | 7.3 | 5.5 |
+| exs_hd__dot_oeo_1 | oeo | 25.02 | 180 (GJ) | 266 (together) | 167 (PJ) | 211 (together) | 29.8 | 12.8 | 42.5 | 7.5 | 5.7 |
+| exs_hd__dotg_d3l_1 | d3l | 13.76 | 223 (GJ) | 163 (together) | - | - | 28.8 | 14.9 | 43.7 | 4.7 | 2.9 |
+| exs_hd__dotg_dom_1 | domino | 15.01 | 183 (CLK) | 253 (CLK) | - | - | 31.6 | 19.4 | 51.1 | 8.9 | 5.3 |
 | exs_hd__dotg_oee_1 | oee | 15.01 | 238 (GJ) | 315 (GPRE) | - | - | 27.0 | 13.7 | 40.8 | 4.4 | 2.8 |
-| exs_hd__dotg_oeo_1 | oeo | 13.76 | 180 (GJ) | 270 (together) | - | - | 23.5 | 10.6 | 34.1 | 4.5 | 3.0 |
+| exs_hd__dotg_oeo_1 | oeo | 13.76 | 180 (GJ) | 270 (together) | - | - | 23.5 | 10.6 | 34.1 | 4.4 | 3.0 |
 | hd a21o_1 | static | 7.51 | 160 (GJ) | 170 (together) | - | - | 19.7 | 11.1 | 30.8 | 2.6 | 3.0 |
 | hd a21o_2 | static | 8.76 | 158 (GJ) | 195 (together) | - | - | 22.2 | 13.6 | 35.8 | 4.1 | 5.7 |
 | hd a21o_1 + and2_1 | static | 13.76 | 160 (GJ) | 170 (together) | 156 (PJ) | 134 (together) | 29.6 | 15.9 | 45.5 | 6.8 | 5.7 |
@@ -30,11 +30,11 @@ Written by `python -m exs.compare_dot` (exs/compare_dot.py); every number is mea
 | cell | form | area (um2) | G eval (ps) | G pre (ps) | P eval (ps) | P pre (ps) | E eval (fJ) | E pre (fJ) | E cycle (fJ) | leak eval (pW) | leak pre (pW) |
 |---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
 | exs_hd__dot_d3l_1 | d3l | 23.77 | 329 (GJ) | 227 (together) | 269 (PJ) | 182 (together) | 26.9 | 13.9 | 40.8 | 143.0 | 103.4 |
-| exs_hd__dot_dom_1 | domino | 21.27 | 329 (CLK) | 539 (CLK) | 308 (CLK) | 483 (CLK) | 28.8 | 15.8 | 44.6 | 114.0 | 118.2 |
-| exs_hd__dot_oee_1 | oee | 26.28 | 370 (GJ) | 436 (GPRE) | 354 (PJ) | 271 (PPRE) | 27.1 | 13.8 | 40.9 | 135.2 | 135.2 |
+| exs_hd__dot_dom_1 | domino | 25.02 | 286 (CLK) | 603 (CLK) | 267 (CLK) | 559 (CLK) | 28.6 | 17.9 | 46.5 | 113.0 | 111.8 |
+| exs_hd__dot_oee_1 | oee | 26.28 | 370 (GJ) | 436 (GPRE) | 354 (PJ) | 271 (PPRE) | 27.4 | 13.9 | 41.3 | 135.2 | 135.2 |
 | exs_hd__dot_oeo_1 | oeo | 25.02 | 265 (GJ) | 400 (together) | 242 (PJ) | 326 (together) | 23.2 | 10.3 | 33.5 | 123.5 | 127.1 |
-| exs_hd__dotg_d3l_1 | d3l | 13.76 | 329 (GJ) | 226 (together) | - | - | 22.8 | 11.9 | 34.7 | 86.0 | 55.5 |
-| exs_hd__dotg_dom_1 | domino | 13.76 | 335 (CLK) | 345 (CLK) | - | - | 25.2 | 13.7 | 38.8 | 68.2 | 72.2 |
+| exs_hd__dotg_d3l_1 | d3l | 13.76 | 329 (GJ) | 226 (together) | - | - | 22.8 | 11.9 | 34.7 | 85.9 | 55.4 |
+| exs_hd__dotg_dom_1 | domino | 15.01 | 284 (CLK) | 387 (CLK) | - | - | 24.7 | 15.5 | 40.2 | 61.5 | 59.8 |
 | exs_hd__dotg_oee_1 | oee | 15.01 | 369 (GJ) | 439 (GPRE) | - | - | 21.2 | 10.7 | 31.9 | 68.2 | 72.8 |
 | exs_hd__dotg_oeo_1 | oeo | 13.76 | 265 (GJ) | 405 (together) | - | - | 18.2 | 8.6 | 26.8 | 68.3 | 76.0 |
 | hd a21o_1 | static | 7.51 | 234 (GJ) | 235 (together) | - | - | 15.7 | 8.9 | 24.6 | 62.4 | 54.9 |
@@ -46,12 +46,12 @@ Written by `python -m exs.compare_dot` (exs/compare_dot.py); every number is mea
 
 | cell | form | area (um2) | G eval (ps) | G pre (ps) | P eval (ps) | P pre (ps) | E eval (fJ) | E pre (fJ) | E cycle (fJ) | leak eval (pW) | leak pre (pW) |
 |---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| exs_hd__dot_d3l_1 | d3l | 23.77 | 165 (GJ) | 129 (together) | 140 (PJ) | 112 (together) | 40.1 | 20.3 | 60.4 | 21.7 | 18.0 |
-| exs_hd__dot_dom_1 | domino | 21.27 | 156 (GJ) | 248 (CLK) | 148 (PJ) | 227 (CLK) | 43.9 | 23.1 | 67.1 | 24.1 | 19.0 |
-| exs_hd__dot_oee_1 | oee | 26.28 | 172 (GJ) | 240 (GPRE) | 168 (PJ) | 155 (PPRE) | 40.9 | 20.8 | 61.7 | 21.9 | 19.0 |
-| exs_hd__dot_oeo_1 | oeo | 25.02 | 137 (GJ) | 194 (together) | 129 (PJ) | 158 (together) | 35.4 | 14.8 | 50.2 | 21.7 | 19.0 |
-| exs_hd__dotg_d3l_1 | d3l | 13.76 | 165 (GJ) | 128 (together) | - | - | 34.0 | 17.4 | 51.4 | 12.3 | 8.6 |
-| exs_hd__dotg_dom_1 | domino | 13.76 | 159 (GJ) | 170 (CLK) | - | - | 38.2 | 20.0 | 58.2 | 18.7 | 9.5 |
+| exs_hd__dot_d3l_1 | d3l | 23.77 | 165 (GJ) | 129 (together) | 140 (PJ) | 112 (together) | 40.1 | 20.3 | 60.4 | 21.6 | 18.0 |
+| exs_hd__dot_dom_1 | domino | 25.02 | 131 (GJ) | 277 (CLK) | 123 (PJ) | 258 (CLK) | 43.2 | 26.1 | 69.3 | 34.4 | 35.1 |
+| exs_hd__dot_oee_1 | oee | 26.28 | 172 (GJ) | 240 (GPRE) | 168 (PJ) | 155 (PPRE) | 41.3 | 21.0 | 62.3 | 21.8 | 18.9 |
+| exs_hd__dot_oeo_1 | oeo | 25.02 | 137 (GJ) | 194 (together) | 129 (PJ) | 158 (together) | 35.4 | 14.8 | 50.2 | 21.6 | 18.9 |
+| exs_hd__dotg_d3l_1 | d3l | 13.76 | 165 (GJ) | 128 (together) | - | - | 34.0 | 17.4 | 51.4 | 12.2 | 8.5 |
+| exs_hd__dotg_dom_1 | domino | 15.01 | 131 (GJ) | 189 (CLK) | - | - | 37.3 | 22.7 | 60.0 | 22.7 | 17.5 |
 | exs_hd__dotg_oee_1 | oee | 15.01 | 173 (GJ) | 246 (GPRE) | - | - | 32.1 | 16.3 | 48.4 | 12.1 | 9.5 |
 | exs_hd__dotg_oeo_1 | oeo | 13.76 | 137 (GJ) | 197 (together) | - | - | 28.1 | 12.2 | 40.2 | 11.8 | 9.5 |
 | hd a21o_1 | static | 7.51 | 123 (GJ) | 134 (together) | - | - | 22.9 | 12.9 | 35.8 | 8.0 | 9.5 |

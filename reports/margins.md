@@ -53,43 +53,43 @@ Written by `python -m exs.margin` (exs/margin/) from ngspice runs on the Magic-e
 
 | corner | keeper node min / VDD | keeperless node min / VDD (after us) | glitch threshold / VDD | glitch at limit | BAD flips | overlap (fC) / peak (uA) | wrong order (fC) | sharing node min / VDD | sharing out max / VDD |
 |---|--:|--:|--:|---|---|--:|--:|--:|--:|
-| tt_027C_1v80 | 1.000 PASS | 0.913 (-) | 0.80 | PASS | yes | - / - | - | 0.972 | 0.0014 PASS |
-| ss_n40C_1v60 | 1.000 PASS | 0.920 (-) | 0.90 | PASS | yes | - / - | - | 0.962 | 0.0016 PASS |
-| ss_125C_1v60 | 0.999 PASS | 0.529 (14.8) | 0.90 | PASS | yes | - / - | - | 0.959 | 0.0022 PASS |
-| ff_n40C_1v95 | 1.000 PASS | 0.923 (-) | 0.70 | PASS | yes | - / - | - | 0.981 | 0.0012 PASS |
-| ff_125C_1v95 | 1.000 PASS | 0.481 (5.1) | 0.70 | PASS | yes | - / - | - | 0.981 | 0.0014 PASS |
-| tt_n40C_1v80 | 1.000 PASS | 0.922 (-) | 0.80 | PASS | yes | - / - | - | 0.973 | 0.0013 PASS |
-| tt_125C_1v80 | 1.000 PASS | 0.459 (11.0) | 0.80 | PASS | yes | - / - | - | 0.972 | 0.0017 PASS |
-| sf_027C_1v80 | 1.000 PASS | 0.889 (89.7) | 0.70 | PASS | yes | - / - | - | 0.976 | 0.0013 PASS |
-| fs_027C_1v80 | 1.000 PASS | 0.920 (-) | 0.85 | PASS | yes | - / - | - | 0.969 | 0.0016 PASS |
+| tt_027C_1v80 | 1.000 PASS | 0.921 (-) | 0.75 | PASS | yes | - / - | - | 0.959 | 0.0014 PASS |
+| ss_n40C_1v60 | 1.000 PASS | 0.926 (-) | 0.85 | PASS | yes | - / - | - | 0.954 | 0.0015 PASS |
+| ss_125C_1v60 | 0.999 PASS | 0.663 (23.0) | 0.85 | PASS | yes | - / - | - | 0.949 | 0.0020 PASS |
+| ff_n40C_1v95 | 1.000 PASS | 0.931 (-) | 0.65 | PASS | yes | - / - | - | 0.970 | 0.0010 PASS |
+| ff_125C_1v95 | 1.000 PASS | 0.524 (6.0) | 0.65 | PASS | yes | - / - | - | 0.971 | 0.0013 PASS |
+| tt_n40C_1v80 | 1.000 PASS | 0.929 (-) | 0.75 | PASS | yes | - / - | - | 0.960 | 0.0012 PASS |
+| tt_125C_1v80 | 0.999 PASS | 0.549 (14.7) | 0.75 | PASS | yes | - / - | - | 0.960 | 0.0016 PASS |
+| sf_027C_1v80 | 1.000 PASS | 0.899 (98.7) | 0.70 | PASS | yes | - / - | - | 0.967 | 0.0012 PASS |
+| fs_027C_1v80 | 1.000 PASS | 0.926 (-) | 0.80 | PASS | yes | - / - | - | 0.955 | 0.0015 PASS |
 
 - tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
-  - G (node down to 0.973 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
-  - P (node down to 0.972 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
-- ss_n40C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
-  - G (node down to 0.963 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
-  - P (node down to 0.962 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
-- ss_125C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
-  - G (node down to 0.961 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.968 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.959 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+- ss_n40C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
+  - G (node down to 0.962 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.954 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+- ss_125C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
+  - G (node down to 0.960 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.949 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
 - ff_n40C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
-  - G (node down to 0.981 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
-  - P (node down to 0.981 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.976 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.970 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
 - ff_125C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
-  - G (node down to 0.981 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
-  - P (node down to 0.981 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
-- tt_n40C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
-  - G (node down to 0.974 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
-  - P (node down to 0.973 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
-- tt_125C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
-  - G (node down to 0.973 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
-  - P (node down to 0.972 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
-- sf_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
   - G (node down to 0.977 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
-  - P (node down to 0.976 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.971 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+- tt_n40C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
+  - G (node down to 0.968 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.960 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+- tt_125C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
+  - G (node down to 0.969 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.960 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+- sf_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
+  - G (node down to 0.975 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.967 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
 - fs_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
-  - G (node down to 0.970 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
-  - P (node down to 0.969 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.964 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.955 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
 
 ## exs_hd__dot_oee_1 (oee)
 
@@ -100,7 +100,7 @@ Written by `python -m exs.margin` (exs/margin/) from ngspice runs on the Magic-e
 | ss_125C_1v60 | 0.959 PASS | 0.576 (0.0) | 0.95 | PASS | yes | 0.10 / 2.4 PASS | - | 0.959 | 0.0021 PASS |
 | ff_n40C_1v95 | 0.982 PASS | 0.853 (31.1) | 0.75 | PASS | yes | 0.11 / 2.4 PASS | - | 0.982 | 0.0011 PASS |
 | ff_125C_1v95 | 0.981 PASS | 0.673 (4.9) | 0.75 | PASS | yes | 0.12 / 2.5 PASS | - | 0.981 | 0.0013 PASS |
-| tt_n40C_1v80 | 0.973 PASS | 0.831 (0.8) | 0.80 | PASS | yes | 0.10 / 2.4 PASS | - | 0.973 | 0.0012 PASS |
+| tt_n40C_1v80 | 0.973 PASS | 0.831 (0.8) | 0.80 | PASS | yes | 0.10 / 2.5 PASS | - | 0.973 | 0.0012 PASS |
 | tt_125C_1v80 | 0.972 PASS | 0.531 (1.3) | 0.85 | PASS | yes | 0.11 / 2.7 PASS | - | 0.973 | 0.0016 PASS |
 | sf_027C_1v80 | 0.977 PASS | 0.845 (33.5) | 0.75 | PASS | yes | 0.07 / 1.8 PASS | - | 0.977 | 0.0013 PASS |
 | fs_027C_1v80 | 0.968 PASS | 0.804 (0.0) | 0.90 | PASS | yes | 0.13 / 3.3 PASS | - | 0.969 | 0.0014 PASS |
@@ -212,34 +212,34 @@ Written by `python -m exs.margin` (exs/margin/) from ngspice runs on the Magic-e
 
 | corner | keeper node min / VDD | keeperless node min / VDD (after us) | glitch threshold / VDD | glitch at limit | BAD flips | overlap (fC) / peak (uA) | wrong order (fC) | sharing node min / VDD | sharing out max / VDD |
 |---|--:|--:|--:|---|---|--:|--:|--:|--:|
-| tt_027C_1v80 | 1.000 PASS | 0.938 (-) | 0.80 | PASS | yes | - / - | - | 0.973 | 0.0009 PASS |
-| ss_n40C_1v60 | 1.000 PASS | 0.944 (-) | 0.90 | PASS | yes | - / - | - | 0.963 | 0.0010 PASS |
-| ss_125C_1v60 | 1.000 PASS | 0.631 (22.3) | 0.90 | PASS | yes | - / - | - | 0.962 | 0.0015 PASS |
-| ff_n40C_1v95 | 1.000 PASS | 0.947 (-) | 0.70 | PASS | yes | - / - | - | 0.982 | 0.0007 PASS |
-| ff_125C_1v95 | 1.000 PASS | 0.691 (7.8) | 0.70 | PASS | yes | - / - | - | 0.982 | 0.0009 PASS |
-| tt_n40C_1v80 | 1.000 PASS | 0.944 (-) | 0.80 | PASS | yes | - / - | - | 0.974 | 0.0008 PASS |
-| tt_125C_1v80 | 1.000 PASS | 0.542 (15.3) | 0.80 | PASS | yes | - / - | - | 0.973 | 0.0011 PASS |
-| sf_027C_1v80 | 1.000 PASS | 0.916 (-) | 0.70 | PASS | yes | - / - | - | 0.978 | 0.0009 PASS |
-| fs_027C_1v80 | 1.000 PASS | 0.945 (-) | 0.85 | PASS | yes | - / - | - | 0.970 | 0.0010 PASS |
+| tt_027C_1v80 | 1.000 PASS | 0.948 (-) | 0.75 | PASS | yes | - / - | - | 0.966 | 0.0008 PASS |
+| ss_n40C_1v60 | 0.999 PASS | 0.952 (-) | 0.85 | PASS | yes | - / - | - | 0.960 | 0.0010 PASS |
+| ss_125C_1v60 | 0.999 PASS | 0.769 (38.1) | 0.85 | PASS | yes | - / - | - | 0.958 | 0.0014 PASS |
+| ff_n40C_1v95 | 1.000 PASS | 0.956 (-) | 0.65 | PASS | yes | - / - | - | 0.975 | 0.0006 PASS |
+| ff_125C_1v95 | 1.000 PASS | 0.719 (9.8) | 0.65 | PASS | yes | - / - | - | 0.976 | 0.0008 PASS |
+| tt_n40C_1v80 | 1.000 PASS | 0.954 (-) | 0.75 | PASS | yes | - / - | - | 0.966 | 0.0008 PASS |
+| tt_125C_1v80 | 0.999 PASS | 0.650 (21.6) | 0.70 | PASS | yes | - / - | - | 0.968 | 0.0009 PASS |
+| sf_027C_1v80 | 0.999 PASS | 0.929 (-) | 0.65 | PASS | yes | - / - | - | 0.974 | 0.0008 PASS |
+| fs_027C_1v80 | 1.000 PASS | 0.953 (-) | 0.80 | PASS | yes | - / - | - | 0.961 | 0.0009 PASS |
 
 - tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0; charge sharing, worst per output of 36 (sequence, output) pairs:
-  - G (node down to 0.973 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
+  - G (node down to 0.966 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
 - ss_n40C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0; charge sharing, worst per output of 36 (sequence, output) pairs:
-  - G (node down to 0.963 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
+  - G (node down to 0.960 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
 - ss_125C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0; charge sharing, worst per output of 36 (sequence, output) pairs:
-  - G (node down to 0.962 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
+  - G (node down to 0.958 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
 - ff_n40C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0; charge sharing, worst per output of 36 (sequence, output) pairs:
-  - G (node down to 0.982 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
+  - G (node down to 0.975 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
 - ff_125C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0; charge sharing, worst per output of 36 (sequence, output) pairs:
-  - G (node down to 0.982 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
+  - G (node down to 0.976 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
 - tt_n40C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0; charge sharing, worst per output of 36 (sequence, output) pairs:
-  - G (node down to 0.974 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
+  - G (node down to 0.966 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
 - tt_125C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0; charge sharing, worst per output of 36 (sequence, output) pairs:
-  - G (node down to 0.973 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
+  - G (node down to 0.968 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
 - sf_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0; charge sharing, worst per output of 36 (sequence, output) pairs:
-  - G (node down to 0.978 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
+  - G (node down to 0.974 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
 - fs_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0; charge sharing, worst per output of 36 (sequence, output) pairs:
-  - G (node down to 0.970 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
+  - G (node down to 0.961 VDD): GI=0 PI=0 GJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0
 
 ## exs_hd__dotg_oee_1 (oee)
 
