@@ -19,11 +19,11 @@ Cells so far (sites of 0.46 um; hd's nearest cell in brackets):
 | `exs_hd__xor2tg_1` | X = A ^ B, transmission gates, not buffered | 8 (7) | 8 |
 | `exs_hd__sum_1` | S = P ^ C, C (late, monotonic) next to S | 9 (xor2_1: 7) | 12 |
 | `exs_hd__sum_2` | the same as XNOR core + output inverter | 11 | 14 |
-| `exs_hd__dot_dom_1` | G = GI + PI GJ, P = PI PJ, clocked domino (CLK) | 17 (a21o_1 + and2_1: 11) | 15 |
+| `exs_hd__dot_dom_1` | G = GI + PI GJ, P = PI PJ, clocked domino (CLK) | 20 (a21o_1 + and2_1: 11) | 19 |
 | `exs_hd__dot_d3l_1` | the same, D3L (pull-ups driven by GI, PI) | 19 | 16 |
 | `exs_hd__dot_oeo_1` | the same, odd node (pull-ups driven by GPRE, PPRE) | 20 | 14 |
 | `exs_hd__dot_oee_1` | the same, even node (+ nmos on GPRE, PPRE in the pull-downs) | 21 | 17 |
-| `exs_hd__dotg_{dom,d3l,oeo,oee}_1` | grey forms: G only | 11, 11, 11, 12 (a21o_1: 6) | 10, 10, 8, 10 |
+| `exs_hd__dotg_{dom,d3l,oeo,oee}_1` | grey forms: G only | 12, 11, 11, 12 (a21o_1: 6) | 12, 10, 8, 10 |
 
 The topology of each cell is stated in its CDL header. `exs_hd__xor2tg_1` passes B (or its complement)
 through a transmission gate, so its output is not restored: in simulation it swings rail to rail at every
@@ -45,10 +45,15 @@ of each is in its CDL header; the sizes and the alternatives measured in `report
 `reports/sizing_d3l.md`, `reports/sizing_oe.md` (the paper's 90 nm sizes were a start: the kit's models
 have no bin below W = 0.42 um, one finger in an hd row is at most 0.65 um n / 1.0 um p).
 
-- **Domino**: precharge pmos on CLK, one foot shared by the G and P pull-downs (sound because a tree never
-  raises G and P of one span together) with two 0.65 um CLK footers, keepers 0.42, inverters 0.42 / 1.0:
-  skew 2.4, not the paper's 4, which needs a second pfet finger for +19 ps of evaluate and -26 ps of
-  precharge (measured in `reports/sizing_dom.md`).
+- **Domino**: precharge pmos 0.42 on CLK, one foot shared by the G and P pull-downs (sound because a tree
+  never raises G and P of one span together) with two 0.65 um CLK footers under the precharge pfets,
+  pull-downs 0.65, output inverters 0.42 / 2 x 0.84 (the paper's skew 4, two pfet fingers), each keeper
+  two pfets in series (2 x 0.5 on G, 2 x 0.42 on P and in the grey form). Re-sized after extraction
+  (issue 11, `reports/sizing_dom.md`): skew 4 and the stacked keeper take the worst evaluate from 1.32-1.41x
+  hd a21o_1 to 1.07-1.22x (tt, ss 125 C, ff -40 C) for 3 more sites and 2 fJ more a cycle; two fingers on
+  the series pull-downs were faster still (1.02-1.11x) but cost 40 % more energy and 5 sites, and every
+  weaker keeper with them flips on the 0.6 VDD glitch at ff 125 C. The nfets are one strip
+  (f-GI-xg-PI-mg-GJ-f, footers, f-PJ-mp-PI-xp), so each dynamic node has one pull-down junction.
 - **D3L**: no clock; the G node's pull-up is GI and PI in series (two fingers of 1.0 + 1.0), the P node's
   PI, sized so that each input's precharge arc is no slower than its evaluate arc at 100 ps / 5 fF at the
   three CI corners (tightest: GI at ss -40 C, 273 against 290 ps).
@@ -71,7 +76,7 @@ gives X on a pull-up/pull-down overlap, so a wrong order cannot pass).
 at tt, ss, ff; CI runs the CI corners and ff 125 C for the keeper):
 - keeper: every tree vector that leaves an output low holds 100 us of evaluate (a 5 kHz clock's half
   period) at ff 125 C, node >= 0.9 VDD and output <= 0.1 VDD; with the keeper deleted from the domino
-  netlist the node crosses 0.9 VDD after about 5 us, and the test fails (shown by a test);
+  netlist the node crosses 0.9 VDD after about 6 us, and the test fails (shown by a test);
 - glitch: a 600 ps triangle of 0.6 VDD on an evaluation input flips no output; a full-VDD one flips one;
 - overlap: charge through the pull-down's ground while the inputs return to zero in tree order <= 2 fC
   (the odd cell with its precharge inputs falling first must exceed it);
@@ -80,7 +85,9 @@ at tt, ss, ff; CI runs the CI corners and ff 125 C for the keeper):
 
 **Against hd** (`reports/compare_dot.md`, same bench on Magic-extracted netlists, 100 ps / 5 fF): at this
 cell level the dynamic forms are larger and, except for the odd node against a21o's fall, slower than
-a21o_1 (+ and2_1), and spend more energy per cycle; the paper's gains are whole-tree claims (clock
+a21o_1 (+ and2_1), and spend more energy per cycle (dot_dom_1: worst evaluate 183 / 286 / 131 ps against
+a21o_1's 160 / 234 / 123 at tt, ss 125 C, ff -40 C, 58.9 / 46.5 / 69.3 fJ a cycle against a21o_1 + and2_1's
+45.5 / 36.4 / 53.0, 20 sites against 11); the paper's gains are whole-tree claims (clock
 distribution, precharge path) that a cell table does not test. Faults that must fail: GI and GJ swapped in
 the layout labels or the schematic (LVS, and simulation: `tests/test_damage_dot.py`); the keeper deleted
 (the 125 C hold test).

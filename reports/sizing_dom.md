@@ -1,16 +1,17 @@
 # Sizing: the clocked-domino dot operator `exs_hd__dot_dom_1` and its grey form `exs_hd__dotg_dom_1`
 
-Written by hand from measurements; the scratch benches ran under /tmp and are not part of the repository.
+Written by hand from measurements; the scratch benches are not part of the repository.
 The circuit is the domino dot operator of `../shared/seeds/000_4074d6591f30b051.txt` (its Fig. 4 and
 section III). Its 90 nm values were the starting point, not the answer (section "What the paper's sizes
-become").
+become"). The section "Issue 11: re-sized after extraction" is the current design; the sections after it
+record the first design (17 and 11 sites) and how it was reached.
 
 ## The cells
 
 | cell | function | sites | width | transistors |
 |---|---|--:|--:|--:|
-| `exs_hd__dot_dom_1` | G = GI + PI·GJ, P = PI·PJ | 17 | 7.82 um | 15 |
-| `exs_hd__dotg_dom_1` | G = GI + PI·GJ | 11 | 5.06 um | 10 |
+| `exs_hd__dot_dom_1` | G = GI + PI·GJ, P = PI·PJ | 20 (first design: 17) | 9.20 um | 19 |
+| `exs_hd__dotg_dom_1` | G = GI + PI·GJ | 12 (first design: 11) | 5.52 um | 12 |
 | hd `a21o_1` + `and2_1` (static G and P) | the same | 6 + 5 | 5.06 um | 8 + 6 |
 
 Devices, all L = 0.15 um (nfet `sky130_fd_pr__nfet_01v8`, pfet `sky130_fd_pr__pfet_01v8_hvt`), W in um:
@@ -21,16 +22,114 @@ Devices, all L = 0.15 um (nfet `sky130_fd_pr__nfet_01v8`, pfet `sky130_fd_pr__pf
 | precharge pfets (CLK) | 0.42 on xg, 0.42 on xp | 2 × 0.42 on xg |
 | G pull-down: GI (xg to f), PI (xg to mg), GJ (mg to f) | 0.65 each | 0.65 each |
 | P pull-down: PI (xp to mp), PJ (mp to f) | 0.65 each | – |
-| keepers (gate = output, drain = dynamic node) | 0.42 on xg, 0.42 on xp | 0.42 on xg |
-| output inverters n / p (skew p/n) | 0.42 / 1.0 (2.4), G and P | 0.42 / 1.0 (2.4) |
+| keepers (gate = output, drain = dynamic node): two pfets in series | 2 × 0.5 on xg, 2 × 0.42 on xp | 2 × 0.42 on xg |
+| output inverters n / p (skew p/n) | 0.42 / 2 × 0.84 (4.0), G and P | 0.42 / 2 × 0.84 (4.0) |
 
 Why these are the limits in an hd row: one finger of nfet is at most 0.65 um wide and one finger of
 pfet at most 1.0 um (`ndiff_y1_max`, `pdiff_y0_min` in the rule table). The narrowest device the kit
 models accept at L = 0.15 is 0.42 um. Below that ngspice finds no model bin (`nshort_model` and
 `phighvt_model` bins start at `wmin = 4.2e-7`), so the rule minimum of 0.36 cannot be simulated.
-Every extra finger costs a gate-contact pad, about 0.5 um (one site).
+Every extra finger costs a gate column, about one site.
 
-## Bench
+## Issue 11: re-sized after extraction
+
+The levers of `../shared/notes/dynamic.md` ("After extraction") were measured again here, each with the
+margins it must keep, on the bench of `reports/compare_dot.md` (`exs.compare_dot.bench`: every tree vector,
+data before and after CLK rises, 100 ps ramps, 5 fF; "eval" is the worst evaluate arc of G and P) and the
+margin code's own glitch check (`exs.margin.glitch`, one 600 ps triangle of 0.6 VDD per case; the column is
+the highest output level over all cases, limit 0.10 VDD). hd a21o_1 on the same bench: G eval 160 ps (tt),
+234 ps (ss 125 C), 123 ps (ff -40 C); a21o_1 + and2_1 energy per cycle 45.5, 36.4, 53.0 fJ.
+
+### Levers on edited copies of the first design's extracted netlist (tt eval, glitch at ff 125 C)
+
+Edits: "2f" doubles W, AD, AS, PD, PS of every series pull-down device (PI, GJ, PJ: two fingers); "skew 4"
+sets both inverter pfets to 1.68; "stacked keeper" replaces each keeper by two in series of its size;
+"keeper L" sets the keepers' L; "footers 1.5x" widens both footers; "footless" shorts the foot to VGND.
+
+| variant | eval tt (ps) | precharge tt (ps) | E cycle tt (fJ) | glitch 0.6 VDD, ff 125 C (out / VDD) | candidate |
+|---|--:|--:|--:|--:|---|
+| first design | 211 (CLK) | 341 | 56.9 | 0.016 | - |
+| 2f | 182 | 415 | 65.5 | 0.089 | yes |
+| skew 4 | 192 | 367 | 58.5 | 0.013 | yes |
+| 2f + skew 4 | 163 | 441 | 67.1 | 0.086 | yes |
+| 2f + skew 4 + footers 1.5x | 148 | 453 | 71.0 | 0.191 | no: glitch |
+| 2f + stacked keeper | 176 | 417 | 64.3 | 0.997 (flips) | no: glitch |
+| 2f + keeper L 0.30 | 177 | 416 | 64.4 | 0.965 (flips) | no: glitch |
+| 2f + keeper L 0.70 | 180 | 419 | 64.8 | 1.000 (flips) | no: glitch |
+| 2f + skew 4 + keeper L 0.30 | 158 | 442 | 66.2 | 0.937 (flips) | no: glitch |
+| skew 4 + stacked keeper | 177 | 370 | 57.3 | 0.080 | yes |
+| skew 4 + keeper L 0.30 / 0.25 / 0.20 | 180 / 184 / 188 | 369 | 57.5-58.1 | 0.047 / 0.032 / 0.021 | yes (needs an L field) |
+| 2f + skew 4, footless | - | - | - | 0.988 (flips) | no: glitch |
+| footless alone | - | - | - | 0.037 | - |
+
+Keeper lengths 0.20-0.30 and 0.70 ran at all nine corners (the ss abort of the note is at L 0.40-0.60).
+Every keeper variant kept the 100 us hold at ff 125 C in the margin runs below. The footless rows' delays
+are not shown: this bench raises data while CLK is low, which a footless cell must not see (see
+"Footless domino" below).
+
+With the two-finger pull-down the glitch margin, not the hold, limits the keeper: any weaker keeper flips
+at 0.6 VDD at ff 125 C. Two candidates were laid out:
+
+### Laid out
+
+| layout | sites | eval tt / ss 125 C / ff -40 C (ps) | ratio to a21o_1 | E cycle tt / ss / ff (fJ) | ratio to a21o_1 + and2_1 | glitch ff 125 C |
+|---|--:|--:|--:|--:|--:|--:|
+| first design | 17 | 211 / 329 / 156 | 1.32 / 1.41 / 1.27 | 56.9 / 44.6 / 67.1 | 1.25 / 1.23 / 1.27 | 0.016 |
+| A: 2f + skew 4, keepers 0.5 (G) / 0.55 (P) | 22 | 172 / 260 / 125 | 1.08 / 1.11 / 1.02 | 79.4 / 62.7 / 93.6 | 1.75 / 1.72 / 1.77 | 0.065 |
+| **B (kept)**: skew 4, stacked keepers 2 × 0.5 (G) / 2 × 0.42 (P) | 20 | 183 / 286 / 131 | 1.14 / 1.22 / 1.07 | 58.9 / 46.5 / 69.3 | 1.29 / 1.28 / 1.31 | 0.065 |
+| B's grey form `dotg_dom_1` (keeper 2 × 0.42) | 12 (first: 11) | 183 / 284 / 131 | 1.14 / 1.21 / 1.07 | 51.1 / 40.2 / 60.0 | - | 0.086 |
+
+(B and its grey form: `reports/compare_dot.md`; the others from the same bench on their extracted netlists.)
+
+- **A** put the pull-downs and footers in one nfet strip and the precharge pfets beside the keepers, so
+  CLK ran 5.3 um on li1 (3.1 fF against 1.0 fF before: 7 fJ a cycle); with the two-finger pull-downs that
+  is 40 % more energy than the first design for 0.30 less of a21o's delay, and 5 more sites. Its keepers
+  had to grow from 0.42: with 0.42 a 0.6 VDD glitch on PI took P to 0.18 VDD at ff 125 C (xp had one
+  shared pull-down junction), with P's at 0.5 G reached 0.105 VDD.
+- **B** keeps one finger per pull-down device and puts the footers under the precharge pfets (the CLK
+  stack joins the nfet strip on both sides), so CLK stays short. Its nfets are one strip
+  f-GI-xg-PI-mg-GJ-f | f-CLK-VGND-CLK-f | f-PJ-mp-PI-xp: xg has one pull-down junction, shared by GI and
+  PI (the first design had two unshared ends), xp one. With the stacked keeper at 2 × 0.42 a glitch on GI
+  took G to 0.113 VDD at ff 125 C (the lighter xg), so G's keeper pfets are 0.5 (0.065 VDD); the grey form
+  keeps 2 × 0.42 (0.086 VDD: its xg also carries the second precharge drain).
+- B meets the energy goal at tt and ss 125 C (1.29x, 1.28x) and misses it at ff -40 C by 0.01 (1.31x);
+  A misses it everywhere. Neither meets the delay goal (0.85x) or the area goal (15 sites): the worst
+  corner is ss 125 C, 1.22x for B. Precharge is slower than before (381 against 341 ps at tt, 603 at
+  ss 125 C): the skew-4 inverter's 0.42 nfet pulls the output down.
+- The remaining lever that keeps every margin is a longer keeper in place of the stack (L 0.20-0.30 holds
+  the glitch with room; it does not change the area), which needs a gate-length field in the cell
+  description (the generator draws every gate at L 0.15); not done here.
+
+Margins of B (`reports/margins.md`, nine corners): keeper hold >= 0.999 VDD everywhere; without the
+keepers the node crosses 0.9 VDD after 6.0 us at ff 125 C (grey: 9.8 us), so the hold test still fails
+on the damaged netlist; glitch threshold 0.65 VDD at ff (first design 0.70), 0.75-0.85 elsewhere;
+charge sharing leaves the output at <= 0.002 VDD (node >= 0.949 VDD).
+
+### Weak spots of the current design
+
+- Still slower than hd a21o_1 at every corner of the bench (1.07-1.22x) and 1.8x the area of
+  a21o_1 + and2_1 (20 against 11 sites); the energy per cycle is at the goal's edge (1.28-1.31x).
+- The skew-4 inverter costs precharge: 381 ps at tt, 603 ps at ss 125 C (bounds the CLK-low time).
+- Still on met1: the foot f over the strip, PI just above the gate row, xg from the inverter gate and
+  the keeper drain along the top track with its climb beside the keeper, xp from the keeper drain to the
+  inverter gate. The pins are on li1: GI, PJ on their contacts, GJ and CLK on stubs along the contact
+  row, PI on a stub at y 1.53 beside its via, G and P on stubs at y 0.51.
+- The glitch margin is the binding one: G's keeper had to grow to 2 x 0.5 after the dense layout took
+  junction capacitance off xg; any layout change that lightens xg or xp again must re-run it.
+
+### Footless domino (`exs_hd__dot_domf_1`): not made
+
+For tree levels whose inputs come from domino outputs the foot can go: those inputs are low through
+precharge. Measured on B's extracted netlist with the foot shorted to VGND: a 0.6 VDD / 600 ps glitch on
+GI lifts G to 0.21 VDD at ff 125 C (PJ lifts P to 0.20 VDD), so a footless B fails the glitch margin; it would need a stronger
+keeper, which gives back the footer's share of the evaluate delay. With two-finger pull-downs footless
+flips outright (0.988 VDD). A footless cell also needs its own form in `exs/dynamic.py` (data never high
+while CLK is low), its Verilog model, and the margin and Liberty benches for that order; since no sizing
+found here is faster than B with every margin kept, it was not made.
+
+## The first design (before issue 11)
+
+### Bench
 
 - tt, 27 C, 1.8 V, kit `combined` models. Inputs are linear ramps with 100 ps 20-80 % transition.
   Every output carries 5 fF. Delays are measured 50 % to 50 %.
@@ -51,7 +150,7 @@ Every extra finger costs a gate-contact pad, about 0.5 um (one site).
 - Static reference: hd `a21o_1` (A1 = PI, A2 = GJ, B1 = GI) and `and2_1` (PI, PJ), on the same
   bench. E G is a cycle in which GI pulses.
 
-## Schematic-level study
+### Schematic-level study
 
 These runs use the hand netlist. Devices carry no junction areas (ad = as = 0), the same as the kit's
 own spice netlists. Delays are in ps, energies in fJ. The row marked "final" holds the final sizes. Every
@@ -81,9 +180,9 @@ other row changes only what its name says.
 The static reference on the same bench (kit netlists) gave GI→G 95.1 ps, GJ→G 122.1 ps (the 123 ps
 in `../shared/notes/dynamic.md`), PJ→P 120.1 ps, and E G 37.1 fJ.
 
-## After layout: Magic-extracted R+C
+### After layout: Magic-extracted R+C
 
-### Layout variants
+#### Layout variants
 
 Rows marked "layout variant" are the same description with widths changed, regenerated and extracted.
 Those variants were not put through DRC or LVS. Rows marked "edited" are the final cell's extracted
@@ -115,7 +214,7 @@ the pull-down, the precharge pfet and the keeper) and on G. A probe of the final
 splits the 165 ps evaluate delay into CLK→xg (50 %) 62 ps and xg→G 103 ps. Most of the time is in the
 output inverter, which fights the keeper while xg falls.
 
-### The proof runs (extracted, every tree-order vector, `tests/test_proof.py`)
+#### The proof runs (extracted, every tree-order vector, `tests/test_proof.py`)
 
 Delays are 50-50 in ps at 100 ps slew and 5 fF. Where a range is given, it spans the side inputs in the
 sequence.
@@ -133,7 +232,7 @@ Every vector passes at all three corners for both cells, within 10 % of VDD of t
 level. On the bench's charge-sharing cycle (PI rising alone while CLK is high, after mg and mp were
 discharged), G stays at 0.001 V and P at 0.003 V after extraction.
 
-## Choices and why
+### Choices and why
 
 - **Pull-down 0.65 (one finger each).** It is the widest single finger in the row. PDN 0.42 saves about
   4 fJ per cycle, but costs 20 ps on evaluate and 58 ps on the late input after extraction. Two fingers
@@ -184,7 +283,7 @@ discharged), G stays at 0.001 V and P at 0.003 V after extraction.
   second row of the schematic table). That is 50 % slower on evaluate and 58 % slower on the late
   input, for 14 % less energy per cycle.
 
-## Grey form
+### Grey form
 
 `exs_hd__dotg_dom_1` is the G half of the full cell with the same devices and routes, and 11 sites
 instead of 17. It has the full cell's two footers (its evaluate delay matches the full cell's G). The
@@ -203,7 +302,7 @@ one-footer, one-precharge variant at 10 sites (8 transistors); it was not kept.
 - The one-footer variant would save another site and 5-10 fJ, but it is 23 ps slower on evaluate and
   20 ps slower on the late input. Grey nodes make the carries, so I kept the speed.
 
-## Weak spots
+### Weak spots of the first design
 
 - **Against static hd cells this domino cell is slower and costs more energy per cycle on this bench,
   at every load measured.**
