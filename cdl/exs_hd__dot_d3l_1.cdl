@@ -1,5 +1,5 @@
 * exs_hd__dot_d3l_1 -- Kogge-Stone dot operator, data-driven dynamic logic (D3L), drive 1.
-* Hand-written schematic, NOT derived from the layout. Gate of /work/shared/seeds/000_4074d6591f30b051.txt
+* Hand-written schematic, NOT derived from the layout. Gate of ../shared/seeds/000_4074d6591f30b051.txt
 * Fig. 5(a) and 5(b) in one cell: G = GI + PI*GJ, P = PI*PJ. No clock: the pull-ups are driven by the
 * evaluation inputs of the upper span (GI, PI), which are both low in precharge and never both low while
 * a pull-down conducts, so pull-up and pull-down never fight.

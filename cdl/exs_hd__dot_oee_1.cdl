@@ -1,5 +1,5 @@
 * exs_hd__dot_oee_1 -- even data-precharged dot operator, drive 1. Hand-written schematic, NOT derived
-* from the layout. Tree form of /work/shared/seeds/000_4074d6591f30b051.txt section IV, Fig. 7 (even node).
+* from the layout. Tree form of ../shared/seeds/000_4074d6591f30b051.txt section IV, Fig. 7 (even node).
 * (G, P) = (GI | PI & GJ, PI & PJ) of level m-1 spans; precharged by GPRE, PPRE = (G, P) of level m-2.
 * As exs_hd__dot_oeo_1, plus one extra nfet stage at the ground end of each pull-down:
 *   xg: pull-up   VPWR-GPRE-ug-PPRE-xg

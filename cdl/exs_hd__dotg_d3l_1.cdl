@@ -1,5 +1,5 @@
 * exs_hd__dotg_d3l_1 -- Kogge-Stone grey dot operator, data-driven dynamic logic (D3L), drive 1.
-* Hand-written schematic, NOT derived from the layout. Gate of /work/shared/seeds/000_4074d6591f30b051.txt
+* Hand-written schematic, NOT derived from the layout. Gate of ../shared/seeds/000_4074d6591f30b051.txt
 * Fig. 5(a) alone: G = GI + PI*GJ (no P output: the last node of a column needs only G). No clock: the
 * pull-up is driven by the evaluation inputs GI, PI of the upper span, both low in precharge and never both
 * low while the pull-down conducts.

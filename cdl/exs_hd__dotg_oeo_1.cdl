@@ -1,6 +1,6 @@
 * exs_hd__dotg_oeo_1 -- odd data-precharged grey dot operator (G only), drive 1. Hand-written schematic,
 * NOT derived from the layout. The G half of exs_hd__dot_oeo_1 (see its header and
-* /work/shared/seeds/000_4074d6591f30b051.txt section IV, Fig. 7), for the tree's last levels where
+* ../shared/seeds/000_4074d6591f30b051.txt section IV, Fig. 7), for the tree's last levels where
 * only G is used: G = GI | PI & GJ, precharged by GPRE, PPRE = (G, P) of level m-2.
 *   xg: pull-up   VPWR-GPRE-ug-PPRE-xg
 *       pull-down xg-GI-VGND || xg-PI-mg-GJ-VGND
