@@ -3,7 +3,7 @@
 * G = GI + PI*GJ, P = PI*PJ; CLK low precharges, CLK high evaluates. 19 transistors:
 *   xg: precharge pfet (CLK) from VPWR; pull-down GI || (PI over GJ) to f; keeper: two pfets (gate G) in series
 *   xp: precharge pfet (CLK) from VPWR; pull-down PI over PJ to f;        keeper: two pfets (gate P) in series
-*       (G's keeper pfets are 0.5, P's 0.42: xg has less junction than before and a 0.6 VDD glitch on GI
+*       (G's keeper pfets are 0.46, P's 0.42: xg has less junction than before and a 0.6 VDD glitch on GI
 *       took G to 0.11 VDD at ff 125 C with 2 x 0.42; see reports/sizing_dom.md)
 *       ("over": the first is at the dynamic node; PI is at the dynamic node in both stacks)
 *   f : ONE foot shared by both nodes, two footer nfets (CLK) in parallel to VGND. Sound because a
@@ -20,8 +20,8 @@ XPCG xg CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XNGI xg GI f VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XNPI xg PI mg VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XNGJ mg GJ f VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XKG0 kg G VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
-XKG1 xg G kg VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XKG0 kg G VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.46 l=0.15
+XKG1 xg G kg VPB sky130_fd_pr__pfet_01v8_hvt w=0.46 l=0.15
 XIGN G xg VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XIGP0 G xg VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 XIGP1 G xg VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15

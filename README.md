@@ -21,7 +21,7 @@ Cells so far (sites of 0.46 um; hd's nearest cell in brackets):
 | `exs_hd__sum_2` | the same as XNOR core + output inverter | 11 | 14 |
 | `exs_hd__dot_dom_1` | G = GI + PI GJ, P = PI PJ, clocked domino (CLK) | 20 (a21o_1 + and2_1: 11) | 19 |
 | `exs_hd__dot_d3l_1` | the same, D3L (pull-ups driven by GI, PI) | 19 | 16 |
-| `exs_hd__dot_oeo_1` | the same, odd node (pull-ups driven by GPRE, PPRE) | 20 | 14 |
+| `exs_hd__dot_oeo_1` | the same, odd node (pull-ups driven by GPRE, PPRE) | 21 | 15 |
 | `exs_hd__dot_oee_1` | the same, even node (+ nmos on GPRE, PPRE in the pull-downs) | 21 | 17 |
 | `exs_hd__dotg_{dom,d3l,oeo,oee}_1` | grey forms: G only | 12, 11, 11, 12 (a21o_1: 6) | 12, 10, 8, 10 |
 
@@ -58,7 +58,9 @@ have no bin below W = 0.42 um, one finger in an hd row is at most 0.65 um n / 1.
   PI, sized so that each input's precharge arc is no slower than its evaluate arc at 100 ps / 5 fF at the
   three CI corners (tightest: GI at ss -40 C, 273 against 290 ps).
 - **Odd / even**: pull-ups driven by GPRE, PPRE from level m-2, which halves a column's precharge path, so
-  each cell needs precharge <= 2x evaluate (pull-ups 0.7 um odd, 0.84 um even). The even form has
+  each cell needs precharge <= 2x evaluate (pull-ups 0.7 um odd, 0.84 um even; `dot_oeo_1`'s G node since
+  issue 11: inverter 0.42 / 2 x 0.84 and pull-up 1.0, worst evaluate 1.04-1.07x a21o_1 instead of 1.11-1.13x,
+  `reports/sizing_oe.md`). The even form has
   `(GPRE || PPRE)` in series with the G pull-down and `PPRE` with the P pull-down: its precharge inputs
   fall before its evaluation inputs, and the same edge that opens its pull-up cuts its pull-down.
 - **The sum cell** `S = P ^ C` takes C from a dot operator's output inverter. During precharge C = 0, so

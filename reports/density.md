@@ -16,7 +16,7 @@ is a bound, not a layout. **Rows alone**: the same with the n and p rows ordered
 | exs_hd__dot_d3l_1 | 16 | 19 | 12 | 11 | a21o_1 + and2_1 | 11 | +8 |
 | exs_hd__dot_dom_1 | 19 | 20 | 15 | 11 | a21o_1 + and2_1 | 11 | +9 |
 | exs_hd__dot_oee_1 | 17 | 21 | 13 | 11 | a21o_1 + and2_1 | 11 | +10 |
-| exs_hd__dot_oeo_1 | 14 | 20 | 13 | 9 | a21o_1 + and2_1 | 11 | +9 |
+| exs_hd__dot_oeo_1 | 15 | 21 | 13 | 9 | a21o_1 + and2_1 | 11 | +10 |
 | exs_hd__dotg_d3l_1 | 10 | 11 | 8 | 7 | a21o_1 | 6 | +5 |
 | exs_hd__dotg_dom_1 | 12 | 12 | 10 | 7 | a21o_1 | 6 | +6 |
 | exs_hd__dotg_oee_1 | 10 | 12 | 8 | 7 | a21o_1 | 6 | +6 |

@@ -122,7 +122,7 @@ cell at pre/eval 1.94 (below), so it went to 0.84.
 
 | cell | sites | width (um) | area (um2) | transistors |
 |---|--:|--:|--:|--:|
-| `exs_hd__dot_oeo_1` | 20 | 9.20 | 25.0 | 14 |
+| `exs_hd__dot_oeo_1` | 21 (before issue 11: 20) | 9.66 | 26.3 | 15 |
 | `exs_hd__dot_oee_1` | 21 | 9.66 | 26.3 | 17 |
 | `exs_hd__dotg_oeo_1` | 11 | 5.06 | 13.8 | 8 |
 | `exs_hd__dotg_oee_1` | 12 | 5.52 | 15.0 | 10 |
@@ -179,6 +179,41 @@ cell has none.
   In the same runs no output that the model holds moves more than 0.4 % of VDD (charge sharing into
   the pull-down's middle node included).
 
+## Issue 11: `dot_oeo_1` re-sized after extraction
+
+Measured on the bench of `reports/compare_dot.md` (`exs.compare_dot.bench`: every tree vector, 100 ps, 5 fF;
+"eval" the worst evaluate arc of G and P, "pre" the worst precharge) and with the margin code's glitch check
+(`exs.margin.glitch`, 0.6 VDD / 600 ps, highest output level over all cases, limit 0.10 VDD). hd a21o_1 on
+this bench: 160 / 234 / 123 ps (tt, ss 125 C, ff -40 C); a21o_1 + and2_1 45.5 / 36.4 / 53.0 fJ a cycle.
+
+Edited copies of the extracted netlist before issue 11 ("skew 4": both inverter pfets 1.68; "stacked
+keeper": each keeper two in series; "2f": PI, GJ, PJ nfets doubled; "pull-up x1.43": GPRE/PPRE pfets):
+
+| variant | eval tt (ps) | G pre tt (ps) | E tt (fJ) | glitch ff 125 C | pre / eval ss -40 C | candidate |
+|---|--:|--:|--:|--:|--:|---|
+| before issue 11 | 180 | 266 | 42.5 | 0.065 | 507 / 279 = 1.82 | - |
+| skew 4 | 161 | 297 | 44.3 | 0.062 | 563 / 239 = 2.36 | no: pre > 2 x eval |
+| skew 4 + pull-up x1.43 (1.0 on xg) | 163 | 253 | 46.2 | 0.058 | 448 / 241 = 1.86 | yes |
+| stacked keeper | 171 | 268 | 41.5 | 0.982 (flips) | - | no: glitch |
+| skew 4 + stacked keeper | 152 | 299 | 43.4 | 0.970 (flips) | - | no: glitch |
+| 2f | 156 | 281 | 46.9 | 1.000 (flips) | - | no: glitch |
+| 2f + stacked keeper | 153 | 283 | 46.0 | 1.000 (flips) | - | no: glitch |
+
+Without a footer the odd node's pull-down meets the glitch alone, so neither a weaker keeper nor a
+stronger pull-down survives 0.6 VDD at ff 125 C; skew 4 does, but it slows the precharge past 2 x eval at
+ss -40 C unless the pull-up grows with it. G is the slow output, so only G was changed: its inverter is
+0.42 / 2 x 0.84 (a second pfet finger beside the keeper, fed by poly) and the xg pull-up pair 1.0; the
+VPWR slot of that pull-up keeps its two top licons so the xg lane on li1 still passes under it.
+
+| `dot_oeo_1`, extracted | sites | eval tt / ss 125 C / ff -40 C (ps) | / a21o_1 | E tt / ss / ff (fJ) | / a21o_1 + and2_1 | pre / eval ss -40 C | glitch ff 125 C |
+|---|--:|--:|--:|--:|--:|--:|--:|
+| before issue 11 | 20 | 180 / 265 / 137 | 1.13 / 1.13 / 1.11 | 42.5 / 33.5 / 50.2 | 0.93 / 0.92 / 0.95 | 1.82 | 0.065 |
+| **now** | 21 | 167 / 250 / 129 | 1.04 / 1.07 / 1.05 | 45.9 / 36.4 / 53.8 | 1.01 / 1.00 / 1.02 | 460 / 258 = 1.78 | 0.076 |
+
+(one more site: the G inverter's output strap needs its 0.21 um beside the second finger). The worst
+arc is now G's GJ at tt and ss 125 C and P's PJ at ff -40 C (P unchanged). Not done in issue 11: the even
+cell, D3L and the grey odd cell (same levers, not laid out for lack of time).
+
 ## Grey forms
 
 Against the full forms: 9 fewer sites (odd and even), 6 / 7 fewer transistors, no PJ pin, and on a
@@ -188,8 +223,9 @@ They are worth having wherever a tree's last levels need G only.
 
 ## Weak spots
 
-- The odd cells' margin is the thinnest: pre/eval 1.88 (1.91 grey) at ss -40 C. The pull-up cannot
-  widen past 0.7 without moving the xg lane (see Choice).
+- The odd cells' margin is the thinnest: pre/eval 1.88 (1.91 grey) at ss -40 C before issue 11. The
+  grey odd cell's pull-up still cannot widen past 0.7 without moving the xg lane (see Choice); `dot_oeo_1`
+  now keeps only the top licons of the pull-up's VPWR slot, so xg passes under a 1.0 pull-up.
 - The even cells' xp pull-up is 0.84 because it shares the stack: P precharges faster than it needs
   to and PPRE carries ~0.4 um more pfet gate than the circuit asks for.
 - Keeper hold and noise margins were not re-derived after extraction here (dynamic.md: a keeper-less
