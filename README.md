@@ -48,9 +48,9 @@ have no bin below W = 0.42 um, one finger in an hd row is at most 0.65 um n / 1.
 - **Domino**: precharge pmos 0.42 on CLK, one foot shared by the G and P pull-downs (sound because a tree
   never raises G and P of one span together) with two 0.65 um CLK footers under the precharge pfets,
   pull-downs 0.65, output inverters 0.42 / 2 x 0.84 (the paper's skew 4, two pfet fingers), each keeper
-  two pfets in series (2 x 0.5 on G, 2 x 0.42 on P and in the grey form). Re-sized after extraction
+  two pfets in series (2 x 0.46 on G, 2 x 0.42 on P and in the grey form). Re-sized after extraction
   (issue 11, `reports/sizing_dom.md`): skew 4 and the stacked keeper take the worst evaluate from 1.32-1.41x
-  hd a21o_1 to 1.07-1.22x (tt, ss 125 C, ff -40 C) for 3 more sites and 2 fJ more a cycle; two fingers on
+  hd a21o_1 to 1.05-1.20x (tt, ss 125 C, ff -40 C) for 3 more sites and 2 fJ more a cycle; two fingers on
   the series pull-downs were faster still (1.02-1.11x) but cost 40 % more energy and 5 sites, and every
   weaker keeper with them flips on the 0.6 VDD glitch at ff 125 C. The nfets are one strip
   (f-GI-xg-PI-mg-GJ-f, footers, f-PJ-mp-PI-xp), so each dynamic node has one pull-down junction.
@@ -87,8 +87,8 @@ at tt, ss, ff; CI runs the CI corners and ff 125 C for the keeper):
 
 **Against hd** (`reports/compare_dot.md`, same bench on Magic-extracted netlists, 100 ps / 5 fF): at this
 cell level the dynamic forms are larger and, except for the odd node against a21o's fall, slower than
-a21o_1 (+ and2_1), and spend more energy per cycle (dot_dom_1: worst evaluate 183 / 286 / 131 ps against
-a21o_1's 160 / 234 / 123 at tt, ss 125 C, ff -40 C, 58.9 / 46.5 / 69.3 fJ a cycle against a21o_1 + and2_1's
+a21o_1 (+ and2_1), and spend more energy per cycle (dot_dom_1: worst evaluate 180 / 280 / 129 ps against
+a21o_1's 160 / 234 / 123 at tt, ss 125 C, ff -40 C, 58.6 / 46.2 / 68.9 fJ a cycle against a21o_1 + and2_1's
 45.5 / 36.4 / 53.0, 20 sites against 11); the paper's gains are whole-tree claims (clock
 distribution, precharge path) that a cell table does not test. Faults that must fail: GI and GJ swapped in
 the layout labels or the schematic (LVS, and simulation: `tests/test_damage_dot.py`); the keeper deleted

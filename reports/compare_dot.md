@@ -13,7 +13,7 @@ Written by `python -m exs.compare_dot` (exs/compare_dot.py); every number is mea
 | cell | form | area (um2) | G eval (ps) | G pre (ps) | P eval (ps) | P pre (ps) | E eval (fJ) | E pre (fJ) | E cycle (fJ) | leak eval (pW) | leak pre (pW) |
 |---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
 | exs_hd__dot_d3l_1 | d3l | 23.77 | 224 (GJ) | 164 (together) | 184 (PJ) | 137 (together) | 34.0 | 17.4 | 51.4 | 7.6 | 5.7 |
-| exs_hd__dot_dom_1 | domino | 25.02 | 183 (CLK) | 381 (CLK) | 174 (CLK) | 354 (CLK) | 36.5 | 22.5 | 58.9 | 12.1 | 10.7 |
+| exs_hd__dot_dom_1 | domino | 25.02 | 180 (CLK) | 380 (CLK) | 174 (CLK) | 354 (CLK) | 36.2 | 22.3 | 58.6 | 12.3 | 10.7 |
 | exs_hd__dot_oee_1 | oee | 26.28 | 237 (GJ) | 310 (GPRE) | 229 (PJ) | 195 (PPRE) | 34.8 | 17.7 | 52.6 | 7.3 | 5.5 |
 | exs_hd__dot_oeo_1 | oeo | 26.28 | 167 (GJ) | 259 (together) | 167 (PJ) | 211 (together) | 31.0 | 14.8 | 45.9 | 8.9 | 8.3 |
 | exs_hd__dotg_d3l_1 | d3l | 13.76 | 223 (GJ) | 163 (together) | - | - | 28.8 | 14.9 | 43.7 | 4.7 | 2.9 |
@@ -30,7 +30,7 @@ Written by `python -m exs.compare_dot` (exs/compare_dot.py); every number is mea
 | cell | form | area (um2) | G eval (ps) | G pre (ps) | P eval (ps) | P pre (ps) | E eval (fJ) | E pre (fJ) | E cycle (fJ) | leak eval (pW) | leak pre (pW) |
 |---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
 | exs_hd__dot_d3l_1 | d3l | 23.77 | 329 (GJ) | 227 (together) | 269 (PJ) | 182 (together) | 26.9 | 13.9 | 40.8 | 143.0 | 103.4 |
-| exs_hd__dot_dom_1 | domino | 25.02 | 286 (CLK) | 603 (CLK) | 267 (CLK) | 559 (CLK) | 28.6 | 17.9 | 46.5 | 113.0 | 111.8 |
+| exs_hd__dot_dom_1 | domino | 25.02 | 280 (CLK) | 602 (CLK) | 267 (CLK) | 559 (CLK) | 28.3 | 17.8 | 46.2 | 112.6 | 111.8 |
 | exs_hd__dot_oee_1 | oee | 26.28 | 370 (GJ) | 436 (GPRE) | 354 (PJ) | 271 (PPRE) | 27.4 | 13.9 | 41.3 | 135.2 | 135.2 |
 | exs_hd__dot_oeo_1 | oeo | 26.28 | 250 (GJ) | 382 (together) | 242 (PJ) | 325 (together) | 24.3 | 12.0 | 36.4 | 128.5 | 132.9 |
 | exs_hd__dotg_d3l_1 | d3l | 13.76 | 329 (GJ) | 226 (together) | - | - | 22.8 | 11.9 | 34.7 | 85.9 | 55.4 |
@@ -47,7 +47,7 @@ Written by `python -m exs.compare_dot` (exs/compare_dot.py); every number is mea
 | cell | form | area (um2) | G eval (ps) | G pre (ps) | P eval (ps) | P pre (ps) | E eval (fJ) | E pre (fJ) | E cycle (fJ) | leak eval (pW) | leak pre (pW) |
 |---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
 | exs_hd__dot_d3l_1 | d3l | 23.77 | 165 (GJ) | 129 (together) | 140 (PJ) | 112 (together) | 40.1 | 20.3 | 60.4 | 21.6 | 18.0 |
-| exs_hd__dot_dom_1 | domino | 25.02 | 131 (GJ) | 277 (CLK) | 123 (PJ) | 258 (CLK) | 43.2 | 26.1 | 69.3 | 34.4 | 35.1 |
+| exs_hd__dot_dom_1 | domino | 25.02 | 129 (GJ) | 276 (CLK) | 123 (PJ) | 258 (CLK) | 42.9 | 26.0 | 68.9 | 35.1 | 35.1 |
 | exs_hd__dot_oee_1 | oee | 26.28 | 172 (GJ) | 240 (GPRE) | 168 (PJ) | 155 (PPRE) | 41.3 | 21.0 | 62.3 | 21.8 | 18.9 |
 | exs_hd__dot_oeo_1 | oeo | 26.28 | 122 (GJ) | 199 (together) | 129 (PJ) | 158 (together) | 36.7 | 17.1 | 53.8 | 26.3 | 27.0 |
 | exs_hd__dotg_d3l_1 | d3l | 13.76 | 165 (GJ) | 128 (together) | - | - | 34.0 | 17.4 | 51.4 | 12.2 | 8.5 |

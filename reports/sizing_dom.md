@@ -22,7 +22,7 @@ Devices, all L = 0.15 um (nfet `sky130_fd_pr__nfet_01v8`, pfet `sky130_fd_pr__pf
 | precharge pfets (CLK) | 0.42 on xg, 0.42 on xp | 2 × 0.42 on xg |
 | G pull-down: GI (xg to f), PI (xg to mg), GJ (mg to f) | 0.65 each | 0.65 each |
 | P pull-down: PI (xp to mp), PJ (mp to f) | 0.65 each | – |
-| keepers (gate = output, drain = dynamic node): two pfets in series | 2 × 0.5 on xg, 2 × 0.42 on xp | 2 × 0.42 on xg |
+| keepers (gate = output, drain = dynamic node): two pfets in series | 2 × 0.46 on xg, 2 × 0.42 on xp | 2 × 0.42 on xg |
 | output inverters n / p (skew p/n) | 0.42 / 2 × 0.84 (4.0), G and P | 0.42 / 2 × 0.84 (4.0) |
 
 Why these are the limits in an hd row: one finger of nfet is at most 0.65 um wide and one finger of
@@ -76,7 +76,8 @@ at 0.6 VDD at ff 125 C. Two candidates were laid out:
 |---|--:|--:|--:|--:|--:|--:|
 | first design | 17 | 211 / 329 / 156 | 1.32 / 1.41 / 1.27 | 56.9 / 44.6 / 67.1 | 1.25 / 1.23 / 1.27 | 0.016 |
 | A: 2f + skew 4, keepers 0.5 (G) / 0.55 (P) | 22 | 172 / 260 / 125 | 1.08 / 1.11 / 1.02 | 79.4 / 62.7 / 93.6 | 1.75 / 1.72 / 1.77 | 0.065 |
-| **B (kept)**: skew 4, stacked keepers 2 × 0.5 (G) / 2 × 0.42 (P) | 20 | 183 / 286 / 131 | 1.14 / 1.22 / 1.07 | 58.9 / 46.5 / 69.3 | 1.29 / 1.28 / 1.31 | 0.065 |
+| B with G's keeper 2 × 0.5 | 20 | 183 / 286 / 131 | 1.14 / 1.22 / 1.07 | 58.9 / 46.5 / 69.3 | 1.29 / 1.28 / 1.31 | 0.065 |
+| **B (kept)**: skew 4, stacked keepers 2 × 0.46 (G) / 2 × 0.42 (P) | 20 | 180 / 280 / 129 | 1.13 / 1.20 / 1.05 | 58.6 / 46.2 / 68.9 | 1.29 / 1.27 / 1.30 | 0.084 |
 | B's grey form `dotg_dom_1` (keeper 2 × 0.42) | 12 (first: 11) | 183 / 284 / 131 | 1.14 / 1.21 / 1.07 | 51.1 / 40.2 / 60.0 | - | 0.086 |
 
 (B and its grey form: `reports/compare_dot.md`; the others from the same bench on their extracted netlists.)
@@ -90,11 +91,12 @@ at 0.6 VDD at ff 125 C. Two candidates were laid out:
   stack joins the nfet strip on both sides), so CLK stays short. Its nfets are one strip
   f-GI-xg-PI-mg-GJ-f | f-CLK-VGND-CLK-f | f-PJ-mp-PI-xp: xg has one pull-down junction, shared by GI and
   PI (the first design had two unshared ends), xp one. With the stacked keeper at 2 × 0.42 a glitch on GI
-  took G to 0.113 VDD at ff 125 C (the lighter xg), so G's keeper pfets are 0.5 (0.065 VDD); the grey form
-  keeps 2 × 0.42 (0.086 VDD: its xg also carries the second precharge drain).
-- B meets the energy goal at tt and ss 125 C (1.29x, 1.28x) and misses it at ff -40 C by 0.01 (1.31x);
-  A misses it everywhere. Neither meets the delay goal (0.85x) or the area goal (15 sites): the worst
-  corner is ss 125 C, 1.22x for B. Precharge is slower than before (381 against 341 ps at tt, 603 at
+  took G to 0.113 VDD at ff 125 C (the lighter xg); with 2 × 0.5 0.065 VDD, with 2 × 0.46 (kept: faster,
+  and 0.3 fJ less a cycle) 0.084 VDD. The grey form keeps 2 × 0.42 (0.086 VDD: its xg also carries the
+  second precharge drain).
+- B meets the energy goal at all three corners, at ff -40 C with no room (1.29x, 1.27x, 1.30x); A
+  misses it everywhere. Neither meets the delay goal (0.85x) or the area goal (15 sites): the worst
+  corner is ss 125 C, 1.20x for B. Precharge is slower than before (380 against 341 ps at tt, 602 at
   ss 125 C): the skew-4 inverter's 0.42 nfet pulls the output down.
 - The remaining lever that keeps every margin is a longer keeper in place of the stack (L 0.20-0.30 holds
   the glitch with room; it does not change the area), which needs a gate-length field in the cell
@@ -107,14 +109,14 @@ charge sharing leaves the output at <= 0.002 VDD (node >= 0.949 VDD).
 
 ### Weak spots of the current design
 
-- Still slower than hd a21o_1 at every corner of the bench (1.07-1.22x) and 1.8x the area of
-  a21o_1 + and2_1 (20 against 11 sites); the energy per cycle is at the goal's edge (1.28-1.31x).
-- The skew-4 inverter costs precharge: 381 ps at tt, 603 ps at ss 125 C (bounds the CLK-low time).
+- Still slower than hd a21o_1 at every corner of the bench (1.05-1.20x) and 1.8x the area of
+  a21o_1 + and2_1 (20 against 11 sites); the energy per cycle is at the goal's edge (1.27-1.30x).
+- The skew-4 inverter costs precharge: 380 ps at tt, 602 ps at ss 125 C (bounds the CLK-low time).
 - Still on met1: the foot f over the strip, PI just above the gate row, xg from the inverter gate and
   the keeper drain along the top track with its climb beside the keeper, xp from the keeper drain to the
   inverter gate. The pins are on li1: GI, PJ on their contacts, GJ and CLK on stubs along the contact
   row, PI on a stub at y 1.53 beside its via, G and P on stubs at y 0.51.
-- The glitch margin is the binding one: G's keeper had to grow to 2 x 0.5 after the dense layout took
+- The glitch margin is the binding one: G's keeper had to grow to 2 x 0.46 after the dense layout took
   junction capacitance off xg; any layout change that lightens xg or xp again must re-run it.
 
 ### Footless domino (`exs_hd__dot_domf_1`): not made
