@@ -59,36 +59,36 @@ Written by `python -m exs.margin` (exs/margin/) from ngspice runs on the Magic-e
 | ff_n40C_1v95 | 1.000 PASS | 0.931 (-) | 0.65 | PASS | yes | - / - | - | 0.970 | 0.0010 PASS |
 | ff_125C_1v95 | 1.000 PASS | 0.524 (6.0) | 0.65 | PASS | yes | - / - | - | 0.971 | 0.0013 PASS |
 | tt_n40C_1v80 | 1.000 PASS | 0.929 (-) | 0.75 | PASS | yes | - / - | - | 0.960 | 0.0012 PASS |
-| tt_125C_1v80 | 0.999 PASS | 0.549 (14.7) | 0.75 | PASS | yes | - / - | - | 0.960 | 0.0016 PASS |
-| sf_027C_1v80 | 1.000 PASS | 0.899 (98.7) | 0.70 | PASS | yes | - / - | - | 0.967 | 0.0012 PASS |
+| tt_125C_1v80 | 0.999 PASS | 0.549 (14.7) | 0.70 | PASS | yes | - / - | - | 0.960 | 0.0016 PASS |
+| sf_027C_1v80 | 1.000 PASS | 0.899 (98.7) | 0.65 | PASS | yes | - / - | - | 0.967 | 0.0012 PASS |
 | fs_027C_1v80 | 1.000 PASS | 0.926 (-) | 0.80 | PASS | yes | - / - | - | 0.955 | 0.0015 PASS |
 
 - tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
-  - G (node down to 0.968 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.967 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.959 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
 - ss_n40C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
-  - G (node down to 0.962 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.961 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.954 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
 - ss_125C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
-  - G (node down to 0.960 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.958 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.949 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
 - ff_n40C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
-  - G (node down to 0.976 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.975 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.970 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
 - ff_125C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
-  - G (node down to 0.977 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.976 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.971 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
 - tt_n40C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
-  - G (node down to 0.968 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.967 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.960 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
 - tt_125C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
-  - G (node down to 0.969 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.968 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.960 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
 - sf_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
-  - G (node down to 0.975 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.974 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.967 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
 - fs_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 104 (sequence, output) pairs:
-  - G (node down to 0.964 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.962 VDD): GI=0 PI=0 GJ=1 PJ=0, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.955 VDD): GI=0 PI=0 GJ=0 PJ=1, back to zero, then CLK, PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
 
 ## exs_hd__dot_oee_1 (oee)
@@ -137,42 +137,42 @@ Written by `python -m exs.margin` (exs/margin/) from ngspice runs on the Magic-e
 
 | corner | keeper node min / VDD | keeperless node min / VDD (after us) | glitch threshold / VDD | glitch at limit | BAD flips | overlap (fC) / peak (uA) | wrong order (fC) | sharing node min / VDD | sharing out max / VDD |
 |---|--:|--:|--:|---|---|--:|--:|--:|--:|
-| tt_027C_1v80 | 0.972 PASS | 0.804 (0.3) | 0.75 | PASS | yes | 0.11 / 2.5 PASS | 19.5 | 0.971 | 0.0012 PASS |
-| ss_n40C_1v60 | 0.971 PASS | 0.824 (2.9) | 0.85 | PASS | yes | 0.13 / 2.3 PASS | 8.3 | 0.960 | 0.0014 PASS |
-| ss_125C_1v60 | 0.964 PASS | 0.538 (0.0) | 0.80 | PASS | yes | 0.12 / 2.5 PASS | 10.6 | 0.956 | 0.0017 PASS |
-| ff_n40C_1v95 | 0.979 PASS | 0.834 (20.2) | 0.65 | PASS | yes | 0.10 / 2.2 PASS | 29.8 | 0.980 | 0.0009 PASS |
-| ff_125C_1v95 | 0.979 PASS | 0.664 (1.0) | 0.65 | PASS | yes | 0.09 / 2.1 PASS | 32.2 | 0.980 | 0.0012 PASS |
-| tt_n40C_1v80 | 0.973 PASS | 0.822 (3.8) | 0.75 | PASS | yes | 0.12 / 2.5 PASS | 18.4 | 0.972 | 0.0011 PASS |
-| tt_125C_1v80 | 0.971 PASS | 0.516 (0.0) | 0.70 | PASS | yes | 0.10 / 2.5 PASS | 21.2 | 0.971 | 0.0014 PASS |
-| sf_027C_1v80 | 0.976 PASS | 0.812 (12.1) | 0.65 | PASS | yes | 0.09 / 1.9 PASS | 14.6 | 0.975 | 0.0012 PASS |
-| fs_027C_1v80 | 0.971 PASS | 0.800 (0.0) | 0.80 | PASS | yes | 0.13 / 3.1 PASS | 25.0 | 0.968 | 0.0012 PASS |
+| tt_027C_1v80 | 0.972 PASS | 0.804 (0.3) | 0.75 | PASS | yes | 0.11 / 2.5 PASS | 24.7 | 0.971 | 0.0014 PASS |
+| ss_n40C_1v60 | 0.971 PASS | 0.824 (2.9) | 0.85 | PASS | yes | 0.13 / 2.4 PASS | 9.8 | 0.960 | 0.0016 PASS |
+| ss_125C_1v60 | 0.964 PASS | 0.538 (0.0) | 0.80 | PASS | yes | 0.12 / 2.5 PASS | 15.2 | 0.956 | 0.0020 PASS |
+| ff_n40C_1v95 | 0.979 PASS | 0.833 (20.1) | 0.65 | PASS | yes | 0.10 / 2.2 PASS | 34.4 | 0.980 | 0.0011 PASS |
+| ff_125C_1v95 | 0.979 PASS | 0.666 (1.0) | 0.65 | PASS | yes | 0.10 / 2.0 PASS | 38.7 | 0.980 | 0.0014 PASS |
+| tt_n40C_1v80 | 0.973 PASS | 0.822 (3.7) | 0.75 | PASS | yes | 0.12 / 2.6 PASS | 21.9 | 0.972 | 0.0013 PASS |
+| tt_125C_1v80 | 0.971 PASS | 0.517 (0.0) | 0.70 | PASS | yes | 0.10 / 2.5 PASS | 28.5 | 0.971 | 0.0016 PASS |
+| sf_027C_1v80 | 0.976 PASS | 0.812 (12.0) | 0.65 | PASS | yes | 0.09 / 1.9 PASS | 20.4 | 0.975 | 0.0014 PASS |
+| fs_027C_1v80 | 0.971 PASS | 0.800 (0.0) | 0.80 | PASS | yes | 0.13 / 3.2 PASS | 29.7 | 0.968 | 0.0014 PASS |
 
 - tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
-  - G (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.975 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.971 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 - ss_n40C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
-  - G (node down to 0.965 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.969 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.960 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 - ss_125C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
-  - G (node down to 0.962 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.965 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.956 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 - ff_n40C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
-  - G (node down to 0.981 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.982 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.980 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 - ff_125C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
-  - G (node down to 0.981 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.982 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.980 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 - tt_n40C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
-  - G (node down to 0.974 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.975 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.972 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 - tt_125C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
-  - G (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.974 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.971 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 - sf_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
-  - G (node down to 0.977 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.978 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.975 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 - fs_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
-  - G (node down to 0.971 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.972 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.968 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 
 ## exs_hd__dotg_d3l_1 (d3l)
