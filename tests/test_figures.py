@@ -27,7 +27,7 @@ def test_committed_list_is_current():
 
 def test_met_and_open_figures(root):
     got = {(f.item, f.what): f for f in figures.measure(root, root / "goals.toml")}
-    assert len(got) == 7
+    assert len(got) == 8
     assert not got["exs_hd__met_1", "width"].open and got["exs_hd__met_1", "width"].measured == "8 sites"
     assert got["exs_hd__wide_1", "width"].open and got["exs_hd__wide_1", "width"].measured == "10 sites"
     assert got["exs_hd__absent_1", "width"].measured.startswith("not measured: no cell exs_hd__absent_1")
@@ -35,9 +35,12 @@ def test_met_and_open_figures(root):
     assert not fast.open and fast.measured == "0.85 x a21o_1" and "ss_125C_1v60" in fast.where
     assert slow.open and slow.measured == "0.95 x a21o_1" and "tt_027C_1v80" in slow.where
     assert got["2 cores", "make test"].open and got["2 cores", "make test"].measured == "31.5 min"
-    assert got["domino", "eval delay"].measured == "not measured: reports/ks16.md missing"
+    assert got["domino", "eval delay"].measured.startswith("not measured: domino measured on reports/ks16.md's "
+                                                            "schematic netlists only")
+    oe = got["odd/even", "eval delay"]
+    assert not oe.open and oe.measured == "0.48 x hd-only" and "ss_125C_1v60" in oe.where
     text = figures.render(list(got.values()))
-    assert figures.open_rows(text) == 5 and "5 open of 7" in text
+    assert figures.open_rows(text) == 5 and "5 open of 8" in text
     assert "exs_hd__met_1" not in text and "exs_hd__fast_1" not in text
 
 

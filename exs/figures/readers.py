@@ -143,19 +143,25 @@ def ci_minutes(root: Path, goal: dict, _item: str):
 
 
 def ks16(root: Path, goal: dict, block: str):
-    """A ratio column of the Kogge-Stone block table (reports/ks16.md), worst corner."""
+    """A ratio column of the Kogge-Stone block tables (reports/ks16.md), worst corner, from rows measured
+    on the extracted routed blocks only (column `netlist`): schematic-level rows are no post-layout figure."""
     text = _read(root, goal)
     if text is None:
         return None, f"{goal['report']} missing"
-    worst = None
+    worst, schematic = None, False
     for heads, header, rows in tables(text):
-        if header[:1] == ["block"] and goal["column"] in header:
-            k = header.index(goal["column"])
+        if header[:1] == ["block"] and goal["column"] in header and "netlist" in header:
+            k, n = header.index(goal["column"]), header.index("netlist")
             for r in rows:
-                if r[0] == block and _number(r[k]) is not None and (worst is None or _number(r[k]) > worst[0]):
+                if r[0] != block or _number(r[k]) is None:
+                    continue
+                if r[n] != "extracted-routed":
+                    schematic = True
+                elif worst is None or _number(r[k]) > worst[0]:
                     worst = (_number(r[k]), heads[-1] if heads else "")
     if worst is None:
-        return None, f"no '{goal['column']}' of {block} in {goal['report']}"
+        return None, (f"{block} measured on {goal['report']}'s schematic netlists only, not post-layout" if schematic
+                      else f"no '{goal['column']}' of {block} in {goal['report']}")
     return worst
 
 

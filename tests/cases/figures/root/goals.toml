@@ -33,7 +33,7 @@ issue = 4
 reader = "ks16"
 what = "eval delay"
 column = "eval delay / hd-only"
-cells = ["domino"]
+cells = ["domino", "odd/even"]
 max = 0.5
 unit = "x hd-only"
 report = "reports/ks16.md"
