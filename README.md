@@ -168,30 +168,30 @@ CI time (`make test` from a fresh clone, venv included), per stage, written by `
 real run (`taskset -c 0,1 make ci-times` gives the 2-core figure):
 
 <!-- ci-times -->
-Measured 2026-12-16 19:03 UTC by `make ci-times`: a fresh clone, `make venv` then `make test`, on 2 cores (`taskset`): **30 min 37 s** in all (venv 24 s, tests 30 min 13 s, 787 passed).
+Measured 2026-12-16 19:49 UTC by `make ci-times`: a fresh clone, `make venv` then `make test`, on 2 cores (`taskset`): **25 min 47 s** in all (venv 22 s, tests 25 min 25 s, 798 passed).
 
 | stage | tests | worker time | wall span (from start) |
 |---|--:|--:|--:|
-| Liberty rebuild, compared with lib/ | 6 | 22 min 07 s | 2 s to 22 min 09 s |
-| Liberty checks (parse, re-simulation, OpenSTA) | 72 | 9 min 10 s | 22 min 44 s to 29 min 13 s |
-| proof DRC (lone, wrap, abutment array) | 19 | 7 min 13 s | 2 min 45 s to 9 min 58 s |
-| proof LVS | 19 | 1 min 28 s | 9 min 58 s to 11 min 26 s |
-| proof sim (3 corners) | 19 | 8 min 32 s | 11 min 26 s to 19 min 58 s |
-| margins | 41 | 3 min 24 s | 19 min 58 s to 22 min 48 s |
-| damage | 20 | 1 min 50 s | 25 min 48 s to 27 min 39 s |
-| views (LEF, Verilog, kit XOR) | 241 | 19 s | 29 min 15 s to 30 min 00 s |
-| pin access (OpenROAD) | 4 | 44 s | 29 min 29 s to 30 min 12 s |
-| synthesis (ORFS) | 10 | 23 s | 29 min 25 s to 29 min 49 s |
-| every-cell block (flow, sign-off) | 7 | 2 min 43 s | 2 s to 2 min 45 s |
-| other | 329 | 2 min 13 s | 25 min 28 s to 29 min 29 s |
+| Liberty rebuild, compared with lib/ | 6 | 16 min 16 s | 2 s to 16 min 18 s |
+| Liberty checks (parse, re-simulation, OpenSTA) | 72 | 10 min 31 s | 17 min 06 s to 23 min 48 s |
+| proof DRC (lone, wrap, abutment array) | 19 | 5 min 23 s | 2 min 11 s to 7 min 34 s |
+| proof LVS | 19 | 1 min 02 s | 7 min 34 s to 8 min 36 s |
+| proof sim (3 corners) | 19 | 7 min 46 s | 8 min 36 s to 16 min 22 s |
+| margins | 41 | 1 min 34 s | 16 min 18 s to 17 min 08 s |
+| damage | 20 | 1 min 45 s | 21 min 34 s to 23 min 18 s |
+| views (LEF, Verilog, kit XOR) | 241 | 23 s | 24 min 04 s to 25 min 13 s |
+| pin access (OpenROAD) | 4 | 45 s | 24 min 40 s to 25 min 25 s |
+| synthesis (ORFS) | 10 | 33 s | 24 min 27 s to 25 min 00 s |
+| every-cell block (flow, sign-off) | 7 | 2 min 09 s | 2 s to 2 min 11 s |
+| other | 340 | 2 min 25 s | 20 min 57 s to 24 min 40 s |
 
 | Liberty corner | cells | ngspice time |
 |---|--:|--:|
-| tt_025C_1v80 | 19 | 5 min 36 s |
-| ss_n40C_1v60 | 19 | 7 min 25 s |
-| ss_125C_1v60 | 19 | 5 min 35 s |
-| ff_n40C_1v95 | 19 | 5 min 58 s |
-| ss_100C_1v60 | 19 | 7 min 40 s |
+| tt_025C_1v80 | 19 | 3 min 31 s |
+| ss_n40C_1v60 | 19 | 5 min 07 s |
+| ss_125C_1v60 | 19 | 4 min 20 s |
+| ff_n40C_1v95 | 19 | 4 min 30 s |
+| ss_100C_1v60 | 19 | 5 min 25 s |
 <!-- /ci-times -->
 
 Worker time is a stage's tests' durations summed; they wait for job slots while other stages run, so it
