@@ -86,3 +86,10 @@ test: check
 
 clean:
 	rm -rf build
+
+# issue 12: 16-bit Kogge-Stone adders of our three dot forms and the hd-only baseline (exs/block/ks): netlists,
+# iverilog check, ngspice bench at tt 27 C, ss 125 C, ff -40 C over the full vector set, reports/ks16.md
+.PHONY: ks16 blocks
+ks16: $(STAMP)
+	$(PY) -m exs.block.ks all --vectors full
+blocks: ks16

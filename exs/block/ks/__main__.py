@@ -1,0 +1,161 @@
+"""python -m exs.block.ks {netlists,check,bench,report,all}
+
+  netlists  build/ks/netlists/: the structural Verilog of ks16_domino, ks16_d3l, ks16_oddeven (from the
+            tree description), the hd-only adders synthesised by Yosys (ks16_hd_ks, ks16_hd_plus) and the
+            schematic-level SPICE of each
+  check     iverilog: every netlist against Python a + b over the vector set
+  bench     ngspice: every block at the corners over the vector set -> build/ks/results/<block>/<corner>.json;
+            --netlist oddeven=path.spice swaps in another netlist (a Magic-extracted routed block) with
+            --kind naming it (e.g. extracted-routed)
+  report    reports/ks16.md from build/ks/results
+  all       netlists, check, bench, report
+Vector sets: ci (exs.block.ks.operands.reduced), sample (every 4th operation of full, and the worst case),
+full (exs.block.ks.operands.operands).
+"""
+import argparse
+import json
+import re
+import sys
+import time
+from pathlib import Path
+
+from exs import cli, paths, tools
+
+from . import bench, check, netlist, operands, report, spice, synth, tree
+
+BLOCKS = {"domino": "domino", "d3l": "d3l", "oddeven": "oddeven", "hd_ks": "static", "hd_plus": "static"}
+SAMPLE_EVERY = 4
+
+
+def vector_set(name: str) -> tuple[list[operands.Op], str]:
+    full = operands.operands()
+    if name == "full":
+        return full, (f"the full set, {len(full)} operations: every run family of `exs/block/ks/operands.py` for "
+                      f"k = 0..16, the worst case a = 0xffff, b = 1, and {operands.FULL_RANDOM} random pairs "
+                      f"(seed {operands.SEED})")
+    if name == "sample":
+        ops = full[::SAMPLE_EVERY]
+        return ops, (f"the sample set, {len(ops)} operations: every {SAMPLE_EVERY}th operation of the full set "
+                     f"({len(full)}, starting with the worst case a = 0xffff, b = 1)")
+    if name == "ci":
+        ops = operands.reduced()
+        return ops, f"the CI set, {len(ops)} operations: {', '.join(o.label for o in ops)}"
+    raise ValueError(f"unknown vector set {name!r}: ci, sample or full")
+
+
+def out_dir(*parts) -> Path:
+    d = paths.BUILD.joinpath("ks", *parts)
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def name(block: str) -> str:
+    return f"ks{tree.BITS}_{block}"
+
+
+def make_netlists(progress=print) -> dict[str, Path]:
+    d = out_dir("netlists")
+    out = {}
+    for block, form in BLOCKS.items():
+        v = d / f"{name(block)}.v"
+        if form != "static":
+            v.write_text(netlist.verilog(netlist.build(form)))
+        else:
+            rtl = d / f"{name(block)}_rtl.v"
+            rtl.write_text(netlist.behavioural(plus=block == "hd_plus"))
+            synth.synthesise(rtl, name(block), v, out_dir("synth", block))
+        out[block] = spice.from_verilog(v, d / f"{name(block)}.spice")
+        progress(f"netlist {block}: {v}, {out[block]}")
+    return out
+
+
+def run_check(ops, progress=print) -> bool:
+    ok = True
+    for block, form in BLOCKS.items():
+        bad = check.run(out_dir("netlists") / f"{name(block)}.v", name(block), form, tree.BITS, ops, out_dir("check", block))
+        ok &= not bad
+        progress(f"check {block}: {'PASS' if not bad else 'FAIL'} ({len(ops)} operations){'' if not bad else ': ' + bad[0]}")
+    return ok
+
+
+def run_bench(ops, label, corners, blocks, swaps: dict[str, Path], kind: str, progress=print) -> bool:
+    ok = True
+    for block in blocks:
+        net = swaps.get(block, out_dir("netlists") / f"{name(block)}.spice")
+        for c in corners:
+            r = bench.measure(net, BLOCKS[block], c, ops, out_dir("results", block),
+                              kind=kind if block in swaps else "schematic", progress=progress)
+            r["vectors"] = label
+            (out_dir("results", block) / f"{c}.json").write_text(json.dumps(r, indent=1))
+            ok &= r["pass"]
+    return ok
+
+
+def areas() -> dict[str, float]:
+    """Sum of the LEF sizes of each block's instances (um2)."""
+    size = {}
+    for lef in (paths.ROOT / "lef" / "exs_hd.lef", tools.kit_file("libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")):
+        for m in re.finditer(r"^MACRO (\S+)\n(?:.*\n)*?\s*SIZE ([\d.]+) BY ([\d.]+)", lef.read_text(), re.M):
+            size.setdefault(m.group(1), float(m.group(2)) * float(m.group(3)))
+    out = {}
+    for block in BLOCKS:
+        v = out_dir("netlists") / f"{name(block)}.v"
+        if v.is_file():
+            out[block] = sum(size[c] for c, _, _ in spice.parse(v.read_text())[3])
+    return out
+
+
+def write_report(progress=print) -> Path:
+    res = report.load(out_dir("results"))
+    if not res:
+        raise tools.ToolError("no bench results in build/ks/results: run python -m exs.block.ks bench first")
+    labels = sorted({r.get("vectors", "?") for c in res.values() for r in c.values()})
+    text = report.render(res, areas(), {"vectors": "; ".join(labels)})
+    out = paths.REPORTS / "ks16.md"
+    tmp = out.with_suffix(".tmp")
+    tmp.write_text(text)
+    tmp.replace(out)
+    progress(f"wrote {out}")
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m exs.block.ks", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("step", choices=("netlists", "check", "bench", "report", "all"))
+    ap.add_argument("--vectors", default="ci", help="ci, sample or full")
+    ap.add_argument("--corners", default=",".join(bench.CORNERS), help="comma list")
+    ap.add_argument("--blocks", default=",".join(BLOCKS), help="comma list of " + ", ".join(BLOCKS))
+    ap.add_argument("--netlist", action="append", default=[], metavar="BLOCK=PATH",
+                    help="measure this SPICE netlist for BLOCK instead of the schematic-level one")
+    ap.add_argument("--kind", default="extracted-routed", help="what a --netlist is (named in the report)")
+    a = ap.parse_args(argv)
+    ops, label = vector_set(a.vectors)
+    blocks = a.blocks.split(",")
+    bad = [b for b in blocks if b not in BLOCKS]
+    corners = a.corners.split(",")
+    bad += [c for c in corners if c not in bench.CORNERS]
+    if bad:
+        raise ValueError(f"unknown blocks or corners {bad}")
+    swaps = {}
+    for s in a.netlist:
+        block, _, path = s.partition("=")
+        if block not in BLOCKS or not Path(path).is_file():
+            raise ValueError(f"--netlist {s}: need BLOCK=PATH with BLOCK in {list(BLOCKS)} and an existing file")
+        swaps[block] = Path(path).resolve()
+    t0 = time.monotonic()
+    ok = True
+    if a.step in ("netlists", "all"):
+        make_netlists()
+    if a.step in ("check", "all"):
+        ok &= run_check(ops)
+    if a.step in ("bench", "all"):
+        ok &= run_bench(ops, label, corners, blocks, swaps, a.kind)
+    if a.step in ("report", "all"):
+        write_report()
+    print(f"{a.step}: {'PASS' if ok else 'FAIL'} in {time.monotonic() - t0:.0f} s")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(cli.run("block.ks", main))
