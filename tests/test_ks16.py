@@ -116,8 +116,9 @@ def test_functional_full_set(nets, block, tmp_path):
 
 @pytest.mark.parametrize("fault", [PRE_OWN, SWAP])
 def test_functional_faults_fail(nets, fault, tmp_path):
-    bad = check.run(nets[fault[0]], "ks16_oddeven", "oddeven", BITS, operands.reduced(), tmp_path)
-    assert bad, f"{fault} passed the functional check"
+    for ops in (operands.reduced(), EXPOSE_PRE_OWN if fault == PRE_OWN else EXPOSE_SWAP):
+        bad = check.run(nets[fault[0]], "ks16_oddeven", "oddeven", BITS, ops, tmp_path)
+        assert bad, f"{fault} passed the functional check"
 
 
 def test_netlist_bad_requests():
@@ -174,11 +175,16 @@ EXPOSE_PRE_OWN = [operands.Op(0x0FF0, 0, "P(3,11) high"), operands.Op(0x0F08, 0x
                   operands.Op(0x0800, 0x0800, "G(3,11) high"), operands.Op(0x0F00, 0, "G(3,11) low, P(2,11)")]
 
 
+# Node (2, 5) is even (foot g5 | p5): bit 5 propagates, bit 4 kills, bits 3, 2 carry: G(1,3) = 1, P(1,5) = 0,
+# so G(2,5) = 0 but GI and GJ swapped give 1, and c6 = 1 (s[6] wrong).
+EXPOSE_SWAP = [operands.Op(0x2C, 0x04, "G(1,3) high, P(1,5) low, foot on")]
+
+
 def test_expose_pairs_fit_one_chunk():
     assert len(EXPOSE_PRE_OWN) <= bench.CHUNK
 
 
-@pytest.mark.parametrize("fault,ops", [(PRE_OWN, EXPOSE_PRE_OWN), (SWAP, operands.reduced())])
+@pytest.mark.parametrize("fault,ops", [(PRE_OWN, EXPOSE_PRE_OWN), (SWAP, EXPOSE_SWAP)])
 def test_bench_faults_fail(nets, fault, ops, tmp_path):
     good = check.run(nets["oddeven"], "ks16_oddeven", "oddeven", BITS, ops, tmp_path / "good")
     assert good == []                                    # the operands are right on the sound block

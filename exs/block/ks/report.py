@@ -66,7 +66,7 @@ def render(res: dict[str, dict[str, dict]], areas: dict[str, float], meta: dict)
                  " These are SCHEMATIC-LEVEL numbers: our hand-written CDL of each cell and the kit's hd spice, "
                  "flattened, no wiring parasitics, no placement or routing. They are not post-layout figures."
                  if kinds == ["schematic"] else ""), "",
-             f"Operands: {meta['vectors']}. Every sum and cout is checked against Python `a + b` at the end of "
+             f"Operand sets: {meta['vectors']}. Every sum and cout is checked against Python `a + b` at the end of "
              "every evaluate phase, and every output at its precharged value at the end of every precharge phase.", "",
              "Method (`exs/block/ks/bench.py`): every output loaded with "
              f"{bench.LOAD_FF} fF (the paper's flip-flop load), input edges {bench.SLEW_PS:.0f} ps 20-80 % from ideal "
@@ -116,11 +116,20 @@ def render(res: dict[str, dict[str, dict]], areas: dict[str, float], meta: dict)
                      _f(pr and pr["edp"] / pd["edp"], "{:.2f}"),
                      _f(_ratio(x["eval_delay_ps"], hd_delay), "{:.2f}"), _f(_ratio(x["energy_pj"], hd_energy), "{:.2f}")]
             lines.append("| " + " | ".join(cells) + " |")
-        lines += ["", "Worst operations (evaluate): " + ", ".join(
+        sets = {r[k].get("vectors", "?") for k, _ in ROWS if k in r}
+        lines += ["", "Operands at this corner: " + (next(iter(sets)) if len(sets) == 1 else "; ".join(
+            f"{lab}: {r[k].get('vectors', '?')}" for k, lab in ROWS if k in r)) + "."]
+        lines += ["Worst operations (evaluate): " + ", ".join(
             f"{lab}: `{r[k]['worst_eval_op']}`" for k, lab in ROWS if k in r) + ".",
             "Bench time (wall, this corner): " + ", ".join(
             f"{lab} {r[k]['seconds']:.0f} s" for k, lab in ROWS if k in r) + ".", ""]
-    lines += ["## Goals of issue 12", "",
+    lines += ["## Post-layout", "",
+              "The bench takes any SPICE netlist whose top .subckt has the block's ports (a[i], b[i], clk for "
+              "domino, s[i], cout, VPWR, VGND; VPB, VNB optional, VSUBS tied with VNB). To measure a routed block, "
+              "Magic-extract it with parasitics and run `python -m exs.block.ks bench --blocks oddeven "
+              "--netlist oddeven=<extracted.spice> --kind extracted-routed --vectors full`, then "
+              "`python -m exs.block.ks report`: the netlist column then names the kind measured.", "",
+              "## Goals of issue 12", "",
               "Eval delay <= 0.5x the hd-only adder's and energy per operation <= hd-only's: read from the "
               "`eval delay / hd-only` and `energy / hd-only` columns above; reported, never asserted.", ""]
     return "\n".join(lines)
