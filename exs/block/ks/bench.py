@@ -37,6 +37,7 @@ STATIC_PHASES = 2         # the static adder has one phase per operation, as lon
 DOMINO_DATA = 0.6        # domino operands change this far into the precharge phase
 LOAD_FF = 2.5            # every output: the paper's flip-flop input load
 SLEW_PS = sim.SLEW_PS    # 20-80 % of every input edge
+RAMP_PS = SLEW_PS / 0.6  # 0-100 % of that linear edge
 SAMPLE_PS = 20.0
 SETTLE = 0.8             # a crossing after this fraction of its phase: not settled
 MAX_STEP_PS = 10.0
@@ -74,7 +75,7 @@ def _phases(form: str) -> int:
     return 1 if form == "static" else 2
 
 
-def _schedule(form: str, ops: list[Op], bits: int, phase: float, ramp: float):
+def _schedule(form: str, ops: list[Op], bits: int, phase: float):
     """Per input net, its (time, bit) steps; per operation, the phase windows and expected outputs.
     Time 0..phase: all low (precharged)."""
     steps = {f"{v}[{i}]": [] for v in "ab" for i in range(bits)}
@@ -188,8 +189,8 @@ def _run(work: Path, deck: str, names: list[str]) -> dict:
 
 def _chunk(netlist, top, ps, form, bits, c, ops, work) -> list[dict]:
     phase = PHASE_PS[c.section] * (STATIC_PHASES if form == "static" else 1)
-    ramp = SLEW_PS / 0.6
-    steps, windows, tend = _schedule(form, ops, bits, phase, ramp)
+    ramp = RAMP_PS
+    steps, windows, tend = _schedule(form, ops, bits, phase)
     deck = _deck(netlist, top, ps, c, steps, tend, ramp, f"{top} {form} at {c.name}: {len(ops)} operations")
     outs = [p for p in ps if p.startswith("s[") or p == "cout"]
     w = _run(work, deck, outs + ["i(VPWR)", "i(VPB)"])
@@ -208,7 +209,7 @@ def _chunk(netlist, top, ps, form, bits, c, ops, work) -> list[dict]:
 def _clock_energy(netlist, top, ps, bits, c, work) -> float:
     """Energy per clk cycle with the operands at zero (the clock tree and the CLK pins)."""
     phase = PHASE_PS[c.section]
-    ramp = SLEW_PS / 0.6
+    ramp = RAMP_PS
     steps = {f"{v}[{i}]": [] for v in "ab" for i in range(bits)}
     steps["clk"] = [(phase * (2 * k + 1), 1) for k in range(CLOCK_CYCLES)] + \
                    [(phase * (2 * k + 2), 0) for k in range(CLOCK_CYCLES)]

@@ -79,6 +79,14 @@ def render(res: dict[str, dict[str, dict]], areas: dict[str, float], meta: dict)
              "operands held at zero (clock buffers and the cells' CLK pins). Leakage: VPWR + VPB current at the "
              "all-low operating point. Cell area: the LEF sizes of the instances (core area comes with the "
              "routed blocks).", "",
+             "Blocks (`exs/block/ks/netlist.py`, from the one tree description `exs/block/ks/tree.py`): "
+             "exs_hd__pg_1 per bit, 49 dot cells (34 black, 15 grey), exs_hd__sum_1 for s[1..15] and "
+             "exs_hd__xor2_1 for s[0]; the odd/even block takes GPRE, PPRE from level m-2 of the same column "
+             "(level 1 from g, p). The only hd cells in our blocks are the domino clock tree's (one clkbuf_2 "
+             "root, one clkbuf_4 per tree level, as the paper's Fig. 6): we have no buffer of our own. "
+             "hd-only: Yosys `synth -flatten` and `abc -D` against the kit's tt Liberty "
+             "(`exs/block/ks/synth.py`), from a behavioural Kogge-Stone Verilog and from `a + b`; at this level "
+             "nothing resizes or buffers it (the routed flow's timing repair may).", "",
              f"Paper figures: the ratios to the paper's domino adder are computed from Table II of "
              f"`../shared/seeds/{SEED}` (read at run time: its 64-bit adders in 90 nm; its corners TT 25 C, SS 125 C, "
              "FF -55 C beside ours tt 27 C, ss 125 C, ff -40 C). `eval delay / hd-only` and `energy / hd-only` "
@@ -94,7 +102,7 @@ def render(res: dict[str, dict[str, dict]], areas: dict[str, float], meta: dict)
         hd_delay = min((h["eval_delay_ps"] for h in hd), default=None)
         hd_energy = min((h["energy_pj"] for h in hd), default=None)
         head = ["block", "netlist", "pass", "precharge delay [ps]", "eval delay [ps]", "energy / op [pJ]",
-                "clock tree [pJ] (share)", "E*d [pJ*ps]", "leakage [uA]", "cell area [um2]",
+                "clock tree [pJ] (share)", "E*d [pJ*ps]", "leakage [nA]", "cell area [um2]",
                 "eval delay / domino", "paper eval / domino", "energy / domino", "paper energy / domino",
                 "E*d / domino", "paper E*d / domino", "eval delay / hd-only", "energy / hd-only"]
         lines += ["| " + " | ".join(head) + " |", "|" + "---|" * 2 + "---|" + "--:|" * (len(head) - 3)]
@@ -107,7 +115,7 @@ def render(res: dict[str, dict[str, dict]], areas: dict[str, float], meta: dict)
             clock = (f"{x['clock_energy_pj']:.3f} ({100 * x['clock_share']:.0f} %)" if "clock_energy_pj" in x else "0")
             cells = [label, x["kind"], "yes" if x["pass"] else f"NO ({len(x['failed'])})",
                      _f(x.get("pre_delay_ps")), _f(x["eval_delay_ps"]), _f(x["energy_pj"], "{:.3f}"), clock,
-                     _f(x["edp_pj_ps"], "{:.0f}"), _f(x["leakage_ua"], "{:.4f}"), _f(areas.get(key), "{:.1f}"),
+                     _f(x["edp_pj_ps"], "{:.0f}"), _f(x["leakage_ua"] * 1e3, "{:.2f}"), _f(areas.get(key), "{:.1f}"),
                      _f(_ratio(x["eval_delay_ps"], dom.get("eval_delay_ps")), "{:.2f}"),
                      _f(pr and pr["eval"] / pd["eval"], "{:.2f}"),
                      _f(_ratio(x["energy_pj"], dom.get("energy_pj")), "{:.2f}"),
