@@ -215,3 +215,21 @@ def test_report_columns(tmp_path):
     body = [ln for ln in text.splitlines() if ln.startswith("| odd/even |")]
     cells = [c.strip() for c in body[0].strip("|").split("|")]
     assert cells[cols.index("eval delay / hd-only")] == "0.50" and cells[cols.index("energy / hd-only")] == "0.50"
+
+
+def test_bench_ports_of_an_extracted_block():
+    sig = [f"{v}[{i}]" for v in "abs" for i in range(BITS)] + ["cout", "VPWR", "VGND"]
+    bench._check_ports(sig + ["VSUBS"], "oddeven", BITS)                 # bulk ports as Magic may name them
+    with pytest.raises(bench.BenchError):
+        bench._check_ports(sig + ["VSUBS", "net17"], "oddeven", BITS)    # a stray port
+    with pytest.raises(bench.BenchError):
+        bench._check_ports([p for p in sig if p != "s[3]"], "oddeven", BITS)
+
+
+@pytest.mark.parametrize("args", [["bench", "--vectors", "nope"], ["bench", "--corners", "tt"],
+                                  ["bench", "--netlist", "oddeven=/no/such.spice"]])
+def test_cli_bad_input(args, capsys):
+    from exs import cli
+    from exs.block.ks import __main__ as ks_main
+    assert cli.run("block.ks", ks_main.main, args) == 2
+    assert capsys.readouterr().err.startswith("block.ks: ERROR ")

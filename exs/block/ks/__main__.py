@@ -27,6 +27,10 @@ BLOCKS = {"domino": "domino", "d3l": "d3l", "oddeven": "oddeven", "hd_ks": "stat
 SAMPLE_EVERY = 4
 
 
+class UsageError(ValueError):
+    """A vector set, block, corner or netlist argument that does not exist."""
+
+
 def vector_set(name: str) -> tuple[list[operands.Op], str]:
     full = operands.operands()
     if name == "full":
@@ -40,7 +44,7 @@ def vector_set(name: str) -> tuple[list[operands.Op], str]:
     if name == "ci":
         ops = operands.reduced()
         return ops, f"the CI set, {len(ops)} operations: {', '.join(o.label for o in ops)}"
-    raise ValueError(f"unknown vector set {name!r}: ci, sample or full")
+    raise UsageError(f"unknown vector set {name!r}: ci, sample or full")
 
 
 def out_dir(*parts) -> Path:
@@ -136,12 +140,12 @@ def main(argv=None) -> int:
     corners = a.corners.split(",")
     bad += [c for c in corners if c not in bench.CORNERS]
     if bad:
-        raise ValueError(f"unknown blocks or corners {bad}")
+        raise UsageError(f"unknown blocks or corners {bad}")
     swaps = {}
     for s in a.netlist:
         block, _, path = s.partition("=")
         if block not in BLOCKS or not Path(path).is_file():
-            raise ValueError(f"--netlist {s}: need BLOCK=PATH with BLOCK in {list(BLOCKS)} and an existing file")
+            raise UsageError(f"--netlist {s}: need BLOCK=PATH with BLOCK in {list(BLOCKS)} and an existing file")
         swaps[block] = Path(path).resolve()
     t0 = time.monotonic()
     ok = True
