@@ -110,3 +110,9 @@ block: cells lef
 # ORFS sky130hd synthesis of exs/synth/arith.v with our libraries as the README's snippet adds them: reports/synth.md
 synth: $(STAMP)
 	$(PY) -m exs.synth
+# issue 12: 16-bit Kogge-Stone adders of our three dot forms and the hd-only baseline (exs/block/ks): netlists,
+# iverilog check, ngspice bench at tt 27 C, ss 125 C, ff -40 C over the full vector set, reports/ks16.md
+.PHONY: ks16 blocks
+ks16: $(STAMP)
+	$(PY) -m exs.block.ks all --vectors full
+blocks: ks16
