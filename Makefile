@@ -110,9 +110,10 @@ block: cells lef
 # ORFS sky130hd synthesis of exs/synth/arith.v with our libraries as the README's snippet adds them: reports/synth.md
 synth: $(STAMP)
 	$(PY) -m exs.synth
-# issue 12: 16-bit Kogge-Stone adders of our three dot forms and the hd-only baseline (exs/block/ks): netlists,
-# iverilog check, ngspice bench at tt 27 C, ss 125 C, ff -40 C over the full vector set, reports/ks16.md
+# issue 12: 16-bit Kogge-Stone adders of our three dot forms and the hd-only baselines (exs/block/ks): netlists,
+# iverilog check, place and route with the block flow and sign-off, Magic extraction (C), the ngspice bench of
+# every routed block at tt 27 C, ss 125 C, ff -40 C over the full vector set: reports/ks16.md, reports/ks16_oddeven.png
 .PHONY: ks16 blocks
-ks16: $(STAMP)
-	$(PY) -m exs.block.ks all --vectors full
-blocks: ks16
+blocks: cells
+	$(PY) -m exs.block.ks all --routed --vectors full
+ks16: blocks

@@ -1,5 +1,8 @@
-# Before floorplan's buffer removal and the resizer: keep every instance of the library as generated
-# (no cell of ours swapped for another drive or removed), so the block holds every cell.
+# Before floorplan's buffer removal and the resizer: keep every instance whose master or name matches one of
+# EXS_KEEP's Tcl globs (config.mk: our library) as generated (none swapped for another drive, resized or removed).
 foreach inst [[ord::get_db_block] getInsts] {
-  if {[string match exs_hd__* [[$inst getMaster] getName]]} { $inst setDoNotTouch 1 }
+  set m [[$inst getMaster] getName]
+  foreach pat $::env(EXS_KEEP) {
+    if {[string match $pat $m] || [string match $pat [$inst getName]]} { $inst setDoNotTouch 1 }
+  }
 }

@@ -1,14 +1,16 @@
-"""python -m exs.block.ks {netlists,check,bench,report,all}
+"""python -m exs.block.ks {netlists,check,route,bench,report,all}
 
   netlists  build/ks/netlists/: the structural Verilog of ks16_domino, ks16_d3l, ks16_oddeven (from the
             tree description), the hd-only adders synthesised by Yosys (ks16_hd_ks, ks16_hd_plus) and the
             schematic-level SPICE of each
   check     iverilog: every netlist against Python a + b over the vector set
+  route     each block through the block flow and its sign-off, then Magic-extracted with C
+            (exs.block.ks.route) -> build/ks/routed/<block>/; exit 1 if any block is not clean
   bench     ngspice: every block at the corners over the vector set -> build/ks/results/<block>/<corner>.json;
             --netlist oddeven=path.spice swaps in another netlist (a Magic-extracted routed block) with
-            --kind naming it (e.g. extracted-routed)
-  report    reports/ks16.md from build/ks/results
-  all       netlists, check, bench, report
+            --kind naming it (e.g. extracted-routed); --routed measures every block's routed extraction
+  report    reports/ks16.md from build/ks/results (core area and routing figures from build/ks/routed)
+  all       netlists, check, bench, report (with --routed: netlists, check, route, bench, report)
 Vector sets: ci (exs.block.ks.operands.reduced), sample (every 4th operation of full, and the worst case),
 full (exs.block.ks.operands.operands).
 """
@@ -19,12 +21,14 @@ import sys
 import time
 from pathlib import Path
 
-from exs import cli, paths, tools
+from exs import cli, paths, picture, tools
+from exs.block.__main__ import STYLE
 
-from . import bench, check, netlist, operands, report, spice, synth, tree
+from . import bench, check, netlist, operands, report, route, spice, synth, tree
 
 BLOCKS = {"domino": "domino", "d3l": "d3l", "oddeven": "oddeven", "hd_ks": "static", "hd_plus": "static"}
 SAMPLE_EVERY = 4
+PICTURE = paths.REPORTS / "ks16_oddeven.png"
 
 
 class UsageError(ValueError):
@@ -82,6 +86,14 @@ def run_check(ops, progress=print) -> bool:
     return ok
 
 
+def run_route(blocks, progress=print) -> bool:
+    ok = True
+    for block in blocks:
+        r = route.route(block, out_dir("netlists") / f"{name(block)}.v", progress=progress)
+        ok &= not r["problems"]
+    return ok
+
+
 def run_bench(ops, label, corners, blocks, swaps: dict[str, Path], kind: str, progress=print) -> bool:
     ok = True
     for block in blocks:
@@ -114,7 +126,11 @@ def write_report(progress=print) -> Path:
     if not res:
         raise tools.ToolError("no bench results in build/ks/results: run python -m exs.block.ks bench first")
     labels = sorted({r.get("vectors", "?") for c in res.values() for r in c.values()})
-    text = report.render(res, areas(), {"vectors": "; ".join(labels)})
+    routed = {b: r for b in BLOCKS if (r := route.load(b))}
+    text = report.render(res, areas(), {"vectors": "; ".join(labels)}, routed)
+    if "oddeven" in routed:       # the README's picture of a routed adder
+        picture.render(Path(routed["oddeven"]["flow"]["gds"]), name("oddeven"), PICTURE, 8, STYLE)
+        progress(f"wrote {PICTURE}")
     out = paths.REPORTS / "ks16.md"
     tmp = out.with_suffix(".tmp")
     tmp.write_text(text)
@@ -126,13 +142,14 @@ def write_report(progress=print) -> Path:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m exs.block.ks", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("step", choices=("netlists", "check", "bench", "report", "all"))
+    ap.add_argument("step", choices=("netlists", "check", "route", "bench", "report", "all"))
     ap.add_argument("--vectors", default="ci", help="ci, sample or full")
     ap.add_argument("--corners", default=",".join(bench.CORNERS), help="comma list")
     ap.add_argument("--blocks", default=",".join(BLOCKS), help="comma list of " + ", ".join(BLOCKS))
     ap.add_argument("--netlist", action="append", default=[], metavar="BLOCK=PATH",
                     help="measure this SPICE netlist for BLOCK instead of the schematic-level one")
     ap.add_argument("--kind", default="extracted-routed", help="what a --netlist is (named in the report)")
+    ap.add_argument("--routed", action="store_true", help="route (all) and measure the routed extractions")
     a = ap.parse_args(argv)
     ops, label = vector_set(a.vectors)
     blocks = a.blocks.split(",")
@@ -153,6 +170,10 @@ def main(argv=None) -> int:
         make_netlists()
     if a.step in ("check", "all"):
         ok &= run_check(ops)
+    if a.step == "route" or (a.step == "all" and a.routed):
+        ok &= run_route(blocks)
+    if a.routed and a.step in ("bench", "all"):
+        swaps |= {b: route.require(b) for b in blocks}
     if a.step in ("bench", "all"):
         ok &= run_bench(ops, label, corners, blocks, swaps, a.kind)
     if a.step in ("report", "all"):

@@ -106,15 +106,24 @@ def build(form: str, bits: int = tree.BITS, fault: tuple | None = None) -> Block
         if n.black:
             pins["P"] = p(me)
         if fault is not None and fault[1] == me:
-            if fault[0] == "pre_own":
-                pins["GPRE"], pins["PPRE"] = pins["G"], pins.get("P", pins["G"])
-            else:
-                pins["GI"], pins["GJ"] = pins["GJ"], pins["GI"]
+            pins = faulty(pins, fault[0])
         b.insts.append(Inst(_cell(form, n), f"dot_{n.level}_{n.col}", pins))
     b.insts.append(Inst(XOR, "sum_0", {"A": "a[0]", "B": "b[0]", "X": "s[0]"}))
     for i in range(1, bits):
         b.insts.append(Inst(SUM, f"sum_{i}", {"P": p((0, i)), "C": g(tree.carry(i - 1, bits)), "S": f"s[{i}]"}))
     return b
+
+
+def faulty(pins: dict[str, str], kind: str) -> dict[str, str]:
+    """A dot node's pin -> net map with fault kind applied (see the module's docstring)."""
+    out = dict(pins)
+    if kind == "pre_own":
+        out["GPRE"], out["PPRE"] = pins["G"], pins.get("P", pins["G"])
+    elif kind == "swap_gi_gj":
+        out["GI"], out["GJ"] = pins["GJ"], pins["GI"]
+    else:
+        raise NetlistError(f"fault {kind!r} is not one of {FAULTS}")
+    return out
 
 
 def verilog(b: Block) -> str:

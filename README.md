@@ -235,11 +235,13 @@ netlist `python -m exs.block.netlist` writes):
 
 ```make
 # exs/block/config.mk
-# OpenROAD-flow-scripts config of the every-cell block (issue 8); run by python -m exs.block.flow, which sets
-# EXS_ROOT (the repo) and EXS_BLOCK_V (the generated netlist).  Never put comments on variable lines.
+# OpenROAD-flow-scripts config of our blocks (the every-cell block of issue 8, the adders of issue 12); run by
+# exs.block.flow, which sets EXS_ROOT (the repo), EXS_TOP (the module) and EXS_BLOCK_V (its netlist), and
+# EXS_KEEP (masters or instances kept as generated, Tcl globs) to the block's.  Never put comments on variable lines.
 export PLATFORM = sky130hd
-export DESIGN_NAME = exs_block
-export DESIGN_NICKNAME = exs_block
+export DESIGN_NAME = $(EXS_TOP)
+export DESIGN_NICKNAME = $(EXS_TOP)
+export EXS_KEEP ?= exs_hd__*
 export SYNTH_NETLIST_FILES = $(EXS_BLOCK_V)
 export VERILOG_FILES = $(EXS_BLOCK_V)
 export SDC_FILE = $(EXS_ROOT)/exs/block/constraint.sdc
