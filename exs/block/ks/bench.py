@@ -2,7 +2,8 @@
 exs.block.ks.spice (schematic-level from our CDL and the kit's spice, or a Magic-extracted routed block
 with parasitics: the netlist is a parameter).
 
-Each operation is two phases of PHASE_PS[corner] (one of STATIC_PHASES times that for the static hd-only adder):
+Each operation is two phases of PHASE_PS[corner] (one of STATIC_PHASES times that for the static hd-only adder;
+ROUTED_PHASES times longer on a routed extraction, whose wires make every path about twice as slow):
   domino   precharge: clk falls; DOMINO_DATA of a phase later the operands change to the next pair.
            evaluate: clk rises. Delays from the clk edge at the block's pin (clock tree included).
   d3l, oddeven  precharge: the operands fall to zero. evaluate: they rise to the pair.
@@ -34,6 +35,7 @@ from .operands import Op
 CORNERS = ("tt_027C_1v80", "ss_125C_1v60", "ff_n40C_1v95")
 PHASE_PS = {"tt": 2000.0, "ss": 4000.0, "ff": 1500.0}
 STATIC_PHASES = 2         # the static adder has one phase per operation, as long as two of PHASE_PS
+ROUTED_PHASES = 2.0       # any netlist kind but "schematic"
 DOMINO_DATA = 0.6        # domino operands change this far into the precharge phase
 LOAD_FF = 2.5            # every output: the paper's flip-flop input load
 SLEW_PS = sim.SLEW_PS    # 20-80 % of every input edge
@@ -187,8 +189,11 @@ def _run(work: Path, deck: str, names: list[str]) -> dict:
     return {"t": data[:, 0] * 1e12, **{n: data[:, k + 1] for k, n in enumerate(names)}}
 
 
-def _chunk(netlist, top, ps, form, bits, c, ops, work) -> list[dict]:
-    phase = PHASE_PS[c.section] * (STATIC_PHASES if form == "static" else 1)
+def phase_ps(c: sim.Corner, form: str, kind: str) -> float:
+    return PHASE_PS[c.section] * (STATIC_PHASES if form == "static" else 1) * (ROUTED_PHASES if kind != "schematic" else 1)
+
+
+def _chunk(netlist, top, ps, form, bits, c, ops, work, phase) -> list[dict]:
     ramp = RAMP_PS
     steps, windows, tend = _schedule(form, ops, bits, phase)
     deck = _deck(netlist, top, ps, c, steps, tend, ramp, f"{top} {form} at {c.name}: {len(ops)} operations")
@@ -206,9 +211,8 @@ def _chunk(netlist, top, ps, form, bits, c, ops, work) -> list[dict]:
     return rows
 
 
-def _clock_energy(netlist, top, ps, bits, c, work) -> float:
+def _clock_energy(netlist, top, ps, bits, c, work, phase) -> float:
     """Energy per clk cycle with the operands at zero (the clock tree and the CLK pins)."""
-    phase = PHASE_PS[c.section]
     ramp = RAMP_PS
     steps = {f"{v}[{i}]": [] for v in "ab" for i in range(bits)}
     steps["clk"] = [(phase * (2 * k + 1), 1) for k in range(CLOCK_CYCLES)] + \
@@ -250,6 +254,7 @@ def measure(netlist: Path, form: str, corner: str, ops: list[Op], work: Path, bi
     """Every operation of ops on one netlist at one corner; the summary and the rows (also written
     to work/<corner>.json)."""
     c = sim.CORNERS[corner]
+    phase = phase_ps(c, form, kind)
     top, ps = ports(netlist)
     _check_ports(ps, form, bits)
     t0 = time.monotonic()
@@ -260,17 +265,17 @@ def measure(netlist: Path, form: str, corner: str, ops: list[Op], work: Path, bi
         for kind_, k in jobs:
             d = work / corner / f"{kind_}{k}"
             if kind_ == "ops":
-                futs[kind_, k] = pool.submit(_chunk, netlist, top, ps, form, bits, c, chunks[k], d)
+                futs[kind_, k] = pool.submit(_chunk, netlist, top, ps, form, bits, c, chunks[k], d, phase)
             elif kind_ == "leak":
                 futs[kind_, k] = pool.submit(_leakage, netlist, top, ps, c, d)
             else:
-                futs[kind_, k] = pool.submit(_clock_energy, netlist, top, ps, bits, c, d)
+                futs[kind_, k] = pool.submit(_clock_energy, netlist, top, ps, bits, c, d, phase)
         rows = [r for k in range(len(chunks)) for r in futs["ops", k].result()]
         leak = futs["leak", 0].result()
         clock = futs["clock", 0].result() if form == "domino" else None
     res = summarise(rows, form)
     res |= {"top": top, "netlist": str(netlist), "kind": kind, "form": form, "corner": corner,
-            "vdd": c.vdd, "temp": c.temp, "load_ff": LOAD_FF, "slew_ps": SLEW_PS, "phase_ps": PHASE_PS[c.section] * (STATIC_PHASES if form == "static" else 1),
+            "vdd": c.vdd, "temp": c.temp, "load_ff": LOAD_FF, "slew_ps": SLEW_PS, "phase_ps": phase,
             "operations": len(rows), "leakage_ua": leak * 1e6, "seconds": round(time.monotonic() - t0, 1)}
     if clock is not None:
         res["clock_energy_pj"] = clock * 1e12

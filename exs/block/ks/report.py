@@ -166,11 +166,13 @@ def render(res: dict[str, dict[str, dict]], areas: dict[str, float], meta: dict,
             f"{lab} {r[k]['seconds']:.0f} s" for k, lab in ROWS if k in r) + ".", ""]
     lines += _routing(routed) if routed else []
     lines += ["## Post-layout", "",
-              "The bench takes any SPICE netlist whose top .subckt has the block's ports (a[i], b[i], clk for "
-              "domino, s[i], cout, VPWR, VGND; VPB, VNB optional, VSUBS tied with VNB). To measure a routed block, "
-              "Magic-extract it with parasitics and run `python -m exs.block.ks bench --blocks oddeven "
-              "--netlist oddeven=<extracted.spice> --kind extracted-routed --vectors full`, then "
-              "`python -m exs.block.ks report`: the netlist column then names the kind measured.", "",
+              "`make blocks` (`python -m exs.block.ks all --routed --vectors full`) measures every routed block: its "
+              "merged GDS Magic-extracted with device, wire and coupling capacitance (`exs/tcl/extract.tcl` mode sim: "
+              "no wire resistance), the platform's VDD and VSS renamed VPWR and VGND, its phases "
+              f"{bench.ROUTED_PHASES}x the schematic bench's (`bench.ROUTED_PHASES`). The bench takes any SPICE netlist "
+              "whose top .subckt has the block's ports (a[i], b[i], clk for domino, s[i], cout, VPWR, VGND; VPB, VNB "
+              "optional, VSUBS tied with VNB): `python -m exs.block.ks bench --netlist BLOCK=PATH --kind KIND` "
+              "measures another one; the netlist column names the kind measured.", "",
               "## Goals of issue 12", "",
               "Eval delay <= 0.5x the hd-only adder's and energy per operation <= hd-only's: read from the "
               "`eval delay / hd-only` and `energy / hd-only` columns above; reported, never asserted.", ""]

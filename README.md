@@ -279,6 +279,34 @@ access point.
 *The routed block (`reports/exs_block.png`, rendered by `make block`): nwell (tan), li1 (violet), met1
 (blue), met2 (orange), met3 (green), met4 (magenta).*
 
+### The 16-bit Kogge-Stone adders, placed and routed (`make blocks`, issue 12)
+
+`make blocks` (`python -m exs.block.ks all --routed --vectors full`, `exs/block/ks/`) generates three
+16-bit Kogge-Stone adders of our cells from one tree description (domino, D3L, odd/even: pg cells, 49 dot
+cells, sum cells; the domino clock from a clkbuf_2 root and one clkbuf_4 per tree level, the paper's
+Fig. 6) and the hd-only baselines (Yosys and ABC from a behavioural Kogge-Stone Verilog and from `a + b`),
+and takes each through the same flow code and configuration as the every-cell block (`exs/block/flow.py`,
+`exs/block/config.mk`, with the block's top and netlist) and the same sign-off (`exs/block/signoff.py`):
+hd rows, kit taps and power grid, the flow's default detailed-routing iteration limit and antenna repair.
+Our three adders keep every cell of ours, and the domino adder its Fig. 6 buffers, as generated
+(`EXS_KEEP` in `config.mk` names masters or instances; `keep.tcl` sets `dont_touch` on them before
+floorplan and again after CTS, `release.tcl` frees them for CTS only; `exs/block/ks/route.py` checks the
+routed netlist: same instance, same master, same nets off the clock); the hd-only adders are the flow's
+to resize. CTS sees only the domino clock's nets. Each routed block is then Magic-extracted with device,
+wire and coupling capacitance (no wire resistance: `extract.tcl` mode `sim`) and driven by the whole-adder
+ngspice bench (`exs/block/ks/bench.py`) at tt 27 C, ss 125 C and ff -40 C; `reports/ks16.md` has the
+tables (one per corner, the paper's Table II ratios beside ours, cell and core area) and the routing and
+sign-off figures. CI (`tests/test_ks16_route.py`) routes and signs off the odd/even adder and runs its
+extraction at tt and ss on four operations; the two block faults (a precharge pin tied to its node's own
+output, GI and GJ swapped), applied to the routed netlist, fail the block simulation.
+
+KS16_TABLE
+
+![the routed odd/even adder](reports/ks16_oddeven.png)
+
+*The routed 16-bit odd/even Kogge-Stone adder (`reports/ks16_oddeven.png`, rendered by `make blocks`):
+nwell (tan), li1 (violet), met1 (blue), met2 (orange), met3 (green), met4 (magenta).*
+
 ## The views
 
 - `lef/exs_hd.lef` (`exs/lef.py`): read off the layout. SIZE from the 81/4 box, CLASS CORE, SITE
