@@ -8,7 +8,7 @@ faults, applied to the routed netlist's instance, fail the block simulation; the
 cell the flow swapped or rewired. The other blocks, corners and vectors: make blocks."""
 import pytest
 
-from exs.block.ks import bench, check, netlist, operands, route, spice
+from exs.block.ks import bench, check, netlist, operands, report, route, spice
 from test_ks16 import CI_CORNERS, EXPOSE_PRE_OWN, EXPOSE_SWAP, PRE_OWN, SWAP, _sound
 
 BITS = 16
@@ -71,3 +71,21 @@ def test_keep_check_catches_a_swapped_or_rewired_cell(routed):
     resized = final.replace("exs_hd__pg_1 pg_7 ", "sky130_fd_sc_hd__ha_1 pg_7 ")
     assert route.kept(v.read_text(), resized, "exs_hd__*") == ["pg_7 (exs_hd__pg_1): now sky130_fd_sc_hd__ha_1"]
     assert route.kept(v.read_text(), route.with_fault(final, SWAP), "exs_hd__*") == ["dot_2_5 (exs_hd__dot_oee_1): pins rewired"]
+
+
+def test_report_shows_the_routed_block(routed):
+    """reports/ks16.md keeps its table (block rows, the hd-only ratio columns) and adds core area and routing."""
+    _, _, r = routed
+    row = {"kind": "extracted-routed", "pass": True, "failed": [], "eval_delay_ps": 700.0, "pre_delay_ps": 600.0,
+           "energy_pj": 1.5, "edp_pj_ps": 1050.0, "leakage_ua": 0.001, "worst_eval_op": "worst", "seconds": 1.0,
+           "vdd": 1.8, "temp": 27}
+    text = report.render({"tt_027C_1v80": {"oddeven": row, "hd_ks": row | {"eval_delay_ps": 1400.0}}}, {},
+                         {"vectors": "test"}, {"oddeven": r})
+    head = next(ln for ln in text.splitlines() if ln.startswith("| block | netlist"))
+    cols = [c.strip() for c in head.strip("|").split("|")]
+    body = next(ln for ln in text.splitlines() if ln.startswith("| odd/even | extracted-routed"))
+    cells = [c.strip() for c in body.strip("|").split("|")]
+    assert cells[cols.index("eval delay / hd-only")] == "0.50"
+    assert cells[cols.index("core area [um2]")] == f"{r['flow']['core_area_um2']:.0f}"
+    routing = next(ln for ln in text.split("## Place and route, sign-off")[1].splitlines() if ln.startswith("| odd/even |"))
+    assert f"| {r['flow']['utilization_pct']} % |" in routing and "| match (" in routing and "| yes | none |" in routing

@@ -107,8 +107,9 @@ def run_bench(ops, label, corners, blocks, swaps: dict[str, Path], kind: str, pr
     return ok
 
 
-def areas() -> dict[str, float]:
-    """Sum of the LEF sizes of each block's instances (um2)."""
+def areas(routed: dict | None = None) -> dict[str, float]:
+    """Sum of the LEF sizes of each block's instances (um2): the routed netlist's where the block is in
+    routed (exs.block.ks.route results), else the generated or synthesised one."""
     size = {}
     for lef in (paths.ROOT / "lef" / "exs_hd.lef", tools.kit_file("libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")):
         for m in re.finditer(r"^MACRO (\S+)\n(?:.*\n)*?\s*SIZE ([\d.]+) BY ([\d.]+)", lef.read_text(), re.M):
@@ -116,6 +117,8 @@ def areas() -> dict[str, float]:
     out = {}
     for block in BLOCKS:
         v = out_dir("netlists") / f"{name(block)}.v"
+        if block in (routed or {}):
+            v = Path(routed[block]["flow"]["gds"]).with_name("6_final.v")
         if v.is_file():
             out[block] = sum(size[c] for c, _, _ in spice.parse(v.read_text())[3])
     return out
@@ -127,7 +130,7 @@ def write_report(progress=print) -> Path:
         raise tools.ToolError("no bench results in build/ks/results: run python -m exs.block.ks bench first")
     labels = sorted({r.get("vectors", "?") for c in res.values() for r in c.values()})
     routed = {b: r for b in BLOCKS if (r := route.load(b))}
-    text = report.render(res, areas(), {"vectors": "; ".join(labels)}, routed)
+    text = report.render(res, areas(routed), {"vectors": "; ".join(labels)}, routed)
     if "oddeven" in routed:       # the README's picture of a routed adder
         picture.render(Path(routed["oddeven"]["flow"]["gds"]), name("oddeven"), PICTURE, 8, STYLE)
         progress(f"wrote {PICTURE}")
