@@ -111,7 +111,7 @@ block: cells lef
 synth: $(STAMP)
 	$(PY) -m exs.synth
 # issue 12: 16-bit Kogge-Stone adders of our three dot forms and the hd-only baselines (exs/block/ks): netlists,
-# iverilog check, place and route with the block flow and sign-off, Magic extraction (C), the ngspice bench of
+# iverilog check, place and route with the block flow and sign-off, Magic extraction (R and C), the ngspice bench of
 # every routed block at tt 27 C, ss 125 C, ff -40 C over the full vector set: reports/ks16.md, reports/ks16_oddeven.png
 .PHONY: ks16 blocks
 blocks: cells

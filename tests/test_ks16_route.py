@@ -1,6 +1,6 @@
 """Issue 12 after place-and-route, in CI: the odd/even adder (the block the faults need) through the block
 flow and sign-off (exs.block.ks.route: >= 50 % utilisation, 0 DRT violations, no clock net, every cell
-of ours kept as generated, Magic, KLayout and netgen clean), then its C-extracted layout on the bench
+of ours kept as generated, Magic, KLayout and netgen clean), then its RC-extracted layout on the bench
 at tt 27 C and ss 125 C over ROUTED_CI, operations of the CI vector set, one ngspice run per corner (tt:
 the worst case a = 0xffff, b = 1, the 16-bit carry run, the 15-bit run without a carry; ss: the first
 two): sound, never who wins. The two

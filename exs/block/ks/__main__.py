@@ -4,7 +4,7 @@
             tree description), the hd-only adders synthesised by Yosys (ks16_hd_ks, ks16_hd_plus) and the
             schematic-level SPICE of each
   check     iverilog: every netlist against Python a + b over the vector set
-  route     each block through the block flow and its sign-off, then Magic-extracted with C
+  route     each block through the block flow and its sign-off, then Magic-extracted with R and C
             (exs.block.ks.route) -> build/ks/routed/<block>/; exit 1 if any block is not clean
   bench     ngspice: every block at the corners over the vector set -> build/ks/results/<block>/<corner>.json;
             --netlist oddeven=path.spice swaps in another netlist (a Magic-extracted routed block) with
@@ -129,7 +129,8 @@ def write_report(progress=print) -> Path:
     if not res:
         raise tools.ToolError("no bench results in build/ks/results: run python -m exs.block.ks bench first")
     labels = sorted({r.get("vectors", "?") for c in res.values() for r in c.values()})
-    routed = {b: r for b in BLOCKS if (r := route.load(b))}
+    measured = {b for c in res.values() for b, r in c.items() if r["kind"] != "schematic"}
+    routed = {b: r for b in BLOCKS if b in measured and (r := route.load(b))}     # routed and measured so
     text = report.render(res, areas(routed), {"vectors": "; ".join(labels)}, routed)
     if "oddeven" in routed:       # the README's picture of a routed adder
         picture.render(Path(routed["oddeven"]["flow"]["gds"]), name("oddeven"), PICTURE, 8, STYLE)

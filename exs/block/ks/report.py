@@ -185,8 +185,8 @@ def render(res: dict[str, dict[str, dict]], areas: dict[str, float], meta: dict,
     lines += _routing(routed) if routed else []
     lines += ["## Post-layout", "",
               "`make blocks` (`python -m exs.block.ks all --routed --vectors full`) measures every routed block: its "
-              "merged GDS Magic-extracted with device, wire and coupling capacitance (`exs/tcl/extract.tcl` mode sim: "
-              "no wire resistance), the platform's VDD and VSS renamed VPWR and VGND, its phases "
+              "merged GDS Magic-extracted with parasitics as the cells are (`exs/tcl/extract.tcl` mode rc: device, "
+              "wire and coupling capacitance and wire resistance), the platform's VDD and VSS renamed VPWR and VGND, its phases "
               f"{bench.ROUTED_PHASES}x the schematic bench's (`bench.ROUTED_PHASES`). The bench takes any SPICE netlist "
               "whose top .subckt has the block's ports (a[i], b[i], clk for domino, s[i], cout, VPWR, VGND; VPB, VNB "
               "optional, VSUBS tied with VNB): `python -m exs.block.ks bench --netlist BLOCK=PATH --kind KIND` "

@@ -1,7 +1,7 @@
 """The 16-bit adders placed and routed (issue 12): each block's netlist (exs.block.ks.__main__.make_netlists)
 through the block flow (exs.block.flow, exs/block/config.mk) and its sign-off (exs.block.signoff), then
-the merged GDS Magic-extracted with capacitance (exs/tcl/extract.tcl mode sim: device, wire and coupling
-C, no wire resistance) as the bench's device under test.
+the merged GDS Magic-extracted with parasitics (exs/tcl/extract.tcl mode rc, as the cells are: device,
+wire and coupling C and wire R) as the bench's device under test.
 
 What is kept as generated (config.mk's EXS_KEEP, exs/block/keep.tcl: dont_touch, released for CTS only):
 every instance of our cells in our three blocks, and in the domino block also the hd clock buffers of the
@@ -34,6 +34,7 @@ CLOCKS = {"domino": {netlist.CLK, "clk_r"} | {f"clk_l{m}" for m in range(1, 5)}}
 UTILISATION = {"hd_ks": 45, "hd_plus": 45}
 
 
+MODE = "rc"      # exs/tcl/extract.tcl: device, wire and coupling C and wire R (extresist), as for the cells
 SUPPLIES = {"VDD": "VPWR", "VSS": "VGND"}    # the platform's pdn.tcl names the block's supplies VDD, VSS
 
 
@@ -53,12 +54,16 @@ def bench_supplies(spice_path: Path, top: str) -> Path:
     return Path(spice_path)
 
 
+def extract_for_bench(gds: Path, verilog: Path, top: str, work: Path) -> Path:
+    """The routed GDS Magic-extracted in MODE, ports in the netlist's order, supplies as the bench names them."""
+    ports = work / "ports.cdl"
+    sig = signoff.verilog_ports(verilog, top)
+    ports.write_text(f"* ports of {top}\n.subckt {top} {' '.join(sig + list(SUPPLIES))}\n.ends\n")
+    return bench_supplies(extract.extract(top, MODE, gds=gds, cdl=ports, workdir=work / "extract"), top)
+
+
 def work_dir(block: str) -> Path:
     return paths.build_dir("ks", f"routed/{block}")
-
-
-def extracted(work: Path, top: str) -> Path:
-    return work / "extract" / f"{top}_sim.spice"
 
 
 def kept(generated: str, routed: str, keep: str, clocks: set[str] = frozenset()) -> list[str]:
@@ -90,10 +95,7 @@ def route(block: str, verilog: Path, work: Path | None = None, progress=print) -
              f"clock nets {m['cts_clock_nets']}; sign-off ...")
     s = signoff.check(res / "6_final.gds", res / "6_final.odb", top, work / "signoff")
     lost = kept(text, (res / "6_final.v").read_text(), KEEP[block], CLOCKS.get(block, set())) if block in KEEP else []
-    ports = work / "ports.cdl"
-    sig = signoff.verilog_ports(Path(verilog), top)
-    ports.write_text(f"* ports of {top}\n.subckt {top} {' '.join(sig + list(SUPPLIES))}\n.ends\n")
-    ext = bench_supplies(extract.extract(top, "sim", gds=res / "6_final.gds", cdl=ports, workdir=work / "extract"), top)
+    ext = extract_for_bench(res / "6_final.gds", Path(verilog), top, work)
     bad = flow.problems(m, clocks=CLOCKS.get(block, set()), every_cell=False) + [f"not kept: {x}" for x in lost]
     if not s["clean"]:
         bad.append(f"sign-off: Magic {s['magic']['total']}, KLayout {s['klayout']['total']}, LVS {s['lvs']['reasons']}")

@@ -292,15 +292,16 @@ Our three adders keep every cell of ours, and the domino adder its Fig. 6 buffer
 (`EXS_KEEP` in `config.mk` names masters or instances; `keep.tcl` sets `dont_touch` on them before
 floorplan and again after CTS, `release.tcl` frees them for CTS only; `exs/block/ks/route.py` checks the
 routed netlist: same instance, same master, same nets off the clock); the hd-only adders are the flow's
-to resize. CTS sees only the domino clock's nets. Each routed block is then Magic-extracted with device,
-wire and coupling capacitance (no wire resistance: `extract.tcl` mode `sim`) and driven by the whole-adder
+to resize. CTS sees only the domino clock's nets. Each routed block is then Magic-extracted as the cells are
+(`extract.tcl` mode `rc`: device, wire and coupling capacitance, wire resistance) and driven by the whole-adder
 ngspice bench (`exs/block/ks/bench.py`) at tt 27 C, ss 125 C and ff -40 C; `reports/ks16.md` has the
 tables (one per corner, the paper's Table II ratios beside ours, cell and core area) and the routing and
 sign-off figures. CI (`tests/test_ks16_route.py`) routes and signs off the odd/even adder and runs its
-extraction at tt and ss on four operations; the two block faults (a precharge pin tied to its node's own
+extraction at tt (the worst case, the 16-bit carry run, the 15-bit run without a carry) and ss (the first
+two), about 3.5 min on 2 cores; the two block faults (a precharge pin tied to its node's own
 output, GI and GJ swapped), applied to the routed netlist, fail the block simulation.
 
-Post-layout, from `reports/ks16.md` (Magic C extraction of each routed block; the committed numbers are
+Post-layout, from `reports/ks16.md` (Magic RC extraction of each routed block; the committed numbers are
 over the CI operand set, 10 operations, at every corner: the worst case, the longest runs with and without
 a carry, a short run each way, all generate, 4 random pairs; `make blocks` runs the full 474-operation set,
 about 47 times as long). Ratios to the better hd-only adder at that corner; the issue's goals (eval delay
