@@ -306,26 +306,26 @@ over the CI operand set, 10 operations, at every corner: the worst case, the lon
 a carry, a short run each way, all generate, 4 random pairs; `make blocks` runs the full 474-operation set,
 about 47 times as long). Ratios to the better hd-only adder at that corner; the issue's goals (eval delay
 <= 0.5x hd-only, energy <= hd-only) are reported, never asserted: D3L and odd/even meet the delay goal,
-domino does not (its CTS-built clock tree under our Fig. 6 buffers), and every form of ours spends 4.5 to
-6.5 times the hd-only adder's energy per operation (a precharge and an evaluation of every dynamic node).
+domino does not (0.53x to 0.56x: its clock path, CTS's tree under our Fig. 6 buffers), and every form of
+ours spends 4.3 to 6.0 times the hd-only adder's energy per operation (a precharge and an evaluation of every dynamic node).
 
 | corner | block | eval delay [ps] | energy / op [pJ] | eval delay / hd-only | energy / hd-only | cell / core area [um2] |
 |---|---|--:|--:|--:|--:|--:|
-| tt_027C_1v80 | domino | 1910 | 4.560 | 0.57 | 6.51 | 1511.4 / 2276 |
-| tt_027C_1v80 | d3l | 1360 | 3.238 | 0.41 | 4.62 | 1415.1 / 2455 |
-| tt_027C_1v80 | odd/even | 1428 | 3.198 | 0.43 | 4.57 | 1485.2 / 2522 |
-| tt_027C_1v80 | hd-only (Yosys, Kogge-Stone) | 3414 | 0.725 | 1.02 | 1.03 | 499.2 / 977 |
-| tt_027C_1v80 | hd-only (Yosys, a + b) | 3336 | 0.700 | 1.00 | 1.00 | 466.7 / 950 |
-| ss_125C_1v60 | domino | 3060 | 3.647 | 0.58 | 6.40 | 1511.4 / 2276 |
-| ss_125C_1v60 | d3l | 2089 | 2.587 | 0.40 | 4.54 | 1415.1 / 2455 |
-| ss_125C_1v60 | odd/even | 2233 | 2.556 | 0.43 | 4.48 | 1485.2 / 2522 |
-| ss_125C_1v60 | hd-only (Yosys, Kogge-Stone) | 5327 | 0.578 | 1.01 | 1.01 | 499.2 / 977 |
-| ss_125C_1v60 | hd-only (Yosys, a + b) | 5250 | 0.570 | 1.00 | 1.00 | 466.7 / 950 |
-| ff_n40C_1v95 | domino | 1382 | 5.313 | 0.59 | 6.51 | 1511.4 / 2276 |
-| ff_n40C_1v95 | d3l | 1012 | 3.787 | 0.43 | 4.64 | 1415.1 / 2455 |
-| ff_n40C_1v95 | odd/even | 1053 | 3.738 | 0.45 | 4.58 | 1485.2 / 2522 |
-| ff_n40C_1v95 | hd-only (Yosys, Kogge-Stone) | 2435 | 0.841 | 1.03 | 1.03 | 499.2 / 977 |
-| ff_n40C_1v95 | hd-only (Yosys, a + b) | 2353 | 0.816 | 1.00 | 1.00 | 466.7 / 950 |
+| tt_027C_1v80 | domino | 1992 | 4.416 | 0.53 | 6.03 | 1511.4 / 2276 |
+| tt_027C_1v80 | d3l | 1530 | 3.258 | 0.41 | 4.45 | 1415.1 / 2455 |
+| tt_027C_1v80 | odd/even | 1564 | 3.216 | 0.42 | 4.39 | 1485.2 / 2522 |
+| tt_027C_1v80 | hd-only (Yosys, Kogge-Stone) | 3782 | 0.749 | 1.01 | 1.02 | 499.2 / 977 |
+| tt_027C_1v80 | hd-only (Yosys, a + b) | 3730 | 0.733 | 1.00 | 1.00 | 466.7 / 950 |
+| ss_125C_1v60 | domino | 3059 | 3.524 | 0.53 | 5.91 | 1511.4 / 2276 |
+| ss_125C_1v60 | d3l | 2274 | 2.597 | 0.39 | 4.36 | 1415.1 / 2455 |
+| ss_125C_1v60 | odd/even | 2364 | 2.566 | 0.41 | 4.31 | 1485.2 / 2522 |
+| ss_125C_1v60 | hd-only (Yosys, Kogge-Stone) | 5799 | 0.599 | 1.01 | 1.00 | 499.2 / 977 |
+| ss_125C_1v60 | hd-only (Yosys, a + b) | 5766 | 0.596 | 1.00 | 1.00 | 466.7 / 950 |
+| ff_n40C_1v95 | domino | 1480 | 5.157 | 0.56 | 6.03 | 1511.4 / 2276 |
+| ff_n40C_1v95 | d3l | 1155 | 3.815 | 0.43 | 4.46 | 1415.1 / 2455 |
+| ff_n40C_1v95 | odd/even | 1186 | 3.761 | 0.45 | 4.40 | 1485.2 / 2522 |
+| ff_n40C_1v95 | hd-only (Yosys, Kogge-Stone) | 2732 | 0.869 | 1.03 | 1.02 | 499.2 / 977 |
+| ff_n40C_1v95 | hd-only (Yosys, a + b) | 2663 | 0.855 | 1.00 | 1.00 | 466.7 / 950 |
 
 ![the routed odd/even adder](reports/ks16_oddeven.png)
 

@@ -16,43 +16,43 @@ Paper figures: the ratios to the paper's domino adder are computed from Table II
 
 | block | netlist | pass | precharge delay [ps] | eval delay [ps] | energy / op [pJ] | clock tree [pJ] (share) | E*d [pJ*ps] | leakage [nA] | cell area [um2] | core area [um2] | eval delay / domino | paper eval / domino | energy / domino | paper energy / domino | E*d / domino | paper E*d / domino | eval delay / hd-only | energy / hd-only |
 |---|---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| domino | extracted-routed | yes | 1420 | 1910 | 4.560 | 2.313 (51 %) | 8710 | 1.28 | 1511.4 | 2276 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 0.57 | 6.51 |
-| d3l | extracted-routed | yes | 1116 | 1360 | 3.238 | 0 | 4404 | 0.93 | 1415.1 | 2455 | 0.71 | 1.16 | 0.71 | 0.78 | 0.51 | 0.91 | 0.41 | 4.62 |
-| odd/even | extracted-routed | yes | 1195 | 1428 | 3.198 | 0 | 4567 | 0.93 | 1485.2 | 2522 | 0.75 | 1.05 | 0.70 | 0.67 | 0.52 | 0.71 | 0.43 | 4.57 |
-| hd-only (Yosys, Kogge-Stone) | extracted-routed | yes | n/a | 3414 | 0.725 | 0 | 2474 | 0.47 | 499.2 | 977 | 1.79 | n/a | 0.16 | n/a | 0.28 | n/a | 1.02 | 1.03 |
-| hd-only (Yosys, a + b) | extracted-routed | yes | n/a | 3336 | 0.700 | 0 | 2336 | 0.44 | 466.7 | 950 | 1.75 | n/a | 0.15 | n/a | 0.27 | n/a | 1.00 | 1.00 |
+| domino | extracted-routed | yes | 1448 | 1992 | 4.416 | 2.238 (51 %) | 8796 | 1.08 | 1511.4 | 2276 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 0.53 | 6.03 |
+| d3l | extracted-routed | yes | 1149 | 1530 | 3.258 | 0 | 4985 | 0.88 | 1415.1 | 2455 | 0.77 | 1.16 | 0.74 | 0.78 | 0.57 | 0.91 | 0.41 | 4.45 |
+| odd/even | extracted-routed | yes | 1229 | 1564 | 3.216 | 0 | 5029 | 0.68 | 1485.2 | 2522 | 0.79 | 1.05 | 0.73 | 0.67 | 0.57 | 0.71 | 0.42 | 4.39 |
+| hd-only (Yosys, Kogge-Stone) | extracted-routed | yes | n/a | 3782 | 0.749 | 0 | 2833 | 0.49 | 499.2 | 977 | 1.90 | n/a | 0.17 | n/a | 0.32 | n/a | 1.01 | 1.02 |
+| hd-only (Yosys, a + b) | extracted-routed | yes | n/a | 3730 | 0.733 | 0 | 2733 | 0.46 | 466.7 | 950 | 1.87 | n/a | 0.17 | n/a | 0.31 | n/a | 1.00 | 1.00 |
 
 Operands at this corner: the CI set, 10 operations: worst, ones:0:0, swap:1:8, carry:8:4, nocarry:15:1, carry:16:0, random:0, random:1, random:2, random:3.
 Worst operations (evaluate): domino: `worst`, d3l: `carry:8:4`, odd/even: `worst`, hd-only (Yosys, Kogge-Stone): `worst`, hd-only (Yosys, a + b): `worst`.
-Bench time (wall, this corner): domino 532 s, d3l 278 s, odd/even 282 s, hd-only (Yosys, Kogge-Stone) 163 s, hd-only (Yosys, a + b) 130 s.
+Bench time (wall, this corner): domino 673 s, d3l 419 s, odd/even 395 s, hd-only (Yosys, Kogge-Stone) 197 s, hd-only (Yosys, a + b) 234 s.
 
 ## ss_125C_1v60 (VDD 1.6 V, 125 C)
 
 | block | netlist | pass | precharge delay [ps] | eval delay [ps] | energy / op [pJ] | clock tree [pJ] (share) | E*d [pJ*ps] | leakage [nA] | cell area [um2] | core area [um2] | eval delay / domino | paper eval / domino | energy / domino | paper energy / domino | E*d / domino | paper E*d / domino | eval delay / hd-only | energy / hd-only |
 |---|---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| domino | extracted-routed | yes | 2245 | 3060 | 3.647 | 1.834 (50 %) | 11160 | 6.83 | 1511.4 | 2276 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 0.58 | 6.40 |
-| d3l | extracted-routed | yes | 1727 | 2089 | 2.587 | 0 | 5405 | 5.34 | 1415.1 | 2455 | 0.68 | 1.18 | 0.71 | 0.82 | 0.48 | 0.96 | 0.40 | 4.54 |
-| odd/even | extracted-routed | yes | 1908 | 2233 | 2.556 | 0 | 5709 | 6.08 | 1485.2 | 2522 | 0.73 | 1.08 | 0.70 | 0.73 | 0.51 | 0.79 | 0.43 | 4.48 |
-| hd-only (Yosys, Kogge-Stone) | extracted-routed | yes | n/a | 5327 | 0.578 | 0 | 3079 | 2.25 | 499.2 | 977 | 1.74 | n/a | 0.16 | n/a | 0.28 | n/a | 1.01 | 1.01 |
-| hd-only (Yosys, a + b) | extracted-routed | yes | n/a | 5250 | 0.570 | 0 | 2994 | 2.17 | 466.7 | 950 | 1.72 | n/a | 0.16 | n/a | 0.27 | n/a | 1.00 | 1.00 |
+| domino | extracted-routed | yes | 2245 | 3059 | 3.524 | 1.776 (50 %) | 10778 | 6.63 | 1511.4 | 2276 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 0.53 | 5.91 |
+| d3l | extracted-routed | yes | 1755 | 2274 | 2.597 | 0 | 5905 | 5.32 | 1415.1 | 2455 | 0.74 | 1.18 | 0.74 | 0.82 | 0.55 | 0.96 | 0.39 | 4.36 |
+| odd/even | extracted-routed | yes | 1949 | 2364 | 2.566 | 0 | 6066 | 5.95 | 1485.2 | 2522 | 0.77 | 1.08 | 0.73 | 0.73 | 0.56 | 0.79 | 0.41 | 4.31 |
+| hd-only (Yosys, Kogge-Stone) | extracted-routed | yes | n/a | 5799 | 0.599 | 0 | 3472 | 2.29 | 499.2 | 977 | 1.90 | n/a | 0.17 | n/a | 0.32 | n/a | 1.01 | 1.00 |
+| hd-only (Yosys, a + b) | extracted-routed | yes | n/a | 5766 | 0.596 | 0 | 3436 | 2.20 | 466.7 | 950 | 1.89 | n/a | 0.17 | n/a | 0.32 | n/a | 1.00 | 1.00 |
 
 Operands at this corner: the CI set, 10 operations: worst, ones:0:0, swap:1:8, carry:8:4, nocarry:15:1, carry:16:0, random:0, random:1, random:2, random:3.
 Worst operations (evaluate): domino: `worst`, d3l: `carry:8:4`, odd/even: `worst`, hd-only (Yosys, Kogge-Stone): `worst`, hd-only (Yosys, a + b): `worst`.
-Bench time (wall, this corner): domino 443 s, d3l 451 s, odd/even 492 s, hd-only (Yosys, Kogge-Stone) 311 s, hd-only (Yosys, a + b) 151 s.
+Bench time (wall, this corner): domino 1199 s, d3l 817 s, odd/even 718 s, hd-only (Yosys, Kogge-Stone) 357 s, hd-only (Yosys, a + b) 248 s.
 
 ## ff_n40C_1v95 (VDD 1.95 V, -40 C)
 
 | block | netlist | pass | precharge delay [ps] | eval delay [ps] | energy / op [pJ] | clock tree [pJ] (share) | E*d [pJ*ps] | leakage [nA] | cell area [um2] | core area [um2] | eval delay / domino | paper eval / domino | energy / domino | paper energy / domino | E*d / domino | paper E*d / domino | eval delay / hd-only | energy / hd-only |
 |---|---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| domino | extracted-routed | yes | 1065 | 1382 | 5.313 | 2.714 (51 %) | 7345 | 2.10 | 1511.4 | 2276 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 0.59 | 6.51 |
-| d3l | extracted-routed | yes | 812 | 1012 | 3.787 | 0 | 3833 | 1.43 | 1415.1 | 2455 | 0.73 | 1.18 | 0.71 | 0.81 | 0.52 | 0.96 | 0.43 | 4.64 |
-| odd/even | extracted-routed | yes | 858 | 1053 | 3.738 | 0 | 3936 | 1.45 | 1485.2 | 2522 | 0.76 | 1.06 | 0.70 | 0.73 | 0.54 | 0.77 | 0.45 | 4.58 |
-| hd-only (Yosys, Kogge-Stone) | extracted-routed | yes | n/a | 2435 | 0.841 | 0 | 2047 | 0.70 | 499.2 | 977 | 1.76 | n/a | 0.16 | n/a | 0.28 | n/a | 1.03 | 1.03 |
-| hd-only (Yosys, a + b) | extracted-routed | yes | n/a | 2353 | 0.816 | 0 | 1919 | 0.64 | 466.7 | 950 | 1.70 | n/a | 0.15 | n/a | 0.26 | n/a | 1.00 | 1.00 |
+| domino | extracted-routed | yes | 1120 | 1480 | 5.157 | 2.629 (51 %) | 7631 | 2.00 | 1511.4 | 2276 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 0.56 | 6.03 |
+| d3l | extracted-routed | yes | 843 | 1155 | 3.815 | 0 | 4407 | 1.10 | 1415.1 | 2455 | 0.78 | 1.18 | 0.74 | 0.81 | 0.58 | 0.96 | 0.43 | 4.46 |
+| odd/even | extracted-routed | yes | 884 | 1186 | 3.761 | 0 | 4461 | 1.42 | 1485.2 | 2522 | 0.80 | 1.06 | 0.73 | 0.73 | 0.58 | 0.77 | 0.45 | 4.40 |
+| hd-only (Yosys, Kogge-Stone) | extracted-routed | yes | n/a | 2732 | 0.869 | 0 | 2374 | 0.74 | 499.2 | 977 | 1.85 | n/a | 0.17 | n/a | 0.31 | n/a | 1.03 | 1.02 |
+| hd-only (Yosys, a + b) | extracted-routed | yes | n/a | 2663 | 0.855 | 0 | 2277 | 0.70 | 466.7 | 950 | 1.80 | n/a | 0.17 | n/a | 0.30 | n/a | 1.00 | 1.00 |
 
 Operands at this corner: the CI set, 10 operations: worst, ones:0:0, swap:1:8, carry:8:4, nocarry:15:1, carry:16:0, random:0, random:1, random:2, random:3.
-Worst operations (evaluate): domino: `worst`, d3l: `carry:8:4`, odd/even: `worst`, hd-only (Yosys, Kogge-Stone): `worst`, hd-only (Yosys, a + b): `worst`.
-Bench time (wall, this corner): domino 135 s, d3l 128 s, odd/even 99 s, hd-only (Yosys, Kogge-Stone) 99 s, hd-only (Yosys, a + b) 21 s.
+Worst operations (evaluate): domino: `worst`, d3l: `carry:8:4`, odd/even: `random:0`, hd-only (Yosys, Kogge-Stone): `worst`, hd-only (Yosys, a + b): `worst`.
+Bench time (wall, this corner): domino 594 s, d3l 156 s, odd/even 250 s, hd-only (Yosys, Kogge-Stone) 178 s, hd-only (Yosys, a + b) 100 s.
 
 ## Place and route, sign-off
 
@@ -68,7 +68,7 @@ Each block through the block flow (`exs/block/flow.py`, `exs/block/config.mk`: O
 
 ## Post-layout
 
-`make blocks` (`python -m exs.block.ks all --routed --vectors full`) measures every routed block: its merged GDS Magic-extracted with device, wire and coupling capacitance (`exs/tcl/extract.tcl` mode sim: no wire resistance), the platform's VDD and VSS renamed VPWR and VGND, its phases 2.0x the schematic bench's (`bench.ROUTED_PHASES`). The bench takes any SPICE netlist whose top .subckt has the block's ports (a[i], b[i], clk for domino, s[i], cout, VPWR, VGND; VPB, VNB optional, VSUBS tied with VNB): `python -m exs.block.ks bench --netlist BLOCK=PATH --kind KIND` measures another one; the netlist column names the kind measured.
+`make blocks` (`python -m exs.block.ks all --routed --vectors full`) measures every routed block: its merged GDS Magic-extracted with parasitics as the cells are (`exs/tcl/extract.tcl` mode rc: device, wire and coupling capacitance and wire resistance), the platform's VDD and VSS renamed VPWR and VGND, its phases 2.0x the schematic bench's (`bench.ROUTED_PHASES`). The bench takes any SPICE netlist whose top .subckt has the block's ports (a[i], b[i], clk for domino, s[i], cout, VPWR, VGND; VPB, VNB optional, VSUBS tied with VNB): `python -m exs.block.ks bench --netlist BLOCK=PATH --kind KIND` measures another one; the netlist column names the kind measured.
 
 ## Goals of issue 12
 

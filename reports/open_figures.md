@@ -39,7 +39,7 @@ and no release is tagged while it holds a row.
 | 11 | exs_hd__dotg_oee_1 | width | <= 9 sites | 12 sites | lef/exs_hd.lef | `make lef` |
 | 11 | exs_hd__dotg_d3l_1 | width | <= 9 sites | 11 sites | lef/exs_hd.lef | `make lef` |
 | 11 | exs_hd__dot_domf_1 | width | <= 13 sites | not measured: no cell exs_hd__dot_domf_1 in lef/exs_hd.lef | lef/exs_hd.lef | `make lef` |
-| 12 | domino | worst evaluation delay, post-layout | <= 0.5 x hd-only | 0.59 x hd-only | reports/ks16.md (ff_n40C_1v95 (VDD 1.95 V, -40 C)) | `make blocks` |
-| 12 | domino | energy per operation, post-layout | <= 1 x hd-only | 6.51 x hd-only | reports/ks16.md (tt_027C_1v80 (VDD 1.8 V, 27 C)) | `make blocks` |
-| 12 | d3l | energy per operation, post-layout | <= 1 x hd-only | 4.64 x hd-only | reports/ks16.md (ff_n40C_1v95 (VDD 1.95 V, -40 C)) | `make blocks` |
-| 12 | odd/even | energy per operation, post-layout | <= 1 x hd-only | 4.58 x hd-only | reports/ks16.md (ff_n40C_1v95 (VDD 1.95 V, -40 C)) | `make blocks` |
+| 12 | domino | worst evaluation delay, post-layout | <= 0.5 x hd-only | 0.56 x hd-only | reports/ks16.md (ff_n40C_1v95 (VDD 1.95 V, -40 C)) | `make blocks` |
+| 12 | domino | energy per operation, post-layout | <= 1 x hd-only | 6.03 x hd-only | reports/ks16.md (tt_027C_1v80 (VDD 1.8 V, 27 C)) | `make blocks` |
+| 12 | d3l | energy per operation, post-layout | <= 1 x hd-only | 4.46 x hd-only | reports/ks16.md (ff_n40C_1v95 (VDD 1.95 V, -40 C)) | `make blocks` |
+| 12 | odd/even | energy per operation, post-layout | <= 1 x hd-only | 4.4 x hd-only | reports/ks16.md (ff_n40C_1v95 (VDD 1.95 V, -40 C)) | `make blocks` |
