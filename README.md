@@ -247,11 +247,13 @@ netlist `python -m exs.block.netlist` writes):
 
 ```make
 # exs/block/config.mk
-# OpenROAD-flow-scripts config of the every-cell block (issue 8); run by python -m exs.block.flow, which sets
-# EXS_ROOT (the repo) and EXS_BLOCK_V (the generated netlist).  Never put comments on variable lines.
+# OpenROAD-flow-scripts config of our blocks (the every-cell block of issue 8, the adders of issue 12); run by
+# exs.block.flow, which sets EXS_ROOT (the repo), EXS_TOP (the module) and EXS_BLOCK_V (its netlist), and
+# EXS_KEEP (masters or instances kept as generated, Tcl globs) to the block's.  Never put comments on variable lines.
 export PLATFORM = sky130hd
-export DESIGN_NAME = exs_block
-export DESIGN_NICKNAME = exs_block
+export DESIGN_NAME = $(EXS_TOP)
+export DESIGN_NICKNAME = $(EXS_TOP)
+export EXS_KEEP ?= exs_hd__*
 export SYNTH_NETLIST_FILES = $(EXS_BLOCK_V)
 export VERILOG_FILES = $(EXS_BLOCK_V)
 export SDC_FILE = $(EXS_ROOT)/exs/block/constraint.sdc
@@ -288,6 +290,59 @@ access point.
 
 *The routed block (`reports/exs_block.png`, rendered by `make block`): nwell (tan), li1 (violet), met1
 (blue), met2 (orange), met3 (green), met4 (magenta).*
+
+### The 16-bit Kogge-Stone adders, placed and routed (`make blocks`, issue 12)
+
+`make blocks` (`python -m exs.block.ks all --routed --vectors full`, `exs/block/ks/`) generates three
+16-bit Kogge-Stone adders of our cells from one tree description (domino, D3L, odd/even: pg cells, 49 dot
+cells, sum cells; the domino clock from a clkbuf_2 root and one clkbuf_4 per tree level, the paper's
+Fig. 6) and the hd-only baselines (Yosys and ABC from a behavioural Kogge-Stone Verilog and from `a + b`),
+and takes each through the same flow code and configuration as the every-cell block (`exs/block/flow.py`,
+`exs/block/config.mk`, with the block's top and netlist) and the same sign-off (`exs/block/signoff.py`):
+hd rows, kit taps and power grid, the flow's default detailed-routing iteration limit and antenna repair.
+Our three adders keep every cell of ours, and the domino adder its Fig. 6 buffers, as generated
+(`EXS_KEEP` in `config.mk` names masters or instances; `keep.tcl` sets `dont_touch` on them before
+floorplan and again after CTS, `release.tcl` frees them for CTS only; `exs/block/ks/route.py` checks the
+routed netlist: same instance, same master, same nets off the clock); the hd-only adders are the flow's
+to resize. CTS sees only the domino clock's nets. Each routed block is then Magic-extracted as the cells are
+(`extract.tcl` mode `rc`: device, wire and coupling capacitance, wire resistance) and driven by the whole-adder
+ngspice bench (`exs/block/ks/bench.py`) at tt 27 C, ss 125 C and ff -40 C; `reports/ks16.md` has the
+tables (one per corner, the paper's Table II ratios beside ours, cell and core area) and the routing and
+sign-off figures. CI (`tests/test_ks16_route.py`) routes and signs off the odd/even adder and runs its
+extraction at tt (the worst case, the 16-bit carry run, the 15-bit run without a carry) and ss (the first
+two), 7 min on 2 cores (route and sign-off 2.3, tt 1.6, ss 2.5); the two block faults (a precharge pin tied to its node's own
+output, GI and GJ swapped), applied to the routed netlist, fail the block simulation.
+
+Post-layout, from `reports/ks16.md` (Magic RC extraction of each routed block; the committed numbers are
+over the CI operand set, 10 operations, at every corner: the worst case, the longest runs with and without
+a carry, a short run each way, all generate, 4 random pairs; `make blocks` runs the full 474-operation set,
+about 47 times as long). Ratios to the better hd-only adder at that corner; the issue's goals (eval delay
+<= 0.5x hd-only, energy <= hd-only) are reported, never asserted: D3L and odd/even meet the delay goal,
+domino does not (0.53x to 0.56x: its clock path, CTS's tree under our Fig. 6 buffers), and every form of
+ours spends 4.3 to 6.0 times the hd-only adder's energy per operation (a precharge and an evaluation of every dynamic node).
+
+| corner | block | eval delay [ps] | energy / op [pJ] | eval delay / hd-only | energy / hd-only | cell / core area [um2] |
+|---|---|--:|--:|--:|--:|--:|
+| tt_027C_1v80 | domino | 1992 | 4.416 | 0.53 | 6.03 | 1511.4 / 2276 |
+| tt_027C_1v80 | d3l | 1530 | 3.258 | 0.41 | 4.45 | 1415.1 / 2455 |
+| tt_027C_1v80 | odd/even | 1564 | 3.216 | 0.42 | 4.39 | 1485.2 / 2522 |
+| tt_027C_1v80 | hd-only (Yosys, Kogge-Stone) | 3782 | 0.749 | 1.01 | 1.02 | 499.2 / 977 |
+| tt_027C_1v80 | hd-only (Yosys, a + b) | 3730 | 0.733 | 1.00 | 1.00 | 466.7 / 950 |
+| ss_125C_1v60 | domino | 3059 | 3.524 | 0.53 | 5.91 | 1511.4 / 2276 |
+| ss_125C_1v60 | d3l | 2274 | 2.597 | 0.39 | 4.36 | 1415.1 / 2455 |
+| ss_125C_1v60 | odd/even | 2364 | 2.566 | 0.41 | 4.31 | 1485.2 / 2522 |
+| ss_125C_1v60 | hd-only (Yosys, Kogge-Stone) | 5799 | 0.599 | 1.01 | 1.00 | 499.2 / 977 |
+| ss_125C_1v60 | hd-only (Yosys, a + b) | 5766 | 0.596 | 1.00 | 1.00 | 466.7 / 950 |
+| ff_n40C_1v95 | domino | 1480 | 5.157 | 0.56 | 6.03 | 1511.4 / 2276 |
+| ff_n40C_1v95 | d3l | 1155 | 3.815 | 0.43 | 4.46 | 1415.1 / 2455 |
+| ff_n40C_1v95 | odd/even | 1186 | 3.761 | 0.45 | 4.40 | 1485.2 / 2522 |
+| ff_n40C_1v95 | hd-only (Yosys, Kogge-Stone) | 2732 | 0.869 | 1.03 | 1.02 | 499.2 / 977 |
+| ff_n40C_1v95 | hd-only (Yosys, a + b) | 2663 | 0.855 | 1.00 | 1.00 | 466.7 / 950 |
+
+![the routed odd/even adder](reports/ks16_oddeven.png)
+
+*The routed 16-bit odd/even Kogge-Stone adder (`reports/ks16_oddeven.png`, rendered by `make blocks`):
+nwell (tan), li1 (violet), met1 (blue), met2 (orange), met3 (green), met4 (magenta).*
 
 ## The views
 
