@@ -304,7 +304,9 @@ Our three adders keep every cell of ours, and the domino adder its Fig. 6 buffer
 (`EXS_KEEP` in `config.mk` names masters or instances; `keep.tcl` sets `dont_touch` on them before
 floorplan and again after CTS, `release.tcl` frees them for CTS only; `exs/block/ks/route.py` checks the
 routed netlist: same instance, same master, same nets off the clock); the hd-only adders are the flow's
-to resize. CTS sees only the domino clock's nets. Each routed block is then Magic-extracted as the cells are
+to resize, but under the blocks' 10 ns clock (`exs/block/constraint.sdc`: judged on routing and sign-off)
+its timing repair has nothing to fix, so they keep ABC's mapping unsized and unbuffered: a timing-driven
+hd-only adder would be faster than the figures below, which therefore flatter our delay ratios. CTS sees only the domino clock's nets. Each routed block is then Magic-extracted as the cells are
 (`extract.tcl` mode `rc`: device, wire and coupling capacitance, wire resistance) and driven by the whole-adder
 ngspice bench (`exs/block/ks/bench.py`) at tt 27 C, ss 125 C and ff -40 C; `reports/ks16.md` has the
 tables (one per corner, the paper's Table II ratios beside ours, cell and core area) and the routing and
