@@ -168,30 +168,31 @@ CI time (`make test` from a fresh clone, venv included), per stage, written by `
 real run (`taskset -c 0,1 make ci-times` gives the 2-core figure):
 
 <!-- ci-times -->
-Measured 2026-12-16 19:49 UTC by `make ci-times`: a fresh clone, `make venv` then `make test`, on 2 cores (`taskset`): **25 min 47 s** in all (venv 22 s, tests 25 min 25 s, 798 passed).
+Measured 2026-12-16 20:47 UTC by `make ci-times`: a fresh clone, `make venv` then `make test`, on 2 cores (`taskset`): **36 min 25 s** in all (venv 28 s, tests 35 min 57 s, 834 passed).
 
 | stage | tests | worker time | wall span (from start) |
 |---|--:|--:|--:|
-| Liberty rebuild, compared with lib/ | 6 | 16 min 16 s | 2 s to 16 min 18 s |
-| Liberty checks (parse, re-simulation, OpenSTA) | 72 | 10 min 31 s | 17 min 06 s to 23 min 48 s |
-| proof DRC (lone, wrap, abutment array) | 19 | 5 min 23 s | 2 min 11 s to 7 min 34 s |
-| proof LVS | 19 | 1 min 02 s | 7 min 34 s to 8 min 36 s |
-| proof sim (3 corners) | 19 | 7 min 46 s | 8 min 36 s to 16 min 22 s |
-| margins | 41 | 1 min 34 s | 16 min 18 s to 17 min 08 s |
-| damage | 20 | 1 min 45 s | 21 min 34 s to 23 min 18 s |
-| views (LEF, Verilog, kit XOR) | 241 | 23 s | 24 min 04 s to 25 min 13 s |
-| pin access (OpenROAD) | 4 | 45 s | 24 min 40 s to 25 min 25 s |
-| synthesis (ORFS) | 10 | 33 s | 24 min 27 s to 25 min 00 s |
-| every-cell block (flow, sign-off) | 7 | 2 min 09 s | 2 s to 2 min 11 s |
-| other | 340 | 2 min 25 s | 20 min 57 s to 24 min 40 s |
+| Liberty rebuild, compared with lib/ | 6 | 25 min 34 s | 3 s to 25 min 37 s |
+| Liberty checks (parse, re-simulation, OpenSTA) | 72 | 9 min 18 s | 27 min 30 s to 33 min 25 s |
+| proof DRC (lone, wrap, abutment array) | 19 | 6 min 55 s | 13 min 38 s to 20 min 33 s |
+| proof LVS | 19 | 2 min 02 s | 20 min 33 s to 22 min 35 s |
+| proof sim (3 corners) | 19 | 5 min 14 s | 22 min 35 s to 26 min 45 s |
+| margins | 41 | 1 min 36 s | 26 min 41 s to 27 min 32 s |
+| damage | 20 | 1 min 31 s | 31 min 15 s to 32 min 46 s |
+| views (LEF, Verilog, kit XOR) | 241 | 1 min 16 s | 33 min 37 s to 35 min 46 s |
+| pin access (OpenROAD) | 4 | 34 s | 35 min 03 s to 35 min 37 s |
+| synthesis (ORFS) | 10 | 21 s | 35 min 35 s to 35 min 57 s |
+| every-cell block (flow, sign-off) | 7 | 3 min 25 s | 10 min 13 s to 13 min 38 s |
+| Kogge-Stone blocks | 36 | 12 min 01 s | 3 s to 35 min 29 s |
+| other | 340 | 1 min 49 s | 30 min 55 s to 35 min 35 s |
 
 | Liberty corner | cells | ngspice time |
 |---|--:|--:|
-| tt_025C_1v80 | 19 | 3 min 31 s |
-| ss_n40C_1v60 | 19 | 5 min 07 s |
-| ss_125C_1v60 | 19 | 4 min 20 s |
-| ff_n40C_1v95 | 19 | 4 min 30 s |
-| ss_100C_1v60 | 19 | 5 min 25 s |
+| tt_025C_1v80 | 19 | 4 min 35 s |
+| ss_n40C_1v60 | 19 | 7 min 42 s |
+| ss_125C_1v60 | 19 | 6 min 23 s |
+| ff_n40C_1v95 | 19 | 5 min 58 s |
+| ss_100C_1v60 | 19 | 6 min 55 s |
 <!-- /ci-times -->
 
 Worker time is a stage's tests' durations summed; they wait for job slots while other stages run, so it
