@@ -195,6 +195,11 @@ Measured 2026-12-16 20:47 UTC by `make ci-times`: a fresh clone, `make venv` the
 | ss_100C_1v60 | 19 | 6 min 55 s |
 <!-- /ci-times -->
 
+The goal is 30 min on 2 cores (issue 10); this run is over it and stands in `reports/open_figures.md`.
+Before the routed Kogge-Stone test and its 36 tests were merged the same measurement gave 25 min 47 s
+(798 tests); the next levers are the CI bench of the routed adder on a C-only extraction and fewer
+operations at ss, and the Liberty re-simulation at the three original corners only.
+
 Worker time is a stage's tests' durations summed; they wait for job slots while other stages run, so it
 is more than the CPU they used. A Liberty corner's ngspice time is summed over its cells' sessions (each
 holds one slot); the corners run interleaved. Before issue 10 (three Liberty corners, one test at a time,
