@@ -1,5 +1,6 @@
 """The one list of figures not yet met (reports/open_figures.md), no release while it holds a row, and
 nothing skipped: a generated list equal to the committed one, damaged inputs each caught."""
+import os
 import re
 import shutil
 import subprocess
@@ -112,9 +113,22 @@ def test_the_source_scan_catches_each_form():
                                                  "PYTEST := $(PY) -m pytest"))
 
 
-@pytest.mark.parametrize("case", ["case_skipped.py", "case_xfailed.py"])
-def test_a_skipped_test_fails_the_run(case):
-    proc = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
-                           str(CASES / "noskip" / case)], cwd=paths.ROOT, capture_output=True, text=True)
+# damaged runs, written at test time: one test passes and the other is skipped, xfailed or deselected
+PASSES = "def test_passes():\n    assert 1 + 1 == 2\n\n\n"
+RUNS = {"skipped": (PASSES + "def test_other():\n    import pytest\n    pytest.skip('must fail the run')\n", []),
+        "xfailed": (PASSES + "import pytest\n\n\n@pytest.mark.xfail(reason='must fail the run')\n"
+                             "def test_other():\n    assert 1 + 1 == 3\n", []),
+        "deselected": (PASSES + "def test_other():\n    assert True\n", ["--deselect", "test_case.py::test_other"])}
+
+
+@pytest.mark.parametrize("kind", RUNS)
+def test_a_skipped_test_fails_the_run(kind, tmp_path):
+    body, args = RUNS[kind]
+    (tmp_path / "test_case.py").write_text(body)
+    shutil.copy(paths.ROOT / "tests" / "conftest.py", tmp_path)       # the hook under test, as the suite has it
+    proc = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "test_case.py", *args],
+                          cwd=tmp_path, capture_output=True, text=True,
+                          env=dict(os.environ, PYTHONPATH=str(paths.ROOT)))
     assert proc.returncode == 1, proc.stdout
+    assert "1 passed" in proc.stdout and f"1 {kind}" in proc.stdout, proc.stdout
     assert "no test may be skipped, xfailed or deselected" in proc.stdout

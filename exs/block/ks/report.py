@@ -19,7 +19,7 @@ PAPER_COLS = ("pre", "eval", "energy", "clock", "edp", "leak", "leak_clock", "ar
 
 
 def seeds_dir() -> Path:
-    """../shared/seeds as the guide names it, from the repo's parents (works in clones and in /work/main)."""
+    """../shared/seeds as the guide names it: the first shared/seeds above the checkout (a clone anywhere)."""
     for d in [paths.ROOT, *paths.ROOT.parents]:
         if (d / "shared" / "seeds" / SEED).is_file():
             return d / "shared" / "seeds"
