@@ -171,10 +171,20 @@ def _deck(cell: str, netlist: Path, corner: Corner, pins_: Pins, vecs, load_ff: 
     return "\n".join(lines) + "\n"
 
 
-def _waves(path: Path, names: tuple[str, ...]) -> dict[str, np.ndarray]:
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
+def run_deck(work: Path, deck: str, names, header: bool = False, timeout: int = 1800) -> dict[str, np.ndarray]:
+    """Write work/deck.spice (and its .spiceinit), run ngspice on it, and read the wrdata file wave.txt it
+    writes, one column per name: {'t': time in ps, name: column}. header: the deck sets wr_vecnames."""
+    work.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(work)
+    (work / "deck.spice").write_text(deck)
+    wave = work / "wave.txt"
+    wave.unlink(missing_ok=True)
+    tools.run(["ngspice", "-b", "deck.spice"], work, "ngspice.log", env={"OMP_NUM_THREADS": "1"}, timeout=timeout)
+    if not wave.is_file():
+        raise tools.ToolError(f"ngspice wrote no waveform in {work}, see ngspice.log")
+    data = np.loadtxt(wave, skiprows=1 if header else 0, ndmin=2)
     if data.shape[1] != len(names) + 1:
-        raise tools.ToolError(f"{path}: {data.shape[1]} columns, expected {len(names) + 1}")
+        raise tools.ToolError(f"{wave}: {data.shape[1]} columns, expected {len(names) + 1}")
     return {"t": data[:, 0] * 1e12, **{n: data[:, i + 1] for i, n in enumerate(names)}}
 
 
@@ -253,13 +263,7 @@ def simulate(cell: str, netlist: Path, corner: str, load_ff: float = LOAD_FF, sl
     p = pins(netlist, cell)
     vecs = walk(cell, p.inputs)
     expect = expected(cell, vecs, p, model, work)
-    write_spiceinit(work)
-    (work / "deck.spice").write_text(_deck(cell, netlist, c, p, vecs, load_ff, slew_ps))
-    (work / "wave.txt").unlink(missing_ok=True)
-    tools.run(["ngspice", "-b", "deck.spice"], work, "ngspice.log")
-    if not (work / "wave.txt").exists():
-        raise tools.ToolError(f"ngspice wrote no waveform in {work}, see ngspice.log")
-    w = _waves(work / "wave.txt", p.inputs + p.outputs)
+    w = run_deck(work, _deck(cell, netlist, c, p, vecs, load_ff, slew_ps), p.inputs + p.outputs, header=True)
     t_sample = [(k + 1) * PERIOD_PS - SAMPLE_PS for k in range(len(vecs))]
     levels = [{o: float(np.interp(t, w["t"], w[o])) for o in p.outputs} for t in t_sample]
     result = {"cell": cell, "netlist": str(netlist), "corner": asdict(c), "slew_ps": slew_ps,

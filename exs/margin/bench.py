@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from exs import dynamic, sim, tools
+from exs import dynamic, sim
 from exs.char import bench as char_bench, models
 from exs.margin.limits import DWELL_PS, EVEN_LEAD_PS, TMAX_PS, WRONG_LEAD_PS
 from exs.margin.netlist import NetlistError
@@ -87,20 +87,11 @@ def simulate(text: str, cell: str, corner: sim.Corner, stim: Stim, probes: dict[
     lines += [".control", "set wr_singlescale", "option numdgt=9"] + ([f"option {options}"] if options else []) + [
               f"tran {min(tmax_ps, 10.0) * 1e-12:.4e} {stop * 1e-12:.6e} 0 {tmax_ps * 1e-12:.4e}",
               f"wrdata wave.txt {' '.join(cols)}", "quit", ".endc", ".end"]
-    sim.write_spiceinit(work)
-    (work / "deck.spice").write_text("\n".join(lines) + "\n")
-    (work / "wave.txt").unlink(missing_ok=True)
-    tools.run(["ngspice", "-b", "deck.spice"], work, "ngspice.log", env={"OMP_NUM_THREADS": "1"})
-    if not (work / "wave.txt").is_file():
-        raise tools.ToolError(f"{cell}: ngspice wrote no waveform in {work}, see ngspice.log")
-    d = np.loadtxt(work / "wave.txt", ndmin=2)
-    if d.shape[1] != len(names) + 1:
-        raise tools.ToolError(f"{work}/wave.txt: {d.shape[1]} columns, expected {len(names) + 1}")
-    col = {n: d[:, k + 1] for k, n in enumerate(names)}
+    col = sim.run_deck(work, "\n".join(lines) + "\n", names)
     cur = {o: sum(col[f"i:{o}:{s}"] for s in srcs) for o, srcs in senses.items()}
     pw = corner.vdd * sum(-col[f"s:{src}"] if src in ("VPWR", "VPB") else np.maximum(-col[f"s:{src}"], 0.0)
                           for src, _ in supplies) if power else None
-    return Run(d[:, 0] * 1e12, {n: a for n, a in col.items() if not n.startswith(("i:", "s:"))}, cur, pw)
+    return Run(col["t"], {n: a for n, a in col.items() if n != "t" and not n.startswith(("i:", "s:"))}, cur, pw)
 
 
 # ---------------------------------------------------------------- tree-order input steps

@@ -175,20 +175,6 @@ def _energy(w: dict, lo: float, hi: float, vdd: float) -> float:
     return float(np.trapezoid(i, w["t"][sel] * 1e-12) * vdd)
 
 
-def _run(work: Path, deck: str, names: list[str]) -> dict:
-    work.mkdir(parents=True, exist_ok=True)
-    sim.write_spiceinit(work)
-    (work / "deck.spice").write_text(deck)
-    (work / "wave.txt").unlink(missing_ok=True)
-    tools.run(["ngspice", "-b", "deck.spice"], work, "ngspice.log", timeout=7200)
-    if not (work / "wave.txt").exists():
-        raise tools.ToolError(f"ngspice wrote no waveform in {work}, see ngspice.log")
-    data = np.loadtxt(work / "wave.txt", ndmin=2)
-    if data.shape[1] != len(names) + 1:
-        raise tools.ToolError(f"{work}/wave.txt: {data.shape[1]} columns, expected {len(names) + 1}")
-    return {"t": data[:, 0] * 1e12, **{n: data[:, k + 1] for k, n in enumerate(names)}}
-
-
 def phase_ps(c: sim.Corner, form: str, kind: str) -> float:
     return PHASE_PS[c.section] * (STATIC_PHASES if form == "static" else 1) * (ROUTED_PHASES if kind != "schematic" else 1)
 
@@ -198,7 +184,7 @@ def _chunk(netlist, top, ps, form, bits, c, ops, work, phase) -> list[dict]:
     steps, windows, tend = _schedule(form, ops, bits, phase)
     deck = _deck(netlist, top, ps, c, steps, tend, ramp, f"{top} {form} at {c.name}: {len(ops)} operations")
     outs = [p for p in ps if p.startswith("s[") or p == "cout"]
-    w = _run(work, deck, outs + ["i(VPWR)", "i(VPB)"])
+    w = sim.run_deck(work, deck, outs + ["i(VPWR)", "i(VPB)"], timeout=7200)
     rows = []
     for o, win in zip(ops, windows):
         ev = _measure(w, outs, win["eval"], win["eval"][0] + ramp / 2, win["want_eval"], c.vdd)
@@ -221,7 +207,7 @@ def _clock_energy(netlist, top, ps, bits, c, work, phase) -> float:
     tend = phase * (2 * CLOCK_CYCLES + 1)
     deck = _deck(netlist, top, ps, c, steps, tend, ramp, f"{top} clock energy at {c.name}")
     outs = [p for p in ps if p.startswith("s[") or p == "cout"]
-    w = _run(work, deck, outs + ["i(VPWR)", "i(VPB)"])
+    w = sim.run_deck(work, deck, outs + ["i(VPWR)", "i(VPB)"], timeout=7200)
     return _energy(w, phase, tend, c.vdd) / CLOCK_CYCLES
 
 
