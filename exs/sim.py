@@ -3,7 +3,9 @@ netlist in one ngspice transient per corner, judged against the cell's Verilog m
 import argparse
 import json
 import re
+import shutil
 import sys
+import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import asdict, dataclass
@@ -128,14 +130,17 @@ def expected(cell: str, vecs: list[tuple[int, ...]], pins_: Pins, model: Model |
     """Output levels of the Verilog model (iverilog + vvp) for each vector."""
     model = model or own_model(cell)
     work = work or paths.build_dir("sim", cell)
-    (work / "tb.v").write_text(_testbench(cell, pins_, vecs))
+    work.mkdir(parents=True, exist_ok=True)
+    run = Path(tempfile.mkdtemp(prefix="model-", dir=work))     # its own: tests of two corners share work
+    (run / "tb.v").write_text(_testbench(cell, pins_, vecs))
     cmd = ["iverilog", "-g2012", "-s", "exs_tb", "-o", "tb.vvp"]
     cmd += [f"-D{d}" for d in model.defines] + [str(s) for s in model.sources] + ["tb.v"]
-    tools.run(cmd, work, "iverilog.log")
-    rows = [ln.split()[1] for ln in tools.run(["vvp", "-n", "tb.vvp"], work, "vvp.log").splitlines()
+    tools.run(cmd, run, "iverilog.log")
+    rows = [ln.split()[1] for ln in tools.run(["vvp", "-n", "tb.vvp"], run, "vvp.log").splitlines()
             if ln.startswith("V ")]
     if len(rows) != len(vecs) or any(set(r) - {"0", "1"} for r in rows):
-        raise tools.ToolError(f"{cell} model gave {rows} for {len(vecs)} vectors (x/z or missing), see {work}")
+        raise tools.ToolError(f"{cell} model gave {rows} for {len(vecs)} vectors (x/z or missing), see {run}")
+    shutil.rmtree(run)
     return [dict(zip(pins_.outputs, map(int, r))) for r in rows]
 
 

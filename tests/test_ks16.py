@@ -1,7 +1,7 @@
 """Issue 12, the parts without place-and-route: the Kogge-Stone tree description, the generated netlists
-(iverilog against Python a + b), the critical operands, the ngspice bench of the odd/even block on the CI
-vector set at tt 27 C and ss 125 C (sound: every sum right, delays positive and finite), and the two
-block faults that must fail. The measurement is checked for soundness, never for who wins."""
+(iverilog against Python a + b), the critical operands, the report, and the two block faults that must
+fail the ngspice bench. The bench of the odd/even block over the CI vector set runs on its routed
+extraction (tests/test_ks16_route.py). The measurement is checked for soundness, never for who wins."""
 import dataclasses
 import math
 
@@ -156,14 +156,6 @@ def _sound(r, ops):
         assert row["energy_j"] > 0
         d = row["eval"]["delay_ps"]
         assert d is None or (math.isfinite(d) and d > 0)
-
-
-@pytest.mark.parametrize("corner", CI_CORNERS)
-def test_bench_oddeven_ci(nets, corner, tmp_path):
-    ops = operands.reduced()
-    r = bench.measure(nets["oddeven.spice"], "oddeven", corner, ops, tmp_path)
-    assert r["pass"], r["failed"]
-    _sound(r, ops)
 
 
 # Node (3, 11) covers bits 11..4. With its precharge pins on its own outputs, a G or P that went high stays

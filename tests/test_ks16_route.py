@@ -1,9 +1,7 @@
 """Issue 12 after place-and-route, in CI: the odd/even adder (the block the faults need) through the block
 flow and sign-off (exs.block.ks.route: >= 50 % utilisation, 0 DRT violations, no clock net, every cell
 of ours kept as generated, Magic, KLayout and netgen clean), then its RC-extracted layout on the bench
-at tt 27 C and ss 125 C over ROUTED_CI, operations of the CI vector set, one ngspice run per corner (tt:
-the worst case a = 0xffff, b = 1, the 16-bit carry run, the 15-bit run without a carry; ss: the first
-two): sound, never who wins. The two
+at tt 27 C and ss 125 C over the CI vector set (operands.reduced): sound, never who wins. The two
 faults, applied to the routed netlist's instance, fail the block simulation; the keep check catches a
 cell the flow swapped or rewired. The other blocks, corners and vectors: make blocks."""
 import pytest
@@ -12,7 +10,6 @@ from exs.block.ks import bench, check, netlist, operands, report, route, spice
 from test_ks16 import CI_CORNERS, EXPOSE_PRE_OWN, EXPOSE_SWAP, PRE_OWN, SWAP, _sound
 
 BITS = 16
-ROUTED_CI = {"tt_027C_1v80": ("worst", "carry:16:0", "nocarry:15:1"), "ss_125C_1v60": ("worst", "carry:16:0")}
 
 
 @pytest.fixture(scope="module")
@@ -46,8 +43,7 @@ def test_oddeven_signs_off(routed):
 @pytest.mark.parametrize("corner", CI_CORNERS)
 def test_routed_oddeven_bench(routed, corner, tmp_path):
     _, _, r = routed
-    ops = [o for o in operands.reduced() if o.label in ROUTED_CI[corner]]
-    assert len(ops) == len(ROUTED_CI[corner]) <= bench.CHUNK
+    ops = operands.reduced()
     res = bench.measure(route.require_in(r), "oddeven", corner, ops, tmp_path, kind="extracted-routed")
     assert res["pass"], res["failed"]
     _sound(res, ops)

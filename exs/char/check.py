@@ -13,7 +13,8 @@ from exs.char import bench, canon, cell as cellmod, corners as cornermod, delay,
 
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 RESIM_TOL = 0.10
-RESIM_TMAX_PS = 1.0
+RESIM_TMAX_PS = 4.0      # every table of every cell at ss_n40C_1v60 within 0.084 % of a 1 ps step, in 40 % of its
+                         # ngspice time; still finer than the grid's own (output transition / bench.STEP_DIV)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 

@@ -3,7 +3,8 @@ exs.block.ks.spice (schematic-level from our CDL and the kit's spice, or a Magic
 with parasitics: the netlist is a parameter).
 
 Each operation is two phases of PHASE_PS[corner] (one of STATIC_PHASES times that for the static hd-only adder;
-ROUTED_PHASES times longer on a routed extraction, whose wires make every path about twice as slow):
+ROUTED_PHASES times longer on a routed extraction, whose wires make every path about twice as slow, and
+its max step ROUTED_PHASES times coarser too: max_step_ps):
   domino   precharge: clk falls; DOMINO_DATA of a phase later the operands change to the next pair.
            evaluate: clk rises. Delays from the clk edge at the block's pin (clock tree included).
   d3l, oddeven  precharge: the operands fall to zero. evaluate: they rise to the pair.
@@ -42,7 +43,10 @@ SLEW_PS = sim.SLEW_PS    # 20-80 % of every input edge
 RAMP_PS = SLEW_PS / 0.6  # 0-100 % of that linear edge
 SAMPLE_PS = 20.0
 SETTLE = 0.8             # a crossing after this fraction of its phase: not settled
-MAX_STEP_PS = 10.0
+MAX_STEP_PS = 10.0       # schematic netlists; a routed extraction steps ROUTED_PHASES times coarser, as its
+                         # phases are longer: the routed odd/even block's worst case moved +0.04 % (tt) and
+                         # +0.01 % (ss 125 C) in delay and under 0.02 % in energy against a 2.5 ps step, and
+                         # took half the Newton iterations of a 10 ps step (the step bounds these runs)
 CHUNK = 4                # operations per ngspice process
 CLOCK_CYCLES = 4
 
@@ -126,7 +130,7 @@ def _pwl(steps: list[tuple[float, int]], vdd: float, ramp: float) -> str:
 
 
 def _deck(netlist: Path, top: str, ps: list[str], corner: sim.Corner, steps: dict, tend: float,
-          ramp: float, title: str) -> str:
+          ramp: float, title: str, max_step: float) -> str:
     lines = [f"* {title}", f".lib {tools.kit_file(sim.MODEL_LIB)} {corner.section}",
              f".include {Path(netlist).resolve()}", f".temp {corner.temp}",
              f"VPWR VPWR 0 {corner.vdd}", "VGND VGND 0 0", f"VPB VPB 0 {corner.vdd}", "VNB VNB 0 0"]
@@ -138,7 +142,7 @@ def _deck(netlist: Path, top: str, ps: list[str], corner: sim.Corner, steps: dic
     lines.append(f"XDUT {' '.join(_node(p) for p in ps)} {top}")
     probes = " ".join(f"v({_node(o)})" for o in outs) + " i(VPWR) i(VPB)"
     lines += [".control", "set wr_singlescale", "option numdgt=9",
-              f"tran 1p {tend:g}p 0 {MAX_STEP_PS:g}p", f"wrdata wave.txt {probes}", "quit", ".endc", ".end"]
+              f"tran 1p {tend:g}p 0 {max_step:g}p", f"wrdata wave.txt {probes}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -175,14 +179,18 @@ def _energy(w: dict, lo: float, hi: float, vdd: float) -> float:
     return float(np.trapezoid(i, w["t"][sel] * 1e-12) * vdd)
 
 
+def max_step_ps(kind: str) -> float:
+    return MAX_STEP_PS * (ROUTED_PHASES if kind != "schematic" else 1)
+
+
 def phase_ps(c: sim.Corner, form: str, kind: str) -> float:
     return PHASE_PS[c.section] * (STATIC_PHASES if form == "static" else 1) * (ROUTED_PHASES if kind != "schematic" else 1)
 
 
-def _chunk(netlist, top, ps, form, bits, c, ops, work, phase) -> list[dict]:
+def _chunk(netlist, top, ps, form, bits, c, ops, work, phase, step) -> list[dict]:
     ramp = RAMP_PS
     steps, windows, tend = _schedule(form, ops, bits, phase)
-    deck = _deck(netlist, top, ps, c, steps, tend, ramp, f"{top} {form} at {c.name}: {len(ops)} operations")
+    deck = _deck(netlist, top, ps, c, steps, tend, ramp, f"{top} {form} at {c.name}: {len(ops)} operations", step)
     outs = [p for p in ps if p.startswith("s[") or p == "cout"]
     w = sim.run_deck(work, deck, outs + ["i(VPWR)", "i(VPB)"], timeout=7200)
     rows = []
@@ -197,7 +205,7 @@ def _chunk(netlist, top, ps, form, bits, c, ops, work, phase) -> list[dict]:
     return rows
 
 
-def _clock_energy(netlist, top, ps, bits, c, work, phase) -> float:
+def _clock_energy(netlist, top, ps, bits, c, work, phase, step) -> float:
     """Energy per clk cycle with the operands at zero (the clock tree and the CLK pins)."""
     ramp = RAMP_PS
     steps = {f"{v}[{i}]": [] for v in "ab" for i in range(bits)}
@@ -205,7 +213,7 @@ def _clock_energy(netlist, top, ps, bits, c, work, phase) -> float:
                    [(phase * (2 * k + 2), 0) for k in range(CLOCK_CYCLES)]
     steps["clk"].sort()
     tend = phase * (2 * CLOCK_CYCLES + 1)
-    deck = _deck(netlist, top, ps, c, steps, tend, ramp, f"{top} clock energy at {c.name}")
+    deck = _deck(netlist, top, ps, c, steps, tend, ramp, f"{top} clock energy at {c.name}", step)
     outs = [p for p in ps if p.startswith("s[") or p == "cout"]
     w = sim.run_deck(work, deck, outs + ["i(VPWR)", "i(VPB)"], timeout=7200)
     return _energy(w, phase, tend, c.vdd) / CLOCK_CYCLES
@@ -240,7 +248,7 @@ def measure(netlist: Path, form: str, corner: str, ops: list[Op], work: Path, bi
     """Every operation of ops on one netlist at one corner; the summary and the rows (also written
     to work/<corner>.json)."""
     c = sim.CORNERS[corner]
-    phase = phase_ps(c, form, kind)
+    phase, step = phase_ps(c, form, kind), max_step_ps(kind)
     top, ps = ports(netlist)
     _check_ports(ps, form, bits)
     t0 = time.monotonic()
@@ -251,17 +259,17 @@ def measure(netlist: Path, form: str, corner: str, ops: list[Op], work: Path, bi
         for kind_, k in jobs:
             d = work / corner / f"{kind_}{k}"
             if kind_ == "ops":
-                futs[kind_, k] = pool.submit(_chunk, netlist, top, ps, form, bits, c, chunks[k], d, phase)
+                futs[kind_, k] = pool.submit(_chunk, netlist, top, ps, form, bits, c, chunks[k], d, phase, step)
             elif kind_ == "leak":
                 futs[kind_, k] = pool.submit(_leakage, netlist, top, ps, c, d)
             else:
-                futs[kind_, k] = pool.submit(_clock_energy, netlist, top, ps, bits, c, d, phase)
+                futs[kind_, k] = pool.submit(_clock_energy, netlist, top, ps, bits, c, d, phase, step)
         rows = [r for k in range(len(chunks)) for r in futs["ops", k].result()]
         leak = futs["leak", 0].result()
         clock = futs["clock", 0].result() if form == "domino" else None
     res = summarise(rows, form)
     res |= {"top": top, "netlist": str(netlist), "kind": kind, "form": form, "corner": corner,
-            "vdd": c.vdd, "temp": c.temp, "load_ff": LOAD_FF, "slew_ps": SLEW_PS, "phase_ps": phase,
+            "vdd": c.vdd, "temp": c.temp, "load_ff": LOAD_FF, "slew_ps": SLEW_PS, "phase_ps": phase, "max_step_ps": step,
             "operations": len(rows), "leakage_ua": leak * 1e6, "seconds": round(time.monotonic() - t0, 1)}
     if clock is not None:
         res["clock_energy_pj"] = clock * 1e12

@@ -118,7 +118,8 @@ def render(res: dict[str, dict[str, dict]], areas: dict[str, float], meta: dict,
              "every evaluate phase, and every output at its precharged value at the end of every precharge phase.", "",
              "Method (`exs/block/ks/bench.py`): every output loaded with "
              f"{bench.LOAD_FF} fF (the paper's flip-flop load), input edges {bench.SLEW_PS:.0f} ps 20-80 % from ideal "
-             "sources. Domino: the operands change while clk is low, delays from the clk edge at the block pin "
+             f"sources, transient max step {bench.max_step_ps('schematic'):g} ps ({bench.max_step_ps('extracted'):g} ps on a "
+             "routed extraction, whose phases are as much longer). Domino: the operands change while clk is low, delays from the clk edge at the block pin "
              "(clock tree included, pg stage not in the path); D3L and odd/even: operands return to zero to "
              "precharge, delays from the operand edge (pg stage included); hd-only: operands go from one pair "
              "to the next. Precharge and evaluation delay: the last 50 % crossing of any output (s, cout) after the "
