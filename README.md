@@ -168,31 +168,31 @@ CI time (`make test` from a fresh clone, venv included), per stage, written by `
 real run (`taskset -c 0,1 make ci-times` gives the 2-core figure):
 
 <!-- ci-times -->
-Measured 2026-12-16 20:47 UTC by `make ci-times`: a fresh clone, `make venv` then `make test`, on 2 cores (`taskset`): **36 min 25 s** in all (venv 28 s, tests 35 min 57 s, 834 passed).
+Measured 2026-12-16 22:46 UTC by `make ci-times`: a fresh clone, `make venv` then `make test`, on 2 cores (`taskset`): **31 min 18 s** in all (venv 23 s, tests 30 min 55 s, 833 passed).
 
 | stage | tests | worker time | wall span (from start) |
 |---|--:|--:|--:|
-| Liberty rebuild, compared with lib/ | 6 | 25 min 34 s | 3 s to 25 min 37 s |
-| Liberty checks (parse, re-simulation, OpenSTA) | 72 | 9 min 18 s | 27 min 30 s to 33 min 25 s |
-| proof DRC (lone, wrap, abutment array) | 19 | 6 min 55 s | 13 min 38 s to 20 min 33 s |
-| proof LVS | 19 | 2 min 02 s | 20 min 33 s to 22 min 35 s |
-| proof sim (3 corners) | 19 | 5 min 14 s | 22 min 35 s to 26 min 45 s |
-| margins | 41 | 1 min 36 s | 26 min 41 s to 27 min 32 s |
-| damage | 20 | 1 min 31 s | 31 min 15 s to 32 min 46 s |
-| views (LEF, Verilog, kit XOR) | 241 | 1 min 16 s | 33 min 37 s to 35 min 46 s |
-| pin access (OpenROAD) | 4 | 34 s | 35 min 03 s to 35 min 37 s |
-| synthesis (ORFS) | 10 | 21 s | 35 min 35 s to 35 min 57 s |
-| every-cell block (flow, sign-off) | 7 | 3 min 25 s | 10 min 13 s to 13 min 38 s |
-| Kogge-Stone blocks | 36 | 12 min 01 s | 3 s to 35 min 29 s |
-| other | 340 | 1 min 49 s | 30 min 55 s to 35 min 35 s |
+| Liberty rebuild, compared with lib/ | 6 | 24 min 34 s | 2 s to 24 min 36 s |
+| Liberty checks (parse, re-simulation, OpenSTA) | 72 | 4 min 07 s | 26 min 10 s to 29 min 04 s |
+| proof DRC (lone, wrap, abutment array) | 19 | 6 min 07 s | 12 min 52 s to 18 min 59 s |
+| proof LVS | 19 | 27 s | 18 min 59 s to 19 min 26 s |
+| proof sim (3 corners) | 19 | 6 min 42 s | 19 min 26 s to 25 min 23 s |
+| margins | 41 | 1 min 37 s | 25 min 21 s to 26 min 11 s |
+| damage | 20 | 1 min 04 s | 27 min 38 s to 28 min 42 s |
+| views (LEF, Verilog, kit XOR) | 241 | 28 s | 29 min 18 s to 30 min 54 s |
+| pin access (OpenROAD) | 4 | 49 s | 30 min 06 s to 30 min 54 s |
+| synthesis (ORFS) | 10 | 29 s | 30 min 11 s to 30 min 41 s |
+| every-cell block (flow, sign-off) | 7 | 2 min 16 s | 10 min 35 s to 12 min 52 s |
+| Kogge-Stone blocks | 34 | 11 min 17 s | 2 s to 30 min 02 s |
+| other | 341 | 1 min 46 s | 27 min 24 s to 30 min 11 s |
 
 | Liberty corner | cells | ngspice time |
 |---|--:|--:|
-| tt_025C_1v80 | 19 | 4 min 35 s |
-| ss_n40C_1v60 | 19 | 7 min 42 s |
-| ss_125C_1v60 | 19 | 6 min 23 s |
-| ff_n40C_1v95 | 19 | 5 min 58 s |
-| ss_100C_1v60 | 19 | 6 min 55 s |
+| tt_025C_1v80 | 19 | 4 min 26 s |
+| ss_n40C_1v60 | 19 | 5 min 50 s |
+| ss_125C_1v60 | 19 | 5 min 30 s |
+| ff_n40C_1v95 | 19 | 4 min 39 s |
+| ss_100C_1v60 | 19 | 5 min 52 s |
 <!-- /ci-times -->
 
 The goal is 30 min on 2 cores (issue 10); this run is over it and stands in `reports/open_figures.md`.
