@@ -43,7 +43,8 @@ LOAD_FF = 5.0          # capacitance on every output
 PERIOD_PS = 1000.0     # time per vector; outputs are sampled SAMPLE_PS before its end (slowest arc in CI:
                        # dot_dom_1 CLK -> G at ss -40 C, 600 ps)
 SAMPLE_PS = 20.0
-MAX_STEP_PS = 1.0      # transient max step (<= output transition / 50)
+MAX_STEP_PS = 2.0      # transient max step: every arc of dot_oee_1 (tt) and xor2_4 (ss -40 C) within 0.02 % of
+                       # a 1 ps step, in half the time (these runs are step-bound); 4 ps gave 0.11 %
 POWER = ("VGND", "VNB", "VPB", "VPWR")
 MODEL_LIB = "libs.tech/combined/sky130.lib.spice"
 KIT_SPICE = tools.HD_SPICE

@@ -1,7 +1,8 @@
 """Issue 12, the parts without place-and-route: the Kogge-Stone tree description, the generated netlists
-(iverilog against Python a + b), the critical operands, the report, and the two block faults that must
-fail the ngspice bench. The bench of the odd/even block over the CI vector set runs on its routed
-extraction (tests/test_ks16_route.py). The measurement is checked for soundness, never for who wins."""
+(iverilog against Python a + b, and the two block faults against it), the critical operands and the
+report. The ngspice bench of the odd/even block runs on its routed netlist (tests/test_ks16_route.py: the
+CI vector set on the extraction, the two faults on the routed netlist). The measurement is checked for
+soundness, never for who wins."""
 import dataclasses
 import math
 
@@ -174,14 +175,6 @@ EXPOSE_SWAP = [operands.Op(0x2C, 0x04, "G(1,3) high, P(1,5) low, foot on")]
 
 def test_expose_pairs_fit_one_chunk():
     assert len(EXPOSE_PRE_OWN) <= bench.CHUNK
-
-
-@pytest.mark.parametrize("fault,ops", [(PRE_OWN, EXPOSE_PRE_OWN), (SWAP, EXPOSE_SWAP)])
-def test_bench_faults_fail(nets, fault, ops, tmp_path):
-    good = check.run(nets["oddeven"], "ks16_oddeven", "oddeven", BITS, ops, tmp_path / "good")
-    assert good == []                                    # the operands are right on the sound block
-    r = bench.measure(nets[fault[0] + ".spice"], "oddeven", "tt_027C_1v80", ops, tmp_path)
-    assert not r["pass"], f"{fault} passed the block simulation"
 
 
 # ---------------------------------------------------------------- report

@@ -53,8 +53,10 @@ def test_routed_oddeven_bench(routed, corner, tmp_path):
 def test_faults_in_the_routed_netlist_fail(routed, fault, ops, tmp_path):
     d, _, r = routed
     final = (route.flow.results(d / "routed", r["top"]) / "6_final.v").read_text()
-    bad_v = tmp_path / "faulty.v"
+    good_v, bad_v = tmp_path / "good.v", tmp_path / "faulty.v"
+    good_v.write_text(final)
     bad_v.write_text(route.with_fault(final, fault))
+    assert check.run(good_v, r["top"], "oddeven", BITS, ops, tmp_path / "good") == []   # right on the sound block
     assert check.run(bad_v, r["top"], "oddeven", BITS, ops, tmp_path / "iverilog")     # the logic is wrong
     res = bench.measure(spice.from_verilog(bad_v, tmp_path / "faulty.spice"), "oddeven", "tt_027C_1v80", ops, tmp_path)
     assert not res["pass"], f"{fault} passed the block simulation"

@@ -34,7 +34,8 @@ from exs import sim, tools
 from .operands import Op
 
 CORNERS = ("tt_027C_1v80", "ss_125C_1v60", "ff_n40C_1v95")
-PHASE_PS = {"tt": 2000.0, "ss": 4000.0, "ff": 1500.0}
+PHASE_PS = {"tt": 2000.0, "ss": 3000.0, "ff": 1500.0}   # the slowest routed figure, domino eval at ss 125 C (3.06 ns),
+                                                       # is 64 % of its 4.8 ns SETTLE window
 STATIC_PHASES = 2         # the static adder has one phase per operation, as long as two of PHASE_PS
 ROUTED_PHASES = 2.0       # any netlist kind but "schematic"
 DOMINO_DATA = 0.6        # domino operands change this far into the precharge phase

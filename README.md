@@ -317,9 +317,8 @@ hd-only adder would be faster than the figures below, which therefore flatter ou
 ngspice bench (`exs/block/ks/bench.py`) at tt 27 C, ss 125 C and ff -40 C; `reports/ks16.md` has the
 tables (one per corner, the paper's Table II ratios beside ours, cell and core area) and the routing and
 sign-off figures. CI (`tests/test_ks16_route.py`) routes and signs off the odd/even adder and runs its
-extraction at tt (the worst case, the 16-bit carry run, the 15-bit run without a carry) and ss (the first
-two), 7 min on 2 cores (route and sign-off 2.3, tt 1.6, ss 2.5); the two block faults (a precharge pin tied to its node's own
-output, GI and GJ swapped), applied to the routed netlist, fail the block simulation.
+extraction at tt and ss over the CI operand set (below); the two block faults (a precharge pin tied to its
+node's own output, GI and GJ swapped), applied to the routed netlist, fail the block simulation.
 
 Post-layout, from `reports/ks16.md` (Magic RC extraction of each routed block; the committed numbers are
 over the CI operand set, 10 operations, at every corner: the worst case, the longest runs with and without
