@@ -8,6 +8,7 @@ export EXS_KEEP ?= exs_hd__*
 export SYNTH_NETLIST_FILES = $(EXS_BLOCK_V)
 export VERILOG_FILES = $(EXS_BLOCK_V)
 export SDC_FILE = $(EXS_ROOT)/exs/block/constraint.sdc
+export EXS_CLOCK_PERIOD ?= 10
 export ADDITIONAL_LEFS = $(EXS_ROOT)/lef/exs_hd.lef
 export ADDITIONAL_LIBS = $(EXS_ROOT)/lib/exs_hd__tt_025C_1v80.lib
 export ADDITIONAL_GDS = $(sort $(wildcard $(EXS_ROOT)/build/gds/exs_hd__*.gds))

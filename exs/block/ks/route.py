@@ -32,6 +32,10 @@ CLOCKS = {"domino": {netlist.CLK, "clk_r"} | {f"clk_l{m}" for m in range(1, 5)}}
 # 13.6 um offset); at config.mk's 55 % the hd-only adders' cores are 27.2 um high and PDN fails. At 45 % they
 # get one row more and end above 50 % once taps and the resizer's cells are counted (flow.problems checks).
 UTILISATION = {"hd_ks": 45, "hd_plus": 45}
+# The hd-only adders are the flow's to size and buffer, and are timed as a designer would time them: a clock
+# they cannot meet (constraint.sdc: 1 ns of input and of output delay, so 0.5 ns for the adder), so the
+# flow's timing repair makes them as fast as it can. Ours keep config.mk's 10 ns: the flow may not touch them.
+HD_CLOCK_NS = 2.5
 
 
 MODE = "rc"      # exs/tcl/extract.tcl: device, wire and coupling C and wire R (extresist), as for the cells
@@ -88,7 +92,9 @@ def route(block: str, verilog: Path, work: Path | None = None, progress=print) -
     work = Path(work or work_dir(block)).resolve()
     work.mkdir(parents=True, exist_ok=True)
     text = Path(verilog).read_text()
-    extra = {"CORE_UTILIZATION": str(UTILISATION[block])} if block in UTILISATION else None
+    extra = {"CORE_UTILIZATION": str(UTILISATION[block])} if block in UTILISATION else {}
+    if block not in KEEP:
+        extra["EXS_CLOCK_PERIOD"] = str(HD_CLOCK_NS)
     m = flow.run(work, text, top=top, keep=KEEP.get(block), extra=extra)
     res = flow.results(work, top)
     progress(f"route {block}: flow {m['seconds']} s, DRT {m['drt_iterations']}, {m['utilization_pct']} %, "

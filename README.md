@@ -263,6 +263,7 @@ export EXS_KEEP ?= exs_hd__*
 export SYNTH_NETLIST_FILES = $(EXS_BLOCK_V)
 export VERILOG_FILES = $(EXS_BLOCK_V)
 export SDC_FILE = $(EXS_ROOT)/exs/block/constraint.sdc
+export EXS_CLOCK_PERIOD ?= 10
 export ADDITIONAL_LEFS = $(EXS_ROOT)/lef/exs_hd.lef
 export ADDITIONAL_LIBS = $(EXS_ROOT)/lib/exs_hd__tt_025C_1v80.lib
 export ADDITIONAL_GDS = $(sort $(wildcard $(EXS_ROOT)/build/gds/exs_hd__*.gds))
@@ -309,10 +310,12 @@ hd rows, kit taps and power grid, the flow's default detailed-routing iteration 
 Our three adders keep every cell of ours, and the domino adder its Fig. 6 buffers, as generated
 (`EXS_KEEP` in `config.mk` names masters or instances; `keep.tcl` sets `dont_touch` on them before
 floorplan and again after CTS, `release.tcl` frees them for CTS only; `exs/block/ks/route.py` checks the
-routed netlist: same instance, same master, same nets off the clock); the hd-only adders are the flow's
-to resize, but under the blocks' 10 ns clock (`exs/block/constraint.sdc`: judged on routing and sign-off)
-its timing repair has nothing to fix, so they keep ABC's mapping unsized and unbuffered: a timing-driven
-hd-only adder would be faster than the figures below, which therefore flatter our delay ratios. CTS sees only the domino clock's nets. Each routed block is then Magic-extracted as the cells are
+routed netlist: same instance, same master, same nets off the clock). The hd-only adders are the flow's
+to size and buffer, and are timed as a designer would time them: ABC maps them for delay, and the flow
+runs them under a clock they cannot meet (`HD_CLOCK_NS` in `exs/block/ks/route.py`: 2.5 ns with 1 ns of
+input and of output delay, `exs/block/constraint.sdc`), so its timing repair makes them as fast as it can
+(measured at tt on the CI operands: 3782 ps and 0.75 pJ per operation under the 10 ns clock of our blocks,
+2410 ps and 1.20 pJ timed). CTS sees only the domino clock's nets. Each routed block is then Magic-extracted as the cells are
 (`extract.tcl` mode `rc`: device, wire and coupling capacitance, wire resistance) and driven by the whole-adder
 ngspice bench (`exs/block/ks/bench.py`) at tt 27 C, ss 125 C and ff -40 C; `reports/ks16.md` has the
 tables (one per corner, the paper's Table II ratios beside ours, cell and core area) and the routing and
