@@ -136,8 +136,10 @@ def render(res: dict[str, dict[str, dict]], areas: dict[str, float], meta: dict,
              "root, one clkbuf_4 per tree level, as the paper's Fig. 6): we have no buffer of our own; the routed domino "
              "block also has the buffers and dummy loads CTS adds below them (the routing table). "
              "hd-only: Yosys `synth -flatten` and `abc -D` against the kit's tt Liberty "
-             "(`exs/block/ks/synth.py`), from a behavioural Kogge-Stone Verilog and from `a + b`; at this level "
-             "nothing resizes or buffers it (the routed flow may: the routing table's cells are the routed ones).", "",
+             "(`exs/block/ks/synth.py`), from a behavioural Kogge-Stone Verilog and from `a + b`; routed, the flow "
+             f"sizes and buffers it under a {route.HD_CLOCK_NS:g} ns clock it cannot meet (our adders: 10 ns, kept "
+             "as generated), so the routed hd-only rows are timed for speed (the routing table's cells are the "
+             "routed ones).", "",
              f"Paper figures: the ratios to the paper's domino adder are computed from Table II of "
              f"`../shared/seeds/{SEED}` (read at run time: its 64-bit adders in 90 nm; its corners TT 25 C, SS 125 C, "
              "FF -55 C beside ours tt 27 C, ss 125 C, ff -40 C). `eval delay / hd-only` and `energy / hd-only` "
