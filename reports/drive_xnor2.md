@@ -5,9 +5,70 @@ into each output, tt_027C_1v80, slew 100 ps, Magic-extracted R+C netlists, load 
 
 | cell | output | 5 fF | 10 fF | 20 fF |
 |---|---|--:|--:|--:|
-| exs_hd__xnor2_1 | Y | 221 / 213 | 305 / 329 | 472 / 558 |
-| exs_hd__xnor2_2 | Y | 285 / 56 | 304 / 83 | 335 / 138 |
-| exs_hd__xnor2_4 | Y | 352 / 64 | 367 / 72 | 391 / 93 |
+| exs_hd__xnor2_1 | Y | 220 / 213 | 304 / 329 | 471 / 558 |
+| exs_hd__xnor2_2 | Y | 284 / 56 | 303 / 83 | 333 / 138 |
+| exs_hd__xnor2_4 | Y | 350 / 64 | 366 / 72 | 389 / 93 |
 
 A drive-k cell carries k times the load when its output transition at k x the base load is
 no worse than drive 1's at 1 x; delay also carries the stages before the output.
+
+## Topologies against hd, on the same bench
+
+Our Liberty bench (exs.char.run) at tt_025C_1v80, on the kit cell's own load axis, beside the kit
+cell Magic-extracted (R+C) and characterised the same way: the "bench" columns of
+reports/compare_xor.md. Ratio: the slowest arc of ours over the slowest arc of the kit at
+100 ps input transition, at each kit load; worst: the largest (issue 9's figure,
+goal <= 1.00 at area <= hd's).
+
+How each candidate was measured:
+- *as drawn*: a cell's own layout (cells/), Magic-extracted with R and C.
+- *scaled netlist*: that extracted netlist with groups of devices re-sized: W, junction areas and
+  perimeters times the factor (inv: the input inverters; core: the XOR/XNOR network; output N
+  fingers: the other output devices taken out). Wiring stays as drawn: an estimate of a layout
+  not drawn. *k copies* / *k-finger network*: every device, capacitor (x k) and resistor (/ k) of
+  the drive-1 cell, i.e. k drive-1 cells in parallel (the inverters then re-sized as stated);
+  their sites: k drive-1 cells as drawn side by side, and the order search's bound
+  (`exs.order`, aligned columns, routing not drawn) on the drive-1 hand CDL as that many fingers
+  (searched up to 24 transistors).
+
+### xnor2 drive 2: buffered (against sky130_fd_sc_hd__xnor2_2: 20 T, 13 sites, 16.27 um2)
+
+| candidate | T | sites | area / hd | order bound | worst | 0.5 fF | 1.25 fF | 3.12 fF | 7.8 fF | 19.5 fF | 48.7 fF | 122 fF |
+|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
+| as drawn (2-finger output) | 16 | 13 | 1.00 | — | **1.78** | 1.78 | 1.75 | 1.62 | 1.37 | 1.01 | 0.67 | 0.54 |
+| input inverters x2 (scaled netlist) | 20 | — | — | — | **1.77** | 1.77 | 1.75 | 1.61 | 1.36 | 1.01 | 0.67 | 0.53 |
+| core x2, input inverters x2 (scaled netlist) | 28 | — | — | — | **1.45** | 1.45 | 1.43 | 1.33 | 1.12 | 0.84 | 0.62 | 0.52 |
+| core x2, input inverters x2, output 1 finger (scaled netlist) | 26 | — | — | — | **1.35** | 1.35 | 1.34 | 1.27 | 1.12 | 1.00 | 0.93 | 0.89 |
+
+### xnor2 drive 2: single stage (against sky130_fd_sc_hd__xnor2_2: 20 T, 13 sites, 16.27 um2)
+
+| candidate | T | sites | area / hd | order bound | worst | 0.5 fF | 1.25 fF | 3.12 fF | 7.8 fF | 19.5 fF | 48.7 fF | 122 fF |
+|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
+| 2 copies of exs_hd__xnor2_1 (scaled netlist) | 24 | 18 = 2 x 9 | 1.38 | 14 | **0.95** | 0.94 | 0.95 | 0.94 | 0.93 | 0.91 | 0.90 | 0.89 |
+| 2-finger network, input inverters x1 (scaled netlist) | 20 | 18 = 2 x 9 | 1.38 | 12 | **1.03** | 1.03 | 1.01 | 0.94 | 0.92 | 0.91 | 0.90 | 0.89 |
+
+sky130_fd_sc_hd__xnor2_2 on our bench, slowest arc (ps) at these loads: 145 / 150 / 169 / 216 / 328 / 602 / 1282.
+
+Fastest per topology: buffered: core x2, input inverters x2, output 1 finger 1.35; single stage: 2 copies of exs_hd__xnor2_1 0.95. Drawn and within hd's area: as drawn (2-finger output) 1.78. Order-search bound of the single stage: 12-14 sites against hd's 13.
+
+### xnor2 drive 4: buffered (against sky130_fd_sc_hd__xnor2_4: 40 T, 22 sites, 27.53 um2)
+
+| candidate | T | sites | area / hd | order bound | worst | 0.5 fF | 1.37 fF | 3.75 fF | 10.3 fF | 28.2 fF | 77.2 fF | 211 fF |
+|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
+| as drawn (4-finger output) | 20 | 15 | 0.68 | — | **2.33** | 2.33 | 2.32 | 2.23 | 1.93 | 1.45 | 0.92 | 0.58 |
+| input inverters x2 (scaled netlist) | 24 | — | — | — | **2.33** | 2.33 | 2.32 | 2.22 | 1.93 | 1.44 | 0.92 | 0.57 |
+| core x2, input inverters x2 (scaled netlist) | 32 | — | — | — | **1.77** | 1.77 | 1.76 | 1.69 | 1.47 | 1.11 | 0.72 | 0.54 |
+| core x2, input inverters x2, output 2 fingers (scaled netlist) | 28 | — | — | — | **1.53** | 1.53 | 1.53 | 1.50 | 1.35 | 1.07 | 0.94 | 0.87 |
+| output 2 fingers (scaled netlist) | 16 | — | — | — | **1.88** | 1.87 | 1.88 | 1.84 | 1.64 | 1.29 | 0.99 | 0.89 |
+| exs_hd__xnor2_2 as drawn (2-finger output) | 16 | 13 | 0.59 | — | **1.82** | 1.81 | 1.82 | 1.79 | 1.60 | 1.26 | 0.99 | 0.90 |
+
+### xnor2 drive 4: single stage (against sky130_fd_sc_hd__xnor2_4: 40 T, 22 sites, 27.53 um2)
+
+| candidate | T | sites | area / hd | order bound | worst | 0.5 fF | 1.37 fF | 3.75 fF | 10.3 fF | 28.2 fF | 77.2 fF | 211 fF |
+|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
+| 4 copies of exs_hd__xnor2_1 (scaled netlist) | 48 | 36 = 4 x 9 | 1.64 | — | **0.95** | 0.94 | 0.95 | 0.95 | 0.93 | 0.90 | 0.87 | 0.85 |
+| 4-finger network, input inverters x2 (scaled netlist) | 40 | 36 = 4 x 9 | 1.64 | — | **1.02** | 1.02 | 1.02 | 0.98 | 0.92 | 0.89 | 0.87 | 0.85 |
+
+sky130_fd_sc_hd__xnor2_4 on our bench, slowest arc (ps) at these loads: 142 / 145 / 155 / 190 / 281 / 523 / 1175.
+
+Fastest per topology: buffered: core x2, input inverters x2, output 2 fingers 1.53; single stage: 4 copies of exs_hd__xnor2_1 0.95. Drawn and within hd's area: as drawn (4-finger output) 2.33, exs_hd__xnor2_2 as drawn (2-finger output) 1.82.

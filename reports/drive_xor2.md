@@ -5,9 +5,70 @@ into each output, tt_027C_1v80, slew 100 ps, Magic-extracted R+C netlists, load 
 
 | cell | output | 5 fF | 10 fF | 20 fF |
 |---|---|--:|--:|--:|
-| exs_hd__xor2_1 | X | 234 / 207 | 319 / 323 | 486 / 554 |
-| exs_hd__xor2_2 | X | 266 / 53 | 286 / 81 | 316 / 137 |
-| exs_hd__xor2_4 | X | 334 / 63 | 350 / 72 | 374 / 92 |
+| exs_hd__xor2_1 | X | 233 / 207 | 318 / 323 | 485 / 554 |
+| exs_hd__xor2_2 | X | 265 / 53 | 285 / 81 | 315 / 137 |
+| exs_hd__xor2_4 | X | 333 / 63 | 348 / 72 | 373 / 92 |
 
 A drive-k cell carries k times the load when its output transition at k x the base load is
 no worse than drive 1's at 1 x; delay also carries the stages before the output.
+
+## Topologies against hd, on the same bench
+
+Our Liberty bench (exs.char.run) at tt_025C_1v80, on the kit cell's own load axis, beside the kit
+cell Magic-extracted (R+C) and characterised the same way: the "bench" columns of
+reports/compare_xor.md. Ratio: the slowest arc of ours over the slowest arc of the kit at
+100 ps input transition, at each kit load; worst: the largest (issue 9's figure,
+goal <= 1.00 at area <= hd's).
+
+How each candidate was measured:
+- *as drawn*: a cell's own layout (cells/), Magic-extracted with R and C.
+- *scaled netlist*: that extracted netlist with groups of devices re-sized: W, junction areas and
+  perimeters times the factor (inv: the input inverters; core: the XOR/XNOR network; output N
+  fingers: the other output devices taken out). Wiring stays as drawn: an estimate of a layout
+  not drawn. *k copies* / *k-finger network*: every device, capacitor (x k) and resistor (/ k) of
+  the drive-1 cell, i.e. k drive-1 cells in parallel (the inverters then re-sized as stated);
+  their sites: k drive-1 cells as drawn side by side, and the order search's bound
+  (`exs.order`, aligned columns, routing not drawn) on the drive-1 hand CDL as that many fingers
+  (searched up to 24 transistors).
+
+### xor2 drive 2: buffered (against sky130_fd_sc_hd__xor2_2: 20 T, 13 sites, 16.27 um2)
+
+| candidate | T | sites | area / hd | order bound | worst | 0.5 fF | 1.26 fF | 3.19 fF | 8.06 fF | 20.4 fF | 51.5 fF | 130 fF |
+|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
+| as drawn (2-finger output) | 16 | 12 | 0.92 | — | **1.33** | 1.33 | 1.33 | 1.33 | 1.28 | 0.95 | 0.67 | 0.54 |
+| input inverters x2 (scaled netlist) | 20 | — | — | — | **1.34** | 1.33 | 1.33 | 1.34 | 1.28 | 0.95 | 0.64 | 0.53 |
+| core x2, input inverters x2 (scaled netlist) | 28 | — | — | — | **1.08** | 1.07 | 1.08 | 1.08 | 1.05 | 0.80 | 0.63 | 0.52 |
+| core x2, input inverters x2, output 1 finger (scaled netlist) | 26 | — | — | — | **1.10** | 0.99 | 1.01 | 1.04 | 1.10 | 1.01 | 0.93 | 0.89 |
+
+### xor2 drive 2: single stage (against sky130_fd_sc_hd__xor2_2: 20 T, 13 sites, 16.27 um2)
+
+| candidate | T | sites | area / hd | order bound | worst | 0.5 fF | 1.26 fF | 3.19 fF | 8.06 fF | 20.4 fF | 51.5 fF | 130 fF |
+|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
+| 2 copies of exs_hd__xor2_1 (scaled netlist) | 24 | 18 = 2 x 9 | 1.38 | 14 | **1.00** | 0.83 | 0.85 | 0.91 | 1.00 | 0.96 | 0.93 | 0.91 |
+| 2-finger network, input inverters x1 (scaled netlist) | 20 | 18 = 2 x 9 | 1.38 | 12 | **1.00** | 0.84 | 0.86 | 0.91 | 1.00 | 0.96 | 0.93 | 0.91 |
+
+sky130_fd_sc_hd__xor2_2 on our bench, slowest arc (ps) at these loads: 179 / 183 / 192 / 217 / 334 / 624 / 1350.
+
+Fastest per topology: buffered: core x2, input inverters x2 1.08; single stage: 2 copies of exs_hd__xor2_1 1.00. Drawn and within hd's area: as drawn (2-finger output) 1.33. Order-search bound of the single stage: 12-14 sites against hd's 13.
+
+### xor2 drive 4: buffered (against sky130_fd_sc_hd__xor2_4: 40 T, 22 sites, 27.53 um2)
+
+| candidate | T | sites | area / hd | order bound | worst | 0.5 fF | 1.38 fF | 3.8 fF | 10.5 fF | 28.9 fF | 79.7 fF | 220 fF |
+|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
+| as drawn (4-finger output) | 20 | 14 | 0.64 | — | **1.73** | 1.72 | 1.72 | 1.73 | 1.72 | 1.34 | 0.86 | 0.58 |
+| input inverters x2 (scaled netlist) | 24 | — | — | — | **1.73** | 1.72 | 1.72 | 1.73 | 1.72 | 1.34 | 0.86 | 0.57 |
+| core x2, input inverters x2 (scaled netlist) | 32 | — | — | — | **1.30** | 1.29 | 1.29 | 1.30 | 1.30 | 1.02 | 0.69 | 0.55 |
+| core x2, input inverters x2, output 2 fingers (scaled netlist) | 28 | — | — | — | **1.18** | 1.10 | 1.11 | 1.14 | 1.18 | 1.04 | 0.94 | 0.87 |
+| output 2 fingers (scaled netlist) | 16 | — | — | — | **1.45** | 1.36 | 1.38 | 1.41 | 1.45 | 1.18 | 0.99 | 0.89 |
+| exs_hd__xor2_2 as drawn (2-finger output) | 16 | 12 | 0.55 | — | **1.41** | 1.31 | 1.33 | 1.36 | 1.41 | 1.16 | 0.98 | 0.90 |
+
+### xor2 drive 4: single stage (against sky130_fd_sc_hd__xor2_4: 40 T, 22 sites, 27.53 um2)
+
+| candidate | T | sites | area / hd | order bound | worst | 0.5 fF | 1.38 fF | 3.8 fF | 10.5 fF | 28.9 fF | 79.7 fF | 220 fF |
+|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
+| 4 copies of exs_hd__xor2_1 (scaled netlist) | 48 | 36 = 4 x 9 | 1.64 | — | **0.94** | 0.81 | 0.82 | 0.85 | 0.94 | 0.92 | 0.88 | 0.86 |
+| 4-finger network, input inverters x2 (scaled netlist) | 40 | 36 = 4 x 9 | 1.64 | — | **0.94** | 0.81 | 0.82 | 0.85 | 0.94 | 0.92 | 0.88 | 0.86 |
+
+sky130_fd_sc_hd__xor2_4 on our bench, slowest arc (ps) at these loads: 182 / 184 / 190 / 203 / 292 / 540 / 1215.
+
+Fastest per topology: buffered: core x2, input inverters x2, output 2 fingers 1.18; single stage: 4 copies of exs_hd__xor2_1 0.94. Drawn and within hd's area: as drawn (4-finger output) 1.73, exs_hd__xor2_2 as drawn (2-finger output) 1.41.
