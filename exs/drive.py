@@ -14,6 +14,7 @@ python -m exs.drive FAMILY [FAMILY ...]   e.g. pg xor2 xnor2 (cells exs_hd__pg_1
    device, capacitor and resistor as k copies in parallel). A scaled netlist is an estimate of a layout
    not drawn: its wiring is that of the layout it comes from.
 """
+import functools
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -30,6 +31,7 @@ ROLES = ("inv", "core", "out", "all", "out_fingers")
 DEVICE = re.compile(r"^(X\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+)(.*)$")
 SIZE_PARAMS = re.compile(r"\b(w|ad|as|pd|ps)=([-+\d.eE]+)")
 RAILS = {"VGND", "VPWR"}
+NARROW = 0.42 / 0.65      # network nfets at hd's narrowest W: less drain capacitance on the output
 ORDER_MAX_T = 24          # the order search (exs.order) runs out of memory well before 40 transistors
 
 
@@ -117,18 +119,27 @@ def _times(m: re.Match, k: float) -> str:
 
 
 def scaled(text: str, factors: dict[str, float], inputs: set[str], outputs: set[str]) -> str:
-    """The netlist with each role's devices re-sized by its factor (w, ad, as, pd, ps; role 'all': every
-    device, and every capacitor times k, every resistor over k: k copies in parallel; 'out_fingers': that
-    fraction of the output devices of each type kept, the rest taken out). Roles: ROLES."""
-    bad = set(factors) - set(ROLES)
+    """The netlist with each role's devices re-sized by its factor (w, ad, as, pd, ps; 'role:n' or 'role:p'
+    only its nfets or pfets; role 'all': every device, and every capacitor times k, every resistor over k:
+    k copies in parallel; 'out_fingers': that fraction of the output devices of each type kept, the rest
+    taken out). Roles: ROLES."""
+    bad = {r for r in factors if r.split(":")[0] not in ROLES or r.count(":") > 1
+           or (":" in r and (r.split(":")[1] not in ("n", "p") or r.split(":")[0] in ("all", "out_fingers")))}
     if bad or any(k <= 0 for k in factors.values()):
         raise DriveError(f"factors {factors}: roles are {ROLES}, factors above 0")
     lines = text.splitlines()
     devs = devices(text)
     role = roles(devs, inputs, outputs)
-    missing = {r.split("_")[0] for r in factors if r != "all"} - set(role.values())
+    kind = {d["name"]: "n" if "nfet" in d["model"] else "p" for d in devs}
+
+    def present(key: str) -> bool:
+        base, _, row = key.partition(":")
+        base = "out" if base == "out_fingers" else base
+        return any(role[n] == base and row in ("", kind[n]) for n in role)
+
+    missing = sorted(r for r in factors if r != "all" and not present(r))
     if missing:
-        raise DriveError(f"no device in role {sorted(missing)} (roles found: {sorted(set(role.values()))})")
+        raise DriveError(f"no device in role {missing} (roles found: {sorted(set(role.values()))})")
     every = factors.get("all", 1.0)
     drop = set()
     if "out_fingers" in factors:
@@ -139,7 +150,7 @@ def scaled(text: str, factors: dict[str, float], inputs: set[str], outputs: set[
                 raise DriveError(f"out_fingers {factors['out_fingers']}: keeps {keep} of {len(outs)} {model}")
             drop |= {d["line"] for d in outs[keep:]}
     for d in devs:
-        k = factors.get(role[d["name"]], 1.0) * every
+        k = factors.get(f"{role[d['name']]}:{kind[d['name']]}", factors.get(role[d["name"]], 1.0)) * every
         lines[d["line"]] = SIZE_PARAMS.sub(lambda m: _times(m, k), lines[d["line"]])
     if every != 1.0:
         for i, line in enumerate(lines):
@@ -154,9 +165,9 @@ def scaled(text: str, factors: dict[str, float], inputs: set[str], outputs: set[
     return "\n".join(ln for i, ln in enumerate(lines) if i not in drop) + "\n"
 
 
-def fingers(devs: list[order.Device], ports: set[str], k: int, inv_copies: int) -> list[order.Device]:
-    """A drive-1 hand CDL's devices as a k-finger network with inv_copies fingers of each input inverter:
-    the network devices k times, each copy with its own internal nets (neither port nor gate)."""
+def fingers(devs: list[order.Device], ports: set[str], k: int, inv_n: int, inv_p: int) -> list[order.Device]:
+    """A drive-1 hand CDL's devices as a k-finger network with inv_n nfet and inv_p pfet fingers in each
+    input inverter: the network devices k times, each copy with its own internal nets (neither port nor gate)."""
     gates = {d.g for d in devs}
     role = roles([{"name": d.name, "d": d.d, "g": d.g, "s": d.s} for d in devs], ports - RAILS, set())
     if "inv" not in role.values():
@@ -164,15 +175,16 @@ def fingers(devs: list[order.Device], ports: set[str], k: int, inv_copies: int) 
     own = lambda net, i: net if net in ports or net in gates else f"{net}_{i}"
     out = []
     for d in devs:
-        for i in range(inv_copies if role[d.name] == "inv" else k):
+        for i in range(k if role[d.name] != "inv" else inv_n if d.row == "n" else inv_p):
             out.append(order.Device(f"{d.name}_{i}", d.row, own(d.d, i), d.g, own(d.s, i), d.w))
     return out
 
 
-def order_bound(cell: str, k: int, inv_copies: int) -> int | None:
+@functools.lru_cache
+def order_bound(cell: str, k: int, inv_n: int, inv_p: int) -> int | None:
     """exs.order's aligned-column width (sites) of cell's CDL as a k-finger network; None past ORDER_MAX_T."""
     devs, ports = order.read_cdl(cell)
-    fd = fingers(devs, ports, k, inv_copies)
+    fd = fingers(devs, ports, k, inv_n, inv_p)
     if len(fd) > ORDER_MAX_T:
         return None
     return order.search(fd, ports, order.Pitches.of(rules.load())).sites
@@ -189,7 +201,7 @@ class Candidate:
     source: str                   # our cell whose layout is extracted
     factors: tuple = ()           # ((role, factor), ...)
     transistors: int = 0
-    fingers: tuple = ()           # single stage: (network fingers, inverter fingers) for the order search
+    fingers: tuple = ()           # single stage: network fingers, inverter n and p fingers (the order search)
 
     @property
     def drawn(self) -> bool:
@@ -197,7 +209,7 @@ class Candidate:
 
     @property
     def tag(self) -> str:
-        return self.source + "".join(f"_{r}{k:g}" for r, k in self.factors)
+        return self.source + "".join(f"_{r.replace(':', '-')}{k:g}" for r, k in self.factors)
 
 
 @dataclass
@@ -212,7 +224,8 @@ class Drive:
 def plan(family: str) -> list[Drive]:
     """What is benched per drive (xor2, xnor2): the cell as drawn (buffered: a 12 T core and an output
     inverter of `drive` fingers) with its stages re-sized, and the drive-1 cell (the single-stage 12 T
-    network) as 2 or 4 copies in parallel, or as a 2- or 4-finger network with fewer inverter fingers."""
+    network) as 2 or 4 copies in parallel, or as a 2- or 4-finger network with fewer inverter fingers,
+    and one skew of it per family."""
     one, two = f"exs_hd__{family}_1", f"exs_hd__{family}_2"
     out = []
     for d in (2, 4):
@@ -227,9 +240,17 @@ def plan(family: str) -> list[Drive]:
         if d == 4:
             c += [Candidate("buffered", half, cell, (("out_fingers", 0.5),), t - d),
                   Candidate("buffered", f"{two} as drawn (2-finger output)", two, (), 16)]
-        c += [Candidate("single stage", f"{d} copies of {one}", one, (("all", float(d)),), 12 * d, (d, d)),
-              Candidate("single stage", f"{d}-finger network, input inverters x{d // 2}", one,
-                        (("inv", 0.5), ("all", float(d))), 8 * d + 2 * d, (d, d // 2))]
+        h = d // 2
+        c += [Candidate("single stage", f"{d} copies of {one}", one, (("all", float(d)),), 12 * d, (d, d, d)),
+              Candidate("single stage", f"{d}-finger network, input inverters x{h}", one,
+                        (("inv", 0.5), ("all", float(d))), 10 * d, (d, h, h))]
+        if family == "xor2":     # X rises through two pfets in series: less nfet drain on X
+            c.append(Candidate("single stage", f"{d}-finger network with nfets 0.42, input inverters x{h}", one,
+                               (("inv", 0.5), ("core:n", NARROW), ("out:n", NARROW), ("all", float(d))),
+                               10 * d, (d, h, h)))
+        else:                    # the inverted inputs rise late: inverter pfets of twice the nfets' fingers
+            c.append(Candidate("single stage", f"{d}-finger network, input inverters x{h} (pfets x{d})", one,
+                               (("inv", 0.5), ("inv:p", 1.0), ("all", float(d))), 10 * d + 2 * h, (d, h, d)))
         out.append(Drive(family, d, cell, f"sky130_fd_sc_hd__{family}_{d}", c))
     return out
 
@@ -358,9 +379,11 @@ def render_topologies(drives: list[Drive], res: dict) -> list[str]:
         lines.append("Fastest per topology: " + "; ".join(
             f"{t}: {x['candidate'].label} {x['worst']:.2f}" for t, x in best.items()) + ". Drawn and within hd's "
             "area: " + (", ".join(f"{x['candidate'].label} {x['worst']:.2f}" for x in fits) or "none") + "."
-            + (f" Order-search bound of the single stage: {'-'.join(map(str, sorted(set(bounds))))} sites "
+            + (f" Order-search bound of the single stage: {', '.join(map(str, sorted(set(bounds))))} sites "
                f"against hd's {kit_sites:.0f}." if bounds else ""))
-        lines.append("")
+        own = next(x for x in r["results"].values() if x["candidate"].drawn and x["candidate"].source == d.cell)
+        lines += ["", f"In cells/: {d.cell}, the {own['candidate'].topology} form as drawn, {own['worst']:.2f} at "
+                  f"{own['area'] / r['kit_area']:.2f} x hd's area.", ""]
     return lines
 
 

@@ -47,7 +47,15 @@ def test_output_fingers_taken_out():
     assert params(text, "X4") == params(NETLIST, "X4")
 
 
+def test_one_row_of_a_role():
+    text = drive.scaled(NETLIST, {"out:n": 0.5}, IN, OUT)
+    assert params(text, "X4")["w"] == pytest.approx(0.325) and params(text, "X5")["ad"] == pytest.approx(0.0845)
+    assert params(text, "X6") == params(NETLIST, "X6")                   # the output pfets as drawn
+
+
 @pytest.mark.parametrize("factors, why", [
+    ({"core:x": 2.0}, "roles are"),               # a row is n or p
+    ({"all:n": 2.0}, "roles are"),                # copies in parallel take every device
     ({"wires": 2.0}, "roles are"),                # no such role
     ({"core": 0.0}, "above 0"),                   # a device cannot vanish by re-sizing
     ({"out_fingers": 0.1}, "keeps 0 of 2"),       # every output finger taken out
@@ -61,6 +69,8 @@ def test_role_absent_refused():
     # with no input named A there is no input inverter to re-size
     with pytest.raises(drive.DriveError, match=r"no device in role \['inv'\]"):
         drive.scaled(NETLIST, {"inv": 2.0}, {"B"}, OUT)
+    with pytest.raises(drive.DriveError, match=r"no device in role \['inv:p'\]"):
+        drive.scaled(NETLIST, {"inv:p": 2.0}, {"B"}, OUT)
 
 
 def test_not_a_netlist_refused():
@@ -85,7 +95,7 @@ def test_per_load_against_hand_numbers():
 
 
 def test_report_table():
-    c = drive.Candidate("single stage", "2 copies", "exs_hd__xor2_1", (("all", 2.0),), 24, (2, 2))
+    c = drive.Candidate("single stage", "2 copies", "exs_hd__xor2_1", (("all", 2.0),), 24, (2, 2, 2))
     b = drive.Candidate("buffered", "as drawn", "exs_hd__xor2_2", (), 16)
     s = drive.Candidate("buffered", "core x2", "exs_hd__xor2_2", (("core", 2.0),), 24)
     loads = [(0.001, 0.1, 0.2), (0.01, 0.3, 0.2)]
@@ -102,6 +112,7 @@ def test_report_table():
     assert "against sky130_fd_sc_hd__xor2_2: 20 T, 13 sites, 16.27 um2" in text
     assert ("Fastest per topology: buffered: core x2 1.20; single stage: 2 copies 0.95. Drawn and within hd's "
             "area: as drawn 1.50. Order-search bound of the single stage: 14 sites against hd's 13.") in text
+    assert "In cells/: exs_hd__xor2_2, the buffered form as drawn, 1.50 at 0.92 x hd's area." in text
 
 
 def test_fingers_for_the_order_search():
@@ -110,12 +121,13 @@ def test_fingers_for_the_order_search():
            O.Device("XN1", "n", "X", "A", "m", 0.65), O.Device("XN2", "n", "m", "An", "VGND", 0.65),
            O.Device("XP1", "p", "X", "An", "VPWR", 1.0)]
     ports = {"A", "X", "VGND", "VNB", "VPB", "VPWR"}
-    got = drive.fingers(dev, ports, 2, 1)
-    assert sorted(d.name for d in got) == ["XN1_0", "XN1_1", "XN2_0", "XN2_1", "XNIA_0", "XP1_0", "XP1_1", "XPIA_0"]
+    got = drive.fingers(dev, ports, 2, 1, 2)
+    assert sorted(d.name for d in got) == ["XN1_0", "XN1_1", "XN2_0", "XN2_1", "XNIA_0", "XP1_0", "XP1_1",
+                                           "XPIA_0", "XPIA_1"]
     assert {(d.d, d.s) for d in got if d.name.startswith("XN1")} == {("X", "m_0"), ("X", "m_1")}   # own series node
     assert {d.d for d in got if d.name.startswith("XP1")} == {"X"}                                 # ports shared
     with pytest.raises(drive.DriveError, match="no input inverter"):
-        drive.fingers(dev[2:], ports, 2, 1)
+        drive.fingers(dev[2:], ports, 2, 1, 1)
 
 
 def test_drive_check_alone_keeps_its_form():

@@ -46,10 +46,13 @@ How each candidate was measured:
 |---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
 | 2 copies of exs_hd__xnor2_1 (scaled netlist) | 24 | 18 = 2 x 9 | 1.38 | 14 | **0.95** | 0.94 | 0.95 | 0.94 | 0.93 | 0.91 | 0.90 | 0.89 |
 | 2-finger network, input inverters x1 (scaled netlist) | 20 | 18 = 2 x 9 | 1.38 | 12 | **1.03** | 1.03 | 1.01 | 0.94 | 0.92 | 0.91 | 0.90 | 0.89 |
+| 2-finger network, input inverters x1 (pfets x2) (scaled netlist) | 22 | 18 = 2 x 9 | 1.38 | 13 | **0.97** | 0.97 | 0.97 | 0.96 | 0.93 | 0.91 | 0.90 | 0.89 |
 
 sky130_fd_sc_hd__xnor2_2 on our bench, slowest arc (ps) at these loads: 145 / 150 / 169 / 216 / 328 / 602 / 1282.
 
-Fastest per topology: buffered: core x2, input inverters x2, output 1 finger 1.35; single stage: 2 copies of exs_hd__xnor2_1 0.95. Drawn and within hd's area: as drawn (2-finger output) 1.78. Order-search bound of the single stage: 12-14 sites against hd's 13.
+Fastest per topology: buffered: core x2, input inverters x2, output 1 finger 1.35; single stage: 2 copies of exs_hd__xnor2_1 0.95. Drawn and within hd's area: as drawn (2-finger output) 1.78. Order-search bound of the single stage: 12, 13, 14 sites against hd's 13.
+
+In cells/: exs_hd__xnor2_2, the buffered form as drawn, 1.78 at 1.00 x hd's area.
 
 ### xnor2 drive 4: buffered (against sky130_fd_sc_hd__xnor2_4: 40 T, 22 sites, 27.53 um2)
 
@@ -68,7 +71,10 @@ Fastest per topology: buffered: core x2, input inverters x2, output 1 finger 1.3
 |---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
 | 4 copies of exs_hd__xnor2_1 (scaled netlist) | 48 | 36 = 4 x 9 | 1.64 | — | **0.95** | 0.94 | 0.95 | 0.95 | 0.93 | 0.90 | 0.87 | 0.85 |
 | 4-finger network, input inverters x2 (scaled netlist) | 40 | 36 = 4 x 9 | 1.64 | — | **1.02** | 1.02 | 1.02 | 0.98 | 0.92 | 0.89 | 0.87 | 0.85 |
+| 4-finger network, input inverters x2 (pfets x4) (scaled netlist) | 44 | 36 = 4 x 9 | 1.64 | — | **0.95** | 0.94 | 0.95 | 0.95 | 0.93 | 0.90 | 0.87 | 0.85 |
 
 sky130_fd_sc_hd__xnor2_4 on our bench, slowest arc (ps) at these loads: 142 / 145 / 155 / 190 / 281 / 523 / 1175.
 
 Fastest per topology: buffered: core x2, input inverters x2, output 2 fingers 1.53; single stage: 4 copies of exs_hd__xnor2_1 0.95. Drawn and within hd's area: as drawn (4-finger output) 2.33, exs_hd__xnor2_2 as drawn (2-finger output) 1.82.
+
+In cells/: exs_hd__xnor2_4, the buffered form as drawn, 2.33 at 0.68 x hd's area.

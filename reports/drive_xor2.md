@@ -46,10 +46,13 @@ How each candidate was measured:
 |---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
 | 2 copies of exs_hd__xor2_1 (scaled netlist) | 24 | 18 = 2 x 9 | 1.38 | 14 | **1.00** | 0.83 | 0.85 | 0.91 | 1.00 | 0.96 | 0.93 | 0.91 |
 | 2-finger network, input inverters x1 (scaled netlist) | 20 | 18 = 2 x 9 | 1.38 | 12 | **1.00** | 0.84 | 0.86 | 0.91 | 1.00 | 0.96 | 0.93 | 0.91 |
+| 2-finger network with nfets 0.42, input inverters x1 (scaled netlist) | 20 | 18 = 2 x 9 | 1.38 | 12 | **0.92** | 0.81 | 0.82 | 0.83 | 0.92 | 0.91 | 0.90 | 0.89 |
 
 sky130_fd_sc_hd__xor2_2 on our bench, slowest arc (ps) at these loads: 179 / 183 / 192 / 217 / 334 / 624 / 1350.
 
-Fastest per topology: buffered: core x2, input inverters x2 1.08; single stage: 2 copies of exs_hd__xor2_1 1.00. Drawn and within hd's area: as drawn (2-finger output) 1.33. Order-search bound of the single stage: 12-14 sites against hd's 13.
+Fastest per topology: buffered: core x2, input inverters x2 1.08; single stage: 2-finger network with nfets 0.42, input inverters x1 0.92. Drawn and within hd's area: as drawn (2-finger output) 1.33. Order-search bound of the single stage: 12, 14 sites against hd's 13.
+
+In cells/: exs_hd__xor2_2, the buffered form as drawn, 1.33 at 0.92 x hd's area.
 
 ### xor2 drive 4: buffered (against sky130_fd_sc_hd__xor2_4: 40 T, 22 sites, 27.53 um2)
 
@@ -68,7 +71,10 @@ Fastest per topology: buffered: core x2, input inverters x2 1.08; single stage: 
 |---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
 | 4 copies of exs_hd__xor2_1 (scaled netlist) | 48 | 36 = 4 x 9 | 1.64 | — | **0.94** | 0.81 | 0.82 | 0.85 | 0.94 | 0.92 | 0.88 | 0.86 |
 | 4-finger network, input inverters x2 (scaled netlist) | 40 | 36 = 4 x 9 | 1.64 | — | **0.94** | 0.81 | 0.82 | 0.85 | 0.94 | 0.92 | 0.88 | 0.86 |
+| 4-finger network with nfets 0.42, input inverters x2 (scaled netlist) | 40 | 36 = 4 x 9 | 1.64 | — | **0.86** | 0.78 | 0.78 | 0.79 | 0.86 | 0.86 | 0.85 | 0.85 |
 
 sky130_fd_sc_hd__xor2_4 on our bench, slowest arc (ps) at these loads: 182 / 184 / 190 / 203 / 292 / 540 / 1215.
 
-Fastest per topology: buffered: core x2, input inverters x2, output 2 fingers 1.18; single stage: 4 copies of exs_hd__xor2_1 0.94. Drawn and within hd's area: as drawn (4-finger output) 1.73, exs_hd__xor2_2 as drawn (2-finger output) 1.41.
+Fastest per topology: buffered: core x2, input inverters x2, output 2 fingers 1.18; single stage: 4-finger network with nfets 0.42, input inverters x2 0.86. Drawn and within hd's area: as drawn (4-finger output) 1.73, exs_hd__xor2_2 as drawn (2-finger output) 1.41.
+
+In cells/: exs_hd__xor2_4, the buffered form as drawn, 1.73 at 0.64 x hd's area.
