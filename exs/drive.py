@@ -32,7 +32,7 @@ DEVICE = re.compile(r"^(X\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\
 SIZE_PARAMS = re.compile(r"\b(w|ad|as|pd|ps)=([-+\d.eE]+)")
 RAILS = {"VGND", "VPWR"}
 NARROW = 0.42 / 0.65      # network nfets at hd's narrowest W: less drain capacitance on the output
-ORDER_MAX_T = 24          # the order search (exs.order) runs out of memory well before 40 transistors
+ORDER_MAX_T = 24          # exs.order's search grows fast: 24 transistors 2.5 min, 40 past 1.7 GB after 90 s (stopped)
 
 
 class DriveError(ValueError):
@@ -321,7 +321,10 @@ def bench(d: Drive) -> dict:
     return {"kit_area": kit_area, "kit_t": kit_transistors(d.kit), "results": results}
 
 
-SITE_AREA = 0.46 * 2.72
+def site_area() -> float:
+    """One site of the row (um2), from the rule table."""
+    R = rules.load()
+    return R.t("site") * R.t("height") * R.dbu ** 2
 
 
 def _size(x: dict, kit_area: float) -> str:
@@ -330,7 +333,7 @@ def _size(x: dict, kit_area: float) -> str:
     if a is None:
         return "— | —"
     k = dict(c.factors).get("all")
-    sites = f"{a / SITE_AREA:.0f}" + (f" = {k:g} x {a / k / SITE_AREA:.0f}" if k else "")
+    sites = f"{a / site_area():.0f}" + (f" = {k:g} x {a / k / site_area():.0f}" if k else "")
     return f"{sites} | {a / kit_area:.2f}"
 
 
@@ -353,10 +356,12 @@ def render_topologies(drives: list[Drive], res: dict) -> list[str]:
              f"  (searched up to {ORDER_MAX_T} transistors).", ""]
     for d in drives:
         r = res[d.drive]
-        kit_sites = r["kit_area"] / SITE_AREA
+        kit_sites = r["kit_area"] / site_area()
         loads = next(iter(r["results"].values()))["loads"]
         for topo in ("buffered", "single stage"):
             rows = [x for x in r["results"].values() if x["candidate"].topology == topo]
+            if not rows:
+                continue
             lines += [f"### {d.family} drive {d.drive}: {topo} (against {d.kit}: {r['kit_t']} T, "
                       f"{kit_sites:.0f} sites, {r['kit_area']:.2f} um2)", "",
                       "| candidate | T | sites | area / hd | order bound | worst | "
@@ -371,8 +376,8 @@ def render_topologies(drives: list[Drive], res: dict) -> list[str]:
             lines.append("")
         slow = " / ".join(f"{b * 1000:.0f}" for _, _, b in loads)
         lines += [f"{d.kit} on our bench, slowest arc (ps) at these loads: {slow}.", ""]
-        best = {t: min((x for x in r["results"].values() if x["candidate"].topology == t), key=lambda x: x["worst"])
-                for t in ("buffered", "single stage")}
+        best = {t: min(xs, key=lambda x: x["worst"]) for t in ("buffered", "single stage")
+                if (xs := [x for x in r["results"].values() if x["candidate"].topology == t])}
         fits = [x for x in r["results"].values()
                 if x["candidate"].drawn and x["area"] <= r["kit_area"] + 1e-9]
         bounds = [x["bound"] for x in r["results"].values() if x["bound"] is not None]
@@ -381,6 +386,12 @@ def render_topologies(drives: list[Drive], res: dict) -> list[str]:
             "area: " + (", ".join(f"{x['candidate'].label} {x['worst']:.2f}" for x in fits) or "none") + "."
             + (f" Order-search bound of the single stage: {', '.join(map(str, sorted(set(bounds))))} sites "
                f"against hd's {kit_sites:.0f}." if bounds else ""))
+        pair = [x for x in r["results"].values() if dict(x["candidate"].factors) == {"out_fingers": 0.5}
+                or (x["candidate"].drawn and x["candidate"].source != d.cell)]
+        if len(pair) == 2:
+            lines.append(f"The estimate against a layout: {pair[0]['candidate'].label} (scaled netlist) "
+                         f"{pair[0]['worst']:.2f}, {pair[1]['candidate'].label} {pair[1]['worst']:.2f}: the same "
+                         "circuit, the scaled netlist with the wiring of the wider layout.")
         own = next(x for x in r["results"].values() if x["candidate"].drawn and x["candidate"].source == d.cell)
         lines += ["", f"In cells/: {d.cell}, the {own['candidate'].topology} form as drawn, {own['worst']:.2f} at "
                   f"{own['area'] / r['kit_area']:.2f} x hd's area.", ""]

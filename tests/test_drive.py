@@ -113,6 +113,21 @@ def test_report_table():
     assert ("Fastest per topology: buffered: core x2 1.20; single stage: 2 copies 0.95. Drawn and within hd's "
             "area: as drawn 1.50. Order-search bound of the single stage: 14 sites against hd's 13.") in text
     assert "In cells/: exs_hd__xor2_2, the buffered form as drawn, 1.50 at 0.92 x hd's area." in text
+    assert "The estimate against a layout" not in text      # no drawn twin of a scaled candidate here
+
+
+def test_estimate_beside_its_layout():
+    loads = [(0.001, 0.1, 0.2)]
+    own = drive.Candidate("buffered", "as drawn", "exs_hd__xor2_4", (), 20)
+    est = drive.Candidate("buffered", "output 2 fingers", "exs_hd__xor2_4", (("out_fingers", 0.5),), 16)
+    two = drive.Candidate("buffered", "exs_hd__xor2_2 as drawn", "exs_hd__xor2_2", (), 16)
+    row = lambda c, a, w: {"candidate": c, "area": a, "loads": loads, "ratios": [w], "worst": w, "bound": None}
+    res = {4: {"kit_area": 27.5264, "kit_t": 40, "results": {
+        "a": row(own, 17.5168, 1.73), "b": row(est, None, 1.45), "c": row(two, 15.0144, 1.41)}}}
+    d = drive.Drive("xor2", 4, "exs_hd__xor2_4", "sky130_fd_sc_hd__xor2_4", [own, est, two])
+    text = "\n".join(drive.render_topologies([d], res))
+    assert ("The estimate against a layout: output 2 fingers (scaled netlist) 1.45, exs_hd__xor2_2 as drawn 1.41"
+            in text)
 
 
 def test_fingers_for_the_order_search():

@@ -76,5 +76,6 @@ In cells/: exs_hd__xnor2_2, the buffered form as drawn, 1.78 at 1.00 x hd's area
 sky130_fd_sc_hd__xnor2_4 on our bench, slowest arc (ps) at these loads: 142 / 145 / 155 / 190 / 281 / 523 / 1175.
 
 Fastest per topology: buffered: core x2, input inverters x2, output 2 fingers 1.53; single stage: 4 copies of exs_hd__xnor2_1 0.95. Drawn and within hd's area: as drawn (4-finger output) 2.33, exs_hd__xnor2_2 as drawn (2-finger output) 1.82.
+The estimate against a layout: output 2 fingers (scaled netlist) 1.88, exs_hd__xnor2_2 as drawn (2-finger output) 1.82: the same circuit, the scaled netlist with the wiring of the wider layout.
 
 In cells/: exs_hd__xnor2_4, the buffered form as drawn, 2.33 at 0.68 x hd's area.

@@ -76,5 +76,6 @@ In cells/: exs_hd__xor2_2, the buffered form as drawn, 1.33 at 0.92 x hd's area.
 sky130_fd_sc_hd__xor2_4 on our bench, slowest arc (ps) at these loads: 182 / 184 / 190 / 203 / 292 / 540 / 1215.
 
 Fastest per topology: buffered: core x2, input inverters x2, output 2 fingers 1.18; single stage: 4-finger network with nfets 0.42, input inverters x2 0.86. Drawn and within hd's area: as drawn (4-finger output) 1.73, exs_hd__xor2_2 as drawn (2-finger output) 1.41.
+The estimate against a layout: output 2 fingers (scaled netlist) 1.45, exs_hd__xor2_2 as drawn (2-finger output) 1.41: the same circuit, the scaled netlist with the wiring of the wider layout.
 
 In cells/: exs_hd__xor2_4, the buffered form as drawn, 1.73 at 0.64 x hd's area.
