@@ -12,14 +12,14 @@ Written by `python -m exs.compare_dot` (exs/compare_dot.py); every number is mea
 
 | cell | form | area (um2) | G eval (ps) | G pre (ps) | P eval (ps) | P pre (ps) | E eval (fJ) | E pre (fJ) | E cycle (fJ) | leak eval (pW) | leak pre (pW) |
 |---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| exs_hd__dot_d3l_1 | d3l | 23.77 | 224 (GJ) | 164 (together) | 184 (PJ) | 137 (together) | 34.0 | 17.4 | 51.4 | 7.6 | 5.7 |
+| exs_hd__dot_d3l_1 | d3l | 25.02 | 212 (GJ) | 168 (together) | 184 (PJ) | 138 (together) | 32.5 | 18.3 | 50.8 | 7.4 | 5.7 |
 | exs_hd__dot_dom_1 | domino | 25.02 | 180 (CLK) | 380 (CLK) | 174 (CLK) | 354 (CLK) | 36.2 | 22.3 | 58.6 | 12.3 | 10.7 |
 | exs_hd__dot_oee_1 | oee | 26.28 | 237 (GJ) | 310 (GPRE) | 229 (PJ) | 195 (PPRE) | 34.8 | 17.7 | 52.6 | 7.3 | 5.5 |
 | exs_hd__dot_oeo_1 | oeo | 26.28 | 167 (GJ) | 259 (together) | 167 (PJ) | 211 (together) | 31.0 | 14.8 | 45.9 | 8.9 | 8.3 |
-| exs_hd__dotg_d3l_1 | d3l | 13.76 | 223 (GJ) | 163 (together) | - | - | 28.8 | 14.9 | 43.7 | 4.7 | 2.9 |
+| exs_hd__dotg_d3l_1 | d3l | 15.01 | 212 (GJ) | 167 (together) | - | - | 27.1 | 16.0 | 43.0 | 4.4 | 2.9 |
 | exs_hd__dotg_dom_1 | domino | 15.01 | 183 (CLK) | 253 (CLK) | - | - | 31.6 | 19.4 | 51.1 | 8.9 | 5.3 |
-| exs_hd__dotg_oee_1 | oee | 15.01 | 238 (GJ) | 315 (GPRE) | - | - | 27.0 | 13.7 | 40.8 | 4.4 | 2.8 |
-| exs_hd__dotg_oeo_1 | oeo | 13.76 | 180 (GJ) | 270 (together) | - | - | 23.5 | 10.6 | 34.1 | 4.4 | 3.0 |
+| exs_hd__dotg_oee_1 | oee | 18.77 | 201 (GJ) | 334 (GPRE) | - | - | 28.5 | 16.1 | 44.6 | 6.1 | 2.8 |
+| exs_hd__dotg_oeo_1 | oeo | 15.01 | 166 (GJ) | 258 (together) | - | - | 24.8 | 12.6 | 37.4 | 5.8 | 5.6 |
 | hd a21o_1 | static | 7.51 | 160 (GJ) | 170 (together) | - | - | 19.7 | 11.1 | 30.8 | 2.6 | 3.0 |
 | hd a21o_2 | static | 8.76 | 158 (GJ) | 195 (together) | - | - | 22.2 | 13.6 | 35.8 | 4.1 | 5.7 |
 | hd a21o_1 + and2_1 | static | 13.76 | 160 (GJ) | 170 (together) | 156 (PJ) | 134 (together) | 29.6 | 15.9 | 45.5 | 6.8 | 5.7 |
@@ -29,14 +29,14 @@ Written by `python -m exs.compare_dot` (exs/compare_dot.py); every number is mea
 
 | cell | form | area (um2) | G eval (ps) | G pre (ps) | P eval (ps) | P pre (ps) | E eval (fJ) | E pre (fJ) | E cycle (fJ) | leak eval (pW) | leak pre (pW) |
 |---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| exs_hd__dot_d3l_1 | d3l | 23.77 | 329 (GJ) | 227 (together) | 269 (PJ) | 182 (together) | 26.9 | 13.9 | 40.8 | 143.0 | 103.4 |
+| exs_hd__dot_d3l_1 | d3l | 25.02 | 310 (GJ) | 232 (together) | 269 (PJ) | 182 (together) | 25.9 | 14.6 | 40.5 | 143.7 | 104.1 |
 | exs_hd__dot_dom_1 | domino | 25.02 | 280 (CLK) | 602 (CLK) | 267 (CLK) | 559 (CLK) | 28.3 | 17.8 | 46.2 | 112.6 | 111.8 |
 | exs_hd__dot_oee_1 | oee | 26.28 | 370 (GJ) | 436 (GPRE) | 354 (PJ) | 271 (PPRE) | 27.4 | 13.9 | 41.3 | 135.2 | 135.2 |
 | exs_hd__dot_oeo_1 | oeo | 26.28 | 250 (GJ) | 382 (together) | 242 (PJ) | 325 (together) | 24.3 | 12.0 | 36.4 | 128.5 | 132.9 |
-| exs_hd__dotg_d3l_1 | d3l | 13.76 | 329 (GJ) | 226 (together) | - | - | 22.8 | 11.9 | 34.7 | 85.9 | 55.4 |
+| exs_hd__dotg_d3l_1 | d3l | 15.01 | 309 (GJ) | 232 (together) | - | - | 21.6 | 12.7 | 34.3 | 86.7 | 56.1 |
 | exs_hd__dotg_dom_1 | domino | 15.01 | 284 (CLK) | 387 (CLK) | - | - | 24.7 | 15.5 | 40.2 | 61.5 | 59.8 |
-| exs_hd__dotg_oee_1 | oee | 15.01 | 369 (GJ) | 439 (GPRE) | - | - | 21.2 | 10.7 | 31.9 | 68.2 | 72.8 |
-| exs_hd__dotg_oeo_1 | oeo | 13.76 | 265 (GJ) | 405 (together) | - | - | 18.2 | 8.6 | 26.8 | 68.3 | 76.0 |
+| exs_hd__dotg_oee_1 | oee | 18.77 | 296 (GJ) | 505 (GPRE) | - | - | 22.2 | 12.3 | 34.5 | 63.3 | 73.3 |
+| exs_hd__dotg_oeo_1 | oeo | 15.01 | 247 (GJ) | 381 (together) | - | - | 19.5 | 10.2 | 29.7 | 73.2 | 81.8 |
 | hd a21o_1 | static | 7.51 | 234 (GJ) | 235 (together) | - | - | 15.7 | 8.9 | 24.6 | 62.4 | 54.9 |
 | hd a21o_2 | static | 8.76 | 235 (GJ) | 268 (together) | - | - | 17.7 | 10.9 | 28.6 | 68.5 | 56.3 |
 | hd a21o_1 + and2_1 | static | 13.76 | 234 (GJ) | 235 (together) | 237 (PJ) | 188 (together) | 23.6 | 12.8 | 36.4 | 105.4 | 96.7 |
@@ -46,14 +46,14 @@ Written by `python -m exs.compare_dot` (exs/compare_dot.py); every number is mea
 
 | cell | form | area (um2) | G eval (ps) | G pre (ps) | P eval (ps) | P pre (ps) | E eval (fJ) | E pre (fJ) | E cycle (fJ) | leak eval (pW) | leak pre (pW) |
 |---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| exs_hd__dot_d3l_1 | d3l | 23.77 | 165 (GJ) | 129 (together) | 140 (PJ) | 112 (together) | 40.1 | 20.3 | 60.4 | 21.6 | 18.0 |
+| exs_hd__dot_d3l_1 | d3l | 25.02 | 160 (GJ) | 132 (together) | 140 (PJ) | 112 (together) | 38.3 | 21.4 | 59.7 | 21.2 | 18.3 |
 | exs_hd__dot_dom_1 | domino | 25.02 | 129 (GJ) | 276 (CLK) | 123 (PJ) | 258 (CLK) | 42.9 | 26.0 | 68.9 | 35.1 | 35.1 |
 | exs_hd__dot_oee_1 | oee | 26.28 | 172 (GJ) | 240 (GPRE) | 168 (PJ) | 155 (PPRE) | 41.3 | 21.0 | 62.3 | 21.8 | 18.9 |
 | exs_hd__dot_oeo_1 | oeo | 26.28 | 122 (GJ) | 199 (together) | 129 (PJ) | 158 (together) | 36.7 | 17.1 | 53.8 | 26.3 | 27.0 |
-| exs_hd__dotg_d3l_1 | d3l | 13.76 | 165 (GJ) | 128 (together) | - | - | 34.0 | 17.4 | 51.4 | 12.2 | 8.5 |
+| exs_hd__dotg_d3l_1 | d3l | 15.01 | 160 (GJ) | 131 (together) | - | - | 31.9 | 18.7 | 50.6 | 11.7 | 8.8 |
 | exs_hd__dotg_dom_1 | domino | 15.01 | 131 (GJ) | 189 (CLK) | - | - | 37.3 | 22.7 | 60.0 | 22.7 | 17.5 |
-| exs_hd__dotg_oee_1 | oee | 15.01 | 173 (GJ) | 246 (GPRE) | - | - | 32.1 | 16.3 | 48.4 | 12.1 | 9.5 |
-| exs_hd__dotg_oeo_1 | oeo | 13.76 | 137 (GJ) | 197 (together) | - | - | 28.1 | 12.2 | 40.2 | 11.8 | 9.5 |
+| exs_hd__dotg_oee_1 | oee | 18.77 | 153 (GJ) | 248 (GPRE) | - | - | 34.1 | 19.5 | 53.6 | 15.1 | 9.5 |
+| exs_hd__dotg_oeo_1 | oeo | 15.01 | 122 (GJ) | 198 (together) | - | - | 29.4 | 14.4 | 43.8 | 16.3 | 17.5 |
 | hd a21o_1 | static | 7.51 | 123 (GJ) | 134 (together) | - | - | 22.9 | 12.9 | 35.8 | 8.0 | 9.5 |
 | hd a21o_2 | static | 8.76 | 117 (GJ) | 154 (together) | - | - | 25.9 | 15.8 | 41.8 | 12.7 | 18.9 |
 | hd a21o_1 + and2_1 | static | 13.76 | 123 (GJ) | 134 (together) | 118 (PJ) | 104 (together) | 34.4 | 18.6 | 53.0 | 19.7 | 18.9 |

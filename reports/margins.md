@@ -11,43 +11,43 @@ Written by `python -m exs.margin` (exs/margin/) from ngspice runs on the Magic-e
 
 | corner | keeper node min / VDD | keeperless node min / VDD (after us) | glitch threshold / VDD | glitch at limit | BAD flips | overlap (fC) / peak (uA) | wrong order (fC) | sharing node min / VDD | sharing out max / VDD |
 |---|--:|--:|--:|---|---|--:|--:|--:|--:|
-| tt_027C_1v80 | 0.971 PASS | 0.788 (0.0) | 0.75 | PASS | yes | 0.08 / 2.1 PASS | - | 0.968 | 0.0015 PASS |
-| ss_n40C_1v60 | 0.967 PASS | 0.817 (0.0) | 0.90 | PASS | yes | 0.11 / 2.3 PASS | - | 0.957 | 0.0017 PASS |
-| ss_125C_1v60 | 0.964 PASS | 0.555 (0.0) | 0.85 | PASS | yes | 0.09 / 2.3 PASS | - | 0.957 | 0.0022 PASS |
-| ff_n40C_1v95 | 0.977 PASS | 0.812 (0.0) | 0.70 | PASS | yes | 0.08 / 1.7 PASS | - | 0.976 | 0.0012 PASS |
-| ff_125C_1v95 | 0.981 PASS | 0.775 (0.0) | 0.70 | PASS | yes | 0.07 / 1.5 PASS | - | 0.980 | 0.0014 PASS |
-| tt_n40C_1v80 | 0.972 PASS | 0.804 (0.0) | 0.75 | PASS | yes | 0.09 / 2.2 PASS | - | 0.967 | 0.0014 PASS |
-| tt_125C_1v80 | 0.973 PASS | 0.588 (0.0) | 0.75 | PASS | yes | 0.08 / 1.8 PASS | - | 0.970 | 0.0016 PASS |
-| sf_027C_1v80 | 0.973 PASS | 0.804 (0.0) | 0.70 | PASS | yes | 0.09 / 1.7 PASS | - | 0.971 | 0.0015 PASS |
-| fs_027C_1v80 | 0.972 PASS | 0.779 (0.0) | 0.80 | PASS | yes | 0.09 / 2.2 PASS | - | 0.965 | 0.0015 PASS |
+| tt_027C_1v80 | 0.971 PASS | 0.788 (0.0) | 0.70 | PASS | yes | 0.08 / 2.2 PASS | - | 0.968 | 0.0016 PASS |
+| ss_n40C_1v60 | 0.967 PASS | 0.818 (0.0) | 0.85 | PASS | yes | 0.12 / 2.4 PASS | - | 0.958 | 0.0018 PASS |
+| ss_125C_1v60 | 0.964 PASS | 0.556 (0.0) | 0.80 | PASS | yes | 0.10 / 2.4 PASS | - | 0.958 | 0.0023 PASS |
+| ff_n40C_1v95 | 0.977 PASS | 0.812 (0.0) | 0.65 | PASS | yes | 0.09 / 1.8 PASS | - | 0.976 | 0.0012 PASS |
+| ff_125C_1v95 | 0.981 PASS | 0.775 (0.0) | 0.65 | PASS | yes | 0.07 / 1.6 PASS | - | 0.980 | 0.0016 PASS |
+| tt_n40C_1v80 | 0.972 PASS | 0.804 (0.0) | 0.75 | PASS | yes | 0.09 / 2.3 PASS | - | 0.967 | 0.0014 PASS |
+| tt_125C_1v80 | 0.973 PASS | 0.588 (0.0) | 0.70 | PASS | yes | 0.07 / 1.9 PASS | - | 0.971 | 0.0019 PASS |
+| sf_027C_1v80 | 0.973 PASS | 0.804 (0.0) | 0.65 | PASS | yes | 0.09 / 1.7 PASS | - | 0.971 | 0.0016 PASS |
+| fs_027C_1v80 | 0.972 PASS | 0.779 (0.0) | 0.80 | PASS | yes | 0.10 / 2.3 PASS | - | 0.966 | 0.0016 PASS |
 
 - tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1 PJ=0; charge sharing, worst per output of 48 (sequence, output) pairs:
-  - G (node down to 0.974 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.976 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.968 VDD): GI=0 PI=1 GJ=0 PJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
-- ss_n40C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 48 (sequence, output) pairs:
-  - G (node down to 0.966 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
-  - P (node down to 0.957 VDD): GI=0 PI=1 GJ=0 PJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
-- ss_125C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1 PJ=0; charge sharing, worst per output of 48 (sequence, output) pairs:
+- ss_n40C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1 PJ=0; charge sharing, worst per output of 48 (sequence, output) pairs:
   - G (node down to 0.971 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
-  - P (node down to 0.957 VDD): GI=0 PI=1 GJ=0 PJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.958 VDD): GI=0 PI=1 GJ=0 PJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+- ss_125C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1 PJ=0; charge sharing, worst per output of 48 (sequence, output) pairs:
+  - G (node down to 0.975 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.958 VDD): GI=0 PI=1 GJ=0 PJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
 - ff_n40C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 48 (sequence, output) pairs:
-  - G (node down to 0.980 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.981 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.976 VDD): GI=0 PI=1 GJ=0 PJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
 - ff_125C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1 PJ=0; charge sharing, worst per output of 48 (sequence, output) pairs:
-  - G (node down to 0.988 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.989 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.980 VDD): GI=0 PI=1 GJ=0 PJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
-- tt_n40C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1 PJ=0; charge sharing, worst per output of 48 (sequence, output) pairs:
-  - G (node down to 0.972 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+- tt_n40C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0 PJ=0; charge sharing, worst per output of 48 (sequence, output) pairs:
+  - G (node down to 0.974 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.967 VDD): GI=0 PI=1 GJ=0 PJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
 - tt_125C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1 PJ=0; charge sharing, worst per output of 48 (sequence, output) pairs:
-  - G (node down to 0.980 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
-  - P (node down to 0.970 VDD): GI=0 PI=1 GJ=0 PJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.982 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.971 VDD): GI=0 PI=1 GJ=0 PJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
 - sf_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1 PJ=0; charge sharing, worst per output of 48 (sequence, output) pairs:
-  - G (node down to 0.979 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.983 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
   - P (node down to 0.971 VDD): GI=0 PI=1 GJ=0 PJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
 - fs_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1 PJ=0; charge sharing, worst per output of 48 (sequence, output) pairs:
-  - G (node down to 0.971 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
-  - P (node down to 0.965 VDD): GI=0 PI=1 GJ=0 PJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.972 VDD): GI=0 PI=1 GJ=1 PJ=0, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.966 VDD): GI=0 PI=1 GJ=0 PJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0 PJ=0
 
 ## exs_hd__dot_dom_1 (domino)
 
@@ -179,34 +179,34 @@ Written by `python -m exs.margin` (exs/margin/) from ngspice runs on the Magic-e
 
 | corner | keeper node min / VDD | keeperless node min / VDD (after us) | glitch threshold / VDD | glitch at limit | BAD flips | overlap (fC) / peak (uA) | wrong order (fC) | sharing node min / VDD | sharing out max / VDD |
 |---|--:|--:|--:|---|---|--:|--:|--:|--:|
-| tt_027C_1v80 | 0.977 PASS | 0.865 (46.4) | 0.75 | PASS | yes | 0.07 / 2.3 PASS | - | 0.975 | 0.0012 PASS |
-| ss_n40C_1v60 | 0.974 PASS | 0.876 (58.6) | 0.90 | PASS | yes | 0.11 / 2.8 PASS | - | 0.966 | 0.0013 PASS |
-| ss_125C_1v60 | 0.979 PASS | 0.744 (11.4) | 0.85 | PASS | yes | 0.09 / 2.7 PASS | - | 0.971 | 0.0017 PASS |
-| ff_n40C_1v95 | 0.981 PASS | 0.882 (72.5) | 0.70 | PASS | yes | 0.08 / 1.8 PASS | - | 0.980 | 0.0010 PASS |
-| ff_125C_1v95 | 0.988 PASS | 0.809 (6.1) | 0.70 | PASS | yes | 0.07 / 1.5 PASS | - | 0.988 | 0.0012 PASS |
-| tt_n40C_1v80 | 0.975 PASS | 0.872 (54.4) | 0.75 | PASS | yes | 0.10 / 2.6 PASS | - | 0.972 | 0.0011 PASS |
-| tt_125C_1v80 | 0.981 PASS | 0.699 (9.3) | 0.75 | PASS | yes | 0.07 / 1.9 PASS | - | 0.980 | 0.0013 PASS |
-| sf_027C_1v80 | 0.981 PASS | 0.867 (59.1) | 0.70 | PASS | yes | 0.10 / 1.9 PASS | - | 0.980 | 0.0011 PASS |
-| fs_027C_1v80 | 0.975 PASS | 0.859 (33.0) | 0.80 | PASS | yes | 0.07 / 2.3 PASS | - | 0.971 | 0.0012 PASS |
+| tt_027C_1v80 | 0.981 PASS | 0.868 (49.1) | 0.75 | PASS | yes | 0.08 / 2.4 PASS | - | 0.977 | 0.0016 PASS |
+| ss_n40C_1v60 | 0.980 PASS | 0.878 (61.7) | 0.85 | PASS | yes | 0.11 / 2.9 PASS | - | 0.971 | 0.0018 PASS |
+| ss_125C_1v60 | 0.983 PASS | 0.746 (12.2) | 0.85 | PASS | yes | 0.10 / 2.8 PASS | - | 0.975 | 0.0022 PASS |
+| ff_n40C_1v95 | 0.982 PASS | 0.884 (75.5) | 0.65 | PASS | yes | 0.09 / 2.0 PASS | - | 0.982 | 0.0012 PASS |
+| ff_125C_1v95 | 0.990 PASS | 0.809 (6.3) | 0.65 | PASS | yes | 0.07 / 1.6 PASS | - | 0.990 | 0.0015 PASS |
+| tt_n40C_1v80 | 0.978 PASS | 0.875 (57.5) | 0.75 | PASS | yes | 0.11 / 2.7 PASS | - | 0.974 | 0.0014 PASS |
+| tt_125C_1v80 | 0.985 PASS | 0.701 (9.7) | 0.70 | PASS | yes | 0.06 / 2.0 PASS | - | 0.982 | 0.0018 PASS |
+| sf_027C_1v80 | 0.986 PASS | 0.869 (61.2) | 0.65 | PASS | yes | 0.10 / 2.0 PASS | - | 0.984 | 0.0015 PASS |
+| fs_027C_1v80 | 0.979 PASS | 0.861 (35.7) | 0.80 | PASS | yes | 0.08 / 2.5 PASS | - | 0.972 | 0.0016 PASS |
 
-- tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1; charge sharing, worst per output of 12 (sequence, output) pairs:
-  - G (node down to 0.975 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
-- ss_n40C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0; charge sharing, worst per output of 12 (sequence, output) pairs:
-  - G (node down to 0.966 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
+- tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0; charge sharing, worst per output of 12 (sequence, output) pairs:
+  - G (node down to 0.977 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
+- ss_n40C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1; charge sharing, worst per output of 12 (sequence, output) pairs:
+  - G (node down to 0.971 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
 - ss_125C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1; charge sharing, worst per output of 12 (sequence, output) pairs:
-  - G (node down to 0.971 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
+  - G (node down to 0.975 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
 - ff_n40C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0; charge sharing, worst per output of 12 (sequence, output) pairs:
-  - G (node down to 0.980 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
+  - G (node down to 0.982 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
 - ff_125C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1; charge sharing, worst per output of 12 (sequence, output) pairs:
-  - G (node down to 0.988 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
-- tt_n40C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1; charge sharing, worst per output of 12 (sequence, output) pairs:
-  - G (node down to 0.972 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
+  - G (node down to 0.990 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
+- tt_n40C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=0; charge sharing, worst per output of 12 (sequence, output) pairs:
+  - G (node down to 0.974 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
 - tt_125C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1; charge sharing, worst per output of 12 (sequence, output) pairs:
-  - G (node down to 0.980 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
+  - G (node down to 0.982 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
 - sf_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1; charge sharing, worst per output of 12 (sequence, output) pairs:
-  - G (node down to 0.980 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
+  - G (node down to 0.984 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
 - fs_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 PI=1; charge sharing, worst per output of 12 (sequence, output) pairs:
-  - G (node down to 0.971 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
+  - G (node down to 0.972 VDD): GI=0 PI=1 GJ=1, back to zero, then PI rising in this order, to GI=0 PI=1 GJ=0
 
 ## exs_hd__dotg_dom_1 (domino)
 
@@ -245,64 +245,64 @@ Written by `python -m exs.margin` (exs/margin/) from ngspice runs on the Magic-e
 
 | corner | keeper node min / VDD | keeperless node min / VDD (after us) | glitch threshold / VDD | glitch at limit | BAD flips | overlap (fC) / peak (uA) | wrong order (fC) | sharing node min / VDD | sharing out max / VDD |
 |---|--:|--:|--:|---|---|--:|--:|--:|--:|
-| tt_027C_1v80 | 0.972 PASS | 0.846 (37.0) | 0.80 | PASS | yes | 0.03 / 0.6 PASS | - | 0.973 | 0.0010 PASS |
-| ss_n40C_1v60 | 0.965 PASS | 0.855 (41.0) | 0.95 | PASS | yes | 0.03 / 0.6 PASS | - | 0.964 | 0.0011 PASS |
-| ss_125C_1v60 | 0.961 PASS | 0.560 (4.2) | 0.95 | PASS | yes | 0.03 / 0.6 PASS | - | 0.961 | 0.0014 PASS |
-| ff_n40C_1v95 | 0.982 PASS | 0.868 (62.8) | 0.75 | PASS | yes | 0.03 / 0.6 PASS | - | 0.981 | 0.0007 PASS |
-| ff_125C_1v95 | 0.980 PASS | 0.673 (3.2) | 0.75 | PASS | yes | 0.03 / 0.6 PASS | - | 0.981 | 0.0009 PASS |
-| tt_n40C_1v80 | 0.973 PASS | 0.853 (42.1) | 0.80 | PASS | yes | 0.03 / 0.6 PASS | - | 0.973 | 0.0009 PASS |
-| tt_125C_1v80 | 0.972 PASS | 0.518 (5.0) | 0.85 | PASS | yes | 0.03 / 0.7 PASS | - | 0.973 | 0.0011 PASS |
-| sf_027C_1v80 | 0.977 PASS | 0.845 (50.8) | 0.75 | PASS | yes | 0.02 / 0.5 PASS | - | 0.977 | 0.0010 PASS |
-| fs_027C_1v80 | 0.968 PASS | 0.842 (26.5) | 0.90 | PASS | yes | 0.03 / 0.8 PASS | - | 0.970 | 0.0010 PASS |
+| tt_027C_1v80 | 0.963 PASS | 0.857 (46.5) | 0.75 | PASS | yes | 0.06 / 2.3 PASS | - | 0.962 | 0.0014 PASS |
+| ss_n40C_1v60 | 0.960 PASS | 0.867 (53.9) | 0.85 | PASS | yes | 0.07 / 2.1 PASS | - | 0.957 | 0.0015 PASS |
+| ss_125C_1v60 | 0.953 PASS | 0.507 (4.3) | 0.80 | PASS | yes | 0.07 / 2.0 PASS | - | 0.953 | 0.0022 PASS |
+| ff_n40C_1v95 | 0.972 PASS | 0.879 (73.7) | 0.65 | PASS | yes | 0.07 / 2.1 PASS | - | 0.971 | 0.0011 PASS |
+| ff_125C_1v95 | 0.973 PASS | 0.675 (4.4) | 0.65 | PASS | yes | 0.07 / 2.2 PASS | - | 0.973 | 0.0014 PASS |
+| tt_n40C_1v80 | 0.964 PASS | 0.867 (56.2) | 0.75 | PASS | yes | 0.06 / 2.2 PASS | - | 0.963 | 0.0013 PASS |
+| tt_125C_1v80 | 0.964 PASS | 0.470 (5.0) | 0.70 | PASS | yes | 0.06 / 2.3 PASS | - | 0.963 | 0.0017 PASS |
+| sf_027C_1v80 | 0.970 PASS | 0.853 (55.0) | 0.65 | PASS | yes | 0.05 / 1.7 PASS | - | 0.969 | 0.0014 PASS |
+| fs_027C_1v80 | 0.960 PASS | 0.859 (41.6) | 0.80 | PASS | yes | 0.08 / 2.9 PASS | - | 0.958 | 0.0014 PASS |
 
-- tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=1 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+- tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.962 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - ss_n40C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.964 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
-- ss_125C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.961 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+  - G (node down to 0.957 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+- ss_125C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=1 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.953 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - ff_n40C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.981 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+  - G (node down to 0.971 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - ff_125C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.981 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+  - G (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - tt_n40C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+  - G (node down to 0.963 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - tt_125C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+  - G (node down to 0.963 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - sf_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.977 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+  - G (node down to 0.969 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - fs_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.970 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+  - G (node down to 0.958 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 
 ## exs_hd__dotg_oeo_1 (oeo)
 
 | corner | keeper node min / VDD | keeperless node min / VDD (after us) | glitch threshold / VDD | glitch at limit | BAD flips | overlap (fC) / peak (uA) | wrong order (fC) | sharing node min / VDD | sharing out max / VDD |
 |---|--:|--:|--:|---|---|--:|--:|--:|--:|
-| tt_027C_1v80 | 0.974 PASS | 0.861 (56.2) | 0.75 | PASS | yes | 0.09 / 1.9 PASS | 17.5 | 0.973 | 0.0007 PASS |
-| ss_n40C_1v60 | 0.974 PASS | 0.872 (64.5) | 0.85 | PASS | yes | 0.11 / 2.0 PASS | 6.5 | 0.964 | 0.0009 PASS |
-| ss_125C_1v60 | 0.967 PASS | 0.547 (6.5) | 0.80 | PASS | yes | 0.09 / 2.0 PASS | 10.6 | 0.960 | 0.0010 PASS |
-| ff_n40C_1v95 | 0.981 PASS | 0.881 (79.1) | 0.65 | PASS | yes | 0.09 / 1.7 PASS | 26.2 | 0.981 | 0.0006 PASS |
-| ff_125C_1v95 | 0.981 PASS | 0.664 (3.5) | 0.65 | PASS | yes | 0.09 / 1.5 PASS | 30.1 | 0.981 | 0.0007 PASS |
-| tt_n40C_1v80 | 0.975 PASS | 0.873 (67.9) | 0.75 | PASS | yes | 0.10 / 2.0 PASS | 15.6 | 0.974 | 0.0007 PASS |
-| tt_125C_1v80 | 0.974 PASS | 0.508 (6.1) | 0.70 | PASS | yes | 0.09 / 1.8 PASS | 20.2 | 0.973 | 0.0008 PASS |
-| sf_027C_1v80 | 0.978 PASS | 0.851 (57.7) | 0.65 | PASS | yes | 0.09 / 1.5 PASS | 14.0 | 0.977 | 0.0007 PASS |
-| fs_027C_1v80 | 0.973 PASS | 0.860 (51.0) | 0.80 | PASS | yes | 0.10 / 2.3 PASS | 21.6 | 0.970 | 0.0008 PASS |
+| tt_027C_1v80 | 0.976 PASS | 0.899 (98.2) | 0.75 | PASS | yes | 0.09 / 1.9 PASS | 24.9 | 0.974 | 0.0009 PASS |
+| ss_n40C_1v60 | 0.976 PASS | 0.907 (-) | 0.85 | PASS | yes | 0.11 / 2.1 PASS | 9.8 | 0.966 | 0.0010 PASS |
+| ss_125C_1v60 | 0.970 PASS | 0.628 (15.3) | 0.80 | PASS | yes | 0.09 / 2.1 PASS | 15.2 | 0.963 | 0.0013 PASS |
+| ff_n40C_1v95 | 0.982 PASS | 0.916 (-) | 0.65 | PASS | yes | 0.09 / 1.6 PASS | 34.7 | 0.982 | 0.0007 PASS |
+| ff_125C_1v95 | 0.982 PASS | 0.665 (5.0) | 0.65 | PASS | yes | 0.10 / 1.5 PASS | 39.0 | 0.982 | 0.0009 PASS |
+| tt_n40C_1v80 | 0.977 PASS | 0.907 (-) | 0.75 | PASS | yes | 0.10 / 2.0 PASS | 22.1 | 0.975 | 0.0008 PASS |
+| tt_125C_1v80 | 0.976 PASS | 0.565 (11.2) | 0.70 | PASS | yes | 0.09 / 1.8 PASS | 28.7 | 0.974 | 0.0010 PASS |
+| sf_027C_1v80 | 0.980 PASS | 0.891 (90.8) | 0.65 | PASS | yes | 0.09 / 1.5 PASS | 20.6 | 0.978 | 0.0009 PASS |
+| fs_027C_1v80 | 0.975 PASS | 0.897 (95.5) | 0.80 | PASS | yes | 0.10 / 2.3 PASS | 29.9 | 0.971 | 0.0009 PASS |
 
 - tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
-- ss_n40C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.964 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
-- ss_125C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.960 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
-- ff_n40C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.981 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
-- ff_125C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.981 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
-- tt_n40C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
   - G (node down to 0.974 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+- ss_n40C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.966 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+- ss_125C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.963 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+- ff_n40C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.982 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+- ff_125C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.982 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+- tt_n40C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
+  - G (node down to 0.975 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - tt_125C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+  - G (node down to 0.974 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - sf_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.977 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+  - G (node down to 0.978 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - fs_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.970 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+  - G (node down to 0.971 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0

@@ -5,14 +5,16 @@ The circuit is the D3L gate of `../shared/seeds/000_4074d6591f30b051.txt` (Fig. 
 section III). It has no clock. The pull-up of xg is GI and PI in series, and the pull-up of xp is PI.
 The pull-downs are GI || PI·GJ and PI·PJ. Each node has a keeper pfet and an output inverter.
 The topology is stated in `cdl/exs_hd__dot_d3l_1.cdl`. The paper's 90 nm values ("W'p = 1.4 µm",
-"skew ratio of 4", keeper 0.12 µm) were a starting point, not the answer.
+"skew ratio of 4", keeper 0.12 µm) were a starting point, not the answer. The section "Issue 11:
+re-sized after extraction" is the current design; the sections after it record how the first design
+(19 and 11 sites) was reached.
 
 ## The cells
 
 | cell | function | sites | width | transistors |
 |---|---|--:|--:|--:|
-| `exs_hd__dot_d3l_1` | G = GI + PI·GJ, P = PI·PJ | 19 | 8.74 um | 16 |
-| `exs_hd__dotg_d3l_1` | G = GI + PI·GJ | 11 | 5.06 um | 10 |
+| `exs_hd__dot_d3l_1` | G = GI + PI·GJ, P = PI·PJ | 20 (first design: 19) | 9.20 um | 17 |
+| `exs_hd__dotg_d3l_1` | G = GI + PI·GJ | 12 (first design: 11) | 5.52 um | 11 |
 
 All devices have L = 0.15. W is in um.
 
@@ -22,17 +24,117 @@ All devices have L = 0.15. W is in um.
 | xg pull-down: GI; PI (node side) in series with GJ | 0.65 each | same |
 | xp pull-up: PI pfet | 1.0 | – |
 | xp pull-down: PI (node side) in series with PJ | 0.65 each | – |
-| keepers (gate = output) | 0.42 | 0.42 |
-| G inverter n / p | 0.65 / 0.8 | 0.65 / 0.8 |
+| G keeper (gate = G): two pfets in series | 2 × 0.46 (first design: one 0.42) | same |
+| P keeper (gate = P) | 0.42 | – |
+| G inverter n / p | 0.65 / 0.85 (first design: 0.65 / 0.8) | same |
 | P inverter n / p | 0.65 / 1.0 | – |
 
 Limits in an hd row:
 
 - One finger is at most 0.65 (nfet) or 1.0 (pfet).
 - The hvt pfet models have no bin below W = 0.42, so no keeper can be narrower than 0.42.
-- L is fixed at 0.15, so a keeper cannot be made weaker by lengthening it.
+- The generator draws every gate at L = 0.15 (no gate-length field in the cell description), so a keeper
+  is made weaker by stacking two in series, not by lengthening it. The models themselves bin L from 0.15
+  to 20 um at W >= 0.42 (`../shared/notes/dynamic.md`, "After extraction"; W 0.42 with L 0.40-0.60 aborts
+  ngspice at ss).
 
-## What "precharge not slower than evaluate" means here
+## Issue 11: re-sized after extraction
+
+Bench: `exs.compare_dot.bench` (the bench of `reports/compare_dot.md`: every tree vector, 100 ps ramps,
+5 fF; "eval" the worst evaluate arc of G, the worst over P is given where it matters), the margin code's
+glitch check (`exs.margin.glitch`: one 600 ps triangle of 0.6 VDD per case at ff 125 C; the column is the
+highest output level over all cases, limit 0.10 VDD), and the proof's per-input arcs (`exs.sim`, CI
+corners) for the rule that each input's precharge arc is no slower than its evaluate arc. hd a21o_1 on
+the same bench: 160 / 234 / 123 ps (tt 27 C, ss 125 C, ff -40 C); a21o_1 + and2_1 45.5 / 36.4 / 53.0 fJ a
+cycle. The goal (issue 11): worst evaluate <= 0.90 x a21o_1 at all three, <= 15 sites (grey <= 9),
+energy <= 1.2 x a21o_1 + and2_1.
+
+### Levers on edited copies of the extracted `dotg_d3l_1` (the G half; first design)
+
+Edits of the extracted netlist, wiring parasitics kept: "2f" doubles W, AD, AS, PD, PS of the PI and GJ
+pull-down nfets (PI 2f / GJ 2f: only that one); "share" gives the two xg pull-up drains one shared
+junction (AD/AS of a contacted slot split between two devices, 0.135 each, in place of 0.39 and 0.26);
+"stacked keeper" replaces the keeper by two in series (of 0.42 unless stated); "inv p" / "inv n" set
+the inverter's pfet / nfet width. GI rule: GI rise → G rise against GI fall → G fall at ss -40 C, the
+tightest corner (precharge must not be slower).
+
+| variant | eval tt / ss 125 C / ff -40 C (ps) | / a21o_1 | GI eval / pre, ss -40 C | E tt (fJ) | glitch ff 125 C | candidate |
+|---|--:|--:|--:|--:|--:|---|
+| first design | 223 / 329 / 165 | 1.40 / 1.40 / 1.34 | 290 / 271 | 43.7 | 0.025 | - |
+| 2f | 192 / 266 / 151 (GI) | 1.20 / 1.14 / 1.22 | 294 / 281 | 46.8 | 0.633 | no: glitch |
+| PI 2f | 210 / 300 / 160 | 1.31 / 1.28 / 1.30 | 294 / 281 | 45.4 | 0.021 | yes (a column, see below) |
+| PI 2f + inv p 0.85 | 206 / 293 / 158 | 1.29 / 1.25 / 1.28 | 285 / 282 | 45.5 | 0.022 | yes (a column) |
+| PI 2f + inv p 0.9 | 202 / 288 / 156 | 1.26 / 1.23 / 1.27 | 277 / 284 | 45.5 | 0.024 | no: GI pre > eval |
+| share | 217 / 318 / 161 | 1.36 / 1.36 / 1.31 | 286 / 261 | 43.0 | 0.028 | yes (a re-lay, see below) |
+| share + PI 2f | 206 / 292 / 158 | 1.29 / 1.25 / 1.28 | 290 / 270 | 44.7 | 0.023 | yes |
+| share + GJ 2f | 186 / 266 / 147 | 1.16 / 1.14 / 1.19 | 286 / 261 | 44.4 | 0.963 | no: glitch |
+| share + 2f | 189 / 261 / 149 (GI) | 1.18 / 1.12 / 1.21 | 290 / 270 | 46.1 | 0.947 | no: glitch |
+| share + 2f + inv p 1.68 (skew 2.6) | 156 / 213 / 125 (GI) | 0.97 / 0.91 / 1.02 | 216 / 296 | 47.9 | 0.987 | no: glitch, GI pre > eval |
+| inv p 1.0 | 210 / 309 / 157 | 1.31 / 1.32 / 1.28 | 260 / 277 | 44.0 | 0.029 | no: GI pre > eval |
+| inv p 1.68 | 189 / 279 / 142 | 1.18 / 1.19 / 1.15 | 217 / 297 | 45.6 | 0.028 | no: GI pre > eval |
+| inv n 0.42 | 215 / 316 / 159 | 1.35 / 1.35 / 1.30 | 281 / 296 | 42.7 | 0.034 | no: GI pre > eval |
+| stacked keeper 2 × 0.42 | 210 / 306 / 158 | 1.31 / 1.31 / 1.28 | 290 / 273 | 42.2 | 0.103 | no: glitch |
+| stacked keeper 2 × 0.46 | 214 / 312 / 160 | 1.33 / 1.33 / 1.30 | 293 / 274 | 42.7 | 0.078 | yes |
+| stacked keeper 2 × 0.50 | 217 / 319 / 162 | 1.35 / 1.36 / 1.32 | 295 / 274 | 43.1 | 0.062 | yes |
+| stacked keeper 2 × 0.46 + inv p 0.85 | 209 / 306 / 158 | 1.31 / 1.31 / 1.28 | 283 / 275 | 42.8 | 0.082 | **yes: laid out** |
+
+What binds:
+
+- **The glitch at ff 125 C.** The D3L node has no foot: a glitch on an evaluation input meets the pull-down
+  alone. A two-finger GJ (with PI on) or a two-finger pair flips the node at 0.6 VDD; a two-finger PI alone
+  passes (GJ, in series, still limits the current). A 2 × 0.42 keeper stack leaves G at 0.103 VDD (over the
+  0.10 limit); 2 × 0.46 holds it at 0.078.
+- **The D3L precharge rule on the GI arc.** GI's evaluate (one 0.65 nfet) is already within 19 ps of its
+  precharge at ss -40 C (290 / 271). Anything that speeds evaluation through the inverter (pfet 0.9 and
+  wider, nfet 0.42) makes GI's precharge the slower arc; 0.85 keeps 8 ps. So skew, the lever that brings
+  domino and the odd cell near a21o, is closed to D3L unless the precharge path (the series GI-PI pull-up,
+  already two fingers of 1.0 + 1.0) grows too.
+- Every variant that would reach 0.90 x a21o_1 fails both.
+
+Why "PI 2f" and "share" were not laid out: the D3L pull-down has PI in two places (series with GJ, and
+the node-side device), so a second PI nfet always splits either ng or xg into two slots that the
+dense generator's strips cannot join without a crossing: `ng` sits between the two PI fingers
+(n strip VGND-GI-xg-PI-ng-PI-xg), and its route to GJ has to pass an xg strap; the only room for it is
+met1, which the full cell uses for PI on its way to the P node. The shared pull-up drain needs the four
+pull-up pfets in one strip (VPWR-GI-u1-PI-xg-PI-u2-GI-VPWR); a generator stack puts an nfet under every
+gate of a two-row strip, which doubles GI's pull-down nfet (GI 2f fails the glitch, as 2f does), and a
+pfet-only strip costs the three pull-down columns their own place (two more columns than today). Each
+costs one to two sites for 0.02-0.05 of a21o_1 beyond the stacked keeper, which costs one. Measured on
+the laid-out `dotg_d3l_1` (edited: PI nfet doubled): 203 / 289 / 157 ps (1.27 / 1.24 / 1.28 x), glitch
+0.055 VDD, GI 290 / 287 at ss -40 C (3 ps of precharge margin left).
+
+### Laid out
+
+| cell | sites | eval tt / ss 125 C / ff -40 C (ps) | / a21o_1 | E tt / ss / ff (fJ) | / a21o_1 + and2_1 | glitch ff 125 C |
+|---|--:|--:|--:|--:|--:|--:|
+| `dot_d3l_1`, first design | 19 | 224 / 329 / 165 | 1.40 / 1.41 / 1.34 | 51.4 / 40.8 / 60.4 | 1.13 / 1.12 / 1.14 | 0.025 |
+| **`dot_d3l_1` now** | 20 | 212 / 310 / 160 | 1.33 / 1.32 / 1.30 | 50.8 / 40.5 / 59.7 | 1.12 / 1.11 / 1.13 | 0.082 |
+| `dotg_d3l_1`, first design | 11 | 223 / 329 / 165 | 1.40 / 1.40 / 1.34 | 43.7 / 34.7 / 51.4 | - | 0.025 |
+| **`dotg_d3l_1` now** | 12 | 212 / 309 / 160 | 1.32 / 1.32 / 1.30 | 43.0 / 34.3 / 50.6 | - | 0.081 |
+
+(`reports/compare_dot.md`; P of `dot_d3l_1` is unchanged: 184 / 269 / 140 ps.) The keeper stack adds one
+bare gate fed by poly beside the contacted one (one site); the inverter pfet grows in place.
+
+Per-input arcs of the proof's runs (`exs.sim`, extracted, evaluate / precharge in ps; GJ has no
+precharge arc):
+
+| corner | GI → G | PI → G | GJ → G | PJ rise / PI fall → P |
+|---|--:|--:|--:|--:|
+| tt 27 C | 187 / 168 | 215 / 160 | 211 | 184 / 143 |
+| ss -40 C | 286 / 279 | 331 / 266 | 333 | 283 / 219 |
+| ss 125 C | 257 / 232 | 309 / 219 | 310 | 269 / 188 |
+
+Precharge is no slower than evaluate on every arc at every CI corner (tightest: GI at ss -40 C, 7 ps;
+the grey form 286 / 278, 8 ps). Margins (`reports/margins.md`, nine corners): keeper hold >= 0.96
+VDD, glitch at 0.6 VDD passes everywhere (threshold 0.65 VDD at ff and sf, 0.70 before), charge sharing
+leaves the output <= 0.003 VDD, overlap <= 0.12 fC; without the keepers the nodes fall below 0.9 VDD.
+
+Still open: 1.30-1.33 x a21o_1 against the goal of 0.90, 20 sites against 15 (grey 12 against 9). The
+energy goal is met (1.11-1.13 x).
+
+## The first design (before issue 11)
+
+### What "precharge not slower than evaluate" means here
 
 The bench is one cell at 100 ps input transition (20-80 %) with 5 fF on each output. Delays are 50-50.
 The rule is that, **for each input, its precharge arc is no slower than its evaluate arc**, at each CI
@@ -46,9 +148,9 @@ A tree-level reading was also measured: a chain of cells, each driving the next 
 second cell's GJ/PJ plus 1 fF, with the delay taken per level. It is reported below, but the choice
 was made on the one-cell rule.
 
-## Schematic study (hand netlist, tt unless stated)
+### Schematic study (hand netlist, tt unless stated)
 
-### 1. Model netlists without junction areas (ad = as = 0)
+#### 1. Model netlists without junction areas (ad = as = 0)
 
 Delays in ps. The inverter is 0.65 / 1.0, the keeper 0.42 and xp's pull-up 0.65.
 
@@ -72,7 +174,7 @@ What else was measured, with a 2 × 1.0 pull-up:
 - **Order of the series pull-up**: GI at the rail keeps the internal node off xg while PI·GJ evaluates.
   With PI at the rail, PI eval goes from 144 to 165. GI at the rail is kept.
 
-### 2. Junction areas estimated (W × 0.29 um per source and drain)
+#### 2. Junction areas estimated (W × 0.29 um per source and drain)
 
 Model netlists with ad = as = 0 were 25-35 % faster than the extracted cell. With this estimate the
 bench lands within about 15 % of the extracted cell. Delays in ps, as eval / pre.
@@ -100,7 +202,7 @@ Bold marks a precharge slower than its evaluate. The P node, with inverter 0.65 
 
 A wider xp pull-up costs 0.34 fF on PI and no area: it is one finger either way.
 
-### The choice
+#### The choice
 
 - **The xg pull-up: two fingers of 1.0.** It is the widest that two fingers allow. Anything narrower
   (one finger, 2 × 0.65, 2 × 0.8) precharges slower than it evaluates at ss -40 C. A third finger pair
@@ -113,7 +215,7 @@ A wider xp pull-up costs 0.34 fF on PI and no area: it is one finger either way.
   single-finger pull-up gives the margin.
 - **Pull-down nfets 0.65, keeper 0.42**, both at the row and model limits.
 
-## After layout (Magic-extracted R+C, `exs.sim` arcs of the proof, 100 ps, 5 fF)
+### After layout (Magic-extracted R+C, `exs.sim` arcs of the proof, 100 ps, 5 fF)
 
 Delays in ps, given as evaluate / precharge. Both cells pass DRC (both decks, wrap and array), LVS and
 the simulation at all three corners.
@@ -158,7 +260,7 @@ the next level's evaluation, while precharge arrives on fast falling edges. Judg
 would already suffice: at schematic level its chain gives 104 / 109 on the GI path against 120 / 96 for
 2 × 1.0. The one-cell rule at 5 fF is the stricter reading, and it sets the width.
 
-## The cost of the pull-up width
+### The cost of the pull-up width
 
 - **Area.** One finger pair of 1.0 fits the G half in 17 sites (placement count). The second finger
   pair takes 19. Widening the two fingers from 0.65 to 1.0 costs no area. A third pair would take
@@ -168,7 +270,7 @@ would already suffice: at schematic level its chain gives 104 / 109 on the GI pa
 - **Energy per GI cycle**: 47.5 → 54.7 fJ, one finger 1.0 → 2 × 1.0 with the inverter at 0.65 / 1.0
   (junction-estimated bench, tt). That is +15 % for making precharge no slower than evaluate.
 
-## Grey form
+### Grey form
 
 `exs_hd__dotg_d3l_1` is the G half with the same sizes. Its delays equal the full cell's within 2 ps.
 Against the full cell it saves:

@@ -211,24 +211,133 @@ VPWR slot of that pull-up keeps its two top licons so the xg lane on li1 still p
 | **now** | 21 | 167 / 250 / 129 | 1.04 / 1.07 / 1.05 | 45.9 / 36.4 / 53.8 | 1.01 / 1.00 / 1.02 | 460 / 258 = 1.78 | 0.076 |
 
 (one more site: the G inverter's output strap needs its 0.21 um beside the second finger). The worst
-arc is now G's GJ at tt and ss 125 C and P's PJ at ff -40 C (P unchanged). Not done in issue 11: the even
-cell, D3L and the grey odd cell (same levers, not laid out for lack of time).
+arc is now G's GJ at tt and ss 125 C and P's PJ at ff -40 C (P unchanged).
+
+## Issue 11: `dotg_oeo_1`, `dotg_oee_1` and `dot_oee_1`
+
+Same bench, same glitch check, same a21o_1 figures as the section above. Goal (issue 11): worst evaluate
+<= 0.90 x a21o_1 at all three corners, <= 15 sites (grey forms <= 9), energy <= 1.2 x a21o_1 + and2_1
+(full forms). Margins kept as stated: pre <= 2 x eval (the tightest corner is ss -40 C, given), the 0.6 VDD
+/ 600 ps glitch at nine corners, the 100 us hold at ff 125 C, overlap <= 2 fC, charge sharing.
+
+### `dotg_oeo_1`: the G half of `dot_oeo_1`'s issue-11 sizes
+
+Edited copy of the extracted grey cell: inverter pfet 1.68, pull-up pair 1.0 (the `dot_oeo_1` recipe):
+164 / 242 / 123 ps (1.02 / 1.03 / 1.00 x a21o_1), glitch 0.059 VDD, pre / eval at ss -40 C 1.88. Laid out
+as `dot_oeo_1`'s G half: pull-up pair 1.0 (its drain lane on li1 runs right, so the VPWR slot keeps all
+its licons), the second inverter pfet finger of 0.84 beside the keeper, fed by poly, inverter 0.42 / 0.84.
+
+| `dotg_oeo_1`, extracted | sites | eval tt / ss 125 C / ff -40 C (ps) | / a21o_1 | E tt / ss / ff (fJ) | pre / eval ss -40 C | glitch ff 125 C |
+|---|--:|--:|--:|--:|--:|--:|
+| before issue 11 | 11 | 180 / 265 / 137 | 1.13 / 1.13 / 1.11 | 34.1 / 26.8 / 40.2 | 513 / 278 = 1.84 | 0.065 |
+| **now** | 12 | 166 / 247 / 122 | 1.04 / 1.06 / 0.99 | 37.4 / 29.7 / 43.8 | 456 / 250 = 1.82 | 0.081 |
+
+The first layout took 13 sites; 0.01 um less extra room before the pull-up (0.11 instead of 0.12) brought
+the right edge from 5 nm past 12 sites to inside it, DRC clean. A contact offset (`li5 = "auto"`, `pad`)
+on the inverter gate in place of its 0.21 um room reached 12 sites too, but moved the GI pad off its pin
+track (LVS: GI unmatched) with li1 spacing errors around it, and was dropped.
+
+### The even cells: levers on edited copies of the extracted netlists
+
+"foot 2f": the foot nfets doubled (GPRE and PPRE under xg, PPRE under xp; "PPRE foot 2f" only the PPRE
+ones); "2f": PI and GJ (and PI, PJ under xp) doubled; "stacked keeper": each keeper two 0.42 in series
+(2 x 0.46 where stated); "skew 4": inverter pfet 1.68; "pull-up 1.0": the 0.84 pull-up pfets 1.0;
+"inv n 0.65": inverter nfet 0.65. `dotg_oee_1` first, then `dot_oee_1` (eval: worst of G and P).
+
+| cell: variant | eval tt / ss 125 C / ff -40 C (ps) | / a21o_1 | E tt (fJ) | pre / eval ss -40 C | glitch ff 125 C | candidate |
+|---|--:|--:|--:|--:|--:|---|
+| dotg: before issue 11 | 238 / 369 / 173 | 1.49 / 1.58 / 1.40 | 40.8 | 1.48 | 0.008 | - |
+| dotg: skew 4 | 218 / 339 / 159 | 1.36 / 1.45 / 1.29 | 42.3 | 1.81 | 0.007 | yes (a finger, +1 site) |
+| dotg: skew 4 + pull-up 1.0 | 220 / 342 / 160 | 1.37 / 1.46 / 1.30 | 43.2 | 1.62 | 0.007 | yes |
+| dotg: foot 2f | 212 / 316 / 159 | 1.32 / 1.35 / 1.29 | 42.9 | 1.68 | 0.016 | yes |
+| dotg: stacked keeper | 214 / 322 / 160 | 1.34 / 1.37 / 1.30 | 39.0 | 1.63 | 0.037 | yes |
+| dotg: 2f | 207 / 304 / 159 (GI) | 1.30 / 1.30 / 1.29 | 44.6 | 1.94 | 0.018 | yes |
+| dotg: 2f + foot 2f | 184 / 257 / 146 (GI) | 1.15 / 1.10 / 1.19 | 46.7 | 2.23 | 0.059 | no: pre > 2 x eval |
+| dotg: 2f + foot 2f + pull-up 1.0 | 187 / 261 / 148 | 1.17 / 1.12 / 1.20 | 47.7 | 1.98 | 0.057 | yes (edge) |
+| dotg: 2f + foot 2f + pull-up 1.0 + inv n 0.65 | 193 / 271 / 152 | 1.21 / 1.16 / 1.24 | 48.8 | 1.81 | 0.040 | yes |
+| dotg: skew 4 + 2f + foot 2f | 165 / 229 / 131 (GI) | 1.03 / 0.98 / 1.06 | 48.2 | 2.82 | 0.055 | no: pre > 2 x eval |
+| dotg: stacked keeper + foot 2f | 195 / 286 / 150 | 1.22 / 1.22 / 1.22 | 41.5 | 1.80 | 0.088 | **yes: laid out** |
+| dotg: stacked keeper + foot 2f + 2f | 177 / 245 / 140 (GI) | 1.10 / 1.05 / 1.14 | 45.4 | 2.29 | 0.705 | no: glitch, pre |
+| dotg: stacked keeper + foot 2f + PI 2f | 194 / 279 / 151 | 1.21 / 1.19 / 1.23 | 43.3 | 2.00 | 0.083 | no gain |
+| full: before issue 11 | 237 / 370 / 172 | 1.48 / 1.58 / 1.40 | 52.6 | 1.47 | 0.008 | - |
+| full: foot 2f | 211 / 316 / 158 | 1.32 / 1.35 / 1.29 | 56.4 | 1.68 | 0.016 | yes |
+| full: stacked keeper | 213 / 321 / 159 | 1.33 / 1.37 / 1.29 | 50.7 | 1.62 | 0.038 | yes |
+| full: stacked keeper + foot 2f | 195 / 285 / 149 | 1.22 / 1.22 / 1.21 | 54.9 | 1.80 | 0.087 | yes |
+| full: stacked keeper + PPRE foot 2f | 195 / 286 / 149 | 1.22 / 1.22 / 1.21 | 54.2 | 1.77 | 0.087 | yes |
+| full: stacked keeper + PPRE foot 2f on xg only | 207 / 309 / 156 (PJ) | 1.29 / 1.32 / 1.27 | 52.5 | 1.69 | 0.087 | yes |
+| full: stacked keeper + foot 2f + 2f on xg, PJ 2f | 176 / 244 / 140 (GI) | 1.10 / 1.04 / 1.14 | 59.6 | 2.31 | 0.994 | no: glitch, pre |
+| full: 2f + foot 2f + pull-up 1.0 + inv n 0.65 | 193 / 271 / 153 | 1.21 / 1.16 / 1.24 | 64.3 | 1.82 | 0.044 | no: energy 1.41 x |
+
+What was learned:
+
+- Unlike the odd cell, the even cell's foot stands between a glitching evaluation input and VGND only
+  when its gate is high, and in the late-input arc (PI then GJ, GI = 0, so GPRE = 0) the foot is PPRE
+  alone: a second PPRE finger on each foot buys the whole foot-doubling gain (195 against 195 ps) at less
+  energy, and a stacked keeper survives the 0.6 VDD glitch (0.09 VDD against the 0.10 limit; the odd
+  cell's flips).
+- The precharge rule binds once the series pull-down is doubled too: every 2f variant that is fast
+  enough to approach 0.90 x a21o_1 either flips at 0.6 VDD or has pre > 2 x eval at ss -40 C, and the
+  pull-up 1.0 and inverter-nfet fixes that restore the ratio cost energy past 1.2 x a21o_1 + and2_1.
+
+### Laid out: `dotg_oee_1` (adopted)
+
+The four foot nfets need four gate columns; the pull-up pair over them is split into two series pairs of
+0.42 (the 0.84 pair's strength) that share the xg drain: one strip VPWR-GPRE-u1-PPRE-xg-PPRE-u2-GPRE-VPWR
+over fg-GPRE-VGND-PPRE-fg-PPRE-VGND-GPRE-fg, the second PPRE gate bare (poly), the GPRE pair joined on
+met1. The keeper is two 0.42 pfets in series, the first gate bare.
+
+| `dotg_oee_1`, extracted | sites | eval tt / ss 125 C / ff -40 C (ps) | / a21o_1 | E tt / ss / ff (fJ) | pre / eval ss -40 C | glitch ff 125 C |
+|---|--:|--:|--:|--:|--:|--:|
+| before issue 11 | 12 | 238 / 369 / 173 | 1.49 / 1.58 / 1.40 | 40.8 / 31.9 / 48.4 | 532 / 359 = 1.48 | 0.008 |
+| **now** | 15 | 201 / 296 / 153 | 1.26 / 1.26 / 1.24 | 44.6 / 34.5 / 53.6 | 552 / 311 = 1.77 | 0.085 |
+
+Three more sites (the two foot columns and the bare keeper gate) for 0.32 x a21o_1 less at ss 125 C. The
+layout is 0.04 slower than its edited netlist (195 ps): the split pull-up's xg slot and the GPRE met1.
+
+### `dot_oee_1`: a 22-site layout kept off this branch
+
+The full even cell's version of the same levers: a second PPRE foot finger on xg (the Euler strip
+fp-PPRE-VGND-PPRE-fg-GPRE-VGND-PPRE-fg under VPWR-PPRE-xp-PPRE-VPWR-GPRE-ug-PPRE-xg, so the xp pull-up
+becomes two 0.42 fingers, 0.84 as before), stacked keepers (G 2 x 0.46: with 2 x 0.42 a 0.6 VDD glitch on GI
+lifted G to 0.104 VDD at ff 125 C; P 2 x 0.42), xp straight down from the keeper drain over the bare keeper
+gate, clear of the PI pad. DRC (lone, wrapped) and LVS clean, and every margin at nine corners (glitch
+threshold 0.65 VDD at ff, keeper hold >= 0.94 VDD, overlap <= 0.16 fC, sharing <= 0.004 VDD):
+
+| `dot_oee_1`, extracted | sites | eval tt / ss 125 C / ff -40 C (ps) | / a21o_1 | E tt / ss / ff (fJ) | / a21o_1 + and2_1 | pre / eval ss -40 C | glitch ff 125 C |
+|---|--:|--:|--:|--:|--:|--:|--:|
+| before issue 11 (kept) | 21 | 237 / 370 / 172 | 1.48 / 1.58 / 1.40 | 52.6 / 41.3 / 62.3 | 1.16 / 1.13 / 1.18 | 530 / 360 = 1.47 | 0.008 |
+| 22-site layout | 22 | 204 / 303 / 155 (PJ) | 1.28 / 1.29 / 1.26 | 54.5 / 42.7 / 64.8 | 1.20 / 1.17 / 1.22 | 547 / 312 = 1.75 | 0.076 |
+
+It is not adopted here: the DRC abutment array (`exs/arrays.py`, `pair_chunks`) puts the chunk
+[dot_oee_1, dot_oeo_1, dot_oee_1] between two taps, and at 22 + 21 + 22 sites (29.9 um) Magic finds
+diffusion more than 15 um from a tap (LU.2, 2 errors), which fails `test_drc_clean` for every cell. The
+cell itself abuts and taps like any hd cell (a real row has a tap every ~14 um). The layout is on branch
+`dyn-oee22` (commit feabbd1) for whoever changes the array chunks; with today's arrays every lever
+above needs at least one more column and the cell has 0.36 um of room (the stacked G keeper alone needs
+0.42). It would also push the energy to 1.20-1.22 x (ff -40 C over the goal; today 1.18).
 
 ## Grey forms
 
-Against the full forms: 9 fewer sites (odd and even), 6 / 7 fewer transistors, no PJ pin, and on a
-cycle where a full cell's P node would switch the grey cell spends 1.6 / 0.7 fJ instead of
-50.8 / 58.3 fJ (tt, extracted). Their G paths match the full cells' within 1 ps (eval) and 1-5 % (pre).
-They are worth having wherever a tree's last levels need G only.
+Against the full forms (after issue 11): 9 fewer sites for the odd cell (12 against 21), 6 for the even
+(15 against 21), 6 / 2 fewer transistors (9 against 15, 15 against 17), no PJ pin. Before issue 11 the grey
+cells matched the full cells' G paths within 1 ps (eval) and spent 1.6 / 0.7 fJ on a cycle where a full
+cell's P node switches instead of 50.8 / 58.3 fJ (tt, extracted). After issue 11 `dotg_oeo_1` matches
+`dot_oeo_1`'s G (166 / 247 ps against 167 / 250), and `dotg_oee_1` (201 / 296 ps) is faster than
+`dot_oee_1` (237 / 370), whose re-sizing is not on this branch (above). They are worth having wherever a
+tree's last levels need G only.
 
 ## Weak spots
 
-- The odd cells' margin is the thinnest: pre/eval 1.88 (1.91 grey) at ss -40 C before issue 11. The
-  grey odd cell's pull-up still cannot widen past 0.7 without moving the xg lane (see Choice); `dot_oeo_1`
-  now keeps only the top licons of the pull-up's VPWR slot, so xg passes under a 1.0 pull-up.
+- The odd cells' margin is the thinnest: pre/eval 1.88 (1.91 grey) at ss -40 C before issue 11, 1.78 /
+  1.82 now. Both odd cells now have a 1.0 pull-up pair.
+- None of the four meets issue 11's goals: worst evaluate 1.06 (dotg_oeo), 1.07 (dot_oeo), 1.26
+  (dotg_oee) and 1.58 (dot_oee) x a21o_1 against 0.90; 12 / 21 / 15 / 21 sites against 9 / 15 / 9 / 15.
+  Energy: dot_oeo 1.00-1.02 x and dot_oee 1.13-1.18 x a21o_1 + and2_1 (goal 1.2 x, met).
+- `dot_oee_1` is held at 21 sites by the DRC abutment array, not by the cell (above).
 - The even cells' xp pull-up is 0.84 because it shares the stack: P precharges faster than it needs
   to and PPRE carries ~0.4 um more pfet gate than the circuit asks for.
-- Keeper hold and noise margins were not re-derived after extraction here (dynamic.md: a keeper-less
-  node flips after 18-50 us at ff 125 C); the keeper is the minimum device.
+- Keeper hold and glitch margins are measured after extraction at nine corners in `reports/margins.md`
+  (`exs.margin`); the stacked keepers of `dotg_oee_1` keep the 0.6 VDD glitch (threshold 0.65 VDD at ff)
+  and the 100 us hold (node >= 0.96 VDD).
 - The bench drives every input from an ideal source with 100 ps ramps; in a tree the precharge inputs
   come from a cell two levels down whose own output slope sets the pull-up's turn-on.
