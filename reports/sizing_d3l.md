@@ -1,6 +1,6 @@
 # Sizing: the D3L dot operator `exs_hd__dot_d3l_1` and its grey form `exs_hd__dotg_d3l_1`
 
-Written by hand from measurements. The scratch benches ran under /tmp and are not part of the repository.
+Written by hand from measurements. The scratch benches are not part of the repository.
 The circuit is the D3L gate of `../shared/seeds/000_4074d6591f30b051.txt` (Fig. 2(a), Fig. 5(a)/(b),
 section III). It has no clock. The pull-up of xg is GI and PI in series, and the pull-up of xp is PI.
 The pull-downs are GI || PI·GJ and PI·PJ. Each node has a keeper pfet and an output inverter.
