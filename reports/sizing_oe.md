@@ -292,7 +292,7 @@ met1. The keeper is two 0.42 pfets in series, the first gate bare.
 | **now** | 15 | 201 / 296 / 153 | 1.26 / 1.26 / 1.24 | 44.6 / 34.5 / 53.6 | 552 / 311 = 1.77 | 0.085 |
 
 Three more sites (the two foot columns and the bare keeper gate) for 0.32 x a21o_1 less at ss 125 C. The
-layout is 0.04 slower than its edited netlist (195 ps): the split pull-up's xg slot and the GPRE met1.
+layout is 6 ps slower than its edited netlist (195 ps): the split pull-up's xg slot and the GPRE met1.
 
 ### `dot_oee_1`: a 22-site layout kept off this branch
 
@@ -300,7 +300,8 @@ The full even cell's version of the same levers: a second PPRE foot finger on xg
 fp-PPRE-VGND-PPRE-fg-GPRE-VGND-PPRE-fg under VPWR-PPRE-xp-PPRE-VPWR-GPRE-ug-PPRE-xg, so the xp pull-up
 becomes two 0.42 fingers, 0.84 as before), stacked keepers (G 2 x 0.46: with 2 x 0.42 a 0.6 VDD glitch on GI
 lifted G to 0.104 VDD at ff 125 C; P 2 x 0.42), xp straight down from the keeper drain over the bare keeper
-gate, clear of the PI pad. DRC (lone, wrapped) and LVS clean, and every margin at nine corners (glitch
+gate, clear of the PI pad. xp's foot stays one PPRE finger (a second needs a third xp pull-up finger in the
+strip, or a dummy pfet), so P's PJ arc is the worst one. DRC (lone, wrapped) and LVS clean, and every margin at nine corners (glitch
 threshold 0.65 VDD at ff, keeper hold >= 0.94 VDD, overlap <= 0.16 fC, sharing <= 0.004 VDD):
 
 | `dot_oee_1`, extracted | sites | eval tt / ss 125 C / ff -40 C (ps) | / a21o_1 | E tt / ss / ff (fJ) | / a21o_1 + and2_1 | pre / eval ss -40 C | glitch ff 125 C |
@@ -313,8 +314,8 @@ It is not adopted here: the DRC abutment array (`exs/arrays.py`, `pair_chunks`) 
 diffusion more than 15 um from a tap (LU.2, 2 errors), which fails `test_drc_clean` for every cell. The
 cell itself abuts and taps like any hd cell (a real row has a tap every ~14 um). The layout is on branch
 `dyn-oee22` (commit feabbd1) for whoever changes the array chunks; with today's arrays every lever
-above needs at least one more column and the cell has 0.36 um of room (the stacked G keeper alone needs
-0.42). It would also push the energy to 1.20-1.22 x (ff -40 C over the goal; today 1.18).
+above needs at least one more column and the cell has 0.36 um of room (the stacked G keeper alone puts
+its right edge at 9.72 um, 0.06 past 21 sites). It would also push the energy to 1.20-1.22 x (ff -40 C over the goal; today 1.18).
 
 ## Grey forms
 
