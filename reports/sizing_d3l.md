@@ -108,7 +108,7 @@ the laid-out `dotg_d3l_1` (edited: PI nfet doubled): 203 / 289 / 157 ps (1.27 / 
 | cell | sites | eval tt / ss 125 C / ff -40 C (ps) | / a21o_1 | E tt / ss / ff (fJ) | / a21o_1 + and2_1 | glitch ff 125 C |
 |---|--:|--:|--:|--:|--:|--:|
 | `dot_d3l_1`, first design | 19 | 224 / 329 / 165 | 1.40 / 1.41 / 1.34 | 51.4 / 40.8 / 60.4 | 1.13 / 1.12 / 1.14 | 0.025 |
-| **`dot_d3l_1` now** | 20 | 212 / 310 / 160 | 1.33 / 1.32 / 1.30 | 50.8 / 40.5 / 59.7 | 1.12 / 1.11 / 1.13 | 0.082 |
+| **`dot_d3l_1` now** | 20 | 212 / 310 / 160 | 1.32 / 1.32 / 1.30 | 50.8 / 40.5 / 59.7 | 1.12 / 1.11 / 1.13 | 0.082 |
 | `dotg_d3l_1`, first design | 11 | 223 / 329 / 165 | 1.40 / 1.40 / 1.34 | 43.7 / 34.7 / 51.4 | - | 0.025 |
 | **`dotg_d3l_1` now** | 12 | 212 / 309 / 160 | 1.32 / 1.32 / 1.30 | 43.0 / 34.3 / 50.6 | - | 0.081 |
 
@@ -129,7 +129,7 @@ the grey form 286 / 278, 8 ps). Margins (`reports/margins.md`, nine corners): ke
 VDD, glitch at 0.6 VDD passes everywhere (threshold 0.65 VDD at ff and sf, 0.70 before), charge sharing
 leaves the output <= 0.003 VDD, overlap <= 0.12 fC; without the keepers the nodes fall below 0.9 VDD.
 
-Still open: 1.30-1.33 x a21o_1 against the goal of 0.90, 20 sites against 15 (grey 12 against 9). The
+Still open: 1.30-1.32 x a21o_1 against the goal of 0.90, 20 sites against 15 (grey 12 against 9). The
 energy goal is met (1.11-1.13 x).
 
 ## The first design (before issue 11)
