@@ -19,7 +19,7 @@ Written by `python -m exs.compare_dot` (exs/compare_dot.py); every number is mea
 | exs_hd__dotg_d3l_1 | d3l | 15.01 | 212 (GJ) | 167 (together) | - | - | 27.1 | 16.0 | 43.0 | 4.4 | 2.9 |
 | exs_hd__dotg_dom_1 | domino | 15.01 | 183 (CLK) | 253 (CLK) | - | - | 31.6 | 19.4 | 51.1 | 8.9 | 5.3 |
 | exs_hd__dotg_oee_1 | oee | 18.77 | 201 (GJ) | 334 (GPRE) | - | - | 28.5 | 16.1 | 44.6 | 6.1 | 2.8 |
-| exs_hd__dotg_oeo_1 | oeo | 15.01 | 166 (GJ) | 258 (together) | - | - | 24.8 | 12.6 | 37.4 | 5.8 | 5.6 |
+| exs_hd__dotg_oeo_1 | oeo | 15.01 | 168 (GJ) | 262 (together) | - | - | 24.9 | 12.8 | 37.7 | 5.8 | 5.6 |
 | hd a21o_1 | static | 7.51 | 160 (GJ) | 170 (together) | - | - | 19.7 | 11.1 | 30.8 | 2.6 | 3.0 |
 | hd a21o_2 | static | 8.76 | 158 (GJ) | 195 (together) | - | - | 22.2 | 13.6 | 35.8 | 4.1 | 5.7 |
 | hd a21o_1 + and2_1 | static | 13.76 | 160 (GJ) | 170 (together) | 156 (PJ) | 134 (together) | 29.6 | 15.9 | 45.5 | 6.8 | 5.7 |
@@ -36,7 +36,7 @@ Written by `python -m exs.compare_dot` (exs/compare_dot.py); every number is mea
 | exs_hd__dotg_d3l_1 | d3l | 15.01 | 309 (GJ) | 232 (together) | - | - | 21.6 | 12.7 | 34.3 | 86.7 | 56.1 |
 | exs_hd__dotg_dom_1 | domino | 15.01 | 284 (CLK) | 387 (CLK) | - | - | 24.7 | 15.5 | 40.2 | 61.5 | 59.8 |
 | exs_hd__dotg_oee_1 | oee | 18.77 | 296 (GJ) | 505 (GPRE) | - | - | 22.2 | 12.3 | 34.5 | 63.3 | 73.3 |
-| exs_hd__dotg_oeo_1 | oeo | 15.01 | 247 (GJ) | 381 (together) | - | - | 19.5 | 10.2 | 29.7 | 73.2 | 81.8 |
+| exs_hd__dotg_oeo_1 | oeo | 15.01 | 251 (GJ) | 386 (together) | - | - | 19.5 | 10.4 | 29.9 | 73.2 | 81.8 |
 | hd a21o_1 | static | 7.51 | 234 (GJ) | 235 (together) | - | - | 15.7 | 8.9 | 24.6 | 62.4 | 54.9 |
 | hd a21o_2 | static | 8.76 | 235 (GJ) | 268 (together) | - | - | 17.7 | 10.9 | 28.6 | 68.5 | 56.3 |
 | hd a21o_1 + and2_1 | static | 13.76 | 234 (GJ) | 235 (together) | 237 (PJ) | 188 (together) | 23.6 | 12.8 | 36.4 | 105.4 | 96.7 |
@@ -53,7 +53,7 @@ Written by `python -m exs.compare_dot` (exs/compare_dot.py); every number is mea
 | exs_hd__dotg_d3l_1 | d3l | 15.01 | 160 (GJ) | 131 (together) | - | - | 31.9 | 18.7 | 50.6 | 11.7 | 8.8 |
 | exs_hd__dotg_dom_1 | domino | 15.01 | 131 (GJ) | 189 (CLK) | - | - | 37.3 | 22.7 | 60.0 | 22.7 | 17.5 |
 | exs_hd__dotg_oee_1 | oee | 18.77 | 153 (GJ) | 248 (GPRE) | - | - | 34.1 | 19.5 | 53.6 | 15.1 | 9.5 |
-| exs_hd__dotg_oeo_1 | oeo | 15.01 | 122 (GJ) | 198 (together) | - | - | 29.4 | 14.4 | 43.8 | 16.3 | 17.5 |
+| exs_hd__dotg_oeo_1 | oeo | 15.01 | 123 (GJ) | 200 (together) | - | - | 29.4 | 14.7 | 44.1 | 16.3 | 17.5 |
 | hd a21o_1 | static | 7.51 | 123 (GJ) | 134 (together) | - | - | 22.9 | 12.9 | 35.8 | 8.0 | 9.5 |
 | hd a21o_2 | static | 8.76 | 117 (GJ) | 154 (together) | - | - | 25.9 | 15.8 | 41.8 | 12.7 | 18.9 |
 | hd a21o_1 + and2_1 | static | 13.76 | 123 (GJ) | 134 (together) | 118 (PJ) | 104 (together) | 34.4 | 18.6 | 53.0 | 19.7 | 18.9 |

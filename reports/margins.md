@@ -278,22 +278,22 @@ Written by `python -m exs.margin` (exs/margin/) from ngspice runs on the Magic-e
 
 | corner | keeper node min / VDD | keeperless node min / VDD (after us) | glitch threshold / VDD | glitch at limit | BAD flips | overlap (fC) / peak (uA) | wrong order (fC) | sharing node min / VDD | sharing out max / VDD |
 |---|--:|--:|--:|---|---|--:|--:|--:|--:|
-| tt_027C_1v80 | 0.976 PASS | 0.899 (98.2) | 0.75 | PASS | yes | 0.09 / 1.9 PASS | 24.9 | 0.974 | 0.0009 PASS |
-| ss_n40C_1v60 | 0.976 PASS | 0.907 (-) | 0.85 | PASS | yes | 0.11 / 2.1 PASS | 9.8 | 0.966 | 0.0010 PASS |
-| ss_125C_1v60 | 0.970 PASS | 0.628 (15.3) | 0.80 | PASS | yes | 0.09 / 2.1 PASS | 15.2 | 0.963 | 0.0013 PASS |
-| ff_n40C_1v95 | 0.982 PASS | 0.916 (-) | 0.65 | PASS | yes | 0.09 / 1.6 PASS | 34.7 | 0.982 | 0.0007 PASS |
-| ff_125C_1v95 | 0.982 PASS | 0.665 (5.0) | 0.65 | PASS | yes | 0.10 / 1.5 PASS | 39.0 | 0.982 | 0.0009 PASS |
-| tt_n40C_1v80 | 0.977 PASS | 0.907 (-) | 0.75 | PASS | yes | 0.10 / 2.0 PASS | 22.1 | 0.975 | 0.0008 PASS |
-| tt_125C_1v80 | 0.976 PASS | 0.565 (11.2) | 0.70 | PASS | yes | 0.09 / 1.8 PASS | 28.7 | 0.974 | 0.0010 PASS |
-| sf_027C_1v80 | 0.980 PASS | 0.891 (90.8) | 0.65 | PASS | yes | 0.09 / 1.5 PASS | 20.6 | 0.978 | 0.0009 PASS |
-| fs_027C_1v80 | 0.975 PASS | 0.897 (95.5) | 0.80 | PASS | yes | 0.10 / 2.3 PASS | 29.9 | 0.971 | 0.0009 PASS |
+| tt_027C_1v80 | 0.976 PASS | 0.903 (-) | 0.75 | PASS | yes | 0.09 / 1.9 PASS | 24.9 | 0.974 | 0.0009 PASS |
+| ss_n40C_1v60 | 0.976 PASS | 0.910 (-) | 0.85 | PASS | yes | 0.11 / 2.0 PASS | 9.8 | 0.967 | 0.0010 PASS |
+| ss_125C_1v60 | 0.970 PASS | 0.637 (16.2) | 0.80 | PASS | yes | 0.09 / 2.0 PASS | 15.2 | 0.964 | 0.0012 PASS |
+| ff_n40C_1v95 | 0.982 PASS | 0.919 (-) | 0.65 | PASS | yes | 0.09 / 1.6 PASS | 34.6 | 0.982 | 0.0007 PASS |
+| ff_125C_1v95 | 0.982 PASS | 0.666 (5.3) | 0.65 | PASS | yes | 0.09 / 1.5 PASS | 39.0 | 0.982 | 0.0009 PASS |
+| tt_n40C_1v80 | 0.978 PASS | 0.911 (-) | 0.75 | PASS | yes | 0.09 / 2.0 PASS | 22.0 | 0.975 | 0.0008 PASS |
+| tt_125C_1v80 | 0.976 PASS | 0.572 (11.9) | 0.70 | PASS | yes | 0.09 / 1.8 PASS | 28.7 | 0.974 | 0.0010 PASS |
+| sf_027C_1v80 | 0.980 PASS | 0.895 (95.2) | 0.65 | PASS | yes | 0.09 / 1.5 PASS | 20.5 | 0.978 | 0.0009 PASS |
+| fs_027C_1v80 | 0.975 PASS | 0.901 (-) | 0.80 | PASS | yes | 0.10 / 2.3 PASS | 29.9 | 0.972 | 0.0009 PASS |
 
 - tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
   - G (node down to 0.974 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - ss_n40C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.966 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+  - G (node down to 0.967 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - ss_125C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.963 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+  - G (node down to 0.964 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - ff_n40C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
   - G (node down to 0.982 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - ff_125C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
@@ -305,4 +305,4 @@ Written by `python -m exs.margin` (exs/margin/) from ngspice runs on the Magic-e
 - sf_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
   - G (node down to 0.978 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
 - fs_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PPRE=1; charge sharing, worst per output of 40 (sequence, output) pairs:
-  - G (node down to 0.971 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0
+  - G (node down to 0.972 VDD): GPRE=0 PPRE=1 GI=0 PI=1 GJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0

@@ -230,12 +230,15 @@ its licons), the second inverter pfet finger of 0.84 beside the keeper, fed by p
 | `dotg_oeo_1`, extracted | sites | eval tt / ss 125 C / ff -40 C (ps) | / a21o_1 | E tt / ss / ff (fJ) | pre / eval ss -40 C | glitch ff 125 C |
 |---|--:|--:|--:|--:|--:|--:|
 | before issue 11 | 11 | 180 / 265 / 137 | 1.13 / 1.13 / 1.11 | 34.1 / 26.8 / 40.2 | 513 / 278 = 1.84 | 0.065 |
-| **now** | 12 | 166 / 247 / 122 | 1.04 / 1.06 / 0.99 | 37.4 / 29.7 / 43.8 | 456 / 250 = 1.82 | 0.081 |
+| **now** | 12 | 168 / 251 / 123 | 1.05 / 1.07 / 1.00 | 37.7 / 29.9 / 44.1 | 464 / 253 = 1.83 | 0.076 |
 
 The first layout took 13 sites; 0.01 um less extra room before the pull-up (0.11 instead of 0.12) brought
 the right edge from 5 nm past 12 sites to inside it, DRC clean. A contact offset (`li5 = "auto"`, `pad`)
 on the inverter gate in place of its 0.21 um room reached 12 sites too, but moved the GI pad off its pin
-track (LVS: GI unmatched) with li1 spacing errors around it, and was dropped.
+track (LVS: GI unmatched) with li1 spacing errors around it, and was dropped. xg reaches the inverter gate
+on the top met1 track (y 2.19): run at y 1.53 as in `dot_oeo_1`, its via beside the keeper left no hd
+track crossing on the GI pin that takes a via (`exs.lef` refused the pin); the longer met1 costs 2-4 ps
+(166 / 247 / 122 ps before the move).
 
 ### The even cells: levers on edited copies of the extracted netlists
 
@@ -323,15 +326,15 @@ Against the full forms (after issue 11): 9 fewer sites for the odd cell (12 agai
 (15 against 21), 6 / 2 fewer transistors (9 against 15, 15 against 17), no PJ pin. Before issue 11 the grey
 cells matched the full cells' G paths within 1 ps (eval) and spent 1.6 / 0.7 fJ on a cycle where a full
 cell's P node switches instead of 50.8 / 58.3 fJ (tt, extracted). After issue 11 `dotg_oeo_1` matches
-`dot_oeo_1`'s G (166 / 247 ps against 167 / 250), and `dotg_oee_1` (201 / 296 ps) is faster than
+`dot_oeo_1`'s G (168 / 251 ps against 167 / 250), and `dotg_oee_1` (201 / 296 ps) is faster than
 `dot_oee_1` (237 / 370), whose re-sizing is not on this branch (above). They are worth having wherever a
 tree's last levels need G only.
 
 ## Weak spots
 
 - The odd cells' margin is the thinnest: pre/eval 1.88 (1.91 grey) at ss -40 C before issue 11, 1.78 /
-  1.82 now. Both odd cells now have a 1.0 pull-up pair.
-- None of the four meets issue 11's goals: worst evaluate 1.06 (dotg_oeo), 1.07 (dot_oeo), 1.26
+  1.83 now. Both odd cells now have a 1.0 pull-up pair.
+- None of the four meets issue 11's goals: worst evaluate 1.07 (dotg_oeo), 1.07 (dot_oeo), 1.26
   (dotg_oee) and 1.58 (dot_oee) x a21o_1 against 0.90; 12 / 21 / 15 / 21 sites against 9 / 15 / 9 / 15.
   Energy: dot_oeo 1.00-1.02 x and dot_oee 1.13-1.18 x a21o_1 + and2_1 (goal 1.2 x, met).
 - `dot_oee_1` is held at 21 sites by the DRC abutment array, not by the cell (above).
