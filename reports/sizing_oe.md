@@ -316,7 +316,8 @@ It is not adopted here: the DRC abutment array (`exs/arrays.py`, `pair_chunks`) 
 [dot_oee_1, dot_oeo_1, dot_oee_1] between two taps, and at 22 + 21 + 22 sites (29.9 um) Magic finds
 diffusion more than 15 um from a tap (LU.2, 2 errors), which fails `test_drc_clean` for every cell. The
 cell itself abuts and taps like any hd cell (a real row has a tap every ~14 um). The layout is on branch
-`dyn-oee22` (commit feabbd1) for whoever changes the array chunks; with today's arrays every lever
+`dyn-oee22` (commit feabbd1) for whoever changes the array chunks (`exs.lef` finds a via on every one of
+its pins; OpenROAD pin access and the blocks were not run with it); with today's arrays every lever
 above needs at least one more column and the cell has 0.36 um of room (the stacked G keeper alone puts
 its right edge at 9.72 um, 0.06 past 21 sites). It would also push the energy to 1.20-1.22 x (ff -40 C over the goal; today 1.18).
 
