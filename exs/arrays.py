@@ -117,10 +117,19 @@ def split_chunks(chunks: list[list[str]], parts: int) -> list[list[list[str]]]:
     return [p for p in (chunks[i::parts] for i in range(parts)) if p]
 
 
+def fit(chunk: list[str], widths: dict[str, float]) -> list[list[str]]:
+    """A chunk too wide to stand alone between two taps (more than 2 x TAP_SPAN: diffusion in its middle
+    over TAP_SPAN from both) as its overlapping pairs, which keep every joint of it."""
+    if len(chunk) < 3 or sum(widths[n] for n in chunk) <= 2 * TAP_SPAN:
+        return [chunk]
+    return [chunk[i:i + 2] for i in range(len(chunk) - 1)]
+
+
 def row_names(chunks: list[list[str]], widths: dict[str, float]) -> list[str]:
-    """Chunks in a row with taps at both ends and between chunks, at most TAP_SPAN of cells between two taps."""
+    """Chunks in a row with taps at both ends and between chunks, at most TAP_SPAN of cells between two
+    taps, or one chunk alone (split by fit where it is wider than 2 x TAP_SPAN)."""
     names, span = [TAP], 0.0
-    for chunk in chunks:
+    for chunk in (part for c in chunks for part in fit(c, widths)):
         w = sum(widths[n] for n in chunk)
         if span and span + w > TAP_SPAN:
             names.append(TAP)

@@ -134,6 +134,23 @@ def test_errors_are_clear(kitdir, tmp_path):
         {"total": 3, "rules": {"li.3": 3}}
 
 
+def test_wide_chunks_split_into_pairs_that_keep_every_joint():
+    """Cells of 10 um: a chunk [n, m, n] is 30 um, its middle over 14 um from both taps (Magic LU.2)."""
+    widths = {"n": 10.12, "m": 9.66, "k": 1.38, arrays.TAP: 0.46}
+    names = arrays.row_names([["n", "m", "n"], ["n", "k", "n"], ["n", "n"]], widths)
+    runs, run = [], []
+    for n in names[1:]:
+        if n == arrays.TAP:
+            runs.append(run)
+            run = []
+        else:
+            run.append(n)
+    assert runs == [["n", "m"], ["m", "n"], ["n", "k", "n"], ["n", "n"]]
+    assert max(sum(widths[n] for n in r) for r in runs) <= 2 * arrays.TAP_SPAN
+    joints = {(a, b) for r in runs for a, b in zip(r, r[1:])}
+    assert {("n", "m"), ("m", "n"), ("n", "k"), ("k", "n"), ("n", "n")} <= joints
+
+
 def test_split_chunks_keeps_every_chunk_once():
     chunks = arrays.pair_chunks([f"c{i}" for i in range(7)], arrays.KIT_CELLS)
     parts = arrays.split_chunks(chunks, 6)
