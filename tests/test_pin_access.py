@@ -2,12 +2,15 @@
 at every x track phase of the flow, gets access points from the detailed router; a pin boxed in by
 foreign met1 (damaged LEF) must fail with DRT-0073."""
 import re
+from pathlib import Path
 
 import pytest
 
 from exs import lef, rules
 from exs.block import pinaccess
 from conftest import CELLS
+
+CASES = Path(__file__).parent / "cases"
 
 
 def test_every_pin_has_access_points(tmp_path):
@@ -58,16 +61,9 @@ def test_a_boxed_in_pin_fails(tmp_path):
 
 
 def test_the_reported_gpre_u_fails(tmp_path):
-    """Issue 8's case: exs_hd__dot_oee_1's GPRE as it was, li1 only inside the PPRE met1 U and the fg bar
-    (its met1 pad taken out of the LEF), must give DRT-0073 on GPRE; the library's own model passes it."""
-    cell, text = "exs_hd__dot_oee_1", lef.REPO_LEF.read_text()
-    i, j = text.index(f"MACRO {cell}\n"), text.index(f"END {cell}\n")
-    m = text[i:j]
-    pin = m[m.index("  PIN GPRE\n"):m.index("  END GPRE\n")]
-    assert "LAYER met1" in pin, "GPRE has no met1 pad: the fix of issue 8 is gone"
-    old = re.sub(r"      LAYER met1 ;\n(        RECT [^\n]*\n)+", "", pin)
-    bad = tmp_path / "gpre_u.lef"
-    bad.write_text(text[:i] + m.replace(pin, old) + text[j:])
+    """Issue 8's case (tests/cases/dot_oee_1_gpre_u.lef: dot_oee_1's GPRE as it was, li1 only inside the
+    PPRE met1 U and the fg bar) must give DRT-0073 on GPRE, though the library's own model passes it."""
+    cell, bad = "exs_hd__dot_oee_1", CASES / "dot_oee_1_gpre_u.lef"
     macro = lef.parse(bad.read_text(), lef.db_unit())[cell]
     assert "met1" not in macro.pins["GPRE"].ports
     assert lef.check_reachable(macro, rules.load()) == []

@@ -297,7 +297,7 @@ met1. The keeper is two 0.42 pfets in series, the first gate bare.
 Three more sites (the two foot columns and the bare keeper gate) for 0.32 x a21o_1 less at ss 125 C. The
 layout is 6 ps slower than its edited netlist (195 ps): the split pull-up's xg slot and the GPRE met1.
 
-### `dot_oee_1`: a 22-site layout kept off this branch
+### `dot_oee_1`: re-laid at 22 sites
 
 The full even cell's version of the same levers: a second PPRE foot finger on xg (the Euler strip
 fp-PPRE-VGND-PPRE-fg-GPRE-VGND-PPRE-fg under VPWR-PPRE-xp-PPRE-VPWR-GPRE-ug-PPRE-xg, so the xp pull-up
@@ -309,17 +309,16 @@ threshold 0.65 VDD at ff, keeper hold >= 0.94 VDD, overlap <= 0.16 fC, sharing <
 
 | `dot_oee_1`, extracted | sites | eval tt / ss 125 C / ff -40 C (ps) | / a21o_1 | E tt / ss / ff (fJ) | / a21o_1 + and2_1 | pre / eval ss -40 C | glitch ff 125 C |
 |---|--:|--:|--:|--:|--:|--:|--:|
-| before issue 11 (kept) | 21 | 237 / 370 / 172 | 1.48 / 1.58 / 1.40 | 52.6 / 41.3 / 62.3 | 1.16 / 1.13 / 1.18 | 530 / 360 = 1.47 | 0.008 |
-| 22-site layout | 22 | 204 / 303 / 155 (PJ) | 1.28 / 1.29 / 1.26 | 54.5 / 42.7 / 64.8 | 1.20 / 1.17 / 1.22 | 547 / 312 = 1.75 | 0.076 |
+| before issue 11 | 21 | 237 / 370 / 172 | 1.48 / 1.58 / 1.40 | 52.6 / 41.3 / 62.3 | 1.16 / 1.13 / 1.18 | 530 / 360 = 1.47 | 0.008 |
+| 22-site layout (the cell) | 22 | 204 / 303 / 155 (PJ) | 1.28 / 1.29 / 1.26 | 54.5 / 42.7 / 64.8 | 1.20 / 1.17 / 1.22 | 547 / 312 = 1.75 | 0.076 |
 
-It is not adopted here: the DRC abutment array (`exs/arrays.py`, `pair_chunks`) puts the chunk
-[dot_oee_1, dot_oeo_1, dot_oee_1] between two taps, and at 22 + 21 + 22 sites (29.9 um) Magic finds
-diffusion more than 15 um from a tap (LU.2, 2 errors), which fails `test_drc_clean` for every cell. The
-cell itself abuts and taps like any hd cell (a real row has a tap every ~14 um). The layout is on branch
-`dyn-oee22` (commit feabbd1) for whoever changes the array chunks (`exs.lef` finds a via on every one of
-its pins; OpenROAD pin access and the blocks were not run with it); with today's arrays every lever
-above needs at least one more column and the cell has 0.36 um of room (the stacked G keeper alone puts
-its right edge at 9.72 um, 0.06 past 21 sites). It would also push the energy to 1.20-1.22 x (ff -40 C over the goal; today 1.18).
+Adopted: the DRC abutment array first put the chunk [dot_oee_1, dot_oeo_1, dot_oee_1] between two taps,
+and at 22 + 21 + 22 sites (29.9 um) Magic found diffusion more than 15 um from a tap (LU.2), though the cell
+abuts and taps like any hd cell (a real row has a tap every ~14 um). The array now stands a chunk wider
+than 2 x 14 um between taps as its overlapping pairs, the same joints (`exs/arrays.py`, `fit`); with it
+the cell passes the whole proof, the array DRC, every margin at the CI corners and OpenROAD's pin access,
+and the Kogge-Stone blocks route with it (reports/ks16.md). The energy goal (<= 1.2 x) is now missed at
+ff -40 C (1.22 x; 1.18 x before): on the open-figures list.
 
 ## Grey forms
 
@@ -336,9 +335,8 @@ tree's last levels need G only.
 - The odd cells' margin is the thinnest: pre/eval 1.88 (1.91 grey) at ss -40 C before issue 11, 1.78 /
   1.83 now. Both odd cells now have a 1.0 pull-up pair.
 - None of the four meets issue 11's goals: worst evaluate 1.07 (dotg_oeo), 1.07 (dot_oeo), 1.26
-  (dotg_oee) and 1.58 (dot_oee) x a21o_1 against 0.90; 12 / 21 / 15 / 21 sites against 9 / 15 / 9 / 15.
-  Energy: dot_oeo 1.00-1.02 x and dot_oee 1.13-1.18 x a21o_1 + and2_1 (goal 1.2 x, met).
-- `dot_oee_1` is held at 21 sites by the DRC abutment array, not by the cell (above).
+  (dotg_oee) and 1.29 (dot_oee) x a21o_1 against 0.90; 12 / 21 / 15 / 22 sites against 9 / 15 / 9 / 15.
+  Energy: dot_oeo 1.00-1.02 x a21o_1 + and2_1 (goal 1.2 x, met), dot_oee 1.17-1.22 x (missed at ff -40 C).
 - The even cells' xp pull-up is 0.84 because it shares the stack: P precharges faster than it needs
   to and PPRE carries ~0.4 um more pfet gate than the circuit asks for.
 - Keeper hold and glitch margins are measured after extraction at nine corners in `reports/margins.md`
