@@ -56,11 +56,16 @@ have no bin below W = 0.42 um, one finger in an hd row is at most 0.65 um n / 1.
   (f-GI-xg-PI-mg-GJ-f, footers, f-PJ-mp-PI-xp), so each dynamic node has one pull-down junction.
 - **D3L**: no clock; the G node's pull-up is GI and PI in series (two fingers of 1.0 + 1.0), the P node's
   PI, sized so that each input's precharge arc is no slower than its evaluate arc at 100 ps / 5 fF at the
-  three CI corners (tightest: GI at ss -40 C, 273 against 290 ps).
+  three CI corners (tightest: GI at ss -40 C, 279 against 286 ps). Since issue 11 (`reports/sizing_d3l.md`)
+  the G keeper is two 0.46 pfets in series (2 x 0.42 flips on the 0.6 VDD glitch) and the G inverter
+  0.65 / 0.85: worst evaluate 1.30-1.32x a21o_1 instead of 1.34-1.41x, 20 sites (19), grey form 12 (11).
 - **Odd / even**: pull-ups driven by GPRE, PPRE from level m-2, which halves a column's precharge path, so
   each cell needs precharge <= 2x evaluate (pull-ups 0.7 um odd, 0.84 um even; `dot_oeo_1`'s G node since
   issue 11: inverter 0.42 / 2 x 0.84 and pull-up 1.0, worst evaluate 1.04-1.07x a21o_1 instead of 1.11-1.13x,
-  `reports/sizing_oe.md`). The even form has
+  `reports/sizing_oe.md`; `dotg_oeo_1` the same G half, 1.00-1.07x, 12 sites; `dot_oee_1` a second PPRE foot
+  finger and stacked keepers, 1.26-1.29x instead of 1.40-1.58x at 22 sites (21); `dotg_oee_1` a two-finger
+  foot under a split pull-up and a stacked keeper, 1.24-1.26x instead of 1.40-1.58x at 15 sites (12)).
+  The even form has
   `(GPRE || PPRE)` in series with the G pull-down and `PPRE` with the P pull-down: its precharge inputs
   fall before its evaluation inputs, and the same edge that opens its pull-up cuts its pull-down.
 - **The sum cell** `S = P ^ C` takes C from a dot operator's output inverter. During precharge C = 0, so

@@ -14,7 +14,7 @@ Written by `python -m exs.compare_dot` (exs/compare_dot.py); every number is mea
 |---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
 | exs_hd__dot_d3l_1 | d3l | 25.02 | 212 (GJ) | 168 (together) | 184 (PJ) | 138 (together) | 32.5 | 18.3 | 50.8 | 7.4 | 5.7 |
 | exs_hd__dot_dom_1 | domino | 25.02 | 180 (CLK) | 380 (CLK) | 174 (CLK) | 354 (CLK) | 36.2 | 22.3 | 58.6 | 12.3 | 10.7 |
-| exs_hd__dot_oee_1 | oee | 26.28 | 237 (GJ) | 310 (GPRE) | 229 (PJ) | 195 (PPRE) | 34.8 | 17.7 | 52.6 | 7.3 | 5.5 |
+| exs_hd__dot_oee_1 | oee | 27.53 | 198 (GJ) | 323 (GPRE) | 204 (PJ) | 198 (PPRE) | 35.2 | 19.3 | 54.5 | 7.5 | 5.5 |
 | exs_hd__dot_oeo_1 | oeo | 26.28 | 167 (GJ) | 259 (together) | 167 (PJ) | 211 (together) | 31.0 | 14.8 | 45.9 | 8.9 | 8.3 |
 | exs_hd__dotg_d3l_1 | d3l | 15.01 | 212 (GJ) | 167 (together) | - | - | 27.1 | 16.0 | 43.0 | 4.4 | 2.9 |
 | exs_hd__dotg_dom_1 | domino | 15.01 | 183 (CLK) | 253 (CLK) | - | - | 31.6 | 19.4 | 51.1 | 8.9 | 5.3 |
@@ -31,7 +31,7 @@ Written by `python -m exs.compare_dot` (exs/compare_dot.py); every number is mea
 |---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
 | exs_hd__dot_d3l_1 | d3l | 25.02 | 310 (GJ) | 232 (together) | 269 (PJ) | 182 (together) | 25.9 | 14.6 | 40.5 | 143.7 | 104.1 |
 | exs_hd__dot_dom_1 | domino | 25.02 | 280 (CLK) | 602 (CLK) | 267 (CLK) | 559 (CLK) | 28.3 | 17.8 | 46.2 | 112.6 | 111.8 |
-| exs_hd__dot_oee_1 | oee | 26.28 | 370 (GJ) | 436 (GPRE) | 354 (PJ) | 271 (PPRE) | 27.4 | 13.9 | 41.3 | 135.2 | 135.2 |
+| exs_hd__dot_oee_1 | oee | 27.53 | 296 (GJ) | 451 (GPRE) | 303 (PJ) | 292 (PPRE) | 27.6 | 15.1 | 42.7 | 123.5 | 123.7 |
 | exs_hd__dot_oeo_1 | oeo | 26.28 | 250 (GJ) | 382 (together) | 242 (PJ) | 325 (together) | 24.3 | 12.0 | 36.4 | 128.5 | 132.9 |
 | exs_hd__dotg_d3l_1 | d3l | 15.01 | 309 (GJ) | 232 (together) | - | - | 21.6 | 12.7 | 34.3 | 86.7 | 56.1 |
 | exs_hd__dotg_dom_1 | domino | 15.01 | 284 (CLK) | 387 (CLK) | - | - | 24.7 | 15.5 | 40.2 | 61.5 | 59.8 |
@@ -48,7 +48,7 @@ Written by `python -m exs.compare_dot` (exs/compare_dot.py); every number is mea
 |---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
 | exs_hd__dot_d3l_1 | d3l | 25.02 | 160 (GJ) | 132 (together) | 140 (PJ) | 112 (together) | 38.3 | 21.4 | 59.7 | 21.2 | 18.3 |
 | exs_hd__dot_dom_1 | domino | 25.02 | 129 (GJ) | 276 (CLK) | 123 (PJ) | 258 (CLK) | 42.9 | 26.0 | 68.9 | 35.1 | 35.1 |
-| exs_hd__dot_oee_1 | oee | 26.28 | 172 (GJ) | 240 (GPRE) | 168 (PJ) | 155 (PPRE) | 41.3 | 21.0 | 62.3 | 21.8 | 18.9 |
+| exs_hd__dot_oee_1 | oee | 27.53 | 151 (GI) | 251 (GPRE) | 155 (PJ) | 151 (PPRE) | 41.8 | 23.0 | 64.8 | 21.8 | 18.9 |
 | exs_hd__dot_oeo_1 | oeo | 26.28 | 122 (GJ) | 199 (together) | 129 (PJ) | 158 (together) | 36.7 | 17.1 | 53.8 | 26.3 | 27.0 |
 | exs_hd__dotg_d3l_1 | d3l | 15.01 | 160 (GJ) | 131 (together) | - | - | 31.9 | 18.7 | 50.6 | 11.7 | 8.8 |
 | exs_hd__dotg_dom_1 | domino | 15.01 | 131 (GJ) | 189 (CLK) | - | - | 37.3 | 22.7 | 60.0 | 22.7 | 17.5 |
