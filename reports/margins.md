@@ -95,43 +95,43 @@ Written by `python -m exs.margin` (exs/margin/) from ngspice runs on the Magic-e
 
 | corner | keeper node min / VDD | keeperless node min / VDD (after us) | glitch threshold / VDD | glitch at limit | BAD flips | overlap (fC) / peak (uA) | wrong order (fC) | sharing node min / VDD | sharing out max / VDD |
 |---|--:|--:|--:|---|---|--:|--:|--:|--:|
-| tt_027C_1v80 | 0.972 PASS | 0.826 (1.0) | 0.80 | PASS | yes | 0.10 / 2.5 PASS | - | 0.973 | 0.0014 PASS |
-| ss_n40C_1v60 | 0.960 PASS | 0.818 (0.0) | 0.95 | PASS | yes | 0.11 / 2.2 PASS | - | 0.960 | 0.0016 PASS |
-| ss_125C_1v60 | 0.959 PASS | 0.576 (0.0) | 0.95 | PASS | yes | 0.10 / 2.4 PASS | - | 0.959 | 0.0021 PASS |
-| ff_n40C_1v95 | 0.982 PASS | 0.853 (31.1) | 0.75 | PASS | yes | 0.11 / 2.4 PASS | - | 0.982 | 0.0011 PASS |
-| ff_125C_1v95 | 0.981 PASS | 0.673 (4.9) | 0.75 | PASS | yes | 0.12 / 2.5 PASS | - | 0.981 | 0.0013 PASS |
-| tt_n40C_1v80 | 0.973 PASS | 0.831 (0.8) | 0.80 | PASS | yes | 0.10 / 2.5 PASS | - | 0.973 | 0.0012 PASS |
-| tt_125C_1v80 | 0.972 PASS | 0.531 (1.3) | 0.85 | PASS | yes | 0.11 / 2.7 PASS | - | 0.973 | 0.0016 PASS |
-| sf_027C_1v80 | 0.977 PASS | 0.845 (33.5) | 0.75 | PASS | yes | 0.07 / 1.8 PASS | - | 0.977 | 0.0013 PASS |
-| fs_027C_1v80 | 0.968 PASS | 0.804 (0.0) | 0.90 | PASS | yes | 0.13 / 3.3 PASS | - | 0.969 | 0.0014 PASS |
+| tt_027C_1v80 | 0.958 PASS | 0.821 (0.3) | 0.75 | PASS | yes | 0.13 / 3.5 PASS | - | 0.958 | 0.0021 PASS |
+| ss_n40C_1v60 | 0.944 PASS | 0.808 (0.0) | 0.85 | PASS | yes | 0.15 / 3.0 PASS | - | 0.943 | 0.0023 PASS |
+| ss_125C_1v60 | 0.945 PASS | 0.561 (0.0) | 0.85 | PASS | yes | 0.13 / 3.2 PASS | - | 0.945 | 0.0032 PASS |
+| ff_n40C_1v95 | 0.971 PASS | 0.853 (31.4) | 0.65 | PASS | yes | 0.14 / 3.4 PASS | - | 0.970 | 0.0016 PASS |
+| ff_125C_1v95 | 0.971 PASS | 0.673 (5.1) | 0.65 | PASS | yes | 0.14 / 3.6 PASS | - | 0.971 | 0.0019 PASS |
+| tt_n40C_1v80 | 0.959 PASS | 0.827 (0.2) | 0.75 | PASS | yes | 0.13 / 3.4 PASS | - | 0.959 | 0.0018 PASS |
+| tt_125C_1v80 | 0.959 PASS | 0.532 (0.4) | 0.70 | PASS | yes | 0.12 / 3.7 PASS | - | 0.959 | 0.0024 PASS |
+| sf_027C_1v80 | 0.967 PASS | 0.839 (27.2) | 0.65 | PASS | yes | 0.10 / 2.6 PASS | - | 0.967 | 0.0019 PASS |
+| fs_027C_1v80 | 0.951 PASS | 0.801 (0.0) | 0.80 | PASS | yes | 0.16 / 4.5 PASS | - | 0.951 | 0.0021 PASS |
 
-- tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=1 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
-  - G (node down to 0.975 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
-  - P (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+- tt_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
+  - G (node down to 0.966 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.958 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 - ss_n40C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
-  - G (node down to 0.967 VDD): GPRE=0 PPRE=0 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
-  - P (node down to 0.960 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.960 VDD): GPRE=0 PPRE=0 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.943 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 - ss_125C_1v60: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
-  - G (node down to 0.965 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
-  - P (node down to 0.959 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.958 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.945 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 - ff_n40C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
-  - G (node down to 0.982 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
-  - P (node down to 0.982 VDD): GPRE=0 PPRE=0 GI=0 PI=0 GJ=0 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.975 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.970 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 - ff_125C_1v95: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
-  - G (node down to 0.982 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
-  - P (node down to 0.981 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.976 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.971 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 - tt_n40C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
-  - G (node down to 0.975 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
-  - P (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.967 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.959 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 - tt_125C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
-  - G (node down to 0.975 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
-  - P (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - G (node down to 0.967 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.959 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 - sf_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
-  - G (node down to 0.978 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
-  - P (node down to 0.977 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
-- fs_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
   - G (node down to 0.973 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
-  - P (node down to 0.969 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.967 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+- fs_027C_1v80: lowest glitch threshold: GI into G from GI=0 GJ=0 GPRE=0 PI=0 PJ=0 PPRE=1; charge sharing, worst per output of 136 (sequence, output) pairs:
+  - G (node down to 0.962 VDD): GPRE=0 PPRE=0 GI=0 PI=0 GJ=1 PJ=0, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
+  - P (node down to 0.951 VDD): GPRE=0 PPRE=1 GI=0 PI=0 GJ=0 PJ=1, back to zero, then PPRE, PI rising in this order, to GPRE=0 PPRE=1 GI=0 PI=1 GJ=0 PJ=0
 
 ## exs_hd__dot_oeo_1 (oeo)
 
