@@ -13,7 +13,7 @@ from pathlib import Path
 import pytest
 
 from exs import describe, lef, liberty, paths, sim, tools
-from exs.char import cell as cellmod, check, corners, hdconv
+from exs.char import cell as cellmod, check, corners, hdconv, run
 from conftest import CELLS
 
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -296,3 +296,16 @@ def test_resimulation_catches_a_halved_precharge_table(netlists, tmp_path):
     idx = next(i for i, t in enumerate(check.timing_groups(c)) if t["type"] == "falling_edge")
     problems = check.resim_problems(check.resimulate(cell, netlists[cell], "tt_025C_1v80", c, tmp_path / "w", idx), cell)
     assert any("cell_fall" in p for p in problems), problems
+
+
+def test_dynamic_nodes_are_the_output_inverters_inputs(tmp_path):
+    """The held-leakage operating points are guessed at the dynamic node too (exs.char.run.inverter_inputs):
+    the gates of the devices drawn from the output, in Magic's terminal names; not a keeper's gate."""
+    net = tmp_path / "dot.spice"
+    net.write_text(".subckt c A VGND VNB VPB VPWR G\n"
+                   "X0 VGND.t1 x_1.t4 G.t1 VNB.t0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                   "X1 G.t0 x_1.t5 VPWR.t2 VPB.t1 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+                   "X2 x_1.t0 G.t2 VPWR.t0 VPB.t2 sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n"
+                   "X3 x_1.t1 A.t0 VGND.t0 VNB.t1 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                   "R0 G.t1 G.t0 10\n.ends\n")
+    assert run.inverter_inputs(net, ["G"]) == {"G": ["xdut.x_1.t4", "xdut.x_1.t5"]}

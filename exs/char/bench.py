@@ -68,7 +68,7 @@ class Session:
     points: list[Point]
     leakage_states: list[tuple[int, ...]] = field(default_factory=list)
     reduced_models: bool = True    # exs.char.models (False: the kit's full combined library)
-    nodeset: dict = field(default_factory=dict)   # output -> volts, the operating points' first guess
+    nodeset: dict = field(default_factory=dict)   # node (an output, or xdut.<node>) -> volts: the operating points' first guess
 
 
 def _src(p: str) -> str:

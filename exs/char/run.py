@@ -94,16 +94,32 @@ def _sizing(info, cell, netlist, c, slew, work, where):
     raise AssertionError("unreachable")
 
 
+def inverter_inputs(netlist: Path, outputs) -> dict[str, list[str]]:
+    """Per output, the nodes on the gates of the transistors whose drain or source is that output (its
+    static inverter's input: a dynamic cell's dynamic node), as nodes of the bench's XDUT."""
+    out = {o: [] for o in outputs}
+    for line in Path(netlist).read_text().splitlines():
+        t = line.split()
+        if len(t) > 5 and t[0][0] in "Xx" and "fet" in t[5]:
+            for o in outputs:
+                if o in (t[1].split(".")[0], t[3].split(".")[0]) and t[2] not in out[o]:
+                    out[o].append(t[2])
+    return {o: [f"xdut.{n}" for n in ns] for o, ns in out.items()}
+
+
 def _held_leakage(info, cell, netlist, c, work, where) -> tuple[list[float], float]:
-    """A dynamic cell's leakage states, one operating-point session per output pattern with the outputs'
-    nodeset at that pattern: a node its keeper holds has a second operating point (measured: at ss -40 C
-    the one nearer the first guess is found), so every state's outputs are checked against the model."""
+    """A dynamic cell's leakage states, one operating-point session per output pattern, with the outputs
+    and the dynamic nodes (their inverters' inputs) nodeset at that pattern: a node its keeper holds has a
+    second operating point (measured: at ss -40 C the one nearer the first guess is found; with the
+    outputs alone, dot_oee_1's stacked G keeper let it fall), so every state's outputs are checked against
+    the model."""
     states, nw, secs = info.states(), {}, 0.0
     patterns = sorted({tuple(sorted(info.state_levels(s).items())) for s in states})
+    nodes = inverter_inputs(netlist, info.outputs)
     for k, pat in enumerate(patterns):
         group = [s for s in states if tuple(sorted(info.state_levels(s).items())) == pat]
-        sess = bench.Session(cell, netlist, c, info.inputs, info.outputs, info.vectors, [], group,
-                             nodeset={o: b * c.vdd for o, b in pat})
+        guess = {o: b * c.vdd for o, b in pat} | {n: (1 - b) * c.vdd for o, b in pat for n in nodes[o]}
+        sess = bench.Session(cell, netlist, c, info.inputs, info.outputs, info.vectors, [], group, nodeset=guess)
         _, log, t = bench.run(sess, work / f"leakage{k}")
         leakage.check_levels(log, [info.state_levels(s) for s in group], c.vdd, where)
         nw |= dict(zip(group, leakage.parse(log, len(group), info.inputs, c.vdd, group)))
