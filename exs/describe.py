@@ -9,7 +9,10 @@ only its k lowest or highest licons so li1 can run over the rest (net<1s / net>1
 takes li.5 on the left and right, so the strap ends flush with the licon) of the transistor; with li5 = "auto"
 gate contacts may be offset from their gates ('pad', a poly jog along the contact row), their li1 takes
 li.5 on whichever pair of sides is narrower, and gates are placed by their contacts' real extents;
-join = "n" or "p" runs that row's strip on from the previous stack (only the other row breaks).
+join = "n" or "p" runs that row's strip on from the previous stack (only the other row breaks);
+raise = [gate indices] puts those gates' contacts in a second, staggered row above the first (where the
+facing pfets are narrow: licon.14, and licon.9 + psd.5a to pdiff), so neighbouring contacted gates need
+not stand a pad pitch apart; npc grows over them and psdm steps back from them.
 """
 import re
 import tomllib
@@ -68,6 +71,7 @@ class Cell:
                           # pair of sides is narrower, with gates placed by their contacts' real extents
     tall: list[int] = field(default_factory=list)   # gates whose contact li1 takes li.5 top and bottom anyway
     wide: list[int] = field(default_factory=list)   # gates whose contact li1 keeps li.5 left and right anyway
+    raised: list[int] = field(default_factory=list)  # gates whose contact sits in the second (raised) row
 
 
 def _need(d: dict, key: str, where: str):
@@ -173,11 +177,14 @@ def parse(text: str, source: str) -> Cell:
     routes = [_route(r, f"{source} route {i}") for i, r in enumerate(d.get("route", []))]
     cell = Cell(name, list(_need(d, "inputs", source)), list(_need(d, "outputs", source)),
                 stacks, routes, dict(_need(d, "pins", source)), d.get("sites"), d.get("bare", []),
-                d.get("form", "static"), d.get("li5", "sides"), d.get("tall", []), d.get("wide", []))
+                d.get("form", "static"), d.get("li5", "sides"), d.get("tall", []), d.get("wide", []),
+                d.get("raise", []))
     if cell.li5 not in ("sides", "auto"):
         raise DescriptionError(f"{source}: li5 must be 'sides' or 'auto', not {cell.li5!r}")
     if cell.li5 == "sides" and any(x for s in stacks for x in s.pad):
         raise DescriptionError(f"{source}: contact offsets ('pad') need li5 = \"auto\"")
+    if cell.li5 == "sides" and cell.raised:
+        raise DescriptionError(f"{source}: a raised contact row ('raise') needs li5 = \"auto\"")
     try:
         dynamic.check_pins(cell.form, tuple(cell.inputs))
     except dynamic.FormError as e:
@@ -185,9 +192,11 @@ def parse(text: str, source: str) -> Cell:
     n_gates = sum(len(s.gates) for s in stacks)
     if set(cell.tall) & set(cell.wide):
         raise DescriptionError(f"{source}: gates {sorted(set(cell.tall) & set(cell.wide))} both 'tall' and 'wide'")
-    for key in ("bare", "tall", "wide"):
-        if not all(isinstance(g, int) and 0 <= g < n_gates for g in getattr(cell, key)):
-            raise DescriptionError(f"{source}: '{key}' lists gate indices 0..{n_gates - 1}, got {getattr(cell, key)}")
+    for key, attr in (("bare", "bare"), ("tall", "tall"), ("wide", "wide"), ("raise", "raised")):
+        if not all(isinstance(g, int) and 0 <= g < n_gates for g in getattr(cell, attr)):
+            raise DescriptionError(f"{source}: '{key}' lists gate indices 0..{n_gates - 1}, got {getattr(cell, attr)}")
+    if set(cell.raised) & set(cell.bare):
+        raise DescriptionError(f"{source}: gates {sorted(set(cell.raised) & set(cell.bare))} are bare: nothing to raise")
     _check_nets(cell, source)
     return cell
 

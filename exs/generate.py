@@ -22,6 +22,15 @@ class Placed:
     pad_x: list            # per gate: x of its contact (gate x + the description's offset)
 
 
+def raised_y(R: Rules) -> int:
+    """Centre of the second (raised) contact row: a pad's poly height plus poly.2 above the first row's."""
+    return R.t("gate_contact_y") + R.r("licon.1") + 2 * R.r("licon.8a") + R.r("poly.2")
+
+
+def contact_y(cell: Cell, R: Rules, k: int) -> int:
+    return raised_y(R) if k in cell.raised else R.t("gate_contact_y")
+
+
 def gate_widths(st) -> dict:
     """Per row that has devices: the width (um) of each gate's device."""
     return {r: (st.wn if r == "n" else st.wp) for r in ("n", "p") if getattr(st, r)}
@@ -34,7 +43,8 @@ def place(cell: Cell, R: Rules) -> Placed:
     row (a notched strip) stand poly.4 + poly.7 apart: the wider device's diffusion reaches poly.7 past
     its gate and stops poly.4 short of the narrower gate. With li5 = "auto" each gate also keeps poly.2
     between its poly in the contact row (line, contact pad and jog to an offset contact) and every
-    earlier gate's of another net; otherwise contacted gates keep the fixed pad pitch."""
+    earlier gate's of another net; otherwise contacted gates keep the fixed pad pitch. A raised contact
+    (cell.raised) counts in its own row only: in the first row its gate is a bare line."""
     L, lc = R.t("gate_l"), R.r("licon.1")
     to_gate = lc // 2 + R.r("licon.11a") + L // 2          # contacted slot centre -> gate centre
     pad_pitch = max(lc + 2 * R.r("licon.8") + R.r("poly.2"), lc + 2 * R.r("li.5") + R.r("li.3"))
@@ -42,7 +52,7 @@ def place(cell: Cell, R: Rules) -> Placed:
     notch = L + R.r("poly.4") + R.r("poly.7")                 # gate to gate across a width step
     end = lc // 2 + R.r("licon.5a")                           # end slot centre -> diffusion edge
     slot_x, gate_x, slot_net, gate_net, pad_x = [], [], [], [], []
-    spans = []                                                # per gate: poly x extent in the contact row
+    spans = []                        # per gate: {row: poly x extent} in each contact row (raised or not)
     right = {"n": R.t("diff_edge") - R.r("difftap.3"), "p": R.t("diff_edge") - R.r("difftap.3")}
 
     def gate_gap(k_new: int) -> int:
@@ -50,9 +60,10 @@ def place(cell: Cell, R: Rules) -> Placed:
         pads = (k_new - 1 not in cell.bare) + (k_new not in cell.bare)
         return max(L + R.r("poly.2"), (0, one_pad, pad_pitch)[pads])
 
-    def span(k: int, dx: int) -> tuple[int, int]:
-        """Poly extent in the contact row of gate k relative to its x: the line, and the pad if contacted."""
-        if k in cell.bare:
+    def span(k: int, dx: int, raised: bool = False) -> tuple[int, int]:
+        """Poly extent in one contact row of gate k relative to its x: the line, and the pad if its
+        contact sits in that row."""
+        if k in cell.bare or (k in cell.raised) != raised:
             return -L // 2, L // 2
         h = lc // 2 + R.r("licon.8")
         return min(-L // 2, dx - h), max(L // 2, dx + h)
@@ -60,13 +71,15 @@ def place(cell: Cell, R: Rules) -> Placed:
     def clear_of_earlier(gx: int, k: int, net: str, dx: int) -> int:
         """The least x >= gx at which gate k's contact-row poly keeps poly.2 from every earlier gate's
         (of the same net it may instead touch them)."""
-        lo = span(k, dx)[0]
-        for _ in range(len(spans) + 1):
+        for _ in range(2 * len(spans) + 1):
             moved = False
-            for (a, b), other in zip(spans, gate_net):
-                gap = gx + lo - b
-                if 0 < gap < R.r("poly.2") or (gap <= 0 and other != net and gx + span(k, dx)[1] > a):
-                    gx, moved = b + R.r("poly.2") - lo, True
+            for raised in (False, True):
+                lo, hi = span(k, dx, raised)
+                for sp, other in zip(spans, gate_net):
+                    a, b = sp[raised]
+                    gap = gx + lo - b
+                    if 0 < gap < R.r("poly.2") or (gap <= 0 and other != net and gx + hi > a):
+                        gx, moved = b + R.r("poly.2") - lo, True
             if not moved:
                 return gx
         return gx
@@ -102,8 +115,7 @@ def place(cell: Cell, R: Rules) -> Placed:
             gate_x.append(gx)
             gate_net.append(g)
             pad_x.append(gx + dx)
-            lo, hi = span(len(gate_x) - 1, dx)
-            spans.append((gx + lo, gx + hi))
+            spans.append({raised: tuple(gx + e for e in span(len(gate_x) - 1, dx, raised)) for raised in (False, True)})
         x = gate_x[-1] + to_gate + R.um(st.space[-1])
         slot_x.append(x)
         slot_net.append({r: getattr(st, r)[-1] if getattr(st, r) else None for r in ("n", "p")})
@@ -112,9 +124,9 @@ def place(cell: Cell, R: Rules) -> Placed:
     site = R.t("site")
     edge = max(right.values()) + R.t("diff_edge")
     if cell.li5 == "auto":
-        if spans[0][0] < R.t("poly_edge"):
-            raise describe.DescriptionError(f"{cell.name}: the first gate's contact reaches past the left cell edge")
-        edge = max(edge, *(b + R.t("poly_edge") for _, b in spans))
+        if min(sp[r][0] for sp in spans for r in sp) < R.t("poly_edge"):
+            raise describe.DescriptionError(f"{cell.name}: a gate contact reaches past the left cell edge")
+        edge = max(edge, *(sp[r][1] + R.t("poly_edge") for sp in spans for r in sp))
     width = -(-edge // site) * site
     if cell.sites is not None:
         if cell.sites * site < width:
@@ -135,29 +147,31 @@ class Drawer:
     def _pad_li(self) -> list:
         """Per gate: the li1 box over its contact (x0, y0, x1, y1), or None for a bare gate. li.5's
         enclosure goes on the left and right, or with li5 = "auto" on top and bottom where another
-        contact is too near in x for the wide form."""
+        contact of the same row is too near in x for the wide form."""
         R, pl = self.R, self.pl
-        lc, lx, y = R.r("licon.1"), R.r("li.5"), R.t("gate_contact_y")
-        xs = [x for i, x in enumerate(pl.pad_x) if i not in self.c.bare]
+        lc, lx = R.r("licon.1"), R.r("li.5")
         wide_pitch = lc + 2 * lx + R.r("li.3")
         out = []
         for i, x in enumerate(pl.pad_x):
             if i in self.c.bare:
                 out.append(None)
                 continue
+            y = contact_y(self.c, R, i)
+            xs = [o for j, o in enumerate(pl.pad_x) if j not in self.c.bare and contact_y(self.c, R, j) == y]
             tall = i in self.c.tall or (self.c.li5 == "auto" and i not in self.c.wide
                                         and any(0 < abs(o - x) < wide_pitch for o in xs))
             hx, hy = (lc // 2, lc // 2 + lx) if tall else (lc // 2 + lx, lc // 2)
             out.append((x - hx, y - hy, x + hx, y + hy))
         return out
 
-    def pad_clear(self, x: int) -> int:
-        """Half height of the tallest contact li1 within li.3 (in x) of a strap at slot x."""
+    def pad_clear(self, x: int) -> tuple[int, int]:
+        """Lowest bottom and highest top of the contact li1 within li.3 (in x) of a strap at slot x (a
+        bare licon at the first row if none)."""
         R = self.R
-        lc = R.r("licon.1")
-        near = [y1 - R.t("gate_contact_y") for x0, _, x1, y1 in filter(None, self.pad_li)
+        lc, gy = R.r("licon.1"), R.t("gate_contact_y")
+        near = [(y0, y1) for x0, y0, x1, y1 in filter(None, self.pad_li)
                 if x0 - R.r("li.3") < x + lc // 2 and x - lc // 2 < x1 + R.r("li.3")]
-        return max(near, default=lc // 2)
+        return min((y0 for y0, _ in near), default=gy - lc // 2), max((y1 for _, y1 in near), default=gy + lc // 2)
 
     def box(self, layer, x0, y0, x1, y1):
         template.box(self.ly, self.top, self.R, layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
@@ -181,8 +195,8 @@ class Drawer:
         lc, sp, enc, lx = R.r("licon.1"), R.r("licon.2"), R.r("licon.5c"), R.r("li.5")
         y0, y1 = self.diff_y(row, w)
         lo, hi = y0 + enc, y1 - enc
-        half = lc // 2 if x is None else self.pad_clear(x)
-        pad = R.t("gate_contact_y") + (1 if row == "p" else -1) * (half + R.r("li.3"))
+        low, high = (R.t("gate_contact_y") - lc // 2, R.t("gate_contact_y") + lc // 2) if x is None else self.pad_clear(x)
+        pad = high + R.r("li.3") if row == "p" else low - R.r("li.3")
         rail = R.t("rail_li_half") + R.r("li.3")
         ey = 0 if keep and keep[2] else lx        # li.5 on the sides: the strap ends flush with its licon
         if row == "n":
@@ -271,21 +285,61 @@ class Drawer:
 
     # --- gate contacts in the middle row ------------------------------------------------------
     def gate_contacts(self):
-        """A licon on each contacted gate's poly pad, at the gate or offset along the contact row (the pad
-        then jogs out from the gate line), under its li1 box (see _pad_li); npc over the whole row."""
+        """A licon on each contacted gate's poly pad, at the gate or offset along its contact row (the pad
+        then jogs out from the gate line), under its li1 box (see _pad_li); npc over the whole first row,
+        grown up over each raised contact (gaps below npc.2 filled)."""
         R, pl = self.R, self.pl
-        lc, y = R.r("licon.1"), R.t("gate_contact_y")
+        lc, gy = R.r("licon.1"), R.t("gate_contact_y")
         ex, ey = R.r("licon.8"), R.r("licon.8a")
+        npc = R.r("licon.15") + lc // 2
+        region = db.Region(db.Box(0, gy - npc, pl.width, gy + npc))
         for i, (g, x) in enumerate(zip(pl.gate_x, pl.pad_x)):
             if i in self.c.bare:
                 continue
+            y = contact_y(self.c, R, i)
             self.sq("licon", x, y, lc)
             self.box("poly", x - lc // 2 - ex, y - lc // 2 - ey, x + lc // 2 + ex, y + lc // 2 + ey)
             if x != g:
                 self.box("poly", g, y - lc // 2 - ey, x, y + lc // 2 + ey)
             self.box("li1", *self.pad_li[i])
-        npc = R.r("licon.15") + lc // 2
-        self.box("npc", 0, y - npc, pl.width, y + npc)
+            if y != gy:
+                region.insert(db.Box(x - npc, gy, x + npc, y + npc))
+        half = R.r("npc.2") // 2
+        region = (region.merged().sized(half).sized(-half) & db.Region(db.Box(0, gy - npc, pl.width, R.t("height")))).merged()
+        self.top.shapes(self.ly.layer(*R.layer("npc"))).insert(region)
+
+    def raised_checks(self):
+        """Where contacts are raised: psdm steps back licon.9 from them (a notch at least psd.2 wide, notches
+        closer than psd.1 merged), and the facing diffusion must keep licon.14 from them and stay inside
+        psdm by psd.5a; a description asking for less is refused."""
+        R, pl, c = self.R, self.pl, self.c
+        if not c.raised:
+            return
+        lc = R.r("licon.1")
+        y = raised_y(R)
+        half = max(lc // 2 + R.r("licon.9"), R.r("psd.2") // 2)
+        p0 = R.t("psdm_y")[0]
+        cut = db.Region()
+        for i in c.raised:
+            x = pl.pad_x[i]
+            cut.insert(db.Box(x - half, p0, x + half, y + lc // 2 + R.r("licon.9")))
+        w = R.r("psd.1") // 2
+        cut = cut.merged().sized(w).sized(-w)
+        layer = lambda n: self.top.shapes(self.ly.layer(*R.layer(n)))
+        psdm = db.Region(layer("psdm")).merged() - cut
+        layer("psdm").clear()
+        layer("psdm").insert(psdm)
+        diff = db.Region(layer("diff")).merged()
+        pdiff = diff & db.Region(db.Box(0, R.t("gate_contact_y"), pl.width, R.t("height")))
+        licons = db.Region([db.Box(pl.pad_x[i] - lc // 2, y - lc // 2, pl.pad_x[i] + lc // 2, y + lc // 2) for i in c.raised])
+        if not (licons.sized(R.r("licon.14")) & diff).is_empty():
+            raise describe.DescriptionError(f"{c.name}: a raised gate contact stands closer than licon.14 to diffusion "
+                                            f"(the facing pfets must be narrower)")
+        if not (pdiff.sized(R.r("psd.5a")) - psdm).is_empty():
+            raise describe.DescriptionError(f"{c.name}: psdm stepped back from a raised contact no longer encloses "
+                                            f"the pfet diffusion by psd.5a (the facing pfets must be narrower)")
+        if not psdm.width_check(R.r("psd.1")).is_empty():
+            raise describe.DescriptionError(f"{c.name}: psdm between raised contacts is narrower than psd.1")
 
     # --- routes and pins ---------------------------------------------------------------------
     def point(self, text: str) -> tuple[int, int]:
@@ -302,7 +356,8 @@ class Drawer:
                 ys, _, _ = self.strap_y(m["row"], w, False, pl.slot_x[i], st.keep.get((m["row"], j)))
                 return pl.slot_x[i], ys[0] if m["row"] == "n" else ys[-1]
             if m["gate"]:
-                return pl.pad_x[int(m["gate"][1:])], R.t("gate_contact_y")
+                k = int(m["gate"][1:])
+                return pl.pad_x[k], contact_y(self.c, R, k)
             ref, y = m["ref"], R.um(float(m["y"]))
             if ref is None:
                 return R.um(float(m["x"])), y
@@ -347,7 +402,7 @@ class Drawer:
         R = self.R
         tx0, tp = R.t("track_x")
         ty0, tq = R.t("track_y")
-        lc, gy, lx = R.r("licon.1"), R.t("gate_contact_y"), R.r("li.5")
+        lc = R.r("licon.1")
         for name, (i, j) in self.c.pins.items():
             x, y = tx0 + i * tp, ty0 + j * tq
             h = R.t("pin_size") // 2
@@ -355,7 +410,7 @@ class Drawer:
                 raise describe.DescriptionError(f"{self.c.name}: pin {name} at track ({i}, {j}) is not inside the cell")
             self.sq("li1", x, y, 2 * h)
             for x0, y0, x1, y1 in filter(None, self.pad_li):
-                if x0 <= x - h and x + h <= x1 and abs(y - gy) < lc:
+                if x0 <= x - h and x + h <= x1 and abs(y - (y0 + y1) // 2) < lc:
                     # a pin on a gate pad: the pad grows to hold the whole square, without a notch
                     self.box("li1", x0, min(y0, y - h), x1, max(y1, y + h))
             template.label(self.ly, self.top, R, "li1_pin", "li1_label", name, x, y)
@@ -366,6 +421,7 @@ class Drawer:
         self.routes()
         self.pins()
         template.frame(self.ly, self.top, self.R, self.pl.width)
+        self.raised_checks()
         texts = {self.ly.layer(*self.R.layer(n)) for n in TEXT_LAYERS}
         for li in self.ly.layer_indexes():
             if li in texts:

@@ -9,7 +9,7 @@ from . import paths
 NEEDED_RULES = (
     "poly.1a", "poly.2", "poly.4", "poly.7", "poly.8", "difftap.1", "difftap.2", "difftap.3",
     "difftap.8", "difftap.9", "licon.1", "licon.2", "licon.4", "licon.5a", "licon.5c", "licon.8",
-    "licon.8a", "licon.9", "licon.11a", "licon.14", "licon.15", "npc.1", "li.1", "li.3", "li.5", "li.6",
+    "licon.8a", "licon.9", "licon.11a", "licon.14", "licon.15", "npc.1", "npc.2", "psd.1", "psd.2", "psd.5a", "li.1", "li.3", "li.5", "li.6",
     "ct.1", "ct.2", "m1.1", "m1.2", "m1.4", "m1.5", "m1.6", "nwell.1", "hvtp.1",
 )
 NEEDED_TEMPLATE = (
