@@ -70,7 +70,7 @@ def place(cell: Cell, R: Rules) -> Placed:
 
     def clear_of_earlier(gx: int, k: int, net: str, dx: int) -> int:
         """The least x >= gx at which gate k's contact-row poly keeps poly.2 from every earlier gate's
-        (of the same net it may instead touch them)."""
+        of another net (of the same net it may stand closer: the gap is bridged, see bridges())."""
         for _ in range(2 * len(spans) + 1):
             moved = False
             for raised in (False, True):
@@ -78,7 +78,7 @@ def place(cell: Cell, R: Rules) -> Placed:
                 for sp, other in zip(spans, gate_net):
                     a, b = sp[raised]
                     gap = gx + lo - b
-                    if 0 < gap < R.r("poly.2") or (gap <= 0 and other != net and gx + hi > a):
+                    if other != net and (0 < gap < R.r("poly.2") or (gap <= 0 and gx + hi > a)):
                         gx, moved = b + R.r("poly.2") - lo, True
             if not moved:
                 return gx
@@ -308,6 +308,26 @@ class Drawer:
         region = (region.merged().sized(half).sized(-half) & db.Region(db.Box(0, gy - npc, pl.width, R.t("height")))).merged()
         self.top.shapes(self.ly.layer(*R.layer("npc"))).insert(region)
 
+    def bridges(self):
+        """Poly of one net closer than poly.2 in a contact row (place() lets a contact stand that near a
+        gate or contact of its own net) joined by poly as tall as a pad: one contact serves both."""
+        R, pl, c = self.R, self.pl, self.c
+        L, hx = R.t("gate_l"), R.r("licon.1") // 2 + R.r("licon.8")
+        hy = R.r("licon.1") // 2 + R.r("licon.8a")
+        crosses = [bool(st.p) for st in c.stacks for _ in st.gates]     # the line reaches the raised row
+        for y in (R.t("gate_contact_y"), raised_y(R)):
+            spans = []
+            for k, (g, x) in enumerate(zip(pl.gate_x, pl.pad_x)):
+                lo, hi = (g - L // 2, g + L // 2) if y == R.t("gate_contact_y") or crosses[k] else (None, None)
+                if k not in c.bare and contact_y(c, R, k) == y:
+                    lo, hi = min(lo if lo is not None else x, x - hx), max(hi if hi is not None else x, x + hx)
+                if lo is not None:
+                    spans.append((lo, hi, pl.gate_net[k]))
+            spans.sort()
+            for (_, a, net), (b, _, other) in zip(spans, spans[1:]):
+                if net == other and 0 < b - a < R.r("poly.2"):
+                    self.box("poly", a, y - hy, b, y + hy)
+
     def raised_checks(self):
         """Where contacts are raised: psdm steps back licon.9 from them (a notch at least psd.2 wide, notches
         closer than psd.1 merged), and the facing diffusion must keep licon.14 from them and stay inside
@@ -315,6 +335,10 @@ class Drawer:
         R, pl, c = self.R, self.pl, self.c
         if not c.raised:
             return
+        one_row = [k for k, st in enumerate(st for st in c.stacks for _ in st.gates) if not st.p]
+        if set(one_row) & set(c.raised):
+            raise describe.DescriptionError(f"{c.name}: gates {sorted(set(one_row) & set(c.raised))} have no pfet: "
+                                            f"their poly does not reach the raised contact row")
         lc = R.r("licon.1")
         y = raised_y(R)
         half = max(lc // 2 + R.r("licon.9"), R.r("psd.2") // 2)
@@ -418,6 +442,7 @@ class Drawer:
     def draw(self) -> db.Layout:
         self.rows()
         self.gate_contacts()
+        self.bridges()
         self.routes()
         self.pins()
         template.frame(self.ly, self.top, self.R, self.pl.width)

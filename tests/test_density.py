@@ -193,6 +193,13 @@ def test_raised_contact_over_wide_pfets_is_refused(R):
         generate.Drawer(describe.parse(text, "wide"), R).draw()
 
 
+def test_raised_contact_on_an_nfet_only_gate_is_refused(R):
+    """A one-row (nfet-only) gate's poly stops at the first contact row: it cannot reach a raised one."""
+    text = (CASES / "ok_onerow.toml").read_text().replace('form = "domino"\n', 'form = "domino"\nli5 = "auto"\nraise = [1]\n')
+    with pytest.raises(describe.DescriptionError, match="have no pfet"):
+        generate.Drawer(describe.parse(text, "onerow"), R).draw()
+
+
 def test_descriptions_without_raise_keep_one_contact_row(drawer, drawn, R):
     """No raised contact: npc is the one strip of the first row and psdm the template's."""
     join_drawer = drawn["join"]
@@ -214,7 +221,8 @@ def test_contacted_gates_at_the_uncontacted_pitch(drawn, R):
 
 
 def test_poly_bridge_gives_two_gates_one_contact(drawn, R):
-    """The inverter's two fingers: one poly licon between them, one poly shape joining both gates."""
+    """The inverter's two fingers: one poly licon between them, its pad closer than poly.2 to the bare
+    second gate (place() lets a contact stand that near its own net) and one poly shape joining both."""
     series_drawer = drawn["series"]
     pl = series_drawer.pl
     g2, g3 = pl.gate_x[2], pl.gate_x[3]
@@ -222,6 +230,8 @@ def test_poly_bridge_gives_two_gates_one_contact(drawn, R):
     licons = [b for b in (p.bbox() for p in (_shapes(series_drawer, R, "licon") & band).each())
               if R.t("ndiff_y1_max") < b.center().y < R.t("pdiff_y0_min")]
     assert len(licons) == 1 and g2 < licons[0].center().x < g3
+    hx = R.r("licon.1") // 2 + R.r("licon.8")
+    assert 0 < (g3 - R.t("gate_l") // 2) - (series_drawer.pl.pad_x[2] + hx) < R.r("poly.2")
     poly = _shapes(series_drawer, R, "poly")
     assert len([p for p in poly.each() if p.bbox().left <= g2 and g3 <= p.bbox().right]) == 1
 
@@ -335,6 +345,16 @@ def series_pads_together(drawer, R):
     return "poly", [db.Box(x, y - ey, x + CUT, y + ey)], {"magic": "poly.2", "klayout": "poly.2"}
 
 
+def bridge_cut(drawer, R):
+    """The poly the generator adds between the bridge pad and the bare second finger taken out: two poly
+    shapes of one net closer than poly.2."""
+    pl = drawer.pl
+    L, hx = R.t("gate_l"), R.r("licon.1") // 2 + R.r("licon.8")
+    y, hy = R.t("gate_contact_y"), R.r("licon.1") // 2 + R.r("licon.8a")
+    return "poly-", [db.Box(pl.pad_x[2] + hx, y - hy, pl.gate_x[3] - L // 2, y + hy)], \
+        {"magic": "poly.2", "klayout": "poly.2"}
+
+
 def bridge_toward_diffusion(drawer, R):
     """The poly bridge between the two fingers grown down to closer than poly.4 to their nfet diffusion
     (Magic's poly.4: the KLayout mr deck has no poly-to-diff rule)."""
@@ -351,10 +371,11 @@ DAMAGES = {"jog_toward_contact": jog_toward_contact, "jog_toward_diffusion": jog
            "side_strap_too_wide": side_strap_too_wide, "raised_pad_lowered": raised_pad_lowered,
            "raised_over_wide_pfet": raised_over_wide_pfet, "npc_tower_apart": npc_tower_apart,
            "psdm_notch_narrow": psdm_notch_narrow, "series_pads_together": series_pads_together,
-           "bridge_toward_diffusion": bridge_toward_diffusion}
+           "bridge_toward_diffusion": bridge_toward_diffusion, "bridge_cut": bridge_cut}
 CASE_OF_DAMAGE = {"break_too_narrow": "join", "side_strap_too_wide": "join", "raised_pad_lowered": "raised",
                   "raised_over_wide_pfet": "raised", "npc_tower_apart": "raised", "psdm_notch_narrow": "raised",
-                  "series_pads_together": "series", "bridge_toward_diffusion": "series"}
+                  "series_pads_together": "series", "bridge_toward_diffusion": "series",
+                  "bridge_cut": "series"}
 
 
 @pytest.mark.parametrize("which", sorted(DAMAGES))

@@ -1,13 +1,15 @@
 # A valid cell for two contact forms hd uses (tests/test_density.py checks and damages it): the
 # C-element core A, B stands at the uncontacted pitch (0.36, poly.1a + poly.2) across its series nodes
 # although both gates are contacted, their pads jogged apart to the pad pitch; the two fingers of the
-# Y inverter share ONE contact through a poly bridge (the pad between them, the second gate bare).
+# Y inverter share ONE contact through a poly bridge (the pad jogged toward the bare second gate, closer
+# than poly.2 to it: the generator joins the two).
 # Y (the core's two drains and the inverter's contact) is on met1.
 name = "exs_hd__celem_1"
 inputs = ["A", "B"]
 outputs = ["Z"]
 li5 = "auto"
 bare = [3]
+tall = [2]                   # the bridge contact: li.5 top and bottom, clear of the Z straps
 
 [pins]
 A = [0, 3]
@@ -28,12 +30,7 @@ n = ["Z", "VGND", "Z"]
 p = ["Z", "VPWR>1s", "Z"]
 wn = 0.65
 wp = 1.0
-pad = [0.21, 0]
-
-[[route]]                    # the bridge: one contact for both fingers
-net = "Y"
-layer = "poly"
-path = ["g2", "g3"]
+pad = [0.15, 0]
 
 [[route]]
 net = "Y"

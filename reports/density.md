@@ -21,8 +21,8 @@ is a bound, not a layout. **Rows alone**: the same with the n and p rows ordered
 | exs_hd__dotg_dom_1 | 12 | 12 | 10 | 7 | a21o_1 | 6 | +6 |
 | exs_hd__dotg_oee_1 | 10 | 12 | 8 | 7 | a21o_1 | 6 | +6 |
 | exs_hd__dotg_oeo_1 | 8 | 11 | 8 | 5 | a21o_1 | 6 | +5 |
-| exs_hd__pg_1 | 14 | 11 | 10 | 10 | ha_1 | 10 | +1 |
-| exs_hd__pg_2 | 18 | 13 | 11 | 11 | ha_2 | 12 | +1 |
+| exs_hd__pg_1 | 14 | 10 | 10 | 10 | ha_1 | 10 | +0 |
+| exs_hd__pg_2 | 18 | 12 | 11 | 11 | ha_2 | 12 | +0 |
 | exs_hd__sum_1 | 12 | 9 | 8 | 7 | xor2_1 | 7 | +2 |
 | exs_hd__sum_2 | 14 | 11 | 9 | 9 | xor2_2 | 13 | -2 |
 | exs_hd__xnor2_1 | 12 | 9 | 8 | 7 | xnor2_1 | 7 | +2 |
@@ -40,7 +40,7 @@ is a bound, not a layout. **Rows alone**: the same with the n and p rows ordered
 | exs_hd__xor2_1 | <= 8 | 9 | no |
 | exs_hd__xnor2_1 | <= 8 | 9 | no |
 | exs_hd__sum_1 | <= 8 | 9 | no |
-| exs_hd__pg_1 | <= 10 | 11 | no |
-| exs_hd__pg_2 | <= 12 | 13 | no |
+| exs_hd__pg_1 | <= 10 | 10 | yes |
+| exs_hd__pg_2 | <= 12 | 12 | yes |
 | exs_hd__sum_2 | <= 10 | 11 | no |
 | exs_hd__xor2tg_1 | <= 7 | 8 | no |
