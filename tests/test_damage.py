@@ -141,9 +141,9 @@ def only_contact(cell: db.Cell, R, contact: str, below: str, at: tuple[int, int]
     return hit[0]
 
 
-def contact_k_mcon(drawer, cell, R):
-    """First mcon of the k met1 route: the only mcon on the li1 strap of that k drain."""
-    return only_contact(cell, R, "mcon", "li1", drawer.point(route(drawer, "k", "met1").mcon[0]))
+def contact_a_mcon(drawer, cell, R):
+    """First mcon of the A met1 route: the only mcon on the li1 of the NAND's A contact."""
+    return only_contact(cell, R, "mcon", "li1", drawer.point(route(drawer, "A", "met1").mcon[0]))
 
 
 def contact_xn_gate_licon(drawer, cell, R):
@@ -152,7 +152,7 @@ def contact_xn_gate_licon(drawer, cell, R):
     return only_contact(cell, R, "licon", "poly", drawer.point(f"g{g}"))
 
 
-CONTACTS = {"k_mcon": (contact_k_mcon, "mcon"), "xn_gate_licon": (contact_xn_gate_licon, "licon")}
+CONTACTS = {"a_mcon": (contact_a_mcon, "mcon"), "xn_gate_licon": (contact_xn_gate_licon, "licon")}
 
 
 @pytest.fixture(scope="module")
@@ -184,26 +184,27 @@ def test_only_contact_removed_fails_lvs(which, real_gds, drawer, R, tmp_path):
 
 
 def cut_xn(drawer, cell: db.Cell, R) -> db.Box:
-    """Cut the xn met1 route between the P inverter's gate contact and the OAI pull-down drain: a gap of
-    m1.2 across the vertical wire, midway between the gate mcon and the wire's corner above or below it."""
-    r = route(drawer, "xn", "met1")
+    """Cut the xn li1 wire that ends on the P inverter's gate contact (it comes from the OAI's pfet drains):
+    a gap of li.3 across its vertical leg, midway between the gate contact and the wire's corner above it."""
     g = f"g{drawer.pl.gate_net.index('xn')}"
-    assert g in r.mcon
+    rs = [r for r in drawer.c.routes if r.net == "xn" and r.layer == "li1" and g in r.path]
+    assert len(rs) == 1, rs
+    r = rs[0]
     gx, gy = drawer.point(g)
     corner = [drawer.point(p) for p in r.path if p.startswith(f"{g}@")]
     bend = min((xy for xy in corner if xy[1] != gy), key=lambda xy: abs(gy - xy[1]))
     assert bend[0] == gx
     y = (gy + bend[1]) // 2
-    gap, half = R.r("m1.2"), R.r("ct.1") // 2 + R.r("m1.5") + R.r("m1.2")
+    gap, half = R.r("li.3"), R.r("li.1") // 2 + R.r("li.3")
     box = db.Box(gx - half, y - gap // 2, gx + half, y + gap // 2)
-    li = layer_of(cell, R, "met1")
-    met1 = merged(cell, R, "met1")
-    touched = met1.interacting(db.Region(box))
+    layer = layer_of(cell, R, "li1")
+    li1 = merged(cell, R, "li1")
+    touched = li1.interacting(db.Region(box))
     assert touched.count() == 1, "the cut must cross the xn wire only"
-    assert (db.Region(box) - met1).area() > 0, "the cut must reach past both sides of the wire"
-    rest = met1 - db.Region(box)
-    cell.shapes(li).clear()
-    cell.shapes(li).insert(rest)
+    assert (db.Region(box) - li1).area() > 0, "the cut must reach past both sides of the wire"
+    rest = li1 - db.Region(box)
+    cell.shapes(layer).clear()
+    cell.shapes(layer).insert(rest)
     return box
 
 
@@ -211,9 +212,9 @@ def cut_xn(drawer, cell: db.Cell, R) -> db.Box:
 def cut_runs(real_gds, drawer, R, tmp_path_factory):
     d = tmp_path_factory.mktemp("cut")
     ly, cell = copy(real_gds)
-    before = merged(cell, R, "met1")
+    before = merged(cell, R, "li1")
     cut_xn(drawer, cell, R)
-    after = merged(cell, R, "met1")
+    after = merged(cell, R, "li1")
     gds = write(ly, d / "bad" / f"{PG}.gds")
     cdl = paths.CDL / f"{PG}.cdl"
     bad_lvs_spice, bad_rc, good_rc = parallel(
@@ -225,17 +226,17 @@ def cut_runs(real_gds, drawer, R, tmp_path_factory):
         (sim.simulate, PG, bad_rc, TT, sim.LOAD_FF, sim.SLEW_PS, None, None, d / "bad" / "sim"),
         (sim.simulate, PG, good_rc, TT, sim.LOAD_FF, sim.SLEW_PS, None, None, d / "good" / "sim"))
     return {"before": before, "after": after, "lvs": verdict, "bad_sim": bad_sim, "good_sim": good_sim,
-            "mcon": merged(cell, R, "mcon")}
+            "licon": merged(cell, R, "licon")}
 
 
 def test_cut_splits_one_wire_in_two(cut_runs):
-    before, after, mcon = cut_runs["before"], cut_runs["after"], cut_runs["mcon"]
+    before, after, licon = cut_runs["before"], cut_runs["after"], cut_runs["licon"]
     assert after.count() == before.count() + 1
     old = {str(p) for p in before.each()}
     new = [p for p in after.each() if str(p) not in old]
     assert len(new) == 2
     for p in new:   # both halves still hold contacts: the node is cut, not a dangling stub removed
-        assert mcon.interacting(db.Region(p)).count() >= 1
+        assert licon.interacting(db.Region(p)).count() >= 1
 
 
 def test_cut_fails_lvs(cut_runs):
