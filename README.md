@@ -10,8 +10,8 @@ Cells so far (sites of 0.46 um; hd's nearest cell in brackets):
 
 | cell | function | sites | transistors |
 |---|---|--:|--:|
-| `exs_hd__pg_1` | G = A & B, P = A ^ B | 11 (ha_1: 10) | 14 |
-| `exs_hd__pg_2` | the same, twice the output drive | 13 (ha_2: 12) | 18 |
+| `exs_hd__pg_1` | G = A & B, P = A ^ B | 10 (ha_1: 10) | 14 |
+| `exs_hd__pg_2` | the same, twice the output drive | 12 (ha_2: 12) | 18 |
 | `exs_hd__xor2_1` | X = A ^ B, 12T complementary | 9 (7) | 12 |
 | `exs_hd__xor2_2`, `_4` | XNOR core + 2/4-finger output inverter | 12, 14 (13, 22) | 16, 20 |
 | `exs_hd__xnor2_1` | Y = !(A ^ B), 12T complementary | 9 (7) | 12 |
@@ -20,10 +20,10 @@ Cells so far (sites of 0.46 um; hd's nearest cell in brackets):
 | `exs_hd__sum_1` | S = P ^ C, C (late, monotonic) next to S | 9 (xor2_1: 7) | 12 |
 | `exs_hd__sum_2` | the same as XNOR core + output inverter | 11 | 14 |
 | `exs_hd__dot_dom_1` | G = GI + PI GJ, P = PI PJ, clocked domino (CLK) | 20 (a21o_1 + and2_1: 11) | 19 |
-| `exs_hd__dot_d3l_1` | the same, D3L (pull-ups driven by GI, PI) | 19 | 16 |
+| `exs_hd__dot_d3l_1` | the same, D3L (pull-ups driven by GI, PI) | 20 | 17 |
 | `exs_hd__dot_oeo_1` | the same, odd node (pull-ups driven by GPRE, PPRE) | 21 | 15 |
-| `exs_hd__dot_oee_1` | the same, even node (+ nmos on GPRE, PPRE in the pull-downs) | 21 | 17 |
-| `exs_hd__dotg_{dom,d3l,oeo,oee}_1` | grey forms: G only | 12, 11, 11, 12 (a21o_1: 6) | 12, 10, 8, 10 |
+| `exs_hd__dot_oee_1` | the same, even node (+ nmos on GPRE, PPRE in the pull-downs) | 22 | 21 |
+| `exs_hd__dotg_{dom,d3l,oeo,oee}_1` | grey forms: G only | 12, 12, 12, 15 (a21o_1: 6) | 12, 11, 9, 15 |
 
 The topology of each cell is stated in its CDL header. `exs_hd__xor2tg_1` passes B (or its complement)
 through a transmission gate, so its output is not restored: in simulation it swings rail to rail at every
@@ -331,28 +331,30 @@ node's own output, GI and GJ swapped), applied to the routed netlist, fail the b
 Post-layout, from `reports/ks16.md` (Magic RC extraction of each routed block; the committed numbers are
 over the CI operand set, 10 operations, at every corner: the worst case, the longest runs with and without
 a carry, a short run each way, all generate, 4 random pairs; `make blocks` runs the full 474-operation set,
-about 47 times as long). Ratios to the better hd-only adder at that corner; the issue's goals (eval delay
-<= 0.5x hd-only, energy <= hd-only) are reported, never asserted: D3L and odd/even meet the delay goal,
-domino does not (0.53x to 0.56x: its clock path, CTS's tree under our Fig. 6 buffers), and every form of
-ours spends 4.3 to 6.0 times the hd-only adder's energy per operation (a precharge and an evaluation of every dynamic node).
+40 to 60 CPU-hours at the measured 20-30 s of ngspice per operation, block and corner: not run yet). Ratios to the
+better hd-only adder at that corner, both timed for speed (above); the issue's goals (eval delay <= 0.5x
+hd-only, energy <= hd-only) are reported, never asserted: no form of ours meets either. D3L and odd/even
+evaluate in 0.61-0.68x the hd-only adder's time, domino in 0.72-0.73x (its clock path: CTS's tree under
+our Fig. 6 buffers), and every form spends 2.6 to 3.7 times its energy per operation (a precharge and an
+evaluation of every dynamic node, and the domino clock).
 
 | corner | block | eval delay [ps] | energy / op [pJ] | eval delay / hd-only | energy / hd-only | cell / core area [um2] |
 |---|---|--:|--:|--:|--:|--:|
-| tt_027C_1v80 | domino | 1992 | 4.416 | 0.53 | 6.03 | 1511.4 / 2276 |
-| tt_027C_1v80 | d3l | 1530 | 3.258 | 0.41 | 4.45 | 1415.1 / 2455 |
-| tt_027C_1v80 | odd/even | 1564 | 3.216 | 0.42 | 4.39 | 1485.2 / 2522 |
-| tt_027C_1v80 | hd-only (Yosys, Kogge-Stone) | 3782 | 0.749 | 1.01 | 1.02 | 499.2 / 977 |
-| tt_027C_1v80 | hd-only (Yosys, a + b) | 3730 | 0.733 | 1.00 | 1.00 | 466.7 / 950 |
-| ss_125C_1v60 | domino | 3059 | 3.524 | 0.53 | 5.91 | 1511.4 / 2276 |
-| ss_125C_1v60 | d3l | 2274 | 2.597 | 0.39 | 4.36 | 1415.1 / 2455 |
-| ss_125C_1v60 | odd/even | 2364 | 2.566 | 0.41 | 4.31 | 1485.2 / 2522 |
-| ss_125C_1v60 | hd-only (Yosys, Kogge-Stone) | 5799 | 0.599 | 1.01 | 1.00 | 499.2 / 977 |
-| ss_125C_1v60 | hd-only (Yosys, a + b) | 5766 | 0.596 | 1.00 | 1.00 | 466.7 / 950 |
-| ff_n40C_1v95 | domino | 1480 | 5.157 | 0.56 | 6.03 | 1511.4 / 2276 |
-| ff_n40C_1v95 | d3l | 1155 | 3.815 | 0.43 | 4.46 | 1415.1 / 2455 |
-| ff_n40C_1v95 | odd/even | 1186 | 3.761 | 0.45 | 4.40 | 1485.2 / 2522 |
-| ff_n40C_1v95 | hd-only (Yosys, Kogge-Stone) | 2732 | 0.869 | 1.03 | 1.02 | 499.2 / 977 |
-| ff_n40C_1v95 | hd-only (Yosys, a + b) | 2663 | 0.855 | 1.00 | 1.00 | 466.7 / 950 |
+| tt_027C_1v80 | domino | 1736 | 4.417 | 0.72 | 3.67 | 1637.8 / 2522 |
+| tt_027C_1v80 | d3l | 1526 | 3.199 | 0.63 | 2.66 | 1456.4 / 2500 |
+| tt_027C_1v80 | odd/even | 1567 | 3.257 | 0.65 | 2.71 | 1551.5 / 2567 |
+| tt_027C_1v80 | hd-only (Yosys, Kogge-Stone) | 2410 | 1.203 | 1.00 | 1.00 | 738.2 / 977 |
+| tt_027C_1v80 | hd-only (Yosys, a + b) | 2634 | 1.353 | 1.09 | 1.12 | 732.0 / 950 |
+| ss_125C_1v60 | domino | 2690 | 3.528 | 0.73 | 3.63 | 1637.8 / 2522 |
+| ss_125C_1v60 | d3l | 2235 | 2.554 | 0.61 | 2.63 | 1456.4 / 2500 |
+| ss_125C_1v60 | odd/even | 2281 | 2.592 | 0.62 | 2.67 | 1551.5 / 2567 |
+| ss_125C_1v60 | hd-only (Yosys, Kogge-Stone) | 3688 | 0.971 | 1.00 | 1.00 | 738.2 / 977 |
+| ss_125C_1v60 | hd-only (Yosys, a + b) | 4061 | 1.120 | 1.10 | 1.15 | 732.0 / 950 |
+| ff_n40C_1v95 | domino | 1267 | 5.156 | 0.72 | 3.70 | 1637.8 / 2522 |
+| ff_n40C_1v95 | d3l | 1174 | 3.750 | 0.66 | 2.69 | 1456.4 / 2500 |
+| ff_n40C_1v95 | odd/even | 1211 | 3.818 | 0.68 | 2.74 | 1551.5 / 2567 |
+| ff_n40C_1v95 | hd-only (Yosys, Kogge-Stone) | 1769 | 1.395 | 1.00 | 1.00 | 738.2 / 977 |
+| ff_n40C_1v95 | hd-only (Yosys, a + b) | 1937 | 1.567 | 1.09 | 1.12 | 732.0 / 950 |
 
 ![the routed odd/even adder](reports/ks16_oddeven.png)
 
@@ -398,7 +400,14 @@ the kit cells re-characterised with our benches.
   `li5 = "auto"` a gate's contact may be offset from it (`pad`, a poly jog along the contact row),
   its li1 takes li.5 on whichever pair of sides is narrower (`tall` / `wide` force one form), and gates
   are placed by their contacts' real poly extents instead of a fixed contact pitch; `join = "n"` or
-  `"p"` runs that row's strip on from the previous stack (one-row break: only the other row breaks).
+  `"p"` runs that row's strip on from the previous stack (one-row break: only the other row breaks);
+  `raise = [gates]` puts those gates' contacts in a second, staggered row a pad plus poly.2 above the
+  first (npc grown over them, psdm stepped back, the facing diffusion held to licon.14, licon.9 and
+  psd.5a or the description is refused); a contact may stand closer than poly.2 to a gate or contact
+  of its own net, the gap filled with pad-high poly, so one contact serves both (a poly bridge), and
+  two contacted gates keep the 0.36 pitch across an uncontacted series node. With these `pg_1` is 10
+  sites (hd ha_1's) and `pg_2` 12 (ha_2's). Not made: n and p gates of one net in different columns
+  (a third level in the contact band, which fits only with narrow devices: it saved no cell a site).
 - `python -m exs.order CELL` (`make order`) searches the hand CDL's column orders, n/p pairings and
   source/drain flips for the narrowest placement under the generator's pitches (routing not drawn);
   `reports/density.md` lists per cell the sites drawn, that bound and hd's sites.

@@ -13,14 +13,14 @@ is a bound, not a layout. **Rows alone**: the same with the n and p rows ordered
 
 | cell | T | drawn | aligned | rows alone | hd | hd sites | drawn - hd |
 |---|--:|--:|--:|--:|---|--:|--:|
-| exs_hd__dot_d3l_1 | 16 | 19 | 12 | 11 | a21o_1 + and2_1 | 11 | +8 |
+| exs_hd__dot_d3l_1 | 17 | 20 | 13 | 11 | a21o_1 + and2_1 | 11 | +9 |
 | exs_hd__dot_dom_1 | 19 | 20 | 15 | 11 | a21o_1 + and2_1 | 11 | +9 |
-| exs_hd__dot_oee_1 | 17 | 21 | 13 | 11 | a21o_1 + and2_1 | 11 | +10 |
+| exs_hd__dot_oee_1 | 21 | 22 | 15 | 12 | a21o_1 + and2_1 | 11 | +11 |
 | exs_hd__dot_oeo_1 | 15 | 21 | 13 | 9 | a21o_1 + and2_1 | 11 | +10 |
-| exs_hd__dotg_d3l_1 | 10 | 11 | 8 | 7 | a21o_1 | 6 | +5 |
+| exs_hd__dotg_d3l_1 | 11 | 12 | 9 | 8 | a21o_1 | 6 | +6 |
 | exs_hd__dotg_dom_1 | 12 | 12 | 10 | 7 | a21o_1 | 6 | +6 |
-| exs_hd__dotg_oee_1 | 10 | 12 | 8 | 7 | a21o_1 | 6 | +6 |
-| exs_hd__dotg_oeo_1 | 8 | 11 | 8 | 5 | a21o_1 | 6 | +5 |
+| exs_hd__dotg_oee_1 | 15 | 15 | 11 | 9 | a21o_1 | 6 | +9 |
+| exs_hd__dotg_oeo_1 | 9 | 12 | 9 | 6 | a21o_1 | 6 | +6 |
 | exs_hd__pg_1 | 14 | 10 | 10 | 10 | ha_1 | 10 | +0 |
 | exs_hd__pg_2 | 18 | 12 | 11 | 11 | ha_2 | 12 | +0 |
 | exs_hd__sum_1 | 12 | 9 | 8 | 7 | xor2_1 | 7 | +2 |

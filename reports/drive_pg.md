@@ -5,10 +5,10 @@ into each output, tt_027C_1v80, slew 100 ps, Magic-extracted R+C netlists, load 
 
 | cell | output | 5 fF | 10 fF | 20 fF |
 |---|---|--:|--:|--:|
-| exs_hd__pg_1 | G | 173 / 83 | 212 / 138 | 292 / 249 |
-| exs_hd__pg_1 | P | 272 / 79 | 312 / 134 | 391 / 245 |
-| exs_hd__pg_2 | G | 178 / 54 | 193 / 82 | 228 / 138 |
-| exs_hd__pg_2 | P | 295 / 53 | 316 / 80 | 356 / 135 |
+| exs_hd__pg_1 | G | 174 / 89 | 214 / 148 | 300 / 268 |
+| exs_hd__pg_1 | P | 276 / 87 | 321 / 149 | 410 / 275 |
+| exs_hd__pg_2 | G | 175 / 54 | 190 / 81 | 224 / 137 |
+| exs_hd__pg_2 | P | 290 / 55 | 312 / 83 | 355 / 142 |
 
 A drive-k cell carries k times the load when its output transition at k x the base load is
 no worse than drive 1's at 1 x; delay also carries the stages before the output.

@@ -56,8 +56,8 @@ ours is only faster ("lost on area"), ABC's area recovery still preferred the sm
 
 | our cell | picked: default run | picked: adder map off | area (um2) | delay (ps) | Cin (fF) | hd peer | peer used | peer area | peer delay (ps) | peer Cin (fF) | ours lost on |
 |---|--:|--:|--:|--:|--:|---|--:|--:|--:|--:|---|
-| `exs_hd__pg_1` | 0 | 0 | 13.76 | 272.0 | 5.89 | `sky130_fd_sc_hd__ha_1` | 29 | 12.51 | 320.7 | 3.03 | never mapped (2 outputs); area |
-| `exs_hd__pg_2` | 0 | 0 | 16.27 | 294.9 | 6.12 | `sky130_fd_sc_hd__ha_1` | 29 | 12.51 | 320.7 | 3.03 | never mapped (2 outputs); area |
+| `exs_hd__pg_1` | 0 | 0 | 12.51 | 276.2 | 5.78 | `sky130_fd_sc_hd__ha_1` | 29 | 12.51 | 320.7 | 3.03 | never mapped (2 outputs); neither |
+| `exs_hd__pg_2` | 0 | 0 | 15.01 | 289.9 | 5.94 | `sky130_fd_sc_hd__ha_1` | 29 | 12.51 | 320.7 | 3.03 | never mapped (2 outputs); area |
 | `exs_hd__sum_1` | 0 | 0 | 11.26 | 239.3 | 4.47 | `sky130_fd_sc_hd__xor2_1` | 2 | 8.76 | 194.2 | 4.38 | area, delay |
 | `exs_hd__sum_2` | 0 | 0 | 13.76 | 291.7 | 4.41 | `sky130_fd_sc_hd__xor2_1` | 2 | 8.76 | 194.2 | 4.38 | area, delay |
 | `exs_hd__xnor2_1` | 0 | 0 | 11.26 | 220.4 | 4.73 | `sky130_fd_sc_hd__xnor2_1` | 14 | 8.76 | 199.9 | 4.56 | area, delay |
