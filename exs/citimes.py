@@ -70,7 +70,8 @@ def liberty_corners(char_dir: Path) -> dict[str, tuple[int, float]]:
 
 
 def _mmss(s: float) -> str:
-    return f"{int(s // 60)} min {int(round(s % 60)):02d} s" if s >= 60 else f"{s:.0f} s"
+    m, sec = divmod(round(s), 60)
+    return f"{m} min {sec:02d} s" if m else f"{sec} s"
 
 
 def render(rows: list[dict], lib: dict, t0: float, venv_s: float, test_s: float, n_tests: int, cores: int,

@@ -109,6 +109,7 @@ def test_stages():
 def test_table_goes_between_the_markers():
     table = citimes.render(citimes.stages(RECORDS), {"tt_025C_1v80": (19, 75.0)}, 100.0, 20.0, 600.0, 5, 2, "d")
     assert "2 cores" in table and "10 min 20 s" in table and "| tt_025C_1v80 | 19 | 1 min 15 s |" in table
+    assert citimes.render([], {"ss_125C_1v60": (19, 239.6)}, 59.6, 0.0, 59.6, 0, 2, "d").count("4 min 00 s") == 1
     text = f"a\n{citimes.BEGIN}\nold\n{citimes.END}\nb\n"
     assert citimes.splice(text, table) == f"a\n{citimes.BEGIN}\n{table}{citimes.END}\nb\n"
     with pytest.raises(ValueError, match="markers"):

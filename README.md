@@ -173,37 +173,39 @@ CI time (`make test` from a fresh clone, venv included), per stage, written by `
 real run (`taskset -c 0,1 make ci-times` gives the 2-core figure):
 
 <!-- ci-times -->
-Measured 2026-12-16 22:46 UTC by `make ci-times`: a fresh clone, `make venv` then `make test`, on 2 cores (`taskset`): **31 min 18 s** in all (venv 23 s, tests 30 min 55 s, 833 passed).
+Measured 2026-12-17 01:13 UTC by `make ci-times`: a fresh clone, `make venv` then `make test`, on 2 cores (`taskset`): **26 min 47 s** in all (venv 18 s, tests 26 min 28 s, 874 passed).
 
 | stage | tests | worker time | wall span (from start) |
 |---|--:|--:|--:|
-| Liberty rebuild, compared with lib/ | 6 | 24 min 34 s | 2 s to 24 min 36 s |
-| Liberty checks (parse, re-simulation, OpenSTA) | 72 | 4 min 07 s | 26 min 10 s to 29 min 04 s |
-| proof DRC (lone, wrap, abutment array) | 19 | 6 min 07 s | 12 min 52 s to 18 min 59 s |
-| proof LVS | 19 | 27 s | 18 min 59 s to 19 min 26 s |
-| proof sim (3 corners) | 19 | 6 min 42 s | 19 min 26 s to 25 min 23 s |
-| margins | 41 | 1 min 37 s | 25 min 21 s to 26 min 11 s |
-| damage | 20 | 1 min 04 s | 27 min 38 s to 28 min 42 s |
-| views (LEF, Verilog, kit XOR) | 241 | 28 s | 29 min 18 s to 30 min 54 s |
-| pin access (OpenROAD) | 4 | 49 s | 30 min 06 s to 30 min 54 s |
-| synthesis (ORFS) | 10 | 29 s | 30 min 11 s to 30 min 41 s |
-| every-cell block (flow, sign-off) | 7 | 2 min 16 s | 10 min 35 s to 12 min 52 s |
-| Kogge-Stone blocks | 34 | 11 min 17 s | 2 s to 30 min 02 s |
-| other | 341 | 1 min 46 s | 27 min 24 s to 30 min 11 s |
+| Liberty rebuild, compared with lib/ | 6 | 21 min 22 s | 2 s to 21 min 24 s |
+| Liberty checks (parse, re-simulation, OpenSTA) | 73 | 3 min 43 s | 22 min 19 s to 24 min 46 s |
+| proof DRC (lone, wrap, abutment array) | 19 | 5 min 40 s | 10 min 55 s to 16 min 35 s |
+| proof LVS | 19 | 1 min 22 s | 16 min 35 s to 17 min 57 s |
+| proof sim (3 corners) | 19 | 4 min 00 s | 17 min 57 s to 21 min 40 s |
+| margins | 41 | 1 min 20 s | 21 min 40 s to 22 min 21 s |
+| damage | 20 | 41 s | 23 min 47 s to 24 min 28 s |
+| views (LEF, Verilog, kit XOR) | 241 | 21 s | 25 min 05 s to 26 min 11 s |
+| pin access (OpenROAD) | 4 | 39 s | 25 min 19 s to 25 min 58 s |
+| synthesis (ORFS) | 10 | 24 s | 26 min 04 s to 26 min 28 s |
+| every-cell block (flow, sign-off) | 7 | 2 min 14 s | 8 min 41 s to 10 min 55 s |
+| Kogge-Stone blocks | 32 | 8 min 41 s | 2 s to 25 min 08 s |
+| other | 383 | 2 min 08 s | 23 min 37 s to 26 min 04 s |
 
 | Liberty corner | cells | ngspice time |
 |---|--:|--:|
-| tt_025C_1v80 | 19 | 4 min 26 s |
-| ss_n40C_1v60 | 19 | 5 min 50 s |
-| ss_125C_1v60 | 19 | 5 min 30 s |
-| ff_n40C_1v95 | 19 | 4 min 39 s |
-| ss_100C_1v60 | 19 | 5 min 52 s |
+| tt_025C_1v80 | 19 | 3 min 47 s |
+| ss_n40C_1v60 | 19 | 5 min 12 s |
+| ss_125C_1v60 | 19 | 4 min 43 s |
+| ff_n40C_1v95 | 19 | 4 min 26 s |
+| ss_100C_1v60 | 19 | 5 min 21 s |
 <!-- /ci-times -->
 
-The goal is 30 min on 2 cores (issue 10); this run is over it and stands in `reports/open_figures.md`.
-Before the routed Kogge-Stone test and its 36 tests were merged the same measurement gave 25 min 47 s
-(798 tests); the next levers are the CI bench of the routed adder on a C-only extraction and fewer
-operations at ss, and the Liberty re-simulation at the three original corners only.
+The goal is 30 min on 2 cores (issue 10): met, on a machine with nothing else running (the same
+measurement with three other sessions busy on the remaining cores gave 31 min 18 s for 833 tests: ngspice
+slows by up to 40 % under such load). Since the 36 min 25 s of the previous session: the odd/even adder's CI
+operands run on its routed extraction only (not also on the schematic), routed benches and the proof
+simulations step at 20 ps and 2 ps (both bounded by the step; within 0.04 % of 2.5 ps and 0.02 % of 1 ps),
+the Liberty re-simulation at 4 ps (within 0.084 % of 1 ps), and the adder's ss phase is 3 ns.
 
 Worker time is a stage's tests' durations summed; they wait for job slots while other stages run, so it
 is more than the CPU they used. A Liberty corner's ngspice time is summed over its cells' sessions (each
