@@ -28,7 +28,6 @@ BASE_FF = 5.0
 MULTIPLES = (1, 2, 4)
 BENCH_CORNER = "tt_025C_1v80"      # the corner of reports/compare_xor.md's summary and of issue 9's figure
 ROLES = ("inv", "core", "out", "all", "out_fingers")
-DEVICE = re.compile(r"^(X\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+)(.*)$")
 SIZE_PARAMS = re.compile(r"\b(w|ad|as|pd|ps)=([-+\d.eE]+)")
 RAILS = {"VGND", "VPWR"}
 NARROW = 0.42 / 0.65      # network nfets at hd's narrowest W: less drain capacitance on the output
@@ -79,19 +78,9 @@ def render_check(family: str, cells: list[str], res: dict) -> list[str]:
 # ---------------------------------------------------------------- 2. netlists re-sized
 
 
-def _base(node: str) -> str:
-    """A Magic R+C node name without its split suffix: 'A.t2' -> 'A', 'a_297_47.n3' -> 'a_297_47'."""
-    return re.sub(r"\.[tn]\d+$", "", node)
-
-
 def devices(text: str) -> list[dict]:
-    """The transistors of an extracted netlist: line index, drain, gate, source (base names), type."""
-    out = []
-    for i, line in enumerate(text.splitlines()):
-        m = DEVICE.match(line)
-        if m:
-            out.append({"line": i, "name": m[1], "d": _base(m[2]), "g": _base(m[3]), "s": _base(m[4]),
-                        "model": m[6]})
+    """The transistors of an extracted netlist (exs.extract.devices); none is an error here."""
+    out = extract.devices(text)
     if not out:
         raise DriveError("no transistor lines in the netlist")
     return out

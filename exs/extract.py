@@ -23,6 +23,26 @@ def _logical_lines(text: str) -> list[str]:
     return lines
 
 
+DEVICE = re.compile(r"^(X\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+)(.*)$")
+
+
+def net(node: str) -> str:
+    """A Magic R+C node name without its split suffix: 'A.t2' -> 'A', 'a_297_47.n3' -> 'a_297_47'."""
+    return re.sub(r"\.[tn]\d+$", "", node)
+
+
+def devices(text: str) -> list[dict]:
+    """The transistors of an extracted netlist: line index, name, drain, gate, source (nets, without the R+C
+    split suffix), the gate's node as written (gate_node) and the model."""
+    out = []
+    for i, line in enumerate(text.splitlines()):
+        m = DEVICE.match(line)
+        if m:
+            out.append({"line": i, "name": m[1], "d": net(m[2]), "g": net(m[3]), "s": net(m[4]),
+                        "gate_node": m[3], "model": m[6]})
+    return out
+
+
 def subckt_block(text: str, name: str) -> list[str]:
     """The logical lines of '.subckt name' up to its '.ends'; empty if absent."""
     block: list[str] = []

@@ -11,7 +11,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from exs import describe, jobs, paths, sim, tools
+from exs import describe, extract, jobs, paths, sim, tools
 from exs.char import bench, canon, cell as cellmod, delay, hdconv, leakage, pincap, power, sizing
 
 N = 7
@@ -98,12 +98,10 @@ def inverter_inputs(netlist: Path, outputs) -> dict[str, list[str]]:
     """Per output, the nodes on the gates of the transistors whose drain or source is that output (its
     static inverter's input: a dynamic cell's dynamic node), as nodes of the bench's XDUT."""
     out = {o: [] for o in outputs}
-    for line in Path(netlist).read_text().splitlines():
-        t = line.split()
-        if len(t) > 5 and t[0][0] in "Xx" and "fet" in t[5]:
-            for o in outputs:
-                if o in (t[1].split(".")[0], t[3].split(".")[0]) and t[2] not in out[o]:
-                    out[o].append(t[2])
+    for d in extract.devices(Path(netlist).read_text()):
+        for o in outputs:
+            if o in (d["d"], d["s"]) and d["gate_node"] not in out[o]:
+                out[o].append(d["gate_node"])
     return {o: [f"xdut.{n}" for n in ns] for o, ns in out.items()}
 
 

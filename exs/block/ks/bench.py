@@ -180,12 +180,16 @@ def _energy(w: dict, lo: float, hi: float, vdd: float) -> float:
     return float(np.trapezoid(i, w["t"][sel] * 1e-12) * vdd)
 
 
+def _routed(kind: str) -> float:
+    return ROUTED_PHASES if kind != "schematic" else 1.0
+
+
 def max_step_ps(kind: str) -> float:
-    return MAX_STEP_PS * (ROUTED_PHASES if kind != "schematic" else 1)
+    return MAX_STEP_PS * _routed(kind)
 
 
 def phase_ps(c: sim.Corner, form: str, kind: str) -> float:
-    return PHASE_PS[c.section] * (STATIC_PHASES if form == "static" else 1) * (ROUTED_PHASES if kind != "schematic" else 1)
+    return PHASE_PS[c.section] * (STATIC_PHASES if form == "static" else 1) * _routed(kind)
 
 
 def _chunk(netlist, top, ps, form, bits, c, ops, work, phase, step) -> list[dict]:
