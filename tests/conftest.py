@@ -6,7 +6,9 @@ runs once; the modules in SPLIT hold independent tests and are dealt out test by
 units go first (FIRST), so the run does not end on one long test. Tool runs of all workers share one
 job limit (exs.jobs). The workers of one run build the cells once between them (a lock and a stamp
 naming the run); a build writes each GDS beside it and renames it in place.
-EXS_TIMES=<file>: each test's phases (start, stop, outcome) are appended there as JSON lines (exs.citimes)."""
+EXS_TIMES=<file>: each test's phases (start, stop, outcome) are appended there as JSON lines (exs.citimes).
+A test marked `case(name)` runs the checker's case ../shared/cases/<name>/; the run ends with one line per
+case and its tests' outcomes (tests/test_shared_cases.py checks every case there has such a test)."""
 import fcntl
 import json
 import os
@@ -57,7 +59,13 @@ def pytest_sessionfinish(session, exitstatus):
         session.exitstatus = pytest.ExitCode.TESTS_FAILED
 
 
+CASE_OUTCOMES: dict[str, dict[str, int]] = {}
+
+
 def pytest_collection_modifyitems(config, items):
+    for item in items:
+        for m in item.iter_markers("case"):
+            item.user_properties.append(("case", m.args[0]))
     rank = {m: i for i, m in enumerate(FIRST)}
     items.sort(key=lambda it: rank.get(it.path.name, len(FIRST)))      # stable: the rest keep their order
     if not config.pluginmanager.hasplugin("xdist"):
@@ -68,8 +76,20 @@ def pytest_collection_modifyitems(config, items):
 
 
 def pytest_runtest_logreport(report):
+    if "PYTEST_XDIST_WORKER" not in os.environ and (report.when == "call" or report.outcome != "passed"):
+        for k, v in report.user_properties:
+            if k == "case":
+                n = CASE_OUTCOMES.setdefault(v, {})
+                n[report.outcome] = n.get(report.outcome, 0) + 1
     out = os.environ.get("EXS_TIMES")
     if out and "PYTEST_XDIST_WORKER" not in os.environ:     # the controller (or a run without xdist)
         with open(out, "a") as f:
             f.write(json.dumps({"test": report.nodeid, "when": report.when, "start": report.start,
                                 "stop": report.stop, "outcome": report.outcome}) + "\n")
+
+
+def pytest_terminal_summary(terminalreporter):
+    if CASE_OUTCOMES:
+        terminalreporter.section("the checker's cases (../shared/cases)")
+        for name, n in sorted(CASE_OUTCOMES.items()):
+            terminalreporter.write_line(f"{name}: " + ", ".join(f"{v} {k}" for k, v in sorted(n.items())))
