@@ -29,8 +29,11 @@ def build(name: str, R: rules.Rules) -> None:
 
 
 def main(argv: list[str]) -> int:
+    ap = cli.parser("build", __doc__)
+    ap.add_argument("cells", nargs="*", metavar="CELL")
+    names = cli.cells(ap.parse_args(argv).cells)
     R = rules.load()
-    for name in argv or describe.all_cells():
+    for name in names:
         build(name, R)
         print(f"build {name}: {paths.gds(name).relative_to(paths.ROOT)}")
     return 0

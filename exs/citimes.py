@@ -7,7 +7,6 @@ python -m exs.citimes          (make ci-times; `taskset -c 0,1 make ci-times` fo
 The tests run in parallel (pytest-xdist), so a stage's wall span overlaps others; its worker time is the
 sum of its tests' durations (setup, call, teardown). The Liberty rebuild runs every corner in one
 pool: its per-corner figure is the ngspice time summed over the cells (each run holds one job slot)."""
-import argparse
 import datetime
 import json
 import os
@@ -18,7 +17,7 @@ import sys
 import time
 from pathlib import Path
 
-from exs import paths
+from exs import cli, paths
 from exs.char import corners
 
 README = paths.ROOT / "README.md"
@@ -109,8 +108,7 @@ def _run(cmd: list[str], cwd: Path, log: Path, env: dict) -> tuple[int, float, s
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m exs.citimes", description=__doc__.split("\n\n")[0])
-    ap.parse_args(argv)
+    cli.parser("citimes", __doc__).parse_args(argv)
     if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=paths.ROOT,
                       capture_output=True, text=True).stdout.strip():
         print("ci-times: note: uncommitted changes are not in the clone (it is HEAD)", file=sys.stderr)
@@ -141,4 +139,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("citimes", main, sys.argv[1:]))

@@ -17,7 +17,6 @@ kit layout Magic-extracted with R and C, the kit's own load axes; results cached
 the same runs exs.char.calibrate makes for xor2_1), so 'ours vs kit' can also be read bench against
 bench.
 """
-import argparse
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -433,7 +432,7 @@ def write(lib_dir: Path = paths.ROOT / "lib", out: Path = OUT, kit_bench: bool =
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m exs.compare", description=__doc__.split("\n\n")[0])
+    ap = cli.parser("compare", __doc__)
     ap.add_argument("--lib", type=Path, default=paths.ROOT / "lib", help="folder of our Liberty files")
     ap.add_argument("--out", type=Path, default=OUT)
     ap.add_argument("--no-kit-bench", action="store_true",
@@ -450,4 +449,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(cli.run("compare", main))
+    sys.exit(cli.run("compare", main, sys.argv[1:]))

@@ -21,7 +21,6 @@ return to zero in tree order
                      state, dynamic nodes set (.nodeset) to the level the tree leaves them at
   area               the areaid.standardc box of the GDS
 """
-import argparse
 import os
 import sys
 import time
@@ -283,8 +282,7 @@ def render(results: dict, forms: dict[str, str]) -> str:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m exs.compare_dot", description=__doc__,
-                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = cli.parser("compare_dot", __doc__)
     ap.add_argument("--corners", default=",".join(CORNERS))
     ap.add_argument("--out", type=Path, default=OUT)
     a = ap.parse_args(argv)
@@ -297,4 +295,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(cli.run("compare-dot", main))
+    sys.exit(cli.run("compare_dot", main, sys.argv[1:]))

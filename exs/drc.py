@@ -1,5 +1,4 @@
 """DRC half of the proof of a cell: Magic drc(full) and the KLayout sky130A_mr deck on lone, wrapped and arrayed cells."""
-import argparse
 import fcntl
 import hashlib
 import json
@@ -167,11 +166,10 @@ def _summary(name: str, r: dict) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m exs.drc", description=__doc__)
+    ap = cli.parser("drc", __doc__)
     ap.add_argument("cells", nargs="+", metavar="CELL")
-    args = ap.parse_args(argv)
     dirty = []
-    for cell in args.cells:
+    for cell in cli.cells(ap.parse_args(argv).cells):
         print(f"{cell}: DRC (magic wrap/array, klayout lone/wrap/array) ...", flush=True)
         try:
             result = check_cell(cell)
@@ -189,4 +187,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(cli.run("drc", main))
+    sys.exit(cli.run("drc", main, sys.argv[1:]))

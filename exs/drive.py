@@ -395,11 +395,15 @@ def render(family: str, cells: list[str], check: dict, drives: list[Drive] | Non
 
 
 def main(argv: list[str]) -> int:
-    for family in argv:
+    families = sorted({c.rsplit("_", 1)[0].removeprefix("exs_hd__") for c in describe.all_cells()})
+    ap = cli.parser("drive", __doc__)
+    ap.add_argument("families", nargs="*", metavar="FAMILY", default=["pg", "xor2", "xnor2"],
+                    help=f"cell families, of {', '.join(families)} (default: pg xor2 xnor2)")
+    a = ap.parse_args(argv)
+    if bad := [f for f in a.families if f not in families]:
+        raise cli.UsageError(f"no cells of family {bad[0]!r} (families: {', '.join(families)})")
+    for family in a.families:
         cells = [c for c in describe.all_cells() if c.rsplit("_", 1)[0] == f"exs_hd__{family}"]
-        if not cells:
-            print(f"no cells of family {family!r}", file=sys.stderr)
-            return 2
         print(f"drive {family}: {', '.join(cells)} at {len(MULTIPLES)} loads ...")
         drives = plan(family) if family in ("xor2", "xnor2") else None
         topo = {d.drive: bench(d) for d in drives} if drives else None
@@ -409,4 +413,4 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(cli.run("drive", main, sys.argv[1:] or ["pg", "xor2", "xnor2"]))
+    sys.exit(cli.run("drive", main, sys.argv[1:]))

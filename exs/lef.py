@@ -470,9 +470,12 @@ def write(install: bool = False) -> Path:
 
 
 def main(argv: list[str]) -> int:
-    out = write(install="--install" in argv)
+    ap = cli.parser("lef", __doc__)
+    ap.add_argument("--install", action="store_true", help=f"also write lef/{LIBRARY}")
+    a = ap.parse_args(argv)
+    out = write(install=a.install)
     problems = check_file(out)
-    print(f"lef: {out.relative_to(paths.ROOT)}" + (f" and lef/{LIBRARY}" if "--install" in argv else "")
+    print(f"lef: {out.relative_to(paths.ROOT)}" + (f" and lef/{LIBRARY}" if a.install else "")
           + ("" if not problems else f": {len(problems)} problems"), flush=True)
     for p in problems:
         print(p, file=sys.stderr)

@@ -16,7 +16,6 @@ inputs) but a statetable of its state (exs.char.cell.statetable), so synthesis r
 sequential cell, not a combinational box. A static cell carries no dont_use or dont_touch line, as hd
 (README: Liberty and Verilog for dynamic cells).
 """
-import argparse
 import sys
 import time
 from pathlib import Path
@@ -151,14 +150,14 @@ def generate(cells: list[str], corner_names: list[str], out: Path = DEFAULT_OUT,
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m exs.liberty", description=__doc__.split("\n\n")[0])
+    ap = cli.parser("liberty", __doc__)
     ap.add_argument("cells", nargs="*", metavar="CELL")
     ap.add_argument("--corners", default="ci", help="ci, extra, all, or a comma list")
     ap.add_argument("--out", type=Path, default=DEFAULT_OUT)
     ap.add_argument("--jobs", type=int, default=None, help="ngspice sessions at once (default: CPUs available)")
     a = ap.parse_args(argv)
     try:
-        generate(a.cells or describe.all_cells(), cornermod.names(a.corners), a.out, a.jobs)
+        generate(cli.cells(a.cells), cornermod.names(a.corners), a.out, a.jobs)
     except (tools.ToolError, ValueError) as e:
         print(f"liberty: ERROR {e}", file=sys.stderr)
         return 2
@@ -166,4 +165,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(cli.run("liberty", main))
+    sys.exit(cli.run("liberty", main, sys.argv[1:]))

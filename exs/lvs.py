@@ -92,10 +92,9 @@ def check_cell(cell: str) -> bool:
 
 
 def main(argv: list[str]) -> int:
-    if not argv:
-        print("usage: python -m exs.lvs CELL [CELL...]")
-        return 2
-    results = [check_cell(c) for c in argv]
+    ap = cli.parser("lvs", __doc__)
+    ap.add_argument("cells", nargs="+", metavar="CELL")
+    results = [check_cell(c) for c in cli.cells(ap.parse_args(argv).cells)]
     print(f"LVS: {sum(results)}/{len(results)} pass")
     return 0 if all(results) else 1
 

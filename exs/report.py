@@ -7,7 +7,6 @@ The report reads only files under build/ (and the cell CDLs); kit_reference() is
 runs tools: it extracts the kit ha_1 from the kit GDS the same way ours are extracted ('rc': R and C)
 and simulates it at our corners, slew and load, when those results are absent or stale.
 """
-import argparse
 import json
 import os
 import re
@@ -293,12 +292,11 @@ def write(cells: list[str], build: Path = paths.BUILD, cdl_dir: Path = paths.CDL
 
 
 def main(argv: list[str] | None = None) -> int:
-    from . import describe
-    ap = argparse.ArgumentParser(prog="python -m exs.report", description=__doc__.split("\n\n")[0])
+    ap = cli.parser("report", __doc__)
     ap.add_argument("cells", nargs="*", metavar="CELL")
     ap.add_argument("--no-kit-run", action="store_true", help="never run tools for the kit reference")
     a = ap.parse_args(argv)
-    cells = a.cells or describe.all_cells()
+    cells = cli.cells(a.cells)
     try:
         if not a.no_kit_run:
             sims = [s for c in cells for s in load_sims(paths.BUILD, c, None, "sim").values()]
@@ -316,4 +314,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(cli.run("report", main))
+    sys.exit(cli.run("report", main, sys.argv[1:]))

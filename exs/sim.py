@@ -1,6 +1,5 @@
 """Proof of a cell, simulation step: every vector and every single-input arc of an extracted
 netlist in one ngspice transient per corner, judged against the cell's Verilog model."""
-import argparse
 import json
 import re
 import shutil
@@ -321,7 +320,7 @@ def run_kit(kit_cell: str, corners: list[str], rename: dict[str, str] | None = N
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m exs.sim", description=__doc__)
+    ap = cli.parser("sim", __doc__)
     ap.add_argument("cell")
     ap.add_argument("--netlist", type=Path, help="extracted spice netlist (not with --kit)")
     ap.add_argument("--kit", action="store_true", help="a sky130_fd_sc_hd cell: kit netlist and model")
@@ -330,6 +329,8 @@ def main(argv=None) -> int:
     ap.add_argument("--slew-ps", type=float, default=SLEW_PS)
     ap.add_argument("--load-ff", type=float, default=LOAD_FF)
     a = ap.parse_args(argv)
+    if not a.kit:
+        cli.cells([a.cell])
     if a.kit == (a.netlist is not None):
         ap.error("give exactly one of --netlist and --kit")
     kw = {"load_ff": a.load_ff, "slew_ps": a.slew_ps}
@@ -343,4 +344,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(cli.run("sim", main))
+    sys.exit(cli.run("sim", main, sys.argv[1:]))

@@ -317,11 +317,18 @@ def check_all(cells: list[str] | None = None, lib_folder: Path = LIB, require_li
 
 
 def main(argv: list[str]) -> int:
-    if argv[:1] == ["blackbox"]:
-        out = write_blackbox(install="--install" in argv[1:])
-        print(f"blackbox: {out.relative_to(paths.ROOT)}" + (f" and verilog/{BLACKBOX}" if "--install" in argv else ""))
+    ap = cli.parser("views", __doc__)
+    ap.add_argument("what", nargs="?", choices=["blackbox"], help="write the blackbox instead of checking")
+    ap.add_argument("--install", action="store_true", help=f"blackbox: also write verilog/{BLACKBOX}")
+    ap.add_argument("--liberty", action="store_true", help="check: require Liberty files in lib/")
+    a = ap.parse_args(argv)
+    if (a.install, a.liberty) != (a.what == "blackbox" and a.install, a.what is None and a.liberty):
+        raise cli.UsageError("--install goes with blackbox, --liberty with the check")
+    if a.what == "blackbox":
+        out = write_blackbox(install=a.install)
+        print(f"blackbox: {out.relative_to(paths.ROOT)}" + (f" and verilog/{BLACKBOX}" if a.install else ""))
         return 0
-    problems = check_all(require_liberty="--liberty" in argv)
+    problems = check_all(require_liberty=a.liberty)
     for p in problems:
         print(p, file=sys.stderr)
     print(f"views: {len(describe.all_cells())} cells, {'liberty ' + str(len(lib_files())) + ' files' if lib_files() else 'no liberty'}, "

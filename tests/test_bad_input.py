@@ -108,3 +108,54 @@ def test_only_our_errors_lose_their_traceback(capsys):
     assert capsys.readouterr().err == "build: ERROR cells/x.toml: missing 'stack'\n"
     with pytest.raises(ValueError, match="invalid literal"):
         cli.run("build", lambda: int("x"))
+
+
+def steps() -> list[str]:
+    """Every `python -m exs.<step>`: the modules that run as a program."""
+    found = []
+    for f in sorted((paths.ROOT / "exs").rglob("*.py")):
+        mod = ".".join(f.relative_to(paths.ROOT).with_suffix("").parts)
+        if f.name == "__main__.py":
+            found.append(mod.removesuffix(".__main__"))
+        elif 'if __name__ == "__main__":' in f.read_text():
+            found.append(mod)
+    return [m.removeprefix("exs.") for m in found]
+
+
+def tree(root):
+    return {p.relative_to(root): p.stat().st_mtime_ns for p in sorted(root.rglob("*"))
+            if p.is_file() and "__pycache__" not in p.parts}
+
+
+@pytest.fixture(scope="module")
+def quiet_checkout(tmp_path_factory):
+    """One copy of the checkout (with reports/) for the command-line cases, which must write nothing."""
+    root = tmp_path_factory.mktemp("cli") / "checkout"
+    for d in COPIED + ("reports",):
+        shutil.copytree(paths.ROOT / d, root / d, ignore=shutil.ignore_patterns("__pycache__"))
+    return root
+
+
+def test_every_step_is_found():
+    assert {"build", "lef", "lvs", "kitxor", "views", "liberty", "order", "margin", "block.ks"} <= set(steps())
+
+
+@pytest.mark.case("c-bad-cell-name")
+@pytest.mark.parametrize("step", steps())
+@pytest.mark.parametrize("arg, message", [("exs_hd__nope_1", r"exs_hd__nope_1"), ("--no-such-flag", r"--no-such-flag")])
+def test_every_step_refuses_what_it_does_not_take(quiet_checkout, step, arg, message):
+    """A cell name that does not exist, or an argument the step does not know: one line, exit 2, nothing
+    written (a step taking no cell names refuses the name as an unknown argument)."""
+    before = tree(quiet_checkout)
+    one_line_error(*run(quiet_checkout, f"exs.{step}", arg), step, message)
+    assert tree(quiet_checkout) == before
+
+
+@pytest.mark.parametrize("step", steps())
+def test_every_step_has_help(quiet_checkout, step):
+    before = tree(quiet_checkout)
+    e = dict(os.environ, PYTHONPATH=str(quiet_checkout))
+    proc = subprocess.run([sys.executable, "-m", f"exs.{step}", "--help"], cwd=quiet_checkout, env=e,
+                          capture_output=True, text=True, timeout=300)
+    assert proc.returncode == 0 and proc.stdout.startswith(f"usage: python -m exs.{step}"), proc.stdout + proc.stderr
+    assert tree(quiet_checkout) == before

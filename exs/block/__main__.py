@@ -6,7 +6,7 @@ import json
 import sys
 import time
 
-from .. import paths, picture, tools
+from .. import cli, paths, picture, tools
 from . import flow, netlist, signoff
 
 # the routed block's picture: nwell, li1 and metals 1-4, at 12 px/um
@@ -46,6 +46,9 @@ limit and post-route antenna repair), then Magic, KLayout and netgen on the merg
 
 
 def main(argv: list[str]) -> int:
+    ap = cli.parser("block", __doc__)
+    ap.add_argument("--no-report", action="store_true", help="leave reports/block.md and the picture alone")
+    a = ap.parse_args(argv)
     t0 = time.monotonic()
     work = flow.work_dir()
     print(f"block: flow ({flow.cores()} cores) ...", flush=True)
@@ -64,7 +67,7 @@ def main(argv: list[str]) -> int:
     (work / "block.json").write_text(json.dumps({"flow": m, "signoff": s}, indent=2, sort_keys=True) + "\n")
     bad = flow.problems(m) + ([] if s["clean"] else [f"sign-off: Magic {s['magic']['total']}, KLayout "
                                                        f"{s['klayout']['total']}, LVS {s['lvs']['reasons']}"])
-    if "--no-report" not in argv:
+    if not a.no_report:
         (paths.REPORTS / "block.md").write_text(report(m, s))
         picture.render(flow.results(work) / "6_final.gds", flow.TOP, paths.REPORTS / "exs_block.png", 12, STYLE)
     print(f"block: {'clean' if not bad else 'FAILED'} ({time.monotonic() - t0:.0f} s)")
@@ -74,4 +77,4 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(cli.run("block", main, sys.argv[1:]))

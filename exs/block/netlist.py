@@ -10,14 +10,14 @@ domino CLK pins and the flops hang on the one clock `clk`, from which clock-tree
 kit buffer tree. The tree mixes forms for coverage, not for timing: the block proves placement,
 routing and sign-off, not the adder's speed.
 
-python -m exs.block.netlist [out.v]
+python -m exs.block.netlist [--out FILE.v]
 """
 import re
 import sys
 from collections import Counter
 from pathlib import Path
 
-from .. import describe
+from .. import cli, describe
 
 TOP = "exs_block"
 BITS = 9
@@ -138,11 +138,13 @@ def missing(verilog: str) -> list[str]:
 
 
 def main(argv: list[str]) -> int:
+    ap = cli.parser("block.netlist", __doc__)
+    ap.add_argument("--out", type=Path, help="the Verilog file (default: standard output)")
+    out = ap.parse_args(argv).out
     text = generate()
     if m := missing(text):
         print(f"netlist: cells placed fewer than twice: {m}", file=sys.stderr)
         return 1
-    out = Path(argv[0]) if argv else None
     if out:
         out.write_text(text)
     else:
@@ -151,4 +153,4 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(cli.run("block.netlist", main, sys.argv[1:]))

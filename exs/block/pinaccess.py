@@ -8,7 +8,6 @@ preferred access point.
 
 python -m exs.block.pinaccess [--lef PATH] [cell...]
 """
-import argparse
 import math
 import os
 import re
@@ -18,7 +17,7 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
-from .. import describe, lef, paths, tools
+from .. import cli, describe, lef, paths, tools
 
 SITE = Decimal("0.46")
 ROW = Decimal("2.72")
@@ -165,11 +164,11 @@ def run(cells: list[str] | None = None, lef_path: Path = lef.REPO_LEF, work: Pat
 
 
 def main(argv: list[str]) -> int:
-    ap = argparse.ArgumentParser(prog="python -m exs.block.pinaccess", description=__doc__.split("\n\n")[0])
+    ap = cli.parser("block.pinaccess", __doc__)
     ap.add_argument("--lef", type=Path, default=lef.REPO_LEF)
-    ap.add_argument("cells", nargs="*")
+    ap.add_argument("cells", nargs="*", metavar="CELL")
     a = ap.parse_args(argv)
-    cells = a.cells or describe.all_cells()
+    cells = cli.cells(a.cells)
     print(f"pinaccess: {len(cells)} cells x N, FS x every track phase ...", flush=True)
     r = run(cells, a.lef, paths.build_dir("pinaccess") / "all")
     print(f"pinaccess: {r.instances} instances ({r.phases} x-phases per cell and orientation), {r.pins} signal pins, "
@@ -181,4 +180,4 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(cli.run("block.pinaccess", main, sys.argv[1:]))

@@ -180,6 +180,7 @@ def render(data: list[dict], net: Path) -> str:
 
 
 def main(argv=None) -> int:
+    cli.parser("char.calibrate", __doc__).parse_args(argv)
     try:
         out = calibrate()
     except tools.ToolError as e:
@@ -190,4 +191,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(cli.run("calibrate", main))
+    sys.exit(cli.run("char.calibrate", main, sys.argv[1:]))

@@ -1,11 +1,10 @@
 """Every check of every dynamic cell at every corner, and reports/margins.md."""
-import argparse
 import os
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from exs import describe, extract, paths, sim
+from exs import cli, describe, extract, paths, sim
 from exs.margin.bench import up
 from exs.margin.checks import Cell, glitch, keeper, overlap, sharing, threshold
 from exs.margin.limits import (DROOP, EVEN_LEAD_PS, GLITCH_BAD, GLITCH_OK, GLITCH_PS, GLITCH_SCAN, HOLD_CORNER,
@@ -14,14 +13,13 @@ from exs.margin.limits import (DROOP, EVEN_LEAD_PS, GLITCH_BAD, GLITCH_OK, GLITC
 OUT = paths.REPORTS / "margins.md"
 
 
-def dynamic_cells() -> list[Cell]:
-    """Every described cell with a dynamic form, on its Magic-extracted R+C netlist."""
-    out = []
-    for name in describe.all_cells():
-        form = describe.load(name).form
-        if form != "static":
-            out.append(Cell(name, form, extract.extract(name, "rc", cdl=paths.CDL / f"{name}.cdl")))
-    return out
+def dynamic_cells(names: list[str] | None = None) -> list[Cell]:
+    """Every described cell with a dynamic form (or the named ones, which must be), on its Magic-extracted
+    R+C netlist."""
+    forms = {n: describe.load(n).form for n in names or describe.all_cells()}
+    if static := [n for n in names or [] if forms[n] == "static"]:
+        raise cli.UsageError(f"{static[0]} is no dynamic cell (no form in its description)")
+    return [Cell(n, f, extract.extract(n, "rc", cdl=paths.CDL / f"{n}.cdl")) for n, f in forms.items() if f != "static"]
 
 
 def plan(cell: Cell) -> dict:
@@ -171,15 +169,12 @@ def verdicts(results: dict, forms: dict[str, str]) -> list[str]:
 
 def main(argv=None) -> int:
     import exs.margin
-    ap = argparse.ArgumentParser(prog="python -m exs.margin", description=exs.margin.__doc__,
-                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = cli.parser("margin", exs.margin.__doc__)
     ap.add_argument("cells", nargs="*", help="dynamic cells (default: every cell in cells/ with a form)")
     ap.add_argument("--corners", default="all", help="ci, all, or a comma list of corner names")
     ap.add_argument("--out", type=Path, default=OUT)
     a = ap.parse_args(argv)
-    cells = [c for c in dynamic_cells() if not a.cells or c.name in a.cells]
-    if not cells:
-        ap.error("no dynamic cell to measure")
+    cells = dynamic_cells(cli.cells(a.cells, default_all=False))
     forms = {c.name: c.form for c in cells}
     results = measure(cells, sim.corner_names(a.corners))
     print(write(results, forms, a.out))

@@ -2,8 +2,8 @@
 python -m exs.order --report            reports/density.md over every described cell"""
 import sys
 
-from .. import describe, rules
-from . import OrderError, Pitches, independent, read_cdl, search
+from .. import cli, rules
+from . import Pitches, independent, read_cdl, search
 from .report import write
 
 
@@ -20,18 +20,21 @@ def show(cell: str, R) -> None:
 
 
 def main(argv: list[str]) -> int:
+    ap = cli.parser("order", __doc__)
+    ap.add_argument("cells", nargs="*", metavar="CELL")
+    ap.add_argument("--report", action="store_true", help="write reports/density.md over every described cell")
+    a = ap.parse_args(argv)
+    if a.report and a.cells:
+        raise cli.UsageError("--report takes no cell names")
+    cells = cli.cells(a.cells)
     R = rules.load()
-    try:
-        if argv == ["--report"]:
-            print(f"wrote {write(R)}")
-            return 0
-        for cell in argv or describe.all_cells():
-            show(cell, R)
-    except (OrderError, describe.DescriptionError) as e:
-        print(f"order: {e}", file=sys.stderr)
-        return 2
+    if a.report:
+        print(f"wrote {write(R)}")
+        return 0
+    for cell in cells:
+        show(cell, R)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(cli.run("order", main, sys.argv[1:]))

@@ -1,5 +1,6 @@
 import sys
 
+from exs import cli
 from exs.synth.report import main
 
-sys.exit(main())
+sys.exit(cli.run("synth", main, sys.argv[1:]))

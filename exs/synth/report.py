@@ -5,7 +5,6 @@ when it has to, and what that costs against the run before). Which of our static
 each static cell beside its hd peers (exs.synth.peers).
 
 python -m exs.synth [--out FILE]"""
-import argparse
 import re
 import sys
 import time
@@ -13,7 +12,7 @@ from pathlib import Path
 
 import jinja2
 
-from exs import describe, liberty, paths, report, tools
+from exs import cli, describe, liberty, paths, report, tools
 from exs.synth import flow, peers
 
 OUT = paths.REPORTS / "synth.md"
@@ -101,7 +100,7 @@ def render(data: dict) -> str:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m exs.synth", description=__doc__.split("\n\n")[0])
+    ap = cli.parser("synth", __doc__)
     ap.add_argument("--out", type=Path, default=OUT)
     a = ap.parse_args(argv)
     try:

@@ -14,7 +14,6 @@
 Vector sets: ci (exs.block.ks.operands.reduced), sample (every 4th operation of full, and the worst case),
 full (exs.block.ks.operands.operands).
 """
-import argparse
 import json
 import re
 import sys
@@ -144,8 +143,7 @@ def write_report(progress=print) -> Path:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m exs.block.ks", description=__doc__,
-                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = cli.parser("block.ks", __doc__)
     ap.add_argument("step", choices=("netlists", "check", "route", "bench", "report", "all"))
     ap.add_argument("--vectors", default="ci", help="ci, sample or full")
     ap.add_argument("--corners", default=",".join(bench.CORNERS), help="comma list")
@@ -187,4 +185,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(cli.run("block.ks", main))
+    sys.exit(cli.run("block.ks", main, sys.argv[1:]))

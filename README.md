@@ -149,15 +149,19 @@ Other targets, each a step of the proof that pytest drives: `make drc`, `make lv
 (tt 27 C, ss -40 C, ss 125 C), `make corners` (ff, sf, fs and tt at -40/125 C, Liberty at the
 extra corners and `reports/margins.md` at all nine corners; outside CI), `make lef`, `make blackbox`, `make views` (cross-view pin check), `make lib`,
 `make calibrate`, `make compare`, `make compare-dot` (`reports/compare_dot.md`), `make synth` (`reports/synth.md`), `make margins` (the margin
-tests), `make kitxor`, `make order` (`reports/density.md`), `make report` (runs the checks, then writes
+tests), `make kitxor` (KLayout XOR of every cell against every kit cell of its width, as drawn and
+mirrored: a cell whose diff and poly equal a kit cell's, its transistors and gates, is a copy whatever its
+li1 and met1 say, and fails), `make order` (`reports/density.md`), `make report` (runs the checks, then writes
 `reports/cells.md`, the drive reports, `reports/density.md` and the figures), `make figures` (`reports/open_figures.md`), `make clean`.
 Build outputs go under `build/` and are never committed.
 
 **Bad input.** Every step (`python -m exs.<step>`, which the make targets call) stops on a missing tool,
 a missing or wrong `PDK_ROOT`, a malformed cell description, a rule missing from the table, a cell name
-that does not exist or a CDL whose ports differ from the description with one line, `<step>: ERROR ...`
-and exit 2, no traceback (`exs/cli.py`); outputs are written whole or not at all (`tests/test_bad_input.py`
-runs each case in a copy of the checkout).
+that does not exist, an argument it does not take or a CDL whose ports differ from the description with
+one line, `<step>: ERROR ...` and exit 2, no traceback (`exs/cli.py`: one argument parser for every
+step, cell names checked before anything is written; `--help` prints the usage); outputs are written
+whole or not at all (`tests/test_bad_input.py` runs each case in a copy of the checkout, and runs every
+step it finds in `exs/` with an unknown cell name, an unknown option and `--help`).
 
 ## Figures not yet met
 
