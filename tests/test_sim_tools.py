@@ -74,11 +74,13 @@ def test_expected_rejects_undriven_output(tmp_path):
         sim.expected(HA, [(0, 0)], sim.Pins(("A", "B"), ("COUT", "SUM")), model, tmp_path)
 
 
-def test_judge_level_limit():
-    vdd, tol = 1.8, sim.LEVEL_TOL * 1.8
+@pytest.mark.parametrize("vdd", [1.6, 1.8, 1.95])
+def test_judge_level_limit(vdd):
+    """The README's 10 % of VDD, written out: a level 9 % of VDD off its rail passes, 11 % fails, on
+    either rail (so a loosened or tightened LEVEL_TOL fails here)."""
     expect = [{"X": 0}, {"X": 1}]
-    assert sim.judge([{"X": tol * 0.99}, {"X": vdd - tol * 0.99}], expect, vdd) == [True, True]
-    assert sim.judge([{"X": tol * 1.01}, {"X": vdd - tol * 1.01}], expect, vdd) == [False, False]
+    assert sim.judge([{"X": 0.09 * vdd}, {"X": 0.91 * vdd}], expect, vdd) == [True, True]
+    assert sim.judge([{"X": 0.11 * vdd}, {"X": 0.89 * vdd}], expect, vdd) == [False, False]
 
 
 @pytest.fixture(scope="module")
