@@ -1,9 +1,12 @@
 """The committed lib/ is what `python -m exs.liberty` regenerates: every CI-corner Liberty rebuilt into
-build/lib/ (cells rebuilt, extracted, characterised) must equal lib/ byte for byte."""
+build/lib/ (cells rebuilt, extracted, characterised) must equal lib/ byte for byte; and in the rebuild
+each grid's point [0][6] is the max_capacitance search's last session (exs.char.sizing.search)."""
+import json
+
 import pytest
 
 from exs import liberty, paths
-from exs.char import corners
+from exs.char import check, corners
 from conftest import CELLS
 
 BUILT = paths.BUILD / "lib"
@@ -39,3 +42,25 @@ def test_comparison_catches_one_changed_digit():
     digit = text[i]
     changed = text[:i] + ("1" if digit != "1" else "2") + text[i + 1:]
     assert differences(text, changed)
+
+
+def result(cell: str, corner: str) -> dict:
+    return json.loads((paths.build_dir("char", cell) / f"{corner}.json").read_text())
+
+
+@pytest.mark.case("c-maxcap")
+@pytest.mark.parametrize("corner", corners.CI)
+def test_grid_reads_what_the_search_measured(rebuilt, corner):
+    assert [p for c in CELLS for p in check.search_problems(result(c, corner))] == []
+
+
+@pytest.mark.case("c-maxcap")
+@pytest.mark.parametrize("damage", ["grid", "column"])
+def test_search_check_catches_a_grid_apart_from_the_search(rebuilt, damage):
+    r = result("exs_hd__xor2_4", "tt_025C_1v80")
+    if damage == "grid":
+        slowest = max((t for k, t in r["tables"].items() if k.endswith(":X")), key=lambda t: t["transition"][0][-1])
+        slowest["transition"][0][-1] += 1e-6       # 1 fs
+    else:
+        r["index_2"]["X"][-1] += 1e-4
+    assert len(check.search_problems(r)) == 1

@@ -12,8 +12,9 @@ One module per procedure (like CharLib):
   leakage   per-state leakage from DC operating points
   canon     the extracted netlist in a canonical order (same layout, same Liberty)
   models    the MOSFET part of the kit model library, loaded in 0.1 s
-  sizing    max_capacitance: where the slowest output edge reaches hd's max transition
-  run       one cell at one corner (sizing session, grid session), many in a bounded pool
+  sizing    max_capacitance: where the slowest output edge reaches hd's max transition, searched at
+            the grid's own point
+  run       one cell at one corner (sizing session, search, grid session), many in a bounded pool
   kit       the kit cell used for calibration, extracted from the kit GDS
   check     table interpolation and the re-simulation check
   calibrate reports/calibration.md (python -m exs.char.calibrate)

@@ -250,6 +250,59 @@ def timing_groups(cell_group) -> list[dict]:
     return out
 
 
+def slowest_at_max_capacitance(lib) -> dict:
+    """(cell, output) -> (max_capacitance, ns): the largest rise/fall_transition over the output's timing
+    groups at index_1[0] and the load column at max_capacitance (None when a table lacks that column)."""
+    out = {}
+    for name, c in cells(lib).items():
+        groups = timing_groups(c)
+        for p in c.get_groups("pin"):
+            if _s(p["direction"]) != "output":
+                continue
+            o, cap, vals = _s(p.args[0]), float(p["max_capacitance"]), []
+            for g in groups:
+                for k, (_, i2, v) in g["tables"].items():
+                    if g["output"] == o and k.endswith("_transition"):
+                        col = np.nonzero(np.isclose(i2, cap, rtol=1e-9, atol=0))[0]
+                        vals.append(float(v[0, col[0]]) if len(col) else None)
+            out[name, o] = (cap, max(vals) if vals and None not in vals else None)
+    return out
+
+
+def max_capacitance_problems(lib, max_transition_ns: float, accuracy: float) -> list[str]:
+    """Every output's slowest edge at index_1[0] and max_capacitance within [1 - accuracy, 1] x the
+    kit's max_transition (the rule of exs.char.sizing): above it a router that keeps max_capacitance
+    builds a max_transition violation, below it the search stopped short."""
+    lo = max_transition_ns * (1 - accuracy)
+    out = []
+    for (name, o), (cap, ns) in slowest_at_max_capacitance(lib).items():
+        if ns is None:
+            out.append(f"{name} {o}: a transition table has no load column at max_capacitance {cap}")
+        elif ns > max_transition_ns:
+            out.append(f"{name} {o}: {ns:.4f} ns at max_capacitance {cap} pF exceeds max_transition {max_transition_ns} ns")
+        elif ns < lo:
+            out.append(f"{name} {o}: {ns:.4f} ns at max_capacitance {cap} pF is below {lo:.4f} ns "
+                       f"({accuracy:.1%} under max_transition {max_transition_ns} ns)")
+    return out
+
+
+def search_problems(result: dict) -> list[str]:
+    """A characterisation result (exs.char.run) whose grid point [0][6] is not the max_capacitance search's
+    last session: the same loads and the same slowest transition of every output."""
+    where = f"{result['cell']} {result['corner']}"
+    if not result["search"]:
+        return [f"{where}: no max_capacitance search"]
+    last, out = result["search"][-1], []
+    for o in result["outputs"]:
+        grid = max(t["transition"][0][-1] * 1000 for k, t in result["tables"].items() if k.endswith(f":{o}"))
+        if not last["loads_pf"][o] == result["max_capacitance"][o] == result["index_2"][o][-1]:
+            out.append(f"{where} {o}: searched at {last['loads_pf'][o]} pF, max_capacitance "
+                       f"{result['max_capacitance'][o]} pF, last load column {result['index_2'][o][-1]} pF")
+        if not math.isclose(grid, last["transition_ps"][o], rel_tol=1e-9):
+            out.append(f"{where} {o}: the grid reads {grid:.3f} ps at [0][6], the search {last['transition_ps'][o]:.3f} ps")
+    return out
+
+
 def power_groups(cell_group) -> list[dict]:
     out = []
     for p in cell_group.get_groups("pin"):

@@ -1,6 +1,7 @@
-"""One cell at one Liberty corner: a sizing session (three loads, then the leakage states), then the
-grid: one session per input-transition row (7 points each, every edge of the walk in each point), all
-on the Magic-extracted R+C netlist (its canonical copy, exs.char.canon). Sessions of many (cell, corner)
+"""One cell at one Liberty corner: a sizing session (three loads, then the leakage states), the
+max_capacitance search (one-point sessions, exs.char.sizing.search), then the grid: one session per
+input-transition row (7 points each, every edge of the walk in each point), all on the Magic-extracted
+R+C netlist (its canonical copy, exs.char.canon). Sessions of many (cell, corner)
 jobs run at once, as many ngspice processes as the job limit allows (exs.jobs: shared with every other
 tool run of the checkout). The split into sessions is fixed, so results do not depend on the number of CPUs.
 Results: build/char/<cell>/<corner>.json, reused while the netlist, the benches and the settings are
@@ -31,15 +32,16 @@ def load_axis(max_cap_pf: float) -> list[float]:
     return [round(FIRST_LOAD_PF * r ** j, DIGITS) for j in range(N - 1)] + [round(max_cap_pf, DIGITS)]
 
 
+def grid_point(info, slew_ns, loads, fits, step_div) -> bench.Point:
+    """One grid point: max step from the fastest edge expected, settle time from the slowest (sizing fits)."""
+    tr = min(sizing.fastest_at(fits[o], loads[o]) for o in info.outputs)
+    settle = max(sizing.delay_at(fits[o], loads[o]) + SETTLE_TR * sizing.transition_at(fits[o], loads[o])
+                 for o in info.outputs) + SETTLE_MARGIN_PS
+    return bench.Point(slew_ns, loads, tr / step_div, settle, info.quiet())
+
+
 def grid_row(info, slew_ns, index_2, fits, step_div) -> list[bench.Point]:
-    pts = []
-    for j in range(N):
-        loads = {o: index_2[o][j] for o in info.outputs}
-        tr = min(sizing.fastest_at(fits[o], loads[o]) for o in info.outputs)
-        settle = max(sizing.delay_at(fits[o], loads[o]) + SETTLE_TR * sizing.transition_at(fits[o], loads[o])
-                     for o in info.outputs) + SETTLE_MARGIN_PS
-        pts.append(bench.Point(slew_ns, loads, tr / step_div, settle, info.quiet()))
-    return pts
+    return [grid_point(info, slew_ns, {o: index_2[o][j] for o in info.outputs}, fits, step_div) for j in range(N)]
 
 
 def measure_points(info, pts, waves, vdd, where) -> list[dict]:
@@ -70,6 +72,20 @@ def _key(cell, netlist, corner, step_div, index_2, model, form) -> str:
         h.update(Path(f).read_bytes())
     h.update(json.dumps([cell, corner, step_div, index_2] + ([form] if form != "static" else [])).encode())
     return h.hexdigest()
+
+
+def _max_capacitance(info, cell, netlist, c, slew, fits, step_div, max_transition, work, where):
+    """exs.char.sizing.search, each session the grid's point [0][6] at the candidate loads: {output: pF},
+    the sessions, ngspice seconds."""
+    def measure(loads):
+        pt = grid_point(info, slew, {o: round(v, DIGITS) for o, v in loads.items()}, fits, step_div)
+        waves, _, secs = bench.run(bench.Session(cell, netlist, c, info.inputs, info.outputs, info.vectors, [pt]),
+                                   work / "maxcap")
+        per = measure_points(info, [pt], waves, c.vdd, f"{where} max_capacitance")[0]
+        return {o: max(m["out"][o][1] for m in per.values() if o in m["out"]) for o in info.outputs}, secs
+
+    loads, sessions = sizing.search(fits, max_transition, measure, where)
+    return loads, sessions, sum(s for *_, s in sessions)
 
 
 def _sizing(info, cell, netlist, c, slew, work, where):
@@ -161,10 +177,12 @@ def characterize(cell: str, netlist: Path, corner: str, step_div: float = bench.
                               model, work)
         progress(f"  {where}: {len(info.groups)} one-way arcs, grid walk of {len(info.vectors) - 1} edges")
     if index_2 is None:
-        maxcap = {o: sizing.max_capacitance(fits[o], conv["max_transition"], f"{where} {o}") for o in info.outputs}
+        maxcap, search, secs = _max_capacitance(info, cell, netlist, c, conv["index_1"][0], fits, step_div,
+                                                 conv["max_transition"], work, where)
+        ng_seconds += secs
         index_2 = {o: load_axis(maxcap[o]) for o in info.outputs}
     else:
-        maxcap = {o: index_2[o][-1] for o in info.outputs}
+        maxcap, search = {o: index_2[o][-1] for o in info.outputs}, []
     # 2. the grid, one session per input-transition row
     rows = [grid_row(info, s, index_2, fits, step_div) for s in conv["index_1"]]
 
@@ -198,6 +216,7 @@ def characterize(cell: str, netlist: Path, corner: str, step_div: float = bench.
         "inputs": list(info.inputs), "outputs": list(info.outputs),
         "functions": {o: info.function(o) for o in info.outputs},
         "index_1": conv["index_1"], "index_2": index_2, "max_capacitance": maxcap, "sizing": fits,
+        "search": [{"loads_pf": ld, "transition_ps": t, "ngspice_seconds": round(s, 1)} for ld, t, s in search],
         "edges": [{"index": e.index, "pin": e.pin, "rise": e.rise, "side": dict(e.side),
                    "outputs": dict(e.outputs)} for e in info.edges],
         "groups": [{"output": g.output, "pin": g.pin, "sense": g.sense, "side": dict(g.side),
@@ -229,6 +248,7 @@ def characterize_all(todo: list[tuple], n_workers: int | None = None, progress=p
             r = results[cell, corner] = f.result()
             done += 1
             progress(f"  [{done}/{len(todo)}] {cell} {corner}: ngspice {r['ngspice_seconds']} s "
-                     f"(max_capacitance {', '.join(f'{o} {v:g} pF' for o, v in r['max_capacitance'].items())}) "
+                     f"(max_capacitance {', '.join(f'{o} {v:g} pF' for o, v in r['max_capacitance'].items())}, "
+                     f"{len(r['search'])} search sessions) "
                      f"at {time.monotonic() - t0:.0f} s")
     return results

@@ -372,10 +372,12 @@ nwell (tan), li1 (violet), met1 (blue), met2 (orange), met3 (green), met4 (magen
   takes a router via (mcon + met1 pad clear of foreign met1 by m1.2) on an hd track crossing.
 - `lib/exs_hd__<corner>.lib` (`exs/liberty.py`, benches in `exs/char/`): hd's units, thresholds and
   index values (read from the kit's Liberty of the matching corner at run time), 7x7 tables up to each
-  output's max_capacitance (the load where the slowest edge at the smallest input transition reaches
-  hd's max_transition), internal power (energy from VPWR less 1/2 C V^2 of the load), pin and per-state
-  leakage, pg_pins with VPB nwell and VNB pwell. Characterised on the Magic-extracted R+C netlists.
-  `reports/calibration.md` runs the same benches on the kit's own xor2_1 against its tables.
+  output's max_capacitance (the load, in 0.1 fF steps, where the slowest edge at the smallest input
+  transition reads hd's max_transition or up to 0.5 % below it in the table itself: a secant search of
+  one-point sessions, `exs/char/sizing.py`; `tests/test_maxcap.py`), internal power (energy from VPWR
+  less 1/2 C V^2 of the load), pin and per-state leakage, pg_pins with VPB nwell and VNB pwell.
+  Characterised on the Magic-extracted R+C netlists. `reports/calibration.md` runs the same benches on
+  the kit's own xor2_1 against its tables.
 - `verilog/exs_hd.blackbox.v` (`exs/views.py`) and the hand-written models `verilog/<cell>.v`.
 - `exs/views.py` checks that the description, model, blackbox, CDL, LEF and Liberty list the same pins.
 
