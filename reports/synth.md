@@ -61,9 +61,9 @@ ours is only faster ("lost on area"), ABC's area recovery still preferred the sm
 | `exs_hd__sum_1` | 0 | 0 | 11.26 | 239.3 | 4.47 | `sky130_fd_sc_hd__xor2_1` | 2 | 8.76 | 194.2 | 4.38 | area, delay |
 | `exs_hd__sum_2` | 0 | 0 | 13.76 | 291.7 | 4.41 | `sky130_fd_sc_hd__xor2_1` | 2 | 8.76 | 194.2 | 4.38 | area, delay |
 | `exs_hd__xnor2_1` | 0 | 0 | 11.26 | 220.4 | 4.73 | `sky130_fd_sc_hd__xnor2_1` | 14 | 8.76 | 199.9 | 4.56 | area, delay |
-| `exs_hd__xnor2_2` | 0 | 0 | 16.27 | 282.5 | 4.70 | `sky130_fd_sc_hd__xnor2_1` | 14 | 8.76 | 199.9 | 4.56 | area, delay |
-| `exs_hd__xnor2_4` | 0 | 0 | 18.77 | 349.9 | 4.70 | `sky130_fd_sc_hd__xnor2_1` | 14 | 8.76 | 199.9 | 4.56 | area, delay |
+| `exs_hd__xnor2_2` | 0 | 0 | 16.27 | 282.4 | 4.70 | `sky130_fd_sc_hd__xnor2_1` | 14 | 8.76 | 199.9 | 4.56 | area, delay |
+| `exs_hd__xnor2_4` | 0 | 0 | 18.77 | 350.0 | 4.70 | `sky130_fd_sc_hd__xnor2_1` | 14 | 8.76 | 199.9 | 4.56 | area, delay |
 | `exs_hd__xor2_1` | 0 | 0 | 11.26 | 233.7 | 4.73 | `sky130_fd_sc_hd__xor2_1` | 2 | 8.76 | 194.2 | 4.38 | area, delay |
 | `exs_hd__xor2_2` | 0 | 0 | 15.01 | 263.9 | 4.68 | `sky130_fd_sc_hd__xor2_1` | 2 | 8.76 | 194.2 | 4.38 | area, delay |
-| `exs_hd__xor2_4` | 0 | 0 | 17.52 | 332.5 | 4.67 | `sky130_fd_sc_hd__xor2_1` | 2 | 8.76 | 194.2 | 4.38 | area, delay |
+| `exs_hd__xor2_4` | 0 | 0 | 17.52 | 332.6 | 4.67 | `sky130_fd_sc_hd__xor2_1` | 2 | 8.76 | 194.2 | 4.38 | area, delay |
 | `exs_hd__xor2tg_1` | 0 | 1 | 10.01 | 179.6 | 8.44 | `sky130_fd_sc_hd__xor2_1` | 2 | 8.76 | 194.2 | 4.38 | area |
