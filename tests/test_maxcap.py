@@ -35,11 +35,15 @@ def test_the_landed_tables_fail():
                                         f"max_transition 1.5 ns"]
 
 
-def scaled(tmp_path: Path, goal_ns: float) -> Path:
-    """The committed tt Liberty with every transition table of xor2_4 (one output, X) scaled so that its
-    slowest edge at max_capacitance reads goal_ns."""
+@pytest.fixture(scope="module")
+def committed_slowest() -> float:
+    return check.slowest_at_max_capacitance(check.parse(liberty.lib_path(CORNER)))[CELL, PIN][1]
+
+
+def scaled(tmp_path: Path, now: float, goal_ns: float) -> Path:
+    """The committed tt Liberty with every transition table of xor2_4 (one output, X; its slowest edge at
+    max_capacitance reads now) scaled so that it reads goal_ns."""
     text = liberty.lib_path(CORNER).read_text()
-    _, now = check.slowest_at_max_capacitance(check.parse_text(text))[CELL, PIN]
     start = text.index(f'cell ("{CELL}")')
     end = start + len(hdconv.cell_text(text[start:], CELL))
 
@@ -56,10 +60,10 @@ def scaled(tmp_path: Path, goal_ns: float) -> Path:
 @pytest.mark.case("c-maxcap")
 @pytest.mark.parametrize("where, off_ps, fails", [
     ("top", 1.0, "exceeds"), ("top", -0.1, None), ("bottom", -1.0, "is below"), ("bottom", 0.1, None)])
-def test_the_check_holds_both_limits(tmp_path, where, off_ps, fails):
+def test_the_check_holds_both_limits(tmp_path, committed_slowest, where, off_ps, fails):
     mt = max_transition(CORNER)
     edge = mt if where == "top" else mt * (1 - sizing.ACCURACY)
-    got = problems(scaled(tmp_path, edge + off_ps / 1000), CORNER)
+    got = problems(scaled(tmp_path, committed_slowest, edge + off_ps / 1000), CORNER)
     assert [p.split(":")[0] for p in got] == ([f"{CELL} {PIN}"] if fails else [])
     assert all(fails in p for p in got)
 
