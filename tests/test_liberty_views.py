@@ -55,12 +55,14 @@ def test_grid_reads_what_the_search_measured(rebuilt, corner):
 
 
 @pytest.mark.case("c-maxcap")
-@pytest.mark.parametrize("damage", ["grid", "column"])
+@pytest.mark.parametrize("damage", ["grid", "column", "no search"])
 def test_search_check_catches_a_grid_apart_from_the_search(rebuilt, damage):
     r = result("exs_hd__xor2_4", "tt_025C_1v80")
     if damage == "grid":
         slowest = max((t for k, t in r["tables"].items() if k.endswith(":X")), key=lambda t: t["transition"][0][-1])
         slowest["transition"][0][-1] += 1e-6       # 1 fs
-    else:
+    elif damage == "column":
         r["index_2"]["X"][-1] += 1e-4
+    else:
+        r["search"] = []
     assert len(check.search_problems(r)) == 1

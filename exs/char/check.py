@@ -1,6 +1,7 @@
-"""Checks of the Liberty views: parse, pg pins, functions against the Verilog model, one arc per cell
-re-simulated between table indices against the interpolated table, and OpenSTA linking our cells
-with the kit's in a chain. Each returns a list of problems (empty: pass)."""
+"""Checks of the Liberty views: parse, pg pins, functions against the Verilog model, each output's slowest
+edge at max_capacitance against hd's max_transition (and the grid's point there against the search's),
+one arc per cell re-simulated between table indices against the interpolated table, and OpenSTA linking
+our cells with the kit's in a chain. Each returns a list of problems (empty: pass)."""
 import itertools
 import math
 import re
