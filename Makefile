@@ -37,7 +37,7 @@ kitxor: cells
 
 # Liberty per CI corner from our own ngspice benches (committed in lib/; a test checks it equals a rebuild)
 lib: $(STAMP)
-	$(PY) -m exs.liberty --out lib
+	EXS_JOBS=$(JOBS) $(PY) -m exs.liberty --out lib
 # the benches on the kit's xor2_1 against its tables: reports/calibration.md
 calibrate: $(STAMP)
 	$(PY) -m exs.char.calibrate
@@ -65,7 +65,7 @@ corners: cells
 	for c in $(CELLS); do \
 	  $(PY) -c "from exs import extract, paths; extract.extract('$$c', 'rc', cdl=paths.CDL / '$$c.cdl')" && \
 	  $(PY) -m exs.sim $$c --netlist build/extract/$$c/$${c}_rc.spice --corners all || exit 1; done
-	$(PY) -m exs.liberty --corners extra
+	EXS_JOBS=$(JOBS) $(PY) -m exs.liberty --corners extra
 	$(PY) -m exs.margin --corners all
 
 # the order search on every cell's hand CDL: reports/density.md (sites drawn, search bounds, hd's)
