@@ -43,6 +43,8 @@ def test_problems_catch_each_shortfall():
             "final_missing": []}
     assert flow.problems(good) == []
     assert flow.problems(good | {"antenna_checks": [3, 0]}) == []       # found, then repaired
+    assert flow.problems(good | {"utilization_pct": 50}) == []         # the floor, 50 %, passes; just under fails
+    assert flow.problems(good | {"utilization_pct": 49}) == ["utilisation 49 % < 50 %"]
     for key, bad in (("drt_final", 3), ("utilization_pct", 40), ("cts_clock_nets", ["clk", "g1_2"]),
                      ("antenna_checks", []), ("antenna_checks", [2]), ("antenna_checks", [0, 2]),
                      ("final_missing", ["exs_hd__pg_2"])):

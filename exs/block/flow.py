@@ -18,6 +18,7 @@ from .pinaccess import flow_home
 CONFIG = Path(__file__).resolve().parent / "config.mk"
 TOP = netlist.TOP
 CLOCKS = {"clk"}             # the block's real clock nets: the one clock port
+MIN_UTIL_PCT = 50            # the floor of core utilisation after the flow (issue 8), in whole per cent
 # what the flow must run with its defaults (issue 8: default iteration limit, antenna repair left on)
 DEFAULTS_KEPT = ("DETAILED_ROUTE_END_ITERATION", "DETAILED_ROUTE_ARGS", "SKIP_ANTENNA_REPAIR_POST_DRT",
                  "MAX_REPAIR_ANTENNAS_ITER_DRT", "SKIP_ANTENNA_REPAIR")
@@ -87,14 +88,14 @@ def measure(work: Path, top: str = TOP) -> dict:
             "gds": str(results(work, top) / "6_final.gds"), "odb": str(results(work, top) / "6_final.odb")}
 
 
-def problems(m: dict, min_util: int = 50, clocks: set[str] = CLOCKS, every_cell: bool = True) -> list[str]:
+def problems(m: dict, clocks: set[str] = CLOCKS, every_cell: bool = True) -> list[str]:
     """What the flow's results lack against issue 8 (clocks: the block's real clock nets, none for a
     combinational block; every_cell: the routed netlist must hold every cell of the library twice)."""
     out = []
     if m["drt_final"] != 0 or m["drc_report_items"]:
         out.append(f"detailed routing ends with {m['drt_final']} violations ({m['drc_report_items']} in the report)")
-    if m["utilization_pct"] is None or m["utilization_pct"] < min_util:
-        out.append(f"utilisation {m['utilization_pct']} % < {min_util} %")
+    if m["utilization_pct"] is None or m["utilization_pct"] < MIN_UTIL_PCT:
+        out.append(f"utilisation {m['utilization_pct']} % < {MIN_UTIL_PCT} %")
     if (clocks and not m["cts_clock_nets"]) or set(m["cts_clock_nets"]) - clocks:
         out.append(f"CTS treats {sorted(set(m['cts_clock_nets']) - clocks) or 'no net'} as clock nets (only {sorted(clocks)})")
     if every_cell and m["final_missing"]:
