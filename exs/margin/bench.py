@@ -132,7 +132,7 @@ def down(form: str, v: dict[str, int]) -> list[tuple[dict, dict]]:
     return [(dict.fromkeys(pre + ev, 0), {})]
 
 
-def wrong_down(v: dict[str, int]) -> list[tuple[dict, dict]]:
-    """Damage for the odd cell: its precharge inputs fall WRONG_LEAD_PS before its evaluation inputs."""
+def wrong_down(v: dict[str, int], lead_ps: float = WRONG_LEAD_PS) -> list[tuple[dict, dict]]:
+    """Damage for the odd cell: its precharge inputs fall lead_ps before its evaluation inputs."""
     pre, ev = ones(v, dynamic.PRECHARGE), ones(v, dynamic.EVALUATE)
-    return [(dict.fromkeys(pre + ev, 0), dict.fromkeys(ev, WRONG_LEAD_PS))]
+    return [(dict.fromkeys(pre + ev, 0), dict.fromkeys(ev, lead_ps))]

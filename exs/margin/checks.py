@@ -10,7 +10,9 @@ import numpy as np
 from exs import dynamic, sim
 from exs.char.delay import crossings
 from exs.margin.bench import Run, Stim, down, ones, simulate, up, value, wrong_down
-from exs.margin.limits import (DROOP, DWELL_PS, GLITCH_PS, GLITCH_SCAN, HOLD_TMAX_PS, HOLD_US, OVERLAP_FC)
+from exs.margin import verdict
+from exs.margin.limits import (DROOP, DWELL_PS, GLITCH_BAD, GLITCH_OK, GLITCH_PS, GLITCH_SCAN, HOLD_TMAX_PS,
+                               HOLD_US, WRONG_LEAD_PS)
 from exs.margin.netlist import Netlist, load_netlist
 
 
@@ -62,7 +64,7 @@ def keeper(cell: Cell, corner: str, work: Path, with_keeper: bool = True, hold_u
             low = crossings(r.t[m], r.v[f"node:{o}"][m], (1 - DROOP) * c.vdd, False)
             rows.append({"vector": v, "output": o, "node_min": node, "out_max": out,
                          "droop_us": float(low[0] - t0) * 1e-6 if len(low) else None,
-                         "pass": node >= (1 - DROOP) * c.vdd and out <= sim.LEVEL_TOL * c.vdd})
+                         "pass": verdict.held(node, out, c.vdd)})
     return rows
 
 
@@ -81,10 +83,12 @@ def glitch_cases(cell: Cell, n: Netlist) -> list[tuple[str, str, dict]]:
     return out
 
 
-def glitch(cell: Cell, corner: str, work: Path, peaks: tuple[float, ...] = GLITCH_SCAN,
+def glitch(cell: Cell, corner: str, work: Path, peaks: tuple[float, ...] = (GLITCH_OK, GLITCH_BAD),
            width_ps: float = GLITCH_PS) -> list[dict]:
-    """Per glitch case and peak (fraction of VDD): the highest output level after the glitch, whether it
-    stays within LEVEL_TOL (undisturbed) and whether the output ends above VDD/2 (flipped)."""
+    """Per glitch case and peak (fraction of VDD; default: the landing check's two, GLITCH_SCAN for the
+    threshold): the highest output level after the glitch, whether it stays within LEVEL_TOL (undisturbed)
+    and whether the output ends above VDD/2 (flipped). The cases run one after another in one transient,
+    so a peak's result depends a little on the peaks before it (D3L at ff: up to 0.003 VDD)."""
     c, n = sim.CORNERS[corner], cell.load()
     text, probes, _ = n.instrumented()
     s, marks = Stim(n.inputs, c.vdd), []
@@ -104,7 +108,7 @@ def glitch(cell: Cell, corner: str, work: Path, peaks: tuple[float, ...] = GLITC
         peak, end = float(r.v[o][m].max()), float(r.v[o][m][-1])
         rows.append({"output": o, "input": x, "vector": v, "peak": a, "out_max": peak,
                      "node_min": float(r.v[f"node:{o}"][m].min()),
-                     "disturbed": peak > sim.LEVEL_TOL * c.vdd, "flipped": end > c.vdd / 2})
+                     "disturbed": not verdict.quiet(peak, c.vdd), "flipped": verdict.flipped(end, c.vdd)})
     return rows
 
 
@@ -119,11 +123,11 @@ def threshold(rows: list[dict]) -> dict[tuple, float | None]:
     return out
 
 
-def overlap(cell: Cell, corner: str, work: Path, wrong: bool = False) -> list[dict]:
+def overlap(cell: Cell, corner: str, work: Path, wrong: bool = False, lead_ps: float = WRONG_LEAD_PS) -> list[dict]:
     """Per tree vector: the charge (fC, positive current only: a falling gate pulls a little charge back
     up through its device's capacitance, which must not hide an overlap) and the peak current (uA)
     through each output's pull-down ground while the inputs return to zero (tree order, or the odd
-    cell's wrong order)."""
+    cell's wrong order: its precharge inputs lead_ps first)."""
     c, n = sim.CORNERS[corner], cell.load()
     text, probes, senses = n.instrumented(sense=True)
     s, marks = Stim(n.inputs, c.vdd), []
@@ -133,7 +137,7 @@ def overlap(cell: Cell, corner: str, work: Path, wrong: bool = False) -> list[di
         for step in up(cell.form, v):
             s.set(step)
         t0 = s.t
-        for ch, lead in (wrong_down(v) if wrong else down(cell.form, v)):
+        for ch, lead in (wrong_down(v, lead_ps) if wrong else down(cell.form, v)):
             s.set(ch, lead=lead)
         marks.append((v, t0, s.t))
     r = simulate(text, cell.name, c, s, probes, senses, work)
@@ -143,7 +147,7 @@ def overlap(cell: Cell, corner: str, work: Path, wrong: bool = False) -> list[di
         for o in n.outputs:
             q = float(np.trapezoid(np.maximum(r.i[o][m], 0.0), r.t[m] * 1e-12)) * 1e15
             rows.append({"vector": v, "output": o, "charge_fc": q, "peak_ua": float(r.i[o][m].max()) * 1e6,
-                         "pass": q <= OVERLAP_FC})
+                         "pass": verdict.overlap(q)})
     return rows
 
 
@@ -193,7 +197,7 @@ def sharing(cell: Cell, corner: str, work: Path, share_ff: float = 0.0, cases=No
                 continue
             node, out = float(r.v[f"node:{o}"][m].min()), float(r.v[o][m].max())
             rows.append({"before": u, "vector": v, "order": list(order), "clock_last": last, "output": o,
-                         "node_min": node, "out_max": out, "pass": out <= sim.LEVEL_TOL * c.vdd})
+                         "node_min": node, "out_max": out, "pass": verdict.quiet(out, c.vdd)})
     return rows
 
 

@@ -2,6 +2,11 @@
 from exs import sim
 
 HOLD_CORNER = "ff_125C_1v95"   # where leakage is worst: the keeper test and its damage
+# CI holds the keeper at these corners: the ss ones, where the held node dips lowest after an input step, and
+# HOLD_CORNER; every cell's lowest node over all nine corners (reports/margins.md) lies at one of them or
+# within KEEPER_SLACK * VDD of it (tests/test_margins.py checks the report). The glitch runs at every corner.
+KEEPER_CORNERS = (*sim.CI_CORNERS, HOLD_CORNER)
+KEEPER_SLACK = 0.005
 HOLD_US = 100.0                # evaluate window (CLK high for domino: a clock of 5 kHz)
 HOLD_TMAX_PS = 20000.0         # max step in the hold (nothing switches there)
 DROOP = sim.LEVEL_TOL          # the held dynamic node stays above (1 - DROOP) * VDD

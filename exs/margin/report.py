@@ -7,11 +7,13 @@ from pathlib import Path
 
 from exs import describe, extract, paths, sim
 from exs.margin.bench import up
+from exs.margin import verdict
 from exs.margin.checks import Cell, glitch, keeper, overlap, sharing, threshold
 from exs.margin.limits import (DROOP, EVEN_LEAD_PS, GLITCH_BAD, GLITCH_OK, GLITCH_PS, GLITCH_SCAN, HOLD_CORNER,
-                               HOLD_US, OVERLAP_FC, WRONG_LEAD_PS)
+                               HOLD_US, KEEPER_CORNERS, KEEPER_SLACK, OVERLAP_FC, WRONG_LEAD_PS)
 
 OUT = paths.REPORTS / "margins.md"
+CI_SHARING = "tt_027C_1v80"   # the corner of the full sharing search in CI (tests/test_margins.py)
 
 
 def dynamic_cells() -> list[Cell]:
@@ -29,6 +31,7 @@ def plan(cell: Cell) -> dict:
     n = cell.load()
     p = {"keeper": lambda w, c: keeper(cell, c, w),
          "glitch": lambda w, c: glitch(cell, c, w),
+         "glitch_scan": lambda w, c: glitch(cell, c, w, peaks=GLITCH_SCAN),
          "sharing": lambda w, c: sharing(cell, c, w)}
     if any(st.keeper for st in n.stages()):
         p["keeperless"] = lambda w, c: keeper(cell, c, w, with_keeper=False)
@@ -62,14 +65,14 @@ def summary(check: str, rows: list[dict], vdd: float) -> dict:
         return {"pass": all(r["pass"] for r in rows), "node_min": w["node_min"] / vdd,
                 "out_max": max(r["out_max"] for r in rows) / vdd, "droop_us": min(droops) if droops else None,
                 "case": (w["output"], w["vector"])}
-    if check == "glitch":
+    if check in ("glitch", "glitch_scan"):
         thr = threshold(rows)
         known = {k: t for k, t in thr.items() if t is not None}
         worst = min(known, key=known.get) if known else None
-        ok = [r for r in rows if r["peak"] == GLITCH_OK]
-        bad = [r for r in rows if r["peak"] == GLITCH_BAD]
-        return {"pass": bool(ok) and not any(r["disturbed"] for r in ok), "threshold": known.get(worst),
-                "bad_flips": any(r["flipped"] for r in bad), "case": worst}
+        v = verdict.glitch(rows)
+        at = [r["out_max"] for r in rows if r["peak"] == GLITCH_OK]
+        return {"pass": v["pass"], "threshold": known.get(worst), "bad_flips": v["can_fail"],
+                "at_limit": max(at) / vdd if at else None, "case": worst}
     if check in ("overlap", "wrong_order"):
         w = max(rows, key=lambda r: r["charge_fc"])
         return {"pass": all(r["pass"] for r in rows), "charge_fc": w["charge_fc"],
@@ -93,51 +96,79 @@ def _f(x, fmt="{:.2f}") -> str:
     return "-" if x is None else fmt.format(x)
 
 
+def _mark(s: dict) -> str:
+    return "PASS" if s["pass"] else "**FAIL**"
+
+
+# The table: (header, check, text of that check's summary)
+KEEPER = "keeper node min / VDD"
+COLUMNS = (
+    (KEEPER, "keeper", lambda s: f"{s['node_min']:.3f} {_mark(s)}"),
+    ("keeperless node min / VDD (after us)", "keeperless",
+     lambda s: f"{s['node_min']:.3f} ({_f(s['droop_us'], '{:.1f}')})"),
+    (f"glitch {GLITCH_OK:g} VDD: out max / VDD", "glitch", lambda s: f"{_f(s['at_limit'], '{:.3f}')} {_mark(s)}"),
+    (f"glitch {GLITCH_BAD:g} VDD flips", "glitch", lambda s: "yes" if s["bad_flips"] else "**no**"),
+    ("glitch threshold / VDD", "glitch_scan", lambda s: _f(s["threshold"])),
+    ("overlap (fC) / peak (uA)", "overlap", lambda s: f"{s['charge_fc']:.2f} / {s['peak_ua']:.1f} {_mark(s)}"),
+    ("wrong order (fC)", "wrong_order", lambda s: f"{s['charge_fc']:.1f}"),
+    ("sharing node min / VDD", "sharing", lambda s: f"{s['node_min']:.3f}"),
+    ("sharing out max / VDD", "sharing", lambda s: f"{s['out_max']:.4f} {_mark(s)}"),
+)
+
+
+def columns(checks: dict[str, list[dict]], vdd: float) -> dict[str, str]:
+    """The table cells the rows of these checks (one cell, one corner) measure: {header: text}."""
+    s = {k: summary(k, rows, vdd) for k, rows in checks.items()}
+    return {head: text(s[check]) for head, check, text in COLUMNS if check in s}
+
+
+def preamble() -> str:
+    """The report's statement of its limits and benches, from exs.margin.limits."""
+    return "\n".join([
+        "# Margins of the dynamic dot cells", "",
+        "Written by `python -m exs.margin` (exs/margin/) from ngspice runs on the Magic-extracted R+C "
+        "netlists; every number below is measured. Loads "
+        f"{sim.LOAD_FF:g} fF on each output, input ramps {sim.SLEW_PS:g} ps (20-80 %). Stated limits:", "",
+        f"- **keeper**: every tree vector that leaves an output at 0 is held for {HOLD_US:g} us of evaluate "
+        f"(domino: CLK high, i.e. a clock of {1e3 / (2 * HOLD_US):g} kHz with half its period in evaluate); the "
+        f"dynamic node stays at or above {1 - DROOP:.2f} VDD and the output at or below {sim.LEVEL_TOL:.2f} VDD. "
+        "*keeperless* is the same run with the keeper deleted from the netlist (it must fail at "
+        f"{HOLD_CORNER} for the domino cell): its lowest node level, and after how long the node first fell "
+        f"below {1 - DROOP:.2f} VDD.",
+        f"- **glitch**: a triangle of base {GLITCH_PS:g} ps on one evaluation input, from every tree vector that "
+        f"leaves the output at 0 and whose output that input alone would raise; a peak of {GLITCH_OK:g} VDD "
+        f"must keep the output at or below {sim.LEVEL_TOL:.2f} VDD (*out max*: the highest output level over "
+        f"those cases); a peak of {GLITCH_BAD:g} VDD must flip it in at least one case "
+        f"(the check can fail). *threshold*: the lowest peak of the scan {GLITCH_SCAN[0]:g}..{GLITCH_SCAN[-1]:g} "
+        "VDD (steps of 0.05, a run of its own) that disturbed the output, over all cases.",
+        f"- **overlap** (not domino): the charge through the pull-down's ground (0 V sources in series with "
+        "each pull-down device ending on VGND; positive current only) while the inputs return to zero in tree "
+        f"order (odd: all together; even: precharge inputs {EVEN_LEAD_PS:g} ps first; D3L: together) must "
+        f"stay at or below {OVERLAP_FC:g} fC. *wrong order* (odd only): its precharge inputs fall {WRONG_LEAD_PS:g} "
+        "ps before the evaluation inputs, which must exceed the limit.",
+        "- **sharing**: every tree vector, back to zero, then every vector that leaves an output at 0 with "
+        "its evaluation inputs arriving in every order (domino: before and after CLK rises); the output "
+        f"stays at or below {sim.LEVEL_TOL:.2f} VDD. The worst sequence found is listed per corner.", "",
+        f"CI (`tests/test_margins.py`) measures again the glitch at every corner, the keeper at {', '.join(KEEPER_CORNERS)} "
+        f"(each cell's lowest keeper node below lies there or within {KEEPER_SLACK:g} VDD of it), *keeperless* "
+        f"at {HOLD_CORNER}, overlap at the CI corners, *wrong order* and sharing at {CI_SHARING}, and fails where "
+        "this file says otherwise; the glitch threshold, the keeper at the other corners and the other corners' "
+        "overlap and sharing are not measured in CI.", ""])
+
+
 def render(results: dict, forms: dict[str, str]) -> str:
-    lines = ["# Margins of the dynamic dot cells", "",
-             "Written by `python -m exs.margin` (exs/margin/) from ngspice runs on the Magic-extracted R+C "
-             "netlists; every number below is measured. Loads "
-             f"{sim.LOAD_FF:g} fF on each output, input ramps {sim.SLEW_PS:g} ps (20-80 %). Stated limits:", "",
-             f"- **keeper**: every tree vector that leaves an output at 0 is held for {HOLD_US:g} us of evaluate "
-             f"(domino: CLK high, i.e. a clock of {1e3 / (2 * HOLD_US):g} kHz with half its period in evaluate); the "
-             f"dynamic node stays above {1 - DROOP:.2f} VDD and the output below {sim.LEVEL_TOL:.2f} VDD. "
-             "*keeperless* is the same run with the keeper deleted from the netlist (it must fail at "
-             f"{HOLD_CORNER} for the domino cell): its lowest node level, and after how long the node first fell "
-             f"below {1 - DROOP:.2f} VDD.",
-             f"- **glitch**: a triangle of base {GLITCH_PS:g} ps on one evaluation input, from every tree vector that "
-             f"leaves the output at 0 and whose output that input alone would raise; a peak of {GLITCH_OK:g} VDD "
-             f"must keep the output below {sim.LEVEL_TOL:.2f} VDD; a peak of {GLITCH_BAD:g} VDD must flip it in at least one case "
-             f"(the check can fail). *threshold*: the lowest peak of the scan {GLITCH_SCAN[0]:g}..{GLITCH_SCAN[-1]:g} "
-             "VDD (steps of 0.05) that disturbed the output, over all cases.",
-             f"- **overlap** (not domino): the charge through the pull-down's ground (0 V sources in series with "
-             "each pull-down device ending on VGND; positive current only) while the inputs return to zero in tree "
-             f"order (odd: all together; even: precharge inputs {EVEN_LEAD_PS:g} ps first; D3L: together) must "
-             f"stay below {OVERLAP_FC:g} fC. *wrong order* (odd only): its precharge inputs fall {WRONG_LEAD_PS:g} "
-             "ps before the evaluation inputs, which must exceed the limit.",
-             "- **sharing**: every tree vector, back to zero, then every vector that leaves an output at 0 with "
-             "its evaluation inputs arriving in every order (domino: before and after CLK rises); the output "
-             f"stays below {sim.LEVEL_TOL:.2f} VDD. The worst sequence found is listed per corner.", ""]
+    lines = [preamble()]
     for cell in sorted(results):
         lines += [f"## {cell} ({forms[cell]})", "",
-                  "| corner | keeper node min / VDD | keeperless node min / VDD (after us) | glitch threshold / VDD "
-                  "| glitch at limit | BAD flips | overlap (fC) / peak (uA) | wrong order (fC) | sharing node min / VDD "
-                  "| sharing out max / VDD |", "|---|--:|--:|--:|---|---|--:|--:|--:|--:|"]
+                  "| corner | " + " | ".join(h for h, _, _ in COLUMNS) + " |",
+                  "|---|" + "--:|" * len(COLUMNS)]
         worst = []
         for corner in (c for c in sim.CORNERS if c in results[cell]):
             vdd = sim.CORNERS[corner].vdd
-            s = {k: summary(k, rows, vdd) for k, rows in results[cell][corner].items()}
-            get = lambda k, f: s[k][f] if k in s else None
-            mark = lambda k: "" if k not in s else (" PASS" if s[k]["pass"] else " **FAIL**")
-            ov = s.get("overlap")
-            lines.append(
-                f"| {corner} | {_f(get('keeper', 'node_min'), '{:.3f}')}{mark('keeper')} "
-                f"| {_f(get('keeperless', 'node_min'), '{:.3f}')} ({_f(get('keeperless', 'droop_us'), '{:.1f}')}) "
-                f"| {_f(get('glitch', 'threshold'))} | {'PASS' if s['glitch']['pass'] else '**FAIL**'} "
-                f"| {'yes' if s['glitch']['bad_flips'] else '**no**'} "
-                f"| {_f(ov and ov['charge_fc'], '{:.2f}')} / {_f(ov and ov['peak_ua'], '{:.1f}')}{mark('overlap')} "
-                f"| {_f(get('wrong_order', 'charge_fc'), '{:.1f}')} "
-                f"| {_f(get('sharing', 'node_min'), '{:.3f}')} | {_f(get('sharing', 'out_max'), '{:.4f}')}{mark('sharing')} |")
-            g = s["glitch"]["case"]
+            cols = columns(results[cell][corner], vdd)
+            lines.append(f"| {corner} | " + " | ".join(cols.get(h, "-") for h, _, _ in COLUMNS) + " |")
+            s = {k: summary(k, results[cell][corner][k], vdd) for k in ("glitch_scan", "sharing")}
+            g = s["glitch_scan"]["case"]
             worst.append(f"- {corner}: lowest glitch threshold: "
                          + (f"{g[1]} into {g[0]} from {_vec(dict(g[2]))}" if g else "none in the scan")
                          + f"; charge sharing, worst per output of {s['sharing']['cases']} (sequence, output) pairs:")
@@ -147,6 +178,43 @@ def render(results: dict, forms: dict[str, str]) -> str:
                              f"rising in this order, to {_vec(v)}")
         lines += [""] + worst + [""]
     return "\n".join(lines)
+
+
+def committed(text: str) -> dict[str, dict[str, dict[str, str]]]:
+    """The tables of a margins report: {cell: {corner: {header: text}}}."""
+    out, cell, heads = {}, None, None
+    for ln in text.splitlines():
+        if ln.startswith("## "):
+            cell, heads = ln.split()[1], None
+        elif cell and ln.startswith("| corner |"):
+            heads = [h.strip() for h in ln.strip("|").split("|")][1:]
+        elif cell and heads and ln.startswith("| ") and not ln.startswith("|---"):
+            row = [x.strip() for x in ln.strip("|").split("|")]
+            out.setdefault(cell, {})[row[0]] = dict(zip(heads, row[1:]))
+    return out
+
+
+def keeper_uncovered(text: str) -> list[str]:
+    """Cells of a report whose lowest keeper node lies more than KEEPER_SLACK VDD below their lowest at
+    KEEPER_CORNERS (CI's keeper corners then miss where the keeper binds)."""
+    out = []
+    for cell, rows in committed(text).items():
+        node = {k: float(r[KEEPER].split()[0]) for k, r in rows.items()}
+        low, ci = min(node, key=node.get), min(node[k] for k in KEEPER_CORNERS)
+        if ci - node[low] > KEEPER_SLACK:
+            out.append(f"{cell}: keeper node {node[low]:.3f} VDD at {low}, {ci:.3f} at the CI keeper corners")
+    return out
+
+
+def disagreements(text: str, cell: str, corner: str, checks: dict[str, list[dict]]) -> list[str]:
+    """Where the report text says otherwise than these measured rows of cell at corner (its statement of
+    the limits included): one line per differing table cell."""
+    bad = [] if text.startswith(preamble()) else ["the stated limits differ from exs.margin.limits"]
+    row = committed(text).get(cell, {}).get(corner, {})
+    for head, t in columns(checks, sim.CORNERS[corner].vdd).items():
+        if row.get(head) != t:
+            bad.append(f"{cell} {corner} {head}: report {row.get(head)!r}, measured {t!r}")
+    return bad
 
 
 def write(results: dict, forms: dict[str, str], out: Path = OUT) -> Path:

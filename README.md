@@ -79,14 +79,28 @@ The proof simulates every dynamic cell along those sequences (every input of eve
 last to rise), against a stateful Verilog model (a node holds when neither network conducts; the odd model
 gives X on a pull-up/pull-down overlap, so a wrong order cannot pass).
 
-**Margins** (`exs/margin/`, `tests/test_margins.py`, `reports/margins.md` at all nine corners, -40/27/125 C
-at tt, ss, ff; CI runs the CI corners and ff 125 C for the keeper):
+**Margins** (`exs/margin/`, `tests/test_margins.py`, `reports/margins.md` at all nine corners: tt at
+-40/27/125 C, ss and ff at -40/125 C, sf and fs at 27 C). CI runs, for every dynamic cell, the glitch at all
+nine corners (about 1 s of ngspice per cell and corner), the keeper at the CI corners and ff 125 C (about
+3 s; each cell's lowest held node over the nine corners lies at one of these four or within 0.005 VDD, which
+a test checks on the committed report), the deleted keeper at ff 125 C, overlap at the CI corners, the wrong
+order and the full charge-sharing search at tt 27 C. Each of these tests also fails where the committed
+`reports/margins.md` says otherwise or states other limits than `exs/margin/limits.py` (a fresh report takes
+about 14 min of ngspice, so CI compares what it measures instead of writing it). Each verdict
+(`exs/margin/verdict.py`) is tried just past its limit on both sides, the limits typed in the test:
 - keeper: every tree vector that leaves an output low holds 100 us of evaluate (a 5 kHz clock's half
-  period) at ff 125 C, node >= 0.9 VDD and output <= 0.1 VDD; with the keeper deleted from the domino
-  netlist the node crosses 0.9 VDD after about 6 us, and the test fails (shown by a test);
-- glitch: a 600 ps triangle of 0.6 VDD on an evaluation input flips no output; a full-VDD one flips one;
+  period), node >= 0.9 VDD and output <= 0.1 VDD (lowest node 0.944 VDD, `dot_oee_1` at ss -40 C); with the
+  keeper deleted from the domino netlist the node crosses 0.9 VDD after about 6 us at ff 125 C, and the test
+  fails (shown by a test: a window 5 % shorter than that time passes, one 5 % longer fails);
+- glitch: a 600 ps triangle of 0.6 VDD on an evaluation input keeps every output <= 0.1 VDD; a full-VDD one
+  flips one. It binds at ff 125 C for every cell (outputs up to 0.076-0.086 VDD there, the least margin
+  `dotg_dom_1`'s 0.014 VDD; 0.013-0.036 at ff -40 C, <= 0.007 elsewhere). `dot_dom_1` with its G keeper at
+  2 x 0.42 instead of 2 x 0.46 (the checker's case, `tests/test_glitch_keeper.py`: a rebuilt, DRC- and
+  LVS-clean copy) reaches 0.113 VDD at ff 125 C and fails, the landed cell 0.084; at the CI corners it moves
+  G by 0.004 VDD at most, so a glitch check at those alone passed it;
 - overlap: charge through the pull-down's ground while the inputs return to zero in tree order <= 2 fC
-  (the odd cell with its precharge inputs falling first must exceed it);
+  (the odd cell with its precharge inputs falling 500 ps first must exceed it; at tt 27 C 110 ps first gives
+  1.76-1.78 fC and passes, 120 ps 2.27-2.30 fC and fails);
 - charge sharing: the worst order found (a pull-down internal node discharged in the previous cycle, then
   the device above it opened onto the floating node, e.g. PI rising with GJ low) keeps the output <= 0.1 VDD.
 
