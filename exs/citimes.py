@@ -30,7 +30,7 @@ STAGES = (
     ("proof DRC (lone, wrap, abutment array)", lambda t: "test_proof.py::test_drc" in t),
     ("proof LVS", lambda t: "test_proof.py::test_lvs" in t),
     ("proof sim (3 corners)", lambda t: "test_proof.py::test_sim" in t),
-    ("margins", lambda t: t.startswith("tests/test_margins.py")),
+    ("margins", lambda t: t.startswith(("tests/test_margins.py", "tests/test_glitch_keeper.py"))),
     ("damage", lambda t: t.startswith("tests/test_damage")),
     ("views (LEF, Verilog, kit XOR)", lambda t: t.startswith(("tests/test_lef.py", "tests/test_views.py",
                                                               "tests/test_kitxor.py"))),
