@@ -11,8 +11,8 @@ from exs import dynamic, sim
 from exs.char.delay import crossings
 from exs.margin.bench import Run, Stim, down, ones, simulate, up, value, wrong_down
 from exs.margin import verdict
-from exs.margin.limits import (DROOP, DWELL_PS, GLITCH_BAD, GLITCH_OK, GLITCH_PS, GLITCH_SCAN, HOLD_TMAX_PS,
-                               HOLD_US, WRONG_LEAD_PS)
+from exs.margin.limits import (DROOP, DWELL_PS, GLITCH_BAD, GLITCH_OK, GLITCH_PS, HOLD_TMAX_PS, HOLD_US,
+                               WRONG_LEAD_PS)
 from exs.margin.netlist import Netlist, load_netlist
 
 
