@@ -50,18 +50,30 @@ def _first(form):
 
 
 def test_case_model_arcs(case_info):
-    """The hand-written D3L case: every arc under every side state, then one side per arc."""
+    """The hand-written D3L case: every arc under every side state; the Liberty's one group per arc takes at
+    each grid point the side slowest there (exs.char.run._slowest_sides), named after the side slowest at
+    the sizing points."""
     arcs = {(g.pin, g.output, g.timing_type) for g in case_info.groups}
     assert arcs == {("GI", "G", "combinational_rise"), ("GI", "G", "combinational_fall"),
                     ("PI", "G", "combinational_rise"), ("PI", "G", "combinational_fall"),
                     ("GJ", "G", "combinational_rise"), ("PI", "P", "combinational_rise"),
                     ("PI", "P", "combinational_fall"), ("PJ", "P", "combinational_rise")}
-    slow = max((g for g in case_info.groups if g.pin == "GI" and g.rise_edge), key=lambda g: g.when)
-    narrow = cellmod.narrow(case_info, lambda g: g is slow, sim.Model((CASES / "dyn_d3l.v",)))
-    assert {(g.pin, g.output, g.timing_type) for g in narrow.groups} == arcs and len(narrow.groups) == len(arcs)
-    kept = next(g for g in narrow.groups if g.pin == "GI" and g.rise_edge)
-    assert dict(kept.side) == dict(slow.side) and not kept.conditional
-    assert len(narrow.vectors) < len(case_info.vectors)
+    gi = [g for g in case_info.groups if g.pin == "GI" and g.rise_edge]
+    assert len(gi) > 1
+    key = {g: f"{g.rise_edge or g.fall_edge}:{g.output}" for g in case_info.groups}
+    n = run.N
+    # side 0 of GI -> G rise is slower at rows i > 3, side 1 elsewhere and at the sizing points
+    tables = {key[g]: {q: [[float(i) if g is gi[0] else 3.5 for j in range(n)] for i in range(n)] if q == "delay"
+                       else [[float(gi.index(g)) if g in gi else 0.0] * n for _ in range(n)] for q in ("delay", "transition", "energy")}
+              for g in case_info.groups}
+    sized = {(g.rise_edge or g.fall_edge, g.output): [(2.0 if g is gi[1] else 1.0, 0.0)] for g in case_info.groups}
+    groups = run._slowest_sides(case_info, tables, sized)
+    assert {(g.pin, g.output, g.timing_type) for g in groups} == arcs and len(groups) == len(arcs)
+    kept = next(g for g in groups if g.pin == "GI" and g.rise_edge)
+    assert dict(kept.side) == dict(gi[1].side) and not any(g.conditional for g in groups)
+    t = tables[key[gi[1]]]
+    assert [row[0] for row in t["delay"]] == [3.5, 3.5, 3.5, 3.5, 4.0, 5.0, 6.0][:n]
+    assert [row[0] for row in t["transition"]] == [1.0] * 4 + [0.0] * (n - 4)      # the slowest side's own
 
 
 # ---------------------------------------------------------------- flags and arcs of the committed libs

@@ -9,8 +9,8 @@ are among them), its output levels the model's along that walk. Each (output, in
 side state) is a one-way group: combinational_rise (evaluate) or combinational_fall (precharge), as
 the model switches it, except from the domino CLK: rising_edge (evaluate) and falling_edge (precharge),
 clock-to-output arcs as a flop's CK->Q, so the clock ends at CLK and G, P are data it launches.
-narrow() keeps one side state per arc for the grid. It has no function but a statetable (statetable()),
-and leakage only in the input states whose output levels never depend on the history."""
+The Liberty holds per arc and grid point its slowest side state (exs.char.run). It has no function but
+a statetable (statetable()), and leakage only in the input states whose output levels never depend on the history."""
 import itertools
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -190,12 +190,8 @@ def _dynamic(cell: str, pins: sim.Pins, model, work: Path, form: str) -> CellInf
     info = _walked(every, _cover(cands, arcs, want, low), model, work)
     if _arcs(info) != want:
         raise tools.ToolError(f"{cell}: the model's arcs depend on more than the current cycle")
-    info.groups = _one_way_groups(info, {})
+    info.groups = _one_way_groups(info)
     return info
-
-
-def _key(e: Edge, o: str) -> tuple:
-    return (o, e.pin, e.rise, dict(e.outputs)[o], e.side)
 
 
 def one_way_type(pin: str, up: bool) -> str:
@@ -206,9 +202,8 @@ def one_way_type(pin: str, up: bool) -> str:
     return "combinational_rise" if up else "combinational_fall"
 
 
-def _one_way_groups(info: CellInfo, only: dict) -> list[Group]:
-    """One group per (output, input, output edge, side state); with `only` ((output, pin, up) -> arc
-    key), one unconditional group per (output, input, output edge): the edge of that arc."""
+def _one_way_groups(info: CellInfo) -> list[Group]:
+    """One group per (output, input, output edge, side state)."""
     groups = []
     for o in info.outputs:
         for pin in info.inputs:
@@ -220,8 +215,6 @@ def _one_way_groups(info: CellInfo, only: dict) -> list[Group]:
                         first = by_side.setdefault(e.side, e)
                         if first.rise != e.rise:
                             raise tools.ToolError(f"{info.name}: {pin}->{o} with {e.side} is not unate")
-                if only:
-                    by_side = {s: e for s, e in by_side.items() if _key(e, o) == only.get((o, pin, up))}
                 for side, e in sorted(by_side.items()):
                     sense = "non_unate" if kind.endswith("_edge") else "positive_unate" if e.rise == up else "negative_unate"
                     if kind.endswith("_edge") and e.rise != up:
@@ -229,25 +222,6 @@ def _one_way_groups(info: CellInfo, only: dict) -> list[Group]:
                     groups.append(Group(o, pin, sense, side, len(by_side) > 1, e.index if up else None,
                                         None if up else e.index, kind))
     return groups
-
-
-def narrow(info: CellInfo, cost, model: sim.Model | None = None, work: Path | None = None) -> CellInfo:
-    """A dynamic cell's grid walk: per (output, input, output edge) only the side state whose group
-    costs most (cost(group), e.g. its delay at the sizing points), each as one unconditional group."""
-    best: dict = {}
-    for g in info.groups:
-        k = (g.output, g.pin, g.rise_edge is not None)
-        if k not in best or cost(g) > cost(best[k]):
-            best[k] = g
-    by_index = {e.index: e for e in info.edges}
-    only = {k: _key(by_index[g.rise_edge or g.fall_edge], g.output) for k, g in best.items()}
-    low = info.vectors[0]
-    new = _walked(info, _cover(info.cycles, info.cycle_arcs, set(only.values()), low), model,
-                  work or paths.build_dir("char", info.name))
-    new.groups = _one_way_groups(new, only)
-    if len(new.groups) != len(only):
-        raise tools.ToolError(f"{info.name}: the narrowed walk lost arcs")
-    return new
 
 
 def statetable(info: CellInfo) -> dict:

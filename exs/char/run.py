@@ -5,6 +5,7 @@ jobs run at once, as many ngspice processes as the job limit allows (exs.jobs: s
 tool run of the checkout). The split into sessions is fixed, so results do not depend on the number of CPUs.
 Results: build/char/<cell>/<corner>.json, reused while the netlist, the benches and the settings are
 unchanged."""
+import dataclasses
 import hashlib
 import json
 import time
@@ -18,7 +19,9 @@ N = 7
 FIRST_LOAD_PF = 0.0005       # hd's first load index
 PINCAP_ROW = 3               # pin capacitance: at index_1[3] (0.1225 ns), the smallest load
 SETTLE_TR = 4.0              # settle after the ramp: expected delay + SETTLE_TR x expected transition + margin
-SETTLE_MARGIN_PS = 100.0
+SETTLE_MARGIN_PS = 100.0     # + SETTLE_REST x the cell's slowest delay at the first load, so its internal nodes
+SETTLE_REST = 2.0            # come to rest too: with the output settled alone, xnor2_4's tables at tt were up to
+                             # 5.1 % from those after a rest of 8 delays (2: 0.55 %, dot_dom_1 0.71 %; 4: 0.68 %, 0.37 %)
 DIGITS = 7                   # load axis rounding (pF)
 RESULT_MODULES = ("bench", "canon", "cell", "corners", "delay", "hdconv", "leakage", "models", "pincap", "power",
                   "run", "sizing")   # the code a result depends on (its cache key)
@@ -37,7 +40,8 @@ def grid_row(info, slew_ns, index_2, fits, step_div) -> list[bench.Point]:
         loads = {o: index_2[o][j] for o in info.outputs}
         tr = min(sizing.fastest_at(fits[o], loads[o]) for o in info.outputs)
         settle = max(sizing.delay_at(fits[o], loads[o]) + SETTLE_TR * sizing.transition_at(fits[o], loads[o])
-                     for o in info.outputs) + SETTLE_MARGIN_PS
+                     for o in info.outputs) + SETTLE_MARGIN_PS \
+            + SETTLE_REST * max(sizing.delay_at(fits[o], FIRST_LOAD_PF) for o in info.outputs)
         pts.append(bench.Point(slew_ns, loads, tr / step_div, settle, info.quiet()))
     return pts
 
@@ -131,8 +135,8 @@ def characterize(cell: str, netlist: Path, corner: str, step_div: float = bench.
     """Characterise cell at corner; index_2 (output -> 7 loads, pF) overrides the max_capacitance axis;
     form overrides the description's (exs.char.cell.load).
     Writes and returns the result (out, default build/char/<cell>/<corner>.json).
-    A dynamic cell's sizing session runs every arc under every side state; the grid then runs, per
-    (output, input, output edge), the side state slowest there (largest delay summed over the sizing loads)."""
+    A dynamic cell's sizing session and grid run every arc under every side state; its tables hold, per
+    (output, input, output edge) and grid point, the side state slowest there (_slowest_sides)."""
     from exs.char import corners
     lc = corners.get(corner)
     c = lc.sim
@@ -157,9 +161,8 @@ def characterize(cell: str, netlist: Path, corner: str, step_div: float = bench.
               "delay_ps": [d for d, _ in sized[g.rise_edge or g.fall_edge, g.output]]}
              for g in info.groups] if info.dynamic else []
     if info.dynamic:
-        info = cellmod.narrow(info, lambda g: sum(d for d, _ in sized[g.rise_edge or g.fall_edge, g.output]),
-                              model, work)
-        progress(f"  {where}: {len(info.groups)} one-way arcs, grid walk of {len(info.vectors) - 1} edges")
+        progress(f"  {where}: {len(info.groups)} one-way arcs under their side states, "
+                 f"grid walk of {len(info.vectors) - 1} edges")
     if index_2 is None:
         maxcap = {o: sizing.max_capacitance(fits[o], conv["max_transition"], f"{where} {o}") for o in info.outputs}
         index_2 = {o: load_axis(maxcap[o]) for o in info.outputs}
@@ -186,6 +189,7 @@ def characterize(cell: str, netlist: Path, corner: str, step_div: float = bench.
             en = [[power.internal_pj(meas[i * N + j][e.index]["energy_pj"], gpts[i * N + j].loads_pf,
                                      [x for x, _ in e.outputs], c.vdd) for j in range(N)] for i in range(N)]
             tables[f"{e.index}:{o}"] = {"delay": d, "transition": t, "energy": en}
+    groups = _slowest_sides(info, tables, sized) if info.dynamic else info.groups
     pin = {}
     for e in info.edges:
         cin = meas[PINCAP_ROW * N][e.index]["cin_pf"]
@@ -203,7 +207,7 @@ def characterize(cell: str, netlist: Path, corner: str, step_div: float = bench.
         "groups": [{"output": g.output, "pin": g.pin, "sense": g.sense, "side": dict(g.side),
                     "conditional": g.conditional, "when": g.when, "sdf_cond": g.sdf_cond,
                     "rise_edge": g.rise_edge, "fall_edge": g.fall_edge, "timing_type": g.timing_type}
-                   for g in info.groups],
+                   for g in groups],
         "tables": tables, "pin_capacitance": pin,
         "leakage": [{"state": list(s), "when": info.when(s), "nw": p} for s, p in zip(states, leak)],
         "sides": sides,    # a dynamic cell's every side state at the sizing points (the grid ran the slowest)
@@ -211,6 +215,26 @@ def characterize(cell: str, netlist: Path, corner: str, step_div: float = bench.
     }
     out.write_text(json.dumps(result, indent=1))
     return result
+
+
+def _slowest_sides(info, tables: dict, sized: dict) -> list:
+    """A dynamic cell's one unconditional group per (output, input, output edge): at each grid point its
+    tables are those of the side state slowest there (delay; that side's transition and energy), written
+    over the table of the side slowest at the sizing points, whose group it is. (One side per arc chosen
+    at the sizing points left dot_d3l_1's PI -> G precharge 15 % fast at ff -40 C, 1.5 ns, where the side
+    with GJ high, whose pull-down still fights the pull-up during a slow ramp, is the slower.)"""
+    arcs: dict = {}
+    for g in info.groups:
+        arcs.setdefault((g.output, g.pin, g.rise_edge is not None), []).append(g)
+    out = []
+    for gs in arcs.values():
+        keys = [f"{g.rise_edge or g.fall_edge}:{g.output}" for g in gs]
+        rep = max(gs, key=lambda g: sum(d for d, _ in sized[g.rise_edge or g.fall_edge, g.output]))
+        slow = [[max(keys, key=lambda k: tables[k]["delay"][i][j]) for j in range(N)] for i in range(N)]
+        tables[f"{rep.rise_edge or rep.fall_edge}:{rep.output}"] = {
+            q: [[tables[slow[i][j]][q][i][j] for j in range(N)] for i in range(N)] for q in ("delay", "transition", "energy")}
+        out.append(dataclasses.replace(rep, conditional=False))
+    return out
 
 
 def characterize_all(todo: list[tuple], n_workers: int | None = None, progress=print, **kw) -> dict:
