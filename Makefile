@@ -7,7 +7,7 @@ STAMP := $(VENV)/.installed
 CELLS := $(basename $(notdir $(wildcard cells/exs_hd__*.toml)))
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv cells views lef blackbox kitxor lib calibrate compare compare-dot margins drc lvs sim corners order report figures check test ci-times clean pinaccess block synth
+.PHONY: all venv cells views lef blackbox kitxor lib resim calibrate compare compare-dot margins drc lvs sim corners order report figures check test ci-times clean pinaccess block synth
 
 all: cells views lib
 
@@ -38,6 +38,10 @@ kitxor: cells
 # Liberty per CI corner from our own ngspice benches (committed in lib/; a test checks it equals a rebuild)
 lib: $(STAMP)
 	$(PY) -m exs.liberty --out lib
+# every timing group of lib/ re-simulated by an independent bench (exs/resim.py): LIB=<file> RESIM_CELLS="<cell> ..."
+LIB ?= lib/exs_hd__tt_025C_1v80.lib
+resim: $(STAMP)
+	$(PY) -m exs.resim --lib $(LIB) $(RESIM_CELLS)
 # the benches on the kit's xor2_1 against its tables: reports/calibration.md
 calibrate: $(STAMP)
 	$(PY) -m exs.char.calibrate

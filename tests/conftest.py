@@ -20,7 +20,8 @@ from exs import build, describe, paths, rules
 CELLS = describe.all_cells()
 SPLIT = ("test_proof.py", "test_margins.py", "test_describe.py", "test_rules.py", "test_dynamic.py",
          "test_report.py", "test_compare.py")
-FIRST = ("test_liberty_views.py", "test_ks16_route.py", "test_block.py", "test_proof.py", "test_margins.py", "test_liberty.py", "test_liberty_dynamic.py")
+FIRST = ("test_liberty_views.py", "test_ks16_route.py", "test_block.py", "test_proof.py", "test_margins.py", "test_liberty.py", "test_liberty_dynamic.py",
+         "test_resim.py")
 
 
 def _build_all():

@@ -1,11 +1,10 @@
 """Checks of the committed Liberty views lib/exs_hd__<corner>.lib (CI corners): they parse, carry the
-right pg pins and functions, one arc per cell re-simulated between table indices matches the
-interpolated table within 10 %, and OpenSTA links every cell of ours in a chain with kit cells and
-reports a path through each. Every check also gets a damaged input it must catch."""
+right pg pins and functions, hd's conventions, and OpenSTA links every cell of ours in a chain with kit cells and
+reports a path through each (the tables are re-simulated in tests/test_resim.py). Every check also gets
+a damaged input it must catch."""
 import math
 import re
 import shutil
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -101,32 +100,7 @@ def test_hd_conventions(corner):
                     assert tg.get("sdf_cond") is not None
 
 
-# ---------------------------------------------------------------- re-simulation between indices
-
-
-def _resim(cell, netlist, corner, lib_path, work):
-    lib = check.parse(lib_path)
-    return check.resimulate(cell, netlist, corner, check.cells(lib)[cell], work)
-
-
-@pytest.mark.parametrize("corner", corners.CI)
-def test_resimulated_arc_matches_table(netlists, corner, tmp_path):
-    with ThreadPoolExecutor(len(CELLS)) as pool:
-        res = dict(zip(CELLS, pool.map(lambda c: _resim(c, netlists[c], corner, _lib(corner), tmp_path / c), CELLS)))
-    problems = [p for c, r in res.items() for p in check.resim_problems(r, c)]
-    assert not problems, problems
-
-
-def test_resimulation_catches_a_halved_delay_table(netlists, tmp_path):
-    corner, cell = "tt_025C_1v80", CELLS[0]
-    text = _lib(corner).read_text()
-    start = text.index(f'cell ("{cell}")')
-    m = re.compile(r'(cell_rise \("del_1_7_7"\) \{.*?values\()(.*?)(\);)', re.S).search(text, start)
-    halved = re.sub(r"-?\d+\.\d+", lambda x: f"{float(x.group()) / 2:.7f}", m.group(2))
-    bad = tmp_path / "halved.lib"
-    bad.write_text(text[:m.start(2)] + halved + text[m.end(2):])
-    problems = check.resim_problems(_resim(cell, netlists[cell], corner, bad, tmp_path / "w"), cell)
-    assert any("cell_rise" in p for p in problems), problems
+# ---------------------------------------------------------------- models (the tables: tests/test_resim.py)
 
 
 def test_reduced_models_give_identical_waveforms(netlists, tmp_path):

@@ -2,12 +2,11 @@
 input cycles): dont_use on exactly the dynamic cells (no dont_use or dont_touch line on the others), CLK a
 clock pin, no output function but the model's statetable, exactly the model's arcs (combinational_rise =
 evaluate, combinational_fall = precharge; from the domino CLK rising_edge / falling_edge) with only their
-own tables, an arc of each kind re-simulated against its table, OpenSTA timing every arc in its own
+own tables (every table re-simulated: tests/test_resim.py), OpenSTA timing every arc in its own
 direction and none against it, the domino outputs launched by the CLK edges of a real clock, and the
 clock network ending at the domino CLK pins (OpenROAD). Each check catches damaged copies of the
 committed lib/ and the hand-written case tests/cases/liberty/dyn_d3l_swapped.lib."""
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -269,45 +268,6 @@ def test_openroad_place_catches_a_missing_macro(tmp_path):
     (tmp_path / "place.tcl").write_text(script.replace(str(lef.REPO_LEF), str(bad)))
     with pytest.raises(tools.ToolError):
         tools.run(["openroad", "-no_init", "-exit", "place.tcl"], tmp_path, "openroad.log", timeout=300)
-
-
-# ---------------------------------------------------------------- re-simulation
-
-
-@pytest.fixture(scope="module")
-def netlists(built):
-    return {c: liberty.netlist(c) for c in {_first(f) for f in FORMS if any(describe.form_of(d) == f for d in DYNAMIC)}}
-
-
-def test_resimulated_arcs_match_tables(netlists, tmp_path):
-    """Per form, its first cell at tt: the first group of the other edge kind than group 0 (which
-    tests/test_liberty.py re-simulates for every cell and corner), its slowest side state re-simulated
-    between the table indices, within check.RESIM_TOL of the interpolated table."""
-    lib = check.parse(_lib("tt_025C_1v80"))
-    jobs = []
-    for form in sorted({describe.form_of(c) for c in DYNAMIC}):
-        c = _first(form)
-        tgs = check.timing_groups(check.cells(lib)[c])
-        jobs.append((c, next(i for i, t in enumerate(tgs) if t["type"] != tgs[0]["type"])))
-    with ThreadPoolExecutor(len(jobs)) as pool:
-        res = list(pool.map(lambda j: check.resimulate(j[0], netlists[j[0]], "tt_025C_1v80", check.cells(lib)[j[0]],
-                                                       tmp_path / f"{j[0]}_{j[1]}", j[1]), jobs))
-    problems = [p for (c, _), r in zip(jobs, res) for p in check.resim_problems(r, c)]
-    assert jobs and not problems, problems
-
-
-def test_resimulation_catches_a_halved_precharge_table(netlists, tmp_path):
-    cell = _first("domino")
-    text = _lib("tt_025C_1v80").read_text()
-    start = text.index(f'cell ("{cell}")')
-    m = re.compile(r'(cell_fall \("del_1_7_7"\) \{.*?values\()(.*?)(\);)', re.S).search(text, start)
-    halved = re.sub(r"-?\d+\.\d+", lambda x: f"{float(x.group()) / 2:.7f}", m.group(2))
-    bad = tmp_path / "halved.lib"
-    bad.write_text(text[:m.start(2)] + halved + text[m.end(2):])
-    c = check.cells(check.parse(bad))[cell]
-    idx = next(i for i, t in enumerate(check.timing_groups(c)) if t["type"] == "falling_edge")
-    problems = check.resim_problems(check.resimulate(cell, netlists[cell], "tt_025C_1v80", c, tmp_path / "w", idx), cell)
-    assert any("cell_fall" in p for p in problems), problems
 
 
 def test_dynamic_nodes_are_the_output_inverters_inputs(tmp_path):

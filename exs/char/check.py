@@ -1,20 +1,16 @@
-"""Checks of the Liberty views: parse, pg pins, functions against the Verilog model, one arc per cell
-re-simulated between table indices against the interpolated table, and OpenSTA linking our cells
-with the kit's in a chain. Each returns a list of problems (empty: pass)."""
+"""Checks of the Liberty views: parse, pg pins, functions against the Verilog model, dynamic flags and arcs,
+and OpenSTA linking our cells with the kit's in a chain. Each returns a list of problems (empty: pass).
+The tables are re-simulated by exs.resim, an independent bench; the parsing here is shared with it."""
 import itertools
-import math
 import re
 from pathlib import Path
 
 import numpy as np
 
 from exs import describe, dynamic, paths, sim, tools
-from exs.char import bench, canon, cell as cellmod, corners as cornermod, delay, hdconv
+from exs.char import cell as cellmod, hdconv
 
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
-RESIM_TOL = 0.10
-RESIM_TMAX_PS = 4.0      # every table of every cell at ss_n40C_1v60 within 0.084 % of a 1 ps step, in 40 % of its
-                         # ngspice time; still finer than the grid's own (output transition / bench.STEP_DIV)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -262,84 +258,6 @@ def power_groups(cell_group) -> list[dict]:
             out.append({"output": _s(p.args[0]), "pin": _s(ip["related_pin"]),
                         "when": _s(ip["when"]) if ip.get("when") is not None else "", "tables": tabs})
     return out
-
-
-def _side_of(when: str, info, pin: str, output: str, sense: str):
-    """The side state of a timing group: from its when, or the only one that sensitises it."""
-    cands = [g for g in info.groups if g.output == output and g.pin == pin and g.sense == sense]
-    if when:
-        cands = [g for g in cands if g.when == when]
-    if len(cands) != 1:
-        raise tools.ToolError(f"{info.name}: {pin}->{output} {sense} {when!r} matches {len(cands)} side states")
-    return cands[0]
-
-
-def _model_groups(info, tg) -> list:
-    """The model's groups behind a Liberty timing group: a static cell's one side state; for a dynamic
-    cell's one-way group every side state of that arc (the Liberty holds the slowest)."""
-    if not info.dynamic:
-        return [_side_of(tg["when"], info, tg["pin"], tg["output"], tg["sense"])]
-    gs = [g for g in info.groups if (g.output, g.pin, g.sense, g.timing_type) ==
-          (tg["output"], tg["pin"], tg["sense"], tg["type"])]
-    if not gs:
-        raise tools.ToolError(f"{info.name}: the model has no {tg['type']} {tg['sense']} arc {tg['pin']}->{tg['output']}")
-    return gs
-
-
-def resimulate(name: str, netlist: Path, corner: str, lib_cell, work: Path, group_index: int = 0,
-               model: sim.Model | None = None, form: str | None = None) -> dict:
-    """Re-simulate timing group `group_index` of lib_cell at a point between its index values 3 and 4
-    (geometric middle in both axes; every output loaded at the same place of its own axis); return
-    {table: (simulated ns, interpolated ns, relative error)}. A dynamic cell's group is simulated
-    under every side state of its arc, and the slowest delay and transition are compared."""
-    work.mkdir(parents=True, exist_ok=True)
-    netlist = canon.canonical(netlist, work)
-    info = cellmod.load(name, netlist, model, work, form)
-    tgs = timing_groups(lib_cell)
-    tg = tgs[group_index]
-    gs = _model_groups(info, tg)
-    i1, _, _ = next(iter(tg["tables"].values()))
-    slew = math.sqrt(i1[3] * i1[4])
-    loads, worst = {}, 0.0
-    for o in info.outputs:
-        oi2 = next(next(iter(t["tables"].values()))[1] for t in tgs if t["output"] == o)
-        loads[o] = round(math.sqrt(oi2[3] * oi2[4]), 7)
-        for t in tgs:
-            if t["output"] == o:
-                for a, b, v in t["tables"].values():
-                    worst = max(worst, interpolate(a, b, v, slew, loads[o]))
-    # settle: three times the slowest delay or transition the Liberty gives there (a table that lies
-    # low is then caught by either the comparison or the settle check)
-    pt = bench.Point(slew, loads, RESIM_TMAX_PS, 3 * worst * 1000 + 300, info.quiet())
-    c = cornermod.get(corner).sim
-    s = bench.Session(name, netlist, c, info.inputs, info.outputs, info.vectors, [pt])
-    waves, _, _ = bench.run(s, work)
-    res = {}
-    out = gs[0].output
-    for kind in ("rise", "fall"):
-        edges = [getattr(g, f"{kind}_edge") for g in gs if getattr(g, f"{kind}_edge") is not None]
-        if not edges:
-            continue
-        got = []
-        for edge in edges:
-            t0 = pt.edge_start(edge)
-            win = bench.window(waves[0], t0, t0 + pt.window(edge))
-            got.append(delay.measure(win, t0 + bench.ramp_ps(slew) / 2, out, kind == "rise", c.vdd, f"{name} resim"))
-        for tname, val in ((f"cell_{kind}", max(d for d, _ in got) / 1000),
-                           (f"{kind}_transition", max(t for _, t in got) / 1000)):
-            if tname not in tg["tables"]:
-                raise tools.ToolError(f"{name}: {tg['pin']}->{out} {tg['type']} lacks {tname}")
-            a, b, v = tg["tables"][tname]
-            lib_v = interpolate(a, b, v, slew, loads[out])
-            res[tname] = (val, lib_v, lib_v / val - 1)
-    res["_point"] = {"group": f"{tg['pin']}->{tg['output']} {tg['sense']} {tg['when']}".strip(),
-                     "slew_ns": slew, "load_pf": loads[out]}
-    return res
-
-
-def resim_problems(res: dict, name: str) -> list[str]:
-    return [f"{name} {res['_point']['group']} {t}: simulated {s:.4f} ns, Liberty {l:.4f} ns ({e * 100:+.1f} %)"
-            for t, (s, l, e) in res.items() if not t.startswith("_") and abs(e) > RESIM_TOL]
 
 
 # ---------------------------------------------------------------- OpenSTA

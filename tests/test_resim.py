@@ -1,0 +1,183 @@
+"""The independent re-simulation of the Liberty (exs.resim): the committed Liberty passes at the compared
+corners; a table scaled by 1.11 or 0.89 fails and one scaled by 1.09 passes (c-resim-tol); a Liberty
+characterised with the wrong ramp rule fails (c-slew-convention); the checker's reference values for xor2_1
+agree with the committed tt Liberty; each entry type and convention the check reads has a damaged copy it
+must catch."""
+import ast
+import re
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from exs import cli, liberty, resim
+from exs.char import bench, check, run
+from conftest import CELLS
+
+CORNERS = ("tt_025C_1v80", "ss_n40C_1v60", "ff_n40C_1v95")   # tt and the CI extremes (cost: README, The views)
+FIXTURES = Path(__file__).parent / "fixtures"
+TT = liberty.lib_path("tt_025C_1v80")
+CELL = "exs_hd__xor2_1"
+
+
+@pytest.fixture(scope="module")
+def netlists(built):
+    return {c: resim.netlist(c) for c in CELLS}
+
+
+def _values(text: str, cell: str, table: str, nth: int = 0) -> re.Match:
+    """The values(...) of the nth `table` group of `cell` in a Liberty text."""
+    start = text.index(f'cell ("{cell}")')
+    pat = re.compile(rf'({table} \("[\w]+"\) \{{.*?values\()(.*?)(\);)', re.S)
+    m = None
+    for _ in range(nth + 1):
+        m = pat.search(text, m.end() if m else start)
+    return m
+
+
+def _scaled(text: str, cell: str, table: str, factor: float, nth: int = 0) -> str:
+    m = _values(text, cell, table, nth)
+    new = re.sub(r"-?\d+\.\d+", lambda x: f"{float(x.group()) * factor:.7f}", m.group(2))
+    return text[:m.start(2)] + new + text[m.end(2):]
+
+
+def _check(netlists, tmp_path, text: str, cell: str = CELL) -> list[str]:
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    p = tmp_path / "copy.lib"
+    p.write_text(text)
+    return resim.problems(resim.resimulate(cell, p, netlists[cell], tmp_path / "w"))
+
+
+# ---------------------------------------------------------------- the committed Liberty
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_liberty_matches_resimulation(netlists, corner, tmp_path):
+    """Every timing group of every cell, each table at every point of resim.POINTS, within RESIM_TOL."""
+    path = liberty.lib_path(corner)
+    res = resim.run_cells(path, CELLS, netlists, tmp_path)
+    problems = [f"{c}: {p}" for c, r in res.items() for p in resim.problems(r)]
+    assert not problems, problems
+    cells = check.cells(check.parse(path))
+    for c, r in res.items():
+        tables = sum(len(tg["tables"]) for tg in check.timing_groups(cells[c]))
+        timed = [row for row in r["rows"] if re.search(r"cell_|_transition", row.what)]
+        assert tables and len(timed) == tables * len(resim.POINTS), c
+
+
+def test_resim_shares_no_measurement_code():
+    """exs.resim imports nothing of the characteriser but the Liberty parser in exs.char.check, and uses
+    only its parsing functions."""
+    text = Path(resim.__file__).read_text()
+    tree = ast.parse(text)
+    imported = {f"{n.module}.{a.name}" for n in ast.walk(tree) if isinstance(n, ast.ImportFrom) for a in n.names}
+    imported |= {a.name for n in ast.walk(tree) if isinstance(n, ast.Import) for a in n.names}
+    assert {m for m in imported if m.startswith("exs.char")} == {"exs.char.check"}
+    used = set(re.findall(r"libread\.(\w+)", text))
+    assert used <= {"parse", "cells", "timing_groups", "power_groups", "eval_function"}, used
+
+
+# ---------------------------------------------------------------- c-resim-tol
+
+
+@pytest.mark.case("c-resim-tol")
+@pytest.mark.parametrize("factor, caught", [(1.11, True), (0.89, True), (1.09, False)])
+def test_one_compared_table_scaled(netlists, tmp_path, factor, caught):
+    """xor2_1's first cell_rise table (A->X when !B, compared at every point) scaled: 11 % off either way
+    fails, 9 % passes, so the 10 % stated is what the check enforces (RESIM_TOL raised, 1.11 passes)."""
+    problems = _check(netlists, tmp_path, _scaled(TT.read_text(), CELL, "cell_rise", factor))
+    assert bool(problems) == caught, problems
+    assert all("A->X !B cell_rise" in p for p in problems), problems
+
+
+# ---------------------------------------------------------------- c-slew-convention
+
+
+@pytest.mark.case("c-slew-convention")
+def test_wrong_ramp_rule_is_caught(netlists, monkeypatch, tmp_path):
+    """Two cells characterised at tt with the characteriser's ramp rule changed to slew / 0.8 and rendered
+    as a Liberty: the re-simulation (its own ramp from the Liberty's thresholds) fails them, the
+    characteriser's RAMP_FRACTION still patched while it runs."""
+    monkeypatch.setattr(bench, "RAMP_FRACTION", 0.8)
+    corner, cells = "tt_025C_1v80", ["exs_hd__xor2tg_1", "exs_hd__xnor2_1"]
+    with ThreadPoolExecutor(len(cells)) as pool:
+        results = list(pool.map(lambda c: run.characterize(c, netlists[c], corner, out=tmp_path / c / f"{corner}.json",
+                                                           progress=lambda *a: None), cells))
+    wrong = tmp_path / "wrong.lib"
+    wrong.write_text(liberty.render(corner, [liberty.cell_data(r, liberty.area(r["cell"])) for r in results]))
+    res = resim.run_cells(wrong, cells, netlists, tmp_path / "resim")
+    for c in cells:
+        bad = [row for row in res[c]["rows"] if row.bad]
+        assert any("cell_fall" in row.what and row.point == (6, 0) for row in bad), (c, resim.problems(res[c]))
+
+
+def test_reference_values_of_the_checker(tmp_path):
+    """The checker's xor2_1 values at tt (tests/fixtures/c_slew_convention_xor2_1_tt.toml) against the
+    committed tt Liberty interpolated at the stored slew and load: within 5 %."""
+    ref = tomllib.loads((FIXTURES / "c_slew_convention_xor2_1_tt.toml").read_text())
+    groups = check.timing_groups(check.cells(check.parse(liberty.lib_path(ref["corner"])))[ref["cell"]])
+    seen = 0
+    for arc in ref["arc"]:
+        tg = next(t for t in groups if (t["pin"], t["when"]) == (arc["pin"], arc["when"]))
+        for table in ("cell_rise", "cell_fall"):
+            got = check.interpolate(*tg["tables"][table], ref["slew_ns"], ref["load_pf"])
+            assert abs(got / arc[table] - 1) <= 0.05, (arc, table, got)
+            seen += 1
+    assert seen == 4
+
+
+# ---------------------------------------------------------------- damaged copies
+
+
+def test_swapped_edge_is_caught(netlists, tmp_path):
+    """A->X when !B with its cell_rise and cell_fall values swapped."""
+    text = TT.read_text()
+    r, f = _values(text, CELL, "cell_rise"), _values(text, CELL, "cell_fall")
+    (a, va), (b, vb) = sorted([(r.span(2), f.group(2)), (f.span(2), r.group(2))])
+    swapped = text[:a[0]] + va + text[a[1]:b[0]] + vb + text[b[1]:]
+    problems = _check(netlists, tmp_path, swapped)
+    assert any("cell_rise" in p for p in problems) and any("cell_fall" in p for p in problems), problems
+
+
+def test_swapped_sense_and_when_are_caught(netlists, tmp_path):
+    text = TT.read_text()
+    start = text.index(f'cell ("{CELL}")')
+    sense = text[:start] + text[start:].replace('timing_sense : "positive_unate"', 'timing_sense : "negative_unate"', 1)
+    assert any("does not follow" in p for p in _check(netlists, tmp_path / "sense", sense))
+    timing = text.index("timing () {", start)      # A->X when !B, then A->X when B: the two swapped
+    seg = text[timing:].replace('when : "!B";', "@", 1).replace('when : "B";', 'when : "!B";', 1).replace("@", 'when : "B";', 1)
+    assert any("A->X" in p for p in _check(netlists, tmp_path / "when", text[:timing] + seg))
+
+
+def test_thresholds_are_read_from_the_liberty(netlists, tmp_path):
+    """The same tables under 10-90 % slew thresholds: the check ramps and measures by them, and fails."""
+    text = re.sub(r"(slew_lower_threshold_pct_\w+ : )20\.0+", r"\g<1>10.0", TT.read_text())
+    text = re.sub(r"(slew_upper_threshold_pct_\w+ : )80\.0+", r"\g<1>90.0", text)
+    assert _check(netlists, tmp_path, text)
+
+
+def test_halved_precharge_table_is_caught(netlists, tmp_path):
+    """dot_dom_1's CLK -> G falling_edge (precharge) delay table halved."""
+    cell = "exs_hd__dot_dom_1"
+    problems = _check(netlists, tmp_path, _scaled(TT.read_text(), cell, "cell_fall", 0.5), cell)
+    assert any("CLK->G falling_edge cell_fall" in p for p in problems), problems
+
+
+def test_power_and_pin_capacitance_factors_of_two_are_caught(netlists, tmp_path):
+    text = TT.read_text()
+    halved = _scaled(text, CELL, "rise_power", 0.5)
+    assert any("rise_power" in p for p in _check(netlists, tmp_path / "power", halved))
+    start = text.index(f'cell ("{CELL}")')
+    m = re.compile(r"(rise_capacitance : )([\d.]+)").search(text, start)
+    doubled = text[:m.start(2)] + f"{2 * float(m.group(2)):.7f}" + text[m.end(2):]
+    assert any("rise_capacitance" in p for p in _check(netlists, tmp_path / "cap", doubled))
+
+
+def test_bad_input_ends_in_one_line(tmp_path, capsys):
+    nameless = tmp_path / "noprocess.lib"
+    nameless.write_text(TT.read_text().replace("tt_025C_1v80", "xx_025C_1v80"))
+    assert cli.run("resim", resim.main, ["--lib", str(nameless), CELL]) == 2
+    assert "resim: ERROR no process corner" in capsys.readouterr().err
+    assert cli.run("resim", resim.main, ["--lib", str(tmp_path / "missing.lib")]) == 2
+    assert cli.run("resim", resim.main, ["--lib", str(TT), "exs_hd__nothing_1"]) == 2
