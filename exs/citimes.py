@@ -26,7 +26,8 @@ BEGIN, END = "<!-- ci-times -->", "<!-- /ci-times -->"
 # (stage, test that belongs to it); the first match wins, the last catches the rest
 STAGES = (
     ("Liberty rebuild, compared with lib/", lambda t: t.startswith("tests/test_liberty_views.py")),
-    ("Liberty checks (parse, re-simulation, OpenSTA)", lambda t: t.startswith("tests/test_liberty")),
+    ("Liberty checks (parse, flags, OpenSTA)", lambda t: t.startswith("tests/test_liberty")),
+    ("Liberty re-simulation (exs.resim)", lambda t: t.startswith("tests/test_resim.py")),
     ("proof DRC (lone, wrap, abutment array)", lambda t: "test_proof.py::test_drc" in t),
     ("proof LVS", lambda t: "test_proof.py::test_lvs" in t),
     ("proof sim (3 corners)", lambda t: "test_proof.py::test_sim" in t),

@@ -130,8 +130,9 @@ stateful model along the form's tree cycles (`exs.dynamic.cycles`, `exs/char/cel
 `tests/test_liberty_dynamic.py` checks flags, statetables and arcs against damaged copies, runs OpenSTA
 through every arc and from a real clock on CLK, checks the clock network in OpenROAD and TritonCTS (a kit
 buffer driving every domino CLK, G feeding the next dot cell; it fails on CLK -> G modelled as
-combinational again), re-simulates one evaluate and one precharge group per form between the table indices, and has OpenROAD
-place a chain of every dynamic cell. The blackbox carries the pins; the models `verilog/<cell>.v` are
+combinational again), and has OpenROAD place a chain of every dynamic cell. `exs.resim` (The views)
+re-simulates every evaluate and precharge group along the tree's cycles, with the output levels the
+Liberty's own statetable gives, against the slowest side state at each point. The blackbox carries the pins; the models `verilog/<cell>.v` are
 the simulation view.
 
 ## Set-up and use
@@ -374,8 +375,18 @@ nwell (tan), li1 (violet), met1 (blue), met2 (orange), met3 (green), met4 (magen
   index values (read from the kit's Liberty of the matching corner at run time), 7x7 tables up to each
   output's max_capacitance (the load where the slowest edge at the smallest input transition reaches
   hd's max_transition), internal power (energy from VPWR less 1/2 C V^2 of the load), pin and per-state
-  leakage, pg_pins with VPB nwell and VNB pwell. Characterised on the Magic-extracted R+C netlists.
+  leakage, pg_pins with VPB nwell and VNB pwell. Characterised on the Magic-extracted R+C netlists; each
+  step rests two slowest delays more than its output needs (xnor2_4's core node moved its tables up to
+  5 %), and a dynamic arc's table holds at each point the side state slowest there.
   `reports/calibration.md` runs the same benches on the kit's own xor2_1 against its tables.
+  `python -m exs.resim` (`make resim`, `tests/test_resim.py` at tt, ss -40 C and ff -40 C) re-simulates
+  every timing group of every cell with a bench of its own (ramps from the Liberty's thresholds and
+  derate, linear crossings, the kit's full model library, stimulus from `when` or the function) at
+  index points (3,0), (6,0), (1,6): every delay and transition within 10 % (worst measured 0.83 % tt,
+  0.77 % ss -40 C, 1.03 % ff -40 C), internal energy (8.7 %) and pin capacitance (2.5 %) too; a table
+  scaled by 1.11 or 0.89 fails, 1.09 passes. The input history matters: with the same input toggled
+  just before (`--history toggle`) xor2_1 and xnor2_1 move up to 16 %, after a side input (`side`) up
+  to 10 % (xnor2_1); the Liberty holds `exs.sim.vectors`' walk.
 - `verilog/exs_hd.blackbox.v` (`exs/views.py`) and the hand-written models `verilog/<cell>.v`.
 - `exs/views.py` checks that the description, model, blackbox, CDL, LEF and Liberty list the same pins.
 
