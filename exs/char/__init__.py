@@ -15,6 +15,6 @@ One module per procedure (like CharLib):
   sizing    max_capacitance: where the slowest output edge reaches hd's max transition
   run       one cell at one corner (sizing session, grid session), many in a bounded pool
   kit       the kit cell used for calibration, extracted from the kit GDS
-  check     table interpolation and the re-simulation check
+  check     Liberty parsing, table interpolation and the view checks (the tables: exs.resim)
   calibrate reports/calibration.md (python -m exs.char.calibrate)
 """
