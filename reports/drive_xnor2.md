@@ -35,10 +35,10 @@ How each candidate was measured:
 
 | candidate | T | sites | area / hd | order bound | worst | 0.5 fF | 1.25 fF | 3.12 fF | 7.8 fF | 19.5 fF | 48.7 fF | 122 fF |
 |---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| as drawn (2-finger output) | 16 | 13 | 1.00 | — | **1.78** | 1.78 | 1.75 | 1.62 | 1.37 | 1.01 | 0.67 | 0.54 |
-| input inverters x2 (scaled netlist) | 20 | — | — | — | **1.77** | 1.77 | 1.75 | 1.61 | 1.36 | 1.01 | 0.67 | 0.53 |
-| core x2, input inverters x2 (scaled netlist) | 28 | — | — | — | **1.45** | 1.45 | 1.43 | 1.33 | 1.12 | 0.84 | 0.62 | 0.52 |
-| core x2, input inverters x2, output 1 finger (scaled netlist) | 26 | — | — | — | **1.35** | 1.35 | 1.34 | 1.27 | 1.12 | 1.00 | 0.93 | 0.89 |
+| as drawn (2-finger output) | 16 | 13 | 1.00 | — | **1.78** | 1.78 | 1.75 | 1.62 | 1.37 | 1.02 | 0.67 | 0.54 |
+| input inverters x2 (scaled netlist) | 20 | — | — | — | **1.78** | 1.78 | 1.75 | 1.62 | 1.37 | 1.01 | 0.67 | 0.53 |
+| core x2, input inverters x2 (scaled netlist) | 28 | — | — | — | **1.46** | 1.46 | 1.44 | 1.33 | 1.13 | 0.84 | 0.62 | 0.52 |
+| core x2, input inverters x2, output 1 finger (scaled netlist) | 26 | — | — | — | **1.35** | 1.35 | 1.35 | 1.28 | 1.12 | 1.00 | 0.93 | 0.89 |
 
 ### xnor2 drive 2: single stage (against sky130_fd_sc_hd__xnor2_2: 20 T, 13 sites, 16.27 um2)
 
@@ -46,9 +46,9 @@ How each candidate was measured:
 |---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
 | 2 copies of exs_hd__xnor2_1 (scaled netlist) | 24 | 18 = 2 x 9 | 1.38 | 14 | **0.95** | 0.94 | 0.95 | 0.94 | 0.93 | 0.91 | 0.90 | 0.89 |
 | 2-finger network, input inverters x1 (scaled netlist) | 20 | 18 = 2 x 9 | 1.38 | 12 | **1.03** | 1.03 | 1.01 | 0.94 | 0.92 | 0.91 | 0.90 | 0.89 |
-| 2-finger network, input inverters x1 (pfets x2) (scaled netlist) | 22 | 18 = 2 x 9 | 1.38 | 13 | **0.97** | 0.97 | 0.97 | 0.96 | 0.93 | 0.91 | 0.90 | 0.89 |
+| 2-finger network, input inverters x1 (pfets x2) (scaled netlist) | 22 | 18 = 2 x 9 | 1.38 | 13 | **0.97** | 0.97 | 0.97 | 0.95 | 0.93 | 0.91 | 0.90 | 0.89 |
 
-sky130_fd_sc_hd__xnor2_2 on our bench, slowest arc (ps) at these loads: 145 / 150 / 169 / 216 / 328 / 602 / 1282.
+sky130_fd_sc_hd__xnor2_2 on our bench, slowest arc (ps) at these loads: 145 / 151 / 170 / 216 / 328 / 602 / 1282.
 
 Fastest per topology: buffered: core x2, input inverters x2, output 1 finger 1.35; single stage: 2 copies of exs_hd__xnor2_1 0.95. Drawn and within hd's area: as drawn (2-finger output) 1.78. Order-search bound of the single stage: 12, 13, 14 sites against hd's 13.
 
@@ -58,24 +58,24 @@ In cells/: exs_hd__xnor2_2, the buffered form as drawn, 1.78 at 1.00 x hd's area
 
 | candidate | T | sites | area / hd | order bound | worst | 0.5 fF | 1.37 fF | 3.75 fF | 10.3 fF | 28.2 fF | 77.2 fF | 211 fF |
 |---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| as drawn (4-finger output) | 20 | 15 | 0.68 | — | **2.33** | 2.33 | 2.32 | 2.23 | 1.93 | 1.45 | 0.92 | 0.58 |
-| input inverters x2 (scaled netlist) | 24 | — | — | — | **2.33** | 2.33 | 2.32 | 2.22 | 1.93 | 1.44 | 0.92 | 0.57 |
-| core x2, input inverters x2 (scaled netlist) | 32 | — | — | — | **1.77** | 1.77 | 1.76 | 1.69 | 1.47 | 1.11 | 0.72 | 0.54 |
-| core x2, input inverters x2, output 2 fingers (scaled netlist) | 28 | — | — | — | **1.53** | 1.53 | 1.53 | 1.50 | 1.35 | 1.07 | 0.94 | 0.87 |
-| output 2 fingers (scaled netlist) | 16 | — | — | — | **1.88** | 1.87 | 1.88 | 1.84 | 1.64 | 1.29 | 0.99 | 0.89 |
-| exs_hd__xnor2_2 as drawn (2-finger output) | 16 | 13 | 0.59 | — | **1.82** | 1.81 | 1.82 | 1.79 | 1.60 | 1.26 | 0.99 | 0.90 |
+| as drawn (4-finger output) | 20 | 15 | 0.68 | — | **2.34** | 2.34 | 2.33 | 2.23 | 1.93 | 1.45 | 0.92 | 0.58 |
+| input inverters x2 (scaled netlist) | 24 | — | — | — | **2.34** | 2.34 | 2.33 | 2.22 | 1.93 | 1.45 | 0.92 | 0.57 |
+| core x2, input inverters x2 (scaled netlist) | 32 | — | — | — | **1.77** | 1.77 | 1.77 | 1.70 | 1.48 | 1.11 | 0.72 | 0.54 |
+| core x2, input inverters x2, output 2 fingers (scaled netlist) | 28 | — | — | — | **1.54** | 1.53 | 1.54 | 1.50 | 1.35 | 1.07 | 0.94 | 0.87 |
+| output 2 fingers (scaled netlist) | 16 | — | — | — | **1.89** | 1.88 | 1.89 | 1.84 | 1.64 | 1.29 | 0.99 | 0.89 |
+| exs_hd__xnor2_2 as drawn (2-finger output) | 16 | 13 | 0.59 | — | **1.83** | 1.82 | 1.83 | 1.79 | 1.60 | 1.26 | 0.99 | 0.90 |
 
 ### xnor2 drive 4: single stage (against sky130_fd_sc_hd__xnor2_4: 40 T, 22 sites, 27.53 um2)
 
 | candidate | T | sites | area / hd | order bound | worst | 0.5 fF | 1.37 fF | 3.75 fF | 10.3 fF | 28.2 fF | 77.2 fF | 211 fF |
 |---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
 | 4 copies of exs_hd__xnor2_1 (scaled netlist) | 48 | 36 = 4 x 9 | 1.64 | — | **0.95** | 0.94 | 0.95 | 0.95 | 0.93 | 0.90 | 0.87 | 0.85 |
-| 4-finger network, input inverters x2 (scaled netlist) | 40 | 36 = 4 x 9 | 1.64 | — | **1.02** | 1.02 | 1.02 | 0.98 | 0.92 | 0.89 | 0.87 | 0.85 |
+| 4-finger network, input inverters x2 (scaled netlist) | 40 | 36 = 4 x 9 | 1.64 | — | **1.02** | 1.02 | 1.02 | 0.97 | 0.92 | 0.89 | 0.87 | 0.85 |
 | 4-finger network, input inverters x2 (pfets x4) (scaled netlist) | 44 | 36 = 4 x 9 | 1.64 | — | **0.95** | 0.94 | 0.95 | 0.95 | 0.93 | 0.90 | 0.87 | 0.85 |
 
-sky130_fd_sc_hd__xnor2_4 on our bench, slowest arc (ps) at these loads: 142 / 145 / 155 / 190 / 281 / 523 / 1175.
+sky130_fd_sc_hd__xnor2_4 on our bench, slowest arc (ps) at these loads: 142 / 145 / 156 / 190 / 281 / 523 / 1175.
 
-Fastest per topology: buffered: core x2, input inverters x2, output 2 fingers 1.53; single stage: 4 copies of exs_hd__xnor2_1 0.95. Drawn and within hd's area: as drawn (4-finger output) 2.33, exs_hd__xnor2_2 as drawn (2-finger output) 1.82.
-The estimate against a layout: output 2 fingers (scaled netlist) 1.88, exs_hd__xnor2_2 as drawn (2-finger output) 1.82: the same circuit, the scaled netlist with the wiring of the wider layout.
+Fastest per topology: buffered: core x2, input inverters x2, output 2 fingers 1.54; single stage: 4 copies of exs_hd__xnor2_1 0.95. Drawn and within hd's area: as drawn (4-finger output) 2.34, exs_hd__xnor2_2 as drawn (2-finger output) 1.83.
+The estimate against a layout: output 2 fingers (scaled netlist) 1.89, exs_hd__xnor2_2 as drawn (2-finger output) 1.83: the same circuit, the scaled netlist with the wiring of the wider layout.
 
-In cells/: exs_hd__xnor2_4, the buffered form as drawn, 2.33 at 0.68 x hd's area.
+In cells/: exs_hd__xnor2_4, the buffered form as drawn, 2.34 at 0.68 x hd's area.

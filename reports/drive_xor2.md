@@ -35,34 +35,34 @@ How each candidate was measured:
 
 | candidate | T | sites | area / hd | order bound | worst | 0.5 fF | 1.26 fF | 3.19 fF | 8.06 fF | 20.4 fF | 51.5 fF | 130 fF |
 |---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| as drawn (2-finger output) | 16 | 12 | 0.92 | — | **1.33** | 1.33 | 1.33 | 1.33 | 1.28 | 0.95 | 0.67 | 0.54 |
-| input inverters x2 (scaled netlist) | 20 | — | — | — | **1.34** | 1.33 | 1.33 | 1.34 | 1.28 | 0.95 | 0.64 | 0.53 |
-| core x2, input inverters x2 (scaled netlist) | 28 | — | — | — | **1.08** | 1.07 | 1.08 | 1.08 | 1.05 | 0.80 | 0.63 | 0.52 |
+| as drawn (2-finger output) | 16 | 12 | 0.92 | — | **1.34** | 1.33 | 1.33 | 1.34 | 1.28 | 0.95 | 0.67 | 0.54 |
+| input inverters x2 (scaled netlist) | 20 | — | — | — | **1.34** | 1.33 | 1.34 | 1.34 | 1.28 | 0.95 | 0.64 | 0.53 |
+| core x2, input inverters x2 (scaled netlist) | 28 | — | — | — | **1.09** | 1.08 | 1.08 | 1.09 | 1.05 | 0.80 | 0.63 | 0.52 |
 | core x2, input inverters x2, output 1 finger (scaled netlist) | 26 | — | — | — | **1.10** | 0.99 | 1.01 | 1.04 | 1.10 | 1.01 | 0.93 | 0.89 |
 
 ### xor2 drive 2: single stage (against sky130_fd_sc_hd__xor2_2: 20 T, 13 sites, 16.27 um2)
 
 | candidate | T | sites | area / hd | order bound | worst | 0.5 fF | 1.26 fF | 3.19 fF | 8.06 fF | 20.4 fF | 51.5 fF | 130 fF |
 |---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| 2 copies of exs_hd__xor2_1 (scaled netlist) | 24 | 18 = 2 x 9 | 1.38 | 14 | **1.00** | 0.83 | 0.85 | 0.91 | 1.00 | 0.96 | 0.93 | 0.91 |
+| 2 copies of exs_hd__xor2_1 (scaled netlist) | 24 | 18 = 2 x 9 | 1.38 | 14 | **0.99** | 0.84 | 0.86 | 0.91 | 0.99 | 0.96 | 0.93 | 0.91 |
 | 2-finger network, input inverters x1 (scaled netlist) | 20 | 18 = 2 x 9 | 1.38 | 12 | **1.00** | 0.84 | 0.86 | 0.91 | 1.00 | 0.96 | 0.93 | 0.91 |
 | 2-finger network with nfets 0.42, input inverters x1 (scaled netlist) | 20 | 18 = 2 x 9 | 1.38 | 12 | **0.92** | 0.81 | 0.82 | 0.83 | 0.92 | 0.91 | 0.90 | 0.89 |
 
-sky130_fd_sc_hd__xor2_2 on our bench, slowest arc (ps) at these loads: 179 / 183 / 192 / 217 / 334 / 624 / 1350.
+sky130_fd_sc_hd__xor2_2 on our bench, slowest arc (ps) at these loads: 180 / 184 / 192 / 217 / 334 / 624 / 1351.
 
-Fastest per topology: buffered: core x2, input inverters x2 1.08; single stage: 2-finger network with nfets 0.42, input inverters x1 0.92. Drawn and within hd's area: as drawn (2-finger output) 1.33. Order-search bound of the single stage: 12, 14 sites against hd's 13.
+Fastest per topology: buffered: core x2, input inverters x2 1.09; single stage: 2-finger network with nfets 0.42, input inverters x1 0.92. Drawn and within hd's area: as drawn (2-finger output) 1.34. Order-search bound of the single stage: 12, 14 sites against hd's 13.
 
-In cells/: exs_hd__xor2_2, the buffered form as drawn, 1.33 at 0.92 x hd's area.
+In cells/: exs_hd__xor2_2, the buffered form as drawn, 1.34 at 0.92 x hd's area.
 
 ### xor2 drive 4: buffered (against sky130_fd_sc_hd__xor2_4: 40 T, 22 sites, 27.53 um2)
 
 | candidate | T | sites | area / hd | order bound | worst | 0.5 fF | 1.38 fF | 3.8 fF | 10.5 fF | 28.9 fF | 79.7 fF | 220 fF |
 |---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
 | as drawn (4-finger output) | 20 | 14 | 0.64 | — | **1.73** | 1.72 | 1.72 | 1.73 | 1.72 | 1.34 | 0.86 | 0.58 |
-| input inverters x2 (scaled netlist) | 24 | — | — | — | **1.73** | 1.72 | 1.72 | 1.73 | 1.72 | 1.34 | 0.86 | 0.57 |
-| core x2, input inverters x2 (scaled netlist) | 32 | — | — | — | **1.30** | 1.29 | 1.29 | 1.30 | 1.30 | 1.02 | 0.69 | 0.55 |
+| input inverters x2 (scaled netlist) | 24 | — | — | — | **1.73** | 1.72 | 1.73 | 1.73 | 1.73 | 1.34 | 0.86 | 0.57 |
+| core x2, input inverters x2 (scaled netlist) | 32 | — | — | — | **1.31** | 1.29 | 1.30 | 1.30 | 1.31 | 1.02 | 0.69 | 0.55 |
 | core x2, input inverters x2, output 2 fingers (scaled netlist) | 28 | — | — | — | **1.18** | 1.10 | 1.11 | 1.14 | 1.18 | 1.04 | 0.94 | 0.87 |
-| output 2 fingers (scaled netlist) | 16 | — | — | — | **1.45** | 1.36 | 1.38 | 1.41 | 1.45 | 1.18 | 0.99 | 0.89 |
+| output 2 fingers (scaled netlist) | 16 | — | — | — | **1.45** | 1.36 | 1.38 | 1.41 | 1.45 | 1.18 | 0.98 | 0.89 |
 | exs_hd__xor2_2 as drawn (2-finger output) | 16 | 12 | 0.55 | — | **1.41** | 1.31 | 1.33 | 1.36 | 1.41 | 1.16 | 0.98 | 0.90 |
 
 ### xor2 drive 4: single stage (against sky130_fd_sc_hd__xor2_4: 40 T, 22 sites, 27.53 um2)
@@ -71,9 +71,9 @@ In cells/: exs_hd__xor2_2, the buffered form as drawn, 1.33 at 0.92 x hd's area.
 |---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
 | 4 copies of exs_hd__xor2_1 (scaled netlist) | 48 | 36 = 4 x 9 | 1.64 | — | **0.94** | 0.81 | 0.82 | 0.85 | 0.94 | 0.92 | 0.88 | 0.86 |
 | 4-finger network, input inverters x2 (scaled netlist) | 40 | 36 = 4 x 9 | 1.64 | — | **0.94** | 0.81 | 0.82 | 0.85 | 0.94 | 0.92 | 0.88 | 0.86 |
-| 4-finger network with nfets 0.42, input inverters x2 (scaled netlist) | 40 | 36 = 4 x 9 | 1.64 | — | **0.86** | 0.78 | 0.78 | 0.79 | 0.86 | 0.86 | 0.85 | 0.85 |
+| 4-finger network with nfets 0.42, input inverters x2 (scaled netlist) | 40 | 36 = 4 x 9 | 1.64 | — | **0.86** | 0.77 | 0.78 | 0.79 | 0.86 | 0.86 | 0.85 | 0.85 |
 
-sky130_fd_sc_hd__xor2_4 on our bench, slowest arc (ps) at these loads: 182 / 184 / 190 / 203 / 292 / 540 / 1215.
+sky130_fd_sc_hd__xor2_4 on our bench, slowest arc (ps) at these loads: 183 / 185 / 191 / 204 / 293 / 540 / 1215.
 
 Fastest per topology: buffered: core x2, input inverters x2, output 2 fingers 1.18; single stage: 4-finger network with nfets 0.42, input inverters x2 0.86. Drawn and within hd's area: as drawn (4-finger output) 1.73, exs_hd__xor2_2 as drawn (2-finger output) 1.41.
 The estimate against a layout: output 2 fingers (scaled netlist) 1.45, exs_hd__xor2_2 as drawn (2-finger output) 1.41: the same circuit, the scaled netlist with the wiring of the wider layout.
