@@ -132,8 +132,8 @@ through every arc and from a real clock on CLK, checks the clock network in Open
 buffer driving every domino CLK, G feeding the next dot cell; it fails on CLK -> G modelled as
 combinational again), and has OpenROAD place a chain of every dynamic cell. `exs.resim` (The views)
 re-simulates every evaluate and precharge group along the tree's cycles, with the output levels the
-Liberty's own statetable gives, against the slowest side state at each point. The blackbox carries the pins; the models `verilog/<cell>.v` are
-the simulation view.
+Liberty's own statetable gives, against the slowest side state at each point. The blackbox carries the
+pins; the models `verilog/<cell>.v` are the simulation view.
 
 ## Set-up and use
 
