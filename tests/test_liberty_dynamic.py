@@ -2,12 +2,11 @@
 input cycles): dont_use on exactly the dynamic cells (no dont_use or dont_touch line on the others), CLK a
 clock pin, no output function but the model's statetable, exactly the model's arcs (combinational_rise =
 evaluate, combinational_fall = precharge; from the domino CLK rising_edge / falling_edge) with only their
-own tables, an arc of each kind re-simulated against its table, OpenSTA timing every arc in its own
+own tables (every table re-simulated: tests/test_resim.py), OpenSTA timing every arc in its own
 direction and none against it, the domino outputs launched by the CLK edges of a real clock, and the
 clock network ending at the domino CLK pins (OpenROAD). Each check catches damaged copies of the
 committed lib/ and the hand-written case tests/cases/liberty/dyn_d3l_swapped.lib."""
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -50,18 +49,30 @@ def _first(form):
 
 
 def test_case_model_arcs(case_info):
-    """The hand-written D3L case: every arc under every side state, then one side per arc."""
+    """The hand-written D3L case: every arc under every side state; the Liberty's one group per arc takes at
+    each grid point the side slowest there (exs.char.run._slowest_sides), named after the side slowest at
+    the sizing points."""
     arcs = {(g.pin, g.output, g.timing_type) for g in case_info.groups}
     assert arcs == {("GI", "G", "combinational_rise"), ("GI", "G", "combinational_fall"),
                     ("PI", "G", "combinational_rise"), ("PI", "G", "combinational_fall"),
                     ("GJ", "G", "combinational_rise"), ("PI", "P", "combinational_rise"),
                     ("PI", "P", "combinational_fall"), ("PJ", "P", "combinational_rise")}
-    slow = max((g for g in case_info.groups if g.pin == "GI" and g.rise_edge), key=lambda g: g.when)
-    narrow = cellmod.narrow(case_info, lambda g: g is slow, sim.Model((CASES / "dyn_d3l.v",)))
-    assert {(g.pin, g.output, g.timing_type) for g in narrow.groups} == arcs and len(narrow.groups) == len(arcs)
-    kept = next(g for g in narrow.groups if g.pin == "GI" and g.rise_edge)
-    assert dict(kept.side) == dict(slow.side) and not kept.conditional
-    assert len(narrow.vectors) < len(case_info.vectors)
+    gi = [g for g in case_info.groups if g.pin == "GI" and g.rise_edge]
+    assert len(gi) > 1
+    key = {g: f"{g.rise_edge or g.fall_edge}:{g.output}" for g in case_info.groups}
+    n = run.N
+    # side 0 of GI -> G rise is slower at rows i > 3, side 1 elsewhere and at the sizing points
+    tables = {key[g]: {q: [[float(i) if g is gi[0] else 3.5 for j in range(n)] for i in range(n)] if q == "delay"
+                       else [[float(gi.index(g)) if g in gi else 0.0] * n for _ in range(n)] for q in ("delay", "transition", "energy")}
+              for g in case_info.groups}
+    sized = {(g.rise_edge or g.fall_edge, g.output): [(2.0 if g is gi[1] else 1.0, 0.0)] for g in case_info.groups}
+    groups = run._slowest_sides(case_info, tables, sized)
+    assert {(g.pin, g.output, g.timing_type) for g in groups} == arcs and len(groups) == len(arcs)
+    kept = next(g for g in groups if g.pin == "GI" and g.rise_edge)
+    assert dict(kept.side) == dict(gi[1].side) and not any(g.conditional for g in groups)
+    t = tables[key[gi[1]]]
+    assert [row[0] for row in t["delay"]] == [3.5, 3.5, 3.5, 3.5, 4.0, 5.0, 6.0][:n]
+    assert [row[0] for row in t["transition"]] == [1.0] * 4 + [0.0] * (n - 4)      # the slowest side's own
 
 
 # ---------------------------------------------------------------- flags and arcs of the committed libs
@@ -257,45 +268,6 @@ def test_openroad_place_catches_a_missing_macro(tmp_path):
     (tmp_path / "place.tcl").write_text(script.replace(str(lef.REPO_LEF), str(bad)))
     with pytest.raises(tools.ToolError):
         tools.run(["openroad", "-no_init", "-exit", "place.tcl"], tmp_path, "openroad.log", timeout=300)
-
-
-# ---------------------------------------------------------------- re-simulation
-
-
-@pytest.fixture(scope="module")
-def netlists(built):
-    return {c: liberty.netlist(c) for c in {_first(f) for f in FORMS if any(describe.form_of(d) == f for d in DYNAMIC)}}
-
-
-def test_resimulated_arcs_match_tables(netlists, tmp_path):
-    """Per form, its first cell at tt: the first group of the other edge kind than group 0 (which
-    tests/test_liberty.py re-simulates for every cell and corner), its slowest side state re-simulated
-    between the table indices, within check.RESIM_TOL of the interpolated table."""
-    lib = check.parse(_lib("tt_025C_1v80"))
-    jobs = []
-    for form in sorted({describe.form_of(c) for c in DYNAMIC}):
-        c = _first(form)
-        tgs = check.timing_groups(check.cells(lib)[c])
-        jobs.append((c, next(i for i, t in enumerate(tgs) if t["type"] != tgs[0]["type"])))
-    with ThreadPoolExecutor(len(jobs)) as pool:
-        res = list(pool.map(lambda j: check.resimulate(j[0], netlists[j[0]], "tt_025C_1v80", check.cells(lib)[j[0]],
-                                                       tmp_path / f"{j[0]}_{j[1]}", j[1]), jobs))
-    problems = [p for (c, _), r in zip(jobs, res) for p in check.resim_problems(r, c)]
-    assert jobs and not problems, problems
-
-
-def test_resimulation_catches_a_halved_precharge_table(netlists, tmp_path):
-    cell = _first("domino")
-    text = _lib("tt_025C_1v80").read_text()
-    start = text.index(f'cell ("{cell}")')
-    m = re.compile(r'(cell_fall \("del_1_7_7"\) \{.*?values\()(.*?)(\);)', re.S).search(text, start)
-    halved = re.sub(r"-?\d+\.\d+", lambda x: f"{float(x.group()) / 2:.7f}", m.group(2))
-    bad = tmp_path / "halved.lib"
-    bad.write_text(text[:m.start(2)] + halved + text[m.end(2):])
-    c = check.cells(check.parse(bad))[cell]
-    idx = next(i for i, t in enumerate(check.timing_groups(c)) if t["type"] == "falling_edge")
-    problems = check.resim_problems(check.resimulate(cell, netlists[cell], "tt_025C_1v80", c, tmp_path / "w", idx), cell)
-    assert any("cell_fall" in p for p in problems), problems
 
 
 def test_dynamic_nodes_are_the_output_inverters_inputs(tmp_path):

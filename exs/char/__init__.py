@@ -16,6 +16,6 @@ One module per procedure (like CharLib):
             the grid's own point
   run       one cell at one corner (sizing session, search, grid session), many in a bounded pool
   kit       the kit cell used for calibration, extracted from the kit GDS
-  check     table interpolation and the re-simulation check
+  check     Liberty parsing, table interpolation and the view checks (the tables: exs.resim)
   calibrate reports/calibration.md (python -m exs.char.calibrate)
 """

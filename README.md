@@ -121,7 +121,7 @@ stateful model along the form's tree cycles (`exs.dynamic.cycles`, `exs/char/cel
   GJ -> G and PI, PJ -> P) with rise tables only, and `combinational_fall` (precharge: GI, PI -> G and
   PI -> P for D3L, whose node precharges when GI and PI are both low; GPRE, PPRE -> G and PPRE -> P for
   odd/even) with fall tables only. OpenSTA then finds a path for every arc and none against one, which a
-  `combinational` arc would invent. Each table is the slowest side state of its arc (no `when`), so
+  `combinational` arc would invent. Each table holds at each point the largest value over the side states of its arc (no `when`), so
   timing is conservative;
 - the domino `CLK` is `clock : true` and its arcs are clock edges, as a flop's CK->Q: `rising_edge`
   (evaluate: CLK -> G, P rise) with rise tables and `falling_edge` (precharge: CLK -> G, P fall) with
@@ -144,9 +144,11 @@ stateful model along the form's tree cycles (`exs.dynamic.cycles`, `exs/char/cel
 `tests/test_liberty_dynamic.py` checks flags, statetables and arcs against damaged copies, runs OpenSTA
 through every arc and from a real clock on CLK, checks the clock network in OpenROAD and TritonCTS (a kit
 buffer driving every domino CLK, G feeding the next dot cell; it fails on CLK -> G modelled as
-combinational again), re-simulates one evaluate and one precharge group per form between the table indices, and has OpenROAD
-place a chain of every dynamic cell. The blackbox carries the pins; the models `verilog/<cell>.v` are
-the simulation view.
+combinational again), and has OpenROAD place a chain of every dynamic cell. `exs.resim` (The views)
+re-simulates every evaluate and precharge group along the tree's cycles, with the output levels the
+Liberty's own statetable gives, against the largest delay, transition and energy over the side states at
+each point. The blackbox carries the
+pins; the models `verilog/<cell>.v` are the simulation view.
 
 ## Set-up and use
 
@@ -394,8 +396,20 @@ nwell (tan), li1 (violet), met1 (blue), met2 (orange), met3 (green), met4 (magen
   transition reads hd's max_transition or up to 0.5 % below it in the table itself: a secant search of
   one-point sessions, `exs/char/sizing.py`; `tests/test_maxcap.py`), internal power (energy from VPWR
   less 1/2 C V^2 of the load), pin and per-state leakage, pg_pins with VPB nwell and VNB pwell.
-  Characterised on the Magic-extracted R+C netlists. `reports/calibration.md` runs the same benches on
-  the kit's own xor2_1 against its tables.
+  Characterised on the Magic-extracted R+C netlists; each step rests two slowest delays more than its
+  output needs (xnor2_4's core node moved its tables up to 5 %), a point whose fastest edge is under
+  40 ps steps finer than transition / 4 (a 17 ps edge read 1.0 % fast), and a dynamic arc's delay,
+  transition and energy tables each hold at each point the largest over its side states.
+  `reports/calibration.md` runs the same benches on the kit's own xor2_1 against its tables.
+  `python -m exs.resim` (`make resim`, `tests/test_resim.py` at tt, ss -40 C and ff -40 C) re-simulates
+  every timing group of every cell with a bench of its own (ramps from the Liberty's thresholds and
+  derate, linear crossings, the kit's full model library, stimulus from `when` or the function) at
+  index points (3,0), (6,0), (1,6): every delay and transition within 10 % (worst measured 0.84 % tt,
+  0.77 % ss -40 C, 0.50 % ff -40 C; outside CI 0.98 % ss 125 C, 0.93 % ss 100 C, each dot_d3l_1's GJ -> G
+  evaluate, the Liberty the faster), internal energy (up to 9.0 %, dot_oeo_1's PI -> P) and pin
+  capacitance (2.5 %) too; a table scaled by 1.11 or 0.89 fails, 1.09 passes. The input history matters: with the same input toggled
+  just before (`--history toggle`) xor2_1 and xnor2_1 move up to 16 %, after a side input (`side`) up
+  to 10 % (xnor2_1); the Liberty holds `exs.sim.vectors`' walk.
 - `verilog/exs_hd.blackbox.v` (`exs/views.py`) and the hand-written models `verilog/<cell>.v`.
 - `exs/views.py` checks that the description, model, blackbox, CDL, LEF and Liberty list the same pins.
 
