@@ -49,9 +49,9 @@ def _first(form):
 
 
 def test_case_model_arcs(case_info):
-    """The hand-written D3L case: every arc under every side state; the Liberty's one group per arc takes at
-    each grid point the side slowest there (exs.char.run._slowest_sides), named after the side slowest at
-    the sizing points."""
+    """The hand-written D3L case: every arc under every side state; the Liberty's one group per arc holds at
+    each grid point the largest delay, transition and energy over the side states, each its own
+    (exs.char.run._slowest_sides), named after the side slowest at the sizing points."""
     arcs = {(g.pin, g.output, g.timing_type) for g in case_info.groups}
     assert arcs == {("GI", "G", "combinational_rise"), ("GI", "G", "combinational_fall"),
                     ("PI", "G", "combinational_rise"), ("PI", "G", "combinational_fall"),
@@ -72,7 +72,8 @@ def test_case_model_arcs(case_info):
     assert dict(kept.side) == dict(gi[1].side) and not any(g.conditional for g in groups)
     t = tables[key[gi[1]]]
     assert [row[0] for row in t["delay"]] == [3.5, 3.5, 3.5, 3.5, 4.0, 5.0, 6.0][:n]
-    assert [row[0] for row in t["transition"]] == [1.0] * 4 + [0.0] * (n - 4)      # the slowest side's own
+    # each quantity its own largest: the last side's transition (len(gi) - 1), though no point's slowest delay
+    assert [row[0] for row in t["transition"]] == [float(len(gi) - 1)] * n
 
 
 # ---------------------------------------------------------------- flags and arcs of the committed libs
