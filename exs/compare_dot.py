@@ -32,7 +32,6 @@ import numpy as np
 
 from exs import cli, dynamic, extract, margin, paths, report, sim, tools
 from exs.char import leakage as leakmod, models
-from exs.char.bench import LEAKAGE_OPTIONS as leakage_options
 from exs.char.delay import crossings
 
 CORNERS = ("tt_027C_1v80", "ss_125C_1v60", "ff_n40C_1v95")
@@ -151,9 +150,9 @@ def leakage(part: Part, n: margin.Netlist, c: sim.Corner, work: Path) -> dict[st
         lines += [f"CL{o} {o} 0 {sim.LOAD_FF}f" for o in n.outputs]
         lines.append(f"XDUT {' '.join(n.ports)} {part.cell}")
         lines += [f".nodeset v(xdut.{probes[o]})={(1 - exp[o]) * c.vdd:g}" for o in probes]
-        lines += [".control", f"option {leakage_options}", "op", "echo LEAK 0",
-                  "print " + " ".join(["i(VPWR)", "i(VPB)"] + [f"i(VIN_{p})" for p in n.inputs]
-                                      + [f"v({o})" for o in n.outputs]), "quit", ".endc", ".end"]
+        lines += [".control", *leakmod.setup_lines(),
+                  *leakmod.op_lines(0, ["i(VPWR)", "i(VPB)"] + [f"i(VIN_{p})" for p in n.inputs]
+                                    + [f"v({o})" for o in n.outputs]), "quit", ".endc", ".end"]
         sim.write_spiceinit(d)
         (d / "deck.spice").write_text("\n".join(lines) + "\n")
         log = tools.run(["ngspice", "-b", "deck.spice"], d, "ngspice.log", env={"OMP_NUM_THREADS": "1"})

@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from exs import liberty, paths, sim
-from exs.char import bench, check, corners, models
+from exs import liberty, paths, sim, tools
+from exs.char import bench, check, corners, leakage, models
 from conftest import CELLS
 
 LIBS = {c: liberty.lib_path(c) for c in corners.CI}
@@ -118,6 +118,33 @@ def test_reduced_models_give_identical_waveforms(netlists, tmp_path):
     assert np.array_equal(out[0].t, out[1].t)
     for p in pins.inputs + pins.outputs:
         assert np.array_equal(out[0].v[p], out[1].v[p])
+
+
+# ---------------------------------------------------------------- leakage operating points
+
+
+def _leak_log(converged: dict[int, list[bool]]) -> str:
+    """An ngspice log of the leakage ladder: state k at each gmin prints its currents when it converged."""
+    out = []
+    for k, oks in converged.items():
+        for g, ok in zip(leakage.GMINS, oks):
+            out.append(f"LEAK {k} {g:g}")
+            if ok:
+                out += [f"i(vpwr) = {-(k + 1) * (10 if g == leakage.GMINS[0] else 20)}e-12", "i(vpb) = 0",
+                        "i(vin_a) = 0", "v(y) = 1.8"]
+    return "\n".join(out) + "\n"
+
+
+def test_leakage_takes_the_smallest_gmin_that_converged():
+    """State 0 converges at 1e-15 S, state 1 only from 1e-14 S (as dotg_oee_1 at ff -40 C with PI high):
+    each is read at its smallest; a state with no converged point at any gmin is an error, never a number."""
+    log = _leak_log({0: [True, True, True], 1: [False, True, True]})
+    assert leakage.parse(log, 2, ("A",), 1.8, [(0,), (0,)]) == pytest.approx([0.018, 0.072])
+    leakage.check_levels(log, [{"Y": 1}, {"Y": 1}], 1.8, "case")
+    with pytest.raises(tools.ToolError, match="leakage state 1: no DC operating point"):
+        leakage.parse(_leak_log({0: [True] * 3, 1: [False] * 3}), 2, ("A",), 1.8, [(0,), (0,)])
+    deck = "\n".join(leakage.setup_lines() + leakage.op_lines(0, ["i(VPWR)"]))
+    assert "optran 1 1 1 0 0 0" in deck and deck.count("\nop\n") == len(leakage.GMINS)
 
 
 # ---------------------------------------------------------------- OpenSTA

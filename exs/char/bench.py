@@ -14,14 +14,13 @@ from pathlib import Path
 import numpy as np
 
 from exs import jobs, sim, tools
-from exs.char import models
+from exs.char import leakage, models
 
 RAMP_FRACTION = 0.6      # (80 - 20) % of a linear ramp
 T0_PS = 200.0            # first edge starts here (after the operating point)
 # tighter truncation-error control than ngspice's defaults (trtol 7, reltol 1e-3): steps go where
 # nodes move, so the max step can stay coarse during long input ramps
 TRAN_OPTIONS = "trtol=1 reltol=1e-4"
-LEAKAGE_OPTIONS = "abstol=1e-16 gmin=1e-15"   # see exs.char.leakage
 STEP_DIV = 4            # max step = expected output transition / STEP_DIV (8 took 25-35 % more ngspice
                         # time; its tables were within 0.53 % of these, xor2_1 and dot_d3l_1 at tt)
 QUIET_PS = 100.0        # settle after the ramp of a quiet edge (one that switches no output)
@@ -110,15 +109,12 @@ def deck(s: Session) -> str:
         tm = f"{pt.tmax_ps * 1e-12:.6e}"
         lines += [f"tran {tm} {pt.stop_ps(n_edges) * 1e-12:.6e} 0 {tm}", f"wrdata p{k}.txt {cols}", "destroy all"]
     if s.leakage_states:
-        # leakage currents are pA: tighten the current tolerance and the junction gmin for the DC points
-        lines.append(f"option {LEAKAGE_OPTIONS}")
+        lines += leakage.setup_lines()       # pA currents: exs.char.leakage
         for k, st in enumerate(s.leakage_states):
             for p, b in zip(s.inputs, st):
                 lines.append(f"alter @{_src(p)}[pwl] = [ 0 {b * c.vdd:g} 1 {b * c.vdd:g} ]")
-            lines += ["op", f"echo LEAK {k}",
-                      "print " + " ".join(["i(VPWR)", "i(VPB)"] + [f"i({_src(p)})" for p in s.inputs]
-                                          + [f"v({o})" for o in s.outputs]),
-                      "destroy all"]
+            lines += leakage.op_lines(k, ["i(VPWR)", "i(VPB)"] + [f"i({_src(p)})" for p in s.inputs]
+                                      + [f"v({o})" for o in s.outputs])
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
