@@ -32,8 +32,13 @@ at least DELAY_FLOOR of the input transition) and rise/fall_transition (slew thr
 within RESIM_TOL of the table's grid value; the internal energy of each internal_power group (VPWR energy
 less 1/2 C V^2 of the switching loads, split over the outputs that switch) relative to the larger of it
 and 1/2 C V^2 of the load (fall_power goes through zero); at PINCAP_POINT each input's
-rise/fall_capacitance, the largest charge / VDD its source delivers while it ramps. Every entry within
-RESIM_TOL. Not compared: leakage.
+rise/fall_capacitance, the largest charge / VDD its source delivers while it ramps. At MAXCAP_POINT
+(index_1[0], the last load, which must be the output's max_capacitance) the slowest simulated transition of
+each output against the library's default_max_transition: max_capacitance is the load where that edge reaches it.
+Leakage: every leakage_power state (its `when` fixes every input) as a DC operating point after the
+transients (LEAK_OPTIONS), the power all sources deliver, and cell_leakage_power as their mean; each state's
+outputs must sit at the levels the function or statetable gives; gmin the smallest of LEAK_GMINS at which
+the point converges. Every entry within RESIM_TOL.
 """
 import re
 import sys
@@ -50,8 +55,14 @@ from exs.char import check as libread    # Liberty parsing only: parse, cells, t
 RESIM_TOL = 0.10           # every compared entry
 DELAY_FLOOR = 0.01         # a delay is compared relative to at least this fraction of its input transition: near
                            # zero (the output switching mid-ramp) both benches agree within 0.3 ps, 5 % of 6 ps
-POINTS = ((3, 0), (6, 0), (1, 6))   # (index_1, index_2) grid points compared
+POINTS = ((3, 0), (6, 0), (0, 6))   # (index_1, index_2) grid points compared
 PINCAP_POINT = (3, 0)      # where the characteriser measures pin capacitance (the charge while the input ramps)
+MAXCAP_POINT = (0, 6)      # the smallest input transition at the last load: max_capacitance
+LEAK_OPTIONS = "abstol=1e-16"   # leakage is pA
+LEAK_GMINS = (1e-15, 1e-14, 1e-13)   # the smallest that converges: the default 1e-12 S adds ~2 pA per junction
+NO_OPTRAN = "optran 1 1 1 0 0 0"     # a point not found is not replaced by a transient's last point
+LEAK_LEVEL = 0.1           # a leakage state's output within this fraction of VDD of the level it must hold
+UNITS = {"W": 1.0, "mW": 1e-3, "uW": 1e-6, "nW": 1e-9, "pW": 1e-12}
 STEP_DIV = 20              # max step: the smallest output transition the Liberty gives at the point / STEP_DIV
 SETTLE_TR, SETTLE_REST, MARGIN_PS = 4.0, 2.0, 100.0   # the rest after a ramp (the stated history, module doc)
 SETTLED = 0.05             # at the end of its window an output is within this fraction of VDD of its rail
@@ -80,6 +91,8 @@ class Conventions:
     slew: dict                   # 'rise' / 'fall' -> (lower, upper) fractions of VDD
     input_th: dict               # 'rise' / 'fall' -> fraction
     output_th: dict
+    leak_unit_w: float           # leakage_power_unit in W
+    max_transition_ns: float     # default_max_transition (an output pin's max_transition is, as hd's, its tables' largest)
 
     def ramp_ps(self, slew_ns: float, edge: str) -> float:
         lo, hi = self.slew[edge]
@@ -98,9 +111,13 @@ def conventions(lib) -> Conventions:
         raise ResimError(f"no process corner (tt, ss, ff, sf, fs) in the library name or operating_conditions {names}")
     pct = {e: (num(f"slew_lower_threshold_pct_{e}") / 100, num(f"slew_upper_threshold_pct_{e}") / 100)
            for e in ("rise", "fall")}
+    unit = re.fullmatch(r"(\d+)([munp]?W)", _s(lib.get("leakage_power_unit") or ""))
+    if not unit:
+        raise ResimError(f"leakage_power_unit {lib.get('leakage_power_unit')!r} is not a power unit")
     return Conventions(proc, num("nom_voltage"), num("nom_temperature"), num("slew_derate_from_library"), pct,
                        {e: num(f"input_threshold_pct_{e}") / 100 for e in ("rise", "fall")},
-                       {e: num(f"output_threshold_pct_{e}") / 100 for e in ("rise", "fall")})
+                       {e: num(f"output_threshold_pct_{e}") / 100 for e in ("rise", "fall")},
+                       int(unit.group(1)) * UNITS[unit.group(2)], num("default_max_transition"))
 
 
 # ---------------------------------------------------------------- stimulus
@@ -241,6 +258,45 @@ def dynamic_walk(inputs, tgs, cell_group, form: str) -> tuple[Walk, list[str]]:
     return walk, sorted(set(problems)) + missing
 
 
+@dataclass
+class LeakState:
+    when: str
+    vector: tuple
+    levels: dict                   # output -> 0 / 1 it must hold, from the function or the statetable
+    lib_value: float
+
+
+def leakage_states(c, inputs, outputs, form: str) -> tuple[list[LeakState], list[str], dict]:
+    """Every leakage_power group of cell group c with the input vector its `when` gives; and the output
+    levels at all inputs low."""
+    if form == "static":
+        fun = {_s(p.args[0]): _s(p["function"]) for p in c.get_groups("pin") if p.get("function") is not None}
+
+        def levels(vec):
+            return {o: libread.eval_function(fun[o], dict(zip(inputs, vec))) for o in outputs}
+    else:
+        rows, outs = _statetable(c, inputs)
+
+        def levels(vec):
+            return {o: {"L": 0, "H": 1}.get(lvl) for o, lvl in zip(outs, rows.get(vec, {}).values())}
+    out, problems = [], []
+    for g in c.get_groups("leakage_power"):
+        when = _s(g["when"]) if g.get("when") is not None else ""
+        given = dict(_parse_when(when, inputs))
+        if set(given) != set(inputs):
+            problems.append(f"leakage_power when {when!r} does not fix every input")
+            continue
+        vec = tuple(given[p] for p in inputs)
+        lv = levels(vec)
+        if set(lv) != set(outputs) or None in lv.values():
+            problems.append(f"leakage_power when {when!r}: the outputs depend on the history there ({lv})")
+            continue
+        out.append(LeakState(when, vec, lv, float(_s(g["value"]))))
+    if not out and not problems:
+        problems.append("no leakage_power states")
+    return out, problems, levels(tuple(0 for _ in inputs))
+
+
 # ---------------------------------------------------------------- the bench
 
 
@@ -269,11 +325,35 @@ def _start(pt: Point, k: int) -> float:
     return pt.window_ps * k
 
 
-def deck(cell: str, netlist: Path, conv: Conventions, walk: Walk, outputs, points: list[Point]) -> str:
+def _leak_cols(ins, outputs) -> list[str]:
+    return [f"v({o})" for o in outputs] + ["i(VPWR)", "i(VPB)"] + [f"i(V_{p})" for p in ins]
+
+
+def driving_gates(netlist: Path, outputs, ports) -> dict[str, list[str]]:
+    """Per output, the internal nodes (as written in the extraction) on the gates of the transistors whose
+    drain or source it is: a dynamic cell's dynamic node, the input of its output inverter."""
+    out = {o: [] for o in outputs}
+    for d in extract.devices(Path(netlist).read_text()):
+        for o in outputs:
+            if o in (d["d"], d["s"]) and d["g"] not in ports and d["gate_node"] not in out[o]:
+                out[o].append(d["gate_node"])
+    return out
+
+
+def deck(cell: str, netlist: Path, conv: Conventions, walk: Walk, outputs, points: list[Point],
+         leak: list[LeakState], low: dict, held: dict) -> str:
+    """The transients of every point, then the leakage operating points: a keeper-held node has a second
+    operating point, so each output, and the nodes `held` names for it at the opposite level, get a .nodeset
+    at the level its state holds (a parameter, set by alterparam and reset per output pattern; at all inputs
+    low, the transients' start, the levels there). Measured: at ss -40 C dot_oee_1's G node fell to the other
+    operating point with the outputs alone set."""
     ins = walk.inputs
     lines = [f"* exs.resim {cell}: {conv.section} {conv.temp} C {conv.vdd} V, {len(points)} points",
              f".lib {tools.kit_file(sim.MODEL_LIB)} {conv.section}", f".include {Path(netlist).resolve()}",
-             f".temp {conv.temp}", f"VPWR VPWR 0 {conv.vdd}", f"VPB VPB 0 {conv.vdd}", "VGND VGND 0 0", "VNB VNB 0 0"]
+             f".temp {conv.temp}", f"VPWR VPWR 0 {conv.vdd}", f"VPB VPB 0 {conv.vdd}", "VGND VGND 0 0", "VNB VNB 0 0",
+             ".param " + " ".join(f"lvl_{o}={low[o] * conv.vdd:g}" for o in outputs),
+             ".nodeset " + " ".join([f"v({o})={{lvl_{o}}}" for o in outputs]
+                                    + [f"v(x1.{n})={{{conv.vdd:g}-lvl_{o}}}" for o in outputs for n in held.get(o, ())])]
     lines += [f"V_{p} {p} 0 PWL(0 0 1 0)" for p in ins] + [f"C_{o} {o} 0 1f" for o in outputs]
     lines += [f"X1 {' '.join(ins)} {' '.join(sim.POWER)} {' '.join(outputs)} {cell}", ".control", "set wr_singlescale",
               "option numdgt=12", f"option {OPTIONS}"]
@@ -284,6 +364,15 @@ def deck(cell: str, netlist: Path, conv: Conventions, walk: Walk, outputs, point
         stop = _start(pt, len(walk.vectors))
         lines += [f"tran {pt.tmax_ps * 1e-12:.4e} {stop * 1e-12:.6e} 0 {pt.tmax_ps * 1e-12:.4e}",
                   f"wrdata point{n}.txt {cols}", "destroy all"]
+    pattern = None
+    for n, st in sorted(enumerate(leak), key=lambda x: tuple(x[1].levels[o] for o in outputs)):
+        if st.levels != pattern:
+            pattern = st.levels
+            lines += [f"alterparam lvl_{o}={pattern[o] * conv.vdd:g}" for o in outputs]
+            lines += ["reset", f"option {LEAK_OPTIONS}", NO_OPTRAN]
+        lines += [f"alter @V_{p}[pwl] = [ 0 {b * conv.vdd:g} 1 {b * conv.vdd:g} ]" for p, b in zip(ins, st.vector)]
+        for m, g in enumerate(LEAK_GMINS):
+            lines += [f"option gmin={g:g}", "op", f"wrdata leak{n}_{m}.txt {' '.join(_leak_cols(ins, outputs))}", "destroy all"]
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
 
 
@@ -416,11 +505,14 @@ def resimulate(cell: str, lib_path: Path, net: Path, work: Path, history: str = 
     else:
         walk, problems = dynamic_walk(pins.inputs, tgs, c, form)
     points = _points(conv, tgs, pins.outputs)
+    leak, more, low = leakage_states(c, pins.inputs, pins.outputs, form)
+    problems += more
+    held = {} if form == "static" else driving_gates(net, pins.outputs, {*pins.inputs, *pins.outputs, *sim.POWER})
     work.mkdir(parents=True, exist_ok=True)
     sim.write_spiceinit(work)
-    for f in work.glob("point*.txt"):
+    for f in [*work.glob("point*.txt"), *work.glob("leak*.txt")]:
         f.unlink()
-    (work / "deck.spice").write_text(deck(cell, net, conv, walk, pins.outputs, points))
+    (work / "deck.spice").write_text(deck(cell, net, conv, walk, pins.outputs, points, leak, low, held))
     with jobs.slot():       # timed alone, not while waiting for a slot
         t0 = time.monotonic()
         tools.run(["ngspice", "-b", "deck.spice"], work, "ngspice.log", env={"OMP_NUM_THREADS": "1"})
@@ -450,7 +542,12 @@ def resimulate(cell: str, lib_path: Path, net: Path, work: Path, history: str = 
                     key = (moved[0], "rise" if walk.vectors[k][walk.inputs.index(moved[0])] else "fall")
                     cin[key] = max(cin.get(key, 0.0), input_charge_pf(conv, walk, pt, t, cols, k, moved[0]))
         rows += _timing_rows(tgs, got, pt) + _power_rows(c, tgs, got, pt, conv)
+        if (pt.i, pt.j) == MAXCAP_POINT:
+            rows += _maxcap_rows(c, tgs, got, pt, conv)
     rows += _pincap_rows(c, cin)
+    leak_rows, more = _leakage_rows(c, conv, pins, leak, work)
+    rows += leak_rows
+    problems += more
     return {"rows": rows, "problems": problems, "seconds": seconds, "conventions": conv}
 
 
@@ -487,6 +584,49 @@ def _power_rows(c, tgs, got: dict, pt: Point, conv: Conventions) -> list[Row]:
             out.append(Row(what, (pt.i, pt.j), e, table[2][pt.i, pt.j],
                            max(abs(e), 0.5 * pt.loads_pf[pg["output"]] * conv.vdd ** 2)))
     return out
+
+
+def _maxcap_rows(c, tgs, got: dict, pt: Point, conv: Conventions) -> list[Row]:
+    """Per output: the slowest transition simulated at MAXCAP_POINT against default_max_transition."""
+    out = []
+    for p in c.get_groups("pin"):
+        if _s(p["direction"]) != "output":
+            continue
+        o, cap = _s(p.args[0]), float(_s(p["max_capacitance"]))
+        limit = conv.max_transition_ns
+        what = f"{o} max_capacitance {cap:g} pF: slowest transition at index_1[{pt.i}] against max_transition"
+        ts = [e.transition_ns for (g, _), es in got.items() if tgs[g]["output"] == o for e in es]
+        if not np.isclose(pt.loads_pf[o], cap, rtol=1e-9, atol=0) or not ts:
+            out.append(Row(f"{what} (last load {pt.loads_pf[o]:g} pF)", (pt.i, pt.j), float("nan"), limit, 1.0))
+            continue
+        out.append(Row(what, (pt.i, pt.j), max(ts), limit, max(ts)))
+    return out
+
+
+def _leakage_rows(c, conv: Conventions, pins, leak: list[LeakState], work: Path) -> tuple[list[Row], list[str]]:
+    """Each leakage state's power (every source's V x I delivered) and cell_leakage_power, their mean."""
+    rows, problems, sims = [], [], []
+    names = _leak_cols(pins.inputs, pins.outputs)
+    for n, st in enumerate(leak):
+        m = next((m for m in range(len(LEAK_GMINS)) if (work / f"leak{n}_{m}.txt").is_file()), None)
+        if m is None:
+            problems.append(f"leakage state {st.when}: no DC operating point at gmin {LEAK_GMINS} S")
+            continue
+        vals = dict(zip(names, np.loadtxt(work / f"leak{n}_{m}.txt", ndmin=2)[0, 1:]))
+        volts = {"i(VPWR)": conv.vdd, "i(VPB)": conv.vdd} | {f"i(V_{p})": b * conv.vdd for p, b in zip(pins.inputs, st.vector)}
+        watts = -sum(v * vals[k] for k, v in volts.items())
+        bad = {o: round(vals[f"v({o})"], 3) for o, b in st.levels.items() if abs(vals[f"v({o})"] - b * conv.vdd) > LEAK_LEVEL * conv.vdd}
+        if bad:
+            problems.append(f"leakage state {st.when}: outputs at {bad} V, not the levels {st.levels}")
+        sims.append(watts / conv.leak_unit_w)
+        rows.append(Row(f"leakage_power when {st.when}" + (f" (gmin {LEAK_GMINS[m]:g})" if m else ""), ("op",),
+                        sims[-1], st.lib_value, sims[-1]))
+    if leak and c.get("cell_leakage_power") is None:
+        problems.append("no cell_leakage_power")
+    elif leak and len(sims) == len(leak):
+        mean = float(np.mean(sims))
+        rows.append(Row("cell_leakage_power (mean of the states)", ("op",), mean, float(_s(c["cell_leakage_power"])), mean))
+    return rows, problems
 
 
 def _pincap_rows(c, cin: dict) -> list[Row]:

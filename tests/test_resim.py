@@ -54,7 +54,8 @@ def _check(netlists, tmp_path, text: str, cell: str = CELL) -> list[str]:
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_liberty_matches_resimulation(netlists, corner, tmp_path):
-    """Every timing group of every cell, each table at every point of resim.POINTS, within RESIM_TOL."""
+    """Every timing group of every cell, each table at every point of resim.POINTS, every output's slowest
+    edge at max_capacitance and every leakage state, within RESIM_TOL."""
     path = liberty.lib_path(corner)
     res = resim.run_cells(path, CELLS, netlists, tmp_path)
     problems = [f"{c}: {p}" for c, r in res.items() for p in resim.problems(r)]
@@ -62,8 +63,12 @@ def test_committed_liberty_matches_resimulation(netlists, corner, tmp_path):
     cells = check.cells(check.parse(path))
     for c, r in res.items():
         tables = sum(len(tg["tables"]) for tg in check.timing_groups(cells[c]))
-        timed = [row for row in r["rows"] if re.search(r"cell_|_transition", row.what)]
+        timed = [row for row in r["rows"] if re.search(r" (cell_(rise|fall)|(rise|fall)_transition)$", row.what)]
         assert tables and len(timed) == tables * len(resim.POINTS), c
+        outputs = [p for p in cells[c].get_groups("pin") if check._s(p["direction"]) == "output"]
+        assert len([row for row in r["rows"] if "max_capacitance" in row.what]) == len(outputs), c
+        leaks = len(cells[c].get_groups("leakage_power"))
+        assert leaks and len([row for row in r["rows"] if row.what.startswith("leakage_power")]) == leaks, c
 
 
 def test_resim_shares_no_measurement_code():
@@ -127,6 +132,35 @@ def test_reference_values_of_the_checker(tmp_path):
     assert seen == 4
 
 
+# ---------------------------------------------------------------- c-maxcap
+
+
+@pytest.mark.case("c-maxcap")
+def test_landed_max_capacitance_is_caught(netlists, tmp_path):
+    """The tables issue 18 found (xor2_4 X at max_capacitance 0.5673 pF, tests/fixtures): simulated at that
+    load with a 0.01 ns input its slowest edge is past max_transition by more than RESIM_TOL."""
+    cell = "exs_hd__xor2_4"
+    res = resim.resimulate(cell, FIXTURES / "c-maxcap_xor2_4_tt_025C_1v80.lib", netlists[cell], tmp_path)
+    row = next(r for r in res["rows"] if "max_capacitance 0.5673 pF" in r.what)
+    assert row.bad and row.sim > 1.65, (row, resim.problems(res))
+
+
+def test_max_capacitance_too_small_or_apart_from_the_tables_is_caught(netlists, tmp_path):
+    """xor2_1 X: max_capacitance and the tables' last load column both at 0.8 x (the slowest edge there
+    falls short of max_transition), and max_capacitance alone changed (the last column is not it)."""
+    text = TT.read_text()
+    start = text.index(f'cell ("{CELL}")')
+    end = text.index('cell ("', start + 1)
+    cap = re.search(r"max_capacitance : ([\d.]+);", text[start:end]).group(1)
+    low = f"{0.8 * float(cap):.7f}"
+    both = text[:start] + re.sub(rf"\b{cap}0*\b", low, text[start:end]) + text[end:]
+    assert both.count(low) > 2
+    assert any("max_capacitance" in p for p in _check(netlists, tmp_path / "both", both))
+    alone = text[:start] + text[start:end].replace(f"max_capacitance : {cap}", f"max_capacitance : {low}") + text[end:]
+    problems = _check(netlists, tmp_path / "alone", alone)
+    assert any("max_capacitance" in p and "last load" in p for p in problems), problems
+
+
 # ---------------------------------------------------------------- damaged copies
 
 
@@ -172,6 +206,30 @@ def test_power_and_pin_capacitance_factors_of_two_are_caught(netlists, tmp_path)
     m = re.compile(r"(rise_capacitance : )([\d.]+)").search(text, start)
     doubled = text[:m.start(2)] + f"{2 * float(m.group(2)):.7f}" + text[m.end(2):]
     assert any("rise_capacitance" in p for p in _check(netlists, tmp_path / "cap", doubled))
+
+
+@pytest.mark.parametrize("cell, when", [(CELL, "A&B"), ("exs_hd__dot_dom_1", "CLK&!GI&!PI&!GJ&!PJ")])
+def test_leakage_factors_of_two_are_caught(netlists, tmp_path, cell, when):
+    """One leakage state doubled (dot_dom_1's, with CLK high and no data, holds its nodes by the keepers: a
+    second operating point the re-simulation must not land on), and cell_leakage_power halved."""
+    text = TT.read_text()
+    start = text.index(f'cell ("{cell}")')
+    m = re.compile(rf'(value : )([\d.]+)(;\s*when : "{re.escape(when)}";)').search(text, start)
+    doubled = text[:m.start(2)] + f"{2 * float(m.group(2)):.7f}" + text[m.end(2):]
+    problems = _check(netlists, tmp_path / "state", doubled, cell)
+    assert problems and all(p.startswith(("leakage_power when " + when, "cell_leakage_power")) for p in problems), problems
+    m = re.compile(r"(cell_leakage_power : )([\d.]+)").search(text, start)
+    halved = text[:m.start(2)] + f"{0.5 * float(m.group(2)):.7f}" + text[m.end(2):]
+    problems = _check(netlists, tmp_path / "cell", halved, cell)
+    assert problems and all(p.startswith("cell_leakage_power") for p in problems), problems
+
+
+def test_leakage_state_without_operating_point_is_a_problem(netlists, tmp_path, monkeypatch):
+    """No gmin left to try: every state is reported, and no leakage number is made up."""
+    monkeypatch.setattr(resim, "LEAK_GMINS", ())
+    res = resim.resimulate(CELL, TT, netlists[CELL], tmp_path)
+    assert not [r for r in res["rows"] if "leakage" in r.what]
+    assert len([p for p in res["problems"] if "no DC operating point" in p]) == 4, res["problems"]
 
 
 def test_bad_input_ends_in_one_line(tmp_path, capsys):

@@ -395,7 +395,9 @@ nwell (tan), li1 (violet), met1 (blue), met2 (orange), met3 (green), met4 (magen
   output's max_capacitance (the load, in 0.1 fF steps, where the slowest edge at the smallest input
   transition reads hd's max_transition or up to 0.5 % below it in the table itself: a secant search of
   one-point sessions, `exs/char/sizing.py`; `tests/test_maxcap.py`), internal power (energy from VPWR
-  less 1/2 C V^2 of the load), pin and per-state leakage, pg_pins with VPB nwell and VNB pwell.
+  less 1/2 C V^2 of the load), pin capacitance, per-state leakage (DC operating points at the smallest gmin
+  of 1e-15, 1e-14, 1e-13 S that converges, ngspice's transient fallback off: it had put -98.6 nW in
+  dotg_oee_1's ff -40 C Liberty, `exs/char/leakage.py`), pg_pins with VPB nwell and VNB pwell.
   Characterised on the Magic-extracted R+C netlists; each step rests two slowest delays more than its
   output needs (xnor2_4's core node moved its tables up to 5 %), a point whose fastest edge is under
   40 ps steps finer than transition / 4 (a 17 ps edge read 1.0 % fast), and a dynamic arc's delay,
@@ -404,10 +406,16 @@ nwell (tan), li1 (violet), met1 (blue), met2 (orange), met3 (green), met4 (magen
   `python -m exs.resim` (`make resim`, `tests/test_resim.py` at tt, ss -40 C and ff -40 C) re-simulates
   every timing group of every cell with a bench of its own (ramps from the Liberty's thresholds and
   derate, linear crossings, the kit's full model library, stimulus from `when` or the function) at
-  index points (3,0), (6,0), (1,6): every delay and transition within 10 % (worst measured 0.84 % tt,
-  0.77 % ss -40 C, 0.50 % ff -40 C; outside CI 0.98 % ss 125 C, 0.93 % ss 100 C, each dot_d3l_1's GJ -> G
-  evaluate, the Liberty the faster), internal energy (up to 9.0 %, dot_oeo_1's PI -> P) and pin
-  capacitance (2.5 %) too; a table scaled by 1.11 or 0.89 fails, 1.09 passes. The input history matters: with the same input toggled
+  index points (3,0), (6,0), (0,6): every delay and transition within 10 % (worst measured 0.84 % tt,
+  0.77 % ss -40 C, 0.50 % ff -40 C; outside CI 0.98 % ss 125 C, 0.93 % ss 100 C; the largest delay errors
+  dot_d3l_1's GJ -> G evaluate, the Liberty the faster), internal energy (up to 9.0 %, dot_oeo_1's
+  PI -> P) and pin capacitance (up to 3.0 %) too; a table scaled by 1.11 or 0.89 fails, 1.09 passes. At
+  (0,6), the last load, which must be max_capacitance, each output's slowest simulated edge against
+  default_max_transition (1.491-1.496 ns at every corner; the landed xor2_4 tables of issue 18 read
+  1.72 ns there and fail); every leakage_power state as an operating point (outputs and dynamic nodes
+  nodeset at the levels the state holds, checked; gmin as in the characteriser's ladder, written apart)
+  and cell_leakage_power as their mean: within 0.13 %, but 5.4 % for the one state the characteriser
+  reads at 1e-14 S (a factor of 2 on either fails). This check found that state's -98.6 nW. The input history matters: with the same input toggled
   just before (`--history toggle`) xor2_1 and xnor2_1 move up to 16 %, after a side input (`side`) up
   to 10 % (xnor2_1); the Liberty holds `exs.sim.vectors`' walk.
 - `verilog/exs_hd.blackbox.v` (`exs/views.py`) and the hand-written models `verilog/<cell>.v`.
