@@ -4,7 +4,6 @@ reports a path through each (the tables are re-simulated in tests/test_resim.py)
 a damaged input it must catch."""
 import math
 import re
-import shutil
 from pathlib import Path
 
 import numpy as np
