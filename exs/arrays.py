@@ -33,11 +33,13 @@ def _read_version(gds: Path, mtime_ns: int) -> db.Layout:
     return ly
 
 
-def _source(gds: Path, name: str) -> db.Cell:
+def _source(gds: Path, name: str) -> tuple[db.Layout, db.Cell]:
+    """The cached layout of gds and its cell `name`. Hold the layout while the cell is used: the cache may
+    drop it meanwhile (another thread's read), and a layout no one holds is destroyed with its cells."""
     src = _read(Path(gds).resolve())
     if not src.has_cell(name):
         raise tools.ToolError(f"top cell '{name}' not found in {gds}")
-    return src.cell(name)
+    return src, src.cell(name)
 
 
 def require_cell(gds: Path, name: str) -> None:
@@ -50,7 +52,8 @@ def _import(into: db.Layout, gds: Path, name: str, new_name: str | None = None) 
     if into.has_cell(new_name or name):
         raise tools.ToolError(f"cell name '{new_name or name}' used twice")
     cell = into.create_cell(new_name or name)
-    cell.copy_tree(_source(gds, name))
+    src, source_cell = _source(gds, name)      # src held until the copy is done
+    cell.copy_tree(source_cell)
     return cell
 
 

@@ -173,3 +173,24 @@ def test_array_parts_counts_are_summed():
     assert drc.merge_counts([clean, bad, clean]) == bad
     assert drc.merge_counts([bad, bad])["rules"] == {"li.3": 4, "poly.2": 2}
     assert drc.merge_counts([clean, clean]) == clean
+
+
+def test_a_source_cell_outlives_its_gds_leaving_the_cache(tmp_path):
+    """arrays._source hands out the layout with the cell: with more GDS read meanwhile than the cache holds
+    (the DRC builds its arrays in parallel threads), the held cell still copies, where a cell whose layout
+    only the cache held is destroyed (a clean-clone CI run failed so, mid-copy)."""
+    files = []
+    for k in range(arrays._read_version.cache_info().maxsize + 2):
+        ly = db.Layout()
+        ly.create_cell(f"c{k}").shapes(ly.layer(68, 20)).insert(db.Box(0, 0, 100 * (k + 1), 100))
+        files.append(tmp_path / f"c{k}.gds")
+        ly.write(str(files[-1]))
+    layout, held = arrays._source(files[0], "c0")
+    unheld = arrays._read(files[1]).cell("c1")
+    for f in files[2:]:
+        arrays._read(f)
+    into = db.Layout()
+    into.create_cell("copy").copy_tree(held)
+    assert into.top_cell().bbox() == db.Box(0, 0, 100, 100) and layout.has_cell("c0")
+    with pytest.raises(RuntimeError, match="destroyed"):
+        into.create_cell("lost").copy_tree(unheld)
