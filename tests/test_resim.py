@@ -9,6 +9,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from exs import cli, liberty, resim
@@ -115,6 +116,32 @@ def test_wrong_ramp_rule_is_caught(netlists, monkeypatch, tmp_path):
     for c in cells:
         bad = [row for row in res[c]["rows"] if row.bad]
         assert any("cell_fall" in row.what and row.point == (6, 0) for row in bad), (c, resim.problems(res[c]))
+
+
+def test_fastest_side_for_the_slowest_is_caught(netlists, monkeypatch, tmp_path):
+    """dotg_d3l_1 at ff -40 C characterised with each dynamic table holding the smallest value over its side
+    states instead of the largest (min for max): the re-simulation, which takes the largest, fails it where
+    the sides part most (PI -> G precharge at the 1.5 ns input: the side with GJ high still fights)."""
+    largest, corner, cell = run._slowest_sides, "ff_n40C_1v95", "exs_hd__dotg_d3l_1"
+
+    def smallest(info, tables, sized):
+        arcs: dict = {}
+        for g in info.groups:
+            arcs.setdefault((g.output, g.pin, g.rise_edge is not None), []).append(f"{g.rise_edge or g.fall_edge}:{g.output}")
+        low = {arc: {q: np.min([tables[k][q] for k in keys], axis=0).tolist() for q in ("delay", "transition", "energy")}
+               for arc, keys in arcs.items()}
+        groups = largest(info, tables, sized)
+        for g in groups:
+            tables[f"{g.rise_edge or g.fall_edge}:{g.output}"] = low[g.output, g.pin, g.rise_edge is not None]
+        return groups
+
+    monkeypatch.setattr(run, "_slowest_sides", smallest)
+    r = run.characterize(cell, netlists[cell], corner, out=tmp_path / f"{corner}.json", progress=lambda *a: None)
+    wrong = tmp_path / "min.lib"
+    wrong.write_text(liberty.render(corner, [liberty.cell_data(r, liberty.area(cell), liberty.statetable(cell, netlists[cell]))]))
+    res = resim.resimulate(cell, wrong, netlists[cell], tmp_path / "resim")
+    bad = [(row.what, row.point) for row in res["rows"] if row.bad]   # measured: -15 % at the 1.5 ns input
+    assert ("PI->G combinational_fall cell_fall", (6, 0)) in bad, resim.problems(res)
 
 
 def test_reference_values_of_the_checker(tmp_path):
