@@ -63,7 +63,8 @@ LEAK_GMINS = (1e-15, 1e-14, 1e-13)   # the smallest that converges: the default 
 NO_OPTRAN = "optran 1 1 1 0 0 0"     # a point not found is not replaced by a transient's last point
 LEAK_LEVEL = 0.1           # a leakage state's output within this fraction of VDD of the level it must hold
 UNITS = {"W": 1.0, "mW": 1e-3, "uW": 1e-6, "nW": 1e-9, "pW": 1e-12}
-STEP_DIV = 20              # max step: the smallest output transition the Liberty gives at the point / STEP_DIV
+STEP_DIV = 10              # max step: the smallest output transition the Liberty gives at the point / STEP_DIV
+                           # (20: the same worst delay error at tt, 0.84 %, transition 0.53 % for 0.55 %, 43 % more time)
 SETTLE_TR, SETTLE_REST, MARGIN_PS = 4.0, 2.0, 100.0   # the rest after a ramp (the stated history, module doc)
 SETTLED = 0.05             # at the end of its window an output is within this fraction of VDD of its rail
 OPTIONS = "reltol=1e-4"

@@ -219,8 +219,8 @@ def test_thresholds_are_read_from_the_liberty(netlists, tmp_path):
 
 
 def test_halved_precharge_table_is_caught(netlists, tmp_path):
-    """dot_dom_1's CLK -> G falling_edge (precharge) delay table halved."""
-    cell = "exs_hd__dot_dom_1"
+    """dotg_dom_1's CLK -> G falling_edge (precharge) delay table halved."""
+    cell = "exs_hd__dotg_dom_1"
     problems = _check(netlists, tmp_path, _scaled(TT.read_text(), cell, "cell_fall", 0.5), cell)
     assert any("CLK->G falling_edge cell_fall" in p for p in problems), problems
 
@@ -235,9 +235,9 @@ def test_power_and_pin_capacitance_factors_of_two_are_caught(netlists, tmp_path)
     assert any("rise_capacitance" in p for p in _check(netlists, tmp_path / "cap", doubled))
 
 
-@pytest.mark.parametrize("cell, when", [(CELL, "A&B"), ("exs_hd__dot_dom_1", "CLK&!GI&!PI&!GJ&!PJ")])
+@pytest.mark.parametrize("cell, when", [(CELL, "A&B"), ("exs_hd__dotg_dom_1", "CLK&!GI&!PI&!GJ")])
 def test_leakage_factors_of_two_are_caught(netlists, tmp_path, cell, when):
-    """One leakage state doubled (dot_dom_1's, with CLK high and no data, holds its nodes by the keepers: a
+    """One leakage state doubled (dotg_dom_1's, with CLK high and no data, holds its node by the keeper: a
     second operating point the re-simulation must not land on), and cell_leakage_power halved."""
     text = TT.read_text()
     start = text.index(f'cell ("{cell}")')

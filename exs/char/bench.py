@@ -4,8 +4,8 @@ ramps, loads and max step set by `alter`; its waveforms are written to p<k>.txt.
 points can follow the transients in the same session (one model load).
 
 Ramp convention: hd transitions are 20-80 %, so a linear input ramp 0-100 % lasts slew / 0.6.
-Max step: the expected output transition / STEP_DIV (set per point by the caller; finer for edges under
-exs.char.run.FAST_TR_PS), with trtol=1 and reltol=1e-4;
+Max step: the expected output transition / STEP_DIV (set per point by the caller), with trtol=1 and
+reltol=1e-4;
 reports/calibration.md gives the error against a run with a 4x finer max step."""
 import time
 from dataclasses import dataclass, field

@@ -19,9 +19,6 @@ from exs.char import bench, canon, cell as cellmod, delay, hdconv, leakage, pinc
 N = 7
 FIRST_LOAD_PF = 0.0005       # hd's first load index
 PINCAP_ROW = 3               # pin capacitance: at index_1[3] (0.1225 ns), the smallest load
-FAST_TR_PS = 40.0            # a point whose fastest edge is under this steps finer still: max step
-                             # transition / STEP_DIV x transition / FAST_TR_PS (a 17 ps edge at transition / 4
-                             # read 1.0 % fast against exs.resim; so, within 0.3 %, for +7-31 % ngspice time)
 SETTLE_TR = 4.0              # settle after the ramp: expected delay + SETTLE_TR x expected transition + margin
 SETTLE_MARGIN_PS = 100.0     # + SETTLE_REST x the cell's slowest delay at the first load, so its internal nodes
 SETTLE_REST = 2.0            # come to rest too: with the output settled alone, xnor2_4's tables at tt were up to
@@ -39,13 +36,14 @@ def load_axis(max_cap_pf: float) -> list[float]:
 
 
 def grid_point(info, slew_ns, loads, fits, step_div) -> bench.Point:
-    """One grid point: max step from the fastest edge expected (finer below FAST_TR_PS), settle time from
-    the slowest (sizing fits)."""
+    """One grid point: max step from the fastest edge expected, settle time from the slowest (sizing fits).
+    (A step finer still for edges under 40 ps took pg_2's ff -40 C fall_transition from 1.0 % to 0.14 % of
+    exs.resim, for 16 % more ngspice time: left out, CI's 2-core budget.)"""
     tr = min(sizing.fastest_at(fits[o], loads[o]) for o in info.outputs)
     settle = max(sizing.delay_at(fits[o], loads[o]) + SETTLE_TR * sizing.transition_at(fits[o], loads[o])
                  for o in info.outputs) + SETTLE_MARGIN_PS \
         + SETTLE_REST * max(sizing.delay_at(fits[o], FIRST_LOAD_PF) for o in info.outputs)
-    return bench.Point(slew_ns, loads, tr / step_div * min(1.0, tr / FAST_TR_PS), settle, info.quiet())
+    return bench.Point(slew_ns, loads, tr / step_div, settle, info.quiet())
 
 
 def grid_row(info, slew_ns, index_2, fits, step_div) -> list[bench.Point]:

@@ -399,9 +399,10 @@ nwell (tan), li1 (violet), met1 (blue), met2 (orange), met3 (green), met4 (magen
   of 1e-15, 1e-14, 1e-13 S that converges, ngspice's transient fallback off: it had put -98.6 nW in
   dotg_oee_1's ff -40 C Liberty, `exs/char/leakage.py`), pg_pins with VPB nwell and VNB pwell.
   Characterised on the Magic-extracted R+C netlists; each step rests two slowest delays more than its
-  output needs (xnor2_4's core node moved its tables up to 5 %), a point whose fastest edge is under
-  40 ps steps finer than transition / 4 (a 17 ps edge read 1.0 % fast), and a dynamic arc's delay,
-  transition and energy tables each hold at each point the largest over its side states.
+  output needs (xnor2_4's core node moved its tables up to 5 %), the max step is the fastest edge
+  expected / 4 (a 17 ps edge reads about 1 % fast; a finer step for such edges cost 16 % more ngspice
+  time, over CI's budget), and a dynamic arc's delay, transition and energy tables each hold at each
+  point the largest over its side states.
   `reports/calibration.md` runs the same benches on the kit's own xor2_1 against its tables.
   `python -m exs.resim` (`make resim`, `tests/test_resim.py` at tt, ss -40 C and ff -40 C) re-simulates
   every timing group of every cell with a bench of its own (ramps from the Liberty's thresholds and
