@@ -407,14 +407,14 @@ nwell (tan), li1 (violet), met1 (blue), met2 (orange), met3 (green), met4 (magen
   `python -m exs.resim` (`make resim`, `tests/test_resim.py` at tt, ss -40 C and ff -40 C) re-simulates
   every timing group of every cell with a bench of its own (ramps from the Liberty's thresholds and
   derate, linear crossings, the kit's full model library, stimulus from `when` or the function) at
-  index points (3,0), (6,0), (0,6): every delay and transition within 10 % (worst measured 0.84 % tt,
-  0.77 % ss -40 C, 0.50 % ff -40 C; outside CI 0.98 % ss 125 C, 0.93 % ss 100 C; the largest delay errors
-  dot_d3l_1's GJ -> G evaluate, the Liberty the faster), internal energy (up to 9.0 %, dot_oeo_1's
-  PI -> P) and pin capacitance (up to 3.0 %) too; a table scaled by 1.11 or 0.89 fails, 1.09 passes, and
+  index points (3,0), (6,0), (0,6): every delay and transition within 10 % (worst measured 0.97 % tt,
+  0.90 % ss -40 C, 1.23 % ff -40 C (pg_2's B -> P fall_transition, a 17 ps edge); outside CI 0.98 % ss
+  125 C, 0.93 % ss 100 C; the largest delay errors dot_d3l_1's GJ -> G evaluate, the Liberty the faster),
+  internal energy (up to 9.0 %, dot_oeo_1's PI -> P) and pin capacitance (up to 3.4 %) too; a table scaled by 1.11 or 0.89 fails, 1.09 passes, and
   a dynamic cell characterised with the fastest side state in place of the slowest fails (dotg_d3l_1 at
   ff -40 C: PI -> G precharge 15 % fast at the 1.5 ns input). At
   (0,6), the last load, which must be max_capacitance, each output's slowest simulated edge against
-  default_max_transition (1.491-1.496 ns at every corner; the landed xor2_4 tables of issue 18 read
+  default_max_transition (within 0.5 % of 1.5 ns at every corner; the landed xor2_4 tables of issue 18 read
   1.72 ns there and fail); every leakage_power state as an operating point (outputs and dynamic nodes
   nodeset at the levels the state holds, checked; gmin as in the characteriser's ladder, written apart)
   and cell_leakage_power as their mean: within 0.13 %, but 5.4 % for the one state the characteriser

@@ -33,31 +33,31 @@ whose median error is above 10 %:
 |---|--:|--:|--:|--:|--:|
 | A→X positive cell_rise | 24.2 | 30.0 | 47.1 ps | 357.0 ps | +24.2 |
 | A→X positive cell_fall | 6.3 | 10.1 | 13.6 ps | 39.7 ps | +6.3 |
-| A→X positive rise_transition | 34.4 | 45.2 | 57.4 ps | 457.0 ps | +34.4 |
-| A→X positive fall_transition | 13.2 | 18.3 | 6.9 ps | 41.5 ps | +13.2 |
+| A→X positive rise_transition | 34.4 | 45.3 | 57.4 ps | 457.0 ps | +34.4 |
+| A→X positive fall_transition | 13.2 | 18.7 | 6.9 ps | 41.5 ps | +13.2 |
 | A→X negative cell_rise | 17.8 | 24.2 | 38.0 ps | 272.5 ps | +17.8 |
 | A→X negative cell_fall | 16.1 | 40.1 | 21.2 ps | 88.3 ps | +16.1 |
-| A→X negative rise_transition | 26.6 | 36.8 | 51.3 ps | 373.0 ps | +26.6 |
-| A→X negative fall_transition | 23.4 | 35.9 | 17.0 ps | 120.7 ps | +23.4 |
+| A→X negative rise_transition | 26.6 | 36.9 | 51.3 ps | 373.0 ps | +26.6 |
+| A→X negative fall_transition | 23.4 | 36.0 | 17.0 ps | 120.7 ps | +23.4 |
 | B→X positive cell_rise | 18.7 | 24.2 | 36.3 ps | 270.9 ps | +18.7 |
 | B→X positive cell_fall | 8.7 | 12.3 | 21.2 ps | 84.7 ps | +8.7 |
 | B→X positive rise_transition | 27.6 | 38.2 | 51.3 ps | 375.6 ps | +27.6 |
-| B→X positive fall_transition | 12.8 | 18.7 | 7.0 ps | 42.2 ps | +12.8 |
+| B→X positive fall_transition | 12.8 | 18.3 | 7.0 ps | 42.2 ps | +12.8 |
 | B→X negative cell_rise | 22.8 | 30.5 | 76.8 ps | 340.5 ps | +22.8 |
 | B→X negative cell_fall | 18.1 | 49.9 | 26.4 ps | 121.1 ps | +18.1 |
 | B→X negative rise_transition | 31.4 | 46.3 | 57.4 ps | 454.3 ps | +31.4 |
-| B→X negative fall_transition | 23.2 | 35.0 | 18.2 ps | 121.3 ps | +23.2 |
+| B→X negative fall_transition | 23.2 | 35.1 | 18.2 ps | 121.3 ps | +23.2 |
 | A→X rise_power | 11.8 | 19.2 | 3.3 fJ | 3.6 fJ | -11.8 |
 | A→X fall_power | 89.7 | 621.1 | 10.3 fJ | 10.6 fJ | +89.7 |
 | B→X rise_power | 8.1 | 15.3 | 1.9 fJ | 2.3 fJ | -8.1 |
-| B→X fall_power | 81.6 | 3871.3 | 8.0 fJ | 8.3 fJ | +81.6 |
+| B→X fall_power | 81.6 | 3871.6 | 8.0 fJ | 8.3 fJ | +81.6 |
 
 | pin capacitance | kit fF | ours fF | error % |
 |---|--:|--:|--:|
-| A rise | 4.544 | 4.675 | +2.9 |
-| A fall | 4.210 | 4.445 | +5.6 |
-| B rise | 4.509 | 4.855 | +7.7 |
-| B fall | 4.170 | 4.344 | +4.2 |
+| A rise | 4.544 | 4.674 | +2.9 |
+| A fall | 4.210 | 4.444 | +5.6 |
+| B rise | 4.509 | 4.854 | +7.7 |
+| B fall | 4.170 | 4.343 | +4.1 |
 
 | leakage state | kit pW | ours pW | error % |
 |---|--:|--:|--:|
@@ -70,11 +70,11 @@ Numerical error, our max step against a 4x finer one (all tables of the cell):
 
 | quantity | median % | worst % | median abs | worst abs |
 |---|--:|--:|--:|--:|
-| delay | 0.024 | 0.44 | 0.056 ps | 1.35 ps |
-| transition | 0.053 | 0.55 | 0.113 ps | 1.74 ps |
-| energy | 0.016 | 1.19 | 0.004 fJ | 0.11 fJ |
+| delay | 0.026 | 0.59 | 0.061 ps | 1.35 ps |
+| transition | 0.054 | 0.55 | 0.116 ps | 1.74 ps |
+| energy | 0.018 | 1.19 | 0.004 fJ | 0.11 fJ |
 
-ngspice time: 6.3 s (finer: 18.8 s).
+ngspice time: 11.1 s (finer: 32.2 s).
 
 ## ss_n40C_1v60
 
@@ -89,7 +89,7 @@ ngspice time: 6.3 s (finer: 18.8 s).
 | A→X negative rise_transition | 11.0 | 22.8 | 56.6 ps | 484.8 ps | +11.0 |
 | A→X negative fall_transition | 2.2 | 9.6 | 5.3 ps | 28.1 ps | +1.9 |
 | B→X positive cell_rise | 7.7 | 32.2 | 62.1 ps | 388.1 ps | +4.0 |
-| B→X positive cell_fall | 6.9 | 15.0 | 41.9 ps | 108.8 ps | -6.9 |
+| B→X positive cell_fall | 6.9 | 15.1 | 41.9 ps | 108.8 ps | -6.9 |
 | B→X positive rise_transition | 11.9 | 23.2 | 56.8 ps | 486.7 ps | +11.9 |
 | B→X positive fall_transition | 4.1 | 6.7 | 7.0 ps | 26.4 ps | -4.1 |
 | B→X negative cell_rise | 12.0 | 17.7 | 123.6 ps | 704.6 ps | +12.0 |
@@ -97,9 +97,9 @@ ngspice time: 6.3 s (finer: 18.8 s).
 | B→X negative rise_transition | 17.5 | 31.7 | 77.6 ps | 833.0 ps | +17.5 |
 | B→X negative fall_transition | 2.3 | 7.2 | 6.2 ps | 46.9 ps | +2.3 |
 | A→X rise_power | 11.2 | 20.7 | 2.6 fJ | 2.9 fJ | -11.2 |
-| A→X fall_power | 69.8 | 402.8 | 8.0 fJ | 8.3 fJ | +69.8 |
+| A→X fall_power | 69.8 | 402.6 | 8.0 fJ | 8.3 fJ | +69.8 |
 | B→X rise_power | 7.8 | 16.4 | 1.6 fJ | 2.0 fJ | -7.8 |
-| B→X fall_power | 63.8 | 643.2 | 6.6 fJ | 6.9 fJ | +63.8 |
+| B→X fall_power | 63.8 | 643.3 | 6.6 fJ | 6.9 fJ | +63.8 |
 
 | pin capacitance | kit fF | ours fF | error % |
 |---|--:|--:|--:|
@@ -119,9 +119,9 @@ Numerical error, our max step against a 4x finer one (all tables of the cell):
 
 | quantity | median % | worst % | median abs | worst abs |
 |---|--:|--:|--:|--:|
-| delay | 0.018 | 0.45 | 0.099 ps | 3.87 ps |
-| transition | 0.036 | 0.55 | 0.143 ps | 2.88 ps |
+| delay | 0.018 | 0.47 | 0.100 ps | 3.87 ps |
+| transition | 0.037 | 0.55 | 0.147 ps | 2.88 ps |
 | energy | 0.005 | 0.37 | 0.001 fJ | 0.08 fJ |
 
-ngspice time: 8.6 s (finer: 26.5 s).
+ngspice time: 14.3 s (finer: 48.2 s).
 
