@@ -43,6 +43,17 @@ def devices(text: str) -> list[dict]:
     return out
 
 
+def output_gates(text: str, outputs, skip=()) -> dict[str, list[str]]:
+    """Per output, the gate nodes (as written) of the transistors whose drain or source is that output,
+    leaving out gates on the nets in skip: a static output stage's input, a dynamic cell's dynamic node."""
+    out: dict[str, list[str]] = {o: [] for o in outputs}
+    for d in devices(text):
+        for o in outputs:
+            if o in (d["d"], d["s"]) and d["g"] not in skip and d["gate_node"] not in out[o]:
+                out[o].append(d["gate_node"])
+    return out
+
+
 def subckt_block(text: str, name: str) -> list[str]:
     """The logical lines of '.subckt name' up to its '.ends'; empty if absent."""
     block: list[str] = []

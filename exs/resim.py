@@ -330,17 +330,6 @@ def _leak_cols(ins, outputs) -> list[str]:
     return [f"v({o})" for o in outputs] + ["i(VPWR)", "i(VPB)"] + [f"i(V_{p})" for p in ins]
 
 
-def driving_gates(netlist: Path, outputs, ports) -> dict[str, list[str]]:
-    """Per output, the internal nodes (as written in the extraction) on the gates of the transistors whose
-    drain or source it is: a dynamic cell's dynamic node, the input of its output inverter."""
-    out = {o: [] for o in outputs}
-    for d in extract.devices(Path(netlist).read_text()):
-        for o in outputs:
-            if o in (d["d"], d["s"]) and d["g"] not in ports and d["gate_node"] not in out[o]:
-                out[o].append(d["gate_node"])
-    return out
-
-
 def deck(cell: str, netlist: Path, conv: Conventions, walk: Walk, outputs, points: list[Point],
          leak: list[LeakState], low: dict, held: dict) -> str:
     """The transients of every point, then the leakage operating points: a keeper-held node has a second
@@ -508,7 +497,8 @@ def resimulate(cell: str, lib_path: Path, net: Path, work: Path, history: str = 
     points = _points(conv, tgs, pins.outputs)
     leak, more, low = leakage_states(c, pins.inputs, pins.outputs, form)
     problems += more
-    held = {} if form == "static" else driving_gates(net, pins.outputs, {*pins.inputs, *pins.outputs, *sim.POWER})
+    held = {} if form == "static" else extract.output_gates(Path(net).read_text(), pins.outputs,
+                                                             {*pins.inputs, *pins.outputs, *sim.POWER})
     work.mkdir(parents=True, exist_ok=True)
     sim.write_spiceinit(work)
     for f in [*work.glob("point*.txt"), *work.glob("leak*.txt")]:

@@ -119,12 +119,8 @@ def _sizing(info, cell, netlist, c, slew, work, where):
 def inverter_inputs(netlist: Path, outputs) -> dict[str, list[str]]:
     """Per output, the nodes on the gates of the transistors whose drain or source is that output (its
     static inverter's input: a dynamic cell's dynamic node), as nodes of the bench's XDUT."""
-    out = {o: [] for o in outputs}
-    for d in extract.devices(Path(netlist).read_text()):
-        for o in outputs:
-            if o in (d["d"], d["s"]) and d["gate_node"] not in out[o]:
-                out[o].append(d["gate_node"])
-    return {o: [f"xdut.{n}" for n in ns] for o, ns in out.items()}
+    gates = extract.output_gates(Path(netlist).read_text(), outputs)
+    return {o: [f"xdut.{n}" for n in ns] for o, ns in gates.items()}
 
 
 def _held_leakage(info, cell, netlist, c, work, where) -> tuple[list[float], float]:
