@@ -99,10 +99,7 @@ def our_lib(corner: str, folder: Path) -> Path:
 
 
 def kit_lib(corner: str) -> Path:
-    try:
-        return tools.kit_file(hdconv.KIT_LIB.format(corner=corner))
-    except tools.ToolError as e:
-        raise CompareError(f"kit Liberty for {corner}: {e} (is PDK_ROOT right?)") from None
+    return tools.kit_file(hdconv.KIT_LIB.format(corner=corner))
 
 
 # ---------------------------------------------------------------- numbers
@@ -433,11 +430,11 @@ def write(lib_dir: Path = paths.ROOT / "lib", out: Path = OUT, kit_bench: bool =
 
 def main(argv=None) -> int:
     ap = cli.parser("compare", __doc__)
-    ap.add_argument("--lib", type=Path, default=paths.ROOT / "lib", help="folder of our Liberty files")
-    ap.add_argument("--out", type=Path, default=OUT)
+    ap.add_argument("--lib", type=cli.existing_dir, default=str(paths.ROOT / "lib"), help="folder of our Liberty files")
+    ap.add_argument("--out", type=cli.out_file, default=OUT)
     ap.add_argument("--no-kit-bench", action="store_true",
                     help="skip characterising the kit cells with our benches (no ngspice)")
-    ap.add_argument("--jobs", type=int, default=None, help="ngspice sessions at once (default: CPUs available)")
+    ap.add_argument("--jobs", type=cli.positive_int, default=None, help="ngspice sessions at once (default: CPUs available)")
     a = ap.parse_args(argv)
     try:
         out = write(a.lib, a.out, not a.no_kit_bench, a.jobs)

@@ -282,11 +282,11 @@ def render(results: dict, forms: dict[str, str]) -> str:
 
 def main(argv=None) -> int:
     ap = cli.parser("compare_dot", __doc__)
-    ap.add_argument("--corners", default=",".join(CORNERS))
-    ap.add_argument("--out", type=Path, default=OUT)
+    ap.add_argument("--corners", type=sim.corner_names, default=",".join(CORNERS))
+    ap.add_argument("--out", type=cli.out_file, default=OUT)
     a = ap.parse_args(argv)
     rows = own_rows() + kit_rows()
-    results = measure(rows, sim.corner_names(a.corners))
+    results = measure(rows, a.corners)
     forms = {r.name: r.parts[0].form for r in rows}
     a.out.write_text(render(results, forms))
     print(a.out)

@@ -171,11 +171,7 @@ def main(argv: list[str] | None = None) -> int:
     dirty = []
     for cell in cli.cells(ap.parse_args(argv).cells):
         print(f"{cell}: DRC (magic wrap/array, klayout lone/wrap/array) ...", flush=True)
-        try:
-            result = check_cell(cell)
-        except tools.ToolError as e:
-            print(f"{cell}: ERROR {e}", file=sys.stderr)
-            return 2
+        result = check_cell(cell)
         for name, r in result["runs"].items():
             print(_summary(name, r))
         print(f"{cell}: {'clean' if result['clean'] else 'DRC ERRORS'} -> {paths.build_dir('drc', cell) / 'drc.json'}")

@@ -26,9 +26,8 @@ def limit() -> int:
         return _limit
     env = os.environ.get("EXS_JOBS")
     if env:
-        if not env.isdigit() or int(env) < 1:
-            raise ValueError(f"EXS_JOBS={env!r}: give a positive whole number")
-        return int(env)
+        from exs.cli import positive_int        # here: exs.cli imports this module
+        return positive_int(env, "EXS_JOBS=")
     return len(os.sched_getaffinity(0))
 
 

@@ -152,13 +152,13 @@ def generate(cells: list[str], corner_names: list[str], out: Path = DEFAULT_OUT,
 def main(argv=None) -> int:
     ap = cli.parser("liberty", __doc__)
     ap.add_argument("cells", nargs="*", metavar="CELL")
-    ap.add_argument("--corners", default="ci", help="ci, extra, all, or a comma list")
-    ap.add_argument("--out", type=Path, default=DEFAULT_OUT)
-    ap.add_argument("--jobs", type=int, default=None, help="ngspice sessions at once (default: CPUs available)")
+    ap.add_argument("--corners", type=cornermod.names, default="ci", help="ci, extra, all, or a comma list")
+    ap.add_argument("--out", type=cli.out_dir, default=DEFAULT_OUT)
+    ap.add_argument("--jobs", type=cli.positive_int, default=None, help="ngspice sessions at once (default: CPUs available)")
     a = ap.parse_args(argv)
     try:
-        generate(cli.cells(a.cells), cornermod.names(a.corners), a.out, a.jobs)
-    except (tools.ToolError, ValueError) as e:
+        generate(cli.cells(a.cells), a.corners, a.out, a.jobs)
+    except tools.ToolError as e:
         print(f"liberty: ERROR {e}", file=sys.stderr)
         return 2
     return 0

@@ -658,12 +658,10 @@ def run_cells(lib_path: Path, cells: list[str], nets: dict | None = None, work: 
 def main(argv=None) -> int:
     ap = cli.parser("resim", __doc__)
     ap.add_argument("cells", nargs="*", metavar="CELL")
-    ap.add_argument("--lib", type=Path, default=paths.ROOT / "lib" / "exs_hd__tt_025C_1v80.lib")
+    ap.add_argument("--lib", type=cli.existing_file, default=str(paths.ROOT / "lib" / "exs_hd__tt_025C_1v80.lib"))
     ap.add_argument("--history", choices=HISTORIES, default="walk")
     a = ap.parse_args(argv)
     cells = cli.cells(a.cells)
-    if not a.lib.is_file():
-        raise ResimError(f"no Liberty file {a.lib}")
     res = run_cells(a.lib, cells, history=a.history)
     n_bad = 0
     for cell, r in res.items():

@@ -291,13 +291,8 @@ def _renamed(result: dict, rename: dict[str, str]) -> dict:
     return result
 
 
-def corner_names(spec: str) -> list[str]:
-    """'ci', 'all' or a comma list of corner names."""
-    names = {"ci": list(CI_CORNERS), "all": list(CORNERS)}.get(spec) or spec.split(",")
-    bad = [n for n in names if n not in CORNERS]
-    if bad:
-        raise ValueError(f"unknown corners {bad}; known: {', '.join(CORNERS)}")
-    return names
+# 'ci', 'all' or a comma list of corner names (the type= of the steps' --corners)
+corner_names = cli.Names(CORNERS, "corners", {"ci": CI_CORNERS, "all": CORNERS})
 
 
 def run_corners(cell: str, netlist: Path, corners: list[str], progress=print, **kw) -> dict[str, dict]:
@@ -322,24 +317,22 @@ def run_kit(kit_cell: str, corners: list[str], rename: dict[str, str] | None = N
 def main(argv=None) -> int:
     ap = cli.parser("sim", __doc__)
     ap.add_argument("cell")
-    ap.add_argument("--netlist", type=Path, help="extracted spice netlist (not with --kit)")
+    ap.add_argument("--netlist", type=cli.existing_file, help="extracted spice netlist (not with --kit)")
     ap.add_argument("--kit", action="store_true", help="a sky130_fd_sc_hd cell: kit netlist and model")
-    ap.add_argument("--rename", default="", help="kit output names to ours, e.g. COUT=G,SUM=P")
-    ap.add_argument("--corners", default="ci", help="ci, all, or a comma list of corner names")
-    ap.add_argument("--slew-ps", type=float, default=SLEW_PS)
-    ap.add_argument("--load-ff", type=float, default=LOAD_FF)
+    ap.add_argument("--rename", type=cli.Pairs(), default="", help="kit output names to ours, e.g. COUT=G,SUM=P")
+    ap.add_argument("--corners", type=corner_names, default="ci", help="ci, all, or a comma list of corner names")
+    ap.add_argument("--slew-ps", type=cli.positive_float, default=SLEW_PS)
+    ap.add_argument("--load-ff", type=cli.positive_float, default=LOAD_FF)
     a = ap.parse_args(argv)
     if not a.kit:
         cli.cells([a.cell])
     if a.kit == (a.netlist is not None):
         ap.error("give exactly one of --netlist and --kit")
     kw = {"load_ff": a.load_ff, "slew_ps": a.slew_ps}
-    corners = corner_names(a.corners)
     if a.kit:
-        rename = dict(x.split("=") for x in a.rename.split(",") if x)
-        results = run_kit(a.cell, corners, rename, **kw)
+        results = run_kit(a.cell, a.corners, a.rename, **kw)
     else:
-        results = run_corners(a.cell, a.netlist, corners, **kw)
+        results = run_corners(a.cell, a.netlist, a.corners, **kw)
     return 0 if all(r["pass"] for r in results.values()) else 1
 
 

@@ -10,23 +10,28 @@ TOOLS = ("magic", "netgen", "ngspice", "klayout", "openroad", "sta", "yosys", "i
 
 
 class ToolError(RuntimeError):
-    """A tool or kit file is missing, or a tool run failed."""
+    """A tool run failed, or what it read or wrote is wrong."""
+
+
+class SetupError(RuntimeError):
+    """The machine is not set up: a tool, the kit (PDK_ROOT) or a kit file is missing. No ToolError, so a
+    step's handler of one failed run or cell never takes it for one: it stops the step (exs.cli.run)."""
 
 
 def require(name: str) -> str:
     path = shutil.which(name)
     if path is None:
-        raise ToolError(f"'{name}' not found on PATH: install it or add it to PATH")
+        raise SetupError(f"'{name}' not found on PATH: install it or add it to PATH")
     return path
 
 
 def pdk_root() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise ToolError("PDK_ROOT is not set: point it at the folder holding sky130A")
+        raise SetupError("PDK_ROOT is not set: point it at the folder holding sky130A")
     p = Path(root) / "sky130A"
     if not p.is_dir():
-        raise ToolError(f"PDK_ROOT={root} has no sky130A folder")
+        raise SetupError(f"PDK_ROOT={root} has no sky130A folder")
     return p
 
 
@@ -34,7 +39,7 @@ def kit_file(rel: str) -> Path:
     """A file of the kit, e.g. 'libs.tech/magic/sky130A.magicrc'; read in place, never copied into the repo."""
     p = pdk_root() / rel
     if not p.exists():
-        raise ToolError(f"kit file missing: {p}")
+        raise SetupError(f"kit file missing: {p}")
     return p
 
 
@@ -63,6 +68,6 @@ def check_all() -> list[str]:
     missing = [t for t in TOOLS if shutil.which(t) is None]
     try:
         pdk_root()
-    except ToolError as e:
+    except SetupError as e:
         missing.append(str(e))
     return missing

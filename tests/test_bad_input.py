@@ -4,25 +4,31 @@ build/ or in lef/ and lib/."""
 import hashlib
 import os
 import re
+import runpy
 import shutil
 import subprocess
 import sys
+import warnings
+from unittest import mock
 
 import pytest
 
-from exs import paths
+from exs import cli, paths
 
 CASES = paths.ROOT / "tests" / "cases"
 COPIED = ("exs", "cells", "cdl", "rules", "verilog", "lef", "lib")
 CELL = "exs_hd__pg_1"
 
 
-@pytest.fixture
-def checkout(tmp_path):
-    root = tmp_path / "checkout"
-    for d in COPIED:
+def copy(root, dirs=COPIED):
+    for d in dirs:
         shutil.copytree(paths.ROOT / d, root / d, ignore=shutil.ignore_patterns("__pycache__"))
     return root
+
+
+@pytest.fixture
+def checkout(tmp_path):
+    return copy(tmp_path / "checkout")
 
 
 def snapshot(root):
@@ -130,10 +136,7 @@ def tree(root):
 @pytest.fixture(scope="module")
 def quiet_checkout(tmp_path_factory):
     """One copy of the checkout (with reports/) for the command-line cases, which must write nothing."""
-    root = tmp_path_factory.mktemp("cli") / "checkout"
-    for d in COPIED + ("reports",):
-        shutil.copytree(paths.ROOT / d, root / d, ignore=shutil.ignore_patterns("__pycache__"))
-    return root
+    return copy(tmp_path_factory.mktemp("cli") / "checkout", COPIED + ("reports",))
 
 
 def test_every_step_is_found():
@@ -159,3 +162,145 @@ def test_every_step_has_help(quiet_checkout, step):
                           capture_output=True, text=True, timeout=300)
     assert proc.returncode == 0 and proc.stdout.startswith(f"usage: python -m exs.{step}"), proc.stdout + proc.stderr
     assert tree(quiet_checkout) == before
+
+
+class _Parsed(Exception):
+    """Raised in place of parse_args: carries a step's parser out of its main."""
+
+
+def parsers() -> dict:
+    """Each step's argument parser as its main builds it: the step run here as __main__, stopped at parse_args."""
+    def stop(self, args=None, namespace=None):
+        raise _Parsed(self)
+    found = {}
+    with mock.patch.object(cli.Parser, "parse_args", stop), warnings.catch_warnings():
+        warnings.simplefilter("ignore", RuntimeWarning)     # runpy: a step's module may be imported already
+        for step in steps():
+            try:
+                runpy.run_module(f"exs.{step}", run_name="__main__")
+            except _Parsed as e:
+                found[step] = e.args[0]
+    return found
+
+
+PARSERS = parsers()
+REAL_CELL = "exs_hd__xor2_1"
+
+
+def test_every_step_parses_its_command_line():
+    assert set(PARSERS) == set(steps())
+
+
+def command_line(step: str) -> list[str]:
+    """Positional arguments the step takes: a real cell name where it takes cells, else the first choice."""
+    args = []
+    for a in PARSERS[step]._actions:
+        if a.option_strings:
+            continue
+        if a.dest in ("cell", "cells"):
+            args.append(REAL_CELL)
+        elif a.choices:
+            args.append(list(a.choices)[0])
+        else:
+            assert a.nargs in ("*", "?"), f"exs.{step}: fill its argument {a.dest} here"
+    return args
+
+
+@pytest.mark.parametrize("step", steps())
+@pytest.mark.parametrize("env, message", [({"PDK_ROOT": "/nokit"}, r"PDK_ROOT=/nokit has no sky130A folder"),
+                                          ({"EXS_JOBS": "0"}, r"EXS_JOBS='0': give a positive whole number")],
+                         ids=["no kit", "no jobs"])
+def test_every_step_stops_on_a_wrong_set_up(quiet_checkout, step, env, message):
+    """No kit or a wrong job limit: one line before the step does anything (exs.citimes would clone the
+    checkout and run all of CI, exs.liberty characterise every cell)."""
+    before = tree(quiet_checkout)
+    one_line_error(*run(quiet_checkout, f"exs.{step}", *command_line(step), env=env), step, message)
+    assert tree(quiet_checkout) == before
+
+
+OUTSIDE = {cli.positive_int: "0", cli.positive_float: "-1", cli.word: "a|b", cli.existing_file: "/nokit/file",
+           cli.existing_dir: "/nokit", cli.out_file: "/nokit/out.md", cli.out_dir: "cells/exs_hd__pg_1.toml/lib"}
+
+
+def outside(action) -> str | None:
+    """A value outside the argument's domain, known by its choices or its exs.cli converter (None: neither)."""
+    if action.choices:
+        return "nokit_choice"
+    if isinstance(action.type, cli.Names):
+        return "nokit_corner"
+    if isinstance(action.type, cli.Pairs):
+        return "nokit"
+    return OUTSIDE.get(action.type)
+
+
+def value_options() -> list:
+    """(step, argument) for every argument of every step that takes a value of a domain: each option with
+    a value, each positional with choices (cell names are cli.cells' part)."""
+    return [pytest.param(step, a.dest, id=f"{step}:{a.option_strings[0] if a.option_strings else a.dest}")
+            for step, p in PARSERS.items() for a in p._actions if (a.option_strings and a.nargs != 0) or a.choices]
+
+
+@pytest.mark.parametrize("step, dest", value_options())
+def test_every_option_refuses_a_value_outside_its_domain(quiet_checkout, step, dest):
+    """Every corner list refuses an unknown corner, every other value outside its option's domain is
+    refused: one line naming the argument, nothing written."""
+    a = next(a for a in PARSERS[step]._actions if a.dest == dest)
+    bad = outside(a)
+    assert bad, f"exs.{step} {dest}: give it choices or an exs.cli converter"
+    assert dest != "corners" or isinstance(a.type, cli.Names)
+    name = "/".join(a.option_strings) or a.metavar or dest
+    before = tree(quiet_checkout)
+    code, err = run(quiet_checkout, f"exs.{step}", *a.option_strings[:1], bad)
+    one_line_error(code, err, step, rf"argument {re.escape(name)}: ")
+    assert tree(quiet_checkout) == before
+
+
+def test_the_option_converters(tmp_path):
+    """Each converter takes a value of its domain and refuses one just outside it, as a BadValue (a
+    UsageError to exs.cli.run, argparse's complaint as a type=)."""
+    names, pairs = cli.Names(["a", "b"], "things", {"all": ["a", "b"]}), cli.Pairs(["k"], cli.positive_int)
+    (tmp_path / "f").write_text("")
+    good = [(cli.positive_int, "3", 3), (cli.positive_float, "2.5", 2.5), (cli.word, "extracted-routed", "extracted-routed"),
+            (cli.existing_file, str(tmp_path / "f"), tmp_path / "f"), (cli.existing_dir, str(tmp_path), tmp_path),
+            (cli.out_file, str(tmp_path / "new.md"), tmp_path / "new.md"), (cli.out_dir, str(tmp_path / "x" / "y"), tmp_path / "x" / "y"),
+            (names, "b,a", ["b", "a"]), (names, "all", ["a", "b"]), (pairs, "k=2", {"k": 2}), (pairs, "", {})]
+    for convert, text, value in good:
+        assert convert(text) == value
+    bad = [(cli.positive_int, ["0", "-3", "1.5", "x", ""]), (cli.positive_float, ["0", "-1", "nan", "inf", "x"]),
+           (cli.word, ["", "a|b", "a b"]), (cli.existing_file, [str(tmp_path), str(tmp_path / "nope")]),
+           (cli.existing_dir, [str(tmp_path / "f"), str(tmp_path / "nope")]),
+           (cli.out_file, [str(tmp_path), str(tmp_path / "nope" / "x.md")]),
+           (cli.out_dir, [str(tmp_path / "f"), str(tmp_path / "f" / "x")]),
+           (names, ["c", "a,c", "", "ci"]), (pairs, ["k", "=1", "k=", "j=1", "k=0"])]
+    for convert, texts in bad:
+        for text in texts:
+            with pytest.raises(cli.BadValue):
+                convert(text)
+    assert issubclass(cli.BadValue, cli.UsageError)
+
+
+@pytest.fixture(scope="module")
+def made_checkout(tmp_path_factory):
+    """A copy of the checkout with the cells of the checker's case built, as after `make`."""
+    root = copy(tmp_path_factory.mktemp("made") / "checkout", COPIED + ("reports",))
+    code, err = run(root, "exs.build", REAL_CELL, "exs_hd__dot_dom_1")
+    assert code == 0, err
+    return root
+
+
+@pytest.mark.case("c-bad-input-2")
+@pytest.mark.parametrize("env, step, args, message", [
+    ({"PDK_ROOT": "/nokit"}, "lvs", [REAL_CELL], r"PDK_ROOT=/nokit has no sky130A folder"),
+    ({"PDK_ROOT": "/nokit"}, "drc", [REAL_CELL], r"PDK_ROOT=/nokit has no sky130A folder"),
+    ({}, "margin", ["--corners", "nokit_corner", "exs_hd__dot_dom_1"], r"unknown corners \['nokit_corner'\]"),
+], ids=["lvs", "drc", "margin"])
+def test_the_checkers_bad_input_2(made_checkout, env, step, args, message):
+    before = tree(made_checkout)
+    one_line_error(*run(made_checkout, f"exs.{step}", *args, env=env), step, message)
+    assert tree(made_checkout) == before
+
+
+@pytest.mark.parametrize("step", ["lvs", "drc"])
+def test_a_missing_tool_stops_a_step_that_goes_cell_by_cell(made_checkout, step):
+    """A missing tool is no failure of one cell (exs.lvs reports those and goes on): it stops the step."""
+    one_line_error(*run(made_checkout, f"exs.{step}", REAL_CELL, env={"PATH": ""}), step, r"'magic' not found on PATH")

@@ -15,7 +15,6 @@ python -m exs.block.netlist [--out FILE.v]
 import re
 import sys
 from collections import Counter
-from pathlib import Path
 
 from .. import cli, describe
 
@@ -139,7 +138,7 @@ def missing(verilog: str) -> list[str]:
 
 def main(argv: list[str]) -> int:
     ap = cli.parser("block.netlist", __doc__)
-    ap.add_argument("--out", type=Path, help="the Verilog file (default: standard output)")
+    ap.add_argument("--out", type=cli.out_file, help="the Verilog file (default: standard output)")
     out = ap.parse_args(argv).out
     text = generate()
     if m := missing(text):

@@ -28,14 +28,14 @@ POWER = {"VPWR", "VGND", "VPB", "VNB"}
 def flow_home() -> Path:
     home = os.environ.get("FLOW_HOME")
     if not home or not (Path(home) / "platforms" / "sky130hd").is_dir():
-        raise tools.ToolError("FLOW_HOME is not set to an OpenROAD-flow-scripts flow folder with platforms/sky130hd")
+        raise tools.SetupError("FLOW_HOME is not set to an OpenROAD-flow-scripts flow folder with platforms/sky130hd")
     return Path(home)
 
 
 def platform(rel: str) -> Path:
     p = flow_home() / "platforms" / "sky130hd" / rel
     if not p.exists():
-        raise tools.ToolError(f"flow platform file missing: {p}")
+        raise tools.SetupError(f"flow platform file missing: {p}")
     return p
 
 
@@ -165,7 +165,7 @@ def run(cells: list[str] | None = None, lef_path: Path = lef.REPO_LEF, work: Pat
 
 def main(argv: list[str]) -> int:
     ap = cli.parser("block.pinaccess", __doc__)
-    ap.add_argument("--lef", type=Path, default=lef.REPO_LEF)
+    ap.add_argument("--lef", type=cli.existing_file, default=str(lef.REPO_LEF))
     ap.add_argument("cells", nargs="*", metavar="CELL")
     a = ap.parse_args(argv)
     cells = cli.cells(a.cells)

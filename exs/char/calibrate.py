@@ -184,7 +184,7 @@ def main(argv=None) -> int:
     try:
         out = calibrate()
     except tools.ToolError as e:
-        print(f"calibrate: ERROR {e}", file=sys.stderr)
+        print(f"char.calibrate: ERROR {e}", file=sys.stderr)
         return 2
     print(f"calibrate: {report._show(out)}")
     return 0

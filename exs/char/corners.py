@@ -3,6 +3,7 @@ the kit's (the sim step's tt is 27 C), so it is added here. Each corner names th
 OpenSTA reads beside ours (the kit has no 125 C: ss_125C_1v60 pairs with ss_100C_1v60)."""
 from dataclasses import dataclass
 
+from exs import cli
 from exs.sim import CORNERS as SIM_CORNERS, Corner
 
 _OWN = {c.name: c for c in (
@@ -40,9 +41,5 @@ def get(name: str) -> LibCorner:
     return LibCorner(name, CORNERS[name], KIT_MATCH[name])
 
 
-def names(spec: str) -> list[str]:
-    """'ci', 'extra', 'all' or a comma list."""
-    out = {"ci": list(CI), "extra": list(EXTRA), "all": list(CI) + list(EXTRA)}.get(spec) or spec.split(",")
-    for n in out:
-        get(n)
-    return out
+# 'ci', 'extra', 'all' or a comma list (the type= of exs.liberty's --corners)
+names = cli.Names(KIT_MATCH, "Liberty corners", {"ci": CI, "extra": EXTRA, "all": CI + EXTRA})

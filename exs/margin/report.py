@@ -239,12 +239,12 @@ def main(argv=None) -> int:
     import exs.margin
     ap = cli.parser("margin", exs.margin.__doc__)
     ap.add_argument("cells", nargs="*", help="dynamic cells (default: every cell in cells/ with a form)")
-    ap.add_argument("--corners", default="all", help="ci, all, or a comma list of corner names")
-    ap.add_argument("--out", type=Path, default=OUT)
+    ap.add_argument("--corners", type=sim.corner_names, default="all", help="ci, all, or a comma list of corner names")
+    ap.add_argument("--out", type=cli.out_file, default=OUT)
     a = ap.parse_args(argv)
     cells = dynamic_cells(cli.cells(a.cells, default_all=False))
     forms = {c.name: c.form for c in cells}
-    results = measure(cells, sim.corner_names(a.corners))
+    results = measure(cells, a.corners)
     print(write(results, forms, a.out))
     bad = verdicts(results, forms)
     for b in bad:

@@ -28,7 +28,7 @@ KIT_LIB = "platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 def flow_home() -> Path:
     home = os.environ.get("FLOW_HOME")
     if not home or not (Path(home) / "Makefile").is_file():
-        raise tools.ToolError("FLOW_HOME does not point at OpenROAD-flow-scripts' flow/ (its Makefile)")
+        raise tools.SetupError("FLOW_HOME does not point at OpenROAD-flow-scripts' flow/ (its Makefile)")
     return Path(home)
 
 

@@ -101,14 +101,13 @@ def render(data: dict) -> str:
 
 def main(argv=None) -> int:
     ap = cli.parser("synth", __doc__)
-    ap.add_argument("--out", type=Path, default=OUT)
+    ap.add_argument("--out", type=cli.out_file, default=OUT)
     a = ap.parse_args(argv)
     try:
         text = render(gather())
     except (tools.ToolError, ValueError) as e:
         print(f"synth: ERROR {e}", file=sys.stderr)
         return 2
-    a.out.parent.mkdir(parents=True, exist_ok=True)
     tmp = a.out.with_suffix(".tmp")
     tmp.write_text(text)
     tmp.replace(a.out)

@@ -27,11 +27,8 @@ from . import bench, check, netlist, operands, report, route, spice, synth, tree
 
 BLOCKS = {"domino": "domino", "d3l": "d3l", "oddeven": "oddeven", "hd_ks": "static", "hd_plus": "static"}
 SAMPLE_EVERY = 4
+VECTOR_SETS = ("ci", "sample", "full")
 PICTURE = paths.REPORTS / "ks16_oddeven.png"
-
-
-class UsageError(ValueError):
-    """A vector set, block, corner or netlist argument that does not exist."""
 
 
 def vector_set(name: str) -> tuple[list[operands.Op], str]:
@@ -47,7 +44,7 @@ def vector_set(name: str) -> tuple[list[operands.Op], str]:
     if name == "ci":
         ops = operands.reduced()
         return ops, f"the CI set, {len(ops)} operations: {', '.join(o.label for o in ops)}"
-    raise UsageError(f"unknown vector set {name!r}: ci, sample or full")
+    raise cli.BadValue(f"unknown vector set {name!r}: {', '.join(VECTOR_SETS)}")
 
 
 def out_dir(*parts) -> Path:
@@ -145,27 +142,18 @@ def write_report(progress=print) -> Path:
 def main(argv=None) -> int:
     ap = cli.parser("block.ks", __doc__)
     ap.add_argument("step", choices=("netlists", "check", "route", "bench", "report", "all"))
-    ap.add_argument("--vectors", default="ci", help="ci, sample or full")
-    ap.add_argument("--corners", default=",".join(bench.CORNERS), help="comma list")
-    ap.add_argument("--blocks", default=",".join(BLOCKS), help="comma list of " + ", ".join(BLOCKS))
-    ap.add_argument("--netlist", action="append", default=[], metavar="BLOCK=PATH",
-                    help="measure this SPICE netlist for BLOCK instead of the schematic-level one")
-    ap.add_argument("--kind", default="extracted-routed", help="what a --netlist is (named in the report)")
+    ap.add_argument("--vectors", choices=VECTOR_SETS, default="ci")
+    ap.add_argument("--corners", type=cli.Names(bench.CORNERS, "corners"), default=",".join(bench.CORNERS),
+                    help="comma list")
+    ap.add_argument("--blocks", type=cli.Names(BLOCKS, "blocks"), default=",".join(BLOCKS),
+                    help="comma list of " + ", ".join(BLOCKS))
+    ap.add_argument("--netlist", type=cli.Pairs(BLOCKS, cli.existing_file), action="append", default=[],
+                    metavar="BLOCK=PATH", help="measure this SPICE netlist for BLOCK instead of the schematic-level one")
+    ap.add_argument("--kind", type=cli.word, default="extracted-routed", help="what a --netlist is (named in the report)")
     ap.add_argument("--routed", action="store_true", help="route (all) and measure the routed extractions")
     a = ap.parse_args(argv)
     ops, label = vector_set(a.vectors)
-    blocks = a.blocks.split(",")
-    bad = [b for b in blocks if b not in BLOCKS]
-    corners = a.corners.split(",")
-    bad += [c for c in corners if c not in bench.CORNERS]
-    if bad:
-        raise UsageError(f"unknown blocks or corners {bad}")
-    swaps = {}
-    for s in a.netlist:
-        block, _, path = s.partition("=")
-        if block not in BLOCKS or not Path(path).is_file():
-            raise UsageError(f"--netlist {s}: need BLOCK=PATH with BLOCK in {list(BLOCKS)} and an existing file")
-        swaps[block] = Path(path).resolve()
+    swaps = {b: p.resolve() for pairs in a.netlist for b, p in pairs.items()}
     t0 = time.monotonic()
     ok = True
     if a.step in ("netlists", "all"):
@@ -173,11 +161,11 @@ def main(argv=None) -> int:
     if a.step in ("check", "all"):
         ok &= run_check(ops)
     if a.step == "route" or (a.step == "all" and a.routed):
-        ok &= run_route(blocks)
+        ok &= run_route(a.blocks)
     if a.routed and a.step in ("bench", "all"):
-        swaps |= {b: route.require(b) for b in blocks}
+        swaps |= {b: route.require(b) for b in a.blocks}
     if a.step in ("bench", "all"):
-        ok &= run_bench(ops, label, corners, blocks, swaps, a.kind)
+        ok &= run_bench(ops, label, a.corners, a.blocks, swaps, a.kind)
     if a.step in ("report", "all"):
         write_report()
     print(f"{a.step}: {'PASS' if ok else 'FAIL'} in {time.monotonic() - t0:.0f} s")
