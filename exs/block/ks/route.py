@@ -86,16 +86,21 @@ def kept(generated: str, routed: str, keep: str, clocks: set[str] = frozenset())
     return out
 
 
+def settings(block: str) -> dict[str, str]:
+    """The flow variables the block's run sets over config.mk's: the hd-only adders' utilisation and clock."""
+    extra = {"CORE_UTILIZATION": str(UTILISATION[block])} if block in UTILISATION else {}
+    if block not in KEEP:
+        extra["EXS_CLOCK_PERIOD"] = str(HD_CLOCK_NS)
+    return extra
+
+
 def route(block: str, verilog: Path, work: Path | None = None, progress=print) -> dict:
     """Flow, sign-off and C extraction of one block; the results (also work/route.json)."""
     top = f"ks16_{block}"
     work = Path(work or work_dir(block)).resolve()
     work.mkdir(parents=True, exist_ok=True)
     text = Path(verilog).read_text()
-    extra = {"CORE_UTILIZATION": str(UTILISATION[block])} if block in UTILISATION else {}
-    if block not in KEEP:
-        extra["EXS_CLOCK_PERIOD"] = str(HD_CLOCK_NS)
-    m = flow.run(work, text, top=top, keep=KEEP.get(block), extra=extra)
+    m = flow.run(work, text, top=top, keep=KEEP.get(block), extra=settings(block))
     res = flow.results(work, top)
     progress(f"route {block}: flow {m['seconds']} s, DRT {m['drt_iterations']}, {m['utilization_pct']} %, "
              f"clock nets {m['cts_clock_nets']}; sign-off ...")
