@@ -318,6 +318,10 @@ export POST_CTS_TCL = $(EXS_ROOT)/exs/block/keep.tcl
 `keep.tcl` keeps every instance of ours as generated (the resizer may neither remove nor resize it),
 `connect.tcl` connects the supplies of kept cells after the power grid (global_connect skips them),
 `release.tcl` frees them for clock-tree synthesis, which reconnects the domino CLK pins.
+`constraint.sdc` sets one clock, `clk` (on the `clk` port, virtual in a block without one), of period
+`EXS_CLOCK_PERIOD` (10 ns for our blocks), 1 ns of input delay on every input but `clk` and 1 ns of output
+delay on every output, and nothing else (`tests/test_block_timing.py` compares each value, and the hd-only
+adders' clock below, with what the flow reads).
 
 `make block` (`python -m exs.block`, in CI through `tests/test_block.py`) generates the netlist (a 9-bit
 Kogge-Stone adder: kit flops at the ports, pg cells, a tree of every dot form, sum cells, two parity
