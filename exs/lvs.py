@@ -10,6 +10,41 @@ from exs.extract import extract, subckt_ports
 
 SETUP = "libs.tech/netgen/sky130A_setup.tcl"
 MATCH = "Circuits match uniquely"
+PROPERTY_ERRORS = "netgen: property errors (W/L/nf/m differ)"
+PAIR = re.compile(r"^(\S+) vs\. (\S+):$")                                  # layout device vs. schematic device
+MISMATCH = re.compile(r"^\s+(\w+) circuit1: (\S+)\s+circuit2: (\S+)")      # property, layout and schematic value
+
+
+def tolerances(model: str, setup: str | None = None) -> dict[str, float]:
+    """The relative tolerances the netgen setup (default: the kit's) gives model's properties, e.g. {'w': 0.01,
+    'l': 0.01}: those of the 'set devices {}' block that lists model, the same for both circuits."""
+    text = setup if setup is not None else tools.kit_file(SETUP).read_text()
+    for block in text.split("set devices {}")[1:]:
+        listed = {w for line in re.findall(r"^lappend devices (.*)$", block, re.M) for w in line.split()}
+        if model in listed:
+            found = {tuple(re.findall(r"\{(\w+) ([\d.eE+-]+)\}", t))
+                     for t in re.findall(r"tolerance((?: \{\w+ [\d.eE+-]+\})+)", block)}
+            if len(found) != 1:
+                raise tools.ToolError(f"netgen setup: {len(found)} tolerance sets for {model}, expected one")
+            return {k: float(v) for k, v in found.pop()}
+    raise tools.ToolError(f"netgen setup lists no {model}")
+
+
+def differs(layout: float, schematic: float, tolerance: float) -> bool:
+    """netgen's property check: a mismatch when the difference exceeds tolerance times the two values' mean."""
+    return 2 * abs(layout - schematic) > tolerance * (layout + schematic)
+
+
+def property_errors(text: str) -> list[dict]:
+    """The property mismatches of a netgen report: layout and schematic device, property, the two values."""
+    out, pair = [], None
+    for line in text.splitlines():
+        if m := PAIR.match(line):
+            pair = m.groups()
+        elif (m := MISMATCH.match(line)) and pair:
+            out.append({"layout": pair[0], "schematic": pair[1], "property": m[1],
+                        "values": [float(m[2]), float(m[3])]})
+    return out
 
 
 def _netgen(cell: str, layout_spice: Path, cdl: Path, workdir: Path) -> tuple[str, list]:
@@ -33,7 +68,7 @@ def judge_netgen(cell: str, text: str, circuits: list) -> list[str]:
     elif not final[-1].startswith(MATCH):
         reasons.append(f"netgen final result: {final[-1].strip()}")
     if "Property errors were found" in text:
-        reasons.append("netgen: property errors (W/L/nf/m differ)")
+        reasons.append(PROPERTY_ERRORS)
     named = [c for c in circuits if "name" in c]
     if not named:
         return reasons + ["netgen json holds no circuit"]
@@ -69,6 +104,7 @@ def lvs(cell: str, layout_spice: Path, cdl: Path, workdir: Path | None = None) -
     except tools.ToolError as e:
         more, ports = [str(e)], {}
     verdict = {"cell": cell, "pass": not (reasons + more), "reasons": reasons + more, "ports": ports,
+               "properties": property_errors(text),
                "layout": str(layout_spice), "schematic": str(cdl), "report": str(workdir / "netgen.out")}
     (workdir / "lvs.json").write_text(json.dumps(verdict, indent=2) + "\n")
     return verdict

@@ -499,7 +499,10 @@ All driven by pytest (`tests/test_proof.py`), parametrized over every cell in `c
    wrap and the array.
 4. Magic extraction with the CDL's port order; netgen LVS against the hand CDL: "Circuits match
    uniquely" and no property errors and a clean json; plus the port names and order, compared
-   separately since netgen matches pins by name.
+   separately since netgen matches pins by name. The kit setup's W and L tolerance (read from
+   `sky130A_setup.tcl`, 1 %) is held on both sides (`tests/test_lvs_tools.py`): a pfet drawn one 5 nm step
+   past it in a description copy (xor2_1 1.0 -> 0.990, dotg_d3l_1 0.85 -> 0.860), and a CDL copy's l one nm
+   past it (0.148, 0.152), fail on that property alone; one step nearer passes.
 5. ngspice on the Magic-extracted netlist with parasitic R and C, one session per corner running
    every input vector and every single-input transition; each output level is compared with the
    Verilog model run by iverilog on the same vectors, and must be within 10 % of VDD of its rail
