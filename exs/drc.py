@@ -68,6 +68,18 @@ def count_rdb(report: Path) -> dict:
     return {"total": sum(rules.values()), "rules": rules}
 
 
+def deck_rule(rule: str) -> tuple[tuple[int, int], str, float]:
+    """A width or spacing rule of the kit KLayout deck, e.g. 'm4.2' -> ((71, 20), 'space', 0.3): the GDS layer
+    it checks, the check and its limit (um)."""
+    deck = tools.kit_file(MR_DECK).read_text()
+    m = re.search(rf"^\s*(?:non_huge_)?(\w+)\.(width|space)\(([\d.]+), euclidian\)\.output\(\"{re.escape(rule)}\"",
+                  deck, re.M)
+    layer = m and re.search(rf'^{m[1]}_wildcard = "(\d+)/(\d+)"', deck, re.M)
+    if not layer:
+        raise tools.ToolError(f"{MR_DECK}: no width or spacing rule {rule} on a drawn layer")
+    return (int(layer[1]), int(layer[2])), m[2], float(m[3])
+
+
 def klayout_drc(gds: Path, top: str, work: Path | None = None) -> dict:
     """The kit sky130A_mr deck with FEOL, BEOL and off-grid groups on: dict(total, rules={rule: items})."""
     gds = Path(gds).resolve()

@@ -2,14 +2,19 @@
 (make block: OpenROAD-flow-scripts sky130hd, >= 50 % utilisation, default iteration limit, post-route
 antenna repair on) it routes with 0 DRT violations, CTS sees only the real clock, and the merged GDS is
 clean in Magic and the KLayout deck and matches the routed netlist in netgen. Damage: a cell dropped
-from the netlist, a flow default overridden, a short drawn on the routed block (LVS must fail)."""
+from the netlist, a flow default overridden, a short drawn on the routed block (LVS must fail), width and
+spacing faults drawn on it (DRC must report each)."""
 import re
 
 import klayout.db as db
 import pytest
 
-from exs import paths, tools
+from exs import drc, paths, rules, tools
 from exs.block import flow, netlist, signoff
+
+FAULTS = ("m1.2", "m3.1", "m4.2")     # kit deck rules drawn on the routed block: met1, met4 spacing, met3 width
+SIDE = 1000                           # dbu: a fault's squares and bar length
+CLEAR = 1000                          # dbu: a fault stands this far from every other shape of its layer
 
 
 @pytest.fixture(scope="module")
@@ -79,6 +84,49 @@ def test_a_short_on_the_routed_block_fails_lvs(routed, tmp_path):
     ly.write(str(bad))
     r = signoff.lvs_check(bad, work / "signoff" / "routed_pwr.v", flow.TOP, tmp_path / "lvs")
     assert not r["pass"] and r["reasons"], r
+
+
+def fault(check: str, d: int) -> list[db.Box]:
+    """At the origin: two squares d apart (space) or a bar d wide (width), in dbu."""
+    if check == "space":
+        return [db.Box(0, 0, SIDE, SIDE), db.Box(SIDE + d, 0, 2 * SIDE + d, SIDE)]
+    return [db.Box(0, 0, d, SIDE)]
+
+
+def place(top: db.Cell, layer: int, boxes: list[db.Box], grid: int) -> None:
+    """Draw boxes into top on layer, on the manufacturing grid, CLEAR from every shape there, as near the
+    block's centre as that allows."""
+    bb = db.Region(boxes).bbox()
+    hw, hh = bb.width() // 2 + grid, bb.height() // 2 + grid      # a grid step spare for the snap below
+    taken = db.Region(top.begin_shapes_rec(layer)).sized(CLEAR + hw, CLEAR + hh, 2)
+    centres = db.Region(top.bbox().enlarged(-hw, -hh)) - taken
+    mid = top.bbox().center()
+    c = min((e.p1 for poly in centres.each() for e in poly.each_edge()), key=mid.distance)    # hull and holes
+    dx, dy = (round((v - m) / grid) * grid for v, m in ((c.x, bb.center().x), (c.y, bb.center().y)))
+    for b in boxes:
+        top.shapes(layer).insert(b.moved(dx, dy))
+
+
+def test_drc_faults_on_the_routed_block_are_reported(routed, tmp_path):
+    """Each rule of FAULTS drawn into a copy of the routed GDS one grid step past its limit (from the kit deck),
+    and once more at it: the block's DRC sign-off reports each fault, KLayout exactly once (the copies at
+    the limit are clean), Magic under its name for the same rule (met<n>.<k>). Undamaged, both give 0
+    (test_block_signs_off)."""
+    work, _, _ = routed
+    R = rules.load()
+    ly = db.Layout()
+    ly.read(str(flow.results(work) / "6_final.gds"))
+    top = ly.cell(flow.TOP)
+    for rule in FAULTS:
+        layer, check, limit = drc.deck_rule(rule)
+        at = round(limit / R.dbu)
+        for d in (at - R.grid, at):
+            place(top, ly.layer(*layer), fault(check, d), R.grid)
+    bad = tmp_path / "faults.gds"
+    ly.write(str(bad))
+    s = signoff.drc_check(bad, flow.TOP, tmp_path / "drc")
+    assert s["klayout"]["rules"] == {rule: 1 for rule in FAULTS}, s["klayout"]
+    assert set(s["magic"]["rules"]) == {"met" + rule[1:] for rule in FAULTS}, s["magic"]
 
 
 def test_readme_snippet_is_the_config():

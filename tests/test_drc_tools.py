@@ -4,7 +4,7 @@ import time
 import klayout.db as db
 import pytest
 
-from exs import arrays, drc, tools
+from exs import arrays, drc, rules, tools
 
 XOR2 = "sky130_fd_sc_hd__xor2_1"
 NAND2 = "sky130_fd_sc_hd__nand2_1"
@@ -132,6 +132,15 @@ def test_errors_are_clear(kitdir, tmp_path):
         drc.parse_magic("DRC_ERROR top cell x not in y.gds\nDRC_TOTAL 0\n")
     assert drc.parse_magic("DRC_TOTAL 3\nDRC_RULE 2 : a (li.3)\nDRC_RULE 1 : b (li.3)\n") == \
         {"total": 3, "rules": {"li.3": 3}}
+
+
+def test_deck_rule_is_the_kit_decks():
+    """The deck's met1 width and spacing are the rule table's, on its met1 layer; a rule it lacks is refused."""
+    R = rules.load()
+    for rule, check in (("m1.1", "width"), ("m1.2", "space")):
+        assert drc.deck_rule(rule) == (tuple(R.layer("met1")), check, R.rules[rule])
+    with pytest.raises(tools.ToolError, match="no width or spacing rule m9.9"):
+        drc.deck_rule("m9.9")
 
 
 def test_wide_chunks_split_into_pairs_that_keep_every_joint():

@@ -5,6 +5,7 @@ the flow's pin shapes copied to drawing for KLayout, the powered netlist from th
 reading three netlists as one reference."""
 import json
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
@@ -90,12 +91,21 @@ def lvs_check(gds: Path, verilog: Path, top: str, work: Path) -> dict:
             "instances": [sum(n for _, n in side) for side in named[-1].get("devices", [])] if named else None}
 
 
+def drc_check(gds: Path, top: str, work: Path) -> dict:
+    """Magic drc(full) and the kit KLayout deck on gds, side by side: dict(magic, klayout), each dict(total, rules)."""
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(2) as pool:
+        magic = pool.submit(drc.magic_drc, gds, top, work / "magic")
+        klayout = pool.submit(drc.klayout_drc, pins_drawn(gds, top, work / f"{top}_pins_drawn.gds"), top,
+                              work / "klayout")
+        return {"magic": magic.result(), "klayout": klayout.result()}
+
+
 def check(gds: Path, odb: Path, top: str, work: Path) -> dict:
     """Every sign-off step on gds, the merged GDS of the flow run that wrote odb."""
     work = Path(work).resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    out = {"magic": drc.magic_drc(gds, top, work / "magic")}
-    out["klayout"] = drc.klayout_drc(pins_drawn(gds, top, work / f"{top}_pins_drawn.gds"), top, work / "klayout")
+    out = drc_check(gds, top, work)
     out["lvs"] = lvs_check(gds, powered_netlist(odb, work), top, work / "lvs")
     out["clean"] = out["magic"]["total"] == 0 and out["klayout"]["total"] == 0 and out["lvs"]["pass"]
     (work / "signoff.json").write_text(json.dumps(out, indent=2, sort_keys=True) + "\n")

@@ -328,9 +328,11 @@ routed netlist (kit spice for hd cells, `cdl/` for ours). It fails on any DRT vi
 default iteration limit, utilisation < 50 %, a CTS clock net other than `clk`, a post-route antenna
 violation, a cell of ours with fewer than two instances after the flow, or any sign-off error. Measured
 in `reports/block.md` (63 % utilisation, 0 DRT violations after 4 iterations, 0 / 0 / match, about 2 min on
-2 cores). `make pinaccess` (`tests/test_pin_access.py`) places every cell in N and FS rows at all 170 x
-offsets against the flow's track patterns and fails on any pin to which OpenROAD's `pin_access` finds no
-access point.
+2 cores). Drawn into a copy of the routed GDS, met1 and met4 spacing and met3 width one grid step past the
+kit deck's limits are each reported by both DRC tools of the sign-off (KLayout once each; copies at the
+limits are clean). `make pinaccess` (`tests/test_pin_access.py`) places every cell in N and FS rows at all
+170 x offsets against the flow's track patterns and fails on any pin to which OpenROAD's `pin_access` finds
+no access point.
 
 ![the routed every-cell block](reports/exs_block.png)
 
