@@ -107,11 +107,12 @@ def place(top: db.Cell, layer: int, boxes: list[db.Box], grid: int) -> None:
         top.shapes(layer).insert(b.moved(dx, dy))
 
 
+@pytest.mark.case("c-lvs-tolerance")
 def test_drc_faults_on_the_routed_block_are_reported(routed, tmp_path):
     """Each rule of FAULTS drawn into a copy of the routed GDS one grid step past its limit (from the kit deck),
     and once more at it: the block's DRC sign-off reports each fault, KLayout exactly once (the copies at
     the limit are clean), Magic under its name for the same rule (met<n>.<k>). Undamaged, both give 0
-    (test_block_signs_off)."""
+    (test_block_signs_off). The checker's met4 boxes stood 0.10 um apart; these stand 0.295 um."""
     work, _, _ = routed
     R = rules.load()
     ly = db.Layout()
