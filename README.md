@@ -335,9 +335,11 @@ routed netlist (kit spice for hd cells, `cdl/` for ours). It fails on any DRT vi
 default iteration limit, utilisation < 50 %, a CTS clock net other than `clk`, a post-route antenna
 violation, a cell of ours with fewer than two instances after the flow, or any sign-off error. Measured
 in `reports/block.md` (63 % utilisation, 0 DRT violations after 4 iterations, 0 / 0 / match, about 2 min on
-2 cores). `make pinaccess` (`tests/test_pin_access.py`) places every cell in N and FS rows at all 170 x
-offsets against the flow's track patterns and fails on any pin to which OpenROAD's `pin_access` finds no
-access point.
+2 cores). Drawn into a copy of the routed GDS, met1 and met4 spacing and met3 width one grid step past the
+kit deck's limits are each reported by both DRC tools of the sign-off (KLayout once each; copies at the
+limits are clean). `make pinaccess` (`tests/test_pin_access.py`) places every cell in N and FS rows at all
+170 x offsets against the flow's track patterns and fails on any pin to which OpenROAD's `pin_access` finds
+no access point.
 
 ![the routed every-cell block](reports/exs_block.png)
 
@@ -506,7 +508,10 @@ All driven by pytest (`tests/test_proof.py`), parametrized over every cell in `c
    wrap and the array.
 4. Magic extraction with the CDL's port order; netgen LVS against the hand CDL: "Circuits match
    uniquely" and no property errors and a clean json; plus the port names and order, compared
-   separately since netgen matches pins by name.
+   separately since netgen matches pins by name. The kit setup's W and L tolerance (read from
+   `sky130A_setup.tcl`, 1 %) is held on both sides (`tests/test_lvs_tools.py`): a pfet drawn one 5 nm step
+   past it in a description copy (xor2_1 1.0 -> 0.990, dotg_d3l_1 0.85 -> 0.860), and a CDL copy's l one nm
+   past it (0.148, 0.152), fail on that property alone; one step nearer passes.
 5. ngspice on the Magic-extracted netlist with parasitic R and C, one session per corner running
    every input vector and every single-input transition; each output level is compared with the
    Verilog model run by iverilog on the same vectors, and must be within 10 % of VDD of its rail
