@@ -30,8 +30,8 @@ from pathlib import Path
 
 import numpy as np
 
-from exs import cli, dynamic, extract, margin, paths, report, sim, tools
-from exs.char import leakage as leakmod, models
+from exs import cli, dynamic, extract, margin, models, paths, report, sim, tools
+from exs.char import leakage as leakmod
 from exs.char.delay import crossings
 
 CORNERS = ("tt_027C_1v80", "ss_125C_1v60", "ff_n40C_1v95")

@@ -7,7 +7,8 @@ Everything about conventions comes from the Liberty under test: the process (lib
 operating_conditions), nom_voltage, nom_temperature, the slew thresholds and slew_derate_from_library (an
 input ramp runs 0-100 % in slew * derate / (upper - lower)), the input and output delay thresholds, the
 index values, and per group its related pin, when, timing_type and timing_sense. The cell is the Magic R+C
-extraction of its layout (exs.extract), the transistors the kit's full combined model library; crossings
+extraction of its layout (exs.extract), the transistors the process section of the kit's combined model
+library, its MOSFET part (exs.models: bit-identical waveforms, tests/test_liberty.py); crossings
 are interpolated linearly between simulator points at a max step of 1/STEP_DIV of the fastest output
 transition.
 
@@ -49,7 +50,7 @@ from pathlib import Path
 
 import numpy as np
 
-from exs import build, cli, describe, dynamic, extract, jobs, paths, rules, sim, tools
+from exs import build, cli, describe, dynamic, extract, jobs, models, paths, rules, sim, tools
 from exs.char import check as libread    # Liberty parsing only: parse, cells, timing_groups, eval_function
 
 RESIM_TOL = 0.10           # every compared entry
@@ -339,7 +340,7 @@ def deck(cell: str, netlist: Path, conv: Conventions, walk: Walk, outputs, point
     operating point with the outputs alone set."""
     ins = walk.inputs
     lines = [f"* exs.resim {cell}: {conv.section} {conv.temp} C {conv.vdd} V, {len(points)} points",
-             f".lib {tools.kit_file(sim.MODEL_LIB)} {conv.section}", f".include {Path(netlist).resolve()}",
+             f".lib {models.path(conv.section)} {conv.section}", f".include {Path(netlist).resolve()}",
              f".temp {conv.temp}", f"VPWR VPWR 0 {conv.vdd}", f"VPB VPB 0 {conv.vdd}", "VGND VGND 0 0", "VNB VNB 0 0",
              ".param " + " ".join(f"lvl_{o}={low[o] * conv.vdd:g}" for o in outputs),
              ".nodeset " + " ".join([f"v({o})={{lvl_{o}}}" for o in outputs]

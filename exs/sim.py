@@ -42,8 +42,11 @@ LOAD_FF = 5.0          # capacitance on every output
 PERIOD_PS = 1000.0     # time per vector; outputs are sampled SAMPLE_PS before its end (slowest arc in CI:
                        # dot_dom_1 CLK -> G at ss -40 C, 600 ps)
 SAMPLE_PS = 20.0
-MAX_STEP_PS = 2.0      # transient max step: every arc of dot_oee_1 (tt) and xor2_4 (ss -40 C) within 0.02 % of
-                       # a 1 ps step, in half the time (these runs are step-bound); 4 ps gave 0.11 %
+MAX_STEP_PS = 5.0      # transient max step, with truncation-error control TRAN_OPTIONS placing the steps where
+TRAN_OPTIONS = "trtol=0.1"   # nodes move: every arc's delay and transition within 0.5 % of a 1 ps step at ngspice's
+                       # defaults (xor2_4 tt 0.47 %, ss -40 C 0.15 %; dot_dom_1 ss -40 C 0.07 %, dot_oee_1 tt 0.14 %),
+                       # in 0.23-0.32x its time, half that of the earlier 2 ps step at the defaults (within 0.06 %:
+                       # the step bounded every run)
 POWER = ("VGND", "VNB", "VPB", "VPWR")
 MODEL_LIB = "libs.tech/combined/sky130.lib.spice"
 KIT_SPICE = tools.HD_SPICE
@@ -158,7 +161,7 @@ def _pwl(bits: list[int], vdd: float, ramp_ps: float) -> str:
 
 def _deck(cell: str, netlist: Path, corner: Corner, pins_: Pins, vecs, load_ff: float, slew_ps: float) -> str:
     ramp = slew_ps / 0.6  # 0-100 % of a linear ramp whose 20-80 % is slew_ps
-    from exs.char import models     # its MOSFET part: loads in 0.1 s, same waveforms (exs.char.models)
+    from exs import models     # its MOSFET part: loads in 0.1 s, same waveforms
     lines = [f"* {cell} at {corner.name}: {len(vecs)} vectors, slew {slew_ps} ps, load {load_ff} fF",
              f".lib {models.path(corner.section)} {corner.section}",
              f".include {Path(netlist).resolve()}",
@@ -171,7 +174,7 @@ def _deck(cell: str, netlist: Path, corner: Corner, pins_: Pins, vecs, load_ff: 
     ports = pins_.inputs + POWER + pins_.outputs
     nodes = " ".join(f"v({p})" for p in pins_.inputs + pins_.outputs)
     lines += [f"XDUT {' '.join(ports)} {cell}", ".control", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=9", f"tran 1p {len(vecs) * PERIOD_PS:g}p 0 {MAX_STEP_PS:g}p",
+              "option numdgt=9", f"option {TRAN_OPTIONS}", f"tran 1p {len(vecs) * PERIOD_PS:g}p 0 {MAX_STEP_PS:g}p",
               f"wrdata wave.txt {nodes}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from exs import liberty, paths, sim, tools
-from exs.char import bench, check, corners, leakage, models
+from exs.char import bench, check, corners, leakage
 from conftest import CELLS
 
 LIBS = {c: liberty.lib_path(c) for c in corners.CI}
@@ -102,11 +102,17 @@ def test_hd_conventions(corner):
 # ---------------------------------------------------------------- models (the tables: tests/test_resim.py)
 
 
-def test_reduced_models_give_identical_waveforms(netlists, tmp_path):
-    """exs.char.models (MOSFET models only) against the kit's full combined library: same waveform."""
+# one Liberty corner of each process section the libraries use (the benches and exs.resim read exs.models)
+SECTIONS = {corners.get(n).sim.section: n for n in reversed(corners.CI + corners.EXTRA)}
+
+
+@pytest.mark.parametrize("corner", sorted(SECTIONS.values()))
+def test_reduced_models_give_identical_waveforms(netlists, tmp_path, corner):
+    """exs.models (MOSFET models only) against the kit's full combined library: same waveform, at every
+    process section."""
     cell = CELLS[0]
     pins = sim.pins(netlists[cell], cell)
-    c = corners.get("tt_025C_1v80").sim
+    c = corners.get(corner).sim
     pt = bench.Point(0.1, {o: 0.005 for o in pins.outputs}, 2.0, 1000.0)
     vecs = sim.vectors(len(pins.inputs))
     out = []

@@ -1,5 +1,5 @@
-"""The independent re-simulation of the Liberty (exs.resim): the committed Liberty passes at the compared
-corners; a table scaled by 1.11 or 0.89 fails and one scaled by 1.09 passes (c-resim-tol); a Liberty
+"""The independent re-simulation of the Liberty (exs.resim): every committed Liberty file passes, at its own
+corner; one characterised with the tt models under the ss 100 C header fails (c-corner-ss100); a table scaled by 1.11 or 0.89 fails and one scaled by 1.09 passes (c-resim-tol); a Liberty
 characterised with the wrong ramp rule fails (c-slew-convention); the checker's reference values for xor2_1
 agree with the committed tt Liberty; each entry type and convention the check reads has a damaged copy it
 must catch."""
@@ -12,11 +12,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from exs import cli, liberty, resim
-from exs.char import bench, check, run
+from exs import cli, liberty, paths, resim
+from exs.char import bench, check, corners, run
 from conftest import CELLS
 
-CORNERS = ("tt_025C_1v80", "ss_n40C_1v60", "ff_n40C_1v95")   # tt and the CI extremes (cost: README, The views)
+LIBS = sorted((paths.ROOT / "lib").glob("exs_hd__*.lib"))    # every committed corner
 FIXTURES = Path(__file__).parent / "fixtures"
 TT = liberty.lib_path("tt_025C_1v80")
 CELL = "exs_hd__xor2_1"
@@ -53,11 +53,14 @@ def _check(netlists, tmp_path, text: str, cell: str = CELL) -> list[str]:
 # ---------------------------------------------------------------- the committed Liberty
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_committed_liberty_matches_resimulation(netlists, corner, tmp_path):
+def test_every_committed_corner_is_resimulated():
+    assert [p.name for p in LIBS] == sorted(liberty.lib_path(c).name for c in corners.CI)
+
+
+@pytest.mark.parametrize("path", LIBS, ids=lambda p: p.stem)
+def test_committed_liberty_matches_resimulation(netlists, path, tmp_path):
     """Every timing group of every cell, each table at every point of resim.POINTS, every output's slowest
     edge at max_capacitance and every leakage state, within RESIM_TOL."""
-    path = liberty.lib_path(corner)
     res = resim.run_cells(path, CELLS, netlists, tmp_path)
     problems = [f"{c}: {p}" for c, r in res.items() for p in resim.problems(r)]
     assert not problems, problems
@@ -157,6 +160,17 @@ def test_reference_values_of_the_checker(tmp_path):
             assert abs(got / arc[table] - 1) <= 0.05, (arc, table, got)
             seen += 1
     assert seen == 4
+
+
+@pytest.mark.case("c-corner-ss100")
+def test_liberty_of_the_wrong_process_is_caught(netlists, tmp_path):
+    """The checker's ss 100 C Liberty of pg_1 and xor2_1 characterised with the tt model section (the header
+    and every convention as the landed file; tables 12-26 % fast, tests/fixtures): both cells fail."""
+    path = FIXTURES / "c-corner-ss100_pg_1-xor2_1_ss_100C_1v60.lib"
+    res = resim.run_cells(path, ["exs_hd__pg_1", CELL], netlists, tmp_path)
+    for cell, r in res.items():
+        slow = [row for row in r["rows"] if row.bad and "cell_" in row.what and row.sim > row.lib]
+        assert slow, (cell, resim.problems(r))
 
 
 # ---------------------------------------------------------------- c-maxcap

@@ -4,8 +4,12 @@ ramps, loads and max step set by `alter`; its waveforms are written to p<k>.txt.
 points can follow the transients in the same session (one model load).
 
 Ramp convention: hd transitions are 20-80 %, so a linear input ramp 0-100 % lasts slew / 0.6.
-Max step: the expected output transition / STEP_DIV (set per point by the caller), with trtol=1 and
-reltol=1e-4;
+Step control: ngspice's truncation error (trtol=0.1, reltol=1e-4) places the steps where nodes move, and a
+max step of 1/STEP_DIV = 4 expected output transitions (set per point by the caller) only bounds the quiet
+stretches. Against a 16x finer max step at trtol=1 (dot_dom_1 and xor2_4 at ss -40 C, rows 0, 2, 4, 6):
+delays within 0.37 %, transitions within 0.8 %, as the earlier max step of transition / 4 at trtol=1
+(0.52 %, 0.75 %), in 0.43x (dot_dom_1) and 0.66x (xor2_4) of its ngspice time: that max step held every
+step of a long input ramp to a fraction of the fast output edge it leads to.
 reports/calibration.md gives the error against a run with a 4x finer max step."""
 import time
 from dataclasses import dataclass, field
@@ -13,16 +17,15 @@ from pathlib import Path
 
 import numpy as np
 
-from exs import jobs, sim, tools
-from exs.char import leakage, models
+from exs import jobs, models, sim, tools
+from exs.char import leakage
 
 RAMP_FRACTION = 0.6      # (80 - 20) % of a linear ramp
 T0_PS = 200.0            # first edge starts here (after the operating point)
-# tighter truncation-error control than ngspice's defaults (trtol 7, reltol 1e-3): steps go where
-# nodes move, so the max step can stay coarse during long input ramps
-TRAN_OPTIONS = "trtol=1 reltol=1e-4"
-STEP_DIV = 4            # max step = expected output transition / STEP_DIV (8 took 25-35 % more ngspice
-                        # time; its tables were within 0.53 % of these, xor2_1 and dot_d3l_1 at tt)
+# far tighter truncation-error control than ngspice's defaults (trtol 7, reltol 1e-3): steps go where
+# nodes move, so the max step can stay coarse during long input ramps and rests
+TRAN_OPTIONS = "trtol=0.1 reltol=1e-4"
+STEP_DIV = 0.25         # max step = expected output transition / STEP_DIV
 QUIET_PS = 100.0        # settle after the ramp of a quiet edge (one that switches no output)
 
 
@@ -66,7 +69,7 @@ class Session:
     vectors: list[tuple[int, ...]]
     points: list[Point]
     leakage_states: list[tuple[int, ...]] = field(default_factory=list)
-    reduced_models: bool = True    # exs.char.models (False: the kit's full combined library)
+    reduced_models: bool = True    # exs.models (False: the kit's full combined library)
     nodeset: dict = field(default_factory=dict)   # node (an output, or xdut.<node>) -> volts: the operating points' first guess
 
 

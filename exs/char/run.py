@@ -13,7 +13,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from exs import describe, extract, jobs, paths, sim, tools
+from exs import describe, extract, jobs, models, paths, sim, tools
 from exs.char import bench, canon, cell as cellmod, delay, hdconv, leakage, pincap, power, sizing
 
 N = 7
@@ -24,8 +24,8 @@ SETTLE_MARGIN_PS = 100.0     # + SETTLE_REST x the cell's slowest delay at the f
 SETTLE_REST = 2.0            # come to rest too: with the output settled alone, xnor2_4's tables at tt were up to
                              # 5.1 % from those after a rest of 8 delays (2: 0.55 %, dot_dom_1 0.71 %; 4: 0.68 %, 0.37 %)
 DIGITS = 7                   # load axis rounding (pF)
-RESULT_MODULES = ("bench", "canon", "cell", "corners", "delay", "hdconv", "leakage", "models", "pincap", "power",
-                  "run", "sizing")   # the code a result depends on (its cache key)
+RESULT_MODULES = ("bench", "canon", "cell", "corners", "delay", "hdconv", "leakage", "pincap", "power",
+                  "run", "sizing")   # the code a result depends on (its cache key), with exs/models.py
 SIZING_TRIES = 3             # sizing settle time doubles on each retry
 
 
@@ -72,8 +72,8 @@ def measure_points(info, pts, waves, vdd, where) -> list[dict]:
 def _key(cell, netlist, corner, step_div, index_2, model, form) -> str:
     h = hashlib.sha256()
     h.update(Path(netlist).read_bytes())
-    for m in RESULT_MODULES:
-        h.update((Path(__file__).parent / f"{m}.py").read_bytes())
+    for f in [Path(__file__).parent / f"{m}.py" for m in RESULT_MODULES] + [Path(models.__file__)]:
+        h.update(f.read_bytes())
     for f in (model.sources if model else [paths.VERILOG / f"{cell}.v"]):
         h.update(Path(f).read_bytes())
     h.update(json.dumps([cell, corner, step_div, index_2] + ([form] if form != "static" else [])).encode())

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from exs import dynamic, sim
-from exs.char import bench as char_bench, models
+from exs import dynamic, models, sim
+from exs.char import bench as char_bench
 from exs.margin.limits import DWELL_PS, EVEN_LEAD_PS, TMAX_PS, WRONG_LEAD_PS
 from exs.margin.netlist import NetlistError
 

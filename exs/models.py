@@ -1,9 +1,11 @@
-"""The transistor models for the benches: the kit's combined sky130.lib.spice section of the corner,
+"""The transistor models for every bench of the cells (the characteriser, the re-simulation, the proof
+simulation, the margins): the kit's combined sky130.lib.spice section of the corner,
 cut down at run time to its parameters and the MOSFET models (continuous/parameters_*,
 models_global, models_fet), i.e. without the BJT, diode, resistor, capacitor and legacy discrete
 models that extracted standard cells never use. The kit files are included in place from $PDK_ROOT;
-the small wrapper goes to build/char/models/. This loads in ~0.1 s instead of ~3.8 s, and gives
-bit-identical waveforms (tests/test_liberty.py checks that against the full library); a netlist that
+the small wrapper goes to build/models/. This loads in ~0.1 s instead of ~3.8 s, and gives
+bit-identical waveforms (tests/test_liberty.py checks that against the full library, at every process section
+of the Liberty corners); a netlist that
 used another device would stop ngspice with an unknown model."""
 import os
 import re
@@ -37,9 +39,9 @@ def section_lines(section: str) -> list[str]:
 
 def path(section: str) -> Path:
     """A .lib file holding section `section` with only the MOSFET models."""
-    d = paths.build_dir("char", "models")
+    d = paths.build_dir("models")
     p = d / f"fets_{section}.lib.spice"
-    text = "\n".join([f"* {section}: MOSFET part of $PDK_ROOT/sky130A/{sim.MODEL_LIB} (exs.char.models)",
+    text = "\n".join([f"* {section}: MOSFET part of $PDK_ROOT/sky130A/{sim.MODEL_LIB} (exs.models)",
                       f".lib {section}"] + section_lines(section) + [f".endl {section}", ""])
     if not p.is_file() or p.read_text() != text:
         tmp = p.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
