@@ -257,7 +257,8 @@ depend on the number of cores or workers (each Liberty session is a fixed deck; 
 holds at any job count). Every ngspice runs with one thread (`set num_threads=1`: with more ngspice
 processes than cores its second thread made each run 10-40x slower), the KLU solver (11-30 % less
 ngspice time than the default solver, one cell, one core) and only the MOSFET part of the kit's model
-library (`exs/char/models.py`: 0.1 s to load instead of 3.8 s, same waveforms). `make check` prints the
+library (`exs/models.py`, read by every bench of the cells and by `exs.resim`: 0.1 s to load instead of
+3.8 s or more, bit-identical waveforms at the tt, ss and ff sections, `tests/test_liberty.py`). `make check` prints the
 25 slowest tests.
 
 ## Using the library in OpenROAD-flow-scripts next to hd
@@ -420,18 +421,25 @@ nwell (tan), li1 (violet), met1 (blue), met2 (orange), met3 (green), met4 (magen
   of 1e-15, 1e-14, 1e-13 S that converges, ngspice's transient fallback off: it had put -98.6 nW in
   dotg_oee_1's ff -40 C Liberty, `exs/char/leakage.py`), pg_pins with VPB nwell and VNB pwell.
   Characterised on the Magic-extracted R+C netlists; each step rests two slowest delays more than its
-  output needs (xnor2_4's core node moved its tables up to 5 %), the max step is the fastest edge
-  expected / 4 (a 17 ps edge reads about 1 % fast; a finer step for such edges cost 16 % more ngspice
-  time, over CI's budget), and a dynamic arc's delay, transition and energy tables each hold at each
+  output needs (xnor2_4's core node moved its tables up to 5 %), the steps follow ngspice's truncation
+  error at trtol 0.1 under a max step of four fastest edges expected (delays within 0.37 % and
+  transitions within 0.8 % of a 16x finer step, as the earlier fixed max step of a quarter edge, in
+  0.43-0.66x the ngspice time of the slow-input rows, whose long ramps that max step had cut into a few
+  hundred steps each), and a dynamic arc's delay, transition and energy tables each hold at each
   point the largest over its side states.
   `reports/calibration.md` runs the same benches on the kit's own xor2_1 against its tables.
-  `python -m exs.resim` (`make resim`, `tests/test_resim.py` at tt, ss -40 C and ff -40 C) re-simulates
+  `python -m exs.resim` (`make resim`; `tests/test_resim.py` on every committed Liberty file, each at its
+  own corner) re-simulates
   every timing group of every cell with a bench of its own (ramps from the Liberty's thresholds and
-  derate, linear crossings, the kit's full model library, stimulus from `when` or the function) at
-  index points (3,0), (6,0), (0,6): every delay and transition within 10 % (worst measured 0.97 % tt,
-  0.90 % ss -40 C, 1.23 % ff -40 C (pg_2's B -> P fall_transition, a 17 ps edge); outside CI 0.98 % ss
-  125 C, 0.93 % ss 100 C; the largest delay errors dot_d3l_1's GJ -> G evaluate, the Liberty the faster),
-  internal energy (up to 9.0 %, dot_oeo_1's PI -> P) and pin capacitance (up to 3.4 %) too; a table scaled by 1.11 or 0.89 fails, 1.09 passes, and
+  derate, linear crossings, max step a tenth of the fastest edge at ngspice's default truncation error,
+  the kit's MOSFET models of the corner's section, stimulus from `when` or the function) at
+  index points (3,0), (6,0), (0,6): every delay and transition within 10 % (worst measured 0.78 % tt,
+  0.72 % ss -40 C, 0.94 % ss 125 C, 0.90 % ss 100 C (the largest delay errors dot_d3l_1's GJ -> G
+  evaluate, the Liberty the faster), 2.56 % ff -40 C (xor2tg_1's B -> X fall at the 1.5 ns input, 33.3 ps
+  simulated, 34.2 ps in the table: its output follows the ramp through the transmission gate)),
+  internal energy (up to 9.5 %, sum_1's P -> S fall_power at ss 100 C, dot_oeo_1's PI -> P 9.2 %) and
+  pin capacitance (up to 3.8 %) too; the checker's ss 100 C Liberty characterised with the tt models
+  (`tests/fixtures`, tables 12-26 % fast) fails for both its cells; a table scaled by 1.11 or 0.89 fails, 1.09 passes, and
   a dynamic cell characterised with the fastest side state in place of the slowest fails (dotg_d3l_1 at
   ff -40 C: PI -> G precharge 15 % fast at the 1.5 ns input). At
   (0,6), the last load, which must be max_capacitance, each output's slowest simulated edge against
@@ -515,7 +523,8 @@ All driven by pytest (`tests/test_proof.py`), parametrized over every cell in `c
 5. ngspice on the Magic-extracted netlist with parasitic R and C, one session per corner running
    every input vector and every single-input transition; each output level is compared with the
    Verilog model run by iverilog on the same vectors, and must be within 10 % of VDD of its rail
-   (`exs.sim.LEVEL_TOL`). Delay per arc goes to `reports/cells.md`.
+   (`exs.sim.LEVEL_TOL`). Delay per arc goes to `reports/cells.md`. The transient's steps follow its
+   truncation error (trtol 0.1) under a 5 ps max step: every arc within 0.5 % of a 1 ps step.
 6. Damage tests (`tests/test_damage.py`), made at test time on copies of the real cells: a li1
    spacing cut below li.3 (caught by both decks), the only contact of a node removed (LVS), an
    inner met1 net cut (LVS and simulation).

@@ -8,7 +8,7 @@ into each output, tt_027C_1v80, slew 100 ps, Magic-extracted R+C netlists, load 
 | exs_hd__pg_1 | G | 174 / 89 | 214 / 148 | 300 / 268 |
 | exs_hd__pg_1 | P | 276 / 87 | 321 / 149 | 410 / 275 |
 | exs_hd__pg_2 | G | 175 / 54 | 190 / 81 | 224 / 137 |
-| exs_hd__pg_2 | P | 290 / 55 | 312 / 83 | 355 / 142 |
+| exs_hd__pg_2 | P | 290 / 55 | 312 / 84 | 355 / 142 |
 
 A drive-k cell carries k times the load when its output transition at k x the base load is
 no worse than drive 1's at 1 x; delay also carries the stages before the output.

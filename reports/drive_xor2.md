@@ -6,8 +6,8 @@ into each output, tt_027C_1v80, slew 100 ps, Magic-extracted R+C netlists, load 
 | cell | output | 5 fF | 10 fF | 20 fF |
 |---|---|--:|--:|--:|
 | exs_hd__xor2_1 | X | 233 / 207 | 318 / 323 | 485 / 554 |
-| exs_hd__xor2_2 | X | 265 / 53 | 285 / 81 | 315 / 137 |
-| exs_hd__xor2_4 | X | 333 / 63 | 348 / 72 | 373 / 92 |
+| exs_hd__xor2_2 | X | 265 / 54 | 285 / 81 | 315 / 137 |
+| exs_hd__xor2_4 | X | 333 / 64 | 348 / 72 | 373 / 92 |
 
 A drive-k cell carries k times the load when its output transition at k x the base load is
 no worse than drive 1's at 1 x; delay also carries the stages before the output.
@@ -48,7 +48,7 @@ How each candidate was measured:
 | 2-finger network, input inverters x1 (scaled netlist) | 20 | 18 = 2 x 9 | 1.38 | 12 | **1.00** | 0.84 | 0.86 | 0.91 | 1.00 | 0.96 | 0.93 | 0.91 |
 | 2-finger network with nfets 0.42, input inverters x1 (scaled netlist) | 20 | 18 = 2 x 9 | 1.38 | 12 | **0.92** | 0.81 | 0.82 | 0.83 | 0.92 | 0.91 | 0.90 | 0.89 |
 
-sky130_fd_sc_hd__xor2_2 on our bench, slowest arc (ps) at these loads: 180 / 184 / 192 / 217 / 334 / 624 / 1351.
+sky130_fd_sc_hd__xor2_2 on our bench, slowest arc (ps) at these loads: 180 / 184 / 192 / 217 / 335 / 625 / 1351.
 
 Fastest per topology: buffered: core x2, input inverters x2 1.09; single stage: 2-finger network with nfets 0.42, input inverters x1 0.92. Drawn and within hd's area: as drawn (2-finger output) 1.34. Order-search bound of the single stage: 12, 14 sites against hd's 13.
 
@@ -73,7 +73,7 @@ In cells/: exs_hd__xor2_2, the buffered form as drawn, 1.34 at 0.92 x hd's area.
 | 4-finger network, input inverters x2 (scaled netlist) | 40 | 36 = 4 x 9 | 1.64 | — | **0.94** | 0.81 | 0.82 | 0.85 | 0.94 | 0.92 | 0.88 | 0.86 |
 | 4-finger network with nfets 0.42, input inverters x2 (scaled netlist) | 40 | 36 = 4 x 9 | 1.64 | — | **0.86** | 0.77 | 0.78 | 0.79 | 0.86 | 0.86 | 0.85 | 0.85 |
 
-sky130_fd_sc_hd__xor2_4 on our bench, slowest arc (ps) at these loads: 183 / 185 / 191 / 204 / 293 / 540 / 1215.
+sky130_fd_sc_hd__xor2_4 on our bench, slowest arc (ps) at these loads: 183 / 185 / 190 / 204 / 293 / 541 / 1216.
 
 Fastest per topology: buffered: core x2, input inverters x2, output 2 fingers 1.18; single stage: 4-finger network with nfets 0.42, input inverters x2 0.86. Drawn and within hd's area: as drawn (4-finger output) 1.73, exs_hd__xor2_2 as drawn (2-finger output) 1.41.
 The estimate against a layout: output 2 fingers (scaled netlist) 1.45, exs_hd__xor2_2 as drawn (2-finger output) 1.41: the same circuit, the scaled netlist with the wiring of the wider layout.

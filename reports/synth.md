@@ -24,14 +24,14 @@ Delay of a run: OpenSTA's worst data arrival of its netlist under that SDC (no w
 |---|---|---|--:|--:|---|
 | default | none (`abc`) | completed | 1167.4 | 3.329 | none |
 | abc9 | `SWAP_ARITH_OPERATORS=1 OPENROAD_HIERARCHICAL=1` (`abc_new`, the abc9 path; the flow asks for both) | completed | 1357.6 | 2.282 | none |
-| adder map off | `ADDER_MAP_FILE` empty (ABC maps the adders, not the flow's map to hd fa/ha) | completed | 1178.6 | 1.911 | 1 x `exs_hd__xor2tg_1` |
-| hd peers off | as adder map off, and hd's cells of our functions (9) in `DONT_USE_CELLS` | completed | 1300.0 | 1.934 | 2 x `exs_hd__sum_1`, 1 x `exs_hd__sum_2`, 2 x `exs_hd__xor2_1`, 1 x `exs_hd__xor2_2`, 40 x `exs_hd__xor2tg_1` |
+| adder map off | `ADDER_MAP_FILE` empty (ABC maps the adders, not the flow's map to hd fa/ha) | completed | 1179.9 | 1.911 | 1 x `exs_hd__xor2tg_1` |
+| hd peers off | as adder map off, and hd's cells of our functions (9) in `DONT_USE_CELLS` | completed | 1305.0 | 1.933 | 1 x `exs_hd__sum_1`, 2 x `exs_hd__sum_2`, 2 x `exs_hd__xor2_1`, 1 x `exs_hd__xor2_2`, 40 x `exs_hd__xor2tg_1` |
 
 The flow maps half and full adders to hd's ha and fa (extract_fa and its `ADDER_MAP_FILE`) before ABC
 runs, so in the default run our pg cell (the function of ha) is never offered to ABC. With that map off,
 the netlist held 0 ha/fa and 0 pg cells: ABC reads two-output cells (it warns "Detected ...
 multi-output cells") but maps onto none. With hd's cells of our functions off as well, ABC used ours,
-at +121.4 um2 area and +0.022 ns worst arrival against the adder-map-off run.
+at +125.1 um2 area and +0.022 ns worst arrival against the adder-map-off run.
 
 hd cells of the default run: 3 a21o_1, 1 a21o_2, 3 a21oi_1, 1 a221oi_1, 1 a221oi_2, 14 fa_1, 29 ha_1, 40 inv_1, 3 maj3_2, 2 nand2_1, 1 nand2b_1, 1 nand4b_1, 3 nor2_1, 1 nor2b_1, 1 nor2b_4, 2 nor3_1, 5 o21bai_1, 1 o221ai_2, 1 o22ai_1, 1 or4_1, 14 xnor2_1, 2 xor2_1.
 
@@ -57,13 +57,13 @@ ours is only faster ("lost on area"), ABC's area recovery still preferred the sm
 | our cell | picked: default run | picked: adder map off | area (um2) | delay (ps) | Cin (fF) | hd peer | peer used | peer area | peer delay (ps) | peer Cin (fF) | ours lost on |
 |---|--:|--:|--:|--:|--:|---|--:|--:|--:|--:|---|
 | `exs_hd__pg_1` | 0 | 0 | 12.51 | 276.2 | 5.78 | `sky130_fd_sc_hd__ha_1` | 29 | 12.51 | 320.7 | 3.03 | never mapped (2 outputs); neither |
-| `exs_hd__pg_2` | 0 | 0 | 15.01 | 289.9 | 5.94 | `sky130_fd_sc_hd__ha_1` | 29 | 12.51 | 320.7 | 3.03 | never mapped (2 outputs); area |
-| `exs_hd__sum_1` | 0 | 0 | 11.26 | 239.9 | 4.47 | `sky130_fd_sc_hd__xor2_1` | 2 | 8.76 | 194.2 | 4.38 | area, delay |
+| `exs_hd__pg_2` | 0 | 0 | 15.01 | 289.8 | 5.94 | `sky130_fd_sc_hd__ha_1` | 29 | 12.51 | 320.7 | 3.03 | never mapped (2 outputs); area |
+| `exs_hd__sum_1` | 0 | 0 | 11.26 | 240.1 | 4.48 | `sky130_fd_sc_hd__xor2_1` | 2 | 8.76 | 194.2 | 4.38 | area, delay |
 | `exs_hd__sum_2` | 0 | 0 | 13.76 | 291.7 | 4.41 | `sky130_fd_sc_hd__xor2_1` | 2 | 8.76 | 194.2 | 4.38 | area, delay |
-| `exs_hd__xnor2_1` | 0 | 0 | 11.26 | 220.6 | 4.73 | `sky130_fd_sc_hd__xnor2_1` | 14 | 8.76 | 199.9 | 4.56 | area, delay |
+| `exs_hd__xnor2_1` | 0 | 0 | 11.26 | 220.8 | 4.73 | `sky130_fd_sc_hd__xnor2_1` | 14 | 8.76 | 199.9 | 4.56 | area, delay |
 | `exs_hd__xnor2_2` | 0 | 0 | 16.27 | 283.5 | 4.70 | `sky130_fd_sc_hd__xnor2_1` | 14 | 8.76 | 199.9 | 4.56 | area, delay |
-| `exs_hd__xnor2_4` | 0 | 0 | 18.77 | 351.3 | 4.70 | `sky130_fd_sc_hd__xnor2_1` | 14 | 8.76 | 199.9 | 4.56 | area, delay |
-| `exs_hd__xor2_1` | 0 | 0 | 11.26 | 234.0 | 4.73 | `sky130_fd_sc_hd__xor2_1` | 2 | 8.76 | 194.2 | 4.38 | area, delay |
-| `exs_hd__xor2_2` | 0 | 0 | 15.01 | 264.8 | 4.68 | `sky130_fd_sc_hd__xor2_1` | 2 | 8.76 | 194.2 | 4.38 | area, delay |
+| `exs_hd__xnor2_4` | 0 | 0 | 18.77 | 351.3 | 4.71 | `sky130_fd_sc_hd__xnor2_1` | 14 | 8.76 | 199.9 | 4.56 | area, delay |
+| `exs_hd__xor2_1` | 0 | 0 | 11.26 | 234.1 | 4.74 | `sky130_fd_sc_hd__xor2_1` | 2 | 8.76 | 194.2 | 4.38 | area, delay |
+| `exs_hd__xor2_2` | 0 | 0 | 15.01 | 264.9 | 4.68 | `sky130_fd_sc_hd__xor2_1` | 2 | 8.76 | 194.2 | 4.38 | area, delay |
 | `exs_hd__xor2_4` | 0 | 0 | 17.52 | 333.7 | 4.68 | `sky130_fd_sc_hd__xor2_1` | 2 | 8.76 | 194.2 | 4.38 | area, delay |
-| `exs_hd__xor2tg_1` | 0 | 1 | 10.01 | 179.6 | 8.44 | `sky130_fd_sc_hd__xor2_1` | 2 | 8.76 | 194.2 | 4.38 | area |
+| `exs_hd__xor2tg_1` | 0 | 1 | 10.01 | 179.7 | 8.44 | `sky130_fd_sc_hd__xor2_1` | 2 | 8.76 | 194.2 | 4.38 | area |
