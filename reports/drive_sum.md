@@ -6,7 +6,7 @@ into each output, tt_027C_1v80, slew 100 ps, Magic-extracted R+C netlists, load 
 | cell | output | 5 fF | 10 fF | 20 fF |
 |---|---|--:|--:|--:|
 | exs_hd__sum_1 | S | 239 / 210 | 322 / 325 | 488 / 554 |
-| exs_hd__sum_2 | S | 292 / 81 | 333 / 135 | 414 / 247 |
+| exs_hd__sum_2 | S | 292 / 81 | 333 / 136 | 414 / 247 |
 
 A drive-k cell carries k times the load when its output transition at k x the base load is
 no worse than drive 1's at 1 x; delay also carries the stages before the output.

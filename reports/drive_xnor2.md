@@ -7,7 +7,7 @@ into each output, tt_027C_1v80, slew 100 ps, Magic-extracted R+C netlists, load 
 |---|---|--:|--:|--:|
 | exs_hd__xnor2_1 | Y | 220 / 213 | 304 / 329 | 471 / 558 |
 | exs_hd__xnor2_2 | Y | 284 / 56 | 303 / 83 | 333 / 138 |
-| exs_hd__xnor2_4 | Y | 350 / 64 | 366 / 72 | 389 / 93 |
+| exs_hd__xnor2_4 | Y | 350 / 64 | 365 / 73 | 389 / 93 |
 
 A drive-k cell carries k times the load when its output transition at k x the base load is
 no worse than drive 1's at 1 x; delay also carries the stages before the output.
@@ -35,10 +35,10 @@ How each candidate was measured:
 
 | candidate | T | sites | area / hd | order bound | worst | 0.5 fF | 1.25 fF | 3.12 fF | 7.8 fF | 19.5 fF | 48.7 fF | 122 fF |
 |---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| as drawn (2-finger output) | 16 | 13 | 1.00 | — | **1.78** | 1.78 | 1.75 | 1.62 | 1.37 | 1.02 | 0.67 | 0.54 |
+| as drawn (2-finger output) | 16 | 13 | 1.00 | — | **1.79** | 1.79 | 1.75 | 1.62 | 1.37 | 1.01 | 0.67 | 0.54 |
 | input inverters x2 (scaled netlist) | 20 | — | — | — | **1.78** | 1.78 | 1.75 | 1.62 | 1.37 | 1.01 | 0.67 | 0.53 |
 | core x2, input inverters x2 (scaled netlist) | 28 | — | — | — | **1.46** | 1.46 | 1.44 | 1.33 | 1.13 | 0.84 | 0.62 | 0.52 |
-| core x2, input inverters x2, output 1 finger (scaled netlist) | 26 | — | — | — | **1.35** | 1.35 | 1.35 | 1.28 | 1.12 | 1.00 | 0.93 | 0.89 |
+| core x2, input inverters x2, output 1 finger (scaled netlist) | 26 | — | — | — | **1.36** | 1.36 | 1.35 | 1.28 | 1.12 | 1.00 | 0.93 | 0.89 |
 
 ### xnor2 drive 2: single stage (against sky130_fd_sc_hd__xnor2_2: 20 T, 13 sites, 16.27 um2)
 
@@ -48,19 +48,19 @@ How each candidate was measured:
 | 2-finger network, input inverters x1 (scaled netlist) | 20 | 18 = 2 x 9 | 1.38 | 12 | **1.03** | 1.03 | 1.01 | 0.94 | 0.92 | 0.91 | 0.90 | 0.89 |
 | 2-finger network, input inverters x1 (pfets x2) (scaled netlist) | 22 | 18 = 2 x 9 | 1.38 | 13 | **0.97** | 0.97 | 0.97 | 0.95 | 0.93 | 0.91 | 0.90 | 0.89 |
 
-sky130_fd_sc_hd__xnor2_2 on our bench, slowest arc (ps) at these loads: 145 / 151 / 170 / 216 / 328 / 602 / 1282.
+sky130_fd_sc_hd__xnor2_2 on our bench, slowest arc (ps) at these loads: 145 / 151 / 170 / 216 / 328 / 603 / 1282.
 
-Fastest per topology: buffered: core x2, input inverters x2, output 1 finger 1.35; single stage: 2 copies of exs_hd__xnor2_1 0.95. Drawn and within hd's area: as drawn (2-finger output) 1.78. Order-search bound of the single stage: 12, 13, 14 sites against hd's 13.
+Fastest per topology: buffered: core x2, input inverters x2, output 1 finger 1.36; single stage: 2 copies of exs_hd__xnor2_1 0.95. Drawn and within hd's area: as drawn (2-finger output) 1.79. Order-search bound of the single stage: 12, 13, 14 sites against hd's 13.
 
-In cells/: exs_hd__xnor2_2, the buffered form as drawn, 1.78 at 1.00 x hd's area.
+In cells/: exs_hd__xnor2_2, the buffered form as drawn, 1.79 at 1.00 x hd's area.
 
 ### xnor2 drive 4: buffered (against sky130_fd_sc_hd__xnor2_4: 40 T, 22 sites, 27.53 um2)
 
 | candidate | T | sites | area / hd | order bound | worst | 0.5 fF | 1.37 fF | 3.75 fF | 10.3 fF | 28.2 fF | 77.2 fF | 211 fF |
 |---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
 | as drawn (4-finger output) | 20 | 15 | 0.68 | — | **2.34** | 2.34 | 2.33 | 2.23 | 1.93 | 1.45 | 0.92 | 0.58 |
-| input inverters x2 (scaled netlist) | 24 | — | — | — | **2.34** | 2.34 | 2.33 | 2.22 | 1.93 | 1.45 | 0.92 | 0.57 |
-| core x2, input inverters x2 (scaled netlist) | 32 | — | — | — | **1.77** | 1.77 | 1.77 | 1.70 | 1.48 | 1.11 | 0.72 | 0.54 |
+| input inverters x2 (scaled netlist) | 24 | — | — | — | **2.34** | 2.34 | 2.33 | 2.22 | 1.93 | 1.44 | 0.92 | 0.57 |
+| core x2, input inverters x2 (scaled netlist) | 32 | — | — | — | **1.78** | 1.78 | 1.77 | 1.70 | 1.48 | 1.11 | 0.72 | 0.54 |
 | core x2, input inverters x2, output 2 fingers (scaled netlist) | 28 | — | — | — | **1.54** | 1.53 | 1.54 | 1.50 | 1.35 | 1.07 | 0.94 | 0.87 |
 | output 2 fingers (scaled netlist) | 16 | — | — | — | **1.89** | 1.88 | 1.89 | 1.84 | 1.64 | 1.29 | 0.99 | 0.89 |
 | exs_hd__xnor2_2 as drawn (2-finger output) | 16 | 13 | 0.59 | — | **1.83** | 1.82 | 1.83 | 1.79 | 1.60 | 1.26 | 0.99 | 0.90 |
