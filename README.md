@@ -196,51 +196,51 @@ CI time (`make test` from a fresh clone, venv included), per stage, written by `
 real run (`taskset -c 0,1 make ci-times` gives the 2-core figure):
 
 <!-- ci-times -->
-Measured 2026-12-17 10:12 UTC by `make ci-times`: a fresh clone, `make venv` then `make test`, on 2 cores (`taskset`): **60 min 30 s** in all (venv 20 s, tests 60 min 11 s, 1099 passed).
+Measured 2026-12-17 18:24 UTC by `make ci-times`: a fresh clone, `make venv` then `make test`, on 2 cores (`taskset`): **41 min 08 s** in all (venv 26 s, tests 40 min 42 s, 1218 passed).
 
 | stage | tests | worker time | wall span (from start) |
 |---|--:|--:|--:|
-| Liberty rebuild, compared with lib/ | 14 | 40 min 23 s | 3 s to 40 min 25 s |
-| Liberty checks (parse, flags, OpenSTA) | 66 | 1 min 35 s | 42 min 34 s to 43 min 26 s |
-| Liberty re-simulation (exs.resim) | 20 | 16 min 47 s | 43 min 23 s to 60 min 09 s |
-| proof DRC (lone, wrap, abutment array) | 19 | 8 min 41 s | 18 min 07 s to 26 min 48 s |
-| proof LVS | 19 | 2 min 48 s | 26 min 48 s to 29 min 36 s |
-| proof sim (3 corners) | 19 | 11 min 01 s | 29 min 36 s to 40 min 32 s |
-| margins | 149 | 4 min 20 s | 40 min 31 s to 56 min 32 s |
-| damage | 20 | 7 min 21 s | 46 min 39 s to 53 min 59 s |
-| views (LEF, Verilog, kit XOR) | 246 | 31 s | 56 min 35 s to 59 min 31 s |
-| pin access (OpenROAD) | 4 | 45 s | 57 min 41 s to 58 min 25 s |
-| synthesis (ORFS) | 10 | 38 s | 58 min 34 s to 59 min 13 s |
-| every-cell block (flow, sign-off) | 7 | 4 min 38 s | 13 min 29 s to 18 min 07 s |
-| Kogge-Stone blocks | 32 | 13 min 29 s | 3 s to 56 min 39 s |
-| other | 474 | 6 min 35 s | 43 min 26 s to 58 min 34 s |
+| Liberty rebuild, compared with lib/ | 14 | 28 min 22 s | 3 s to 28 min 25 s |
+| Liberty checks (parse, flags, OpenSTA) | 68 | 6 min 14 s | 30 min 27 s to 36 min 10 s |
+| Liberty re-simulation (exs.resim) | 25 | 7 min 49 s | 30 min 59 s to 38 min 48 s |
+| proof DRC (lone, wrap, abutment array) | 19 | 6 min 13 s | 16 min 00 s to 22 min 13 s |
+| proof LVS | 19 | 1 min 35 s | 22 min 13 s to 23 min 47 s |
+| proof sim (3 corners) | 19 | 4 min 49 s | 23 min 47 s to 28 min 31 s |
+| margins | 149 | 4 min 01 s | 28 min 30 s to 39 min 19 s |
+| damage | 20 | 25 s | 37 min 38 s to 38 min 03 s |
+| views (LEF, Verilog, kit XOR) | 246 | 22 s | 39 min 19 s to 40 min 23 s |
+| pin access (OpenROAD) | 4 | 37 s | 40 min 04 s to 40 min 41 s |
+| synthesis (ORFS) | 10 | 28 s | 39 min 42 s to 40 min 10 s |
+| every-cell block (flow, sign-off) | 33 | 2 min 35 s | 13 min 26 s to 37 min 32 s |
+| Kogge-Stone blocks | 32 | 13 min 26 s | 3 s to 39 min 22 s |
+| other | 560 | 3 min 59 s | 36 min 10 s to 40 min 04 s |
 
 | Liberty corner | cells | ngspice time |
 |---|--:|--:|
-| tt_025C_1v80 | 19 | 8 min 20 s |
-| ss_n40C_1v60 | 19 | 10 min 54 s |
-| ss_125C_1v60 | 19 | 10 min 09 s |
-| ff_n40C_1v95 | 19 | 11 min 32 s |
-| ss_100C_1v60 | 19 | 12 min 21 s |
+| tt_025C_1v80 | 19 | 6 min 38 s |
+| ss_n40C_1v60 | 19 | 6 min 22 s |
+| ss_125C_1v60 | 19 | 5 min 21 s |
+| ff_n40C_1v95 | 19 | 6 min 30 s |
+| ss_100C_1v60 | 19 | 7 min 07 s |
 <!-- /ci-times -->
 
-The goal is 30 min on 2 cores (issue 10): not met (`reports/open_figures.md`), and the guide's 60 min
-limit is not met reliably either. The table is the run of commit 6b0b26d. Since the previous
-measurement (26 min 47 s, 874 tests), CI gained: `exs.resim` at three corners, the characteriser's rest after every step, every side
-state of a dynamic arc on the grid, the max_capacitance search, the glitch at nine corners and the keeper
-at four. Liberty ngspice time went from 23 to 53 min. After that run two costs were taken out: the
-characteriser's finer step for edges under 40 ps (16 % of its ngspice time) and exs.resim's step at
-transition / 20 (now / 10: 30 % less). A 2-core run of the result (c90fe0d) took 66 min 14 s of tests.
-1087 passed; the Liberty rebuild errored because one of its ngspice processes was killed by hand during
-the run, after 94 of its 95 sessions had run. That run fell in hours when this machine was slow: a fixed
-ngspice deck took 5.8 s at 08:30 and 6.7-7.9 s during the run, and the same Liberty rebuild on 8 cores
-took 345 s at 08:25 and 509 s at 10:20. Left to the founders: moving the ss 100 C Liberty rebuild to
-`make corners` would cut about a fifth of the Liberty time, and a rest of one slowest delay instead of two
-about a tenth (xnor2_4's tables move 0.62 %). Either one weakens a check or the tables; neither is done.
-Earlier steps, from the 36 min 25 s before that: the odd/even adder's CI operands run on its routed
-extraction only (not also on the schematic), routed benches and the proof simulations step at 20 ps and
-2 ps (both bounded by the step; within 0.04 % of 2.5 ps and 0.02 % of 1 ps), and the adder's ss phase is
-3 ns.
+The goal is 30 min on 2 cores (issue 10): not met (`reports/open_figures.md`). The landing check's
+limit, 60 min on 2 cores, is held: the table is the run of commit 8411dcd on an otherwise quiet machine;
+issue 25 measured 67 min 51 s for 40e453b on 2 cores of a machine whose other 6 cores were busy (our own
+quiet run of 6b0b26d: 60 min 30 s). What took the time out, every check still in CI (exs.resim now at all
+five committed corners, two more than then):
+- The characteriser's transient steps follow ngspice's truncation error (trtol 0.1) under a max step of
+  four expected output transitions, where a max step of a quarter transition (trtol 1) had cut each
+  long input ramp of the slow rows into hundreds of steps: Liberty ngspice time 53 -> 32 min, tables
+  within 1 % of the earlier ones (median 0.06 % delay), the same error against a 16x finer step.
+- exs.resim and every cell bench read only the kit's MOSFET models (`exs/models.py`): the whole combined
+  library had been about 40 % of exs.resim's ngspice time.
+- The proof simulation steps by truncation error under 5 ps (was a 2 ps max step at the defaults):
+  0.23-0.32x the ngspice time, every arc within 0.5 % of a 1 ps step.
+The routed adder's bench was tried with the same step control (13 % less time at the same figures) and
+left as it was. Earlier steps, from the 36 min 25 s before issue 10's gains: the odd/even adder's CI
+operands run on its routed extraction only (not also on the schematic), the routed benches step at 20 ps
+(bounded by the step; within 0.04 % of 2.5 ps), and the adder's ss phase is 3 ns.
 
 Worker time is a stage's tests' durations summed; they wait for job slots while other stages run, so it
 is more than the CPU they used. A Liberty corner's ngspice time is summed over its cells' sessions (each
