@@ -36,9 +36,8 @@ def load_axis(max_cap_pf: float) -> list[float]:
 
 
 def grid_point(info, slew_ns, loads, fits, step_div) -> bench.Point:
-    """One grid point: max step from the fastest edge expected, settle time from the slowest (sizing fits).
-    (A step finer still for edges under 40 ps took pg_2's ff -40 C fall_transition from 1.0 % to 0.14 % of
-    exs.resim, for 16 % more ngspice time: left out, CI's 2-core budget.)"""
+    """One grid point: max step from the fastest edge expected (exs.char.bench's step control), settle time
+    from the slowest (sizing fits)."""
     tr = min(sizing.fastest_at(fits[o], loads[o]) for o in info.outputs)
     settle = max(sizing.delay_at(fits[o], loads[o]) + SETTLE_TR * sizing.transition_at(fits[o], loads[o])
                  for o in info.outputs) + SETTLE_MARGIN_PS \

@@ -28,9 +28,9 @@ LOADS_PF = (0.0005, 0.010, 0.040)
 TMAX_PS = (4.0, 8.0, 24.0)
 SETTLE_PS_BASE, SETTLE_PS_PER_PF = 500.0, 100000.0
 ROUND_PF = 1e-4
-# the band [1 - ACCURACY, 1] x max_transition where the slowest edge at max_capacitance must land: as wide as
-# the grid's own numerical error (0.53 % between max step transition / 4 and / 8, exs.char.bench.STEP_DIV;
-# a narrower band would claim more than the table knows), and wide enough to hold one 0.1 fF step of the
+# the band [1 - ACCURACY, 1] x max_transition where the slowest edge at max_capacitance must land: no wider
+# than the grid's own numerical error (transitions within 0.8 % of a 16x finer step, exs.char.bench; a
+# narrower band would claim more than the table knows), and wide enough to hold one 0.1 fF step of the
 # steepest output (sum_1 and xnor2_1 at ss -40 C: 4.4 ps, 0.3 %)
 ACCURACY = 0.005
 SEARCH_SESSIONS = 16    # a search still outside the band after this many stops with an error (halving
