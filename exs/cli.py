@@ -140,6 +140,15 @@ def cells(names: list[str], default_all: bool = True) -> list[str]:
     return list(names) or (known if default_all else [])
 
 
+def built(names: list[str]) -> list[str]:
+    """The named cells, each with its layout built (build/gds/<cell>.gds): a step that reads the layouts
+    refuses one not built before it does anything."""
+    from exs import paths
+    if missing := [n for n in names if not paths.gds(n).is_file()]:
+        raise UsageError(f"{paths.gds(missing[0]).relative_to(paths.ROOT)} missing (python -m exs.build {' '.join(missing)})")
+    return names
+
+
 def run(prog: str, main, *args) -> int:
     try:
         return main(*args)

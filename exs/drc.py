@@ -181,7 +181,7 @@ def main(argv: list[str] | None = None) -> int:
     ap = cli.parser("drc", __doc__)
     ap.add_argument("cells", nargs="+", metavar="CELL")
     dirty = []
-    for cell in cli.cells(ap.parse_args(argv).cells):
+    for cell in cli.built(cli.cells(ap.parse_args(argv).cells)):
         print(f"{cell}: DRC (magic wrap/array, klayout lone/wrap/array) ...", flush=True)
         result = check_cell(cell)
         for name, r in result["runs"].items():

@@ -103,11 +103,8 @@ def check(pairs: list[Pair]) -> list[str]:
 def main(argv: list[str]) -> int:
     ap = cli.parser("kitxor", __doc__)
     ap.add_argument("cells", nargs="*", metavar="CELL")
-    names = cli.cells(ap.parse_args(argv).cells)
+    names = cli.built(cli.cells(ap.parse_args(argv).cells))
     R = rules.load()
-    for n in names:
-        if not paths.gds(n).is_file():
-            raise tools.ToolError(f"{paths.gds(n).relative_to(paths.ROOT)} missing (python -m exs.build {n})")
     pairs = compare({n: paths.gds(n) for n in names}, R=R)
     um2 = R.dbu ** 2
     for n in names:

@@ -130,7 +130,7 @@ def check_cell(cell: str) -> bool:
 def main(argv: list[str]) -> int:
     ap = cli.parser("lvs", __doc__)
     ap.add_argument("cells", nargs="+", metavar="CELL")
-    results = [check_cell(c) for c in cli.cells(ap.parse_args(argv).cells)]
+    results = [check_cell(c) for c in cli.built(cli.cells(ap.parse_args(argv).cells))]
     print(f"LVS: {sum(results)}/{len(results)} pass")
     return 0 if all(results) else 1
 

@@ -300,6 +300,25 @@ def test_the_checkers_bad_input_2(made_checkout, env, step, args, message):
     assert tree(made_checkout) == before
 
 
+def layout_steps() -> list[str]:
+    """The steps that read the cells' layouts: every file that checks them (cli.built) names its step."""
+    return sorted(re.search(r'cli\.parser\("([\w.]+)"', f.read_text()).group(1)
+                  for f in (paths.ROOT / "exs").rglob("*.py") if "cli.built(" in f.read_text())
+
+
+def test_every_layout_step_is_found():
+    assert {"lvs", "drc", "kitxor", "margin"} <= set(layout_steps())
+
+
+@pytest.mark.parametrize("step", layout_steps())
+def test_a_cell_not_built_stops_a_step(quiet_checkout, step):
+    """A step that reads layouts, named a cell whose layout is not built: one line naming it, nothing written."""
+    before = tree(quiet_checkout)
+    one_line_error(*run(quiet_checkout, f"exs.{step}", "exs_hd__dot_dom_1"), step,
+                   r"build/gds/exs_hd__dot_dom_1\.gds missing \(python -m exs\.build exs_hd__dot_dom_1\)")
+    assert tree(quiet_checkout) == before
+
+
 @pytest.mark.parametrize("step", ["lvs", "drc"])
 def test_a_missing_tool_stops_a_step_that_goes_cell_by_cell(made_checkout, step):
     """A missing tool is no failure of one cell (exs.lvs reports those and goes on): it stops the step."""

@@ -21,7 +21,8 @@ def dynamic_cells(names: list[str] | None = None) -> list[Cell]:
     forms = {n: describe.load(n).form for n in names or describe.all_cells()}
     if static := [n for n in names or [] if forms[n] == "static"]:
         raise cli.UsageError(f"{static[0]} is no dynamic cell (no form in its description)")
-    return [Cell(n, f, extract.extract(n, "rc", cdl=paths.CDL / f"{n}.cdl")) for n, f in forms.items() if f != "static"]
+    dynamic = cli.built([n for n, f in forms.items() if f != "static"])
+    return [Cell(n, forms[n], extract.extract(n, "rc", cdl=paths.CDL / f"{n}.cdl")) for n in dynamic]
 
 
 def plan(cell: Cell) -> dict:

@@ -173,14 +173,15 @@ Build outputs go under `build/` and are never committed.
 
 **Bad input.** Every step (`python -m exs.<step>`, which the make targets call) stops on a missing tool,
 a missing or wrong `PDK_ROOT`, a malformed cell description, a rule missing from the table, a cell name
-that does not exist, an argument it does not take, an option value outside its domain (an unknown corner,
+that does not exist, a cell whose layout is not built (in the steps that read layouts: lvs, drc, kitxor,
+margin), an argument it does not take, an option value outside its domain (an unknown corner,
 a non-positive `--jobs`, a missing input file, ...), a wrong `EXS_JOBS` or a CDL whose ports differ from the
 description with one line, `<step>: ERROR ...` and exit 2, no traceback (`exs/cli.py`: one argument parser
 for every step, which checks each option's value and then the kit and `EXS_JOBS`, cell names checked
 before anything is written; `--help` prints the usage); outputs are written whole or not at all
 (`tests/test_bad_input.py` runs each case in a copy of the checkout, and runs every step it finds in
-`exs/` with an unknown cell name, an unknown option, `--help`, `PDK_ROOT=/nokit` and `EXS_JOBS=0`, and
-every option of every step with a value outside its domain).
+`exs/` with an unknown cell name, an unknown option, `--help`, `PDK_ROOT=/nokit` and `EXS_JOBS=0`, every
+option of every step with a value outside its domain, and every step that reads layouts with a cell not built).
 
 ## Figures not yet met
 
