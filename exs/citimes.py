@@ -17,7 +17,7 @@ import sys
 import time
 from pathlib import Path
 
-from exs import cli, paths
+from exs import cli, paths, tools
 from exs.char import corners
 
 README = paths.ROOT / "README.md"
@@ -88,11 +88,15 @@ def render(rows: list[dict], lib: dict, t0: float, venv_s: float, test_s: float,
     return "\n".join(L) + "\n"
 
 
+class MarkerError(ValueError):
+    """README.md has no place for the table."""
+
+
 def splice(text: str, table: str) -> str:
     """text with the part between the ci-times markers replaced by table."""
     m = re.search(re.escape(BEGIN) + r"\n.*?" + re.escape(END), text, re.S)
     if not m:
-        raise ValueError(f"README.md lacks the markers {BEGIN} ... {END}")
+        raise MarkerError(f"README.md lacks the markers {BEGIN} ... {END}")
     return text[:m.start()] + f"{BEGIN}\n{table}{END}" + text[m.end():]
 
 
@@ -110,6 +114,9 @@ def _run(cmd: list[str], cwd: Path, log: Path, env: dict) -> tuple[int, float, s
 
 def main(argv=None) -> int:
     cli.parser("citimes", __doc__).parse_args(argv)
+    for tool in ("git", "make"):
+        tools.require(tool)
+    splice(README.read_text() if README.is_file() else "", "")     # the markers are there, before an hour's run
     if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=paths.ROOT,
                       capture_output=True, text=True).stdout.strip():
         print("ci-times: note: uncommitted changes are not in the clone (it is HEAD)", file=sys.stderr)

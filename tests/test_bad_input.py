@@ -300,6 +300,12 @@ def test_the_checkers_bad_input_2(made_checkout, env, step, args, message):
     assert tree(made_checkout) == before
 
 
+def test_ci_times_without_its_markers_stops_before_the_run(checkout):
+    (checkout / "README.md").write_text("no markers here\n")
+    one_line_error(*run(checkout, "exs.citimes"), "citimes", r"README\.md lacks the markers")
+    assert not (checkout / "build" / "ci-times").exists()
+
+
 def layout_steps() -> list[str]:
     """The steps that read the cells' layouts: every file that checks them (cli.built) names its step."""
     return sorted(re.search(r'cli\.parser\("([\w.]+)"', f.read_text()).group(1)
