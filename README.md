@@ -197,38 +197,39 @@ CI time (`make test` from a fresh clone, venv included), per stage, written by `
 real run (`taskset -c 0,1 make ci-times` gives the 2-core figure):
 
 <!-- ci-times -->
-Measured 2026-12-17 18:24 UTC by `make ci-times`: a fresh clone, `make venv` then `make test`, on 2 cores (`taskset`): **41 min 08 s** in all (venv 26 s, tests 40 min 42 s, 1218 passed).
+Measured 2026-12-17 20:01 UTC by `make ci-times`: a fresh clone, `make venv` then `make test`, on 2 cores (`taskset`): **50 min 31 s** in all (venv 28 s, tests 50 min 03 s, 1224 passed).
 
 | stage | tests | worker time | wall span (from start) |
 |---|--:|--:|--:|
-| Liberty rebuild, compared with lib/ | 14 | 28 min 22 s | 3 s to 28 min 25 s |
-| Liberty checks (parse, flags, OpenSTA) | 68 | 6 min 14 s | 30 min 27 s to 36 min 10 s |
-| Liberty re-simulation (exs.resim) | 25 | 7 min 49 s | 30 min 59 s to 38 min 48 s |
-| proof DRC (lone, wrap, abutment array) | 19 | 6 min 13 s | 16 min 00 s to 22 min 13 s |
-| proof LVS | 19 | 1 min 35 s | 22 min 13 s to 23 min 47 s |
-| proof sim (3 corners) | 19 | 4 min 49 s | 23 min 47 s to 28 min 31 s |
-| margins | 149 | 4 min 01 s | 28 min 30 s to 39 min 19 s |
-| damage | 20 | 25 s | 37 min 38 s to 38 min 03 s |
-| views (LEF, Verilog, kit XOR) | 246 | 22 s | 39 min 19 s to 40 min 23 s |
-| pin access (OpenROAD) | 4 | 37 s | 40 min 04 s to 40 min 41 s |
-| synthesis (ORFS) | 10 | 28 s | 39 min 42 s to 40 min 10 s |
-| every-cell block (flow, sign-off) | 33 | 2 min 35 s | 13 min 26 s to 37 min 32 s |
-| Kogge-Stone blocks | 32 | 13 min 26 s | 3 s to 39 min 22 s |
-| other | 560 | 3 min 59 s | 36 min 10 s to 40 min 04 s |
+| Liberty rebuild, compared with lib/ | 14 | 37 min 00 s | 3 s to 37 min 03 s |
+| Liberty checks (parse, flags, OpenSTA) | 68 | 7 min 16 s | 39 min 21 s to 46 min 00 s |
+| Liberty re-simulation (exs.resim) | 25 | 7 min 22 s | 39 min 58 s to 47 min 21 s |
+| proof DRC (lone, wrap, abutment array) | 19 | 7 min 39 s | 19 min 47 s to 27 min 26 s |
+| proof LVS | 19 | 2 min 53 s | 27 min 26 s to 30 min 19 s |
+| proof sim (3 corners) | 19 | 6 min 51 s | 30 min 19 s to 37 min 08 s |
+| margins | 149 | 4 min 37 s | 37 min 05 s to 48 min 04 s |
+| damage | 20 | 25 s | 47 min 05 s to 47 min 31 s |
+| views (LEF, Verilog, kit XOR) | 246 | 27 s | 48 min 07 s to 49 min 38 s |
+| pin access (OpenROAD) | 4 | 40 s | 48 min 36 s to 49 min 17 s |
+| synthesis (ORFS) | 10 | 36 s | 49 min 25 s to 50 min 01 s |
+| every-cell block (flow, sign-off) | 33 | 3 min 41 s | 16 min 07 s to 47 min 01 s |
+| Kogge-Stone blocks | 32 | 16 min 07 s | 3 s to 48 min 12 s |
+| other | 566 | 3 min 54 s | 46 min 00 s to 49 min 25 s |
 
 | Liberty corner | cells | ngspice time |
 |---|--:|--:|
-| tt_025C_1v80 | 19 | 6 min 38 s |
-| ss_n40C_1v60 | 19 | 6 min 22 s |
-| ss_125C_1v60 | 19 | 5 min 21 s |
-| ff_n40C_1v95 | 19 | 6 min 30 s |
-| ss_100C_1v60 | 19 | 7 min 07 s |
+| tt_025C_1v80 | 19 | 8 min 09 s |
+| ss_n40C_1v60 | 19 | 8 min 48 s |
+| ss_125C_1v60 | 19 | 8 min 18 s |
+| ff_n40C_1v95 | 19 | 8 min 09 s |
+| ss_100C_1v60 | 19 | 7 min 53 s |
 <!-- /ci-times -->
 
 The goal is 30 min on 2 cores (issue 10): not met (`reports/open_figures.md`). The landing check's
-limit, 60 min on 2 cores, is held: the table is the run of commit 8411dcd on an otherwise quiet machine;
-issue 25 measured 67 min 51 s for 40e453b on 2 cores of a machine whose other 6 cores were busy (our own
-quiet run of 6b0b26d: 60 min 30 s). What took the time out, every check still in CI (exs.resim now at all
+limit, 60 min on 2 cores, is held: the table is the run of commit 350ef28 on 2 cores while each of the
+machine's other 6 cores ran a busy loop (as issue 25's run, which measured 67 min 51 s for 40e453b with
+the other cores busy); on an otherwise quiet machine 8411dcd took 41 min 08 s (1218 passed; our quiet
+run of 6b0b26d had taken 60 min 30 s). What took the time out, every check still in CI (exs.resim now at all
 five committed corners, two more than then):
 - The characteriser's transient steps follow ngspice's truncation error (trtol 0.1) under a max step of
   four expected output transitions, where a max step of a quarter transition (trtol 1) had cut each

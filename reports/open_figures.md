@@ -19,7 +19,7 @@ and no release is tagged while it holds a row.
 | 9 | exs_hd__xor2_4 | worst delay over the kit cell's load axis, tt, kit cell on our bench | <= 1 x hd | 1.73 x hd | reports/compare_xor.md (tt) | `make compare` |
 | 9 | exs_hd__xnor2_2 | worst delay over the kit cell's load axis, tt, kit cell on our bench | <= 1 x hd | 1.79 x hd | reports/compare_xor.md (tt) | `make compare` |
 | 9 | exs_hd__xnor2_4 | worst delay over the kit cell's load axis, tt, kit cell on our bench | <= 1 x hd | 2.34 x hd | reports/compare_xor.md (tt) | `make compare` |
-| 10 | 2 cores | `make test` from a fresh clone, venv included | <= 30 min | 41.1 min | README.md (measured 2026-12-17 18:24 UTC) | `make ci-times` |
+| 10 | 2 cores | `make test` from a fresh clone, venv included | <= 30 min | 50.5 min | README.md (measured 2026-12-17 20:01 UTC) | `make ci-times` |
 | 11 | exs_hd__dot_dom_1 | worst evaluate delay, 100 ps / 5 fF, worst of tt 27 C, ss 125 C, ff -40 C | <= 0.85 x a21o_1 | 1.2 x a21o_1 | reports/compare_dot.md (ss_125C_1v60) | `make compare-dot` |
 | 11 | exs_hd__dotg_dom_1 | worst evaluate delay, 100 ps / 5 fF, worst of tt 27 C, ss 125 C, ff -40 C | <= 0.85 x a21o_1 | 1.21 x a21o_1 | reports/compare_dot.md (ss_125C_1v60) | `make compare-dot` |
 | 11 | exs_hd__dot_oeo_1 | worst evaluate delay, 100 ps / 5 fF, worst of tt 27 C, ss 125 C, ff -40 C | <= 0.9 x a21o_1 | 1.07 x a21o_1 | reports/compare_dot.md (ss_125C_1v60) | `make compare-dot` |
