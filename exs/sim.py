@@ -42,11 +42,12 @@ LOAD_FF = 5.0          # capacitance on every output
 PERIOD_PS = 1000.0     # time per vector; outputs are sampled SAMPLE_PS before its end (slowest arc in CI:
                        # dot_dom_1 CLK -> G at ss -40 C, 600 ps)
 SAMPLE_PS = 20.0
-MAX_STEP_PS = 5.0      # transient max step, with truncation-error control TRAN_OPTIONS placing the steps where
-TRAN_OPTIONS = "trtol=0.1"   # nodes move: every arc's delay and transition within 0.5 % of a 1 ps step at ngspice's
-                       # defaults (xor2_4 tt 0.47 %, ss -40 C 0.15 %; dot_dom_1 ss -40 C 0.07 %, dot_oee_1 tt 0.14 %),
-                       # in 0.23-0.32x its time, half that of the earlier 2 ps step at the defaults (within 0.06 %:
-                       # the step bounded every run)
+# the transient's steps: truncation-error control (TRAN_OPTIONS) places them where nodes move, under a max
+# step of MAX_STEP_PS. Every arc's delay and transition within 0.5 % of a 1 ps step at ngspice's defaults
+# (xor2_4 tt 0.47 %, ss -40 C 0.15 %; dot_dom_1 ss -40 C 0.07 %, dot_oee_1 tt 0.14 %), in 0.23-0.32x its
+# time, half that of the earlier 2 ps step at the defaults (within 0.06 %: the step bounded every run)
+MAX_STEP_PS = 5.0
+TRAN_OPTIONS = "trtol=0.1"
 POWER = ("VGND", "VNB", "VPB", "VPWR")
 MODEL_LIB = "libs.tech/combined/sky130.lib.spice"
 KIT_SPICE = tools.HD_SPICE

@@ -308,8 +308,8 @@ def test_ci_times_without_its_markers_stops_before_the_run(checkout):
 
 def layout_steps() -> list[str]:
     """The steps that read the cells' layouts: every file that checks them (cli.built) names its step."""
-    return sorted(re.search(r'cli\.parser\("([\w.]+)"', f.read_text()).group(1)
-                  for f in (paths.ROOT / "exs").rglob("*.py") if "cli.built(" in f.read_text())
+    texts = (f.read_text() for f in (paths.ROOT / "exs").rglob("*.py"))
+    return sorted(re.search(r'cli\.parser\("([\w.]+)"', t).group(1) for t in texts if "cli.built(" in t)
 
 
 def test_every_layout_step_is_found():
